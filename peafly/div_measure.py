@@ -1,0 +1,107 @@
+# Divider measurements
+
+import numpy as np
+
+from peafly.measure import MeasureError
+
+
+def _edges(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasureError("edge list is not one-dimensional")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("edge list holds NaN or infinity")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    return edges
+
+
+def window(edges, start, stop):
+    """Edges from start up to stop."""
+    edges = _edges(edges)
+    if stop <= start:
+        raise MeasureError(f"empty window from {start:.4g} s to {stop:.4g} s")
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def count_errors(fb_edges, vco_period, ratio, periods=3, tolerance=0.25):
+    """fb periods that are not ratio VCO periods, plus each of the expected periods that is missing.
+
+    Every interval between consecutive fb edges is judged against ratio * vco_period within
+    tolerance * vco_period.
+    """
+    if vco_period <= 0 or ratio < 1 or periods < 1:
+        raise MeasureError("VCO period, ratio and period count must be positive")
+    fb_edges = _edges(fb_edges)
+    found = np.diff(fb_edges)
+    wrong = np.abs(found - ratio * vco_period) > tolerance * vco_period
+    return int(np.count_nonzero(wrong)) + max(0, periods - found.size)
+
+
+# Selected phase for each pattern of the sampled phases (s0, s1, s2, s3); the pattern is
+# a thermometer code, and the phase that rises next is the first one still low.
+PHASE_OF_PATTERN = {
+    (0, 0, 0, 0): 0, (1, 0, 0, 0): 1, (1, 1, 0, 0): 2, (1, 1, 1, 0): 3,
+    (1, 1, 1, 1): 4, (0, 1, 1, 1): 5, (0, 0, 1, 1): 6, (0, 0, 0, 1): 7,
+}
+
+
+def selected_phase(samples, vdd):
+    """Phase that clocks the counter, from the sampler voltages s0 to s3."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.shape != (4,) or not np.all(np.isfinite(samples)):
+        raise MeasureError("need four finite sampler voltages")
+    if np.any((samples > 0.2 * vdd) & (samples < 0.8 * vdd)):
+        raise MeasureError(f"sampler voltage between levels: {np.round(samples, 3)}")
+    pattern = tuple(int(v > vdd / 2) for v in samples)
+    if pattern not in PHASE_OF_PATTERN:
+        raise MeasureError(f"sampled phases {pattern} are not a thermometer code")
+    return PHASE_OF_PATTERN[pattern]
+
+
+def fixed_delay(fb_edge, phase_edges, vco_period):
+    """Delay from the last edge of the clocking phase to an fb edge of a settled count."""
+    phase_edges = _edges(phase_edges)
+    before = phase_edges[phase_edges < fb_edge]
+    if before.size == 0:
+        raise MeasureError("no phase edge before the fb edge")
+    delay = fb_edge - before[-1]
+    if not 0 < delay < vco_period:
+        raise MeasureError(f"clock-to-fb delay {delay:.4g} s outside one VCO period")
+    return delay
+
+
+def restart_error(fb_first, ref_next, delay):
+    """First fb edge after a restart, less the next reference edge and the fixed delay."""
+    if not np.all(np.isfinite([fb_first, ref_next, delay])):
+        raise MeasureError("restart times hold NaN")
+    return fb_first - ref_next - delay
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values hold NaN")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise MeasureError("fewer than two values for a spread")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values hold NaN")
+    return float(values.max() - values.min())
+
+
+def ratio_of_periods(edges, vco_period, cycles=2):
+    """Mean period of a clock in VCO periods, from at least `cycles` whole periods."""
+    edges = _edges(edges)
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} edges, need {cycles + 1}")
+    if vco_period <= 0:
+        raise MeasureError("VCO period must be positive")
+    return (edges[-1] - edges[0]) / (edges.size - 1) / vco_period

@@ -1,0 +1,225 @@
+# Flying adder cycle model and measures
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from peafly.measure import MeasureError
+
+PHASES = 8
+EDGE_PHASE = 3
+SYNC_PHASE = 3
+FREQ_RANGE = (16, 64)
+DMODE_RANGE = (0, 7)
+
+
+def high_steps(freq, dmode):
+    """High time in phase steps from the duty table."""
+    check_words(freq, dmode)
+    return freq // 2 - dmode
+
+
+def check_words(freq, dmode):
+    if int(freq) != freq or not FREQ_RANGE[0] <= freq <= FREQ_RANGE[1]:
+        raise MeasureError(f"FREQ {freq} outside {FREQ_RANGE[0]} to {FREQ_RANGE[1]}")
+    if int(dmode) != dmode or not DMODE_RANGE[0] <= dmode <= DMODE_RANGE[1]:
+        raise MeasureError(f"Dmode {dmode} outside {DMODE_RANGE[0]} to {DMODE_RANGE[1]}")
+    if freq // 2 - dmode < 1:
+        raise MeasureError(f"Dmode {dmode} has no entry at FREQ {freq}")
+
+
+@dataclass
+class Words:
+    """Latched words in the form the controller uses."""
+    r: int
+    q_minus_one: int
+    high: int
+
+    @classmethod
+    def of(cls, freq, dmode):
+        high = high_steps(freq, dmode)
+        return cls(freq % PHASES, (freq // PHASES - 1) % PHASES, high)
+
+
+@dataclass
+class Controller:
+    """Adder controller advanced once a VCO cycle, on the rising edge of ph3.
+
+    State s_c is held from 8c - 5 to 8c + 3 (in phase steps) and sets the enables of
+    cycle c, which runs from 8c to 8c + 8. Path A fires in cycle c when count_a is 0,
+    at phase select_a; path B when count_b is 0, at phase select_b.
+    """
+    select_a: int = 0
+    count_a: int = 1
+    select_b: int = 0
+    count_b: int = 7
+    words: Words = field(default_factory=lambda: Words.of(16, 0))
+    sync: int = 0
+    ack: int = 0
+
+    def fires(self):
+        a = self.select_a if self.count_a == 0 else None
+        b = self.select_b if self.count_b == 0 else None
+        return a, b
+
+    def step(self, load, words_in):
+        """Advance one edge; load is the level sampled at it and words_in the input words."""
+        pending = self.sync ^ self.ack
+        commit = self.count_a == 1
+        write = pending and commit
+        words = words_in if write else self.words
+        nxt = Controller(words=words, sync=load, ack=self.ack ^ int(write))
+
+        # path A
+        if self.count_a == 0:
+            total = self.select_a + self.words.r
+            nxt.select_a = total % PHASES
+            nxt.count_a = (self.words.q_minus_one + total // PHASES) % PHASES
+        else:
+            nxt.select_a = self.select_a
+            nxt.count_a = self.count_a - 1
+
+        # path B, slaved to A at the commit
+        if commit:
+            total = self.select_a + words.high
+            nxt.select_b = total % PHASES
+            nxt.count_b = (total // PHASES) % PHASES
+        else:
+            nxt.select_b = self.select_b
+            nxt.count_b = (self.count_b - 1) % PHASES
+        return nxt
+
+
+def simulate(cycles, loads=(), release=0, freq=16, dmode=0, sync_phase=SYNC_PHASE):
+    """Edge times of paths A and B in phase steps.
+
+    Reset holds the controller until the first ph3 edge at or after release + 8 (two
+    synchroniser flops). The load input is sampled on ph3 and acted on at the next ph3. loads is a list of (time, freq, dmode): at each time the load
+    input toggles and the input words change to the new ones. Edges at phase steps
+    before the first cycle are not produced. Returns (a_edges, b_edges, acks) where acks
+    lists the steps at which ack toggled.
+    """
+    check_words(freq, dmode)
+    for _, f, d in loads:
+        check_words(f, d)
+    loads = sorted(loads)
+    first = int(np.ceil((release - EDGE_PHASE) / PHASES)) + 2
+    state = Controller(words=Words.of(16, 0))
+    words_in = Words.of(freq, dmode)
+    level = 0
+    a_edges, b_edges, acks = [], [], []
+    pending = list(loads)
+    for c in range(first, first + cycles):
+        # state s_c is valid now; record its fires
+        a, b = state.fires()
+        if a is not None:
+            a_edges.append(PHASES * c + a)
+        if b is not None:
+            b_edges.append(PHASES * c + b)
+
+        # sample load on its own phase, then step at the edge 8c + 3
+        edge = PHASES * c + EDGE_PHASE
+        while pending and pending[0][0] < PHASES * c + sync_phase:
+            _, f, d = pending.pop(0)
+            level ^= 1
+            words_in = Words.of(f, d)
+        before = state.ack
+        state = state.step(level, words_in)
+        if state.ack != before:
+            acks.append(edge)
+    return np.array(a_edges), np.array(b_edges), acks
+
+
+def runt_count(widths, limit, tolerance):
+    """Pulses narrower than limit by more than tolerance; widths are (start, width, level).
+
+    Every legal pulse is a whole number of phase steps, so a tolerance of half a step
+    separates a short pulse from one that is late by a few picoseconds.
+    """
+    if not widths:
+        raise MeasureError("no pulses")
+    return sum(1 for _, w, _ in widths if w < limit - tolerance)
+
+
+def runt_limit(old, new, step=1.0):
+    """Narrowest legal pulse: the narrower of the old and new table's high and low pulses."""
+    widths = []
+    for freq, dmode in (old, new):
+        high = high_steps(freq, dmode)
+        widths += [high, freq - high]
+    return min(widths) * step
+
+
+def duty_by_dmode(rises, falls, freq, period):
+    """Duty error of every whole cycle, grouped by the Dmode whose high time it is nearest.
+
+    Table entries lie one phase step apart, so a cycle whose high time lies more than
+    0.45 of a step from every entry fails, because then it belongs to no Dmode.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising edges")
+    step = period / freq
+    highs = {d: high_steps(freq, d) * step for d in range(DMODE_RANGE[0], DMODE_RANGE[1] + 1)
+             if freq // 2 - d >= 1}
+    found = {}
+    for r0, r1 in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > r0) & (falls < r1)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the cycle at {r0:.4g} s")
+        high = inside[0] - r0
+        dmode = min(highs, key=lambda d: abs(highs[d] - high))
+        if abs(highs[dmode] - high) > 0.45 * step:
+            raise MeasureError(f"high time {high:.4g} s at {r0:.4g} s matches no Dmode")
+        found.setdefault(dmode, []).append(high / (r1 - r0) - highs[dmode] / period)
+    return found
+
+
+def duty_statistics(errors):
+    """Mean and sigma of the duty error for each Dmode over runs, and the worst |mean| + 3 sigma.
+
+    errors maps Dmode to a list with one error (fraction of the period) per run. Sigma is
+    the sample standard deviation over runs (ddof = 1). Returns (stats, worst) where stats
+    maps Dmode to (mean, sigma).
+    """
+    if not errors:
+        raise MeasureError("no duty errors")
+    stats = {}
+    for dmode, values in errors.items():
+        values = np.asarray(values, dtype=float)
+        if values.size < 2:
+            raise MeasureError(f"Dmode {dmode}: {values.size} runs, need at least 2")
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"Dmode {dmode}: duty error holds NaN")
+        stats[dmode] = (float(values.mean()), float(values.std(ddof=1)))
+    worst = max(abs(m) + 3 * s for m, s in stats.values())
+    return stats, worst
+
+
+def settle_count(rises, load_time, new_period, tolerance, hold=3, falls=None, new_high=None):
+    """Output cycles, counted from the one in which the load arrives, until every later
+    cycle has the new period (and, given falls and new_high, the new high time) within
+    tolerance, for at least hold cycles."""
+    rises = np.asarray(rises, dtype=float)
+    before = rises[rises <= load_time]
+    if before.size == 0:
+        raise MeasureError("no rising edge before the load")
+    after = rises[rises >= before[-1]]
+    periods = np.diff(after)
+    if periods.size < hold + 1:
+        raise MeasureError(f"{periods.size} periods after the load, need {hold + 1}")
+    good = np.abs(periods - new_period) <= tolerance
+    if new_high is not None:
+        if falls is None:
+            raise MeasureError("a high time needs the falling edges")
+        falls = np.asarray(falls, dtype=float)
+        for i, (r0, r1) in enumerate(zip(after[:-1], after[1:])):
+            inside = falls[(falls > r0) & (falls < r1)]
+            if inside.size != 1:
+                raise MeasureError(f"{inside.size} falling edges in the cycle at {r0:.4g} s")
+            good[i] &= abs(inside[0] - r0 - new_high) <= tolerance
+    if not good[-hold:].all():
+        raise MeasureError("the new period never holds")
+    bad = np.nonzero(~good)[0]
+    return 0 if bad.size == 0 else int(bad[-1]) + 1

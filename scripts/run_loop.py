@@ -1,0 +1,60 @@
+# Closed loop at tt
+
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt   # noqa: E402
+import numpy as np                # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from peafly import measure, spice     # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "peafly.sim.loop" / "spec" / "loop" / "tt"
+PLOT = ROOT / "doc" / "plots" / "lock_transient_tt.png"
+
+
+def edges_and_errors(wave, vdd, skip=0):
+    ref = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")[skip:]
+    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    return ref, measure.phase_errors(ref, fb)
+
+
+def plot(settle, transistors, vdd, path):
+    fig, axes = plt.subplots(2, 2, figsize=(9, 5.5), sharex="col")
+    for column, (wave, title, skip) in enumerate(
+            [(settle, "settling run (behavioural VCO and divider)", 0),
+             (transistors, "ten cycles on transistors, started in lock", 1)]):
+        ref, err = edges_and_errors(wave, vdd, skip)
+        axes[0, column].plot(ref * 1e9, err * 1e12, "o-", ms=3)
+        axes[0, column].axhspan(-20, 20, color="tab:green", alpha=0.15)
+        axes[0, column].set_ylabel("phase error at PFD (ps)")
+        axes[0, column].set_title(title, fontsize=9)
+        axes[1, column].plot(wave["time"] * 1e9, wave["vctrl"] * 1e3, lw=0.6)
+        axes[1, column].set_ylabel("vctrl (mV)")
+        axes[1, column].set_xlabel("time (ns)")
+    fig.suptitle("peafly lock transient, schematic at tt (loop bench)", fontsize=10)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=80)
+    print(f"wrote {path}")
+
+
+def main():
+    code = subprocess.call(["signoff", "sim", "signoff/peafly.toml", "loop", "--corner", "tt"],
+                           cwd=ROOT)
+    if code:
+        return code
+    vdd = 0.7
+    settle = spice.read_wrdata(RUN / "settle" / "settle.txt", ["ref", "fb", "vctrl"])
+    transistors = spice.read_wrdata(RUN / "transistors" / "loop.txt", ["ref", "fb", "vctrl", "ph0"])
+    plot(settle, transistors, vdd, PLOT)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,159 @@
+# Flying adder model and measure tests
+
+import numpy as np
+import pytest
+
+from peafly import fa_measure as fm
+from peafly.measure import MeasureError, pulses
+
+
+def periods_and_highs(a_edges, b_edges, after=0):
+    a = np.asarray(a_edges)
+    b = np.asarray(b_edges)
+    a = a[a >= after]
+    highs = [b[b > t][0] - t for t in a[:-1]]
+    return np.diff(a), np.array(highs)
+
+
+def test_high_steps_follow_the_table():
+    print("checking the duty table")
+    assert fm.high_steps(16, 0) == 8
+    assert fm.high_steps(16, 7) == 1
+    assert fm.high_steps(17, 3) == 5
+    assert fm.high_steps(64, 0) == 32
+    for bad in ((15, 0), (65, 0), (16, 8), (16.5, 0)):
+        with pytest.raises(MeasureError):
+            fm.high_steps(*bad)
+
+
+@pytest.mark.parametrize("freq,dmode", [(16, 0), (16, 7), (17, 2), (23, 5), (30, 0), (41, 6), (64, 0), (64, 7)])
+def test_model_holds_period_and_high_time(freq, dmode):
+    print(f"checking FREQ {freq}, Dmode {dmode}")
+    a, b, _ = fm.simulate(200, loads=[(5, freq, dmode)])
+    per, high = periods_and_highs(a, b, after=a[4])
+    assert np.all(per == freq)
+    assert np.all(high == fm.high_steps(freq, dmode))
+
+
+def test_model_starts_from_reset_at_freq_16():
+    print("checking the first edges after reset")
+    a, b, _ = fm.simulate(20)
+    assert np.all(np.diff(a) == 16)
+    assert np.all(b - a[: b.size] == 8)
+    later, _, _ = fm.simulate(20, release=37)
+    assert later[0] > a[0]
+    assert (later[0] - a[0]) % 8 == 0
+
+
+@pytest.mark.parametrize("old,new", [((64, 0), (16, 0)), ((30, 0), (16, 0)), ((16, 0), (16, 7)),
+                                     ((16, 7), (16, 0)), ((16, 0), (64, 0)), ((17, 1), (33, 7)),
+                                     ((18, 3), (16, 7)), ((23, 7), (64, 7))])
+def test_model_changes_within_two_cycles_without_runts(old, new):
+    print(f"checking {old} to {new} at every arrival step")
+    for arrival in np.arange(400, 400 + 2 * old[0], 0.5):
+        a, b, acks = fm.simulate(140, loads=[(10, *old), (arrival, *new)])
+        assert acks, "no ack"
+        widths = [w for w in pulses(a, b) if w[0] > 60]
+        assert fm.runt_count(widths, fm.runt_limit(old, new), 0.5) == 0
+        cycles = fm.settle_count(a.astype(float), arrival, new[0], 0.01, falls=b.astype(float),
+                                 new_high=fm.high_steps(*new))
+        assert cycles <= (2 if old[0] >= 19 else 3)
+        # the output stays a clock: every B edge lies between two A edges
+        per, high = periods_and_highs(a, b, after=a[4])
+        assert np.all(high > 0) and np.all(high < per)
+
+
+def test_runt_count_counts_only_short_pulses():
+    print("checking runt counts")
+    widths = [(0, 8.0, 1), (8, 8.0, 0), (16, 1.0, 1), (17, 7.0, 0)]
+    assert fm.runt_count(widths, 8.0, 0.5) == 2
+    assert fm.runt_count(widths, 1.0, 0.5) == 0
+    assert fm.runt_count(widths[::-1], 8.0, 0.5) == 2
+    assert fm.runt_limit((16, 0), (16, 7)) == 1
+    assert fm.runt_limit((16, 7), (16, 0)) == 1
+    assert fm.runt_limit((64, 0), (16, 0)) == 8
+    assert fm.runt_limit((16, 0), (64, 0)) == 8
+    with pytest.raises(MeasureError):
+        fm.runt_count([], 8.0, 0.5)
+
+
+def test_classified_duty_finds_each_dmode():
+    print("checking classification of periods by Dmode")
+    period = 500e-12
+    rises, falls = [], []
+    t = 0.0
+    for dmode in range(8):
+        for _ in range(2):
+            high = fm.high_steps(16, dmode) * period / 16 + (dmode - 3) * 0.1e-12
+            rises.append(t)
+            falls.append(t + high)
+            t += period
+    rises.append(t)
+    found = fm.duty_by_dmode(np.array(rises), np.array(falls), 16, period)
+    assert sorted(found) == list(range(8))
+    for dmode, errors in found.items():
+        assert len(errors) == 2
+        assert np.allclose(errors, (dmode - 3) * 0.1e-12 / period, atol=1e-9)
+    with pytest.raises(MeasureError):
+        fm.duty_by_dmode(np.array(rises), np.array(falls) + 16e-12, 16, period)
+    # 9 ps short at Dmode 7 still counts as Dmode 7
+    found = fm.duty_by_dmode(np.array(rises), np.array(falls) - 9e-12, 16, period)
+    assert np.allclose(found[7], (0.4e-12 - 9e-12) / period, atol=1e-6)
+
+
+def test_duty_statistics_mean_sigma_and_worst_in_both_orders():
+    print("checking mean and sigma over runs")
+    errors = {0: [0.001, 0.003, 0.002], 7: [-0.004, -0.004, -0.004]}
+    stats, worst = fm.duty_statistics(errors)
+    assert stats[0][0] == pytest.approx(0.002)
+    assert stats[0][1] == pytest.approx(0.001)
+    assert stats[7] == pytest.approx((-0.004, 0.0))
+    assert worst == pytest.approx(0.005)
+    _, worst_swapped = fm.duty_statistics({7: errors[0], 0: errors[7]})
+    assert worst_swapped == pytest.approx(0.005)
+    with pytest.raises(MeasureError):
+        fm.duty_statistics({0: [0.001]})
+    with pytest.raises(MeasureError):
+        fm.duty_statistics({0: [0.001, float("nan")]})
+    with pytest.raises(MeasureError):
+        fm.duty_statistics({})
+
+
+def test_settle_count_known_answer_and_failure():
+    print("checking settle counts")
+    old = np.arange(0, 6) * 2000e-12
+    new = old[-1] + np.cumsum([1200e-12, 500e-12, 500e-12, 500e-12, 500e-12])
+    rises = np.concatenate([old, new])
+    assert fm.settle_count(rises, old[-2] + 100e-12, 500e-12, 5e-12) == 2
+    assert fm.settle_count(rises, old[-1] + 100e-12, 500e-12, 5e-12) == 1
+    with pytest.raises(MeasureError):
+        fm.settle_count(rises, old[-1] + 100e-12, 2000e-12, 5e-12)
+    with pytest.raises(MeasureError):
+        fm.settle_count(rises, -1.0, 500e-12, 5e-12)
+    index = np.arange(rises.size)
+    falls = rises + np.where(index < 6, 1000e-12, np.where(index == 6, 100e-12, 250e-12))
+    assert fm.settle_count(rises, old[-1] + 100e-12, 500e-12, 5e-12, falls=falls, new_high=250e-12) == 2
+    with pytest.raises(MeasureError):
+        fm.settle_count(rises, old[-1] + 100e-12, 500e-12, 5e-12, new_high=250e-12)
+
+
+def test_late_load_at_freq_16_on_phase_7_takes_three_cycles():
+    print("checking the known late-load window")
+    # FREQ 23 walks path A back one phase a period; switch to 16 once it sits on phase 7
+    for switch in range(30, 200):
+        a, _, _ = fm.simulate(140, loads=[(10, 23, 0), (switch, 16, 0)])
+        settled = a[a > 300]
+        if np.all(settled % 8 == 7):
+            break
+    else:
+        pytest.fail("path A never settled on phase 7")
+    edge = settled[0]
+
+    def cycles(arrival):
+        loads = [(10, 23, 0), (switch, 16, 0), (arrival, 16, 7)]
+        a, b, _ = fm.simulate(140, loads=loads)
+        return fm.settle_count(a.astype(float), arrival, 16, 0.01, falls=b.astype(float), new_high=1)
+
+    assert cycles(edge - 2) == 3
+    assert cycles(edge - 6) <= 2
+    assert cycles(edge + 1) <= 2

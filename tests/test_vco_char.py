@@ -1,0 +1,106 @@
+# VCO characterisation tests
+
+import numpy as np
+import pytest
+
+from peafly import vco_char as vc
+from peafly.measure import MeasureError
+
+
+def eight_phases(period, stop, step=1e-12, rise=10e-12, order=range(8)):
+    """Square waves of 0.7 V in which phase k rises k*period/8 after phase 0."""
+    t = np.arange(0, stop, step)
+    waves = []
+    for k in order:
+        phase = np.mod(t - k * period / 8, period)
+        waves.append(0.7 * (np.clip(phase / rise, 0, 1) - np.clip((phase - period / 2) / rise, 0, 1)))
+    return t, waves
+
+
+def test_frequency_of_known_phases():
+    print("eight phases at 2.5 GHz")
+    t, waves = eight_phases(400e-12, 3e-9)
+    f = vc.frequencies(t, waves, 0.35, [(0.0, 1.5e-9), (1.5e-9, 3e-9)], settle=0.1e-9)
+    assert f == pytest.approx([2.5e9, 2.5e9], rel=1e-4)
+
+
+def test_frequency_needs_a_whole_cycle():
+    t, waves = eight_phases(1e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        vc.frequencies(t, waves, 0.35, [(0.0, 1.0e-9)], settle=0.1e-9)
+
+
+def test_frequency_rejects_reversed_phases():
+    t, waves = eight_phases(400e-12, 2e-9, order=[0, 7, 6, 5, 4, 3, 2, 1])
+    with pytest.raises(MeasureError):
+        vc.frequencies(t, waves, 0.35, [(0.0, 2e-9)], settle=0.1e-9)
+
+
+def test_frequency_rejects_missing_phases():
+    t, waves = eight_phases(400e-12, 2e-9)
+    with pytest.raises(MeasureError):
+        vc.frequencies(t, waves[:4], 0.35, [(0.0, 2e-9)])
+
+
+def test_band_bits():
+    assert vc.band_bits(5) == [1, 0, 1, 0]
+    assert vc.band_bits(15) == [1, 1, 1, 1]
+    with pytest.raises(ValueError):
+        vc.band_bits(16)
+
+
+def test_staircase_holds_each_value_over_its_span():
+    spans = vc.step_schedule(3, start=1e-9, hold=1e-9)
+    assert np.allclose(spans, [(1e-9, 2e-9), (2e-9, 3e-9), (3e-9, 4e-9)], rtol=0, atol=1e-15)
+    points = vc.staircase([0.1, 0.2, 0.3], spans)
+    times = [p[0] for p in points]
+    assert times == sorted(times)
+    assert np.interp(1.5e-9, times, [p[1] for p in points]) == pytest.approx(0.1)
+    assert np.interp(2.5e-9, times, [p[1] for p in points]) == pytest.approx(0.2)
+    assert points[-1] == pytest.approx((4e-9, 0.3))
+
+
+def test_span_position():
+    assert vc.span_position(3.5e9, 3e9, 4e9) == pytest.approx(50)
+    assert vc.span_position(3.2e9, 3e9, 4e9) == pytest.approx(20)
+    with pytest.raises(MeasureError):
+        vc.span_position(3.5e9, 4e9, 3e9)
+
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    spans = [(1.0, 2.0), (1.5, 2.6), (2.5, 3.5)]
+    assert vc.overlap_pct(spans) == (pytest.approx(10.0), 1)
+    spans = [(1.0, 2.0), (1.9, 3.0), (2.5, 3.5)]
+    assert vc.overlap_pct(spans) == (pytest.approx(10.0), 0)
+
+
+def test_overlap_of_a_gap_is_negative():
+    share, pair = vc.overlap_pct([(1.0, 2.0), (2.5, 3.5)])
+    assert share == pytest.approx(-50.0)
+    with pytest.raises(MeasureError):
+        vc.overlap_pct([(1.0, 2.0)])
+
+
+def test_mid_voltage_of_a_falling_line():
+    v = [0.15, 0.25, 0.35, 0.45, 0.55]
+    f = [4.0e9, 3.8e9, 3.6e9, 3.4e9, 3.2e9]
+    assert vc.mid_voltage(v, f) == pytest.approx(0.35)
+    f = [4.0e9, 3.9e9, 3.8e9, 3.4e9, 3.2e9]
+    assert vc.mid_voltage(v, f) == pytest.approx(0.40)
+
+
+def test_mid_voltage_rejects_a_rising_or_garbled_curve():
+    with pytest.raises(MeasureError):
+        vc.mid_voltage([0.15, 0.35, 0.55], [3e9, 3.5e9, 4e9])
+    with pytest.raises(MeasureError):
+        vc.mid_voltage([0.15, 0.35, 0.55], [4e9, np.nan, 3e9])
+    with pytest.raises(MeasureError):
+        vc.mid_voltage([0.15, 0.35], [4e9, 3.5e9, 3e9])
+
+
+def test_kvco_sign_and_size():
+    v = [0.15, 0.35, 0.39, 0.55]
+    f = [4.0e9, 3.6e9, 3.52e9, 3.2e9]
+    assert vc.kvco(v, f, 0.35, 0.04) == pytest.approx(-2e9)
+    with pytest.raises(MeasureError):
+        vc.kvco(v, f, 0.30, 0.04)

@@ -1,0 +1,7 @@
+# Short output pulses lost or clipped
+
+At Dmode 7 and FREQ = 16 the high pulse is one phase step (31 ps at 4 GHz). With a two-stage output buffer (4 and 14 fins into 20 fF) the pulse came out at 19 ps at tt and did not reach half the supply at ss, so the output showed no clock. The second stage ran at a fan-out of about 14. The buffer now has four stages (3, 8, 20 and 50 fins).
+
+Even then the adder at ss (pulse phases) gave a 24 ps pulse, although the two paths matched within 0.1 ps up to the toggles. Every output rise of the XOR is started by a falling toggle output and every fall by a rising one, and the toggle fell through a one-fin stack, so the XOR rose slowly and a short pulse was clipped before it reached full swing. A larger XOR made it worse (5 to 8 ps short), because it slowed the toggles further.
+
+Each toggle output now drives the XOR through its own 2-fin inverter, and the toggle's last stage is 3 fins up and 2 fins down. In a standalone run of the toggles, inverters, XOR and buffer the high-time error stays within 0.2 to 0.8 ps at tt for pulses of 31, 250 and 469 ps, and from -3.1 to +0.4 ps at ss.
