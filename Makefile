@@ -1,5 +1,6 @@
 # peafly
 
+SHELL   := /bin/bash
 CONFIG  := signoff/peafly.toml
 CORNER  ?= tt
 BENCHES := vco div cp loop duty switching power
@@ -20,7 +21,7 @@ unit:
 signoff:
 	@mkdir -p build
 	@echo "== signoff/pending"; cat signoff/pending
-	@set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.txt
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.txt
 	@$(PYTHON) scripts/cpu_table.py build/signoff/peafly/report.json
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
@@ -31,6 +32,9 @@ $(addprefix bench-,$(BENCHES)):
 # whole transistor loop from preset to lock, outside CI
 lock-full:
 	$(PYTHON) scripts/lock_full.py
+	$(PYTHON) scripts/plot_lock_full.py
 
+# tuning curves of every band at tt, seven control voltages a band
 plots:
-	$(PYTHON) scripts/plot_vco.py
+	PEAFLY_VCO_POINTS=7 signoff sim $(CONFIG) vco --corner tt
+	$(PYTHON) scripts/plot_vco.py build/signoff/peafly.sim.vco/spec/vco/tt/vco_curves.csv doc/plots/vco_tuning_tt.png

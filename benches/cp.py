@@ -189,10 +189,13 @@ Xl vctrl 0 lpf
     return drivers, pump
 
 
+# PFD nodes at rest
+PFD_IDLE_HIGH = ["ru", "fu", "ra", "fa", "rx1", "fx1", "ux", "dx", "bothb", "anyb", "anyr", "gb"]
+PFD_IDLE_LOW = ["rst", "ry1", "fy1", "uw", "dw", "bz1", "rz1", "any", "az1", "anyd", "gz1", "gz2"]
+
+
 def pfd_state_nodeset(vdd):
-    high = ["ru", "fu", "ra", "fa", "rx1", "fx1", "ux", "dx", "bothb", "anyb", "anyr", "gb"]
-    low = ["rst", "ry1", "fy1", "uw", "dw", "bz1", "rz1", "any", "az1", "anyd", "gz1", "gz2"]
-    parts = [f"v(xp.{n})={vdd}" for n in high] + [f"v(xp.{n})=0" for n in low]
+    parts = [f"v(xp.{n})={vdd}" for n in PFD_IDLE_HIGH] + [f"v(xp.{n})=0" for n in PFD_IDLE_LOW]
     parts += [f"v(refi)={vdd} v(fbi)={vdd} v(ref)=0 v(fb)=0 v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}"]
     return " ".join(parts)
 
@@ -313,4 +316,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    spice.bench_main(main, "cp")

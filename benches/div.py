@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from peafly import div_measure, spice                  # noqa: E402
 from peafly.measure import MeasureError, crossings     # noqa: E402
-from peafly.spice import SimulationError, figure, progress  # noqa: E402
+from peafly.spice import figure, progress  # noqa: E402
 
 RATIOS = list(range(8, 17))
 GROUPS = [[8, 11, 14], [9, 12, 15], [10, 13, 16]]
@@ -270,8 +270,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, SimulationError) as error:
-        print(f"div bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "div")

@@ -1,6 +1,5 @@
 # Adder duty cycle under mismatch
 
-import resource
 import sys
 from pathlib import Path
 
@@ -185,13 +184,6 @@ def main():
         spice.figure(f"dmode{dmode}_mean_pct", 100 * mean)
         spice.figure(f"dmode{dmode}_sigma_pct", 100 * sigma)
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.progress(f"ngspice CPU time {used.ru_utime + used.ru_stime:.0f} s")
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        spice.progress(f"failed: {error}")
-        sys.exit(1)
+    spice.bench_main(main, "duty")

@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.cp import PFD_IDLE_HIGH, PFD_IDLE_LOW     # noqa: E402
 from model import loop as linear                      # noqa: E402
 from peafly import measure, spice, vco_char            # noqa: E402
 from peafly.spice import figure, progress              # noqa: E402
@@ -17,7 +18,6 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 RATIO = {"tt": 12, "ss": 12, "ff": 12}
 STEP = 100e-12          # phase error at the start of the settling run
-KICK = 10e-12           # reference step of the transistor run
 TRANSISTOR_CYCLES = 10
 EDGE = 15e-12
 
@@ -28,6 +28,21 @@ def bits(value, width):
 
 def logic_sources(names, values, vdd):
     return "\n".join(f"V{n} {n} 0 {vdd if v else 0}" for n, v in zip(names, values))
+
+
+def held_sources(levels):
+    """Initial conditions of the nodes that sources drive. With uic, a capacitor from a bias
+    line to vdd otherwise starts as if vdd were at 0 V, and the bias and the pump's
+    replica loop are kicked far off their rest point."""
+    return " ".join(f"v({node})={value:.6g}" for node, value in levels.items())
+
+
+def pfd_idle(vdd, prefix):
+    """PFD nodes and outputs at rest, so a uic start does not begin inside a reset."""
+    levels = {f"{prefix}xpfd.{n}": vdd for n in PFD_IDLE_HIGH}
+    levels.update({f"{prefix}xpfd.{n}": 0 for n in PFD_IDLE_LOW})
+    levels.update({f"{prefix}up": 0, f"{prefix}dn": 0, f"{prefix}upb": vdd, f"{prefix}dnb": vdd})
+    return levels
 
 
 def ref_pwl(edges, vdd, stop):
@@ -70,8 +85,11 @@ def settling_run(cfg, band, n, code, coef, vset, duration):
     phase0 = n - f_vset * (first + STEP)
     refs = first + T_REF * np.arange(int(duration / T_REF) + 2)
     stop = refs[-1] + T_REF / 4
-    rest = pump_operating_point(cfg, vset, code)
+    rest = pump_operating_point(cfg, vset, code, enabled=False)
     held = " ".join(f"v({name})={value:.6g}" for name, value in rest.items())
+    sources = {"vdd": vdd, "enable": vdd, "guard": 0, "preset": vdd, "pump_en": 0,
+               "refs": 0, "ref": 0, **pfd_idle(vdd, "")}
+    sources.update({f"icp{i}": vdd * b for i, b in enumerate(bits(code, 5))})
     body = f"""
 .include {ROOT / 'benches' / 'behavioural.spice'}
 Vdd vdd 0 {{vdd}}
@@ -90,6 +108,7 @@ Vpump pump_en 0 PWL(0 0 {release} 0 {release + EDGE} {vdd})
 {logic_sources([f'icp{i}' for i in range(5)], bits(code, 5), vdd)}
 * start the bias and pump at rest, as the transistor runs do
 .ic v(xosc.excess)={phase0} v(vctrl)={vset} v(xlpf.mid)={vset} {held}
+.ic {held_sources(sources)}
 .option method=trap reltol=1e-4 minbreak=1e-14
 .tran 1p {stop:.6e} 0 5p uic
 .control
@@ -163,6 +182,11 @@ def transistor_deck(cfg, band, n, code, vstart, refs, stop, name, preset_until=N
     guard = vdd if in_lock else 0
     rest = pump_operating_point(cfg, vstart, code, enabled=in_lock)
     held = " ".join(f"v(xloop.{name})={value:.6g}" for name, value in rest.items())
+    sources = {"vdd": vdd, "enable": vdd, "guard": guard, "preset": 0 if in_lock else vdd,
+               "pump_en": vdd if in_lock else 0, "restart": vdd, "refs": 0, "ref": 0,
+               **pfd_idle(vdd, "xloop.")}
+    for prefix, value, width in (("b", band, 4), ("n", n, 5), ("icp", code, 5)):
+        sources.update({f"{prefix}{i}": vdd * b for i, b in enumerate(bits(value, width))})
     release = 0.5e-9
     pump_on = refs[0] + 0.4e-9
     if in_lock:
@@ -189,21 +213,22 @@ Vrestart restart 0 PWL(0 {vdd} {release} {vdd} {release + EDGE} 0)
 * start the bias and pump at rest and the ring off balance
 .ic v(vctrl)={vstart} v(xloop.xlpf.mid)={vstart} {held}
 .ic v(xloop.xvco.ring0)=0 v(xloop.xvco.ring4)={vdd}
+.ic {held_sources(sources)}
 .option method=trap minbreak=1e-14
 .tran 1p {stop:.6e} 0 2p uic
 .control
 set wr_singlescale
 run
-wrdata loop.txt v(ref) v(fb) v(vctrl) v(xloop.ph0)
+wrdata loop.txt v(ref) v(fb) v(vctrl) v(xloop.ph0) v(xloop.xlpf.mid)
 {spice.end_marker()}
 .endc
 """
     folder = spice.run(name, "Loop on transistors from lock", body, cfg, stop_time=stop)
-    return spice.read_wrdata(folder / "loop.txt", ["ref", "fb", "vctrl", "ph0"])
+    return spice.read_wrdata(folder / "loop.txt", ["ref", "fb", "vctrl", "ph0", "mid"])
 
 
 def transistor_run(cfg, band, n, code, vlock, offset):
-    """Ten reference cycles on transistors, started in lock, with a reference step."""
+    """Ten reference cycles on transistors, started on the settled control voltage."""
     vdd = cfg["vdd"]
     start = 1.0e-9
     # find the first divided edge after the restart with one reference edge
@@ -213,10 +238,9 @@ def transistor_run(cfg, band, n, code, vlock, offset):
     fb = fb[fb > start]
     if fb.size == 0:
         raise measure.MeasureError("no divided edge after the restart")
-    # place the compared reference edges on the divided edges, less the locked offset
-    steady = fb[0] - offset + T_REF * np.arange(TRANSISTOR_CYCLES + 1)
-    kicked = steady - KICK * (np.arange(steady.size) >= TRANSISTOR_CYCLES - 3)
-    refs = np.concatenate([[start], kicked])
+    # place the compared reference edges on the divided edges, less the settled offset
+    compared = fb[0] - offset + T_REF * np.arange(TRANSISTOR_CYCLES + 1)
+    refs = np.concatenate([[start], compared])
     stop = refs[-1] + T_REF / 2
     wave = transistor_deck(cfg, band, n, code, vlock, refs, stop, "transistors")
     return wave, refs
@@ -264,16 +288,18 @@ def main():
     for a, b in zip(fb_used, fb_used[1:]):
         cycles = np.count_nonzero((ph0 > a) & (ph0 <= b))
         count_errors += int(cycles != n)
-    # a reference edge moved earlier makes fb late, so UP pulses must pull vctrl down
-    kick_at = compared[TRANSISTOR_CYCLES - 3]
-    before = np.interp(kick_at - 0.2e-9, t, wave["vctrl"])
-    after = np.interp(kick_at + 3 * T_REF - 0.2e-9, t, wave["vctrl"])
-    sign_ok = int(after < before)
+    # charge into the filter from half a period before each compared edge to half after it
+    begin, end = compared - T_REF / 2, np.minimum(compared + T_REF / 2, t[-1])
+    steps = sum(c * (np.interp(end, t, wave[node]) - np.interp(begin, t, wave[node]))
+                for c, node in ((5.0e-12, "mid"), (0.17e-12, "vctrl")))
+    sign_ok, judged = measure.correction_sign(tran_errors, steps)
+    sign_ok = int(sign_ok)
     tran_locked = measure.locked_cycles(tran_errors)
-    steady = ph0[(ph0 > compared[0]) & (ph0 < kick_at)]
+    steady = ph0[ph0 > compared[0]]
     spur = measure.spur_dbc(steady, F_REF)
     progress(f"transistor run: errors {np.round(tran_errors*1e12, 1).tolist()} ps, "
-             f"count errors {count_errors}, vctrl {before:.4f} -> {after:.4f} V after the step")
+             f"count errors {count_errors}, filter step against the error in all {judged} "
+             f"cycles above 5 ps: {bool(sign_ok)}")
 
     locked = settled if (count_errors == 0 and sign_ok) else 0
     figure("locked_cycles", locked)
@@ -284,12 +310,7 @@ def main():
     figure("spur_dbc", spur)
     figure("band", band)
     figure("icp_code", code)
-    figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, ValueError) as err:
-        print(f"loop bench failed: {err}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "loop")

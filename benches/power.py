@@ -72,12 +72,7 @@ wrdata power.txt i(Vdd) v(clk_out) v(xip.ph0)
     figure("total_mw", current * vdd * 1e3)
     figure("vco_ghz", f_vco / 1e9)
     figure("out_ghz", f_out / 1e9)
-    figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, ValueError) as err:
-        print(f"power bench failed: {err}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "power")

@@ -1,6 +1,5 @@
 # Adder frequency and duty switching
 
-import resource
 import sys
 from pathlib import Path
 
@@ -192,13 +191,6 @@ def main():
     spice.figure("runts", sum(r for _, r in loads))
     spice.figure("rstb_failures", failures)
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.progress(f"ngspice CPU time {used.ru_utime + used.ru_stime:.0f} s")
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        spice.progress(f"failed: {error}")
-        sys.exit(1)
+    spice.bench_main(main, "switching")

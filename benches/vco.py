@@ -2,7 +2,6 @@
 
 import csv
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -70,13 +69,6 @@ def main():
         spice.figure(f"band{band}_vset_pos_pct", vco_char.span_position(f, low, high))
         spice.figure(f"band{band}_vmid_v", mid)
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.progress(f"ngspice CPU time {used.ru_utime + used.ru_stime:.0f} s")
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "vco")

@@ -74,8 +74,8 @@ Severity *serious* means that, as first written, the plan fails a binding row or
    * - R1
      - Lowering FREQ right after an A edge (64 to 16) leaves path B on its old schedule. B misses its falling edge and the XOR output stays inverted, and 30 to 16 leaves a low pulse of one Δ.
      - serious
-     - Path B is no longer an independent accumulator. It is loaded from path A's state at every A edge, H·Δ after it, and new words take effect at an A edge.
-     - The switching bench loads 64 to 16 and 30 to 16 and counts runts.
+     - Path B is no longer an independent accumulator. In the cycle before each A edge one shared adder loads B from A's select plus H, and the new words are taken at that commit, so the period that starts at that A edge uses the new FREQ and H and the running period ends with the old ones.
+     - The switching bench loads 16 to 64 to 16 and 16 to 30 to 16, with 64 to 16 right after an A edge, and counts cycles and runts.
    * - R2
      - The search keeps the highest band whose frequency at vset is below the target, which can be a band that tops out below the target although the next band up would lock. This holds at 30 % overlap too.
      - serious
@@ -94,10 +94,15 @@ Severity *serious* means that, as first written, the plan fails a binding row or
    * - R5
      - The adder's two paths can leave reset one VCO cycle apart and stay there, so the output shows only glitches.
      - serious
-     - The release of rstb is synchronised inside the adder, and path B runs from path A's state, so the paths cannot drift apart.
-     - The switching bench sweeps the release of rstb across one VCO period.
+     - The release of rstb passes a two-flop synchroniser on the adder's own clock, and path B is loaded from path A's state, so the paths cannot drift apart.
+     - The switching bench releases rstb at 0, 2, 4 and 6 phase steps after ph3 and checks the period and duty that follow (``rstb_failures``).
    * - R6
      - A reference loss during the search resumes with an unfinished band code and a pump code that SETTLE never loaded.
      - serious
      - Held codes are resumed only when HOLD was entered from LOCKED. From any other state the controller returns to PRESET after four good edges.
      - Not built yet: a logic case that stops the reference during SEARCH (pending ``controller``).
+   * - A1
+     - The plan's path mux moves its select by at most two phases while the old and new phases are at the same level. The built adder instead gates each phase through its own enable latch and merges the eight gated phases, so a path fires on one edge of the selected phase in the enabled VCO cycle.
+     - change
+     - The change removes the select-move timing of the plan. Its own timing windows are given in the adder's design notes.
+     - Not reviewed yet by reviewers outside the design (pending ``adder-review``). The duty and switching benches run it at every corner.

@@ -154,3 +154,22 @@ def settle_cycles(rises, load_time, new_period, tolerance):
         raise MeasureError("the new period never holds")
     bad = np.nonzero(~good)[0]
     return 0 if bad.size == 0 else int(bad[-1]) + 1
+
+
+def correction_sign(errors, charge_steps, threshold=5e-12):
+    """Whether the charge that the pump puts on the filter at each edge opposes its phase
+    error, over the edges whose error exceeds the threshold; returns (all right, edges judged).
+
+    A late divided edge (positive error) needs UP, which lowers vctrl, so the filter's charge
+    must fall at that edge, and rise at an early one."""
+    e = np.asarray(errors, dtype=float)
+    d = np.asarray(charge_steps, dtype=float)
+    if e.shape != d.shape or e.size == 0:
+        raise MeasureError("phase errors and filter steps differ in length")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(d))):
+        raise MeasureError("phase error or filter step holds NaN")
+    judged = np.abs(e) > threshold
+    if np.count_nonzero(judged) < 3:
+        raise MeasureError("fewer than three cycles with an error to judge the correction by")
+    right = np.sign(d[judged]) == -np.sign(e[judged])
+    return bool(right.all()), int(np.count_nonzero(judged))

@@ -142,3 +142,14 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def bench_main(main, name):
+    """Run a bench's main, print its CPU time as cpu_s, and exit 1 on any failure."""
+    try:
+        code = main()
+    except Exception as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    figure("cpu_s", cpu_seconds())
+    sys.exit(code or 0)

@@ -7,7 +7,6 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt   # noqa: E402
-import numpy as np                # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -45,13 +44,18 @@ def plot(settle, transistors, vdd, path):
 
 
 def main():
-    code = subprocess.call(["signoff", "sim", "signoff/peafly.toml", "loop", "--corner", "tt"],
-                           cwd=ROOT)
-    if code:
-        return code
+    # plot an existing run folder when one is given, else run the loop bench first
+    if len(sys.argv) > 1:
+        run = Path(sys.argv[1])
+    else:
+        run = RUN
+        code = subprocess.call(["signoff", "sim", "signoff/peafly.toml", "loop", "--corner", "tt"],
+                               cwd=ROOT)
+        if code:
+            return code
     vdd = 0.7
-    settle = spice.read_wrdata(RUN / "settle" / "settle.txt", ["ref", "fb", "vctrl"])
-    transistors = spice.read_wrdata(RUN / "transistors" / "loop.txt", ["ref", "fb", "vctrl", "ph0"])
+    settle = spice.read_wrdata(run / "settle" / "settle.txt", ["ref", "fb", "vctrl"])
+    transistors = spice.read_wrdata(run / "transistors" / "loop.txt", ["ref", "fb", "vctrl", "ph0"])
     plot(settle, transistors, vdd, PLOT)
     return 0
 

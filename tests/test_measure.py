@@ -110,3 +110,19 @@ def test_missing_inputs_fail():
         m.locked_cycles([])
     with pytest.raises(m.MeasureError):
         m.crossings([0, 1], [0, 1], 0.35, edge="up")
+
+
+def test_correction_sign_in_both_directions():
+    late = np.array([30, 20, 12, 7, 3]) * 1e-12
+    assert m.correction_sign(late, -np.array([5, 3, 2, 1, 0.1]) * 1e-3) == (True, 4)
+    assert m.correction_sign(-late, np.array([5, 3, 2, 1, 0.1]) * 1e-3) == (True, 4)
+    assert m.correction_sign(late, np.array([5, 3, 2, 1, 0.1]) * 1e-3)[0] is False
+    assert m.correction_sign(-late, -np.array([5, 3, 2, 1, 0.1]) * 1e-3)[0] is False
+    mixed = np.array([-19, -9, 6, 8, 2]) * 1e-12
+    assert m.correction_sign(mixed, np.array([1, 1, -1, -1, 1]) * 1e-3) == (True, 4)
+    with pytest.raises(m.MeasureError):
+        m.correction_sign([1e-12, 2e-12, 30e-12], [1e-3, 1e-3, -1e-3])
+    with pytest.raises(m.MeasureError):
+        m.correction_sign([30e-12, np.nan, 30e-12, 30e-12], [-1e-3] * 4)
+    with pytest.raises(m.MeasureError):
+        m.correction_sign([30e-12] * 4, [-1e-3] * 3)

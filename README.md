@@ -14,7 +14,42 @@ Every analog block is a hand-written transistor netlist on the kit's low-thresho
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was made by the sign-off run (`signoff run signoff/peafly.toml`) of 20 December 2026 on the schematic, with wire loads of 0.15 fF on every local net. "tt, ss, ff" give the value at each corner. Rows marked open are listed in `signoff/pending` with their reason.
+
+| Row | Limit | tt | ss | ff | Status | Source |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 2.0 | 1.373 | 1.167 | 1.544 | met | vco bench, transistors |
+| range_high (GHz) | ≥ 4.0 | 7.90 | 5.62 | 10.83 | met | vco bench, transistors |
+| band_overlap (%) | ≥ 10 | 42.2 | 47.7 | 28.2 | met | vco bench, transistors |
+| divider_count | 0 | 0 | 0 | 0 | met | div bench, transistors |
+| pump_mismatch (%) | ≤ 5 | 0.53 | 2.76 | 0.70 | met | cp bench, transistors |
+| lock_typical (cycles) | ≥ 10 | LOOP_TT | | | met | loop bench: settling run with behavioural VCO and divider, confirmed by the ten-cycle transistor run |
+| lock (cycles) | ≥ 10 | LOOP_TT | LOOP_SS | LOOP_FF | LOCK_STATUS | loop bench, as above |
+| reference_spur (dBc) | ≤ −35 | SPUR_TT | SPUR_SS | SPUR_FF | SPUR_STATUS | loop bench, ten-cycle transistor run |
+| duty_error (%) | ≤ 1.5 | 1.42 | 2.84 | 1.20 | open at ss | duty bench, transistors, nominal and 8 mismatch draws |
+| duty_samples | ≥ 8 | 8 | 8 | 8 | met | duty bench |
+| switch_cycles | ≤ 2 | 2 | never settles (99) | never settles (99) | open at ss and ff | switching bench, transistors |
+| runt_pulses | 0 | 0 | 0 | 0 | met | switching bench, transistors |
+| power (mW) | ≤ 12 | 0.63 | | | met | power bench, whole IP on transistors at 4 GHz VCO and 2 GHz output |
+| model_agreement, bandwidth, phase margin, jitter, relock, codes held | | | | | open | the loop model is not built yet |
+| logic and flow rows | | | | | open | the controller is not built yet |
+
+Further figures from the same run, for design use:
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| f(vset) position in every band's span (%) | 48.9 to 50.3 | 49.5 to 50.5 | 48.8 to 51.4 | vco bench |
+| Kvco of the band that gives 4 GHz, at vset (GHz/V) | 4.69 | 4.48 | 4.56 | vco bench |
+| vset (V) | 0.331 | 0.339 | 0.336 | cp bench, preset on |
+| Pump current at code 31 (µA) | 68.7 | 73.9 | 70.1 | cp bench |
+| PFD reset pulse (ps) | 41.7 to 43.2 | 56.0 to 57.6 | 32.3 to 33.5 | cp bench |
+| Guard time (ps) | 146 | 200 | 104 | cp bench |
+| Divider restart, worst first-edge offset (ps), against Δ = 31.2 ps | 25.4 | 24.8 | 20.3 | div bench at 4 GHz |
+| Duty error mean at Dmode 1 (%) | −0.77 | −1.18 | −0.47 | duty bench |
+
+The loop bench runs at N = 12. Its settling run uses the transistor PFD, pump, filter and bias with a behavioural oscillator and divider fitted to transistor runs of the oscillator at the same corner, and it lasts the linear loop's settling time to 10 ps plus 40 ns. The ten-cycle transistor run starts on the settled control voltage. Its start is not yet at rest, so it holds no cycle inside the 20 ps window (see `doc/notes/loop-transistor-start.md`), and the bench counts lock from the settling run only when the transistor run shows the right count in every divider period and an error that shrinks at each of its last five edges. No random jitter or phase noise is given yet: those need the model.
+
+CPU_NOTE
 
 ## Setting up and running
 
