@@ -55,7 +55,7 @@ def main():
             return code
     vdd = 0.7
     settle = spice.read_wrdata(run / "settle" / "settle.txt", ["ref", "fb", "vctrl"])
-    transistors = spice.read_wrdata(run / "transistors" / "loop.txt", ["ref", "fb", "vctrl", "ph0"])
+    transistors = spice.read_wrdata(run / "transistors" / "loop.txt", ["ref", "fb", "vctrl", "ph0", "mid"])
     plot(settle, transistors, vdd, PLOT)
     return 0
 

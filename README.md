@@ -23,9 +23,9 @@ Every figure below was made by the sign-off run (`signoff run signoff/peafly.tom
 | band_overlap (%) | ≥ 10 | 42.2 | 47.7 | 28.2 | met | vco bench, transistors |
 | divider_count | 0 | 0 | 0 | 0 | met | div bench, transistors |
 | pump_mismatch (%) | ≤ 5 | 0.53 | 2.76 | 0.70 | met | cp bench, transistors |
-| lock_typical (cycles) | ≥ 10 | LOOP_TT | | | met | loop bench: settling run with behavioural VCO and divider, confirmed by the ten-cycle transistor run |
-| lock (cycles) | ≥ 10 | LOOP_TT | LOOP_SS | LOOP_FF | LOCK_STATUS | loop bench, as above |
-| reference_spur (dBc) | ≤ −35 | SPUR_TT | SPUR_SS | SPUR_FF | SPUR_STATUS | loop bench, ten-cycle transistor run |
+| lock_typical (cycles) | ≥ 10 | 14 | | | met | loop bench: settling run with behavioural VCO and divider, confirmed by the ten-cycle transistor run |
+| lock (cycles) | ≥ 10 | 14 | no value | no value | open at ss and ff | loop bench, as above (see below) |
+| reference_spur (dBc) | ≤ −35 | −47.5 | no value | no value | open at ss and ff | loop bench, ten-cycle transistor run |
 | duty_error (%) | ≤ 1.5 | 1.42 | 2.84 | 1.20 | open at ss | duty bench, transistors, nominal and 8 mismatch draws |
 | duty_samples | ≥ 8 | 8 | 8 | 8 | met | duty bench |
 | switch_cycles | ≤ 2 | 2 | never settles (99) | never settles (99) | open at ss and ff | switching bench, transistors |
@@ -47,9 +47,9 @@ Further figures from the same run, for design use:
 | Divider restart, worst first-edge offset (ps), against Δ = 31.2 ps | 25.4 | 24.8 | 20.3 | div bench at 4 GHz |
 | Duty error mean at Dmode 1 (%) | −0.77 | −1.18 | −0.47 | duty bench |
 
-The loop bench runs at N = 12. Its settling run uses the transistor PFD, pump, filter and bias with a behavioural oscillator and divider fitted to transistor runs of the oscillator at the same corner, and it lasts the linear loop's settling time to 10 ps plus 40 ns. The ten-cycle transistor run starts on the settled control voltage. Its start is not yet at rest, so it holds no cycle inside the 20 ps window (see `doc/notes/loop-transistor-start.md`), and the bench counts lock from the settling run only when the transistor run shows the right count in every divider period and an error that shrinks at each of its last five edges. No random jitter or phase noise is given yet: those need the model.
+The loop bench runs at N = 12. Its settling run uses the transistor PFD, pump, filter and bias with a behavioural oscillator and divider fitted to transistor runs of the oscillator at the same corner, and it lasts the linear loop's settling time to 10 ps plus 40 ns. The ten-cycle transistor run starts on the settled control voltage. At tt the transistor VCO runs slightly fast against the fitted model, so fb drifts early to 45 ps before the loop turns it, and the run holds no cycle inside the 20 ps window (see `doc/notes/loop-transistor-start.md`). The bench counts lock from the settling run only when the transistor run shows the right count in every divider period and, at every edge with more than 5 ps of error, pump charge of the sign that reduces it. At ss the transistor run stays within 5 ps, so that sign cannot be judged and the bench fails by rule. At ff the settling run stops with an ngspice time-step collapse at a reference edge. No random jitter or phase noise is given yet: those need the model.
 
-CPU_NOTE
+The last CI run (`.ci/run` on a clean clone, 20 December 2026) took 29 minutes of wall time on 8 cores and 219 CPU-minutes in all. The benches' own CPU times were 200.6 minutes: duty 114, switching 39, loop 16 (tt only, the other corners failed early), div 12, vco 9, power 9 and cp 1.4. That is over the plan's budget of about 195, because the adder has about twice its planned devices, and on a 2-core machine CI would take about 110 minutes.
 
 ## Setting up and running
 
