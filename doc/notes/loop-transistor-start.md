@@ -1,7 +1,7 @@
 # Start of the ten-cycle transistor run
 
-The ten reference cycles on transistors are meant to start in lock: vctrl at the settled value of the settling run, the bias and pump at rest, and the reference placed on the divider's first edge less the settled offset. A DC operating point of the whole loop does not converge (the PFD and divider latches and the bias have several solutions, and gmin and source stepping fail), so the run starts with `uic` from the node voltages of the bias and pump at rest.
+The ten reference cycles on transistors start on the settled control voltage of the settling run, with the bias and pump at the rest state that a 250 ns run of those two blocks alone reaches, and with the reference placed on the divider's first edge less the settled offset. A DC operating point of the whole loop does not converge (the PFD and divider latches and the bias have several solutions, and gmin and source stepping fail), so the run starts with `uic`.
 
-That start is not at rest. With `uic` the capacitors that sit between a bias line and the supply (1 pF on vbp) do not start at the voltages that the node list gives, and the replica loop and the dump buffer are kicked off their rest point. In the run at tt the dump node then falls by about 26 mV/ns, vctrl is pulled down by about 10 mV in the first 14 ns, and fb runs early by up to 160 ps before the loop pulls it back. The same start in a deck of the bias and pump alone shows the same drift, while a start from their DC operating point stays put.
+The first such runs were not at rest. With `uic`, a capacitor from a bias line to vdd (1 pF on vbp) started as if vdd were at 0 V, because only the bias and pump nodes had initial conditions. vbp jumped to 1.1 V, the replica loop and the dump buffer were kicked off their rest point, the dump node fell by about 26 mV/ns and fb ran early by up to 160 ps at tt. The same start of the bias and pump alone showed the same drift, and a start from their DC point did not.
 
-Not fixed yet. The run still shows the right count in every fb period and an error that shrinks at every one of its last five edges, which the bench reports as the correction of the right sign, but it holds no cycle inside the 20 ps window (tran_locked_cycles = 0). A start from a DC point of the pump with the digital blocks held by initial conditions is the next thing to try.
+The decks now give initial conditions to every node that a source drives (vdd, the enables and every code bit) and to the PFD's nodes at rest, and the dump node holds within 1 mV. At tt the transistor VCO still runs slightly fast against the fitted model, so fb drifts early to 45 ps before the loop turns it, and the run holds no cycle inside the 20 ps window. At ss it stays within 5 ps from the start. Seen in the loop bench and in decks of the bias and pump alone at tt.
