@@ -86,7 +86,7 @@ def settling_run(cfg, band, n, code, coef, vset, duration):
     refs = first + T_REF * np.arange(int(duration / T_REF) + 2)
     stop = refs[-1] + T_REF / 4
     rest = pump_operating_point(cfg, vset, code, enabled=False)
-    held = " ".join(f"v({name})={value:.6g}" for name, value in rest.items())
+    held = held_sources(rest)
     sources = {"vdd": vdd, "enable": vdd, "guard": 0, "preset": vdd, "pump_en": 0,
                "refs": 0, "ref": 0, **pfd_idle(vdd, "")}
     sources.update({f"icp{i}": vdd * b for i, b in enumerate(bits(code, 5))})
@@ -181,7 +181,7 @@ def transistor_deck(cfg, band, n, code, vstart, refs, stop, name, preset_until=N
     in_lock = preset_until is None
     guard = vdd if in_lock else 0
     rest = pump_operating_point(cfg, vstart, code, enabled=in_lock)
-    held = " ".join(f"v(xloop.{name})={value:.6g}" for name, value in rest.items())
+    held = held_sources({f"xloop.{name}": value for name, value in rest.items()})
     sources = {"vdd": vdd, "enable": vdd, "guard": guard, "preset": 0 if in_lock else vdd,
                "pump_en": vdd if in_lock else 0, "restart": vdd, "refs": 0, "ref": 0,
                **pfd_idle(vdd, "xloop.")}
@@ -291,7 +291,7 @@ def main():
     # charge into the filter from half a period before each compared edge to half after it
     begin, end = compared - T_REF / 2, np.minimum(compared + T_REF / 2, t[-1])
     steps = sum(c * (np.interp(end, t, wave[node]) - np.interp(begin, t, wave[node]))
-                for c, node in ((5.0e-12, "mid"), (0.17e-12, "vctrl")))
+                for c, node in ((linear.Loop.c1, "mid"), (linear.Loop.c2, "vctrl")))
     sign_ok, judged = measure.correction_sign(tran_errors, steps)
     sign_ok = int(sign_ok)
     tran_locked = measure.locked_cycles(tran_errors)
