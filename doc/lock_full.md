@@ -1,19 +1,39 @@
 # Whole-transistor lock at tt
 
-`make lock-full` runs the loop deck (`ip/peafly_loop.spice`, bias, pump, filter, VCO, divider and PFD, with the adder's input stages as loads) on transistors at tt, from preset codes and vset, with the guard low and the reference 100 ps ahead of the divider's first edge, for the linear loop's settling time to 10 ps plus 40 ns. It writes `build/lock_full/result.json` and the plot `doc/plots/lock_full_tt.png`.
+`make lock-full` runs the loop deck (`ip/peafly_loop.spice`: bias, pump, filter, VCO, divider and PFD, with the adder's input stages as loads) on transistors at tt. It starts from preset codes with vctrl at vset, the guard low and the reference 100 ps ahead of the divider's first edge, and runs for the linear loop's settling time to 10 ps plus 40 ns. It writes `build/lock_full/result.json` and the plot `doc/plots/lock_full_tt.png`.
 
-## Status
+![Whole-transistor lock at tt](plots/lock_full_tt.png)
 
-The run has not been completed yet, so no lock result and no lock-full plot exist. What was run:
+## Result
 
-| Item | Value | Source |
-|---|---|---|
-| Devices in the loop deck | 596 | counted from the netlists by `scripts/lock_full.py` |
-| Band, pump code, ratio | 9, 7, N = 12 | found by the script at tt |
-| Run length | 373 ns | linear loop's settling time to 10 ps (333 ns) plus 40 ns |
-| CPU per simulated ns | 8 to 12.5 s | transistor loop decks of 8 and 14 ns at tt, one ngspice thread, on an idle machine |
-| Estimated CPU of the whole run | 50 to 78 minutes | the two lines above |
-| First attempt | stopped | it started the pump from a state that was not at rest (see `doc/notes/loop-transistor-start.md`) |
-| Second attempt | stopped at 108 ns of 373 ns | run at low priority beside the sign-off run, so it did not finish within the working session |
+The run of 20 December 2026 on the schematic at tt locked. These figures come from that run's `result.json` and its saved waveforms.
 
-Because the estimated CPU time is well over 30 minutes a corner, the loop bench uses the two-run form: the settling run with the behavioural oscillator and divider fitted to transistor runs at the same corner, then ten reference cycles on transistors alone.
+| Item | Value |
+|---|---|
+| Devices in the loop deck | 596 |
+| Band, pump code, ratio | 9, 7, N = 12 |
+| Simulated time | 379 ns (333 ns of linear settling time to 10 ps, plus 40 ns) |
+| CPU time | 55.4 minutes, one ngspice thread |
+| Phase error at the first compared edge | 357 ps (fb late) |
+| Largest phase error | 676 ps, at the seventh edge |
+| Phase error stays inside ±20 ps from | 269 ns |
+| Phase error stays inside ±10 ps from | 313 ns |
+| Locked edges at the end (±20 ps) | 28 |
+| Phase error at the last edge | 3.7 ps |
+| vctrl over the last four reference periods | 0.2784 V |
+
+The first error is larger than the 100 ps step because vset puts band 9 at 2.859 GHz, 4.7 % below the 3 GHz target, so the error grows until vctrl has moved. The error then falls without overshoot. The slow tail comes from the filter zero (17.5 kΩ with 5 pF, 87.5 ns), as in the linear loop, whose settling time to 10 ps (333 ns) is within 7 % of the 313 ns seen here.
+
+The settled vctrl agrees with the 0.2785 V at which the VCO bench's search measured 2.999 GHz in band 9. The cubic fit of the band over six points, which the older settling run used, put lock at 0.275 V.
+
+## What it means for CI
+
+At 55 CPU-minutes for one corner, the whole-transistor run is well over the 30 minutes a corner that CI allows. The loop bench therefore uses the two-run form at every corner: the settling run with the behavioural oscillator and divider fitted to transistor runs at the same corner, then ten reference cycles on transistors alone, started in lock. `make lock-full` stays a make target outside CI.
+
+## Earlier attempts
+
+| Attempt | Outcome |
+|---|---|
+| First | stopped, because the pump started from a state that was not at rest (see `doc/notes/loop-transistor-start.md`) |
+| Second | stopped at 108 ns, because it ran at low priority beside a sign-off run and the working session ended |
+| Third | completed, with the result above |
