@@ -13,15 +13,26 @@ from peafly.measure import crossings
 VCO_HZ = 4.0e9
 FREQ = 16
 SEEDS = range(1, 9)
-RELEASE = 1.6e-9
-HOLD = 1.0e-9
-FIRST_LOAD = 1.5e-9
-TAIL = 1.75e-9
+RELEASE = 1.0e-9
 EDGE = 15e-12
 SOURCE_OHMS = 200
 LOAD_FARADS = 20e-15
-MAX_STEP = 2e-12
 WORD_LEAD = 0.25e-9
+
+# A 3 ps step moves the duty error of a draw by at most 0.04 % of the period against 2 ps,
+# and saves a fifth of the CPU time.
+MAX_STEP = 3e-12
+
+# Loads go 37 phase steps after the release and then every two output periods. At FREQ 16
+# a load is taken at the ph3 edge that ends an A cycle, and from 35 to 39 steps every
+# release phase gives each Dmode exactly two periods with the words held until the ack,
+# so no phase run is needed.
+FIRST_LOAD_STEPS = 37
+HOLD_STEPS = 2 * FREQ
+CYCLES_PER_DMODE = 2
+
+# the first A edge comes at least 21 steps after the release
+FIRST_EDGE_STEPS = 20
 
 
 def pwl(points):
@@ -74,7 +85,8 @@ def stimulus(vdd, releases, loads, start=(FREQ, 0), low_time=0.75e-9):
     return lines
 
 
-def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start=(FREQ, 0)):
+def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start=(FREQ, 0),
+              max_step=MAX_STEP):
     """VCO, adder and output buffer from a supply ramp; the VCO is set by band and vctrl."""
     vdd = cfg["vdd"]
     phases = " ".join(f"ph{k}" for k in range(8))
@@ -116,7 +128,7 @@ def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start
         "",
         *stimulus(vdd, releases, loads, start),
         "",
-        f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g}",
+        f".tran 1p {stop:.6g} 0 {max_step:.3g}",
         ".control",
         "set wr_singlescale",
         "run",
@@ -127,24 +139,32 @@ def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start
     return "\n".join(lines)
 
 
-def dmode_loads(release=RELEASE, hold=HOLD):
-    """Dmode 1 to 7 in turn at FREQ 16, each held for two output periods; Dmode 0 runs from reset."""
-    return [(release + FIRST_LOAD + (dmode - 1) * hold, FREQ, dmode) for dmode in range(1, 8)]
+def dmode_schedule(step, release=RELEASE):
+    """Load times of Dmode 1 to 7 at FREQ 16 and the stop time, for a phase step in seconds."""
+    lead = WORD_LEAD * fa_measure.PHASES * VCO_HZ
+    offsets, latest = fa_measure.dmode_sweep(FIRST_LOAD_STEPS, HOLD_STEPS, FREQ, CYCLES_PER_DMODE, lead)
+    loads = [(release + o * step, FREQ, d + 1) for d, o in enumerate(offsets)]
+
+    # the output rises two to three steps after its A edge
+    return loads, release + (latest + 6) * step
 
 
 def run_draw(cfg, band, vctrl, seed):
-    """One transient through Dmode 0 to 7; the duty error of each Dmode as a fraction of the period."""
-    name = "nominal" if seed is None else f"seed{seed}"
+    """One transient through Dmode 0 to 7 with one mismatch draw; the duty error of each
+    Dmode as a fraction of the period, averaged over its two periods."""
+    name = f"seed{seed}"
     folder = Path(cfg["dir"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    draw = dict(cfg)
-    if seed is not None:
-        text = Path(cfg["netlist"]).read_text()
-        netlist = folder / "netlist_mismatch.spice"
-        netlist.write_text(mismatch.with_mismatch(text, seed))
-        draw["netlist"] = netlist
-    loads = dmode_loads()
-    stop = loads[-1][0] + TAIL
+    text = Path(cfg["netlist"]).read_text()
+    netlist = folder / "netlist_mismatch.spice"
+    netlist.write_text(mismatch.with_mismatch(text, seed))
+    draw = dict(cfg, netlist=netlist)
+
+    # Time the loads from this draw's own VCO. Mismatch moves it by up to 3 % at the
+    # nominal control voltage, which over the sweep is more than the 2-step margin.
+    vco_hz = vco_char.measure(draw, band, [vctrl], folder / "vco")[0]
+    step = 1 / (fa_measure.PHASES * vco_hz)
+    loads, stop = dmode_schedule(step)
     title = f"Adder duty at FREQ {FREQ}, Dmode 0 to 7, {name}"
     body = deck_body(cfg, band, vctrl, [RELEASE], loads, stop)
     where = spice.run(name, title, body, draw, stop_time=stop)
@@ -152,16 +172,20 @@ def run_draw(cfg, band, vctrl, seed):
     level = cfg["vdd"] / 2
     rises = crossings(wave["time"], wave["out"], level, "rise")
     falls = crossings(wave["time"], wave["out"], level, "fall")
-    rises = rises[rises > RELEASE]
-    if rises.size < 17:
-        raise fa_measure.MeasureError(f"{name}: {rises.size} output cycles, expected 17 or more")
+
+    # skip the pulses that the toggles make before the synchroniser lets reset go
+    rises = rises[rises > RELEASE + FIRST_EDGE_STEPS * step]
+    if rises.size < 8 * CYCLES_PER_DMODE + 1:
+        raise fa_measure.MeasureError(f"{name}: {rises.size - 1} output cycles, expected {8 * CYCLES_PER_DMODE}")
     period = float(np.median(np.diff(rises)))
     found = fa_measure.duty_by_dmode(rises, falls, FREQ, period)
-    missing = [d for d in range(8) if d not in found]
-    if missing:
-        raise fa_measure.MeasureError(f"{name}: no cycle at Dmode {missing}")
-    errors = {d: float(np.mean(found[d][-2:])) for d in range(8)}
-    spice.progress(f"{name}: " + " ".join(f"{d}:{100 * e:+.3f}%" for d, e in errors.items()))
+
+    # Both periods of a Dmode are needed, because alternate periods pass different toggles.
+    counts = [len(found.get(d, [])) for d in range(8)]
+    if any(c != CYCLES_PER_DMODE for c in counts[:7]) or counts[7] < CYCLES_PER_DMODE:
+        raise fa_measure.MeasureError(f"{name}: periods per Dmode {counts}, expected {CYCLES_PER_DMODE} each")
+    errors = {d: float(np.mean(found[d][:CYCLES_PER_DMODE])) for d in range(8)}
+    spice.progress(f"{name}: VCO {vco_hz / 1e9:.4f} GHz, " + " ".join(f"{d}:{100 * e:+.3f}%" for d, e in errors.items()))
     return errors
 
 
@@ -169,13 +193,12 @@ def main():
     cfg = spice.corner()
     spice.progress(f"corner {cfg['name']}: VCO to {VCO_HZ / 1e9:.1f} GHz")
     band, vctrl = vco_char.find_vctrl(cfg, VCO_HZ, Path(cfg["dir"]) / "vctrl")
-    spice.progress(f"band {band}, vctrl {vctrl:.4f} V; nominal and seeds {SEEDS[0]} to {SEEDS[-1]}")
+    spice.progress(f"band {band}, vctrl {vctrl:.4f} V; seeds {SEEDS[0]} to {SEEDS[-1]}")
 
-    # nominal and seeded draws, one transient each
-    seeds = [None, *SEEDS]
-    runs = spice.parallel([lambda s=s: run_draw(cfg, band, vctrl, s) for s in seeds])
+    # one transient for each seeded draw
+    runs = spice.parallel([lambda s=s: run_draw(cfg, band, vctrl, s) for s in SEEDS])
 
-    # mean and sample sigma over the nine runs, per Dmode
+    # mean and sample sigma over the draws, per Dmode
     errors = {d: [run[d] for run in runs] for d in range(8)}
     stats, worst = fa_measure.duty_statistics(errors)
     spice.figure("error_pct", 100 * worst)

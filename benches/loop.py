@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.cp import PFD_IDLE_HIGH, PFD_IDLE_LOW     # noqa: E402
+from benches.cp import PFD_IDLE_HIGH, PFD_IDLE_LOW, run_static     # noqa: E402
 from model import loop as linear                      # noqa: E402
 from peafly import measure, spice, vco_char            # noqa: E402
 from peafly.spice import figure, progress              # noqa: E402
@@ -20,6 +20,57 @@ RATIO = {"tt": 12, "ss": 12, "ff": 12}
 STEP = 100e-12          # phase error at the start of the settling run
 TRANSISTOR_CYCLES = 10
 EDGE = 15e-12
+
+# The transistor run's reference moves this much later at this compared edge, so the pump
+# must answer a known error even where the loop starts well inside the judging threshold.
+# The step makes fb early because the loop settles with fb up to 6 ps early (ff). After a
+# step the other way the error would return through zero to that offset, where it is judged
+# although the pump is balanced.
+PHASE_STEP = 25e-12
+PHASE_STEP_EDGE = 3
+
+# Local oscillator fit and the two start probes, in volts from the measured lock point
+FIT_OFFSETS = (-0.06, -0.03, -0.01, 0.0, 0.01, 0.03, 0.06)
+PROBE_OFFSET = 0.008
+PROBE_TIME = 2.5e-9     # from the start edge, enough for 1.5 ns of ring after its kick
+
+# Largest time steps, tried in order. The transistor runs take 3 ps first, which moves a
+# divided edge by about 0.5 ps a reference cycle against 2 ps, so the start probes and the
+# transistor run always take the same step.
+TRANSISTOR_STEPS = (3e-12, 2e-12, 1.5e-12)
+SETTLE_STEPS = (5e-12, 4e-12, 3e-12, 2e-12)
+
+# Skip the largest steps at ff, where every run at them so far stopped on a collapsed step
+FIRST_STEPS = {"ff": {"transistor": 2e-12, "settle": 4e-12}}
+START = 1.0e-9
+
+# The ring supply runs near 0.75 vdd in lock (0.55 V at ff)
+RING_SUPPLY = 0.75
+
+
+def with_fallback(run, steps, logs):
+    """Run at the first largest time step, and at the next one whenever ngspice stops on a
+    collapsed time step, which one of the logs shows. A collapsed run's log is kept beside
+    it under the step's name."""
+    for step, smaller in zip(steps, steps[1:]):
+        try:
+            return run(step)
+        except spice.SimulationError as error:
+            collapsed = [log for log in logs if log.exists()
+                         and "timestep too small" in log.read_text(errors="replace").lower()]
+            if not collapsed:
+                raise
+            for log in collapsed:
+                log.replace(log.with_name(f"collapsed_{step*1e12:g}ps.log"))
+            progress(f"{error} on a collapsed time step, repeating with "
+                     f"{smaller*1e12:g} ps steps")
+    return run(steps[-1])
+
+
+def steps_from(cfg, run, steps):
+    """The time steps to try at this corner, from its first step on."""
+    first = FIRST_STEPS.get(cfg["name"], {}).get(run, steps[0])
+    return tuple(step for step in steps if step <= first)
 
 
 def bits(value, width):
@@ -45,6 +96,31 @@ def pfd_idle(vdd, prefix):
     return levels
 
 
+def ring_start(vdd):
+    """A running ring's levels, with rings 0 to 3 low, rings 4 to 7 at the ring supply and
+    each phase buffer following its node.
+
+    An empty ring supply under nodes at vdd took ring4 to 1.08 V in the first step."""
+    supply = RING_SUPPLY * vdd
+    levels = {"xloop.xvco.vring": supply}
+    for k in range(8):
+        high = k >= 4
+        levels[f"xloop.xvco.ring{k}"] = supply if high else 0
+        levels[f"xloop.ph{k}"] = vdd if high else 0
+        levels[f"xloop.dv{k}"] = vdd if high else 0
+    return levels
+
+
+def start_corners(level, until=0.45e-9):
+    """PWL corners every picosecond from time zero, at a fixed level.
+
+    They hold ngspice to 1 ps steps through the start from uic. With larger steps it
+    stopped on a collapsed time step within 0.4 ns in some transistor decks (0.29 ns with
+    2 and 3 ps steps at ff, 0.37 ns with 4 ps at tt), and every such deck ran through with
+    the corners."""
+    return " ".join(f"{k * 1e-12:.3e} {level}" for k in range(int(round(until / 1e-12)) + 1))
+
+
 def ref_pwl(edges, vdd, stop):
     """Reference clock with 50 % duty and real edges at the given rising times."""
     points = [(0.0, 0.0)]
@@ -55,62 +131,86 @@ def ref_pwl(edges, vdd, stop):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def fit_oscillator(cfg, band, folder):
-    """Cubic fit of f(vctrl) over the control window, from transistor runs at this corner."""
-    vdd = cfg["vdd"]
-    vctrls = np.linspace(0.15, vdd - 0.15, 6)
+def fit_oscillator(cfg, band, folder, around=None, also=None):
+    """Cubic fit of f(vctrl) from transistor runs at this corner, over the control window, or
+    close around a lock point and moved to pass exactly through the point measured there.
+    also adds a control voltage that the fit must cover, such as vset."""
+    low, high = vco_char.window(cfg)
+    if around is None:
+        vctrls = np.linspace(low, high, 6)
+    else:
+        vctrls = np.clip(around + np.array(FIT_OFFSETS), low, high)
+    if also is not None and not vctrls.min() <= also <= vctrls.max():
+        vctrls = np.append(vctrls, also)
     freqs = np.array(vco_char.measure(cfg, band, list(vctrls), folder))
     coef = np.polyfit(vctrls, freqs, 3)[::-1]
     worst = np.max(np.abs(np.polyval(coef[::-1], vctrls) - freqs) / freqs)
-    progress(f"band {band} fit: f = {freqs.min()/1e9:.3f} to {freqs.max()/1e9:.3f} GHz, "
+    if around is not None:
+        anchor = int(np.argmin(np.abs(vctrls - around)))
+        coef[0] += freqs[anchor] - np.polyval(coef[::-1], vctrls[anchor])
+    progress(f"band {band} fit from {vctrls.min():.3f} to {vctrls.max():.3f} V: "
+             f"f = {freqs.min()/1e9:.4f} to {freqs.max()/1e9:.4f} GHz, "
              f"worst residue {worst*100:.3f} %")
     return coef
 
 
-def lock_voltage(coef, target, vdd):
+def pump_current(points, vctrl):
+    """Mean of the UP and DN currents at vctrl, interpolated between the measured levels."""
+    levels = sorted(points)
+    if not levels[0] <= vctrl <= levels[-1]:
+        raise measure.MeasureError(f"vctrl {vctrl:.3f} V lies outside the measured levels")
+    currents = [0.5 * (points[v]["up"] + points[v]["dn"]) for v in levels]
+    return float(np.interp(vctrl, levels, currents))
+
+
+def lock_voltage(coef, target, vdd, near=None):
+    """Control voltage where the fit gives target, the root nearest near (default mid-supply)."""
+    near = vdd / 2 if near is None else near
     roots = np.roots(np.subtract(coef[::-1], [0, 0, 0, target]))
     real = [r.real for r in roots if abs(r.imag) < 1e-9 and 0 <= r.real <= vdd]
     if not real:
         raise measure.MeasureError(f"band does not reach {target/1e9:.3f} GHz")
-    return min(real, key=lambda v: abs(v - vdd / 2))
+    return min(real, key=lambda v: abs(v - near))
 
 
-def settling_run(cfg, band, n, code, coef, vset, duration):
-    """Transistor PFD, pump, filter and bias with the behavioural oscillator and divider."""
+def settling_run(cfg, n, code, coef, vset, duration, rest, max_step):
+    """Transistor PFD, pump, filter and bias with the behavioural oscillator and divider,
+    started from preset on vset with the pump at rest and the divided clock STEP late at the
+    first compared edge. The preset ends, and the pump is enabled, half a nanosecond before
+    that edge."""
     vdd = cfg["vdd"]
-    f_vset = np.polyval(coef[::-1], vset)
-    release = 2e-9
-    first = 3e-9
-    # start the divided clock STEP late at the first compared reference edge
-    phase0 = n - f_vset * (first + STEP)
-    refs = first + T_REF * np.arange(int(duration / T_REF) + 2)
-    stop = refs[-1] + T_REF / 4
-    rest = pump_operating_point(cfg, vset, code, enabled=False)
+    target = n * F_REF
+    # put the first compared edges before half a reference period, so fb starts low
+    first = 1.5e-9
+    release = first - 0.5e-9
+    phase0 = n - np.polyval(coef[::-1], vset) * (first + STEP)
+    cycles = int(duration / T_REF) + 1
+    stop = first + cycles * T_REF + T_REF / 4
     held = held_sources(rest)
     sources = {"vdd": vdd, "enable": vdd, "guard": 0, "preset": vdd, "pump_en": 0,
-               "refs": 0, "ref": 0, **pfd_idle(vdd, "")}
+               "refs": 0, "ref": 0, "fb": 0, **pfd_idle(vdd, "")}
     sources.update({f"icp{i}": vdd * b for i, b in enumerate(bits(code, 5))})
     body = f"""
 .include {ROOT / 'benches' / 'behavioural.spice'}
 Vdd vdd 0 {{vdd}}
-Vref refs 0 PWL({ref_pwl(refs, vdd, stop)})
+Vref refs 0 PULSE(0 {vdd} {first:.6e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})
 Rref refs ref 200
 Xbias vdd 0 enable vbn vbp bias
 Xpfd vdd 0 ref fb guard up upb dn dnb pfd
 Xcp vdd 0 up upb dn dnb pump_en {' '.join(f'icp{i}' for i in range(5))} preset vbn vbp vctrl cp
 Xlpf vctrl 0 lpf
-Xosc vdd 0 vctrl fb vco_div_model fnom={n * F_REF} f0={coef[0]} f1={coef[1]} f2={coef[2]} f3={coef[3]} ratio={n} phase0={phase0}
+Xosc vdd 0 vctrl fb vco_div_model fnom={target} f0={coef[0]} f1={coef[1]} f2={coef[2]} f3={coef[3]} ratio={n} phase0={phase0}
 Cfb fb 0 0.5f
 Venable enable 0 {vdd}
 Vguard guard 0 0
-Vpreset preset 0 PWL(0 {vdd} {release} {vdd} {release + EDGE} 0)
-Vpump pump_en 0 PWL(0 0 {release} 0 {release + EDGE} {vdd})
+Vpreset preset 0 PWL(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)
+Vpump pump_en 0 PWL(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})
 {logic_sources([f'icp{i}' for i in range(5)], bits(code, 5), vdd)}
-* start the bias and pump at rest, as the transistor runs do
+* start the bias and pump at rest in preset, as the controller leaves them
 .ic v(xosc.excess)={phase0} v(vctrl)={vset} v(xlpf.mid)={vset} {held}
 .ic {held_sources(sources)}
-.option method=trap reltol=1e-4 minbreak=1e-14
-.tran 1p {stop:.6e} 0 5p uic
+.option method=trap minbreak=1e-14
+.tran 1p {stop:.6e} 0 {max_step:.3g} uic
 .control
 set wr_singlescale
 run
@@ -123,7 +223,6 @@ wrdata settle.txt v(ref) v(fb) v(vctrl)
     wave = spice.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl"])
     ref = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
     fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
-    ref = ref[ref > first - 1e-12]
     errors = measure.phase_errors(ref, fb)
     tail = wave["time"] > stop - 4 * T_REF
     return errors, float(np.mean(wave["vctrl"][tail])), wave
@@ -149,7 +248,7 @@ Vpreset preset 0 PWL(0 0 1n {0 if enabled else vdd})
 """
 
 
-def pump_operating_point(cfg, vctrl, code, enabled=True):
+def pump_operating_point(cfg, vctrl, code, enabled=True, name="pump"):
     """Node voltages of the bias and pump at rest with vctrl held, to start the loop decks.
 
     The bias and the pump's replica loop take 13 to 39 ns to start from a supply ramp, far
@@ -157,7 +256,7 @@ def pump_operating_point(cfg, vctrl, code, enabled=True):
     start-up of the bias and pump alone reaches. A DC solve is not used, because the bias
     and the replica loop have more than one DC solution."""
     names = pump_deck(cfg, vctrl, code, enabled, ".control\nop\nprint all\n.endc")
-    folder = spice.run("pump_nodes", "Pump nodes", names, cfg)
+    folder = spice.run(f"{name}_nodes", "Pump nodes", names, cfg)
     text = (folder / "ngspice.log").read_text()
     nodes = [n for n, _ in re.findall(r"^(\S+)\s*=\s*(\S+)\s*$", text, re.M)
              if n.startswith(("xbias.", "xcp.")) or n in ("vbn", "vbp")]
@@ -166,22 +265,24 @@ def pump_operating_point(cfg, vctrl, code, enabled=True):
     stop = 250e-9
     control = (".option method=trap\n.tran 10p 250n 0 50p\n.control\nset wr_singlescale\nrun\n"
                f"wrdata rest.txt {' '.join(f'v({n})' for n in nodes)}\n{spice.end_marker()}\n.endc")
-    folder = spice.run("pump_rest", "Pump at rest", pump_deck(cfg, vctrl, code, enabled, control),
+    folder = spice.run(f"{name}_rest", "Pump at rest", pump_deck(cfg, vctrl, code, enabled, control),
                        cfg, stop_time=stop)
     wave = spice.read_wrdata(folder / "rest.txt", nodes)
     return {n: float(wave[n][-1]) for n in nodes}
 
 
-def transistor_deck(cfg, band, n, code, vstart, refs, stop, name, preset_until=None):
+def transistor_deck(cfg, band, n, code, vstart, refs, stop, name, preset_until=None,
+                    rest=None, max_step=2e-12):
     """peafly_loop from a given vctrl with the pump at rest and enabled, or from preset when
     preset_until is set, with the pump enabled 0.4 ns after the first reference edge. That
     edge releases the divider. The guard is armed only when starting in lock, as the
-    controller does in LOCKED."""
+    controller does in LOCKED. rest is the pump's rest state when it is already known."""
     vdd = cfg["vdd"]
     in_lock = preset_until is None
     guard = vdd if in_lock else 0
-    rest = pump_operating_point(cfg, vstart, code, enabled=in_lock)
-    held = held_sources({f"xloop.{name}": value for name, value in rest.items()})
+    if rest is None:
+        rest = pump_operating_point(cfg, vstart, code, enabled=in_lock)
+    held = held_sources({f"xloop.{node}": value for node, value in rest.items()})
     sources = {"vdd": vdd, "enable": vdd, "guard": guard, "preset": 0 if in_lock else vdd,
                "pump_en": vdd if in_lock else 0, "restart": vdd, "refs": 0, "ref": 0,
                **pfd_idle(vdd, "xloop.")}
@@ -205,17 +306,17 @@ Xloop vdd 0 enable ref pump_en preset guard restart {' '.join(f'b{i}' for i in r
 Venable enable 0 {vdd}
 Vguard guard 0 {guard}
 {preset}
-Vrestart restart 0 PWL(0 {vdd} {release} {vdd} {release + EDGE} 0)
+Vrestart restart 0 PWL({start_corners(vdd)} {release} {vdd} {release + EDGE} 0)
 {pump}
 {logic_sources([f'b{i}' for i in range(4)], bits(band, 4), vdd)}
 {logic_sources([f'n{i}' for i in range(5)], bits(n, 5), vdd)}
 {logic_sources([f'icp{i}' for i in range(5)], bits(code, 5), vdd)}
-* start the bias and pump at rest and the ring off balance
+* start the bias and pump at rest and the ring running
 .ic v(vctrl)={vstart} v(xloop.xlpf.mid)={vstart} {held}
-.ic v(xloop.xvco.ring0)=0 v(xloop.xvco.ring4)={vdd}
+.ic {held_sources(ring_start(vdd))}
 .ic {held_sources(sources)}
 .option method=trap minbreak=1e-14
-.tran 1p {stop:.6e} 0 2p uic
+.tran 1p {stop:.6e} 0 {max_step:.3g} uic
 .control
 set wr_singlescale
 run
@@ -227,23 +328,121 @@ wrdata loop.txt v(ref) v(fb) v(vctrl) v(xloop.ph0) v(xloop.xlpf.mid)
     return spice.read_wrdata(folder / "loop.txt", ["ref", "fb", "vctrl", "ph0", "mid"])
 
 
-def transistor_run(cfg, band, n, code, vlock, offset):
-    """Ten reference cycles on transistors, started on the settled control voltage."""
-    vdd = cfg["vdd"]
-    start = 1.0e-9
-    # find the first divided edge after the restart with one reference edge
-    probe_stop = start + (n + 2) / (n * F_REF)
-    probe = transistor_deck(cfg, band, n, code, vlock, np.array([start]), probe_stop, "probe")
-    fb = measure.crossings(probe["time"], probe["fb"], vdd / 2, "rise")
+def probe_result(wave, vdd, start, window=1.5e-9):
+    """Ring frequency and mean vctrl over the window before the first divided edge after the
+    start edge, or before the end of a run that stops short of it, the filter voltage that
+    C1 and C2 share there, the time of that edge (None if there is none) and the delay from
+    the start of the reference source's edge to its crossing at the PFD."""
+    t = wave["time"]
+    ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
+    ref = ref[ref >= start]
+    if ref.size == 0:
+        raise measure.MeasureError("no reference edge after the start")
+    fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
     fb = fb[fb > start]
-    if fb.size == 0:
+    end = fb[0] if fb.size else t[-1]
+    inside = (t >= end - window) & (t <= end)
+    freq = measure.frequency(t[inside], wave["ph0"][inside], vdd / 2)
+    c1, c2 = linear.Loop.c1, linear.Loop.c2
+    shared = (c1 * np.interp(end, t, wave["mid"])
+              + c2 * np.interp(end, t, wave["vctrl"])) / (c1 + c2)
+    return {"fb": float(fb[0]) if fb.size else None, "freq": freq,
+            "vctrl": float(np.mean(wave["vctrl"][inside])), "shared": float(shared),
+            "ref_delay": float(ref[0] - start)}
+
+
+def lock_start(starts, probes, target):
+    """Start voltage at which the ring runs at target once C1 and C2 share their charge, by
+    straight lines through the probes."""
+    starts = np.asarray(starts, dtype=float)
+    if starts.size < 2 or len(probes) != starts.size or np.ptp(starts) <= 0:
+        raise measure.MeasureError("two probes at different start voltages are needed")
+    vctrl = np.array([p["vctrl"] for p in probes])
+    freq = np.array([p["freq"] for p in probes])
+    shared = np.array([p["shared"] for p in probes])
+    if not np.all(np.isfinite(np.concatenate([vctrl, freq, shared]))):
+        raise measure.MeasureError("probe result holds NaN")
+    gain, offset = np.polyfit(vctrl, freq, 1)
+    if gain >= 0:
+        raise measure.MeasureError("ring frequency does not fall with vctrl in the probes")
+    wanted = (target - offset) / gain
+    slope, intercept = np.polyfit(starts, shared, 1)
+    if slope <= 0:
+        raise measure.MeasureError("filter voltage does not follow the start voltage")
+    vstart = (wanted - intercept) / slope
+    span = np.ptp(starts)
+    if not starts.min() - 2 * span <= vstart <= starts.max() + 2 * span:
+        raise measure.MeasureError(f"lock start {vstart:.4f} V far outside the probes")
+    return float(vstart)
+
+
+def reference_edges(first, cycles=TRANSISTOR_CYCLES, step=PHASE_STEP, at=PHASE_STEP_EDGE):
+    """Compared reference edges one period apart from first, moved later by step from edge
+    at on, so that the divided edges arrive early by step there."""
+    edges = first + T_REF * np.arange(cycles + 1)
+    edges[at:] += step
+    return edges
+
+
+def count_errors(fb, ph0, compared, n):
+    """Divider periods, from the compared edges on, that do not hold exactly n ring cycles."""
+    used = fb[fb > compared[0] - T_REF / 2]
+    if used.size < 2:
+        raise measure.MeasureError("fewer than two divided edges to count between")
+    return sum(int(np.count_nonzero((ph0 > a) & (ph0 <= b)) != n) for a, b in zip(used, used[1:]))
+
+
+def filter_steps(wave, compared):
+    """Charge into C1 and C2 from half a period before each compared edge to half after it."""
+    t = wave["time"]
+    begin, end = compared - T_REF / 2, np.minimum(compared + T_REF / 2, t[-1])
+    return sum(c * (np.interp(end, t, wave[node]) - np.interp(begin, t, wave[node]))
+               for c, node in ((linear.Loop.c1, "mid"), (linear.Loop.c2, "vctrl")))
+
+
+def transistor_chain(cfg, band, n, code, vfind, rest, max_step):
+    """Start probes and the ten-cycle transistor run, all at one largest time step."""
+    vdd = cfg["vdd"]
+    target = n * F_REF
+
+    def probe(name, vstart, stop):
+        wave = transistor_deck(cfg, band, n, code, vstart, np.array([START]), stop, name,
+                               rest=rest, max_step=max_step)
+        result = probe_result(wave, vdd, START)
+        progress(f"{name} from {vstart:.4f} V: {result['freq']/1e9:.4f} GHz at "
+                 f"{result['vctrl']:.4f} V, filter {result['shared']:.4f} V")
+        return result
+
+    # find the start voltage from two short probes either side of the searched one
+    starts = [vfind - PROBE_OFFSET, vfind + PROBE_OFFSET]
+    jobs = [lambda i=i: probe(f"probe{i}", starts[i], START + PROBE_TIME)
+            for i in range(len(starts))]
+    probes = spice.parallel(jobs) if spice.workers() >= 3 else [job() for job in jobs]
+    vstart = lock_start(starts, probes, target)
+
+    # The divider starts on the first phase to rise after the start edge, so its first
+    # edge jumps by an eighth of a ring period where that choice changes with the start
+    # voltage. A probe from the start voltage itself gives the edge exactly, because the
+    # transistor run is the same deck up to its first compared edge.
+    start = probe("probe_lock", vstart, START + (n + 2) / (n * F_REF))
+    if start["fb"] is None:
         raise measure.MeasureError("no divided edge after the restart")
-    # place the compared reference edges on the divided edges, less the settled offset
-    compared = fb[0] - offset + T_REF * np.arange(TRANSISTOR_CYCLES + 1)
-    refs = np.concatenate([[start], compared])
-    stop = refs[-1] + T_REF / 2
-    wave = transistor_deck(cfg, band, n, code, vlock, refs, stop, "transistors")
-    return wave, refs
+    progress(f"first divided edge at {start['fb']*1e9:.4f} ns, reference edge "
+             f"{start['ref_delay']*1e12:.1f} ps ahead of its crossing")
+    compared = reference_edges(start["fb"] - start["ref_delay"])
+    refs = np.concatenate([[START], compared])
+    stop = refs[-1] + 0.5e-9
+    return transistor_deck(cfg, band, n, code, vstart, refs, stop, "transistors", rest=rest,
+                           max_step=max_step)
+
+
+def transistor_run(cfg, band, n, code, vfind, rest):
+    """Ten reference cycles on transistors, started where the ring runs at n * F_REF, with
+    the reference on the divided edges and a phase step at PHASE_STEP_EDGE."""
+    logs = [cfg["dir"] / name / "ngspice.log"
+            for name in ("probe0", "probe1", "probe_lock", "transistors")]
+    return with_fallback(lambda step: transistor_chain(cfg, band, n, code, vfind, rest, step),
+                         steps_from(cfg, "transistor", TRANSISTOR_STEPS), logs)
 
 
 def main():
@@ -253,60 +452,73 @@ def main():
     target = n * F_REF
     progress(f"corner {cfg['name']}: N = {n}, target {target/1e9:.3f} GHz")
 
-    band, _ = vco_char.find_vctrl(cfg, target, cfg["dir"] / "find")
-    coef = fit_oscillator(cfg, band, cfg["dir"] / "fit")
+    band, vfind = vco_char.find_vctrl(cfg, target, cfg["dir"] / "find")
     vset = vco_char.vset_voltage(cfg)
-    vlock = lock_voltage(coef, target, vdd)
+    coef = fit_oscillator(cfg, band, cfg["dir"] / "fit", around=vfind, also=vset)
+    vlock = lock_voltage(coef, target, vdd, near=vfind)
     kvco = abs(np.polyval(np.polyder(coef[::-1]), vlock))
     icp = linear.icp_for_bandwidth(kvco, n, 10e6)
     code = int(np.clip(round(icp / 2.5e-6), 1, 31))
-    plan = linear.Loop(code * 2.5e-6, kvco, n, 17.5e3 * cfg["res_scale"],
+
+    # size the run with the pump current that this code really gives at the lock voltage
+    icp = pump_current(run_static(cfg, code), vlock)
+    plan = linear.Loop(icp, kvco, n, 17.5e3 * cfg["res_scale"],
                        5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
     drift = (np.polyval(coef[::-1], vset) - target) / target
     # settled means inside half the lock window, so the last 40 ns hold lock with margin
     settle = linear.settling_time(plan, STEP, drift, window=10e-12)
     duration = settle + 40e-9
-    progress(f"band {band}, vset {vset:.3f} V, lock at {vlock:.3f} V, Kvco {kvco/1e9:.2f} GHz/V, "
-             f"code {code}, bandwidth {linear.bandwidth(plan)/1e6:.1f} MHz, "
+    progress(f"band {band}, vset {vset:.4f} V ({drift*100:+.2f} %), lock at {vlock:.4f} V (fit) "
+             f"and {vfind:.4f} V (search), Kvco {kvco/1e9:.2f} GHz/V, "
+             f"code {code} ({icp*1e6:.1f} uA), "
+             f"bandwidth {linear.bandwidth(plan)/1e6:.1f} MHz, "
              f"settling {settle*1e9:.0f} ns, run {duration*1e9:.0f} ns")
 
-    errors, vsettled, _ = settling_run(cfg, band, n, code, coef, vset, duration)
+    # run the settling run from preset beside the transistor runs from lock
+    rest_lock, rest_preset = spice.parallel(
+        [lambda: pump_operating_point(cfg, vfind, code, name="pump_lock"),
+         lambda: pump_operating_point(cfg, vset, code, enabled=False, name="pump_preset")])
+    settle_log = cfg["dir"] / "settle" / "ngspice.log"
+
+    def settling():
+        return with_fallback(lambda step: settling_run(cfg, n, code, coef, vset, duration,
+                                                       rest_preset, step),
+                             steps_from(cfg, "settle", SETTLE_STEPS), [settle_log])
+
+    (errors, vsettled, _), wave = spice.parallel(
+        [settling, lambda: transistor_run(cfg, band, n, code, vfind, rest_lock)])
     settled = measure.locked_cycles(errors)
     offset = float(np.mean(errors[-4:]))
     progress(f"settling run: {settled} locked edges at the end, offset {offset*1e12:.1f} ps, "
              f"vctrl {vsettled:.4f} V")
 
-    wave, refs = transistor_run(cfg, band, n, code, vsettled, offset)
     t = wave["time"]
     ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
     fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
     ph0 = measure.crossings(t, wave["ph0"], vdd / 2, "rise")
     compared = ref[1:]
+    if compared.size != TRANSISTOR_CYCLES + 1:
+        raise measure.MeasureError(f"{compared.size} compared reference edges in the "
+                                   "transistor run")
     tran_errors = measure.phase_errors(compared, fb)
-    fb_used = fb[(fb > compared[0] - T_REF / 2)]
-    count_errors = 0
-    for a, b in zip(fb_used, fb_used[1:]):
-        cycles = np.count_nonzero((ph0 > a) & (ph0 <= b))
-        count_errors += int(cycles != n)
-    # charge into the filter from half a period before each compared edge to half after it
-    begin, end = compared - T_REF / 2, np.minimum(compared + T_REF / 2, t[-1])
-    steps = sum(c * (np.interp(end, t, wave[node]) - np.interp(begin, t, wave[node]))
-                for c, node in ((linear.Loop.c1, "mid"), (linear.Loop.c2, "vctrl")))
-    sign_ok, judged = measure.correction_sign(tran_errors, steps)
-    sign_ok = int(sign_ok)
+    miscounts = count_errors(fb, ph0, compared, n)
+    steps = filter_steps(wave, compared)
+    sign_ok, judged = measure.correction_sign(tran_errors[PHASE_STEP_EDGE:],
+                                              steps[PHASE_STEP_EDGE:])
     tran_locked = measure.locked_cycles(tran_errors)
-    steady = ph0[ph0 > compared[0]]
-    spur = measure.spur_dbc(steady, F_REF)
+    before_step = ph0[(ph0 > compared[0]) & (ph0 <= compared[PHASE_STEP_EDGE])]
+    spur = measure.spur_dbc(before_step, F_REF)
     progress(f"transistor run: errors {np.round(tran_errors*1e12, 1).tolist()} ps, "
-             f"count errors {count_errors}, filter step against the error in all {judged} "
-             f"cycles above 5 ps: {bool(sign_ok)}")
+             f"filter steps {np.round(steps*1e15, 2).tolist()} fC, count errors {miscounts}, "
+             f"filter step against the error in all {judged} cycles above 5 ps after the "
+             f"{PHASE_STEP*1e12:.0f} ps step: {sign_ok}")
 
-    locked = settled if (count_errors == 0 and sign_ok) else 0
+    locked = settled if (miscounts == 0 and sign_ok) else 0
     figure("locked_cycles", locked)
     figure("settle_locked_cycles", settled)
     figure("tran_locked_cycles", tran_locked)
-    figure("tran_count_errors", count_errors)
-    figure("tran_sign_ok", sign_ok)
+    figure("tran_count_errors", miscounts)
+    figure("tran_sign_ok", int(sign_ok))
     figure("spur_dbc", spur)
     figure("band", band)
     figure("icp_code", code)

@@ -8,25 +8,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from duty import SOURCE_OHMS, VCO_HZ, deck_body
+from duty import SOURCE_OHMS, VCO_HZ, WORD_LEAD, deck_body
 from peafly import fa_measure, spice, vco_char
 from peafly.measure import crossings, pulses
 
 NEVER = 99
 PHASE_RUN = 2.5e-9
-PHASE_SETTLE = 0.8e-9
-START_CYCLE = 3
+PHASE_SETTLE = 0.75e-9
+ORIGIN_RUN = 1.15e-9
+START_CYCLE = 1
 HOLD = 2
 
-# (FREQ, Dmode, phase steps after the A edge on which load arrives); five arrival phases
-# over the two runs, each run starting from rstb at FREQ 16, Dmode 0
+# a load may reach the synchroniser up to this many steps after the model's time
+LATE_STEPS = 1.5
+
+# Keep the 2 ps step here. At 3 ps the run at ff stopped with a timestep collapse on vctrl
+# about 0.9 ns after an rstb release, with or without the filter capacitor on that node.
+MAX_STEP = 2e-12
+
+# (FREQ, Dmode, phase steps after the A edge on which load arrives, and optionally the
+# phase that A edge must sit on); each run starts from rstb at FREQ 16, Dmode 0
 LOAD_RUNS = {
-    "dmode": [(16, 7, 1), (16, 0, 7), (30, 0, 13), (16, 0, 10)],
-    "freq64": [(64, 0, 4), (16, 0, 1)],
+    "dmode": [(16, 7, 4), (16, 0, 7), (30, 0, 13), (16, 0, 10, 4), (17, 0, 4), (16, 0, -0.5, 6)],
+    "freq64": [(64, 0, 1), (16, 0, 4)],
 }
 
-# rstb releases, in phase steps after a rising edge of ph3
-RELEASES = [0, 2, 4, 6]
+# rstb releases after the loads of each run, in phase steps after a rising edge of ph3
+RELEASES = {"dmode": [0, 2], "freq64": [4, 6]}
 RESET_LOW = 0.75e-9
 RESET_CHECK = 2.0e-9
 
@@ -59,11 +67,27 @@ def phase_run(cfg, band, vctrl):
     return edges
 
 
-class Clock:
-    """Phase steps of the adder's model to seconds, from measured ph0 edges."""
+def origin_run(cfg, band, vctrl):
+    """First rising edge of ph0 after the VCO settles, from the load runs' own deck held in reset.
 
-    def __init__(self, ph0_edges):
-        self.origin = ph0_edges[0]
+    The ring starts from the supply ramp, and its phase at the release depends on every load
+    on it, so the phase run alone misplaces the loads by up to 4 steps.
+    """
+    body = deck_body(cfg, band, vctrl, [], [], ORIGIN_RUN, probes=("v(ph0)",), max_step=MAX_STEP)
+    where = spice.run("origin", "VCO phase under the adder held in reset", body, cfg, stop_time=ORIGIN_RUN)
+    wave = spice.read_wrdata(Path(where) / "waves.txt", ["ph0"])
+    edges = crossings(wave["time"], wave["ph0"], cfg["vdd"] / 2, "rise")
+    edges = edges[edges > PHASE_SETTLE]
+    if edges.size == 0:
+        raise fa_measure.MeasureError("no ph0 edge after the VCO settles")
+    return float(edges[0])
+
+
+class Clock:
+    """Phase steps of the adder's model to seconds, from a ph0 edge and the VCO period."""
+
+    def __init__(self, origin, ph0_edges):
+        self.origin = origin
         self.period = float(np.mean(np.diff(ph0_edges[-5:])))
         self.step = self.period / fa_measure.PHASES
 
@@ -76,41 +100,55 @@ def hold_periods(freq):
     return 1 if freq > 32 else HOLD
 
 
+def ready_edge(loads, release):
+    """A edge from which the next load may be placed: the start of the last period of the
+    newest load's words that must hold, for an arrival on time or LATE_STEPS late."""
+    freq = loads[-1][1]
+    return max(fa_measure.model_settle(loads, release, hold_periods(freq), late)[1] - freq
+               for late in (0, LATE_STEPS))
+
+
 def schedule(plan):
-    """Load times in phase steps, each a set number of steps after a modelled A edge and
-    after the model shows the previous load's new period holding."""
+    """Load times in phase steps, each a set number of steps after a modelled A edge. The
+    next load arrives in the last period that must hold, which the check still covers."""
     release = fa_measure.PHASES * START_CYCLE + 7
+    lead = WORD_LEAD * fa_measure.PHASES * VCO_HZ
     loads = []
-    a, b, _ = fa_measure.simulate(800, release=release)
+    a, _, acks = fa_measure.simulate(800, release=release)
     ready = a[0] + 1
-    for freq, dmode, offset in plan:
-        edge = a[a >= ready][0]
-        loads.append((edge + offset, freq, dmode))
-        a, b, _ = fa_measure.simulate(800, loads=loads, release=release)
-        arrival = loads[-1][0]
-        after = a[a >= a[a <= arrival][-1]]
-        cycles = fa_measure.settle_count(after, arrival, freq, 0.01, hold=hold_periods(freq),
-                                         falls=b, new_high=fa_measure.high_steps(freq, dmode))
-        ready = after[cycles + hold_periods(freq)]
+    for freq, dmode, offset, *phase in plan:
+        # the words of this load must not change before the last load is acked
+        edges = a[a + min(offset, 0) >= ready]
+        if phase:
+            edges = edges[edges % fa_measure.PHASES == phase[0]]
+        acked = acks[-1] + fa_measure.ACK_MARGIN + lead - offset if loads else -np.inf
+        loads.append((edges[edges >= acked][0] + offset, freq, dmode))
+        a, _, acks = fa_measure.simulate(800, loads=loads, release=release)
+        ready = ready_edge(loads, release)
     return release, loads, a
 
 
-def check_loads(clock, rises, falls, loads, start_words):
+def check_loads(clock, rises, falls, loads, start_words, predicted):
     """Cycles to settle and runts for each load, from the measured output edges."""
     step = clock.step
     worst, runts = 0, 0
     words = start_words
     for index, (arrival, freq, dmode) in enumerate(loads):
         load_time = clock.time(arrival)
+
+        # end with the period in which the next load arrives, the last that it cannot change
+        end = rises[-1] + step
         if index + 1 < len(loads):
-            end = clock.time(loads[index + 1][0]) + freq * step + step
-        else:
-            end = rises[-1] + step
+            closing = rises[rises > clock.time(loads[index + 1][0])]
+            if closing.size:
+                end = closing[0] + step / 2
         inside = rises[rises <= end]
         last = rises[rises <= load_time]
         if last.size == 0:
             raise fa_measure.MeasureError(f"no output edge before the load at {load_time:.4g} s")
         offset = (load_time - last[-1]) / step
+        following = rises[rises > load_time]
+        ahead = f"{(following[0] - load_time) / step:.1f}" if following.size else "no"
         try:
             cycles = fa_measure.settle_count(inside, load_time, freq * step, step / 4, hold=hold_periods(freq),
                                              falls=falls, new_high=fa_measure.high_steps(freq, dmode) * step)
@@ -123,45 +161,28 @@ def check_loads(clock, rises, falls, loads, start_words):
         limit = fa_measure.runt_limit(words, (freq, dmode), step)
         short = fa_measure.runt_count(widths, limit, step / 2)
         spice.progress(f"FREQ {words[0]} Dmode {words[1]} to FREQ {freq} Dmode {dmode}: load "
-                       f"{offset:.1f} steps after an output rise, {cycles} cycles, {short} runts")
+                       f"{offset:.1f} steps after an output rise and {ahead} before the next, "
+                       f"{cycles} cycles (model {predicted[index]}), {short} runts")
         worst = max(worst, cycles)
         runts += short
         words = (freq, dmode)
     return worst, runts
 
 
-def load_run(cfg, band, vctrl, clock, name):
-    release, loads, a = schedule(LOAD_RUNS[name])
-    last = loads[-1]
-    stop = clock.time(a[a > last[0]][hold_periods(last[1]) + 1] + 4)
-    load_times = [(clock.time(t), f, d) for t, f, d in loads]
-    body = deck_body(cfg, band, vctrl, [clock.time(release)], load_times, stop)
-    where = spice.run(name, f"Adder loads of FREQ and Dmode, run {name}", body, cfg, stop_time=stop)
-    wave = spice.read_wrdata(Path(where) / "waves.txt", ["out"])
-    level = cfg["vdd"] / 2
-    rises = crossings(wave["time"], wave["out"], level, "rise")
-    falls = crossings(wave["time"], wave["out"], level, "fall")
-    return check_loads(clock, rises, falls, loads, (16, 0))
+def release_times(clock, after_steps, offsets):
+    """rstb releases at each offset after a ph3 edge, the first at least after_steps from the origin."""
+    cycle = int(np.ceil((after_steps + RESET_LOW / clock.step) / fa_measure.PHASES))
+    times = []
+    for offset in offsets:
+        times.append(clock.time(fa_measure.PHASES * cycle + fa_measure.EDGE_PHASE + offset))
+        cycle += int(np.ceil((RESET_CHECK + RESET_LOW) / clock.period))
+    return times
 
 
-def reset_run(cfg, band, vctrl, clock):
-    """rstb released at several points of one VCO period, each followed by a check of the clock."""
-    vdd = cfg["vdd"]
-    step = clock.step
-    spans = []
-    cycle = START_CYCLE
-    for offset in RELEASES:
-        release = clock.time(8 * cycle + 3 + offset)
-        spans.append(release)
-        cycle += int(np.ceil((RESET_CHECK + RESET_LOW) / clock.period)) + 1
-    stop = spans[-1] + RESET_CHECK
-    body = deck_body(cfg, band, vctrl, spans, [], stop)
-    where = spice.run("resets", "Adder reset releases across a VCO period", body, cfg, stop_time=stop)
-    wave = spice.read_wrdata(Path(where) / "waves.txt", ["out"])
-    rises = crossings(wave["time"], wave["out"], vdd / 2, "rise")
-    falls = crossings(wave["time"], wave["out"], vdd / 2, "fall")
+def check_releases(rises, falls, releases, offsets, step):
+    """Releases after which no clock at FREQ 16, Dmode 0 follows within the check time."""
     failures = 0
-    for offset, release in zip(RELEASES, spans):
+    for offset, release in zip(offsets, releases):
         window = (rises > release) & (rises < release + RESET_CHECK)
         edges = rises[window]
         ok = edges.size >= 3
@@ -176,20 +197,62 @@ def reset_run(cfg, band, vctrl, clock):
     return failures
 
 
+def output_delay(clock, rises, edges):
+    """Median lag in phase steps of the output rises behind the model's A edges."""
+    if edges.size == 0:
+        raise fa_measure.MeasureError("no A edge of the model before the first load")
+    lags = []
+    for edge in clock.time(edges):
+        following = rises[rises >= edge - clock.step]
+        if following.size == 0 or following[0] - edge > 4 * clock.step:
+            raise fa_measure.MeasureError(f"no output rise within 4 steps of the A edge at {edge:.4g} s")
+        lags.append((following[0] - edge) / clock.step)
+    return float(np.median(lags))
+
+
+def load_run(cfg, band, vctrl, clock, name):
+    """Loads from rstb at FREQ 16, Dmode 0, then rstb pulled low and released at set phases
+    of ph3, all on one start of the VCO."""
+    release, loads, a = schedule(LOAD_RUNS[name])
+
+    # pull rstb low once the last load's words have held, even for a late arrival
+    hold = hold_periods(loads[-1][1])
+    settled = max(fa_measure.model_settle(loads, release, hold, late)[1] for late in (0, LATE_STEPS)) + 4
+    offsets = RELEASES[name]
+    releases = release_times(clock, settled, offsets)
+    stop = releases[-1] + RESET_CHECK
+    load_times = [(clock.time(t), f, d) for t, f, d in loads]
+    body = deck_body(cfg, band, vctrl, [clock.time(release), *releases], load_times, stop, max_step=MAX_STEP)
+    where = spice.run(name, f"Adder loads of FREQ and Dmode and rstb releases, run {name}", body,
+                      cfg, stop_time=stop)
+    wave = spice.read_wrdata(Path(where) / "waves.txt", ["out"])
+    level = cfg["vdd"] / 2
+    rises = crossings(wave["time"], wave["out"], level, "rise")
+    falls = crossings(wave["time"], wave["out"], level, "fall")
+    before = releases[0] - RESET_LOW
+
+    # count the model's cycles from output rises, which lag the A edges by the measured delay
+    delay = output_delay(clock, rises, a[a < loads[0][0]])
+    spice.progress(f"run {name}: output rises {delay:.2f} steps after the A edges of the model")
+    predicted = [fa_measure.model_settle(loads[:index + 1], release, hold_periods(freq), delay=delay)[0]
+                 for index, (_, freq, _) in enumerate(loads)]
+    worst, runts = check_loads(clock, rises[rises < before], falls[falls < before], loads, (16, 0), predicted)
+    failures = check_releases(rises, falls, releases, offsets, clock.step)
+    return worst, runts, failures
+
+
 def main():
     cfg = spice.corner()
     spice.progress(f"corner {cfg['name']}: VCO to {VCO_HZ / 1e9:.1f} GHz")
     band, vctrl = vco_char.find_vctrl(cfg, VCO_HZ, Path(cfg["dir"]) / "vctrl")
-    clock = Clock(phase_run(cfg, band, vctrl))
+    clock = Clock(origin_run(cfg, band, vctrl), phase_run(cfg, band, vctrl))
     spice.progress(f"band {band}, vctrl {vctrl:.4f} V, VCO period {clock.period * 1e12:.2f} ps")
 
-    # load runs and reset releases in parallel
-    jobs = [lambda n=n: load_run(cfg, band, vctrl, clock, n) for n in LOAD_RUNS]
-    jobs.append(lambda: reset_run(cfg, band, vctrl, clock))
-    *loads, failures = spice.parallel(jobs)
-    spice.figure("cycles", max(c for c, _ in loads))
-    spice.figure("runts", sum(r for _, r in loads))
-    spice.figure("rstb_failures", failures)
+    # the two load runs in parallel, each ending with two rstb releases
+    runs = spice.parallel([lambda n=n: load_run(cfg, band, vctrl, clock, n) for n in LOAD_RUNS])
+    spice.figure("cycles", max(c for c, _, _ in runs))
+    spice.figure("runts", sum(r for _, r, _ in runs))
+    spice.figure("rstb_failures", sum(f for _, _, f in runs))
 
 
 if __name__ == "__main__":

@@ -50,7 +50,7 @@ Severity *serious* means that, as first written, the plan fails a binding row or
      - The whole-transistor loop with the adder took 43 to 77 minutes a corner.
      - serious
      - The loop deck holds the loop alone (``peafly_loop``), with the adder's input stages as loads. The loop bench uses the settling run with the behavioural oscillator and divider, whose length is the linear loop's settling time plus 40 ns, and ten reference cycles on transistors started in lock. The whole-transistor lock at tt is the make target ``lock-full``.
-     - The loop bench's figures, each naming its run, and the recorded ``lock-full`` run.
+     - The loop bench's figures, each naming its run: the settling run from preset on vset with a 100 ps phase error, sized by the linear loop with the pump current measured at that corner, and the ten-cycle transistor run started in lock with a 25 ps reference step. The ``lock-full`` run at tt is recorded in ``doc/lock_full.md`` (28 locked edges, 55 CPU-minutes).
    * - DR8
      - CI came to about 700 CPU-minutes, with a 63-minute duty job at each corner.
      - serious
@@ -75,7 +75,7 @@ Severity *serious* means that, as first written, the plan fails a binding row or
      - Lowering FREQ right after an A edge (64 to 16) leaves path B on its old schedule. B misses its falling edge and the XOR output stays inverted, and 30 to 16 leaves a low pulse of one Δ.
      - serious
      - Path B is no longer an independent accumulator. In the cycle before each A edge one shared adder loads B from A's select plus H, and the new words are taken at that commit, so the period that starts at that A edge uses the new FREQ and H and the running period ends with the old ones.
-     - The switching bench loads 16 to 64 to 16 and 16 to 30 to 16, with 64 to 16 right after an A edge, and counts cycles and runts.
+     - The switching bench loads 16 to 64 to 16 and 16 to 30 to 16, with 64 to 16 just after an output rise in the second period at 64, and counts cycles and runts at every corner.
    * - R2
      - The search keeps the highest band whose frequency at vset is below the target, which can be a band that tops out below the target although the next band up would lock. This holds at 30 % overlap too.
      - serious
@@ -95,14 +95,14 @@ Severity *serious* means that, as first written, the plan fails a binding row or
      - The adder's two paths can leave reset one VCO cycle apart and stay there, so the output shows only glitches.
      - serious
      - The release of rstb passes a two-flop synchroniser on the adder's own clock, and path B is loaded from path A's state, so the paths cannot drift apart.
-     - The switching bench releases rstb at 0, 2, 4 and 6 phase steps after ph3 and checks the period and duty that follow (``rstb_failures``).
+     - The switching bench releases rstb at 0, 2, 4 and 6 phase steps after ph3, at the end of its two load runs, and checks the period and duty that follow (``rstb_failures``).
    * - R6
      - A reference loss during the search resumes with an unfinished band code and a pump code that SETTLE never loaded.
      - serious
      - Held codes are resumed only when HOLD was entered from LOCKED. From any other state the controller returns to PRESET after four good edges.
      - Not built yet: a logic case that stops the reference during SEARCH (pending ``controller``).
    * - A1
-     - The plan's path mux moves its select by at most two phases while the old and new phases are at the same level. The built adder instead gates each phase through its own enable latch and merges the eight gated phases, so a path fires on one edge of the selected phase in the enabled VCO cycle.
+     - The plan's path mux moves its select by at most two phases while the old and new phases are at the same level. The built adder instead gates each phase through its own enable latch and merges the eight gated phases on one node with a weak PMOS load, so a path fires on one edge of the selected phase in the enabled VCO cycle.
      - change
      - The change removes the select-move timing of the plan. Its own timing windows are given in the adder's design notes.
      - Not reviewed yet by reviewers outside the design (pending ``adder-review``). The duty and switching benches run it at every corner.

@@ -63,9 +63,10 @@ def _error_system(loop):
 
 
 def phase_step_error(loop, step, t, drift=0.0):
-    """Phase error, in seconds, after a step of the reference edge by step seconds, with the
-    oscillator starting off frequency by a relative amount drift (its edges slide by drift*t)."""
-    _, y, _ = signal.lsim(_error_system(loop), U=step + drift * t, T=t)
+    """Phase error, in seconds and positive with the divided edge late, after the divided
+    edge starts step seconds late, with the oscillator starting off frequency by a relative
+    amount drift (positive when fast, so its edges slide earlier by drift*t)."""
+    _, y, _ = signal.lsim(_error_system(loop), U=step - drift * t, T=t)
     return y
 
 

@@ -12,6 +12,10 @@ SYNC_PHASE = 3
 FREQ_RANGE = (16, 64)
 DMODE_RANGE = (0, 7)
 
+# steps from an ack in the model to the word change that may follow it; the ack and the
+# closing of the word latches come about two steps after the ph3 edge in the circuit
+ACK_MARGIN = 3
+
 
 def high_steps(freq, dmode):
     """High time in phase steps from the duty table."""
@@ -68,7 +72,8 @@ class Controller:
         commit = self.count_a == 1
         write = pending and commit
         words = words_in if write else self.words
-        nxt = Controller(words=words, sync=load, ack=self.ack ^ int(write))
+        # the synchroniser holds at a commit edge, so a load taken there waits for the next commit
+        nxt = Controller(words=words, sync=self.sync if commit else load, ack=self.ack ^ int(write))
 
         # path A
         if self.count_a == 0:
@@ -94,8 +99,9 @@ def simulate(cycles, loads=(), release=0, freq=16, dmode=0, sync_phase=SYNC_PHAS
     """Edge times of paths A and B in phase steps.
 
     Reset holds the controller until the first ph3 edge at or after release + 8 (two
-    synchroniser flops). The load input is sampled on ph3 and acted on at the next ph3. loads is a list of (time, freq, dmode): at each time the load
-    input toggles and the input words change to the new ones. Edges at phase steps
+    synchroniser flops). The load input is sampled on ph3, except at a commit edge, and
+    acted on at the next commit. loads is a list of (time, freq, dmode): at each time the
+    load input toggles and the input words change to the new ones. Edges at phase steps
     before the first cycle are not produced. Returns (a_edges, b_edges, acks) where acks
     lists the steps at which ack toggled.
     """
@@ -128,6 +134,45 @@ def simulate(cycles, loads=(), release=0, freq=16, dmode=0, sync_phase=SYNC_PHAS
         if state.ack != before:
             acks.append(edge)
     return np.array(a_edges), np.array(b_edges), acks
+
+
+def dmode_sweep(first_load, hold, freq=16, cycles=2, lead=8, resolution=0.125):
+    """Load offsets in phase steps after the rstb release for Dmode 1 to 7 in turn, and the
+    latest end of the sweep, the A edge that closes the last Dmode's periods.
+
+    Dmode 0 runs from reset. Every release phase against ph3 is tried, and each must give
+    every Dmode exactly cycles periods, and must ack every load at least ACK_MARGIN steps
+    before the words of the next change (lead steps ahead of its load), or the sweep fails.
+    """
+    offsets = [first_load + (dmode - 1) * hold for dmode in range(1, 8)]
+    latest = None
+    for phase in np.arange(0, PHASES, resolution):
+        release = PHASES * 10 + EDGE_PHASE + phase
+        loads = [(release + o, freq, dmode + 1) for dmode, o in enumerate(offsets)]
+        a, b, acks = simulate(int(offsets[-1] + 4 * hold) // PHASES + 20, loads=loads, release=release)
+        highs = [b[b > t][0] - t for t in a[:-1]]
+        order = [freq // 2 - h for h in highs]
+        counts = [order.count(d) for d in range(8)]
+        if any(c != cycles for c in counts[:7]) or counts[7] < cycles:
+            raise MeasureError(f"release phase {phase}: periods per Dmode {counts}")
+        if ack_margin(loads, acks, lead) < ACK_MARGIN:
+            raise MeasureError(f"release phase {phase}: words change before the previous ack")
+        end = a[order.index(7) + cycles] - release
+        latest = end if latest is None else max(latest, end)
+    return offsets, float(latest)
+
+
+def ack_margin(loads, acks, lead):
+    """Least time in phase steps from the ack of a load to the change of the next load's
+    words, lead steps ahead of it. Fails when a load is never acked."""
+    margin = np.inf
+    times = sorted(t for t, _, _ in loads)
+    for this, following in zip(times, times[1:]):
+        later = [x for x in acks if x > this]
+        if not later:
+            raise MeasureError(f"the load at step {this} is never acked")
+        margin = min(margin, following - lead - later[0])
+    return margin
 
 
 def runt_count(widths, limit, tolerance):
@@ -223,3 +268,20 @@ def settle_count(rises, load_time, new_period, tolerance, hold=3, falls=None, ne
         raise MeasureError("the new period never holds")
     bad = np.nonzero(~good)[0]
     return 0 if bad.size == 0 else int(bad[-1]) + 1
+
+
+def model_settle(loads, release=0, hold=2, late=0.0, delay=0.0, cycles=800):
+    """Cycles the model takes to settle after the last of loads, and the A edge that closes
+    its hold periods. late moves that load's arrival by a number of phase steps, and delay
+    is the output's lag behind the A edge, so cycles are counted from output rises."""
+    if not loads:
+        raise MeasureError("no load to settle")
+    *earlier, (arrival, freq, dmode) = loads
+    arrival += late
+    a, b, _ = simulate(cycles, loads=[*earlier, (arrival, freq, dmode)], release=release)
+    before = a[a <= arrival - delay]
+    if before.size == 0:
+        raise MeasureError(f"no A edge before the load at step {arrival}")
+    after = a[a >= before[-1]]
+    count = settle_count(after, arrival - delay, freq, 0.01, hold=hold, falls=b, new_high=high_steps(freq, dmode))
+    return count, int(after[count + hold])

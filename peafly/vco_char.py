@@ -15,6 +15,7 @@ MAX_STEP = 2e-12
 RAMP_TIME = 100e-12
 EDGE_TIME = 20e-12
 SOURCE_OHMS = 200
+COARSE_BANDS = (3, 7, 11, 15)
 
 # vset sits a PMOS drop below vdd, like a diode-connected copy of the header. The drop is
 # fitted to the bands' mean v_mid in the schematic at tt, ss, ff, ss at -40 C and ff at 125 C
@@ -159,16 +160,49 @@ def measure(cfg, band, vctrls, folder):
     return run_steps(cfg, [band] * len(vctrls), vctrls, folder)
 
 
+def bracket_bands(coarse, freq_hz):
+    """Bands still to measure after the coarse survey, on frequency rising with the code.
+
+    The band nearest freq_hz is the first at or above it or the one below, so with the
+    coarse bands measured only the three below the first coarse band at or above freq_hz
+    are missing. Fails when the coarse bands do not rise with the code."""
+    bands = sorted(coarse)
+    freqs = [coarse[b] for b in bands]
+    if bands != list(COARSE_BANDS):
+        raise MeasureError(f"coarse survey holds bands {bands}, expected {list(COARSE_BANDS)}")
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError("band frequencies do not rise with the band code")
+    above = [b for b in bands if coarse[b] >= freq_hz]
+    if not above:
+        return []
+    first = above[0]
+    return [b for b in range(first - 3, first) if b >= 0]
+
+
+def nearest_band(survey, freq_hz):
+    """Band whose frequency lies nearest freq_hz, the lower band on a tie. Fails when the
+    measured bands do not rise with the code, where the bracket would not hold."""
+    if not survey:
+        raise MeasureError("no bands measured")
+    bands = sorted(survey)
+    if np.any(np.diff([survey[b] for b in bands]) <= 0):
+        raise MeasureError("band frequencies do not rise with the band code")
+    return min(bands, key=lambda b: abs(survey[b] - freq_hz))
+
+
 def find_vctrl(cfg, freq_hz, folder, tolerance=2e-3, tries=4):
     """Band and control voltage that give freq_hz, with the band chosen nearest mid-span."""
     folder = Path(folder)
     vset = vset_voltage(cfg)
     low, high = window(cfg)
 
-    # survey every band at vset
-    bands = list(range(16))
-    survey = run_steps(cfg, bands, [vset] * 16, folder / "survey")
-    band = int(np.argmin([abs(f - freq_hz) for f in survey]))
+    # survey every fourth band at vset, then the bands of the bracket
+    survey = dict(zip(COARSE_BANDS, run_steps(cfg, COARSE_BANDS, [vset] * len(COARSE_BANDS),
+                                              folder / "survey")))
+    rest = bracket_bands(survey, freq_hz)
+    if rest:
+        survey.update(zip(rest, run_steps(cfg, rest, [vset] * len(rest), folder / "bracket")))
+    band = nearest_band(survey, freq_hz)
     spice.progress(f"band {band} gives {survey[band] / 1e9:.4f} GHz at vset {vset:.3f} V")
 
     # secant on the control voltage

@@ -44,14 +44,6 @@ def nor2(name, a, b, y, p=1, n=1, note=None):
     dev(name + "nb", y, b, "vss", "n", n)
 
 
-def nand2(name, a, b, y, p=1, n=1, note=None):
-    m = f"{name}_m"
-    dev(name + "pa", y, a, "vdd", "p", p, note)
-    dev(name + "pb", y, b, "vdd", "p", p)
-    dev(name + "na", m, a, "vss", "n", n)
-    dev(name + "nb", y, b, m, "n", n)
-
-
 def nand3(name, a, b, c, y, n=1):
     m1, m2 = f"{name}_m1", f"{name}_m2"
     dev(name + "pa", y, a, "vdd", "p")
@@ -191,7 +183,10 @@ for i in range(6):
     inv(f"h{i}d", f"th{i}", f"nh{i}", 2, 2)
 
 label("load handshake")
-flop("sy", "load", "sy", "ck3", "ck7")
+# Hold the load sample at a commit edge. A toggle taken there would raise pend while commit
+# is still falling, and the short write enable that follows corrupts the running period.
+mux("sh", "commit", "commitb", "syq", "load", "syd")
+flop("sy", "syd", "sy", "ck3", "ck7")
 inv("syi", "sy", "syb")
 inv("syq", "syb", "syq")
 flop("ak", "akn", "ak", "ck3", "ck7", reset=0)
@@ -247,8 +242,14 @@ for p in ("a", "b"):
     xor_tg(f"d2{p}", f"c{p}2", f"c{p}b2", f"n01{p}", f"o01{p}", f"dec{p}2")
     nor2(f"z{p}", f"o01{p}", f"c{p}2", f"z{p}")
     inv(f"z{p}i", f"z{p}", f"z{p}b")
-nor3("cm", "cab0", "cas1", "cas2", "commit", 2)
-inv("cmi", "commit", "commitb", 2, 2)
+# Register the commit from the next count rather than decode it from the count flops. The
+# decode rose 100 ps after ck3 at ss, and the word write then left the shared adder too
+# little time before the commit edge.
+inv("cmn", "can0", "canb0")
+nor3("cm", "canb0", "can1", "can2", "cmd")
+flop("cr", "cmd", "crs", "ck3", "ck7", reset=1)
+inv("cmi", "crs", "commitb", 3, 3)
+inv("cmq", "commitb", "commit", 4, 4, "drives the select of 13 pass-gate muxes and the write enable")
 
 label("shared adder: s = sa + r, hi = (q - 1) + carry; at a commit s = sa + high, hi = high/8 + carry")
 for i in range(3):
@@ -320,10 +321,14 @@ for p, s, sb, c in (("a", "sas", "sab", "cas"), ("b", "sbs", "sbb", "cbs")):
              "rises on x falling, so every phase passes the same two stages" if (p, k) == ("a", 0) else None)
 
     label(f"path {P} merge of the gated phases")
-    nor4(f"o{p}1", [f"g{p}{k}" for k in range(4)], f"o{p}1", 2, 2,
-         "a falling output times the edge, so only the parallel pull-downs are in the path" if p == "a" else None)
-    nor4(f"o{p}2", [f"g{p}{k}" for k in range(4, 8)], f"o{p}2", 2, 2)
-    nand2(f"k{p}", f"o{p}1", f"o{p}2", f"k{p}", 2, 2)
+    # Merge all eight pulses on one node with a pull-down each and a weak load. In static NOR
+    # and NAND stacks the edge delay depended on the input's place in the stack, by up to 5 ps
+    # at ss, so the duty error followed the phase that path B used.
+    for k in range(8):
+        dev(f"o{p}{k}", f"o{p}", f"g{p}{k}", "vss", "n", 2)
+    dev(f"o{p}l", f"o{p}", "vss", "vdd", "p", 1,
+        "weak load at 3x length, which draws current only while a pulse passes" if p == "a" else None, "60n")
+    inv(f"k{p}", f"o{p}", f"k{p}", 2, 2)
 
     label(f"path {P} toggles, one cleared and one set in reset")
     for t, zq, zd in (("q", f"z{p}q", f"z{p}q"), ("v", f"z{p}qb", f"z{p}qb")):
@@ -339,18 +344,18 @@ for p, s, sb, c in (("a", "sas", "sab", "cas"), ("b", "sbs", "sbb", "cbs")):
         dev(f"{t}{p}n5", f"{t}{p}_c", f"{t}{p}_y", "vss", "n", 2)
     dev(f"q{p}r", f"z{p}q", "rst", "vss", "n", 1, "reset holds while the clock is low" if p == "a" else None)
     dev(f"v{p}r", f"z{p}qb", "rstn", "vdd", "p", 1)
-    inv(f"i{p}q", f"z{p}q", f"i{p}qb", 2, 2, "equal slopes into the XOR, so a 31 ps pulse keeps its width" if p == "a" else None)
-    inv(f"i{p}v", f"z{p}qb", f"i{p}q", 2, 2)
+    inv(f"i{p}q", f"z{p}q", f"i{p}qb", 4, 4, "equal slopes into the XOR, so a 31 ps pulse keeps its width" if p == "a" else None)
+    inv(f"i{p}v", f"z{p}qb", f"i{p}q", 4, 4)
 
 label("output")
-dev("xpa1", "x_pa", "ibqb", "vdd", "p", 3, "3 to 2 against the pull-down evens the duty with the buffer")
-dev("xpa2", "clk", "iaq", "x_pa", "p", 3)
-dev("xpb1", "x_pb", "ibq", "vdd", "p", 3)
-dev("xpb2", "clk", "iaqb", "x_pb", "p", 3)
-dev("xna1", "x_na", "ibq", "vss", "n", 2)
-dev("xna2", "clk", "iaq", "x_na", "n", 2)
-dev("xnb1", "x_nb", "ibqb", "vss", "n", 2)
-dev("xnb2", "clk", "iaqb", "x_nb", "n", 2)
+dev("xpa1", "x_pa", "ibqb", "vdd", "p", 6, "6 to 4 against the pull-down evens the duty with the buffer")
+dev("xpa2", "clk", "iaq", "x_pa", "p", 6, "twice the first size, which lost 3 ps of a one-step pulse at ss")
+dev("xpb1", "x_pb", "ibq", "vdd", "p", 6)
+dev("xpb2", "clk", "iaqb", "x_pb", "p", 6)
+dev("xna1", "x_na", "ibq", "vss", "n", 4)
+dev("xna2", "clk", "iaq", "x_na", "n", 4)
+dev("xnb1", "x_nb", "ibqb", "vss", "n", 4)
+dev("xnb2", "clk", "iaqb", "x_nb", "n", 4)
 
 label("wire loads")
 for n in sorted(nets):

@@ -27,7 +27,7 @@ def plot(settle, transistors, vdd, path):
     fig, axes = plt.subplots(2, 2, figsize=(9, 5.5), sharex="col")
     for column, (wave, title, skip) in enumerate(
             [(settle, "settling run (behavioural VCO and divider)", 0),
-             (transistors, "ten cycles on transistors, started in lock", 1)]):
+             (transistors, "ten cycles on transistors from lock, 25 ps reference step", 1)]):
         ref, err = edges_and_errors(wave, vdd, skip)
         axes[0, column].plot(ref * 1e9, err * 1e12, "o-", ms=3)
         axes[0, column].axhspan(-20, 20, color="tab:green", alpha=0.15)
@@ -49,10 +49,16 @@ def main():
         run = Path(sys.argv[1])
     else:
         run = RUN
+        # signoff sim exits non-zero while any row of the bench is open, so judge the run by
+        # the bench's own log, which holds its figures only when every run and measure passed
         code = subprocess.call(["signoff", "sim", "signoff/peafly.toml", "loop", "--corner", "tt"],
                                cwd=ROOT)
-        if code:
-            return code
+        print(f"signoff sim exited with {code}")
+    log = run / "command.log"
+    figures = log.read_text().splitlines() if log.is_file() else []
+    if not any(line.startswith("locked_cycles = ") for line in figures):
+        print(f"no finished loop run in {run}", file=sys.stderr)
+        return 1
     vdd = 0.7
     settle = spice.read_wrdata(run / "settle" / "settle.txt", ["ref", "fb", "vctrl"])
     transistors = spice.read_wrdata(run / "transistors" / "loop.txt", ["ref", "fb", "vctrl", "ph0", "mid"])

@@ -157,3 +157,54 @@ def test_late_load_at_freq_16_on_phase_7_takes_three_cycles():
     assert cycles(edge - 2) == 3
     assert cycles(edge - 6) <= 2
     assert cycles(edge + 1) <= 2
+
+
+def test_load_waits_at_a_commit_edge():
+    print("checking that the load sample holds at a commit edge")
+    commit = fm.Controller(count_a=1)
+    assert commit.step(1, fm.Words.of(16, 7)).sync == 0
+    assert commit.step(1, fm.Words.of(16, 7)).words == fm.Words.of(16, 0)
+    other = fm.Controller(count_a=0)
+    assert other.step(1, fm.Words.of(16, 7)).sync == 1
+
+
+def test_dmode_sweep_gives_two_periods_at_every_release_phase():
+    print("checking the duty sweep's load offsets")
+    offsets, latest = fm.dmode_sweep(36, 32)
+    assert offsets == [36, 68, 100, 132, 164, 196, 228]
+    assert 228 + 32 < latest < 228 + 96
+    for early_or_late in (30, 40):
+        with pytest.raises(MeasureError):
+            fm.dmode_sweep(early_or_late, 32)
+    with pytest.raises(MeasureError):
+        fm.dmode_sweep(36, 16)
+
+
+def test_ack_margin_known_answer_and_unacked_load():
+    print("checking the margin from an ack to the next word change")
+    loads = [(100, 16, 7), (140, 16, 0), (200, 16, 3)]
+    assert fm.ack_margin(loads, [115, 163, 219], 8) == 17
+    assert fm.ack_margin(loads[::-1], [115, 163, 219], 8) == 17
+    assert fm.ack_margin(loads, [115, 131, 219], 8) == -27
+    assert fm.ack_margin(loads, [131, 190, 219], 8) == 1
+    with pytest.raises(MeasureError):
+        fm.ack_margin(loads, [115], 8)
+
+
+def test_model_settle_in_and_out_of_the_freq_17_window():
+    print("checking the model's count at FREQ 17 with A on phase 6")
+    start = [(10, 30, 0), (224, 17, 0)]
+    a, _, _ = fm.simulate(100, loads=start)
+    edge = int(a[(a > 250) & (a % 8 == 6)][0])
+    assert fm.model_settle([*start, (edge - 0.5, 16, 0)])[0] == 3
+    assert fm.model_settle([*start, (edge - 6, 16, 0)])[0] == 2
+    assert fm.model_settle([*start, (edge - 0.5, 16, 0)], late=1.5)[0] == 2
+    assert fm.model_settle([*start, (edge + 1, 16, 0)])[0] == 2
+    assert fm.model_settle([*start, (edge + 1, 16, 0)], delay=1.8)[0] == 3
+    count, closing = fm.model_settle([*start, (edge - 0.5, 16, 0)], hold=2)
+    assert closing == edge + 2 * 17 + 2 * 16
+    assert fm.model_settle([*start, (edge - 0.5, 16, 0)], hold=3)[1] == closing + 16
+    with pytest.raises(MeasureError):
+        fm.model_settle([])
+    with pytest.raises(MeasureError):
+        fm.model_settle([(-50, 16, 0)])

@@ -104,3 +104,42 @@ def test_kvco_sign_and_size():
     assert vc.kvco(v, f, 0.35, 0.04) == pytest.approx(-2e9)
     with pytest.raises(MeasureError):
         vc.kvco(v, f, 0.30, 0.04)
+
+
+def rising_bands(step=0.25e9, low=1.5e9):
+    return {b: low + step * b for b in range(16)}
+
+
+def test_bracket_below_the_first_coarse_band_at_or_above():
+    print("bracket bands for targets between coarse bands")
+    freqs = rising_bands()
+    coarse = {b: freqs[b] for b in vc.COARSE_BANDS}
+    assert vc.bracket_bands(coarse, freqs[9] + 0.1e9) == [8, 9, 10]
+    assert vc.bracket_bands(coarse, freqs[7]) == [4, 5, 6]
+    assert vc.bracket_bands(coarse, 1.0e9) == [0, 1, 2]
+    assert vc.bracket_bands(coarse, 9.0e9) == []
+
+
+def test_coarse_and_bracket_find_the_nearest_band_of_a_full_survey():
+    print("nearest band from coarse survey and bracket against all 16")
+    freqs = rising_bands()
+    for target in np.linspace(1.2e9, 6.0e9, 97):
+        survey = {b: freqs[b] for b in vc.COARSE_BANDS}
+        survey.update({b: freqs[b] for b in vc.bracket_bands(survey, target)})
+        full = int(np.argmin([abs(freqs[b] - target) for b in range(16)]))
+        assert vc.nearest_band(survey, target) == full
+
+
+def test_survey_fails_on_bands_that_do_not_rise():
+    print("coarse survey with a falling band")
+    freqs = rising_bands()
+    coarse = {b: freqs[b] for b in vc.COARSE_BANDS}
+    coarse[11] = coarse[7] - 1e6
+    with pytest.raises(MeasureError):
+        vc.bracket_bands(coarse, 3e9)
+    with pytest.raises(MeasureError):
+        vc.nearest_band({3: 2e9, 4: 1.9e9}, 2e9)
+    with pytest.raises(MeasureError):
+        vc.bracket_bands({3: 2e9, 7: 3e9}, 2.5e9)
+    with pytest.raises(MeasureError):
+        vc.nearest_band({}, 2e9)

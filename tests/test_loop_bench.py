@@ -1,0 +1,167 @@
+# Loop bench tests
+
+import numpy as np
+import pytest
+
+from benches import loop
+from peafly.measure import MeasureError
+
+
+def clock(period, stop, t0=0.0, step=1e-12, rise=10e-12):
+    """A 0.7 V square wave rising at t0 + k*period."""
+    t = np.arange(0, stop, step)
+    phase = np.mod(t - t0, period)
+    v = 0.7 * (np.clip(phase / rise, 0, 1) - np.clip((phase - period / 2) / rise, 0, 1))
+    v[t < t0] = 0
+    return t, v
+
+
+def synthetic_probe(start):
+    """Ring at 3 GHz at 0.30 V falling by 2.5 GHz/V, with vctrl 1 mV and the filter 2 mV
+    below the start."""
+    vctrl = start - 0.001
+    return {"vctrl": vctrl, "freq": 3e9 - 2.5e9 * (vctrl - 0.30), "shared": start - 0.002}
+
+
+def test_reference_edges_step_later_at_the_right_edge():
+    print("reference edges with a 25 ps step at edge 3")
+    edges = loop.reference_edges(5e-9)
+    assert edges.size == loop.TRANSISTOR_CYCLES + 1
+    gaps = np.diff(edges)
+    assert gaps[1] == pytest.approx(loop.T_REF)
+    assert gaps[2] == pytest.approx(loop.T_REF + 25e-12)
+    assert gaps[3] == pytest.approx(loop.T_REF)
+    assert edges[0] == pytest.approx(5e-9)
+
+
+def test_lock_start_of_known_probes_in_both_orders():
+    print("lock start from two synthetic probes")
+    starts = [0.29, 0.31]
+    for order in (starts, starts[::-1]):
+        vstart = loop.lock_start(order, [synthetic_probe(s) for s in order], 3e9)
+        # the ring is at 3 GHz where vctrl = 0.30 V, so the filter must share 0.30 V
+        assert vstart == pytest.approx(0.302, abs=1e-6)
+    higher = loop.lock_start(starts, [synthetic_probe(s) for s in starts], 3.05e9)
+    assert higher == pytest.approx(0.282, abs=1e-6)
+
+
+def test_lock_start_rejects_bad_probes():
+    probes = [synthetic_probe(0.29), synthetic_probe(0.31)]
+    with pytest.raises(MeasureError):
+        loop.lock_start([0.3, 0.3], probes, 3e9)
+    with pytest.raises(MeasureError):
+        loop.lock_start([0.29], probes[:1], 3e9)
+    broken = [dict(probes[0], freq=np.nan), probes[1]]
+    with pytest.raises(MeasureError):
+        loop.lock_start([0.29, 0.31], broken, 3e9)
+    rising = [dict(p, freq=6e9 - p["freq"]) for p in probes]
+    with pytest.raises(MeasureError):
+        loop.lock_start([0.29, 0.31], rising, 3e9)
+    with pytest.raises(MeasureError):
+        loop.lock_start([0.29, 0.31], probes, 4e9)
+
+
+def test_probe_result_of_a_known_ring():
+    print("probe of a 3 GHz ring with a divided edge at 5.2 ns")
+    t, ph0 = clock(1 / 3e9, 5.5e-9)
+    _, fb = clock(4e-9, 5.5e-9, t0=1.2e-9)
+    _, ref = clock(4e-9, 5.5e-9, t0=1.5e-9)
+    wave = {"time": t, "ph0": ph0, "fb": fb, "ref": ref, "vctrl": np.full_like(t, 0.30),
+            "mid": np.full_like(t, 0.31)}
+    result = loop.probe_result(wave, 0.7, 1.5e-9)
+    assert result["freq"] == pytest.approx(3e9, rel=1e-3)
+    assert result["fb"] == pytest.approx(5.2e-9 + 5e-12, abs=0.5e-12)
+    assert result["ref_delay"] == pytest.approx(5e-12, abs=0.5e-12)
+    assert 0.30 < result["shared"] < 0.31
+    wave["fb"] = np.zeros_like(t)
+    short = loop.probe_result(wave, 0.7, 1.5e-9)
+    assert short["fb"] is None
+    assert short["freq"] == pytest.approx(3e9, rel=1e-3)
+    wave["ref"] = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        loop.probe_result(wave, 0.7, 1.5e-9)
+
+
+def test_count_errors_catches_a_missing_ring_edge():
+    print("divider count of 12 ring cycles a period")
+    ring = np.arange(1, 12 * 6) / 3e9
+    fb = ring[::12] + 1e-12
+    compared = fb[:4]
+    assert loop.count_errors(fb, ring, compared, 12) == 0
+    assert loop.count_errors(fb, np.delete(ring, 30), compared, 12) == 1
+    assert loop.count_errors(fb, ring, compared, 11) == 5
+    with pytest.raises(MeasureError):
+        loop.count_errors(fb[:1], ring, compared, 12)
+
+
+def test_fallback_repeats_only_on_a_collapsed_time_step(tmp_path):
+    print("time step fallback")
+    log = tmp_path / "ngspice.log"
+    tried = []
+
+    def collapses_above_2ps(step):
+        tried.append(step)
+        if step > 2e-12:
+            log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09")
+            raise loop.spice.SimulationError("run: ngspice exited with 1")
+        log.write_text("peafly_end = 4.5e-08")
+        return step
+
+    logs = [log, tmp_path / "other.log"]
+    assert loop.with_fallback(collapses_above_2ps, (3e-12, 2e-12), logs) == 2e-12
+    assert tried == [3e-12, 2e-12]
+    assert (tmp_path / "collapsed_3ps.log").exists()
+
+    def other_error(step):
+        tried.append(step)
+        log.write_text("Error: no such vector")
+        raise loop.spice.SimulationError("run: no such vector")
+
+    tried.clear()
+    with pytest.raises(loop.spice.SimulationError):
+        loop.with_fallback(other_error, (5e-12, 4e-12, 2e-12), [log])
+    assert tried == [5e-12]
+
+    def always_collapses(step):
+        tried.append(step)
+        log.write_text("Timestep too small")
+        raise loop.spice.SimulationError("run: ngspice exited with 1")
+
+    tried.clear()
+    with pytest.raises(loop.spice.SimulationError):
+        loop.with_fallback(always_collapses, (3e-12, 2e-12), [log])
+    assert tried == [3e-12, 2e-12]
+
+
+def test_start_corners_hold_one_picosecond_steps():
+    print("restart corners through the start")
+    values = np.array(loop.start_corners(0.7).split(), dtype=float)
+    times, levels = values[0::2], values[1::2]
+    assert times[0] == 0 and times[-1] == pytest.approx(0.45e-9)
+    assert np.allclose(np.diff(times), 1e-12)
+    assert np.all(levels == 0.7)
+
+
+def test_pump_current_interpolates_between_levels():
+    print("pump current between two measured levels")
+    points = {0.2: {"up": 10e-6, "dn": 12e-6}, 0.4: {"up": 20e-6, "dn": 18e-6}}
+    assert loop.pump_current(points, 0.3) == pytest.approx(15e-6)
+    assert loop.pump_current(points, 0.2) == pytest.approx(11e-6)
+    swapped = {0.4: points[0.4], 0.2: points[0.2]}
+    assert loop.pump_current(swapped, 0.35) == pytest.approx(17e-6)
+
+
+def test_pump_current_outside_the_levels_fails():
+    print("pump current outside the measured levels")
+    points = {0.2: {"up": 10e-6, "dn": 12e-6}, 0.4: {"up": 20e-6, "dn": 18e-6}}
+    with pytest.raises(MeasureError):
+        loop.pump_current(points, 0.45)
+    with pytest.raises(KeyError):
+        loop.pump_current({0.2: {"up": 1e-6}, 0.4: points[0.4]}, 0.3)
+
+
+def test_steps_start_lower_at_ff_only():
+    print("time steps at tt and ff")
+    assert loop.steps_from({"name": "tt"}, "settle", loop.SETTLE_STEPS) == loop.SETTLE_STEPS
+    assert loop.steps_from({"name": "ff"}, "settle", loop.SETTLE_STEPS) == (4e-12, 3e-12, 2e-12)
+    assert loop.steps_from({"name": "ff"}, "transistor", loop.TRANSISTOR_STEPS) == (2e-12, 1.5e-12)

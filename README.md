@@ -47,7 +47,9 @@ Further figures from the same run, for design use:
 | Divider restart, worst first-edge offset (ps), against Δ = 31.2 ps | 25.4 | 24.8 | 20.3 | div bench at 4 GHz |
 | Duty error mean at Dmode 1 (%) | −0.77 | −1.18 | −0.47 | duty bench |
 
-The loop bench runs at N = 12. Its settling run uses the transistor PFD, pump, filter and bias with a behavioural oscillator and divider fitted to transistor runs of the oscillator at the same corner, and it lasts the linear loop's settling time to 10 ps plus 40 ns. The ten-cycle transistor run starts on the settled control voltage. At tt the transistor VCO runs slightly fast against the fitted model, so fb drifts early to 45 ps before the loop turns it, and the run holds no cycle inside the 20 ps window (see `doc/notes/loop-transistor-start.md`). The bench counts lock from the settling run only when the transistor run shows the right count in every divider period and, at every edge with more than 5 ps of error, pump charge of the sign that reduces it. At ss the transistor run stays within 5 ps, so that sign cannot be judged and the bench fails by rule. At ff the settling run stops with an ngspice time-step collapse at a reference edge. No random jitter or phase noise is given yet: those need the model.
+The loop bench runs at N = 12 in two runs side by side. The settling run uses the transistor PFD, pump, filter and bias with a behavioural oscillator and divider, whose cubic fit is taken from transistor runs of the VCO at the same corner around the lock voltage and vset (worst residue under 0.02 %). It starts from preset on vset with the divided edge 100 ps late, and it lasts the linear loop's settling time to 10 ps plus 40 ns, with the pump current measured at that corner. The ten-cycle transistor run starts in lock: short probes of the same deck find the control voltage at which the transistor ring runs at N × 250 MHz and the first divided edge, and the reference is placed on it. The reference then steps 25 ps later at the fourth compared edge, so the pump must answer a known error. The bench counts lock from the settling run only when the transistor run shows the right count in every divider period and, at every edge after the step with more than 5 ps of error, pump charge of the sign that reduces it. The spur is read from the transistor run's three locked cycles before the step. No random jitter or phase noise is given yet: those need the model.
+
+The whole transistor loop at tt, from preset to lock, is recorded in `doc/lock_full.md` (`make lock-full`, 596 devices, 28 locked edges after 379 ns, 55 CPU-minutes).
 
 The last CI run (`.ci/run` on a clean clone, 20 December 2026) took 29 minutes of wall time on 8 cores and 219 CPU-minutes in all. The benches' own CPU times were 200.6 minutes: duty 114, switching 39, loop 16 (tt only, the other corners failed early), div 12, vco 9, power 9 and cp 1.4. That is over the plan's budget of about 195, because the adder has about twice its planned devices, and on a 2-core machine CI would take about 110 minutes.
 

@@ -22,7 +22,9 @@ The run of 20 December 2026 on the schematic at tt locked. These figures come fr
 | Phase error at the last edge | 3.7 ps |
 | vctrl over the last four reference periods | 0.2784 V |
 
-The first error is larger than the 100 ps step because vset puts band 9 at 2.859 GHz, 4.7 % below the 3 GHz target, so the error grows until vctrl has moved. The error then falls without overshoot. The slow tail comes from the filter zero (17.5 kΩ with 5 pF, 87.5 ns), as in the linear loop, whose settling time to 10 ps (333 ns) is within 7 % of the 313 ns seen here.
+The first error is larger than the 100 ps step because vset puts band 9 at 2.859 GHz, 4.7 % below the 3 GHz target, so the error grows until vctrl has moved. The error then falls without overshoot. The slow tail comes from the filter zero (17.5 kΩ with 5 pF, 87.5 ns), as in the linear loop.
+
+The run's length was set with the linear loop's frequency offset of the wrong sign, which gave 333 ns to 10 ps. With the sign corrected, the linear loop (`model/loop.py`, pump code 7 at its nominal 17.5 µA, Kvco 2.46 GHz/V from the cubic fit) gives a largest error of 671 ps and 326 ns to 10 ps, against 676 ps and 313 ns in this run.
 
 The settled vctrl agrees with the 0.2785 V at which the VCO bench's search measured 2.999 GHz in band 9. The cubic fit of the band over six points, which the older settling run used, put lock at 0.275 V.
 

@@ -1,0 +1,11 @@
+# Duty spread shared by the VCO and the adder
+
+With the merge and the XOR fixed, the duty bench gave means within 0.36 % at every Dmode and corner, but error_pct stayed at 1.58 % (tt), 2.24 % (ss) and 1.54 % (ff). To split the spread, the VCO of each of the eight draws was run alone with the same offsets on its devices and the adder's input load, and the spacing of its rising phases was turned into the duty error that it alone would give at each Dmode. The remainder is the adder and the output buffer.
+
+| Part, worst \|mean\| + 3σ | tt | ss | ff |
+|---|---|---|---|
+| VCO phase spacing alone | 1.25 % (Dmode 7) | 1.26 % (Dmode 4) | 1.24 % (Dmode 4) |
+| adder and buffer alone | 0.92 % | 1.31 % (Dmode 7) | 0.83 % |
+| both, as measured | 1.58 % | 2.24 % | 1.54 % |
+
+At tt and ff the adder's part is a nearly constant offset (+0.2 % and +0.3 % of the period, the XOR and the buffer) with a sigma of 0.15 to 0.25 %. The VCO's phases alone take about 1.25 % at every corner, which leaves too little of the 1.5 % for the rest. The row cannot be met by the adder alone while the ring's phase spacing under mismatch stays where it is, and the ring is not part of this block. The figures come from the duty bench runs of 20 December 2026 on the schematic (`signoff sim signoff/peafly.toml duty` at each corner) and a 2.5 ns run of the VCO alone for each draw.

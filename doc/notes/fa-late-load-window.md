@@ -1,0 +1,7 @@
+# Late load at FREQ 17 takes three cycles
+
+The switching bench now loads FREQ 17 to 16 while path A sits on phase 6, half a step before that phase edge in the cycle model. At tt the load came 2.7 steps before the output rise, and the output kept FREQ 17 for three periods, which end on the A edges at phases 6, 7 and 0, before FREQ 16 held. The cycle model predicts the same 3 cycles, so the bench now prints `cycles = 3` and the switch_cycles row is missed. The same load gave 3 cycles at ss (3.4 steps before the rise) and at ff (2.2 steps), again as the model predicts, and no runts at any corner. Runs: switching bench deck `dmode` at tt, ss and ff.
+
+The cause is in the controller's logic, not in the timing of the transistors. The word latches are written only in a commit cycle whose `pend` was already set at its start, and the synchroniser holds at the ck3 edge that ends a commit cycle. At FREQ 17 the commit for the A edge after next comes 5 steps after the current A edge, so the last ck3 edge that can still feed it is 3 steps before the phase edge of A on phase 6. A load that arrives between that ck3 edge and the output rise misses it, so its words wait for the commit of the following A edge and the output runs a third period at the old FREQ.
+
+A fix has not been tried. Sampling the load half a cycle later, on ck7, would shrink the window at FREQ 17 to about one step at tt, but it leaves the write and the shared adder half a VCO cycle before the commit edge, and at ss they need most of a whole cycle (notes on FREQ 30 to 16 at ss and on the load taken at the commit edge). A fix must therefore give path B's sum for the new high time its own time, for example a second adder fed from a staging latch, and must keep path A on the old FREQ until its next edge.
