@@ -23,14 +23,14 @@ Every figure below was made by the sign-off run (`signoff run signoff/peafly.tom
 | band_overlap (%) | ≥ 10 | 42.2 | 47.7 | 28.2 | met | vco bench, transistors |
 | divider_count | 0 | 0 | 0 | 0 | met | div bench, transistors |
 | pump_mismatch (%) | ≤ 5 | 0.53 | 2.76 | 0.70 | met | cp bench, transistors |
-| lock_typical (cycles) | ≥ 10 | 14 | | | met | loop bench: settling run with behavioural VCO and divider, confirmed by the ten-cycle transistor run |
-| lock (cycles) | ≥ 10 | 14 | no value | no value | open at ss and ff | loop bench, as above (see below) |
-| reference_spur (dBc) | ≤ −35 | −47.5 | no value | no value | open at ss and ff | loop bench, ten-cycle transistor run |
-| duty_error (%) | ≤ 1.5 | 1.42 | 2.84 | 1.20 | open at ss | duty bench, transistors, nominal and 8 mismatch draws |
+| lock_typical (cycles) | ≥ 10 | 26 | | | met | loop bench: settling run from preset with behavioural VCO and divider, confirmed by the ten-cycle transistor run |
+| lock (cycles) | ≥ 10 | 26 | 30 | 11 | met | loop bench, as above (see below) |
+| reference_spur (dBc) | ≤ −35 | −69.5 | −66.1 | −62.6 | met | loop bench, ten-cycle transistor run, three locked cycles |
+| duty_error (%) | ≤ 1.5 | 1.58 | 2.24 | 1.54 | open | duty bench, transistors, 8 mismatch draws |
 | duty_samples | ≥ 8 | 8 | 8 | 8 | met | duty bench |
-| switch_cycles | ≤ 2 | 2 | never settles (99) | never settles (99) | open at ss and ff | switching bench, transistors |
+| switch_cycles | ≤ 2 | 3 | 3 | 3 | open | switching bench, transistors; 3 for a load in the late-load window, 2 or fewer for every other load |
 | runt_pulses | 0 | 0 | 0 | 0 | met | switching bench, transistors |
-| power (mW) | ≤ 12 | 0.63 | | | met | power bench, whole IP on transistors at 4 GHz VCO and 2 GHz output |
+| power (mW) | ≤ 12 | 0.64 | | | met | power bench, whole IP on transistors at 4 GHz VCO and 2 GHz output |
 | model_agreement, bandwidth, phase margin, jitter, relock, codes held | | | | | open | the loop model is not built yet |
 | logic and flow rows | | | | | open | the controller is not built yet |
 
@@ -45,13 +45,15 @@ Further figures from the same run, for design use:
 | PFD reset pulse (ps) | 41.7 to 43.2 | 56.0 to 57.6 | 32.3 to 33.5 | cp bench |
 | Guard time (ps) | 146 | 200 | 104 | cp bench |
 | Divider restart, worst first-edge offset (ps), against Δ = 31.2 ps | 25.4 | 24.8 | 20.3 | div bench at 4 GHz |
-| Duty error mean at Dmode 1 (%) | −0.77 | −1.18 | −0.47 | duty bench |
+| Largest duty error mean over Dmode (%) | +0.24 | −0.33 | +0.36 | duty bench |
 
 The loop bench runs at N = 12 in two runs side by side. The settling run uses the transistor PFD, pump, filter and bias with a behavioural oscillator and divider, whose cubic fit is taken from transistor runs of the VCO at the same corner around the lock voltage and vset (worst residue under 0.02 %). It starts from preset on vset with the divided edge 100 ps late, and it lasts the linear loop's settling time to 10 ps plus 40 ns, with the pump current measured at that corner. The ten-cycle transistor run starts in lock: short probes of the same deck find the control voltage at which the transistor ring runs at N × 250 MHz and the first divided edge, and the reference is placed on it. The reference then steps 25 ps later at the fourth compared edge, so the pump must answer a known error. The bench counts lock from the settling run only when the transistor run shows the right count in every divider period and, at every edge after the step with more than 5 ps of error, pump charge of the sign that reduces it. The spur is read from the transistor run's three locked cycles before the step. No random jitter or phase noise is given yet: those need the model.
 
 The whole transistor loop at tt, from preset to lock, is recorded in `doc/lock_full.md` (`make lock-full`, 596 devices, 28 locked edges after 379 ns, 55 CPU-minutes).
 
-The last CI run (`.ci/run` on a clean clone, 20 December 2026) took 29 minutes of wall time on 8 cores and 219 CPU-minutes in all. The benches' own CPU times were 200.6 minutes: duty 114, switching 39, loop 16 (tt only, the other corners failed early), div 12, vco 9, power 9 and cp 1.4. That is over the plan's budget of about 195, because the adder has about twice its planned devices, and on a 2-core machine CI would take about 110 minutes.
+The last CI run (`.ci/run` on a clean clone with an empty HOME, 20 December 2026) took 25 minutes of wall time on 8 cores and ended in SIGNOFF OPEN. The benches' own CPU times came to 169.7 minutes: duty 61.3, loop 43.0, switching 36.0, div 12.5, vco 9.1, power 6.6 and cp 1.2. That is within the budget of 200 CPU-minutes, or about 85 minutes of work for each core of a 2-core machine.
+
+The duty row is open because the spread under mismatch is too wide. The means are within 0.36 % at every Dmode, but the VCO's phase spacing under mismatch takes about 1.25 % of the 1.5 % alone (`doc/notes/fa-duty-spread.md`). The switching row is open because a load that arrives in the last steps before an output rise at FREQ 16 to 21, with path A on a late phase, misses its commit and takes 3 cycles (`doc/notes/fa-late-load-window.md`).
 
 ## Setting up and running
 
