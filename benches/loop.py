@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.cp import PFD_IDLE_HIGH, PFD_IDLE_LOW, run_static     # noqa: E402
 from model import loop as linear                      # noqa: E402
-from peafly import measure, spice, vco_char            # noqa: E402
+from peafly import cp_measure, measure, spice, vco_char   # noqa: E402
 from peafly.spice import figure, progress              # noqa: E402
 
 F_REF = 250e6
@@ -152,15 +152,6 @@ def fit_oscillator(cfg, band, folder, around=None, also=None):
              f"f = {freqs.min()/1e9:.4f} to {freqs.max()/1e9:.4f} GHz, "
              f"worst residue {worst*100:.3f} %")
     return coef
-
-
-def pump_current(points, vctrl):
-    """Mean of the UP and DN currents at vctrl, interpolated between the measured levels."""
-    levels = sorted(points)
-    if not levels[0] <= vctrl <= levels[-1]:
-        raise measure.MeasureError(f"vctrl {vctrl:.3f} V lies outside the measured levels")
-    currents = [0.5 * (points[v]["up"] + points[v]["dn"]) for v in levels]
-    return float(np.interp(vctrl, levels, currents))
 
 
 def lock_voltage(coef, target, vdd, near=None):
@@ -461,7 +452,7 @@ def main():
     code = int(np.clip(round(icp / 2.5e-6), 1, 31))
 
     # size the run with the pump current that this code really gives at the lock voltage
-    icp = pump_current(run_static(cfg, code), vlock)
+    icp = cp_measure.current_at(run_static(cfg, code), vlock)
     plan = linear.Loop(icp, kvco, n, 17.5e3 * cfg["res_scale"],
                        5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
     drift = (np.polyval(coef[::-1], vset) - target) / target

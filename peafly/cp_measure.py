@@ -74,6 +74,15 @@ def mid_current(points, vctrl):
     return 0.5 * (pair["up"] + pair["dn"])
 
 
+def current_at(points, vctrl):
+    """Mean of the UP and DN currents at vctrl, interpolated between the measured levels."""
+    levels = sorted(points)
+    if not levels[0] <= vctrl <= levels[-1]:
+        raise MeasureError(f"vctrl {vctrl:.3f} V lies outside the measured levels")
+    currents = [0.5 * (points[v]["up"] + points[v]["dn"]) for v in levels]
+    return float(np.interp(vctrl, levels, currents))
+
+
 def check_code_current(current, code, low=0.5, high=2.0):
     """Fail when a code's current is far from code * 2.5 uA (a dead leg or a wrong weight)."""
     nominal = code * UNIT_CURRENT

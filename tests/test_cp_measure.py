@@ -115,3 +115,22 @@ def test_lone_pulse_width():
         cm.lone_pulse(t, pulse(t, 400e-12, 2e-9), 0.35, after=300e-12)
     with pytest.raises(MeasureError):
         cm.lone_pulse(t, up, 0.35, after=700e-12)
+
+
+def test_current_at_interpolates_between_levels():
+    print("pump current between two measured levels")
+    points = {0.2: {"up": 10e-6, "dn": 12e-6}, 0.4: {"up": 20e-6, "dn": 18e-6}}
+    assert cm.current_at(points, 0.3) == pytest.approx(15e-6)
+    assert cm.current_at(points, 0.2) == pytest.approx(11e-6)
+    swapped = {0.4: points[0.4], 0.2: points[0.2]}
+    assert cm.current_at(swapped, 0.35) == pytest.approx(17e-6)
+
+
+def test_current_at_outside_the_levels_fails():
+    print("pump current outside the measured levels")
+    points = {0.2: {"up": 10e-6, "dn": 12e-6}, 0.4: {"up": 20e-6, "dn": 18e-6}}
+    with pytest.raises(MeasureError):
+        cm.current_at(points, 0.45)
+    with pytest.raises(KeyError):
+        cm.current_at({0.2: {"up": 1e-6}, 0.4: points[0.4]}, 0.3)
+

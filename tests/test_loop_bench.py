@@ -142,24 +142,6 @@ def test_start_corners_hold_one_picosecond_steps():
     assert np.all(levels == 0.7)
 
 
-def test_pump_current_interpolates_between_levels():
-    print("pump current between two measured levels")
-    points = {0.2: {"up": 10e-6, "dn": 12e-6}, 0.4: {"up": 20e-6, "dn": 18e-6}}
-    assert loop.pump_current(points, 0.3) == pytest.approx(15e-6)
-    assert loop.pump_current(points, 0.2) == pytest.approx(11e-6)
-    swapped = {0.4: points[0.4], 0.2: points[0.2]}
-    assert loop.pump_current(swapped, 0.35) == pytest.approx(17e-6)
-
-
-def test_pump_current_outside_the_levels_fails():
-    print("pump current outside the measured levels")
-    points = {0.2: {"up": 10e-6, "dn": 12e-6}, 0.4: {"up": 20e-6, "dn": 18e-6}}
-    with pytest.raises(MeasureError):
-        loop.pump_current(points, 0.45)
-    with pytest.raises(KeyError):
-        loop.pump_current({0.2: {"up": 1e-6}, 0.4: points[0.4]}, 0.3)
-
-
 def test_steps_start_lower_at_ff_only():
     print("time steps at tt and ff")
     assert loop.steps_from({"name": "tt"}, "settle", loop.SETTLE_STEPS) == loop.SETTLE_STEPS
