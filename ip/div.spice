@@ -1,312 +1,317 @@
 * Feedback divider with phase-aligned restart
 
+* junction geometry from the fins: width nfin x 27 nm fin pitch, half the 54 nm gate pitch long
+.param fin_pitch=27n gate_pitch=54n
+.func aj(nf) {nf*fin_pitch*gate_pitch/2}
+.func pj(nf) {2*(nf*fin_pitch+gate_pitch/2)}
+
 .subckt div vdd vss dv0 dv1 dv2 dv3 dv4 dv5 dv6 dv7 n0 n1 n2 n3 n4 restart ref fb ctlclk
 
 * sampler enable
-Npen1 enp ref vdd vdd pmos_lvt l=20n nfin=1
-Npen2 en arm enp vdd pmos_lvt l=20n nfin=1
-Nnen1 en ref vss vss nmos_lvt l=20n nfin=1
-Nnen2 en arm vss vss nmos_lvt l=20n nfin=1
-Npenb enb en vdd vdd pmos_lvt l=20n nfin=1
-Nnenb enb en vss vss nmos_lvt l=20n nfin=1
+Npen1 enp ref vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npen2 en arm enp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnen1 en ref vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnen2 en arm vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npenb enb en vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnenb enb en vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * phase samplers
-Npsd0 dvb0 dv0 vdd vdd pmos_lvt l=40n nfin=1   $ keeps the latch off the phase line, and its delay sets the sampling instant
-Nnsd0 dvb0 dv0 vss vss nmos_lvt l=40n nfin=1
-Npsg0 dvb0 enb sl0 vdd pmos_lvt l=20n nfin=1
-Nnsg0 dvb0 en sl0 vss nmos_lvt l=20n nfin=1
-Npsk0 skp0 s0 vdd vdd pmos_lvt l=20n nfin=1   $ clocked keeper, so the pass gate never fights it
-Npsc0 sl0 en skp0 vdd pmos_lvt l=20n nfin=1
-Nnsc0 sl0 enb skn0 vss nmos_lvt l=20n nfin=1
-Nnsk0 skn0 s0 vss vss nmos_lvt l=20n nfin=1
-Npsi0 s0 sl0 vdd vdd pmos_lvt l=20n nfin=2   $ the select lines load the latch through these buffers only
-Nnsi0 s0 sl0 vss vss nmos_lvt l=20n nfin=2
-Npsb0 sn0 s0 vdd vdd pmos_lvt l=20n nfin=2
-Nnsb0 sn0 s0 vss vss nmos_lvt l=20n nfin=2
-Npsd1 dvb1 dv1 vdd vdd pmos_lvt l=40n nfin=1
-Nnsd1 dvb1 dv1 vss vss nmos_lvt l=40n nfin=1
-Npsg1 dvb1 enb sl1 vdd pmos_lvt l=20n nfin=1
-Nnsg1 dvb1 en sl1 vss nmos_lvt l=20n nfin=1
-Npsk1 skp1 s1 vdd vdd pmos_lvt l=20n nfin=1
-Npsc1 sl1 en skp1 vdd pmos_lvt l=20n nfin=1
-Nnsc1 sl1 enb skn1 vss nmos_lvt l=20n nfin=1
-Nnsk1 skn1 s1 vss vss nmos_lvt l=20n nfin=1
-Npsi1 s1 sl1 vdd vdd pmos_lvt l=20n nfin=2
-Nnsi1 s1 sl1 vss vss nmos_lvt l=20n nfin=2
-Npsb1 sn1 s1 vdd vdd pmos_lvt l=20n nfin=2
-Nnsb1 sn1 s1 vss vss nmos_lvt l=20n nfin=2
-Npsd2 dvb2 dv2 vdd vdd pmos_lvt l=40n nfin=1
-Nnsd2 dvb2 dv2 vss vss nmos_lvt l=40n nfin=1
-Npsg2 dvb2 enb sl2 vdd pmos_lvt l=20n nfin=1
-Nnsg2 dvb2 en sl2 vss nmos_lvt l=20n nfin=1
-Npsk2 skp2 s2 vdd vdd pmos_lvt l=20n nfin=1
-Npsc2 sl2 en skp2 vdd pmos_lvt l=20n nfin=1
-Nnsc2 sl2 enb skn2 vss nmos_lvt l=20n nfin=1
-Nnsk2 skn2 s2 vss vss nmos_lvt l=20n nfin=1
-Npsi2 s2 sl2 vdd vdd pmos_lvt l=20n nfin=2
-Nnsi2 s2 sl2 vss vss nmos_lvt l=20n nfin=2
-Npsb2 sn2 s2 vdd vdd pmos_lvt l=20n nfin=2
-Nnsb2 sn2 s2 vss vss nmos_lvt l=20n nfin=2
-Npsd3 dvb3 dv3 vdd vdd pmos_lvt l=40n nfin=1
-Nnsd3 dvb3 dv3 vss vss nmos_lvt l=40n nfin=1
-Npsg3 dvb3 enb sl3 vdd pmos_lvt l=20n nfin=1
-Nnsg3 dvb3 en sl3 vss nmos_lvt l=20n nfin=1
-Npsk3 skp3 s3 vdd vdd pmos_lvt l=20n nfin=1
-Npsc3 sl3 en skp3 vdd pmos_lvt l=20n nfin=1
-Nnsc3 sl3 enb skn3 vss nmos_lvt l=20n nfin=1
-Nnsk3 skn3 s3 vss vss nmos_lvt l=20n nfin=1
-Npsi3 s3 sl3 vdd vdd pmos_lvt l=20n nfin=2
-Nnsi3 s3 sl3 vss vss nmos_lvt l=20n nfin=2
-Npsb3 sn3 s3 vdd vdd pmos_lvt l=20n nfin=2
-Nnsb3 sn3 s3 vss vss nmos_lvt l=20n nfin=2
+Npsd0 dvb0 dv0 vdd vdd pmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ keeps the latch off the phase line, and its delay sets the sampling instant
+Nnsd0 dvb0 dv0 vss vss nmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsg0 dvb0 enb sl0 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsg0 dvb0 en sl0 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsk0 skp0 s0 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ clocked keeper, so the pass gate never fights it
+Npsc0 sl0 en skp0 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsc0 sl0 enb skn0 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsk0 skn0 s0 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsi0 s0 sl0 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}   $ the select lines load the latch through these buffers only
+Nnsi0 s0 sl0 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npsb0 sn0 s0 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnsb0 sn0 s0 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npsd1 dvb1 dv1 vdd vdd pmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsd1 dvb1 dv1 vss vss nmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsg1 dvb1 enb sl1 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsg1 dvb1 en sl1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsk1 skp1 s1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsc1 sl1 en skp1 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsc1 sl1 enb skn1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsk1 skn1 s1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsi1 s1 sl1 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnsi1 s1 sl1 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npsb1 sn1 s1 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnsb1 sn1 s1 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npsd2 dvb2 dv2 vdd vdd pmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsd2 dvb2 dv2 vss vss nmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsg2 dvb2 enb sl2 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsg2 dvb2 en sl2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsk2 skp2 s2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsc2 sl2 en skp2 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsc2 sl2 enb skn2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsk2 skn2 s2 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsi2 s2 sl2 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnsi2 s2 sl2 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npsb2 sn2 s2 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnsb2 sn2 s2 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npsd3 dvb3 dv3 vdd vdd pmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsd3 dvb3 dv3 vss vss nmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsg3 dvb3 enb sl3 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsg3 dvb3 en sl3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsk3 skp3 s3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsc3 sl3 en skp3 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsc3 sl3 enb skn3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnsk3 skn3 s3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npsi3 s3 sl3 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnsi3 s3 sl3 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npsb3 sn3 s3 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnsb3 sn3 s3 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * arm flop, master
-Nprb refb ref vdd vdd pmos_lvt l=20n nfin=1
-Nnrb refb ref vss vss nmos_lvt l=20n nfin=1
-Npmg restart ref m vdd pmos_lvt l=20n nfin=1
-Nnmg restart refb m vss nmos_lvt l=20n nfin=1
-Npmi mb m vdd vdd pmos_lvt l=20n nfin=1
-Nnmi mb m vss vss nmos_lvt l=20n nfin=1
-Npmk m mb vdd vdd pmos_lvt l=80n nfin=1
-Nnmk m mb vss vss nmos_lvt l=80n nfin=1
+Nprb refb ref vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnrb refb ref vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npmg restart ref m vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnmg restart refb m vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npmi mb m vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnmi mb m vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npmk m mb vdd vdd pmos_lvt l=80n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnmk m mb vss vss nmos_lvt l=80n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * arm flop, slave
-Npag mb refb arm vdd pmos_lvt l=20n nfin=1
-Nnag mb ref arm vss nmos_lvt l=20n nfin=1
-Npai armb arm vdd vdd pmos_lvt l=20n nfin=1
-Nnai armb arm vss vss nmos_lvt l=20n nfin=1
-Npak arm armb vdd vdd pmos_lvt l=80n nfin=1
-Nnak arm armb vss vss nmos_lvt l=80n nfin=1
+Npag mb refb arm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnag mb ref arm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npai armb arm vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnai armb arm vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npak arm armb vdd vdd pmos_lvt l=80n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnak arm armb vss vss nmos_lvt l=80n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * Run must reach the go flop after the new select has settled and before the next falling clock.
-Npr1 run armb vdd vdd pmos_lvt l=40n nfin=1
-Nnr1 run armb vss vss nmos_lvt l=40n nfin=1
+Npr1 run armb vdd vdd pmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnr1 run armb vss vss nmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * clock select, first level
-Npl0a dv0 s0 t0 vdd pmos_lvt l=20n nfin=2
-Nnl0a dv0 sn0 t0 vss nmos_lvt l=20n nfin=2
-Npl0b dv1 sn0 t0 vdd pmos_lvt l=20n nfin=2
-Nnl0b dv1 s0 t0 vss nmos_lvt l=20n nfin=2
-Npl1a dv2 s2 t1 vdd pmos_lvt l=20n nfin=2
-Nnl1a dv2 sn2 t1 vss nmos_lvt l=20n nfin=2
-Npl1b dv3 sn2 t1 vdd pmos_lvt l=20n nfin=2
-Nnl1b dv3 s2 t1 vss nmos_lvt l=20n nfin=2
-Npl2a dv7 s2 t2 vdd pmos_lvt l=20n nfin=2
-Nnl2a dv7 sn2 t2 vss nmos_lvt l=20n nfin=2
-Npl2b dv6 sn2 t2 vdd pmos_lvt l=20n nfin=2
-Nnl2b dv6 s2 t2 vss nmos_lvt l=20n nfin=2
-Npl3a dv5 s0 t3 vdd pmos_lvt l=20n nfin=2
-Nnl3a dv5 sn0 t3 vss nmos_lvt l=20n nfin=2
-Npl3b dv4 sn0 t3 vdd pmos_lvt l=20n nfin=2
-Nnl3b dv4 s0 t3 vss nmos_lvt l=20n nfin=2
+Npl0a dv0 s0 t0 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnl0a dv0 sn0 t0 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npl0b dv1 sn0 t0 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnl0b dv1 s0 t0 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npl1a dv2 s2 t1 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnl1a dv2 sn2 t1 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npl1b dv3 sn2 t1 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnl1b dv3 s2 t1 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npl2a dv7 s2 t2 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnl2a dv7 sn2 t2 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npl2b dv6 sn2 t2 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnl2b dv6 s2 t2 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npl3a dv5 s0 t3 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnl3a dv5 sn0 t3 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npl3b dv4 sn0 t3 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnl3b dv4 s0 t3 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * clock select, second level and root
-Npm0a t0 s3 u0 vdd pmos_lvt l=20n nfin=2
-Nnm0a t0 sn3 u0 vss nmos_lvt l=20n nfin=2
-Npm0b t2 sn3 u0 vdd pmos_lvt l=20n nfin=2
-Nnm0b t2 s3 u0 vss nmos_lvt l=20n nfin=2
-Npm1a t1 s3 u1 vdd pmos_lvt l=20n nfin=2
-Nnm1a t1 sn3 u1 vss nmos_lvt l=20n nfin=2
-Npm1b t3 sn3 u1 vdd pmos_lvt l=20n nfin=2
-Nnm1b t3 s3 u1 vss nmos_lvt l=20n nfin=2
-Nprta u0 s1 tout vdd pmos_lvt l=20n nfin=2
-Nnrta u0 sn1 tout vss nmos_lvt l=20n nfin=2
-Nprtb u1 sn1 tout vdd pmos_lvt l=20n nfin=2
-Nnrtb u1 s1 tout vss nmos_lvt l=20n nfin=2
-Npck cclkb tout vdd vdd pmos_lvt l=20n nfin=2
-Nnck cclkb tout vss vss nmos_lvt l=20n nfin=2
+Npm0a t0 s3 u0 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnm0a t0 sn3 u0 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npm0b t2 sn3 u0 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnm0b t2 s3 u0 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npm1a t1 s3 u1 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnm1a t1 sn3 u1 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npm1b t3 sn3 u1 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnm1b t3 s3 u1 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nprta u0 s1 tout vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrta u0 sn1 tout vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nprtb u1 sn1 tout vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrtb u1 s1 tout vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npck cclkb tout vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnck cclkb tout vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * terminal count
-Nph1a h1p ro0 vdd vdd pmos_lvt l=20n nfin=2   $ h1 and h2 both high when the count shares no bit with N
-Nph1b h1p n0 vdd vdd pmos_lvt l=20n nfin=2
-Nph1c h1 ro1 h1p vdd pmos_lvt l=20n nfin=2
-Nph1d h1 n1 h1p vdd pmos_lvt l=20n nfin=2
-Nnh1a h1 ro0 h1n0 vss nmos_lvt l=20n nfin=1
-Nnh1b h1n0 n0 vss vss nmos_lvt l=20n nfin=1
-Nnh1c h1 ro1 h1n1 vss nmos_lvt l=20n nfin=1
-Nnh1d h1n1 n1 vss vss nmos_lvt l=20n nfin=1
-Nph2d h2q n4 vdd vdd pmos_lvt l=20n nfin=2
-Nph2a h2p ro2 h2q vdd pmos_lvt l=20n nfin=2
-Nph2b h2p n2 h2q vdd pmos_lvt l=20n nfin=2
-Nph2c h2 ro3 h2p vdd pmos_lvt l=20n nfin=2   $ bit 3 of N is set for every N below 16
-Nnh2a h2 ro2 h2n vss nmos_lvt l=20n nfin=1
-Nnh2b h2n n2 vss vss nmos_lvt l=20n nfin=1
-Nnh2c h2 ro3 vss vss nmos_lvt l=20n nfin=1
-Nnh2d h2 n4 vss vss nmos_lvt l=20n nfin=1
+Nph1a h1p ro0 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}   $ h1 and h2 both high when the count shares no bit with N
+Nph1b h1p n0 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nph1c h1 ro1 h1p vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nph1d h1 n1 h1p vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnh1a h1 ro0 h1n0 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnh1b h1n0 n0 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnh1c h1 ro1 h1n1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnh1d h1n1 n1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nph2d h2q n4 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nph2a h2p ro2 h2q vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nph2b h2p n2 h2q vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nph2c h2 ro3 h2p vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}   $ bit 3 of N is set for every N below 16
+Nnh2a h2 ro2 h2n vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnh2b h2n n2 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnh2c h2 ro3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnh2d h2 n4 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * terminal flop
-Nptg tx go vdd vdd pmos_lvt l=20n nfin=1
-Npth1 tp h1 vdd vdd pmos_lvt l=20n nfin=1
-Npth2 tp h2 vdd vdd pmos_lvt l=20n nfin=1
-Npt4 tx n4 tp vdd pmos_lvt l=20n nfin=1
-Npt3 tx ro3 tp vdd pmos_lvt l=20n nfin=1
-Npt2 tx ro2 tp vdd pmos_lvt l=20n nfin=1
-Npt1 tx ro1 tp vdd pmos_lvt l=20n nfin=1
-Nntg tx go tn vss nmos_lvt l=20n nfin=1
-Nnth1 tn h1 tn1 vss nmos_lvt l=20n nfin=1
-Nnth2 tn1 h2 tc vss nmos_lvt l=20n nfin=1
-Nnt4 tn n4 tn4 vss nmos_lvt l=20n nfin=1   $ N = 16 ends on count 15
-Nnt3 tn4 ro3 tn3 vss nmos_lvt l=20n nfin=1
-Nnt2 tn3 ro2 tn2 vss nmos_lvt l=20n nfin=1
-Nnt1 tn2 ro1 tc vss nmos_lvt l=20n nfin=1
-Nntc tc cclkb vss vss nmos_lvt l=20n nfin=1
-Nptc typ cclkb vdd vdd pmos_lvt l=20n nfin=1
-Npty ty tx typ vdd pmos_lvt l=20n nfin=1
-Nnty ty cclkb vss vss nmos_lvt l=20n nfin=1
-Nptq tqp cclkb vdd vdd pmos_lvt l=20n nfin=1
-Nptq2 termb ty tqp vdd pmos_lvt l=20n nfin=1
-Nntq termb ty vss vss nmos_lvt l=20n nfin=1
+Nptg tx go vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npth1 tp h1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npth2 tp h2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npt4 tx n4 tp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npt3 tx ro3 tp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npt2 tx ro2 tp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npt1 tx ro1 tp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nntg tx go tn vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnth1 tn h1 tn1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnth2 tn1 h2 tc vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnt4 tn n4 tn4 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ N = 16 ends on count 15
+Nnt3 tn4 ro3 tn3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnt2 tn3 ro2 tn2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnt1 tn2 ro1 tc vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nntc tc cclkb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nptc typ cclkb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npty ty tx typ vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnty ty cclkb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nptq tqp cclkb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nptq2 termb ty tqp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nntq termb ty vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * go flop
-Npgr gpa run vdd vdd pmos_lvt l=20n nfin=1
-Npgt gpa termb vdd vdd pmos_lvt l=20n nfin=1
-Npgc gx cclkb gpa vdd pmos_lvt l=20n nfin=2
-Nngr gx run gdn vss nmos_lvt l=20n nfin=1
-Nngt gdn termb vss vss nmos_lvt l=20n nfin=1
-Npgy gy cclkb vdd vdd pmos_lvt l=20n nfin=1
-Nngy gy gx gyn vss nmos_lvt l=20n nfin=1
-Nngc gyn cclkb vss vss nmos_lvt l=20n nfin=1
-Npgq gob gy vdd vdd pmos_lvt l=20n nfin=1
-Nngq gob cclkb gqn vss nmos_lvt l=20n nfin=1
-Nngqy gqn gy vss vss nmos_lvt l=20n nfin=1
-Npgo go gob vdd vdd pmos_lvt l=20n nfin=1
-Nngo go gob vss vss nmos_lvt l=20n nfin=1
+Npgr gpa run vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npgt gpa termb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npgc gx cclkb gpa vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nngr gx run gdn vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nngt gdn termb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npgy gy cclkb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nngy gy gx gyn vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nngc gyn cclkb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npgq gob gy vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nngq gob cclkb gqn vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nngqy gqn gy vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npgo go gob vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nngo go gob vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * Go low holds the counter, and at the end of each count it removes one clock edge.
-Npcg1 cgp cclkb vdd vdd pmos_lvt l=20n nfin=2
-Npcg2 cclkg gob cgp vdd pmos_lvt l=20n nfin=2
-Nncg1 cclkg cclkb vss vss nmos_lvt l=20n nfin=1
-Nncg2 cclkg gob vss vss nmos_lvt l=20n nfin=1
+Npcg1 cgp cclkb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npcg2 cclkg gob cgp vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nncg1 cclkg cclkb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nncg2 cclkg gob vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * The count restarts from 13 because the registered terminal lets it run one step past the end.
 * ripple down counter, bit 0
-Nprx0 ra0 ro0 vdd vdd pmos_lvt l=20n nfin=1
-Nprc0 rx0 cclkg ra0 vdd pmos_lvt l=20n nfin=1
-Nnrx0 rx0 ro0 vss vss nmos_lvt l=20n nfin=1
-Npry0 ry0 cclkg vdd vdd pmos_lvt l=20n nfin=1
-Nnry0 ry0 rx0 rb0 vss nmos_lvt l=20n nfin=2
-Nnrc0 rb0 cclkg vss vss nmos_lvt l=20n nfin=2
-Npro0 ro0 ry0 vdd vdd pmos_lvt l=20n nfin=2
-Nnrq0 ro0 cclkg rc0 vss nmos_lvt l=20n nfin=2
-Nnro0 rc0 ry0 vss vss nmos_lvt l=20n nfin=2
-Nprf0 ro0 go vdd vdd pmos_lvt l=20n nfin=1   $ reset to 1, its clock is held low
+Nprx0 ra0 ro0 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nprc0 rx0 cclkg ra0 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnrx0 rx0 ro0 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npry0 ry0 cclkg vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnry0 ry0 rx0 rb0 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrc0 rb0 cclkg vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npro0 ro0 ry0 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrq0 ro0 cclkg rc0 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnro0 rc0 ry0 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nprf0 ro0 go vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ reset to 1, its clock is held low
 
 * ripple down counter, bit 1
-Nprx1 ra1 ro1 vdd vdd pmos_lvt l=20n nfin=1
-Nprc1 rx1 ro0 ra1 vdd pmos_lvt l=20n nfin=1
-Nnrx1 rx1 ro1 vss vss nmos_lvt l=20n nfin=1
-Npry1 ry1 ro0 vdd vdd pmos_lvt l=20n nfin=1
-Nnry1 ry1 rx1 rb1 vss nmos_lvt l=20n nfin=2
-Nnrc1 rb1 ro0 vss vss nmos_lvt l=20n nfin=2
-Npro1 ro1 ry1 vdd vdd pmos_lvt l=20n nfin=2
-Nnrq1 ro1 ro0 rc1 vss nmos_lvt l=20n nfin=2
-Nnro1 rc1 ry1 vss vss nmos_lvt l=20n nfin=2
-Nnrf1 rx1 gob vss vss nmos_lvt l=20n nfin=1   $ reset to 0 while bit 0 holds its clock high
-Nprf1 ry1 go vdd vdd pmos_lvt l=20n nfin=1
+Nprx1 ra1 ro1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nprc1 rx1 ro0 ra1 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnrx1 rx1 ro1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npry1 ry1 ro0 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnry1 ry1 rx1 rb1 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrc1 rb1 ro0 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npro1 ro1 ry1 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrq1 ro1 ro0 rc1 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnro1 rc1 ry1 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrf1 rx1 gob vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ reset to 0 while bit 0 holds its clock high
+Nprf1 ry1 go vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * ripple down counter, bit 2
-Nprx2 ra2 ro2 vdd vdd pmos_lvt l=20n nfin=1
-Nprc2 rx2 ro1 ra2 vdd pmos_lvt l=20n nfin=1
-Nnrx2 rx2 ro2 vss vss nmos_lvt l=20n nfin=1
-Npry2 ry2 ro1 vdd vdd pmos_lvt l=20n nfin=1
-Nnry2 ry2 rx2 rb2 vss nmos_lvt l=20n nfin=2
-Nnrc2 rb2 ro1 vss vss nmos_lvt l=20n nfin=2
-Npro2 ro2 ry2 vdd vdd pmos_lvt l=20n nfin=2
-Nnrq2 ro2 ro1 rc2 vss nmos_lvt l=20n nfin=2
-Nnro2 rc2 ry2 vss vss nmos_lvt l=20n nfin=2
-Nprf2 ro2 go vdd vdd pmos_lvt l=20n nfin=1   $ reset to 1, bit 1 holds its clock low
+Nprx2 ra2 ro2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nprc2 rx2 ro1 ra2 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnrx2 rx2 ro2 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npry2 ry2 ro1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnry2 ry2 rx2 rb2 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrc2 rb2 ro1 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npro2 ro2 ry2 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrq2 ro2 ro1 rc2 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnro2 rc2 ry2 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nprf2 ro2 go vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ reset to 1, bit 1 holds its clock low
 
 * ripple down counter, bit 3
-Nprx3 ra3 ro3 vdd vdd pmos_lvt l=20n nfin=1
-Nprc3 rx3 ro2 ra3 vdd pmos_lvt l=20n nfin=1
-Nnrx3 rx3 ro3 vss vss nmos_lvt l=20n nfin=1
-Npry3 ry3 ro2 vdd vdd pmos_lvt l=20n nfin=1
-Nnry3 ry3 rx3 rb3 vss nmos_lvt l=20n nfin=2
-Nnrc3 rb3 ro2 vss vss nmos_lvt l=20n nfin=2
-Npro3 ro3 ry3 vdd vdd pmos_lvt l=20n nfin=2
-Nnrq3 ro3 ro2 rc3 vss nmos_lvt l=20n nfin=2
-Nnro3 rc3 ry3 vss vss nmos_lvt l=20n nfin=2
-Nnrf3 ry3 gob rb3 vss nmos_lvt l=20n nfin=1   $ reset to 1 through the evaluate stage, bit 2 holds its clock high
+Nprx3 ra3 ro3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nprc3 rx3 ro2 ra3 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnrx3 rx3 ro3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npry3 ry3 ro2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnry3 ry3 rx3 rb3 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrc3 rb3 ro2 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npro3 ro3 ry3 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrq3 ro3 ro2 rc3 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnro3 rc3 ry3 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnrf3 ry3 gob rb3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ reset to 1 through the evaluate stage, bit 2 holds its clock high
 
 * fb flop
-Npfg fxp gob vdd vdd pmos_lvt l=20n nfin=1
-Npff fx fb fxp vdd pmos_lvt l=20n nfin=1   $ fb rises on the removed edge and holds from count 13 down to 10
-Npf3 fx ro3 fxp vdd pmos_lvt l=20n nfin=1
-Npf2 fxq ro2 fxp vdd pmos_lvt l=20n nfin=1
-Npf1 fx ro1 fxq vdd pmos_lvt l=20n nfin=1
-Nnfg fx gob fxc vss nmos_lvt l=20n nfin=1
-Nnff fx fb fxn vss nmos_lvt l=20n nfin=1
-Nnf3 fxn ro3 fxm vss nmos_lvt l=20n nfin=1
-Nnf2 fxm ro2 fxc vss nmos_lvt l=20n nfin=1
-Nnf1 fxm ro1 fxc vss nmos_lvt l=20n nfin=1
-Nnfc fxc cclkb vss vss nmos_lvt l=20n nfin=1
-Npfc fyp cclkb vdd vdd pmos_lvt l=20n nfin=1
-Npfy fy fx fyp vdd pmos_lvt l=20n nfin=1
-Nnfy fy cclkb vss vss nmos_lvt l=20n nfin=1
-Npfq fqp cclkb vdd vdd pmos_lvt l=20n nfin=1
-Npfq2 fq fy fqp vdd pmos_lvt l=20n nfin=1
-Nnfq fq fy vss vss nmos_lvt l=20n nfin=1
-Npfb fb fq vdd vdd pmos_lvt l=20n nfin=3   $ drives the PFD input and the wire to it
-Nnfb fb fq vss vss nmos_lvt l=20n nfin=2
+Npfg fxp gob vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npff fx fb fxp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ fb rises on the removed edge and holds from count 13 down to 10
+Npf3 fx ro3 fxp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npf2 fxq ro2 fxp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npf1 fx ro1 fxq vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnfg fx gob fxc vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnff fx fb fxn vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnf3 fxn ro3 fxm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnf2 fxm ro2 fxc vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnf1 fxm ro1 fxc vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnfc fxc cclkb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npfc fyp cclkb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npfy fy fx fyp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnfy fy cclkb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npfq fqp cclkb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npfq2 fq fy fqp vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnfq fq fy vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npfb fb fq vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}   $ drives the PFD input and the wire to it
+Nnfb fb fq vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * divide by 32 for ctlclk
-Npkd dv0b dv0 vdd vdd pmos_lvt l=20n nfin=1   $ keeps dv0's load near the other phases
-Nnkd dv0b dv0 vss vss nmos_lvt l=20n nfin=1
-Npkx0 ka0 ko0 vdd vdd pmos_lvt l=20n nfin=1
-Npkc0 kx0 dv0b ka0 vdd pmos_lvt l=20n nfin=1
-Nnkx0 kx0 ko0 vss vss nmos_lvt l=20n nfin=1
-Npky0 ky0 dv0b vdd vdd pmos_lvt l=20n nfin=1
-Nnky0 ky0 kx0 kb0 vss nmos_lvt l=20n nfin=1
-Nnkc0 kb0 dv0b vss vss nmos_lvt l=20n nfin=1
-Npko0 ko0 ky0 vdd vdd pmos_lvt l=20n nfin=1
-Nnkq0 ko0 dv0b kc0 vss nmos_lvt l=20n nfin=1
-Nnko0 kc0 ky0 vss vss nmos_lvt l=20n nfin=1
+Npkd dv0b dv0 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ keeps dv0's load near the other phases
+Nnkd dv0b dv0 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npkx0 ka0 ko0 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npkc0 kx0 dv0b ka0 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkx0 kx0 ko0 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npky0 ky0 dv0b vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnky0 ky0 kx0 kb0 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkc0 kb0 dv0b vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npko0 ko0 ky0 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkq0 ko0 dv0b kc0 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnko0 kc0 ky0 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * divide by 32, stage 1
-Npkx1 ka1 ko1 vdd vdd pmos_lvt l=20n nfin=1
-Npkc1 kx1 ko0 ka1 vdd pmos_lvt l=20n nfin=1
-Nnkx1 kx1 ko1 vss vss nmos_lvt l=20n nfin=1
-Npky1 ky1 ko0 vdd vdd pmos_lvt l=20n nfin=1
-Nnky1 ky1 kx1 kb1 vss nmos_lvt l=20n nfin=1
-Nnkc1 kb1 ko0 vss vss nmos_lvt l=20n nfin=1
-Npko1 ko1 ky1 vdd vdd pmos_lvt l=20n nfin=1
-Nnkq1 ko1 ko0 kc1 vss nmos_lvt l=20n nfin=1
-Nnko1 kc1 ky1 vss vss nmos_lvt l=20n nfin=1
+Npkx1 ka1 ko1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npkc1 kx1 ko0 ka1 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkx1 kx1 ko1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npky1 ky1 ko0 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnky1 ky1 kx1 kb1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkc1 kb1 ko0 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npko1 ko1 ky1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkq1 ko1 ko0 kc1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnko1 kc1 ky1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * divide by 32, stage 2
-Npkx2 ka2 ko2 vdd vdd pmos_lvt l=20n nfin=1
-Npkc2 kx2 ko1 ka2 vdd pmos_lvt l=20n nfin=1
-Nnkx2 kx2 ko2 vss vss nmos_lvt l=20n nfin=1
-Npky2 ky2 ko1 vdd vdd pmos_lvt l=20n nfin=1
-Nnky2 ky2 kx2 kb2 vss nmos_lvt l=20n nfin=1
-Nnkc2 kb2 ko1 vss vss nmos_lvt l=20n nfin=1
-Npko2 ko2 ky2 vdd vdd pmos_lvt l=20n nfin=1
-Nnkq2 ko2 ko1 kc2 vss nmos_lvt l=20n nfin=1
-Nnko2 kc2 ky2 vss vss nmos_lvt l=20n nfin=1
+Npkx2 ka2 ko2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npkc2 kx2 ko1 ka2 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkx2 kx2 ko2 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npky2 ky2 ko1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnky2 ky2 kx2 kb2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkc2 kb2 ko1 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npko2 ko2 ky2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkq2 ko2 ko1 kc2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnko2 kc2 ky2 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * divide by 32, stage 3
-Npkx3 ka3 ko3 vdd vdd pmos_lvt l=20n nfin=1
-Npkc3 kx3 ko2 ka3 vdd pmos_lvt l=20n nfin=1
-Nnkx3 kx3 ko3 vss vss nmos_lvt l=20n nfin=1
-Npky3 ky3 ko2 vdd vdd pmos_lvt l=20n nfin=1
-Nnky3 ky3 kx3 kb3 vss nmos_lvt l=20n nfin=1
-Nnkc3 kb3 ko2 vss vss nmos_lvt l=20n nfin=1
-Npko3 ko3 ky3 vdd vdd pmos_lvt l=20n nfin=1
-Nnkq3 ko3 ko2 kc3 vss nmos_lvt l=20n nfin=1
-Nnko3 kc3 ky3 vss vss nmos_lvt l=20n nfin=1
+Npkx3 ka3 ko3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npkc3 kx3 ko2 ka3 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkx3 kx3 ko3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npky3 ky3 ko2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnky3 ky3 kx3 kb3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkc3 kb3 ko2 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npko3 ko3 ky3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkq3 ko3 ko2 kc3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnko3 kc3 ky3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * divide by 32, stage 4 and output
-Npkx4 ka4 ko4 vdd vdd pmos_lvt l=20n nfin=1
-Npkc4 kx4 ko3 ka4 vdd pmos_lvt l=20n nfin=1
-Nnkx4 kx4 ko4 vss vss nmos_lvt l=20n nfin=1
-Npky4 ky4 ko3 vdd vdd pmos_lvt l=20n nfin=1
-Nnky4 ky4 kx4 kb4 vss nmos_lvt l=20n nfin=1
-Nnkc4 kb4 ko3 vss vss nmos_lvt l=20n nfin=1
-Npko4 ko4 ky4 vdd vdd pmos_lvt l=20n nfin=1
-Nnkq4 ko4 ko3 kc4 vss nmos_lvt l=20n nfin=1
-Nnko4 kc4 ky4 vss vss nmos_lvt l=20n nfin=1
-Npkb ctlclk ko4 vdd vdd pmos_lvt l=20n nfin=2
-Nnkb ctlclk ko4 vss vss nmos_lvt l=20n nfin=2
+Npkx4 ka4 ko4 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npkc4 kx4 ko3 ka4 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkx4 kx4 ko4 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npky4 ky4 ko3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnky4 ky4 kx4 kb4 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkc4 kb4 ko3 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npko4 ko4 ky4 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnkq4 ko4 ko3 kc4 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnko4 kc4 ky4 vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npkb ctlclk ko4 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnkb ctlclk ko4 vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * wire loads
 Cenp enp vss {wire_cap}

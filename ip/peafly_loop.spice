@@ -1,5 +1,10 @@
 * peafly loop
 
+* junction geometry from the fins: width nfin x 27 nm fin pitch, half the 54 nm gate pitch long
+.param fin_pitch=27n gate_pitch=54n
+.func aj(nf) {nf*fin_pitch*gate_pitch/2}
+.func pj(nf) {2*(nf*fin_pitch+gate_pitch/2)}
+
 .subckt peafly_loop vdd vss enable ref pump_en preset guard restart b0 b1 b2 b3 n0 n1 n2 n3 n4
 + icp0 icp1 icp2 icp3 icp4 vctrl fb ctlclk
 Xbias vdd vss enable vbn vbp bias
@@ -45,7 +50,7 @@ Cdv7 dv7 vss {wire_cap}
 .ends peafly_loop
 
 .subckt fa_input vdd vss in
-Np1 out in vdd vdd pmos_lvt l=20n nfin=2
-Nn1 out in vss vss nmos_lvt l=20n nfin=2
+Np1 out in vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn1 out in vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Cw1 out vss {wire_cap}
 .ends fa_input
