@@ -33,8 +33,16 @@ SHUNTED = OPTIONS + " rshunt=1e10"
 PUMP_NODESET = ".nodeset v(xc.vbnup)=0.29 v(vbn)=0.32 v(vbp)=0.43 v(xc.dump)={v} v(xc.rx)={v}"
 
 
+SOURCE_OHMS = 200
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
+
+
+def driven(node, wave):
+    """A logic input driven through the source impedance of a gate."""
+    return f"V{node} {node}_src 0 {wave}\nR{node} {node}_src {node} {SOURCE_OHMS}\n"
 
 
 def complement(points, vdd):
@@ -42,7 +50,7 @@ def complement(points, vdd):
 
 
 def code_sources(code, vdd):
-    return "".join(f"Vicp{k} icp{k} 0 {vdd * ((code >> k) & 1)}\n" for k in range(5))
+    return "".join(driven(f"icp{k}", vdd * ((code >> k) & 1)) for k in range(5))
 
 
 def window_levels(vdd):
@@ -73,14 +81,10 @@ def static_deck(code, vdd):
     body = f"""
 {SHUNTED} trtol=1
 Vdd vdd 0 {{vdd}}
-Vup up 0 {pwl(up)}
-Vupb upb 0 {pwl(complement(up, vdd))}
-Vdn dn 0 {pwl(dn)}
-Vdnb dnb 0 {pwl(complement(dn, vdd))}
-{code_sources(code, vdd)}Vpre preset 0 0
+{driven("up", pwl(up))}{driven("upb", pwl(complement(up, vdd)))}{driven("dn", pwl(dn))}{driven("dnb", pwl(complement(dn, vdd)))}{code_sources(code, vdd)}{driven("preset", 0)}{driven("en", "{vdd}")}
 Vc vctrl 0 {pwl(vctrl)}
-Xb vdd 0 vdd vbn vbp bias
-Xc vdd 0 up upb dn dnb vdd icp0 icp1 icp2 icp3 icp4 preset vbn vbp vctrl cp
+Xb vdd 0 en vbn vbp bias
+Xc vdd 0 up upb dn dnb en icp0 icp1 icp2 icp3 icp4 preset vbn vbp vctrl cp
 {PUMP_NODESET.format(v=levels[0])}
 * Keep the step at 200 ps or less: longer steps through the dump-node swing end in a failed time step
 .tran 1p {t + TAIL:.9e} 0 200p
@@ -114,10 +118,10 @@ def idle_deck(vdd):
     body = f"""
 {OPTIONS}
 Vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
-Vlo lo 0 0
-Xb vdd 0 vdd vbn vbp bias
-Xv vdd 0 lo vdd lo vdd lo vdd vdd vdd vdd vdd vdd vbn vbp vset cp
-Xk vdd 0 lo vdd lo vdd lo vdd vdd vdd vdd vdd lo vbn vbp vk cp
+{driven("lo", 0)}{driven("hi", f"pwl(0 0 {RAMP} {{vdd}})")}
+Xb vdd 0 hi vbn vbp bias
+Xv vdd 0 lo hi lo hi lo hi hi hi hi hi hi vbn vbp vset cp
+Xk vdd 0 lo hi lo hi lo hi hi hi hi hi lo vbn vbp vk cp
 Vk vk 0 pwl(0 0 {RAMP} {middle})
 Vprobe probe 0 0.33
 Nprobe probe vbn 0 0 nmos_lvt l=40n nfin=4
@@ -177,11 +181,14 @@ Nf1 fbi fbr vdd vdd pmos_lvt l=20n nfin=2
 Nf2 fbi fbr 0 0 nmos_lvt l=20n nfin=2
 Nf3 fb fbi vdd vdd pmos_lvt l=20n nfin=2
 Nf4 fb fbi 0 0 nmos_lvt l=20n nfin=2
-Vguard guard 0 pwl(0 0 0.2n 0 0.215n {{vdd}})
+Vguard guard_src 0 pwl(0 0 0.2n 0 0.215n {{vdd}})
+Rguard guard_src guard 200
 Xp vdd 0 ref fb guard up upb dn dnb pfd
 """
-    pump = """Vpre preset 0 pwl(0 {vdd} 0.3n {vdd} 0.315n 0)
-Vhi hi 0 {vdd}
+    pump = """Vpre preset_src 0 pwl(0 {vdd} 0.3n {vdd} 0.315n 0)
+Rpre preset_src preset 200
+Vhi hi_src 0 {vdd}
+Rhi hi_src hi 200
 Xb vdd 0 hi vbn vbp bias
 Xc vdd 0 up upb dn dnb hi hi hi hi hi hi preset vbn vbp vctrl cp
 Xl vctrl 0 lpf
