@@ -9,25 +9,30 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.cp import PFD_IDLE_HIGH, PFD_IDLE_LOW, run_static     # noqa: E402
+from benches.cp import PFD_IDLE_HIGH, PFD_IDLE_LOW, SOURCE_OHMS, run_static   # noqa: E402
 from model import loop as linear                      # noqa: E402
 from peafly import cp_measure, measure, spice, vco_char   # noqa: E402
 from peafly.spice import figure, progress              # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-RATIO = {"tt": 12, "ss": 12, "ff": 12}
+RATIO = {"tt": 12, "ss": 16, "ff": 8}
 STEP = 100e-12          # phase error at the start of the settling run
 TRANSISTOR_CYCLES = 10
 EDGE = 15e-12
+BANDWIDTH = 10e6
+LOCK_WINDOW = 20e-12
+LOCK_EDGES = 3          # last transistor edges that must lie inside the lock window
 
-# The transistor run's reference moves this much later at this compared edge, so the pump
-# must answer a known error even where the loop starts well inside the judging threshold.
-# The step makes fb early because the loop settles with fb up to 6 ps early (ff). After a
-# step the other way the error would return through zero to that offset, where it is judged
-# although the pump is balanced.
-PHASE_STEP = 25e-12
+# The transistor run's reference moves this much later at this compared edge, after three
+# cycles at the settled offset. The step stays inside the shortest guard time (112 ps at ff
+# with the reset pulse), so the guard never cuts the pump's answer to it.
+PHASE_STEP = 55e-12
 PHASE_STEP_EDGE = 3
+
+# Narrow-pulse gain: fb against ref offsets, two cycles at each, the second one measured
+PULSE_OFFSETS = (-60e-12, -30e-12, -10e-12, 0.0, 10e-12, 30e-12)
+PULSE_PERIOD = 1e-9
 
 # Local oscillator fit and the two start probes, in volts from the measured lock point
 FIT_OFFSETS = (-0.06, -0.03, -0.01, 0.0, 0.01, 0.03, 0.06)
@@ -77,8 +82,20 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
+def driven(node, wave):
+    """A logic input driven through the source impedance of a gate."""
+    return f"V{node} {node}_src 0 {wave}\nR{node} {node}_src {node} {SOURCE_OHMS}"
+
+
 def logic_sources(names, values, vdd):
-    return "\n".join(f"V{n} {n} 0 {vdd if v else 0}" for n, v in zip(names, values))
+    return "\n".join(driven(n, vdd if v else 0) for n, v in zip(names, values))
+
+
+def driven_levels(levels):
+    """Initial levels of driven logic inputs and of the sources behind them."""
+    out = dict(levels)
+    out.update({f"{node}_src": value for node, value in levels.items()})
+    return out
 
 
 def held_sources(levels):
@@ -178,24 +195,24 @@ def settling_run(cfg, n, code, coef, vset, duration, rest, max_step):
     cycles = int(duration / T_REF) + 1
     stop = first + cycles * T_REF + T_REF / 4
     held = held_sources(rest)
-    sources = {"vdd": vdd, "enable": vdd, "guard": 0, "preset": vdd, "pump_en": 0,
-               "refs": 0, "ref": 0, "fb": 0, **pfd_idle(vdd, "")}
-    sources.update({f"icp{i}": vdd * b for i, b in enumerate(bits(code, 5))})
+    logic = {"enable": vdd, "guard": 0, "preset": vdd, "pump_en": 0, "ref": 0}
+    logic.update({f"icp{i}": vdd * b for i, b in enumerate(bits(code, 5))})
+    sources = {"vdd": vdd, "fb": 0, **driven_levels(logic), **pfd_idle(vdd, "")}
+    clock = f"PULSE(0 {vdd} {first:.6e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})"
     body = f"""
 .include {ROOT / 'benches' / 'behavioural.spice'}
 Vdd vdd 0 {{vdd}}
-Vref refs 0 PULSE(0 {vdd} {first:.6e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})
-Rref refs ref 200
+{driven("ref", clock)}
 Xbias vdd 0 enable vbn vbp bias
 Xpfd vdd 0 ref fb guard up upb dn dnb pfd
 Xcp vdd 0 up upb dn dnb pump_en {' '.join(f'icp{i}' for i in range(5))} preset vbn vbp vctrl cp
 Xlpf vctrl 0 lpf
 Xosc vdd 0 vctrl fb vco_div_model fnom={target} f0={coef[0]} f1={coef[1]} f2={coef[2]} f3={coef[3]} ratio={n} phase0={phase0}
 Cfb fb 0 0.5f
-Venable enable 0 {vdd}
-Vguard guard 0 0
-Vpreset preset 0 PWL(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)
-Vpump pump_en 0 PWL(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})
+{driven("enable", vdd)}
+{driven("guard", 0)}
+{driven("preset", f"PWL(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)")}
+{driven("pump_en", f"PWL(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})")}
 {logic_sources([f'icp{i}' for i in range(5)], bits(code, 5), vdd)}
 * start the bias and pump at rest in preset, as the controller leaves them
 .ic v(xosc.excess)={phase0} v(vctrl)={vset} v(xlpf.mid)={vset} {held}
@@ -220,38 +237,40 @@ wrdata settle.txt v(ref) v(fb) v(vctrl)
 
 
 def pump_deck(cfg, vctrl, code, enabled, control):
+    """Bias and pump from a supply ramp, with vctrl held, or left on C2 alone when vctrl is
+    None so that the preset sets it."""
     vdd = cfg["vdd"]
-    return f"""
-.option itl1=500 rshunt=1e10
-Vdd vdd 0 PWL(0 0 1n {vdd})
-Xbias vdd 0 enable vbn vbp bias
-Xcp vdd 0 up upb dn dnb pump_en {' '.join(f'icp{i}' for i in range(5))} preset vbn vbp vctrl cp
-Vctrl vctrl 0 {vctrl}
-Vup up 0 0
-Vupb upb 0 PWL(0 0 1n {vdd})
-Vdn dn 0 0
-Vdnb dnb 0 PWL(0 0 1n {vdd})
-Venable enable 0 PWL(0 0 1n {vdd})
-Vpump pump_en 0 PWL(0 0 1n {vdd if enabled else 0})
-Vpreset preset 0 PWL(0 0 1n {0 if enabled else vdd})
-{logic_sources([f'icp{i}' for i in range(5)], bits(code, 5), vdd)}
-{control}
-"""
+    ramp = f"PWL(0 0 1n {vdd})"
+    load = "Cctrl vctrl 0 {0.17p*cap_scale}" if vctrl is None else f"Vctrl vctrl 0 {vctrl}"
+    return "\n".join([
+        ".option itl1=500 rshunt=1e10",
+        f"Vdd vdd 0 {ramp}",
+        "Xbias vdd 0 enable vbn vbp bias",
+        f"Xcp vdd 0 up upb dn dnb pump_en {' '.join(f'icp{i}' for i in range(5))} preset vbn vbp vctrl cp",
+        load,
+        driven("up", 0), driven("upb", ramp), driven("dn", 0), driven("dnb", ramp),
+        driven("enable", ramp),
+        driven("pump_en", f"PWL(0 0 1n {vdd if enabled else 0})"),
+        driven("preset", f"PWL(0 0 1n {0 if enabled else vdd})"),
+        logic_sources([f"icp{i}" for i in range(5)], bits(code, 5), vdd),
+        control, ""])
 
 
 def pump_operating_point(cfg, vctrl, code, enabled=True, name="pump"):
-    """Node voltages of the bias and pump at rest with vctrl held, to start the loop decks.
+    """Node voltages of the bias and pump at rest, to start the loop decks.
 
     The bias and the pump's replica loop take 13 to 39 ns to start from a supply ramp, far
     longer than the transistor runs, so those runs start from the state that a 250 ns
     start-up of the bias and pump alone reaches. A DC solve is not used, because the bias
-    and the replica loop have more than one DC solution."""
+    and the replica loop have more than one DC solution. With vctrl None the preset sets
+    vctrl, and its level is returned with the rest."""
     names = pump_deck(cfg, vctrl, code, enabled, ".control\nop\nprint all\n.endc")
     folder = spice.run(f"{name}_nodes", "Pump nodes", names, cfg)
     text = (folder / "ngspice.log").read_text()
+    wanted = ("vbn", "vbp", "vctrl") if vctrl is None else ("vbn", "vbp")
     nodes = [n for n, _ in re.findall(r"^(\S+)\s*=\s*(\S+)\s*$", text, re.M)
-             if n.startswith(("xbias.", "xcp.")) or n in ("vbn", "vbp")]
-    if "vbn" not in nodes or "xcp.dump" not in nodes:
+             if n.startswith(("xbias.", "xcp.")) or n in wanted]
+    if "vbn" not in nodes or "xcp.dump" not in nodes or (vctrl is None and "vctrl" not in nodes):
         raise measure.MeasureError("pump nodes not found in the log")
     stop = 250e-9
     control = (".option method=trap\n.tran 10p 250n 0 50p\n.control\nset wr_singlescale\nrun\n"
@@ -259,7 +278,97 @@ def pump_operating_point(cfg, vctrl, code, enabled=True, name="pump"):
     folder = spice.run(f"{name}_rest", "Pump at rest", pump_deck(cfg, vctrl, code, enabled, control),
                        cfg, stop_time=stop)
     wave = spice.read_wrdata(folder / "rest.txt", nodes)
+    if vctrl is None:
+        drift = wave["vctrl"][-1] - np.interp(stop - 50e-9, wave["time"], wave["vctrl"])
+        if abs(drift) > 1e-3:
+            raise measure.MeasureError(f"preset still moves vctrl by {drift*1e3:.2f} mV "
+                                       "in the last 50 ns")
     return {n: float(wave[n][-1]) for n in nodes}
+
+
+def preset_voltage(cfg):
+    """vset, the level that the pump's own preset gives vctrl, and the pump's rest state in
+    preset. Every leg is off while the pump is disabled, so the state holds for any code."""
+    rest = pump_operating_point(cfg, None, 1, enabled=False, name="pump_preset")
+    vset = rest.pop("vctrl")
+    low, high = vco_char.window(cfg)
+    if not low <= vset <= high:
+        raise measure.MeasureError(f"preset gives {vset:.3f} V, outside the control window")
+    return vset, rest
+
+
+def filter_values(cfg):
+    """R, C1 and C2 of the loop filter netlist at this corner, from its impedance."""
+    body = """
+Iin 0 vctrl AC 1
+Xlpf vctrl 0 lpf
+.ac dec 5 1e4 1e10
+.control
+run
+set wr_singlescale
+let zr = real(v(vctrl))
+let zi = imag(v(vctrl))
+wrdata z.txt zr zi
+.endc
+"""
+    folder = spice.run("filter", "Loop filter impedance", body, cfg)
+    wave = spice.read_wrdata(folder / "z.txt", ["zr", "zi"])
+    return cp_measure.filter_values(wave["time"], wave["zr"] + 1j * wave["zi"])
+
+
+def pulse_edges(vdd, rises, stop):
+    """A clock through a gate's source impedance, high for 0.4 ns from each rise."""
+    points = [(0.0, 0.0)]
+    for t in rises:
+        points += [(t, 0.0), (t + EDGE, vdd), (t + 0.4e-9, vdd), (t + 0.4e-9 + EDGE, 0.0)]
+    points.append((stop, 0.0))
+    return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def narrow_pulse_run(cfg, code, vctrl, rest, max_step=2e-12):
+    """Pump gain for small phase errors: the PFD and pump, with vctrl held, answer fb edges
+    at each of PULSE_OFFSETS from the reference, two cycles each, and the charge of the
+    second is measured. Returns (gain in A, offset in s of zero charge)."""
+    vdd = cfg["vdd"]
+    first = 1.0e-9
+    refs = first + PULSE_PERIOD * np.arange(2 * len(PULSE_OFFSETS))
+    offsets = np.repeat(PULSE_OFFSETS, 2)
+    stop = refs[-1] + PULSE_PERIOD - 0.3e-9
+    logic = {"enable": vdd, "guard": vdd, "preset": 0, "pump_en": vdd, "ref": 0, "fb": 0}
+    logic.update({f"icp{i}": vdd * b for i, b in enumerate(bits(code, 5))})
+    sources = {"vdd": vdd, **driven_levels(logic), **pfd_idle(vdd, "")}
+    body = f"""
+Vdd vdd 0 {{vdd}}
+{driven("ref", pulse_edges(vdd, refs, stop))}
+{driven("fb", pulse_edges(vdd, refs + offsets, stop))}
+Xbias vdd 0 enable vbn vbp bias
+Xpfd vdd 0 ref fb guard up upb dn dnb pfd
+Xcp vdd 0 up upb dn dnb pump_en {' '.join(f'icp{i}' for i in range(5))} preset vbn vbp vctrl cp
+Vctrl vctrl 0 {vctrl:.6g}
+{driven("enable", vdd)}
+{driven("guard", vdd)}
+{driven("preset", 0)}
+{driven("pump_en", vdd)}
+{logic_sources([f'icp{i}' for i in range(5)], bits(code, 5), vdd)}
+.ic {held_sources(rest)}
+.ic {held_sources(sources)}
+.option method=trap minbreak=1e-14
+.tran 1p {stop:.6e} 0 {max_step:.3g} uic
+.control
+set wr_singlescale
+run
+wrdata pulses.txt i(vctrl)
+{spice.end_marker()}
+.endc
+"""
+    folder = spice.run("pulses", "Pump charge against phase error", body, cfg, stop_time=stop)
+    wave = spice.read_wrdata(folder / "pulses.txt", ["i"])
+    second = refs[1::2]
+    windows = [(t - 0.3e-9, t + PULSE_PERIOD - 0.3e-9) for t in second]
+    charge = cp_measure.charges(wave["time"], wave["i"], windows)
+    progress("narrow pulses: charge " + ", ".join(
+        f"{q*1e15:+.3f} fC at {x*1e12:+.0f} ps" for x, q in zip(PULSE_OFFSETS, charge)))
+    return cp_measure.pulse_gain(PULSE_OFFSETS, charge)
 
 
 def transistor_deck(cfg, band, n, code, vstart, refs, stop, name, preset_until=None,
@@ -274,30 +383,29 @@ def transistor_deck(cfg, band, n, code, vstart, refs, stop, name, preset_until=N
     if rest is None:
         rest = pump_operating_point(cfg, vstart, code, enabled=in_lock)
     held = held_sources({f"xloop.{node}": value for node, value in rest.items()})
-    sources = {"vdd": vdd, "enable": vdd, "guard": guard, "preset": 0 if in_lock else vdd,
-               "pump_en": vdd if in_lock else 0, "restart": vdd, "refs": 0, "ref": 0,
-               **pfd_idle(vdd, "xloop.")}
+    logic = {"enable": vdd, "guard": guard, "preset": 0 if in_lock else vdd,
+             "pump_en": vdd if in_lock else 0, "restart": vdd, "ref": 0}
     for prefix, value, width in (("b", band, 4), ("n", n, 5), ("icp", code, 5)):
-        sources.update({f"{prefix}{i}": vdd * b for i, b in enumerate(bits(value, width))})
+        logic.update({f"{prefix}{i}": vdd * b for i, b in enumerate(bits(value, width))})
+    sources = {"vdd": vdd, **driven_levels(logic), **pfd_idle(vdd, "xloop.")}
     release = 0.5e-9
     pump_on = refs[0] + 0.4e-9
     if in_lock:
-        preset = "Vpreset preset 0 0"
-        pump = f"Vpump pump_en 0 {vdd}"
+        preset = driven("preset", 0)
+        pump = driven("pump_en", vdd)
     else:
-        preset = f"Vpreset preset 0 PWL(0 {vdd} {preset_until} {vdd} {preset_until + EDGE} 0)"
-        pump = f"Vpump pump_en 0 PWL(0 0 {pump_on} 0 {pump_on + EDGE} {vdd})"
+        preset = driven("preset", f"PWL(0 {vdd} {preset_until} {vdd} {preset_until + EDGE} 0)")
+        pump = driven("pump_en", f"PWL(0 0 {pump_on} 0 {pump_on + EDGE} {vdd})")
     body = f"""
 .include {ROOT / 'ip' / 'peafly_loop.spice'}
 Vdd vdd 0 {{vdd}}
-Vref refs 0 PWL({ref_pwl(refs, vdd, stop)})
-Rref refs ref 200
+{driven("ref", f"PWL({ref_pwl(refs, vdd, stop)})")}
 Xloop vdd 0 enable ref pump_en preset guard restart {' '.join(f'b{i}' for i in range(4))}
 + {' '.join(f'n{i}' for i in range(5))} {' '.join(f'icp{i}' for i in range(5))} vctrl fb ctlclk peafly_loop
-Venable enable 0 {vdd}
-Vguard guard 0 {guard}
+{driven("enable", vdd)}
+{driven("guard", guard)}
 {preset}
-Vrestart restart 0 PWL({start_corners(vdd)} {release} {vdd} {release + EDGE} 0)
+{driven("restart", f"PWL({start_corners(vdd)} {release} {vdd} {release + EDGE} 0)")}
 {pump}
 {logic_sources([f'b{i}' for i in range(4)], bits(band, 4), vdd)}
 {logic_sources([f'n{i}' for i in range(5)], bits(n, 5), vdd)}
@@ -391,8 +499,42 @@ def filter_steps(wave, compared):
                for c, node in ((linear.Loop.c1, "mid"), (linear.Loop.c2, "vctrl")))
 
 
-def transistor_chain(cfg, band, n, code, vfind, rest, max_step):
-    """Start probes and the ten-cycle transistor run, all at one largest time step."""
+
+
+def probe_kvco(probes):
+    """Oscillator gain magnitude in Hz/V from the probes' ring frequency against vctrl."""
+    vctrl = np.array([p["vctrl"] for p in probes])
+    freq = np.array([p["freq"] for p in probes])
+    if vctrl.size < 2 or np.ptp(vctrl) <= 0:
+        raise measure.MeasureError("two probes at different control voltages are needed")
+    gain = np.polyfit(vctrl, freq, 1)[0]
+    if not gain < 0:
+        raise measure.MeasureError("ring frequency does not fall with vctrl in the probes")
+    return float(-gain)
+
+
+def lock_gate(settled, tran_errors, miscounts, sign_ok, window=LOCK_WINDOW, last=LOCK_EDGES):
+    """Locked cycles of the settling run, or 0 unless the transistor run counts right,
+    corrects with the right sign and ends with its last edges inside the lock window."""
+    errors = np.asarray(tran_errors, dtype=float)
+    if errors.size < last:
+        raise measure.MeasureError(f"fewer than {last} transistor edges to judge the lock by")
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("transistor phase error holds NaN")
+    inside = bool(np.all(np.abs(errors[-last:]) <= window))
+    return int(settled) if (miscounts == 0 and sign_ok and inside) else 0
+
+
+def model_response(loop_model, step, times):
+    """The model's phase error at the given times after a reference step that makes the
+    divided edge early by step, in seconds."""
+    times = np.asarray(times, dtype=float)
+    grid = np.linspace(0, times[-1], 4001)
+    return -np.interp(times, grid, linear.phase_step_error(loop_model, step, grid))
+
+
+def start_probes(cfg, band, n, code, vfind, rest, max_step):
+    """Start voltage, first divided edge and oscillator gain of the transistor loop deck."""
     vdd = cfg["vdd"]
     target = n * F_REF
 
@@ -406,9 +548,7 @@ def transistor_chain(cfg, band, n, code, vfind, rest, max_step):
 
     # find the start voltage from two short probes either side of the searched one
     starts = [vfind - PROBE_OFFSET, vfind + PROBE_OFFSET]
-    jobs = [lambda i=i: probe(f"probe{i}", starts[i], START + PROBE_TIME)
-            for i in range(len(starts))]
-    probes = spice.parallel(jobs) if spice.workers() >= 3 else [job() for job in jobs]
+    probes = [probe(f"probe{i}", v, START + PROBE_TIME) for i, v in enumerate(starts)]
     vstart = lock_start(starts, probes, target)
 
     # The divider starts on the first phase to rise after the start edge, so its first
@@ -420,20 +560,17 @@ def transistor_chain(cfg, band, n, code, vfind, rest, max_step):
         raise measure.MeasureError("no divided edge after the restart")
     progress(f"first divided edge at {start['fb']*1e9:.4f} ns, reference edge "
              f"{start['ref_delay']*1e12:.1f} ps ahead of its crossing")
-    compared = reference_edges(start["fb"] - start["ref_delay"])
+    return {"step": max_step, "vstart": vstart, "fb": start["fb"],
+            "ref_delay": start["ref_delay"], "kvco": probe_kvco(probes)}
+
+
+def transistor_run(cfg, band, n, code, start, offset, rest):
+    """The transistor run from lock at the settled offset, with the reference step."""
+    compared = reference_edges(start["fb"] - start["ref_delay"] - offset)
     refs = np.concatenate([[START], compared])
     stop = refs[-1] + 0.5e-9
-    return transistor_deck(cfg, band, n, code, vstart, refs, stop, "transistors", rest=rest,
-                           max_step=max_step)
-
-
-def transistor_run(cfg, band, n, code, vfind, rest):
-    """Ten reference cycles on transistors, started where the ring runs at n * F_REF, with
-    the reference on the divided edges and a phase step at PHASE_STEP_EDGE."""
-    logs = [cfg["dir"] / name / "ngspice.log"
-            for name in ("probe0", "probe1", "probe_lock", "transistors")]
-    return with_fallback(lambda step: transistor_chain(cfg, band, n, code, vfind, rest, step),
-                         steps_from(cfg, "transistor", TRANSISTOR_STEPS), logs)
+    return transistor_deck(cfg, band, n, code, start["vstart"], refs, stop, "transistors",
+                           rest=rest, max_step=start["step"])
 
 
 def main():
@@ -443,45 +580,68 @@ def main():
     target = n * F_REF
     progress(f"corner {cfg['name']}: N = {n}, target {target/1e9:.3f} GHz")
 
-    band, vfind = vco_char.find_vctrl(cfg, target, cfg["dir"] / "find")
-    vset = vco_char.vset_voltage(cfg)
+    # search the oscillator beside the preset, pump and filter runs
+    def pump_side():
+        vset, rest_preset = preset_voltage(cfg)
+        progress(f"preset run: vset {vset:.4f} V")
+        static = run_static(cfg, 8)
+        r, c1, c2 = filter_values(cfg)
+        progress(f"filter: R {r/1e3:.2f} kohm, C1 {c1*1e12:.3f} pF, C2 {c2*1e12:.4f} pF")
+        return vset, rest_preset, static, (r, c1, c2)
+
+    (band, vfind), (vset, rest_preset, static, (r, c1, c2)) = spice.parallel(
+        [lambda: vco_char.find_vctrl(cfg, target, cfg["dir"] / "find"), pump_side])
+
+    # size the pump code from this corner's filter and unit current
     coef = fit_oscillator(cfg, band, cfg["dir"] / "fit", around=vfind, also=vset)
     vlock = lock_voltage(coef, target, vdd, near=vfind)
     kvco = abs(np.polyval(np.polyder(coef[::-1]), vlock))
-    icp = linear.icp_for_bandwidth(kvco, n, 10e6)
-    code = int(np.clip(round(icp / 2.5e-6), 1, 31))
-
-    # size the run with the pump current that this code really gives at the lock voltage
-    icp = cp_measure.current_at(run_static(cfg, code), vlock)
-    plan = linear.Loop(icp, kvco, n, 17.5e3 * cfg["res_scale"],
-                       5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
+    unit = cp_measure.current_at(static, vlock) / 8
+    wanted = linear.icp_for_bandwidth(kvco, n, BANDWIDTH, r, c1, c2)
+    code = int(np.clip(round(wanted / unit), 1, 31))
     drift = (np.polyval(coef[::-1], vset) - target) / target
-    # settled means inside half the lock window, so the last 40 ns hold lock with margin
-    settle = linear.settling_time(plan, STEP, drift, window=10e-12)
-    duration = settle + 40e-9
     progress(f"band {band}, vset {vset:.4f} V ({drift*100:+.2f} %), lock at {vlock:.4f} V (fit) "
-             f"and {vfind:.4f} V (search), Kvco {kvco/1e9:.2f} GHz/V, "
-             f"code {code} ({icp*1e6:.1f} uA), "
-             f"bandwidth {linear.bandwidth(plan)/1e6:.1f} MHz, "
-             f"settling {settle*1e9:.0f} ns, run {duration*1e9:.0f} ns")
+             f"and {vfind:.4f} V (search), Kvco {kvco/1e9:.2f} GHz/V, unit current "
+             f"{unit*1e6:.3f} uA, code {code} for {wanted*1e6:.1f} uA")
+    rest_lock = pump_operating_point(cfg, vfind, code, name="pump_lock")
 
-    # run the settling run from preset beside the transistor runs from lock
-    rest_lock, rest_preset = spice.parallel(
-        [lambda: pump_operating_point(cfg, vfind, code, name="pump_lock"),
-         lambda: pump_operating_point(cfg, vset, code, enabled=False, name="pump_preset")])
-    settle_log = cfg["dir"] / "settle" / "ngspice.log"
-
+    # settling run, sized by the model with the pump's narrow-pulse gain
     def settling():
-        return with_fallback(lambda step: settling_run(cfg, n, code, coef, vset, duration,
-                                                       rest_preset, step),
-                             steps_from(cfg, "settle", SETTLE_STEPS), [settle_log])
+        gain, zero = narrow_pulse_run(cfg, code, vfind, rest_lock)
+        plan = linear.Loop(gain, kvco, n, r, c1, c2)
+        settle = linear.settling_time(plan, STEP, drift, window=10e-12)
+        duration = settle + 40e-9
+        progress(f"narrow pulses: gain {gain*1e6:.2f} uA against {code * unit*1e6:.2f} uA "
+                 f"static, zero charge at {zero*1e12:+.1f} ps; model bandwidth "
+                 f"{linear.bandwidth(plan)/1e6:.2f} MHz, settling {settle*1e9:.0f} ns, "
+                 f"settling run {duration*1e9:.0f} ns")
+        settle_log = cfg["dir"] / "settle" / "ngspice.log"
+        errors, vsettled, _ = with_fallback(
+            lambda step: settling_run(cfg, n, code, coef, vset, duration, rest_preset, step),
+            steps_from(cfg, "settle", SETTLE_STEPS), [settle_log])
+        return gain, errors, vsettled
 
-    (errors, vsettled, _), wave = spice.parallel(
-        [settling, lambda: transistor_run(cfg, band, n, code, vfind, rest_lock)])
+    probe_logs = [cfg["dir"] / name / "ngspice.log" for name in ("probe0", "probe1", "probe_lock")]
+    transistor_steps = steps_from(cfg, "transistor", TRANSISTOR_STEPS)
+    (gain, errors, vsettled), start = spice.parallel(
+        [settling, lambda: with_fallback(
+            lambda step: start_probes(cfg, band, n, code, vfind, rest_lock, step),
+            transistor_steps, probe_logs)])
     settled = measure.locked_cycles(errors)
     offset = float(np.mean(errors[-4:]))
-    progress(f"settling run: {settled} locked edges at the end, offset {offset*1e12:.1f} ps, "
+    progress(f"settling run: {settled} locked edges at the end, offset {offset*1e12:+.1f} ps, "
              f"vctrl {vsettled:.4f} V")
+
+    # transistor run from the settled offset, repeated with its probes on a collapsed step
+    logs = probe_logs + [cfg["dir"] / "transistors" / "ngspice.log"]
+    remaining = tuple(s for s in transistor_steps if s <= start["step"])
+
+    def from_lock(step):
+        begin = start if step == start["step"] else start_probes(cfg, band, n, code, vfind,
+                                                                 rest_lock, step)
+        return begin, transistor_run(cfg, band, n, code, begin, offset, rest_lock)
+
+    start, wave = with_fallback(from_lock, remaining, logs)
 
     t = wave["time"]
     ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
@@ -504,13 +664,36 @@ def main():
              f"filter step against the error in all {judged} cycles above 5 ps after the "
              f"{PHASE_STEP*1e12:.0f} ps step: {sign_ok}")
 
-    locked = settled if (miscounts == 0 and sign_ok) else 0
+    # model against the transistors after the step
+    model = linear.Loop(gain, start["kvco"], n, r, c1, c2)
+    after = compared[PHASE_STEP_EDGE:] - compared[PHASE_STEP_EDGE]
+    response = model_response(model, PHASE_STEP, after)
+    agreement = measure.step_agreement(tran_errors, response, PHASE_STEP, PHASE_STEP_EDGE)
+    deviation = tran_errors[PHASE_STEP_EDGE:] - np.mean(tran_errors[:PHASE_STEP_EDGE])
+    np.savetxt(cfg["dir"] / "agreement.csv",
+               np.column_stack([compared[PHASE_STEP_EDGE:], deviation, response]),
+               delimiter=",", header="time_s,transistor_s,model_s", comments="")
+    progress(f"model with Kvco {start['kvco']/1e9:.3f} GHz/V (probes), Icp {gain*1e6:.2f} uA "
+             f"(narrow pulses), R {r/1e3:.2f} kohm, C1 {c1*1e12:.3f} pF, C2 {c2*1e12:.4f} pF, "
+             f"N {n}: response {np.round(response*1e12, 1).tolist()} ps")
+
+    locked = lock_gate(settled, tran_errors, miscounts, sign_ok)
+    progress("locked_cycles: settling run, held at 0 unless the transistor run counts right, "
+             f"corrects with the right sign and ends with its last {LOCK_EDGES} edges "
+             f"inside {LOCK_WINDOW*1e12:.0f} ps")
+    progress("agreement_pct: transistor run against the model; spur_dbc: transistor run, "
+             "three cycles before the step; tran_*: transistor run; settle_*: settling run")
     figure("locked_cycles", locked)
     figure("settle_locked_cycles", settled)
+    figure("settle_offset_ps", offset * 1e12)
     figure("tran_locked_cycles", tran_locked)
     figure("tran_count_errors", miscounts)
     figure("tran_sign_ok", int(sign_ok))
+    figure("agreement_pct", agreement * 100)
     figure("spur_dbc", spur)
+    figure("vset_v", vset)
+    figure("pulse_gain_ua", gain * 1e6)
+    figure("kvco_ghz_v", start["kvco"] / 1e9)
     figure("band", band)
     figure("icp_code", code)
 

@@ -8,14 +8,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.loop import bits, logic_sources, ref_pwl, F_REF, T_REF   # noqa: E402
-from peafly import measure, spice, vco_char                         # noqa: E402
-from peafly.spice import figure, progress                           # noqa: E402
+from benches.loop import (EDGE, F_REF, T_REF, bits, driven, driven_levels, held_sources,   # noqa: E402
+                          logic_sources, pfd_idle, pump_operating_point, ref_pwl, ring_start)
+from peafly import cp_measure, measure, spice, vco_char                                         # noqa: E402
+from peafly.spice import figure, progress                                                 # noqa: E402
 
 RATIO = 16
 FREQ = 16
 ICP_CODE = 8
-WINDOW = 2 * T_REF
+RELEASE = 0.3e-9
+FIRST_REF = 0.5e-9
+RSTB = 0.8e-9
+MAX_STEP = 5e-12
+
+# Average over one reference period from the first compared edge, which holds whole cycles
+# of the ring, the divider, the adder and the reference. ctlclk (VCO / 32) passes one edge in
+# every such window.
+WINDOW = T_REF
 
 
 def main():
@@ -23,52 +32,85 @@ def main():
     vdd = cfg["vdd"]
     target = RATIO * F_REF
     band, vctrl = vco_char.find_vctrl(cfg, target, cfg["dir"] / "find")
-    progress(f"band {band}, vctrl {vctrl:.3f} V for {target/1e9:.2f} GHz")
+    progress(f"band {band}, vctrl {vctrl:.4f} V for {target/1e9:.2f} GHz")
 
-    start = 1.0e-9
-    refs = start + T_REF * np.arange(4)
-    stop = start + T_REF + WINDOW
-    names = ([f"b{i}" for i in range(4)], [f"n{i}" for i in range(5)], [f"icp{i}" for i in range(5)],
-             [f"f{i}" for i in range(7)], [f"d{i}" for i in range(3)])
-    values = (bits(band, 4), bits(RATIO, 5), bits(ICP_CODE, 5), bits(FREQ, 7), bits(0, 3))
-    sources = "\n".join(logic_sources(n, v, vdd) for n, v in zip(names, values))
+    # start the bias and pump at rest, so the window sees no start-up current
+    rest = pump_operating_point(cfg, vctrl, ICP_CODE, name="pump_lock")
+    progress(f"pump at rest: vbn {rest['vbn']:.4f} V, vbp {rest['vbp']:.4f} V")
+
+    # reference from the start; the restart puts the first divided edge on the second one
+    refs = FIRST_REF + T_REF * np.arange(3)
+    begin = refs[1]
+    stop = begin + WINDOW
+    groups = (("b", band, 4), ("n", RATIO, 5), ("icp", ICP_CODE, 5), ("f", FREQ, 7), ("d", 0, 3))
+    names = {prefix: [f"{prefix}{i}" for i in range(width)] for prefix, _, width in groups}
+    logic = {"enable": vdd, "guard": vdd, "preset": 0, "pump_en": vdd, "restart": vdd,
+             "rstb": 0, "load": 0, "ref": 0}
+    for prefix, value, width in groups:
+        logic.update({f"{prefix}{i}": vdd * b for i, b in enumerate(bits(value, width))})
+    sources = {"vdd": vdd, **driven_levels(logic), **pfd_idle(vdd, "xip.")}
+    ring = {node.replace("xloop.", "xip."): level for node, level in ring_start(vdd).items()}
+    held = held_sources({f"xip.{node}": value for node, value in rest.items()})
+    codes = "\n".join(logic_sources(names[prefix], bits(value, width), vdd)
+                      for prefix, value, width in groups)
     body = f"""
 .include {ROOT / 'ip' / 'peafly.spice'}
-Vdd vdd 0 PWL(0 0 200p {vdd})
-Vref refs 0 PWL({ref_pwl(refs, vdd, stop)})
-Rref refs ref 200
-Xip vdd 0 enable ref pump_en preset guard restart {' '.join(names[0])} {' '.join(names[1])}
-+ {' '.join(names[2])} rstb {' '.join(names[3])} {' '.join(names[4])} load ack clk_out vctrl fb ctlclk peafly
-Venable enable 0 {vdd}
-Vguard guard 0 {vdd}
-Vpreset preset 0 0
-Vrestart restart 0 PWL(0 {vdd} 0.5n {vdd} 0.515n 0)
-Vpump pump_en 0 PWL(0 0 {start + 0.4e-9} 0 {start + 0.415e-9} {vdd})
-Vrstb rstb 0 PWL(0 0 1.6n 0 1.615n {vdd})
-Vload load 0 0
-{sources}
+Vdd vdd 0 {{vdd}}
+{driven("ref", f"PWL({ref_pwl(refs, vdd, stop)})")}
+Xip vdd 0 enable ref pump_en preset guard restart {' '.join(names['b'])} {' '.join(names['n'])}
++ {' '.join(names['icp'])} rstb {' '.join(names['f'])} {' '.join(names['d'])} load ack clk_out vctrl fb ctlclk peafly
+{driven("enable", vdd)}
+{driven("guard", vdd)}
+{driven("preset", 0)}
+{driven("pump_en", vdd)}
+{driven("restart", f"PWL(0 {vdd} {RELEASE} {vdd} {RELEASE + EDGE} 0)")}
+{driven("rstb", f"PWL(0 0 {RSTB} 0 {RSTB + EDGE} {vdd})")}
+{driven("load", 0)}
+{codes}
 Cload clk_out 0 20f
-.ic v(vctrl)={vctrl}
+* start the bias and pump at rest and the ring running
+.ic v(vctrl)={vctrl} v(xip.xlpf.mid)={vctrl} {held}
+.ic {held_sources(ring)}
+.ic {held_sources(sources)}
 .option method=trap minbreak=1e-14
-.tran 1p {stop:.6e} 0 2p
+.tran 1p {stop:.6e} 0 {MAX_STEP:.3g} uic
 .control
 set wr_singlescale
 run
-wrdata power.txt i(Vdd) v(clk_out) v(xip.ph0)
+wrdata power.txt i(Vdd) v(clk_out) v(xip.ph0) v(ref) v(fb) v(vbn) v(xip.xcp.vbnup)
 {spice.end_marker()}
 .endc
 """
     folder = spice.run("power", "Supply power of the whole IP", body, cfg, stop_time=stop)
-    wave = spice.read_wrdata(folder / "power.txt", ["idd", "clk", "ph0"])
+    wave = spice.read_wrdata(folder / "power.txt", ["idd", "clk", "ph0", "ref", "fb", "vbn", "vbnup"])
     t = wave["time"]
-    inside = t >= stop - WINDOW
-    # trapezoidal mean of the supply current over the last two reference periods
-    current = -np.trapezoid(wave["idd"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
-    f_vco = measure.frequency(t, wave["ph0"], vdd / 2, after=stop - WINDOW)
-    f_out = measure.frequency(t, wave["clk"], vdd / 2, after=stop - WINDOW)
-    progress(f"VCO {f_vco/1e9:.3f} GHz, output {f_out/1e9:.3f} GHz, supply {current*1e3:.3f} mA")
+
+    # check that the bias and the replica hold their rest levels through the window
+    for node, key in (("vbn", "vbn"), ("xcp.vbnup", "vbnup")):
+        inside = t >= begin
+        moved = np.max(np.abs(wave[key][inside] - rest[node]))
+        progress(f"{node} within {moved*1e3:.2f} mV of its rest level in the window")
+        if moved > 5e-3:
+            raise measure.MeasureError(f"{node} moves {moved*1e3:.1f} mV in the window")
+
+    # check lock: the ring's and the output's frequency, and the phase error
+    f_vco = measure.frequency(t, wave["ph0"], vdd / 2, after=begin)
+    f_out = measure.frequency(t, wave["clk"], vdd / 2, after=begin)
+    ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
+    fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
+    error = measure.phase_errors(ref[1:2], fb)[0]
+    progress(f"VCO {f_vco/1e9:.4f} GHz, output {f_out/1e9:.4f} GHz, fb {error*1e12:+.1f} ps "
+             "from the reference at the start of the window")
+    if abs(f_vco - target) > 0.01 * target:
+        raise measure.MeasureError(f"VCO at {f_vco/1e9:.3f} GHz, not {target/1e9:.2f} GHz")
     if abs(f_out - f_vco * 8 / FREQ) > 0.02 * f_out:
         raise measure.MeasureError(f"output at {f_out/1e9:.3f} GHz, not 8 f_VCO/FREQ")
+    if abs(error) > T_REF / 8:
+        raise measure.MeasureError(f"divided edge {error*1e12:.0f} ps from the reference")
+
+    # average the supply current over the window
+    current = -cp_measure.window_mean(t, wave["idd"], begin, stop)
+    progress(f"supply {current*1e3:.3f} mA over {begin*1e9:.2f} to {stop*1e9:.2f} ns")
     figure("total_mw", current * vdd * 1e3)
     figure("vco_ghz", f_vco / 1e9)
     figure("out_ghz", f_out / 1e9)

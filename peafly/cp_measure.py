@@ -1,6 +1,7 @@
 # Charge pump and PFD measures
 
 import numpy as np
+from scipy import optimize
 
 from peafly.measure import MeasureError, _checked, crossings
 
@@ -130,3 +131,65 @@ def lone_pulse(t, v, level, after):
     if later.size == 0:
         raise MeasureError("the pulse never falls")
     return float(later[0] - rises[0])
+
+
+def charges(t, i_source, windows):
+    """Charge that the pump puts into vctrl in each (start, stop) window, from the current of
+    the source that holds vctrl (SPICE sign, positive into the source)."""
+    return np.array([window_mean(t, i_source, start, stop) * (stop - start)
+                     for start, stop in windows])
+
+
+def pulse_gain(offsets, charge):
+    """Pump gain against the PFD's phase error, from the charge of one compared edge at each
+    fb - ref offset. Returns (gain in A, offset in s at which the charge is zero).
+
+    A late fb (positive offset) gives UP, which takes charge out of vctrl, so the charge must
+    fall with the offset; the gain is that slope with its sign turned."""
+    x = np.asarray(offsets, dtype=float)
+    q = np.asarray(charge, dtype=float)
+    if x.shape != q.shape or x.ndim != 1:
+        raise MeasureError("offsets and charges differ in shape")
+    if x.size < 3 or np.ptp(x) <= 0:
+        raise MeasureError("fewer than three distinct offsets")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(q))):
+        raise MeasureError("offset or charge holds NaN")
+    slope, intercept = np.polyfit(x, q, 1)
+    if slope >= 0:
+        raise MeasureError("pump charge does not fall with the fb offset")
+    return float(-slope), float(-intercept / slope)
+
+
+def filter_values(freq, z):
+    """R, C1 and C2 of a series RC with a shunt capacitor, from its impedance over frequency.
+
+    The admittance j w C2 + j w C1 / (1 + j w R C1) is fitted in relative terms, and a fit
+    that leaves more than 0.1 % fails, because then the filter is not of that form."""
+    f = np.asarray(freq, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if f.shape != z.shape or f.size < 6:
+        raise MeasureError("fewer than six impedance points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z))) or np.any(f <= 0):
+        raise MeasureError("impedance holds NaN or a frequency that is not positive")
+    w = 2 * np.pi * f
+    y = 1 / z
+    low, high = np.argmin(w), np.argmax(w)
+    c_total = y[low].imag / w[low]
+    c2 = y[high].imag / w[high]
+    r = 1 / y[high].real if y[high].real > 0 else 0.0
+    if not (c_total > c2 > 0 and r > 0):
+        raise MeasureError("impedance is not that of a series RC with a shunt capacitor")
+
+    def model(p):
+        r, c1, c2 = np.exp(p)
+        return 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1)
+
+    def residue(p):
+        d = (model(p) - y) / np.abs(y)
+        return np.concatenate([d.real, d.imag])
+
+    fit = optimize.least_squares(residue, np.log([r, c_total - c2, c2]), xtol=1e-12, ftol=1e-12)
+    if np.max(np.abs(residue(fit.x))) > 1e-3:
+        raise MeasureError("impedance is not that of a series RC with a shunt capacitor")
+    r, c1, c2 = np.exp(fit.x)
+    return float(r), float(c1), float(c2)

@@ -173,3 +173,21 @@ def correction_sign(errors, charge_steps, threshold=5e-12):
         raise MeasureError("fewer than three cycles with an error to judge the correction by")
     right = np.sign(d[judged]) == -np.sign(e[judged])
     return bool(right.all()), int(np.count_nonzero(judged))
+
+
+def step_agreement(errors, model, step, at):
+    """Largest difference between the phase errors after a reference step at edge at, each
+    taken from the mean of the errors before it, and the model's response at the same
+    edges, as a share of the step."""
+    e = np.asarray(errors, dtype=float)
+    m = np.asarray(model, dtype=float)
+    if not 1 <= at < e.size:
+        raise MeasureError(f"no edges before or after the step at edge {at}")
+    if m.shape != (e.size - at,):
+        raise MeasureError(f"{m.size} model edges against {e.size - at} after the step")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(m))):
+        raise MeasureError("phase error or model holds NaN")
+    if step == 0 or not np.isfinite(step):
+        raise MeasureError("no step")
+    deviation = e[at:] - np.mean(e[:at])
+    return float(np.max(np.abs(deviation - m)) / abs(step))

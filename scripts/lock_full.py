@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import loop as bench                      # noqa: E402
 from model import loop as linear                       # noqa: E402
-from peafly import measure, spice, vco_char             # noqa: E402
+from peafly import cp_measure, measure, spice, vco_char  # noqa: E402
 from peafly.spice import progress                       # noqa: E402
 
 LOOP_BLOCKS = ["bias", "cp", "lpf", "vco", "div", "pfd"]
@@ -68,11 +68,14 @@ def main():
     target = n * bench.F_REF
     band, _ = vco_char.find_vctrl(cfg, target, OUT / "find")
     coef = bench.fit_oscillator(cfg, band, OUT / "fit")
-    vset = vco_char.vset_voltage(cfg)
+    vset, _ = bench.preset_voltage(cfg)
     vlock = bench.lock_voltage(coef, target, vdd)
     kvco = abs(np.polyval(np.polyder(coef[::-1]), vlock))
-    code = int(np.clip(round(linear.icp_for_bandwidth(kvco, n, 10e6) / 2.5e-6), 1, 31))
-    plan = linear.Loop(code * 2.5e-6, kvco, n)
+    r, c1, c2 = bench.filter_values(cfg)
+    unit = cp_measure.current_at(bench.run_static(cfg, 8), vlock) / 8
+    code = int(np.clip(round(linear.icp_for_bandwidth(kvco, n, bench.BANDWIDTH, r, c1, c2) / unit),
+                       1, 31))
+    plan = linear.Loop(code * unit, kvco, n, r, c1, c2)
     drift = (np.polyval(coef[::-1], vset) - target) / target
     duration = linear.settling_time(plan, bench.STEP, drift, window=10e-12) + 40e-9
     progress(f"band {band}, code {code}, vset {vset:.3f} V, run {duration*1e9:.0f} ns")

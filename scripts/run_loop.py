@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt   # noqa: E402
 
@@ -23,13 +24,19 @@ def edges_and_errors(wave, vdd, skip=0):
     return ref, measure.phase_errors(ref, fb)
 
 
-def plot(settle, transistors, vdd, path):
+def plot(settle, transistors, response, vdd, path):
     fig, axes = plt.subplots(2, 2, figsize=(9, 5.5), sharex="col")
     for column, (wave, title, skip) in enumerate(
             [(settle, "settling run (behavioural VCO and divider)", 0),
-             (transistors, "ten cycles on transistors from lock, 25 ps reference step", 1)]):
+             (transistors, "transistor run from lock, 55 ps reference step", 1)]):
         ref, err = edges_and_errors(wave, vdd, skip)
-        axes[0, column].plot(ref * 1e9, err * 1e12, "o-", ms=3)
+        axes[0, column].plot(ref * 1e9, err * 1e12, "o-", ms=3, label="circuit")
+        if column == 1:
+            # the model's response, placed on the transistors' mean before the step
+            before = err[ref < response[0, 0] - 1e-12].mean()
+            axes[0, column].plot(response[:, 0] * 1e9, (response[:, 2] + before) * 1e12, "s--",
+                                 ms=3, label="model")
+            axes[0, column].legend(fontsize=8)
         axes[0, column].axhspan(-20, 20, color="tab:green", alpha=0.15)
         axes[0, column].set_ylabel("phase error at PFD (ps)")
         axes[0, column].set_title(title, fontsize=9)
@@ -62,7 +69,8 @@ def main():
     vdd = 0.7
     settle = spice.read_wrdata(run / "settle" / "settle.txt", ["ref", "fb", "vctrl"])
     transistors = spice.read_wrdata(run / "transistors" / "loop.txt", ["ref", "fb", "vctrl", "ph0", "mid"])
-    plot(settle, transistors, vdd, PLOT)
+    response = np.loadtxt(run / "agreement.csv", delimiter=",", skiprows=1, ndmin=2)
+    plot(settle, transistors, response, vdd, PLOT)
     return 0
 
 

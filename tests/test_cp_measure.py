@@ -134,3 +134,61 @@ def test_current_at_outside_the_levels_fails():
     with pytest.raises(KeyError):
         cm.current_at({0.2: {"up": 1e-6}, 0.4: points[0.4]}, 0.3)
 
+
+
+def test_pulse_gain_of_a_known_pump_in_both_orders():
+    print("pump of 20 uA with a +3 ps offset")
+    offsets = np.array([-40, -20, 0, 20, 40]) * 1e-12
+    charge = -20e-6 * (offsets - 3e-12)
+    for order in (slice(None), slice(None, None, -1)):
+        gain, zero = cm.pulse_gain(offsets[order], charge[order])
+        assert gain == pytest.approx(20e-6)
+        assert zero == pytest.approx(3e-12)
+
+
+def test_pulse_gain_rejects_a_wrong_sign_or_bad_input():
+    offsets = np.array([-40, -20, 0, 20, 40]) * 1e-12
+    with pytest.raises(MeasureError):
+        cm.pulse_gain(offsets, 20e-6 * offsets)
+    with pytest.raises(MeasureError):
+        cm.pulse_gain(offsets[:2], offsets[:2])
+    with pytest.raises(MeasureError):
+        cm.pulse_gain(offsets, np.full(5, np.nan))
+
+
+def test_charges_of_a_known_current():
+    print("charge of 2 uA for 0.5 ns")
+    t = np.linspace(0, 2e-9, 2001)
+    i = np.where((t > 0.5e-9) & (t < 1e-9), 2e-6, 0.0)
+    q = cm.charges(t, i, [(0.2e-9, 1.2e-9), (1.2e-9, 1.9e-9)])
+    assert q[0] == pytest.approx(1e-15, rel=1e-2)
+    assert abs(q[1]) < 1e-20
+    with pytest.raises(MeasureError):
+        cm.charges(t, i, [(1.5e-9, 2.5e-9)])
+
+
+def impedance(freq, r, c1, c2):
+    w = 2 * np.pi * freq
+    return 1 / (1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1))
+
+
+def test_filter_values_of_a_known_filter():
+    print("filter of 21 kohm, 6 pF and 0.204 pF")
+    freq = np.logspace(4, 10, 31)
+    r, c1, c2 = cm.filter_values(freq, impedance(freq, 21e3, 6e-12, 0.204e-12))
+    assert r == pytest.approx(21e3, rel=1e-4)
+    assert c1 == pytest.approx(6e-12, rel=1e-4)
+    assert c2 == pytest.approx(0.204e-12, rel=1e-4)
+
+
+def test_filter_values_rejects_another_network():
+    freq = np.logspace(4, 10, 31)
+    w = 2 * np.pi * freq
+    with pytest.raises(MeasureError):
+        cm.filter_values(freq, 17.5e3 / (1 + 1j * w * 17.5e3 * 5e-12))
+    with pytest.raises(MeasureError):
+        cm.filter_values(freq[:3], impedance(freq[:3], 21e3, 6e-12, 0.2e-12))
+    z = impedance(freq, 21e3, 6e-12, 0.2e-12)
+    z[4] = np.nan
+    with pytest.raises(MeasureError):
+        cm.filter_values(freq, z)

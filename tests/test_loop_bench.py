@@ -24,12 +24,12 @@ def synthetic_probe(start):
 
 
 def test_reference_edges_step_later_at_the_right_edge():
-    print("reference edges with a 25 ps step at edge 3")
+    print("reference edges with a 55 ps step at edge 3")
     edges = loop.reference_edges(5e-9)
     assert edges.size == loop.TRANSISTOR_CYCLES + 1
     gaps = np.diff(edges)
     assert gaps[1] == pytest.approx(loop.T_REF)
-    assert gaps[2] == pytest.approx(loop.T_REF + 25e-12)
+    assert gaps[2] == pytest.approx(loop.T_REF + 55e-12)
     assert gaps[3] == pytest.approx(loop.T_REF)
     assert edges[0] == pytest.approx(5e-9)
 
@@ -147,3 +147,40 @@ def test_steps_start_lower_at_ff_only():
     assert loop.steps_from({"name": "tt"}, "settle", loop.SETTLE_STEPS) == loop.SETTLE_STEPS
     assert loop.steps_from({"name": "ff"}, "settle", loop.SETTLE_STEPS) == (4e-12, 3e-12, 2e-12)
     assert loop.steps_from({"name": "ff"}, "transistor", loop.TRANSISTOR_STEPS) == (2e-12, 1.5e-12)
+
+
+def test_lock_gate_needs_the_transistor_run_inside_the_window():
+    print("lock gate with transistor runs inside and outside 20 ps")
+    inside = np.array([2, 3, -55, -40, -20, -8, 1, 4, 3]) * 1e-12
+    assert loop.lock_gate(26, inside, 0, True) == 26
+    outside = np.array([2, 3, -55, -40, -30, -26, -24, -22, -21]) * 1e-12
+    assert loop.lock_gate(26, outside, 0, True) == 0
+    late = np.array([2, 3, -55, -40, -20, -8, 1, 4, 25]) * 1e-12
+    assert loop.lock_gate(26, late, 0, True) == 0
+    assert loop.lock_gate(26, inside, 1, True) == 0
+    assert loop.lock_gate(26, inside, 0, False) == 0
+    with pytest.raises(MeasureError):
+        loop.lock_gate(26, inside[:2], 0, True)
+    with pytest.raises(MeasureError):
+        loop.lock_gate(26, np.append(inside, np.nan), 0, True)
+
+
+def test_probe_kvco_of_known_probes_in_both_orders():
+    print("oscillator gain from two synthetic probes")
+    probes = [synthetic_probe(0.29), synthetic_probe(0.31)]
+    assert loop.probe_kvco(probes) == pytest.approx(2.5e9)
+    assert loop.probe_kvco(probes[::-1]) == pytest.approx(2.5e9)
+    with pytest.raises(MeasureError):
+        loop.probe_kvco([dict(p, freq=6e9 - p["freq"]) for p in probes])
+    with pytest.raises(MeasureError):
+        loop.probe_kvco(probes[:1])
+
+
+def test_model_response_starts_at_minus_the_step_and_returns():
+    print("model response to a 55 ps early divided edge")
+    model = loop.linear.Loop(25e-6, 2.5e9, 12)
+    times = loop.T_REF * np.arange(40)
+    response = loop.model_response(model, 55e-12, times)
+    assert response[0] == pytest.approx(-55e-12, rel=1e-3)
+    assert response[3] > response[1] > -55e-12
+    assert abs(response[-1]) < 10e-12

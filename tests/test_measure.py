@@ -126,3 +126,30 @@ def test_correction_sign_in_both_directions():
         m.correction_sign([30e-12, np.nan, 30e-12, 30e-12], [-1e-3] * 4)
     with pytest.raises(m.MeasureError):
         m.correction_sign([30e-12] * 4, [-1e-3] * 3)
+
+
+def test_step_agreement_of_known_responses():
+    print("step agreement against a model 5.5 ps off at one edge")
+    model = np.array([-55, -50, -40, -28, -15, -5]) * 1e-12
+    errors = np.concatenate([[4e-12, 6e-12, 5e-12], model + 5e-12])
+    assert m.step_agreement(errors, model, 55e-12, 3) == pytest.approx(0, abs=1e-9)
+    off = errors.copy()
+    off[6] += 5.5e-12
+    assert m.step_agreement(off, model, 55e-12, 3) == pytest.approx(0.1)
+    low = errors.copy()
+    low[7] -= 11e-12
+    assert m.step_agreement(low, model, 55e-12, 3) == pytest.approx(0.2)
+    assert m.step_agreement(errors, -model, 55e-12, 3) == pytest.approx(2.0)
+
+
+def test_step_agreement_rejects_bad_input():
+    model = np.array([-55, -50, -40]) * 1e-12
+    errors = np.array([1, 2, 3, -50, -45, -35]) * 1e-12
+    with pytest.raises(m.MeasureError):
+        m.step_agreement(errors, model[:2], 55e-12, 3)
+    with pytest.raises(m.MeasureError):
+        m.step_agreement(errors, model, 55e-12, 0)
+    with pytest.raises(m.MeasureError):
+        m.step_agreement(errors, model, 0.0, 3)
+    with pytest.raises(m.MeasureError):
+        m.step_agreement(np.append(errors[:-1], np.nan), model, 55e-12, 3)
