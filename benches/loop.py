@@ -39,14 +39,14 @@ FIT_OFFSETS = (-0.06, -0.03, -0.01, 0.0, 0.01, 0.03, 0.06)
 PROBE_OFFSET = 0.008
 PROBE_TIME = 2.5e-9     # from the start edge, enough for 1.5 ns of ring after its kick
 
-# Largest time steps, tried in order. The transistor runs take 3 ps first, which moves a
-# divided edge by about 0.5 ps a reference cycle against 2 ps, so the start probes and the
-# transistor run always take the same step.
-TRANSISTOR_STEPS = (3e-12, 2e-12, 1.5e-12)
+# Largest time steps, tried in order. The transistor decks take 4 ps first (62 steps a ring
+# cycle at 4 GHz), and the start probes and the transistor run always take the same step, so a
+# step's small effect on the ring frequency is in the probes too.
+TRANSISTOR_STEPS = (4e-12, 3e-12, 2e-12, 1.5e-12)
 SETTLE_STEPS = (5e-12, 4e-12, 3e-12, 2e-12)
 
 # Skip the largest steps at ff, where every run at them so far stopped on a collapsed step
-FIRST_STEPS = {"ff": {"transistor": 2e-12, "settle": 4e-12}}
+FIRST_STEPS = {"ff": {"transistor": 3e-12, "settle": 4e-12}}
 START = 1.0e-9
 
 # The ring supply runs near 0.75 vdd in lock (0.55 V at ff)

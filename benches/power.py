@@ -21,7 +21,7 @@ FIRST_REF = 0.5e-9
 RSTB = 0.8e-9
 MAX_STEP = 5e-12
 
-# Average over one reference period from the first compared edge, which holds whole cycles
+# Average over one reference period around the first compared edge, which holds whole cycles
 # of the ring, the divider, the adder and the reference. ctlclk (VCO / 32) passes one edge in
 # every such window.
 WINDOW = T_REF
@@ -40,7 +40,7 @@ def main():
 
     # reference from the start; the restart puts the first divided edge on the second one
     refs = FIRST_REF + T_REF * np.arange(3)
-    begin = refs[1]
+    begin = refs[1] - WINDOW / 2
     stop = begin + WINDOW
     groups = (("b", band, 4), ("n", RATIO, 5), ("icp", ICP_CODE, 5), ("f", FREQ, 7), ("d", 0, 3))
     names = {prefix: [f"{prefix}{i}" for i in range(width)] for prefix, _, width in groups}
@@ -77,7 +77,7 @@ Cload clk_out 0 20f
 .control
 set wr_singlescale
 run
-wrdata power.txt i(Vdd) v(clk_out) v(xip.ph0) v(ref) v(fb) v(vbn) v(xip.xcp.vbnup)
+wrdata power.txt i(Vdd) v(clk_out) v(xip.ph0) v(ref) v(fb) v(xip.vbn) v(xip.xcp.vbnup)
 {spice.end_marker()}
 .endc
 """

@@ -146,7 +146,7 @@ def test_steps_start_lower_at_ff_only():
     print("time steps at tt and ff")
     assert loop.steps_from({"name": "tt"}, "settle", loop.SETTLE_STEPS) == loop.SETTLE_STEPS
     assert loop.steps_from({"name": "ff"}, "settle", loop.SETTLE_STEPS) == (4e-12, 3e-12, 2e-12)
-    assert loop.steps_from({"name": "ff"}, "transistor", loop.TRANSISTOR_STEPS) == (2e-12, 1.5e-12)
+    assert loop.steps_from({"name": "ff"}, "transistor", loop.TRANSISTOR_STEPS) == (3e-12, 2e-12, 1.5e-12)
 
 
 def test_lock_gate_needs_the_transistor_run_inside_the_window():
