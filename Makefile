@@ -6,7 +6,13 @@ CORNER  ?= tt
 BENCHES := vco div cp loop duty switching power
 PYTHON  ?= python3
 
-.PHONY: run test unit signoff lock-full plots $(addprefix bench-,$(BENCHES))
+# Keep ngspice runs at most one a core: signoff's parallel benches times each bench's workers.
+CORES        := $(shell nproc)
+BENCH_JOBS   := $(if $(filter 1,$(CORES)),1,2)
+SIGNOFF_JOBS := $(shell echo $$(( $(CORES) / $(BENCH_JOBS) > 0 ? $(CORES) / $(BENCH_JOBS) : 1 )))
+export PEAFLY_JOBS := $(BENCH_JOBS)
+
+.PHONY: run test unit signoff lock-full plots crossings $(addprefix bench-,$(BENCHES))
 
 # closed loop at tt with its figures and the lock-transient plot
 run:
@@ -21,7 +27,8 @@ unit:
 signoff:
 	@mkdir -p build
 	@echo "== signoff/pending"; cat signoff/pending
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.txt
+	@echo "== $(SIGNOFF_JOBS) benches at once, $(PEAFLY_JOBS) ngspice runs each, on $(CORES) cores"
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG) 2>&1 | tee build/signoff.txt
 	@$(PYTHON) scripts/cpu_table.py build/signoff/peafly/report.json
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
@@ -38,3 +45,24 @@ lock-full:
 plots:
 	PEAFLY_VCO_POINTS=7 signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) scripts/plot_vco.py build/signoff/peafly.sim.vco/spec/vco/tt/vco_curves.csv doc/plots/vco_tuning_tt.png
+
+# each block's shortest bench once at the crossings, outside CI; doc/crossings.md is written from them
+CROSSINGS          ?= vco div cp switching
+CROSSINGS_PASSIVES ?= cp
+COLD     := --corner ss --at temp=-40
+HOT_LOW  := --corner ff --at temp=125 --at vdd=0.665
+PASS_LOW := --corner ss --at res_scale=0.8 --at cap_scale=0.8
+PASS_HI  := --corner ff --at res_scale=1.2 --at cap_scale=1.2
+crossings:
+	@mkdir -p build/crossings
+	@set -u; run() { \
+	    echo "== $$1 at $$2"; \
+	    signoff sim $(CONFIG) $$1 $$3 --out build/crossings/$$1.$$2 > build/crossings/$$1.$$2.txt 2>&1; \
+	    echo "exit $$?" >> build/crossings/$$1.$$2.txt; tail -n 4 build/crossings/$$1.$$2.txt; }; \
+	for bench in $(CROSSINGS); do \
+	  run $$bench ss_cold "$(COLD)"; run $$bench ff_hot_low "$(HOT_LOW)"; \
+	done; \
+	for bench in $(CROSSINGS_PASSIVES); do \
+	  run $$bench ss_passives_low "$(PASS_LOW)"; run $$bench ff_passives_high "$(PASS_HI)"; \
+	done
+	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.md

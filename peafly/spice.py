@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -145,11 +146,13 @@ def cpu_seconds():
 
 
 def bench_main(main, name):
-    """Run a bench's main, print its CPU time as cpu_s, and exit 1 on any failure."""
+    """Run a bench's main, print its CPU and wall time as cpu_s and wall_s, and exit 1 on any failure."""
+    start = time.monotonic()
     try:
         code = main()
     except Exception as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     figure("cpu_s", cpu_seconds())
+    figure("wall_s", time.monotonic() - start)
     sys.exit(code or 0)

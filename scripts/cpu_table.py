@@ -1,4 +1,4 @@
-# Bench CPU time table
+# Bench time table
 
 import re
 import sys
@@ -7,23 +7,18 @@ from pathlib import Path
 CORNERS = ["tt", "ss", "ff"]
 
 
-def cpu_times(spec_folder):
+def bench_times(spec_folder, name):
+    """The last value of figure name (cpu_s or wall_s) in every bench's command log, by bench and corner."""
     table = {}
     for log in sorted(Path(spec_folder).glob("*/*/command.log")):
         bench, corner = log.parent.parent.name, log.parent.name
-        found = re.findall(r"^cpu_s\s*=\s*(\S+)", log.read_text(errors="replace"), re.M)
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read_text(errors="replace"), re.M)
         table.setdefault(bench, {})[corner] = float(found[-1]) if found else None
     return table
 
 
-def main():
-    report = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/peafly/report.json")
-    spec = report.parent / "spec"
-    if not spec.is_dir():
-        print(f"no bench logs under {spec}: CPU times not available")
-        return 1
-    table = cpu_times(spec)
-    print("== CPU minutes of each bench at each corner (from cpu_s in each command log)")
+def print_table(title, table):
+    print(title)
     print(f"{'bench':<12}" + "".join(f"{c:>8}" for c in CORNERS) + f"{'total':>8}")
     grand = 0.0
     for bench, row in sorted(table.items()):
@@ -39,6 +34,19 @@ def main():
         grand += total
         print(f"{bench:<12}" + "".join(f"{x:>8}" for x in cells) + f"{total:>8.1f}")
     print(f"{'all':<12}" + " " * 8 * len(CORNERS) + f"{grand:>8.1f}")
+    return grand
+
+
+def main():
+    report = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/peafly/report.json")
+    spec = report.parent / "spec"
+    if not spec.is_dir():
+        print(f"no bench logs under {spec}: bench times not available")
+        return 1
+    print_table("== CPU minutes of each bench at each corner (cpu_s in each command log)",
+                bench_times(spec, "cpu_s"))
+    print_table("== wall minutes of each bench at each corner (wall_s in each command log)",
+                bench_times(spec, "wall_s"))
     return 0
 
 
