@@ -34,9 +34,8 @@ PHASE_STEP_EDGE = 3
 PULSE_OFFSETS = (-60e-12, -30e-12, -10e-12, 0.0, 10e-12, 30e-12)
 PULSE_PERIOD = 1e-9
 
-# Local oscillator fit and the two start probes, in volts from the measured lock point
+# Local oscillator fit, in volts from the measured lock point
 FIT_OFFSETS = (-0.06, -0.03, -0.01, 0.0, 0.01, 0.03, 0.06)
-PROBE_OFFSET = 0.008
 PROBE_TIME = 2.5e-9     # from the start edge, enough for 1.5 ns of ring after its kick
 
 # Largest time steps, tried in order. The transistor decks take 4 ps first (62 steps a ring
@@ -333,7 +332,7 @@ def narrow_pulse_run(cfg, code, vctrl, rest, max_step=2e-12):
     first = 1.0e-9
     refs = first + PULSE_PERIOD * np.arange(2 * len(PULSE_OFFSETS))
     offsets = np.repeat(PULSE_OFFSETS, 2)
-    stop = refs[-1] + PULSE_PERIOD - 0.3e-9
+    stop = refs[-1] + PULSE_PERIOD - 0.2e-9
     logic = {"enable": vdd, "guard": vdd, "preset": 0, "pump_en": vdd, "ref": 0, "fb": 0}
     logic.update({f"icp{i}": vdd * b for i, b in enumerate(bits(code, 5))})
     sources = {"vdd": vdd, **driven_levels(logic), **pfd_idle(vdd, "")}
@@ -450,28 +449,18 @@ def probe_result(wave, vdd, start, window=1.5e-9):
             "ref_delay": float(ref[0] - start)}
 
 
-def lock_start(starts, probes, target):
+def lock_start(start, probe, target, kvco):
     """Start voltage at which the ring runs at target once C1 and C2 share their charge, by
-    straight lines through the probes."""
-    starts = np.asarray(starts, dtype=float)
-    if starts.size < 2 or len(probes) != starts.size or np.ptp(starts) <= 0:
-        raise measure.MeasureError("two probes at different start voltages are needed")
-    vctrl = np.array([p["vctrl"] for p in probes])
-    freq = np.array([p["freq"] for p in probes])
-    shared = np.array([p["shared"] for p in probes])
-    if not np.all(np.isfinite(np.concatenate([vctrl, freq, shared]))):
+    one Newton step from a probe with the oscillator gain magnitude kvco in Hz/V."""
+    values = [start, probe["vctrl"], probe["freq"], probe["shared"], kvco]
+    if not np.all(np.isfinite(values)):
         raise measure.MeasureError("probe result holds NaN")
-    gain, offset = np.polyfit(vctrl, freq, 1)
-    if gain >= 0:
-        raise measure.MeasureError("ring frequency does not fall with vctrl in the probes")
-    wanted = (target - offset) / gain
-    slope, intercept = np.polyfit(starts, shared, 1)
-    if slope <= 0:
-        raise measure.MeasureError("filter voltage does not follow the start voltage")
-    vstart = (wanted - intercept) / slope
-    span = np.ptp(starts)
-    if not starts.min() - 2 * span <= vstart <= starts.max() + 2 * span:
-        raise measure.MeasureError(f"lock start {vstart:.4f} V far outside the probes")
+    if not kvco > 0:
+        raise measure.MeasureError("oscillator gain must be a positive magnitude")
+    wanted = probe["vctrl"] + (probe["freq"] - target) / kvco
+    vstart = start + wanted - probe["shared"]
+    if abs(vstart - start) > 0.05:
+        raise measure.MeasureError(f"lock start {vstart:.4f} V far from the probe at {start:.4f} V")
     return float(vstart)
 
 
@@ -501,18 +490,6 @@ def filter_steps(wave, compared):
 
 
 
-def probe_kvco(probes):
-    """Oscillator gain magnitude in Hz/V from the probes' ring frequency against vctrl."""
-    vctrl = np.array([p["vctrl"] for p in probes])
-    freq = np.array([p["freq"] for p in probes])
-    if vctrl.size < 2 or np.ptp(vctrl) <= 0:
-        raise measure.MeasureError("two probes at different control voltages are needed")
-    gain = np.polyfit(vctrl, freq, 1)[0]
-    if not gain < 0:
-        raise measure.MeasureError("ring frequency does not fall with vctrl in the probes")
-    return float(-gain)
-
-
 def lock_gate(settled, tran_errors, miscounts, sign_ok, window=LOCK_WINDOW, last=LOCK_EDGES):
     """Locked cycles of the settling run, or 0 unless the transistor run counts right,
     corrects with the right sign and ends with its last edges inside the lock window."""
@@ -533,8 +510,8 @@ def model_response(loop_model, step, times):
     return -np.interp(times, grid, linear.phase_step_error(loop_model, step, grid))
 
 
-def start_probes(cfg, band, n, code, vfind, rest, max_step):
-    """Start voltage, first divided edge and oscillator gain of the transistor loop deck."""
+def start_probes(cfg, band, n, code, vfind, kvco, rest, max_step):
+    """Start voltage and first divided edge of the transistor loop deck."""
     vdd = cfg["vdd"]
     target = n * F_REF
 
@@ -546,10 +523,9 @@ def start_probes(cfg, band, n, code, vfind, rest, max_step):
                  f"{result['vctrl']:.4f} V, filter {result['shared']:.4f} V")
         return result
 
-    # find the start voltage from two short probes either side of the searched one
-    starts = [vfind - PROBE_OFFSET, vfind + PROBE_OFFSET]
-    probes = [probe(f"probe{i}", v, START + PROBE_TIME) for i, v in enumerate(starts)]
-    vstart = lock_start(starts, probes, target)
+    # The ring in the loop deck runs a little apart from the oscillator bench's ring, so a
+    # short probe from the searched voltage sets the start voltage.
+    vstart = lock_start(vfind, probe("probe", vfind, START + PROBE_TIME), target, kvco)
 
     # The divider starts on the first phase to rise after the start edge, so its first
     # edge jumps by an eighth of a ring period where that choice changes with the start
@@ -561,7 +537,7 @@ def start_probes(cfg, band, n, code, vfind, rest, max_step):
     progress(f"first divided edge at {start['fb']*1e9:.4f} ns, reference edge "
              f"{start['ref_delay']*1e12:.1f} ps ahead of its crossing")
     return {"step": max_step, "vstart": vstart, "fb": start["fb"],
-            "ref_delay": start["ref_delay"], "kvco": probe_kvco(probes)}
+            "ref_delay": start["ref_delay"]}
 
 
 def transistor_run(cfg, band, n, code, start, offset, rest):
@@ -621,11 +597,11 @@ def main():
             steps_from(cfg, "settle", SETTLE_STEPS), [settle_log])
         return gain, errors, vsettled
 
-    probe_logs = [cfg["dir"] / name / "ngspice.log" for name in ("probe0", "probe1", "probe_lock")]
+    probe_logs = [cfg["dir"] / name / "ngspice.log" for name in ("probe", "probe_lock")]
     transistor_steps = steps_from(cfg, "transistor", TRANSISTOR_STEPS)
     (gain, errors, vsettled), start = spice.parallel(
         [settling, lambda: with_fallback(
-            lambda step: start_probes(cfg, band, n, code, vfind, rest_lock, step),
+            lambda step: start_probes(cfg, band, n, code, vfind, kvco, rest_lock, step),
             transistor_steps, probe_logs)])
     settled = measure.locked_cycles(errors)
     offset = float(np.mean(errors[-4:]))
@@ -638,7 +614,7 @@ def main():
 
     def from_lock(step):
         begin = start if step == start["step"] else start_probes(cfg, band, n, code, vfind,
-                                                                 rest_lock, step)
+                                                                 kvco, rest_lock, step)
         return begin, transistor_run(cfg, band, n, code, begin, offset, rest_lock)
 
     start, wave = with_fallback(from_lock, remaining, logs)
@@ -665,7 +641,7 @@ def main():
              f"{PHASE_STEP*1e12:.0f} ps step: {sign_ok}")
 
     # model against the transistors after the step
-    model = linear.Loop(gain, start["kvco"], n, r, c1, c2)
+    model = linear.Loop(gain, kvco, n, r, c1, c2)
     after = compared[PHASE_STEP_EDGE:] - compared[PHASE_STEP_EDGE]
     response = model_response(model, PHASE_STEP, after)
     agreement = measure.step_agreement(tran_errors, response, PHASE_STEP, PHASE_STEP_EDGE)
@@ -673,7 +649,7 @@ def main():
     np.savetxt(cfg["dir"] / "agreement.csv",
                np.column_stack([compared[PHASE_STEP_EDGE:], deviation, response]),
                delimiter=",", header="time_s,transistor_s,model_s", comments="")
-    progress(f"model with Kvco {start['kvco']/1e9:.3f} GHz/V (probes), Icp {gain*1e6:.2f} uA "
+    progress(f"model with Kvco {kvco/1e9:.3f} GHz/V (oscillator fit), Icp {gain*1e6:.2f} uA "
              f"(narrow pulses), R {r/1e3:.2f} kohm, C1 {c1*1e12:.3f} pF, C2 {c2*1e12:.4f} pF, "
              f"N {n}: response {np.round(response*1e12, 1).tolist()} ps")
 
@@ -693,7 +669,7 @@ def main():
     figure("spur_dbc", spur)
     figure("vset_v", vset)
     figure("pulse_gain_ua", gain * 1e6)
-    figure("kvco_ghz_v", start["kvco"] / 1e9)
+    figure("kvco_ghz_v", kvco / 1e9)
     figure("band", band)
     figure("icp_code", code)
 

@@ -34,31 +34,24 @@ def test_reference_edges_step_later_at_the_right_edge():
     assert edges[0] == pytest.approx(5e-9)
 
 
-def test_lock_start_of_known_probes_in_both_orders():
-    print("lock start from two synthetic probes")
-    starts = [0.29, 0.31]
-    for order in (starts, starts[::-1]):
-        vstart = loop.lock_start(order, [synthetic_probe(s) for s in order], 3e9)
+def test_lock_start_of_known_probes():
+    print("lock start from a synthetic probe either side of the lock point")
+    for start in (0.29, 0.31):
+        vstart = loop.lock_start(start, synthetic_probe(start), 3e9, 2.5e9)
         # the ring is at 3 GHz where vctrl = 0.30 V, so the filter must share 0.30 V
         assert vstart == pytest.approx(0.302, abs=1e-6)
-    higher = loop.lock_start(starts, [synthetic_probe(s) for s in starts], 3.05e9)
+    higher = loop.lock_start(0.29, synthetic_probe(0.29), 3.05e9, 2.5e9)
     assert higher == pytest.approx(0.282, abs=1e-6)
 
 
 def test_lock_start_rejects_bad_probes():
-    probes = [synthetic_probe(0.29), synthetic_probe(0.31)]
+    probe = synthetic_probe(0.29)
     with pytest.raises(MeasureError):
-        loop.lock_start([0.3, 0.3], probes, 3e9)
+        loop.lock_start(0.29, dict(probe, freq=np.nan), 3e9, 2.5e9)
     with pytest.raises(MeasureError):
-        loop.lock_start([0.29], probes[:1], 3e9)
-    broken = [dict(probes[0], freq=np.nan), probes[1]]
+        loop.lock_start(0.29, probe, 3e9, -2.5e9)
     with pytest.raises(MeasureError):
-        loop.lock_start([0.29, 0.31], broken, 3e9)
-    rising = [dict(p, freq=6e9 - p["freq"]) for p in probes]
-    with pytest.raises(MeasureError):
-        loop.lock_start([0.29, 0.31], rising, 3e9)
-    with pytest.raises(MeasureError):
-        loop.lock_start([0.29, 0.31], probes, 4e9)
+        loop.lock_start(0.29, probe, 4e9, 2.5e9)
 
 
 def test_probe_result_of_a_known_ring():
@@ -163,17 +156,6 @@ def test_lock_gate_needs_the_transistor_run_inside_the_window():
         loop.lock_gate(26, inside[:2], 0, True)
     with pytest.raises(MeasureError):
         loop.lock_gate(26, np.append(inside, np.nan), 0, True)
-
-
-def test_probe_kvco_of_known_probes_in_both_orders():
-    print("oscillator gain from two synthetic probes")
-    probes = [synthetic_probe(0.29), synthetic_probe(0.31)]
-    assert loop.probe_kvco(probes) == pytest.approx(2.5e9)
-    assert loop.probe_kvco(probes[::-1]) == pytest.approx(2.5e9)
-    with pytest.raises(MeasureError):
-        loop.probe_kvco([dict(p, freq=6e9 - p["freq"]) for p in probes])
-    with pytest.raises(MeasureError):
-        loop.probe_kvco(probes[:1])
 
 
 def test_model_response_starts_at_minus_the_step_and_returns():
