@@ -51,6 +51,9 @@ START = 1.0e-9
 # The ring supply runs near 0.75 vdd in lock (0.55 V at ff)
 RING_SUPPLY = 0.75
 
+# A start that lowers vctrl by v and raises C1 by v C2/C1 keeps the filter's charge
+C2_OVER_C1 = 0.17 / 5.0
+
 
 def with_fallback(run, steps, logs):
     """Run at the first largest time step, and at the next one whenever ngspice stops on a
@@ -371,11 +374,12 @@ wrdata pulses.txt i(vctrl)
 
 
 def transistor_deck(cfg, band, n, code, vstart, refs, stop, name, preset_until=None,
-                    rest=None, max_step=2e-12):
-    """peafly_loop from a given vctrl with the pump at rest and enabled, or from preset when
-    preset_until is set, with the pump enabled 0.4 ns after the first reference edge. That
-    edge releases the divider. The guard is armed only when starting in lock, as the
-    controller does in LOCKED. rest is the pump's rest state when it is already known."""
+                    rest=None, max_step=2e-12, kick=0.0):
+    """peafly_loop from a given vctrl with the pump at rest, or from preset when preset_until
+    is set, with the pump enabled 0.4 ns after the first reference edge. That edge releases
+    the divider. The guard is armed only when starting in lock, as the controller does in
+    LOCKED. rest is the pump's rest state when it is already known. kick is the jump of
+    vctrl against the filter's C1 that the start couples in, which the start takes off."""
     vdd = cfg["vdd"]
     in_lock = preset_until is None
     guard = vdd if in_lock else 0
@@ -383,18 +387,20 @@ def transistor_deck(cfg, band, n, code, vstart, refs, stop, name, preset_until=N
         rest = pump_operating_point(cfg, vstart, code, enabled=in_lock)
     held = held_sources({f"xloop.{node}": value for node, value in rest.items()})
     logic = {"enable": vdd, "guard": guard, "preset": 0 if in_lock else vdd,
-             "pump_en": vdd if in_lock else 0, "restart": vdd, "ref": 0}
+             "pump_en": 0, "restart": vdd, "ref": 0}
     for prefix, value, width in (("b", band, 4), ("n", n, 5), ("icp", code, 5)):
         logic.update({f"{prefix}{i}": vdd * b for i, b in enumerate(bits(value, width))})
     sources = {"vdd": vdd, **driven_levels(logic), **pfd_idle(vdd, "xloop.")}
     release = 0.5e-9
     pump_on = refs[0] + 0.4e-9
+    # Enable the pump only after the first reference edge, whose lone UP pulse the guard
+    # cuts. With the pump on, that pulse put 2 to 3 fC on vctrl, and the loop was still
+    # answering it at the phase step.
+    pump = driven("pump_en", f"PWL(0 0 {pump_on} 0 {pump_on + EDGE} {vdd})")
     if in_lock:
         preset = driven("preset", 0)
-        pump = driven("pump_en", vdd)
     else:
         preset = driven("preset", f"PWL(0 {vdd} {preset_until} {vdd} {preset_until + EDGE} 0)")
-        pump = driven("pump_en", f"PWL(0 0 {pump_on} 0 {pump_on + EDGE} {vdd})")
     body = f"""
 .include {ROOT / 'ip' / 'peafly_loop.spice'}
 Vdd vdd 0 {{vdd}}
@@ -410,7 +416,7 @@ Xloop vdd 0 enable ref pump_en preset guard restart {' '.join(f'b{i}' for i in r
 {logic_sources([f'n{i}' for i in range(5)], bits(n, 5), vdd)}
 {logic_sources([f'icp{i}' for i in range(5)], bits(code, 5), vdd)}
 * start the bias and pump at rest and the ring running
-.ic v(vctrl)={vstart} v(xloop.xlpf.mid)={vstart} {held}
+.ic v(vctrl)={vstart - kick:.6g} v(xloop.xlpf.mid)={vstart + kick * C2_OVER_C1:.6g} {held}
 .ic {held_sources(ring_start(vdd))}
 .ic {held_sources(sources)}
 .option method=trap minbreak=1e-14
@@ -424,6 +430,16 @@ wrdata loop.txt v(ref) v(fb) v(vctrl) v(xloop.ph0) v(xloop.xlpf.mid)
 """
     folder = spice.run(name, "Loop on transistors from lock", body, cfg, stop_time=stop)
     return spice.read_wrdata(folder / "loop.txt", ["ref", "fb", "vctrl", "ph0", "mid"])
+
+
+def start_kick(wave, at=(0.15e-9, 0.25e-9)):
+    """Jump of vctrl against the filter's C1 in the first picoseconds of a transistor deck,
+    where the ring's start couples charge onto vctrl."""
+    t = wave["time"]
+    inside = (t >= at[0]) & (t <= at[1])
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasureError("too few points at the start of the deck")
+    return float(np.mean(wave["vctrl"][inside] - wave["mid"][inside]))
 
 
 def probe_result(wave, vdd, start, window=1.5e-9):
@@ -446,7 +462,7 @@ def probe_result(wave, vdd, start, window=1.5e-9):
               + c2 * np.interp(end, t, wave["vctrl"])) / (c1 + c2)
     return {"fb": float(fb[0]) if fb.size else None, "freq": freq,
             "vctrl": float(np.mean(wave["vctrl"][inside])), "shared": float(shared),
-            "ref_delay": float(ref[0] - start)}
+            "ref_delay": float(ref[0] - start), "kick": start_kick(wave)}
 
 
 def lock_start(start, probe, target, kvco):
@@ -515,29 +531,33 @@ def start_probes(cfg, band, n, code, vfind, kvco, rest, max_step):
     vdd = cfg["vdd"]
     target = n * F_REF
 
-    def probe(name, vstart, stop):
+    def probe(name, vstart, stop, kick=0.0):
         wave = transistor_deck(cfg, band, n, code, vstart, np.array([START]), stop, name,
-                               rest=rest, max_step=max_step)
+                               rest=rest, max_step=max_step, kick=kick)
         result = probe_result(wave, vdd, START)
         progress(f"{name} from {vstart:.4f} V: {result['freq']/1e9:.4f} GHz at "
-                 f"{result['vctrl']:.4f} V, filter {result['shared']:.4f} V")
+                 f"{result['vctrl']:.4f} V, filter {result['shared']:.4f} V, start kick "
+                 f"{result['kick']*1e3:+.2f} mV")
         return result
 
     # The ring in the loop deck runs a little apart from the oscillator bench's ring, so a
-    # short probe from the searched voltage sets the start voltage.
-    vstart = lock_start(vfind, probe("probe", vfind, START + PROBE_TIME), target, kvco)
+    # short probe from the searched voltage sets the start voltage. It also gives the kick
+    # that the start couples onto vctrl, which the later decks take off their start.
+    first = probe("probe", vfind, START + PROBE_TIME)
+    vstart = lock_start(vfind, first, target, kvco)
+    kick = first["kick"]
 
     # The divider starts on the first phase to rise after the start edge, so its first
     # edge jumps by an eighth of a ring period where that choice changes with the start
     # voltage. A probe from the start voltage itself gives the edge exactly, because the
     # transistor run is the same deck up to its first compared edge.
-    start = probe("probe_lock", vstart, START + (n + 2) / (n * F_REF))
+    start = probe("probe_lock", vstart, START + (n + 2) / (n * F_REF), kick)
     if start["fb"] is None:
         raise measure.MeasureError("no divided edge after the restart")
     progress(f"first divided edge at {start['fb']*1e9:.4f} ns, reference edge "
              f"{start['ref_delay']*1e12:.1f} ps ahead of its crossing")
     return {"step": max_step, "vstart": vstart, "fb": start["fb"],
-            "ref_delay": start["ref_delay"]}
+            "ref_delay": start["ref_delay"], "kick": kick}
 
 
 def transistor_run(cfg, band, n, code, start, offset, rest):
@@ -546,7 +566,7 @@ def transistor_run(cfg, band, n, code, start, offset, rest):
     refs = np.concatenate([[START], compared])
     stop = refs[-1] + 0.5e-9
     return transistor_deck(cfg, band, n, code, start["vstart"], refs, stop, "transistors",
-                           rest=rest, max_step=start["step"])
+                           rest=rest, max_step=start["step"], kick=start["kick"])
 
 
 def main():

@@ -166,3 +166,14 @@ def test_model_response_starts_at_minus_the_step_and_returns():
     assert response[0] == pytest.approx(-55e-12, rel=1e-3)
     assert response[3] > response[1] > -55e-12
     assert abs(response[-1]) < 10e-12
+
+
+def test_start_kick_of_a_known_jump():
+    print("vctrl 8 mV above C1 at the start")
+    t = np.linspace(0, 1e-9, 1001)
+    wave = {"time": t, "vctrl": np.where(t > 0.1e-9, 0.308, 0.300), "mid": np.full_like(t, 0.300)}
+    assert loop.start_kick(wave) == pytest.approx(8e-3)
+    wave["vctrl"] = np.where(t > 0.1e-9, 0.292, 0.300)
+    assert loop.start_kick(wave) == pytest.approx(-8e-3)
+    with pytest.raises(MeasureError):
+        loop.start_kick({"time": t[:100], "vctrl": wave["vctrl"][:100], "mid": wave["mid"][:100]})
