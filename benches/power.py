@@ -100,7 +100,7 @@ wrdata power.txt i(Vdd) v(clk_out) v(xip.ph0) v(ref) v(fb) v(xip.vbn) v(xip.xcp.
     fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
     error = measure.phase_errors(ref[1:2], fb)[0]
     progress(f"VCO {f_vco/1e9:.4f} GHz, output {f_out/1e9:.4f} GHz, fb {error*1e12:+.1f} ps "
-             "from the reference at the start of the window")
+             "at the compared edge in the window")
     if abs(f_vco - target) > 0.01 * target:
         raise measure.MeasureError(f"VCO at {f_vco/1e9:.3f} GHz, not {target/1e9:.2f} GHz")
     if abs(f_out - f_vco * 8 / FREQ) > 0.02 * f_out:
