@@ -190,3 +190,87 @@ def shaped_sequence(freq, density, rate, count, rng):
     if count % 2 == 0:
         spectrum[-1] = spectrum[-1].real * np.sqrt(2)
     return np.fft.irfft(spectrum, count)
+
+
+# Time-domain loop with noise
+
+def frequency_density(freq, phase_density):
+    """One-sided density of the frequency deviation (Hz^2/Hz) from S_phi (rad^2/Hz). The
+    phase is 2 pi times the integral of the deviation, so S_phi = S_y / f^2."""
+    freq, phase_density = _checked(freq, phase_density)
+    return freq ** 2 * phase_density
+
+
+class PhaseNoise:
+    """Excess oscillator cycles over each noise chunk of the event loop, from a seeded
+    frequency-deviation sequence. Chunks must be asked for in order and back to back."""
+
+    def __init__(self, freq, phase_density, chunk, count, rng, start):
+        self.deviation = shaped_sequence(freq, frequency_density(freq, phase_density),
+                                         1 / chunk, count, rng)
+        self.chunk = chunk
+        self.start = start
+        self.index = 0
+
+    def __call__(self, t0, t1):
+        expected = self.start + self.index * self.chunk
+        if abs(t0 - expected) > 1e-3 * self.chunk or abs(t1 - t0 - self.chunk) > 1e-3 * self.chunk:
+            raise NoiseError(f"noise chunk {t0:.6g} to {t1:.6g} s out of sequence")
+        if self.index >= self.deviation.size:
+            raise NoiseError("run longer than the noise sequence")
+        value = self.deviation[self.index] * (t1 - t0)
+        self.index += 1
+        return value
+
+
+class ChargeNoise:
+    """Extra charge at each comparison: the pump's average current noise over a reference
+    period, and timing noise at the PFD inputs times the pump current."""
+
+    def __init__(self, freq, current_density, timing_density, icp, count, rng):
+        current = shaped_sequence(freq, current_density, F_REF, count, rng)
+        timing = shaped_sequence(freq, timing_density, F_REF, count, rng)
+        self.charge = current * T_REF - icp * timing
+
+    def __call__(self, index):
+        if not 0 <= index < self.charge.size:
+            raise NoiseError(f"comparison {index} beyond the noise sequence")
+        return self.charge[index]
+
+
+def band_limited_rms(errors, rate, band=BAND):
+    """rms of a sequence sampled at rate, after removing its mean and every component
+    outside the band."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 64 or not np.all(np.isfinite(errors)):
+        raise NoiseError("too few or garbled samples")
+    spectrum = np.fft.rfft(errors - errors.mean())
+    bins = np.fft.rfftfreq(errors.size, 1 / rate)
+    spectrum[(bins < band[0]) | (bins > band[1])] = 0
+    return float(np.std(np.fft.irfft(spectrum, errors.size)))
+
+
+def time_domain_jitter(loop_class, plant, band, n, code, sources, cycles, seed, chunk):
+    """rms over the band of the divided edges' timing error in an event-driven run from lock.
+
+    sources holds freq, the free-running S_phi, the pump's average current density and the
+    timing density at the PFD inputs. The first eighth of the run is left out while the
+    noise builds up."""
+    rng = np.random.default_rng(seed)
+    freq = sources["freq"]
+    first = 10 * T_REF
+    duration = (cycles + 2) * T_REF
+    chunks = int(np.ceil(duration / chunk)) + 4
+    phase = PhaseNoise(freq, sources["oscillator"], chunk, chunks, rng, first - T_REF / 2)
+    charge = ChargeNoise(freq, sources["pump"], sources["input"], plant.icp(code, plant.lock_voltage(band, n)),
+                         cycles + 16, rng)
+    loop = loop_class.in_lock(plant, band, n, code, first, phase_noise=phase,
+                              charge_noise=charge, guard=False)
+    edges = [first + k * T_REF for k in range(cycles)]
+    for start in range(0, cycles, 1024):
+        block = edges[start:start + 1024]
+        loop.advance(block[-1] + T_REF / 4, block)
+    errors = np.array([fb - ref for ref, fb in loop.comparisons])
+    if errors.size < cycles - 2:
+        raise NoiseError(f"{errors.size} comparisons in {cycles} reference cycles")
+    return band_limited_rms(errors[cycles // 8:], F_REF)
