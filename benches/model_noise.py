@@ -11,9 +11,11 @@ sys.path.insert(0, str(ROOT))
 
 from model import loop as linear                     # noqa: E402
 from model import noise                              # noqa: E402
+from model.events import NOISE_CHUNK, EventLoop      # noqa: E402
+from model.plant import Plant                        # noqa: E402
 from peafly import cp_measure, noise_runs, spice, vco_char   # noqa: E402
 from peafly.measure import MeasureError, crossings   # noqa: E402
-from peafly.spice import figure, progress            # noqa: E402
+from peafly.spice import cpu_seconds, figure, progress   # noqa: E402
 
 F_VCO = 4.0e9
 RATIO = 16
@@ -27,25 +29,51 @@ BANDWIDTH = 10e6
 REF_NOISE_DBC_HZ = -150.0
 
 # Time-domain check: reference cycles, seed and the agreement it must reach
-TIME_CYCLES = 2 ** 16
+TIME_CYCLES = 4096
 TIME_SEED = 20261220
 TIME_TOLERANCE = 0.2
 
 
-def plant_value(plant, key):
-    if plant is None:
-        return None
-    value = plant.get(key) if isinstance(plant, dict) else getattr(plant, key, None)
-    return None if value is None else value
+def report(text):
+    """Progress with the CPU time spent so far, ngspice runs included."""
+    progress(f"{text} [{cpu_seconds():.0f} CPU-s]")
 
 
-def operating_point(cfg, plant):
-    """Band and control voltage at 4 GHz, from the plant or from a short search."""
-    band, vlock = plant_value(plant, "band"), plant_value(plant, "vlock")
-    if band is not None and vlock is not None:
-        progress(f"band {band} and vctrl {vlock:.4f} V from the plant")
-        return int(band), float(vlock)
-    return vco_char.find_vctrl(cfg, F_VCO, Path(cfg["dir"]) / "find")
+def loop_point(cfg, plant):
+    """Band, lock voltage, Kvco and pump code at 4 GHz from a plant, as the controller would
+    choose them: the band nearest 4 GHz at vset and the code nearest 10 MHz of bandwidth."""
+    band = min(range(16), key=lambda b: (abs(plant.at_vset(b) - F_VCO), b))
+    vlock = plant.lock_voltage(band, RATIO)
+    kvco = abs(plant.kvco(band, vlock))
+
+    def miss(code):
+        trial = linear.Loop(plant.icp(code, vlock), kvco, RATIO, plant.r, plant.c1, plant.c2)
+        return abs(linear.bandwidth(trial) - BANDWIDTH)
+
+    code = min(range(1, 32), key=lambda c: (miss(c), c))
+    report(f"from the plant: band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
+             f"code {code}")
+    return band, vlock, kvco, code
+
+
+def measured_plant(cfg, band, vlock, curve, code, pump, on_time):
+    """A plant of the one band and code in use, from this bench's own runs, for the
+    event-driven loop when no plant is given. The pump's edge charge is that of level
+    pulses of the measured currents."""
+    low, high = vco_char.window(cfg)
+    errors = np.array([-100e-12, 0.0, 100e-12])
+    up, dn = pump["up"], pump["dn"]
+    level = [dn * (max(-e, 0) + on_time) - up * (max(e, 0) + on_time) for e in errors]
+    return Plant(
+        corner={"name": cfg["name"]}, r=17.5e3 * cfg["res_scale"],
+        c1=5.0e-12 * cfg["cap_scale"], c2=0.17e-12 * cfg["cap_scale"],
+        vset=vco_char.vset_voltage(cfg), window=(low, high),
+        band_vctrl={band: np.array(curve[0])}, band_freq={band: np.array(curve[1])},
+        pump_vctrl=np.array([low, high]), pump_up={code: np.array([up, up])},
+        pump_dn={code: np.array([dn, dn])}, leakage=0.0, charge_error=errors,
+        charge=np.array(level), charge_code=code, charge_vctrl=vlock, reset=on_time,
+        guard=250e-12, divider_delay=0.0, ctlclk_delay=0.0, fb_high=8.0,
+        notes={"about": "one band and one code from the noise bench"})
 
 
 def ring_sources(cfg, band, vlock):
@@ -60,7 +88,7 @@ def ring_sources(cfg, band, vlock):
     guess = float(np.median(np.diff(edges)))
     shifts, period, residual = noise_runs.phase_shifts(edges, kicks, guess)
     phases = noise_runs.kick_phases(edges, kicks, period)
-    progress(f"ring at {1e-9 / period:.4f} GHz, {kicks.size} kicks of "
+    report(f"ring at {1e-9 / period:.4f} GHz, {kicks.size} kicks of "
              f"{noise_runs.KICK_CHARGE * 1e15:.2f} fC, shifts {shifts.min() * 1e15:.0f} to "
              f"{shifts.max() * 1e15:.0f} fs, fit residual {residual * 1e15:.2f} fs")
 
@@ -75,7 +103,7 @@ def ring_sources(cfg, band, vlock):
         whites.append(white)
         flickers.append(flicker)
     gamma_ratio = abs(np.mean(h)) / np.sqrt(np.mean(h ** 2))
-    progress(f"sensitivity rms {np.sqrt(np.mean(h ** 2)):.3g} rad/C, mean {np.mean(h):.3g} rad/C "
+    report(f"sensitivity rms {np.sqrt(np.mean(h ** 2)):.3g} rad/C, mean {np.mean(h):.3g} rad/C "
              f"(ratio {gamma_ratio:.3f}), node white noise {np.min(whites):.3g} to "
              f"{np.max(whites):.3g} A^2/Hz")
     return {"freq": ring["freq"], "period": period, "sensitivity": h, "white": np.array(whites),
@@ -83,15 +111,19 @@ def ring_sources(cfg, band, vlock):
             "phases": phases, "shifts": shifts, "gamma_ratio": gamma_ratio}
 
 
-def measure_kvco(cfg, band, vlock, f_lock):
-    """Gain magnitude in Hz/V from a short run just above the lock voltage."""
-    above = vco_char.measure(cfg, band, [vlock + KVCO_STEP], Path(cfg["dir"]) / "kvco")[0]
-    return abs(above - f_lock) / KVCO_STEP
+def measure_curve(cfg, band, vlock, f_lock):
+    """Frequencies just below and above the lock voltage; the curve and Kvco in Hz/V."""
+    vctrls = [vlock - KVCO_STEP, vlock + KVCO_STEP]
+    below, above = vco_char.measure(cfg, band, vctrls, Path(cfg["dir"]) / "kvco")
+    if not below > f_lock > above:
+        raise MeasureError(f"frequency does not fall through the lock voltage: "
+                           f"{below / 1e9:.4f}, {f_lock / 1e9:.4f}, {above / 1e9:.4f} GHz")
+    curve = ([vctrls[0], vlock, vctrls[1]], [below, f_lock, above])
+    return curve, (below - above) / (2 * KVCO_STEP)
 
 
-def loop_at_corner(cfg, plant, band, vlock, kvco, folder):
-    """Pump code, pump noise and the linear loop at N = 16."""
-    code = plant_value(plant, "code")
+def pump_loop(cfg, band, vlock, kvco, code, folder):
+    """Pump noise at the lock voltage and the linear loop at N = 16 with the measured pump."""
     if code is None:
         icp = linear.icp_for_bandwidth(kvco, RATIO, BANDWIDTH, 17.5e3 * cfg["res_scale"],
                                        5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
@@ -99,33 +131,39 @@ def loop_at_corner(cfg, plant, band, vlock, kvco, folder):
     pump = noise_runs.run_pump_noise(cfg, vlock, int(code), folder / "pump_noise")
     for name in ("up", "dn"):
         cp_measure.check_code_current(pump[name], int(code))
-    icp = plant_value(plant, "icp") or 0.5 * (pump["up"] + pump["dn"])
+    icp = 0.5 * (pump["up"] + pump["dn"])
     loop = linear.Loop(float(icp), float(kvco), RATIO, 17.5e3 * cfg["res_scale"],
                        5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
-    progress(f"code {code}: UP {pump['up'] * 1e6:.2f} uA, DN {pump['dn'] * 1e6:.2f} uA, "
+    report(f"code {code}: UP {pump['up'] * 1e6:.2f} uA, DN {pump['dn'] * 1e6:.2f} uA, "
              f"bandwidth {linear.bandwidth(loop) / 1e6:.2f} MHz, "
              f"phase margin {linear.phase_margin(loop):.1f} deg")
     return int(code), loop, pump
 
 
 def jitter_figures(cfg, plant=None):
-    """Noise runs at this corner and the jitter estimate at the 2 GHz output, in ps.
+    """Noise runs at this corner and the jitter estimate at the 2 GHz output, in ps. The
+    jitter is an estimate from simulated sensitivities and device noise.
 
-    plant may carry band, vlock (V), kvco (Hz/V), code and icp (A) of the loop at N = 16;
-    whatever it lacks is measured here."""
-    vdd = cfg["vdd"]
+    With a plant (model.plant.Plant of this corner) the band, lock voltage, Kvco and pump
+    code come from it, and the event-driven loop runs on it. Without one they are measured
+    here, and the event-driven loop runs on a plant of the band and code in use."""
     folder = Path(cfg["dir"])
     netlist = cfg["netlist"]
-    band, vlock = operating_point(cfg, plant)
+    if plant is not None:
+        band, vlock, kvco, code = loop_point(cfg, plant)
+    else:
+        band, vlock = vco_char.find_vctrl(cfg, F_VCO, folder / "find")
+        code = None
 
     # oscillator
     ring = ring_sources(cfg, band, vlock)
     f_lock = 1 / ring["period"]
-    kvco = plant_value(plant, "kvco") or measure_kvco(cfg, band, vlock, f_lock)
-    progress(f"Kvco {kvco / 1e9:.3f} GHz/V at {vlock:.4f} V")
+    if plant is None:
+        curve, kvco = measure_curve(cfg, band, vlock, f_lock)
+    report(f"Kvco {kvco / 1e9:.3f} GHz/V at {vlock:.4f} V")
 
     # pump, filter and loop
-    code, loop, pump = loop_at_corner(cfg, plant, band, vlock, kvco, folder)
+    code, loop, pump = pump_loop(cfg, band, vlock, kvco, code, folder)
     filt = noise_runs.run_filter_noise(cfg, folder / "filter_noise")
 
     # PFD edges and the pump's on-time
@@ -138,21 +176,21 @@ def jitter_figures(cfg, plant=None):
                                                              folder / f"pfd_noise{k}")
         pfd_var += var
         pfd_flicker = pfd_flicker + flick
-        progress("PFD chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
-    progress(f"pump on {on_time * 1e12:.1f} ps a cycle (duty {duty * 100:.2f} %)")
+        report("PFD chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
+    report(f"pump on {on_time * 1e12:.1f} ps a cycle (duty {duty * 100:.2f} %)")
 
     # divider and adder edges
     div_points = noise_runs.run_divider(cfg, netlist, f_lock, folder / "div")
     div_var, div_flicker, _, rows = noise_runs.chain_jitter(cfg, netlist, "div", div_points,
                                                             folder / "div_noise")
-    progress("divider chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
+    report("divider chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
     fa_points, buf_points, _ = noise_runs.run_adder(cfg, netlist, f_lock, folder / "adder")
     fa_var, fa_flicker, _, rows = noise_runs.chain_jitter(cfg, netlist, "fa", fa_points,
                                                           folder / "fa_noise")
-    progress("adder chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
+    report("adder chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
     buf_var, buf_flicker, _, rows = noise_runs.chain_jitter(cfg, netlist, "outbuf", buf_points,
                                                             folder / "outbuf_noise")
-    progress("buffer chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
+    report("buffer chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
 
     # sources on one frequency grid
     freq = ring["freq"]
@@ -176,9 +214,28 @@ def jitter_figures(cfg, plant=None):
     }
     shaped = noise.closed_loop(freq, loop, f_lock, sources)
     table = noise.jitter_table(freq, shaped)
+    # the same oscillator, pump and input sources through the event-driven loop
+    if plant is None:
+        plant = measured_plant(cfg, band, vlock, curve, code, pump, on_time)
+    loop_sources = ("vco", "pump", "pfd", "div", "ref")
+    inputs = sum(sources[k][1] for k in ("pfd", "div", "ref"))
+    report(f"event-driven loop over {TIME_CYCLES} reference cycles, seed {TIME_SEED}")
+    time_domain = noise.time_domain_jitter(
+        EventLoop, plant, band, RATIO, code,
+        {"freq": freq, "oscillator": sources["vco"][1], "pump": sources["pump"][1],
+         "input": inputs}, TIME_CYCLES, TIME_SEED, NOISE_CHUNK)
+    integrated = float(np.sqrt(sum(table[k] ** 2 for k in loop_sources)))
+    agreement = 100 * (time_domain / integrated - 1)
+    report(f"loop sources: {integrated * 1e12:.3f} ps integrated, "
+             f"{time_domain * 1e12:.3f} ps in the event-driven loop ({agreement:+.1f} %)")
+    if abs(agreement) > 100 * TIME_TOLERANCE:
+        raise MeasureError(f"event-driven loop gives {time_domain * 1e12:.3f} ps against "
+                           f"{integrated * 1e12:.3f} ps integrated, beyond "
+                           f"{100 * TIME_TOLERANCE:.0f} %")
+
     ring_only = noise.rms_jitter(freq, noise.closed_loop(
         freq, loop, f_lock, {"ring": ("oscillator", vco_ring)})["ring"])
-    progress(f"oscillator: ring nodes {ring_only * 1e12:.3f} ps, header "
+    report(f"oscillator: ring nodes {ring_only * 1e12:.3f} ps, header "
              f"{np.sqrt(max(table['vco'] ** 2 - ring_only ** 2, 0)) * 1e12:.3f} ps")
 
     # free-running phase noise at 1 MHz, for reference
@@ -204,6 +261,9 @@ def jitter_figures(cfg, plant=None):
         "jitter_r1_ps": table["r1"] * 1e12,
         "jitter_adder_ps": table["adder"] * 1e12,
         "jitter_ref_ps": table["ref"] * 1e12,
+        "jitter_time_domain_ps": time_domain * 1e12,
+        "jitter_loop_sources_ps": integrated * 1e12,
+        "time_domain_agreement_pct": agreement,
         "ref_noise_assumed_dbc_hz": REF_NOISE_DBC_HZ,
         "vco_free_running_dbc_hz_1mhz": free_dbc,
         "noise_bandwidth_mhz": linear.bandwidth(loop) / 1e6,
@@ -216,7 +276,7 @@ def jitter_figures(cfg, plant=None):
 
 def main():
     cfg = spice.corner()
-    progress(f"corner {cfg['name']}: jitter estimate from simulated sensitivities and device "
+    report(f"corner {cfg['name']}: jitter estimate from simulated sensitivities and device "
              f"noise, N = {RATIO}, FREQ = {FREQ_WORD}")
     figures = jitter_figures(cfg)
     for name, value in figures.items():

@@ -10,14 +10,14 @@ from peafly.measure import MeasureError, crossings
 
 SOURCE_OHMS = 200
 EDGE_TIME = 20e-12
-NOISE_SWEEP = "dec 5 1e3 20e9"
+NOISE_SWEEP = "dec 5 5e3 20e9"
 
 # Ring oscillator impulse sensitivity
 START_TIME = 2.0e-9
 KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 4e-12
 KICK_SPACING = 3         # cycles from one kick to the next
-KICK_COUNT = 24
+KICK_COUNT = 20
 KICK_SETTLE = 2.0        # cycles after a kick before its edges count
 ISF_MAX_STEP = 2e-12
 BIAS_POINTS = 16
@@ -293,11 +293,6 @@ def ring_noise_body(cfg, band, points):
         lines += [f"alter vr{k} dc = {point[node]:.6g}" for k, node in enumerate(RING_NODES)]
         lines += [f"alter vrs dc = {point['vring']:.6g}", f"alter vhd dc = {point['vring']:.6g}"]
         lines += [
-            "op",
-            f"let bias_ring{j} = i(vr0)",
-            f"let bias_head{j} = i(vhd)",
-            f"echo \"peafly_ring{j} = $&bias_ring{j}\"",
-            f"echo \"peafly_head{j} = $&bias_head{j}\"",
             f"noise v(sring) vctl {NOISE_SWEEP}",
             "setplot previous",
             f"wrdata ring{j}.txt onoise_spectrum",
@@ -331,9 +326,7 @@ def run_ring_noise(cfg, netlist, band, points, folder):
         head.append(density[:, 0])
         head_vctrl.append(density[:, 1])
     return {"freq": freq, "ring": np.array(ring), "head": np.array(head),
-            "head_vctrl": np.array(head_vctrl),
-            "ring_current": np.array([values[f"ring{j}"] for j in range(len(points))]),
-            "head_current": np.array([values[f"head{j}"] for j in range(len(points))])}
+            "head_vctrl": np.array(head_vctrl)}
 
 
 # Pump and filter noise
@@ -632,11 +625,11 @@ def chain_jitter(cfg, netlist, cell, points, folder):
 
 PFD_PORTS = ["vdd", "0", "ref", "fb", "guard", "up", "upb", "dn", "dnb"]
 PFD_START = 0.4e-9
-PFD_STOP = 1.2e-9
+PFD_STOP = 0.75e-9
 LOGIC_STEP = 1e-12
 ADDER_STEP = 3e-12
 ADDER_RELEASE = 0.8e-9
-ADDER_STOP = 1.8e-9
+ADDER_STOP = 1.75e-9
 ADDER_FREQ = 16
 OUT_LOAD = 20e-15
 

@@ -138,3 +138,53 @@ def test_unknown_source_kind_fails():
     print("source of an unknown kind")
     with pytest.raises(noise.NoiseError):
         noise.closed_loop(FREQ, plan(), 4e9, {"x": ("nothing", np.ones(FREQ.shape))})
+
+
+def test_white_frequency_noise_gives_phase_falling_as_1_over_f2():
+    print("S_y of 1e4 Hz^2/Hz against S_phi = S_y/f^2")
+    assert np.allclose(noise.frequency_density(FREQ, 1e4 / FREQ ** 2), 1e4)
+
+
+def test_band_limited_rms_keeps_in_band_tones_only():
+    print("tones at 1 MHz and at 120 MHz sampled at 250 MHz")
+    t = np.arange(2 ** 14) / 250e6
+    inside = 1e-12 * np.sin(2 * np.pi * 250e6 * 64 / 2 ** 14 * t)
+    outside = 3e-12 * np.sin(2 * np.pi * 250e6 * 7864 / 2 ** 14 * t)
+    assert noise.band_limited_rms(inside + outside, 250e6) == pytest.approx(1e-12 / np.sqrt(2),
+                                                                            rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.band_limited_rms(np.full(10, 1.0), 250e6)
+
+
+def test_noise_hooks_refuse_out_of_order_use():
+    print("phase chunk out of sequence, comparison beyond the sequence")
+    rng = np.random.default_rng(3)
+    phase = noise.PhaseNoise(FREQ, 1e-2 / FREQ ** 2, 0.5e-9, 64, rng, 0.0)
+    phase(0.0, 0.5e-9)
+    with pytest.raises(noise.NoiseError):
+        phase(2e-9, 2.5e-9)
+    charge = noise.ChargeNoise(FREQ, np.full(FREQ.shape, 1e-25), np.full(FREQ.shape, 1e-32),
+                               10e-6, 16, rng)
+    with pytest.raises(noise.NoiseError):
+        charge(16)
+
+
+def test_event_loop_carries_input_noise_like_the_linear_loop():
+    print("white timing noise at the PFD through the event-driven loop, 1024 cycles")
+    import plant_case
+    from model.events import NOISE_CHUNK, EventLoop
+    from model.plant import Plant
+
+    plant = Plant.from_dict(plant_case.plant_dict())
+    band, n, code = 8, 12, 8
+    vlock = plant.lock_voltage(band, n)
+    loop = linear.Loop(plant.icp(code, vlock), abs(plant.kvco(band, vlock)), n, plant.r,
+                       plant.c1, plant.c2)
+    timing = np.full(FREQ.shape, 2 * (1e-12) ** 2 / 250e6)
+    quiet = np.full(FREQ.shape, 1e-60)
+    expected = noise.rms_jitter(FREQ, noise.closed_loop(
+        FREQ, loop, n * 250e6, {"in": ("input", timing)})["in"])
+    found = noise.time_domain_jitter(
+        EventLoop, plant, band, n, code,
+        {"freq": FREQ, "oscillator": quiet, "pump": quiet, "input": timing}, 1024, 7, NOISE_CHUNK)
+    assert found == pytest.approx(expected, rel=0.2)
