@@ -22,6 +22,7 @@ RATIO = 16
 FREQ_WORD = 16
 F_OUT = 8 * F_VCO / FREQ_WORD
 KVCO_STEP = 0.02
+FIND_TOLERANCE = 5e-3
 BANDWIDTH = 10e6
 
 # The reference is taken as a clean crystal source with a flat phase noise floor at this
@@ -152,7 +153,7 @@ def jitter_figures(cfg, plant=None):
     if plant is not None:
         band, vlock, kvco, code = loop_point(cfg, plant)
     else:
-        band, vlock = vco_char.find_vctrl(cfg, F_VCO, folder / "find")
+        band, vlock = vco_char.find_vctrl(cfg, F_VCO, folder / "find", tolerance=FIND_TOLERANCE)
         code = None
 
     # oscillator

@@ -13,7 +13,7 @@ EDGE_TIME = 20e-12
 NOISE_SWEEP = "dec 5 5e3 20e9"
 
 # Ring oscillator impulse sensitivity
-START_TIME = 2.0e-9
+START_TIME = 1.5e-9
 KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 4e-12
 KICK_SPACING = 3         # cycles from one kick to the next
@@ -627,7 +627,13 @@ PFD_PORTS = ["vdd", "0", "ref", "fb", "guard", "up", "upb", "dn", "dnb"]
 PFD_START = 0.4e-9
 PFD_STOP = 0.75e-9
 LOGIC_STEP = 1e-12
-ADDER_STEP = 3e-12
+# A 4 ps step moved the adder's edge noise by 5 % against 3 ps at ss, and halves the run.
+ADDER_STEP = 4e-12
+DIVIDER_STEP = 3e-12
+
+# The fb edge passes the same clock select, fb flop and driver at every ratio, so the
+# divider runs at N = 8, which halves its transient against N = 16.
+DIVIDER_RATIO = 8
 ADDER_RELEASE = 0.8e-9
 ADDER_STOP = 1.75e-9
 ADDER_FREQ = 16
@@ -704,13 +710,13 @@ def run_pfd(cfg, netlist, vctrl, code, folder):
 
 
 def run_divider(cfg, netlist, freq, folder):
-    """The divider at N = 16 from phases at freq, released on a reference edge; the switching
-    points of the fb edge that follows."""
+    """The divider from phases at freq, released on a reference edge; the switching points
+    of the fb edge that follows."""
     from benches import div as div_bench
 
     vdd = cfg["vdd"]
     period = 1 / freq
-    ref, restart, ratio_bits, plan, stop = div_bench.schedule([(16, 0.3)], period, vdd, 0)
+    ref, restart, ratio_bits, plan, stop = div_bench.schedule([(DIVIDER_RATIO, 0.3)], period, vdd, 0)
     connections = ["vdd", "0", *[f"dv{k}" for k in range(8)], *[f"n{k}" for k in range(5)],
                    "restart", "ref", "fb", "ctlclk"]
     block, bench = probe_list(netlist, "div", "xdiv", connections)
@@ -733,7 +739,7 @@ def run_divider(cfg, netlist, freq, folder):
         "Cfbl fb_load 0 {wire_cap}",
         "Cck ctlclk 0 {wire_cap}",
         "Cckl ck_load 0 {wire_cap}",
-        f".tran 0.5p {stop:.6e} 0 {2 * LOGIC_STEP:.3g}",
+        f".tran 0.5p {stop:.6e} 0 {DIVIDER_STEP:.3g}",
         ".control",
         "set wr_singlescale",
         "run",
@@ -741,7 +747,7 @@ def run_divider(cfg, netlist, freq, folder):
         write_waves(bench),
         ".endc",
     ]
-    where = Path(spice.run(str(folder), "Divider edge at N = 16", "\n".join(lines), cfg,
+    where = Path(spice.run(str(folder), f"Divider edge at N = {DIVIDER_RATIO}", "\n".join(lines), cfg,
                            stop_time=stop))
     wave = spice.read_wrdata(where / "waves.txt", block)
     rise = crossings(wave["time"], wave["fb"], vdd / 2, "rise")

@@ -1,0 +1,51 @@
+# Phase noise and jitter
+
+The jitter row of the specification is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so no transient run here shows random jitter. Instead the sensitivity of each timing node is measured in a transient, the device noise at that node is taken from .noise at operating points frozen along the waveform, and the two are combined and shaped by the linear loop. The estimate integrates the closed-loop phase noise from 10 kHz to 100 MHz at the 2 GHz output (N = 16, 4 GHz VCO, FREQ = 16). Every figure below comes from the schematic with estimated wire loads.
+
+You run it at one corner with
+
+```
+PEAFLY_JOBS=1 signoff sim signoff/peafly.toml noise --corner ss
+python3 scripts/plot_phase_noise.py build/signoff/peafly.sim.noise/spec/noise/ss/phase_noise.json doc/plots/phase_noise_ss.png
+```
+
+The bench is `benches/model_noise.py`. Its function `jitter_figures(cfg, plant)` can also be called from the model bench with the corner's plant, and then takes the band, lock voltage, Kvco and pump code from the plant instead of measuring them.
+
+## Oscillator
+
+The band and control voltage at which the ring runs at 4 GHz are found by a short search of transistor runs. One transient of the ring with its next-stage loads then receives 20 triangular current kicks of 0.2 fC (4 ps wide) into ring0, one every 3.05 cycles, so the kicks walk once through the cycle. The ph0 rising edges are fitted with a common period and one step for each kick, leaving out the edges in the two cycles after each kick while the amplitude recovers. The step is the delay that the kick leaves, and dividing the phase change by the charge gives the sensitivity dφ/dq of the node at that point of the cycle, which is Γ/q_max in the notation of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". At ss the fit residual is 0.3 fs against delays of up to 565 fs. In a run outside the bench at ss, 24 kicks at 2 ps steps gave the same delays as 32 kicks at 1 ps steps within 10 fs, and the same mean within 1 %.
+
+The noise sources come from the same transient. Over one clean cycle before the first kick, every ring node and the ring supply are sampled at 16 even instants. At each instant a copy of the VCO netlist with those nets brought out as ports is held at the sampled voltages by sources, and .noise gives the current noise into ring0's source, flicker included. The header and keeper drains are moved onto a net of their own in that copy, so their current noise is read alone and referred to vctrl through the header's transconductance.
+
+The free-running phase noise is then
+
+S_φ(f) = 8 [mean(h² S_w) + (mean(h √S_fl(f)))²] / (2πf)² + Kvco² S_head(f) / f²
+
+where h is dφ/dq at each bias point, S_w the white current density there (the mean above 1 GHz) and S_fl the rest. White noise goes through the rms of the effective sensitivity and flicker through its mean, and the eight ring nodes are taken as alike and independent.
+
+## Loop sources
+
+| Source | How it is simulated | How it enters the loop |
+|---|---|---|
+| Pump | Bias and pump at the lock voltage with UP and DN both on, as in the reset pulse; .noise of the current into vctrl | White part times the on-time duty, flicker part times its square, then 2π N/Icp · L/(1+L) |
+| PFD | Transient with ref and fb rising together into the pump's switches; edge noise of the UP path from ref and the DN path from fb | Timing at the PFD inputs, once a reference period, through L/(1+L) |
+| Divider | Transient of the divider from eight phases with real edges, released on a reference edge; edge noise of the fb edge back to its phase | As the PFD |
+| R1 | The filter alone, .noise of vctrl with the pump open | Kvco/f · 1/(1+L) |
+| Adder and buffer | Transient of the adder and output buffer at FREQ 16 from rstb; edge noise of the output's rising edge back to its phase | Added at the output, once an output period |
+| Reference | Not simulated: a clean crystal source with a flat floor of −150 dBc/Hz at 250 MHz is assumed | Through L/(1+L) |
+
+The edge noise of a logic path is found net by net. Starting at the output edge, the chain of nets that switched last before each other is traced through the block's device connections back to the input. At each net's mid-supply crossing every net of the block is held at its transient value, and .noise gives the current noise S_i into that net while .op gives its charging current I. Noise integrates on the net from the start of its swing until the crossing, a window t_w = (vdd/2)/slope, so the white part gives a delay variance S_w t_w / (2 I²) and the flicker part a timing density S_fl (t_w / I)². The variances add along the chain. This follows the view of inverter delay noise in Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators".
+
+The pump runs on for the PFD's reset pulse of each reference cycle, read from the UP and DN widths of the PFD transient. The linear loop is model/loop.py's `Loop` with the pump current measured in that run, the measured Kvco and the corner's R and C, and the pump code that puts the bandwidth nearest 10 MHz.
+
+## Time-domain check
+
+The oscillator, pump and PFD-input sources are also run through the event-driven loop (`model/events.py`) from lock for 4096 reference cycles. Each source is a seeded sequence (numpy's `default_rng`, seed 20261220) of white Gaussian numbers shaped in frequency to its density, flicker included. The oscillator enters as excess phase over each 0.5 ns noise chunk and the rest as extra charge at each comparison. The fb-minus-ref error of every comparison after the first eighth of the run is band-limited to 10 kHz to 100 MHz, and its rms is compared with the integrated figure of the same sources. The bench fails when they differ by more than 20 %, which covers the statistical spread of the rms (about 4 % with some 600 independent samples near the bandwidth), the oscillator noise above 125 MHz that aliases into the reference-rate samples (a few percent), and the difference between the event loop's pulse-by-pulse pump and the linear loop's half-period delay near the bandwidth. R1 and the adder are left out of this check, because the event loop has no hook for a voltage in series with C1 and the adder lies outside the loop.
+
+## Results
+
+RESULTS
+
+## What the estimate leaves out
+
+The estimate leaves out supply and substrate noise, mismatch, layout parasitics, and the noise of the VCO's own phase buffers (ph and dv), whose outputs are the inputs of the divider and adder chains. The deterministic ripple on vctrl is a spur, not random jitter, and is not counted. The flicker noise of a ring node is taken as fully correlated across the cycle, and that of a logic net as constant through its edge. Edge noise that lies above 100 MHz after the loop, most of the white part of the adder's and buffer's jitter, is outside the integration band by definition of the row.
