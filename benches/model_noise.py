@@ -240,8 +240,8 @@ def jitter_figures(cfg, plant=None):
              f"{np.sqrt(max(table['vco'] ** 2 - ring_only ** 2, 0)) * 1e12:.3f} ps")
 
     # free-running phase noise at 1 MHz, for reference
-    at_1mhz = int(np.argmin(np.abs(freq - 1e6)))
-    free_dbc = 10 * np.log10((vco_ring + vco_header)[at_1mhz] / 2)
+    free = vco_ring + vco_header
+    free_dbc = 10 * np.log10(np.exp(np.interp(np.log(1e6), np.log(freq), np.log(free))) / 2)
 
     # write the spectra for the plot
     with open(folder / "phase_noise.json", "w") as out:

@@ -1,0 +1,35 @@
+# Noise bench plant tests
+
+import numpy as np
+import pytest
+
+import plant_case
+from benches import model_noise
+from model import loop as linear
+from model.plant import Plant
+
+CFG = {"name": "tt", "vdd": 0.7, "temp": 25.0, "res_scale": 1.0, "cap_scale": 1.0}
+
+
+def test_plant_gives_the_band_nearest_4ghz_and_a_code_near_10mhz():
+    print("band and code from the made-up plant")
+    plant = Plant.from_dict(plant_case.plant_dict())
+    band, vlock, kvco, code = model_noise.loop_point(CFG, plant)
+    expected = plant_case.nearest([plant_case.band_at_vset(b) for b in range(16)], 4e9)
+    assert band == expected
+    assert vlock == pytest.approx(plant_case.lock_voltage(band, 16), abs=1e-6)
+    assert kvco == pytest.approx(abs(plant_case.KVCO), rel=1e-3)
+    loop = linear.Loop(plant.icp(code, vlock), kvco, 16, plant.r, plant.c1, plant.c2)
+    assert abs(linear.bandwidth(loop) - 10e6) < 1.5e6
+
+
+def test_measured_plant_runs_at_its_own_lock_point():
+    print("plant of one band from made-up runs")
+    curve = ([0.36, 0.38, 0.40], [4.1e9, 4.0e9, 3.9e9])
+    pump = {"up": 10e-6, "dn": 10.2e-6}
+    plant = model_noise.measured_plant(CFG, 13, 0.38, curve, 4, pump, 50e-12)
+    assert plant.lock_voltage(13, 16) == pytest.approx(0.38, abs=1e-6)
+    assert plant.kvco(13, 0.38) == pytest.approx(-5e9, rel=0.05)
+    assert plant.icp(4, 0.38) == pytest.approx(10.1e-6)
+    assert plant.charge_correction(20e-12, 4, 0.38) == pytest.approx(0.0, abs=1e-22)
+    assert np.isclose(plant.reset, 50e-12)
