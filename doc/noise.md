@@ -29,14 +29,14 @@ where h is dφ/dq at each bias point, S_w the white current density there (the m
 |---|---|---|
 | Pump | Bias and pump at the lock voltage with UP and DN both on, as in the reset pulse; .noise of the current into vctrl | White part times the on-time duty, flicker part times its square, then 2π N/Icp · L/(1+L) |
 | PFD | Transient with ref and fb rising together into the pump's switches; edge noise of the UP path from ref and the DN path from fb | Timing at the PFD inputs, once a reference period, through L/(1+L) |
-| Divider | Transient of the divider from eight phases with real edges, released on a reference edge; edge noise of the fb edge back to its phase | As the PFD |
+| Divider | Transient of the divider at N = 8 from eight phases with real edges, released on a reference edge; edge noise of the fb edge back to its phase. The fb edge passes the same clock select and fb flop at every ratio, and N = 8 halves the run | As the PFD |
 | R1 | The filter alone, .noise of vctrl with the pump open | Kvco/f · 1/(1+L) |
 | Adder and buffer | Transient of the adder and output buffer at FREQ 16 from rstb; edge noise of the output's rising edge back to its phase | Added at the output, once an output period |
 | Reference | Not simulated: a clean crystal source with a flat floor of −150 dBc/Hz at 250 MHz is assumed | Through L/(1+L) |
 
 The edge noise of a logic path is found net by net. Starting at the output edge, the chain of nets that switched last before each other is traced through the block's device connections back to the input. At each net's mid-supply crossing every net of the block is held at its transient value, and .noise gives the current noise S_i into that net while .op gives its charging current I. Noise integrates on the net from the start of its swing until the crossing, a window t_w = (vdd/2)/slope, so the white part gives a delay variance S_w t_w / (2 I²) and the flicker part a timing density S_fl (t_w / I)². The variances add along the chain. This follows the view of inverter delay noise in Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators".
 
-The pump runs on for the PFD's reset pulse of each reference cycle, read from the UP and DN widths of the PFD transient. The linear loop is model/loop.py's `Loop` with the pump current measured in that run, the measured Kvco and the corner's R and C, and the pump code that puts the bandwidth nearest 10 MHz.
+The pump runs on for the PFD's reset pulse of each reference cycle, read from the UP and DN widths of the PFD transient. The linear loop is `Loop` of `model/loop.py` with the pump current measured in the pump run, the measured Kvco and the corner's R and C. The pump code is the one that gives 10 MHz at the nominal 2.5 µA a step, or, with a plant, the code whose bandwidth lies nearest 10 MHz.
 
 ## Time-domain check
 
@@ -44,7 +44,48 @@ The oscillator, pump and PFD-input sources are also run through the event-driven
 
 ## Results
 
-RESULTS
+Each figure below is from one run of the noise bench at that corner (`PEAFLY_JOBS=1 signoff sim signoff/peafly.toml noise --corner CORNER`), on the schematic with estimated wire loads, without a plant, so the search and the tuning points are the bench's own. Jitter is rms from 10 kHz to 100 MHz at the 2 GHz output.
+
+| Jitter (ps) | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| Total (specification: at most 5 at ss) | 2.23 | 3.12 | 1.75 | 3.8 |
+| Oscillator | 1.22 | 1.78 | 0.83 | 2.5 |
+| of which ring nodes | 1.15 | 1.67 | 0.79 | |
+| of which header and keeper | 0.42 | 0.62 | 0.25 | |
+| Pump | 0.73 | 0.99 | 0.60 | 2.5 with the PFD |
+| PFD | 0.36 | 0.51 | 0.29 | |
+| R1 | 1.46 | 1.81 | 1.29 | |
+| Divider | 0.80 | 1.37 | 0.48 | 0.5 |
+| Adder and buffer | 0.10 | 0.43 | 0.07 | 1 |
+| Reference, assumed at −150 dBc/Hz | 0.13 | 0.13 | 0.13 | |
+| Loop sources, integrated | 1.68 | 2.51 | 1.18 | |
+| Loop sources, event-driven loop | 1.61 | 2.38 | 1.15 | |
+| Difference (%) | −4.2 | −5.1 | −2.5 | ±20 |
+
+| Operating point | tt | ss | ff |
+|---|---|---|---|
+| Band, control voltage (V) | 13, 0.3765 | 15, 0.3831 | 11, 0.3485 |
+| Kvco (GHz/V) | 5.05 | 4.97 | 5.27 |
+| Pump code, Icp (µA) | 5, 11.03 | 4, 9.44 | 5, 11.36 |
+| Bandwidth (MHz), phase margin (°) | 9.42, 62.6 | 9.30, 62.0 | 8.47, 59.8 |
+| Pump on-time a reference cycle (ps) | 57.0 | 78.6 | 43.1 |
+| Γ_dc / Γ_rms of ring0 | 0.31 | 0.43 | 0.02 |
+| Free-running L(1 MHz) at 4 GHz (dBc/Hz) | −85.7 | −83.0 | −89.5 |
+| CPU time of the bench (s) | 160 | 160 | 171 |
+
+With a plant from the model bench, the search and the tuning points (about 40 s) are not run.
+
+![Closed-loop phase noise by source at ss](plots/phase_noise_ss.png)
+
+The plot is made by `scripts/plot_phase_noise.py` from the ss run above.
+
+At ff the kick fit leaves a residual of 2.1 fs against delays of up to 195 fs, so the small Γ_dc there is known only to about half its value. Its flicker contribution is small at ff either way.
+
+## Against the budget
+
+The total is within the 3.8 ps of the jitter budget at every corner, and the oscillator, the adder with its buffer, and the pump with the PFD and R1 (2.12 ps at ss) are within theirs. The divider is not. At ss each fb edge carries 3.5 ps rms, 1.7 to 2.3 ps of it on each of the three nets of the clock select (t1, u1 and tout), which are driven through 2-fin transmission gates and switch at only 7 to 9 V/ns. Through the loop that is 1.37 ps against 0.5 ps. An inverter after each select level, or a retiming flop clocked straight from a buffered dv phase, would cut it (see the note on divider edge jitter).
+
+R1 is the largest loop source at every corner because Kvco near 4 GHz is about 5 GHz/V. At a fixed bandwidth its jitter falls in proportion to Kvco, so the oscillator's planned gain of at most 2.5 GHz/V would about halve it. In the oscillator the white noise of the ring nodes sets most of the figure (1.66 ps at ss). Flicker taken up through Γ_dc adds only 0.10 ps at ss, where the ring's rise and fall are least alike, and the header and keeper add 0.62 ps. In the adder at ss the merged phase node (ga0) carries nearly all of each edge's 1.2 ps.
 
 ## What the estimate leaves out
 
