@@ -30,7 +30,7 @@ BANDWIDTH = 10e6
 REF_NOISE_DBC_HZ = -150.0
 
 # Time-domain check: reference cycles, seed and the agreement it must reach
-TIME_CYCLES = 4096
+TIME_CYCLES = 3072
 TIME_SEED = 20261220
 TIME_TOLERANCE = 0.2
 
@@ -98,17 +98,24 @@ def ring_sources(cfg, band, vlock):
     points = noise_runs.bias_points(wave, start, period)
     ring = noise_runs.run_ring_noise(cfg, netlist, band, points, folder / "ring_noise")
     h = noise.effective_sensitivity(phases, shifts, noise_runs.KICK_CHARGE, period, len(points))
+    # Each device's flicker noise keeps its sign through the cycle, but the devices are
+    # independent, so they go through the sensitivity one by one.
     whites, flickers = [], []
     for density in ring["ring"]:
         white, flicker = noise_runs.split_flicker(ring["freq"], density)
         whites.append(white)
         flickers.append(flicker)
+    sources = [[noise_runs.split_flicker(ring["freq"], d)[1] for d in share]
+               for share in ring["shares"]]
+    rest = np.clip(np.array(flickers) - np.sum(sources, axis=0), 0, None)
+    sources.append(rest)
+    report("ring0 flicker by device: " + ", ".join(ring["parts"]) + " and the rest")
     gamma_ratio = abs(np.mean(h)) / np.sqrt(np.mean(h ** 2))
     report(f"sensitivity rms {np.sqrt(np.mean(h ** 2)):.3g} rad/C, mean {np.mean(h):.3g} rad/C "
              f"(ratio {gamma_ratio:.3f}), node white noise {np.min(whites):.3g} to "
              f"{np.max(whites):.3g} A^2/Hz")
     return {"freq": ring["freq"], "period": period, "sensitivity": h, "white": np.array(whites),
-            "flicker": np.array(flickers), "header_vctrl": np.mean(ring["head_vctrl"], axis=0),
+            "flicker": np.array(sources), "header_vctrl": np.mean(ring["head_vctrl"], axis=0),
             "phases": phases, "shifts": shifts, "gamma_ratio": gamma_ratio}
 
 

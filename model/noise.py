@@ -59,20 +59,25 @@ def ring_phase_noise(freq, sensitivity, white, flicker, nodes=NODES):
     """One-sided phase density S_phi (rad^2/Hz) of a ring from the sensitivity of one node.
 
     sensitivity holds dphi/dq (rad/C) of one node at even points across the cycle, white its
-    white current density (A^2/Hz) there and flicker its flicker density at each offset, one
-    row a point. Every node carries the same, shifted. White noise goes through the rms of
-    the effective sensitivity and flicker through its mean, after Hajimiri and Lee, "A
-    General Theory of Phase Noise in Electrical Oscillators"."""
+    white current density (A^2/Hz) there, and flicker the flicker density at each offset of
+    every independent source on the node, one row a point (sources x points x offsets, or
+    points x offsets for one source). Every node carries the same, shifted. White noise goes
+    through the rms of the effective sensitivity and each source's flicker through its mean,
+    after Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators"."""
     h = np.asarray(sensitivity, dtype=float)
     white = np.asarray(white, dtype=float)
-    flicker = np.atleast_2d(np.asarray(flicker, dtype=float))
-    freq, flicker = _checked(freq, flicker)
-    if h.shape != white.shape or flicker.shape[0] != h.size:
+    flicker = np.asarray(flicker, dtype=float)
+    if flicker.ndim == 2:
+        flicker = flicker[None]
+    if flicker.ndim != 3:
+        raise NoiseError("flicker must be points x offsets or sources x points x offsets")
+    freq, _ = _checked(freq, flicker[0])
+    if h.shape != white.shape or flicker.shape[1] != h.size:
         raise NoiseError("sensitivity and noise points differ in number")
-    if np.any(white < 0):
+    if np.any(white < 0) or np.any(flicker < 0):
         raise NoiseError("negative density")
     white_part = np.mean(h ** 2 * white)
-    flicker_part = np.mean(h[:, None] * np.sqrt(flicker), axis=0) ** 2
+    flicker_part = sum(np.mean(h[:, None] * np.sqrt(source), axis=0) ** 2 for source in flicker)
     return nodes * (white_part + flicker_part) / (2 * np.pi * freq) ** 2
 
 

@@ -259,10 +259,12 @@ def bias_points(wave, start, period, count=BIAS_POINTS):
 
 # Ring noise at frozen bias points
 
-def ring_noise_body(cfg, band, points):
+def ring_noise_body(cfg, band, points, parts):
     """Every ring node and the ring supply held at each bias point in turn, with the current
     noise into ring0 and the header's current noise, both read through unity-gain
-    current-controlled sources. The header's drains are on their own held net."""
+    current-controlled sources. The header's drains are on their own held net. The share of
+    each device in parts is written beside ring0's total, which ngspice keeps only when the
+    noise command asks for a summary."""
     vdd = cfg["vdd"]
     outputs = " ".join(f"ph{k}" for k in range(8)) + " " + " ".join(f"dv{k}" for k in range(8))
     bits = vco_char.band_bits(band)
@@ -293,40 +295,55 @@ def ring_noise_body(cfg, band, points):
         lines += [f"alter vr{k} dc = {point[node]:.6g}" for k, node in enumerate(RING_NODES)]
         lines += [f"alter vrs dc = {point['vring']:.6g}", f"alter vhd dc = {point['vring']:.6g}"]
         lines += [
-            f"noise v(sring) vctl {NOISE_SWEEP}",
+            f"noise v(sring) vctl {NOISE_SWEEP} 1",
             "setplot previous",
-            f"wrdata ring{j}.txt onoise_spectrum",
+            f"wrdata ring{j}.txt onoise_spectrum "
+            + " ".join(f"onoise_n.xvco.{name.lower()}" for name in parts),
             f"noise v(shead) vctl {NOISE_SWEEP}",
             "setplot previous",
             f"wrdata head{j}.txt onoise_spectrum inoise_spectrum",
+            "destroy all",
         ]
     lines += ["echo \"peafly_done = 1\"", ".endc"]
     return "\n".join(lines)
 
 
+def channel_devices(netlist, cell, net):
+    """Transistors of a block whose drain or source is on net."""
+    lines = subckt_lines(netlist, cell)[1:-1]
+    found = [name for name, drain, _, source in devices(lines) if net in (drain, source)]
+    if not found:
+        raise MeasureError(f"no transistor of {cell} has its channel on {net}")
+    return found
+
+
 def run_ring_noise(cfg, netlist, band, points, folder):
-    """Current noise into ring0, and the header's noise referred to vctrl, at each bias point."""
+    """Current noise into ring0, with the share of each device whose channel is on ring0, and
+    the header's noise referred to vctrl, at each bias point."""
     probe = Path(folder) / "vco_probe.spice"
     probe.parent.mkdir(parents=True, exist_ok=True)
     split = {name: (1, "vhead") for name in HEADER_DEVICES}
     probe.write_text(probe_cell(netlist, "vco", RING_NODES + ["vring"], split) + "\n")
+    parts = channel_devices(netlist, "vco", RING_NODES[0])
     where = Path(spice.run(str(folder), "Ring noise at frozen bias points",
-                           ring_noise_body(cfg, band, points), cfg, includes=[probe]))
+                           ring_noise_body(cfg, band, points, parts), cfg, includes=[probe]))
     text = (where / "ngspice.log").read_text(errors="replace")
     values = read_values(text, "peafly")
     if values.get("done") != 1:
         raise MeasureError("ring noise run did not finish its points")
-    ring, head, head_vctrl = [], [], []
+    ring, shares, head, head_vctrl = [], [], [], []
     for j in range(len(points)):
-        freq, density = read_spectrum(where / f"ring{j}.txt")
+        freq, density = read_spectrum(where / f"ring{j}.txt", 1 + len(parts))
         ring.append(density[:, 0])
+        shares.append(density[:, 1:].T)
         freq_head, density = read_spectrum(where / f"head{j}.txt", 2)
         if not np.array_equal(freq, freq_head):
             raise MeasureError("noise sweeps differ between runs")
         head.append(density[:, 0])
         head_vctrl.append(density[:, 1])
     return {"freq": freq, "ring": np.array(ring), "head": np.array(head),
-            "head_vctrl": np.array(head_vctrl)}
+            "head_vctrl": np.array(head_vctrl), "parts": parts,
+            "shares": np.transpose(np.array(shares), (1, 0, 2))}
 
 
 # Pump and filter noise

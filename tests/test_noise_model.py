@@ -188,3 +188,15 @@ def test_event_loop_carries_input_noise_like_the_linear_loop():
         EventLoop, plant, band, n, code,
         {"freq": FREQ, "oscillator": quiet, "pump": quiet, "input": timing}, 1024, 7, NOISE_CHUNK)
     assert found == pytest.approx(expected, rel=0.2)
+
+
+def test_independent_flicker_sources_do_not_cancel():
+    print("two devices, each on for half the cycle, under a sensitivity of opposite signs")
+    h = np.array([1e13, 1e13, -1e13, -1e13])
+    on_first = np.tile(1e-20 / FREQ, (4, 1)) * np.array([1, 1, 0, 0])[:, None]
+    on_second = np.tile(1e-20 / FREQ, (4, 1)) * np.array([0, 0, 1, 1])[:, None]
+    apart = noise.ring_phase_noise(FREQ, h, np.zeros(4), np.array([on_first, on_second]), 1)
+    lumped = noise.ring_phase_noise(FREQ, h, np.zeros(4), on_first + on_second, 1)
+    each = (0.5 * 1e13) ** 2 * 1e-20 / FREQ / (2 * np.pi * FREQ) ** 2
+    assert np.allclose(apart, 2 * each, rtol=1e-9)
+    assert np.all(lumped < 1e-9 * apart)
