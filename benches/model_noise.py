@@ -40,7 +40,7 @@ def report(text):
     progress(f"{text} [{cpu_seconds():.0f} CPU-s]")
 
 
-def loop_point(cfg, plant):
+def loop_point(plant):
     """Band, lock voltage, Kvco and pump code at 4 GHz from a plant, as the controller would
     choose them: the band nearest 4 GHz at vset and the code nearest 10 MHz of bandwidth."""
     band = min(range(16), key=lambda b: (abs(plant.at_vset(b) - F_VCO), b))
@@ -53,7 +53,7 @@ def loop_point(cfg, plant):
 
     code = min(range(1, 32), key=lambda c: (miss(c), c))
     report(f"from the plant: band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
-             f"code {code}")
+           f"code {code}")
     return band, vlock, kvco, code
 
 
@@ -90,14 +90,15 @@ def ring_sources(cfg, band, vlock):
     shifts, period, residual = noise_runs.phase_shifts(edges, kicks, guess)
     phases = noise_runs.kick_phases(edges, kicks, period)
     report(f"ring at {1e-9 / period:.4f} GHz, {kicks.size} kicks of "
-             f"{noise_runs.KICK_CHARGE * 1e15:.2f} fC, shifts {shifts.min() * 1e15:.0f} to "
-             f"{shifts.max() * 1e15:.0f} fs, fit residual {residual * 1e15:.2f} fs")
+           f"{noise_runs.KICK_CHARGE * 1e15:.2f} fC, shifts {shifts.min() * 1e15:.0f} to "
+           f"{shifts.max() * 1e15:.0f} fs, fit residual {residual * 1e15:.2f} fs")
 
     # bias points over the clean cycle before the first kick
     start = edges[edges < kicks[0] - period][-1]
     points = noise_runs.bias_points(wave, start, period)
     ring = noise_runs.run_ring_noise(cfg, netlist, band, points, folder / "ring_noise")
     h = noise.effective_sensitivity(phases, shifts, noise_runs.KICK_CHARGE, period, len(points))
+
     # Each device's flicker noise keeps its sign through the cycle, but the devices are
     # independent, so they go through the sensitivity one by one.
     whites, flickers = [], []
@@ -112,8 +113,8 @@ def ring_sources(cfg, band, vlock):
     report("ring0 flicker by device: " + ", ".join(ring["parts"]) + " and the rest")
     gamma_ratio = abs(np.mean(h)) / np.sqrt(np.mean(h ** 2))
     report(f"sensitivity rms {np.sqrt(np.mean(h ** 2)):.3g} rad/C, mean {np.mean(h):.3g} rad/C "
-             f"(ratio {gamma_ratio:.3f}), node white noise {np.min(whites):.3g} to "
-             f"{np.max(whites):.3g} A^2/Hz")
+           f"(ratio {gamma_ratio:.3f}), node white noise {np.min(whites):.3g} to "
+           f"{np.max(whites):.3g} A^2/Hz")
     return {"freq": ring["freq"], "period": period, "sensitivity": h, "white": np.array(whites),
             "flicker": np.array(sources), "header_vctrl": np.mean(ring["head_vctrl"], axis=0),
             "phases": phases, "shifts": shifts, "gamma_ratio": gamma_ratio}
@@ -143,8 +144,8 @@ def pump_loop(cfg, band, vlock, kvco, code, folder):
     loop = linear.Loop(float(icp), float(kvco), RATIO, 17.5e3 * cfg["res_scale"],
                        5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
     report(f"code {code}: UP {pump['up'] * 1e6:.2f} uA, DN {pump['dn'] * 1e6:.2f} uA, "
-             f"bandwidth {linear.bandwidth(loop) / 1e6:.2f} MHz, "
-             f"phase margin {linear.phase_margin(loop):.1f} deg")
+           f"bandwidth {linear.bandwidth(loop) / 1e6:.2f} MHz, "
+           f"phase margin {linear.phase_margin(loop):.1f} deg")
     return int(code), loop, pump
 
 
@@ -158,7 +159,7 @@ def jitter_figures(cfg, plant=None):
     folder = Path(cfg["dir"])
     netlist = cfg["netlist"]
     if plant is not None:
-        band, vlock, kvco, code = loop_point(cfg, plant)
+        band, vlock, kvco, code = loop_point(plant)
     else:
         band, vlock = vco_char.find_vctrl(cfg, F_VCO, folder / "find", tolerance=FIND_TOLERANCE)
         code = None
@@ -192,7 +193,7 @@ def jitter_figures(cfg, plant=None):
     div_var, div_flicker, _, rows = noise_runs.chain_jitter(cfg, netlist, "div", div_points,
                                                             folder / "div_noise")
     report("divider chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
-    fa_points, buf_points, _ = noise_runs.run_adder(cfg, netlist, f_lock, folder / "adder")
+    fa_points, buf_points = noise_runs.run_adder(cfg, netlist, f_lock, folder / "adder")
     fa_var, fa_flicker, _, rows = noise_runs.chain_jitter(cfg, netlist, "fa", fa_points,
                                                           folder / "fa_noise")
     report("adder chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
@@ -235,7 +236,7 @@ def jitter_figures(cfg, plant=None):
     integrated = float(np.sqrt(sum(table[k] ** 2 for k in loop_sources)))
     agreement = 100 * (time_domain / integrated - 1)
     report(f"loop sources: {integrated * 1e12:.3f} ps integrated, "
-             f"{time_domain * 1e12:.3f} ps in the event-driven loop ({agreement:+.1f} %)")
+           f"{time_domain * 1e12:.3f} ps in the event-driven loop ({agreement:+.1f} %)")
     if abs(agreement) > 100 * TIME_TOLERANCE:
         raise MeasureError(f"event-driven loop gives {time_domain * 1e12:.3f} ps against "
                            f"{integrated * 1e12:.3f} ps integrated, beyond "
@@ -244,7 +245,7 @@ def jitter_figures(cfg, plant=None):
     ring_only = noise.rms_jitter(freq, noise.closed_loop(
         freq, loop, f_lock, {"ring": ("oscillator", vco_ring)})["ring"])
     report(f"oscillator: ring nodes {ring_only * 1e12:.3f} ps, header "
-             f"{np.sqrt(max(table['vco'] ** 2 - ring_only ** 2, 0)) * 1e12:.3f} ps")
+           f"{np.sqrt(max(table['vco'] ** 2 - ring_only ** 2, 0)) * 1e12:.3f} ps")
 
     # free-running phase noise at 1 MHz, for reference
     free = vco_ring + vco_header
@@ -285,7 +286,7 @@ def jitter_figures(cfg, plant=None):
 def main():
     cfg = spice.corner()
     report(f"corner {cfg['name']}: jitter estimate from simulated sensitivities and device "
-             f"noise, N = {RATIO}, FREQ = {FREQ_WORD}")
+           f"noise, N = {RATIO}, FREQ = {FREQ_WORD}")
     figures = jitter_figures(cfg)
     for name, value in figures.items():
         figure(name, value)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.loop import F_REF, T_REF, Loop, open_loop
+from model.loop import F_REF, T_REF, open_loop
 
 BAND = (10e3, 100e6)
 NODES = 8

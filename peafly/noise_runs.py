@@ -148,7 +148,8 @@ def kick_pwl(times, charge=KICK_CHARGE, width=KICK_WIDTH):
 
 
 def phase_shifts(edges, kicks, period, settle=KICK_SETTLE):
-    """Delay that each kick leaves on a train of edges, in seconds, positive when late.
+    """Delay that each kick leaves on a train of edges, in seconds and positive when late,
+    with the fitted period and the rms residual of the fit.
 
     The edges are fitted as t0 + i T plus a step after each kick, leaving out the edges
     within settle cycles after each kick while the amplitude recovers."""
@@ -169,13 +170,12 @@ def phase_shifts(edges, kicks, period, settle=KICK_SETTLE):
     keep = np.ones(edges.size, dtype=bool)
     for t in kicks:
         keep &= ~((edges > t - KICK_WIDTH) & (edges < t + settle * period))
+    # every stretch between kicks needs a clean edge
     after = edges[:, None] > kicks[None, :]
-    for k in range(kicks.size):
-        before_count = np.count_nonzero(keep & ~after[:, k] & (k == 0 or after[:, k - 1]))
-        after_count = np.count_nonzero(keep & after[:, k]
-                                       & (True if k == kicks.size - 1 else ~after[:, k + 1]))
-        if before_count < 1 or after_count < 1:
-            raise MeasureError(f"kick {k} has too few clean edges on one side")
+    stretch = np.count_nonzero(after, axis=1)
+    counts = np.bincount(stretch[keep], minlength=kicks.size + 1)
+    if np.any(counts < 1):
+        raise MeasureError(f"no clean edge after {int(np.argmin(counts))} kicks")
 
     # least squares for t0, T and the steps
     design = np.column_stack([np.ones(edges.size), index, after.astype(float)])[keep]
@@ -838,4 +838,4 @@ def run_adder(cfg, netlist, freq, folder):
                                         tuple(phases), vdd)
     if chain[0][0] not in phases:
         raise MeasureError(f"adder chain starts at {chain[0][0]}, not at a phase")
-    return fa_points, buf_points, float(rise.size)
+    return fa_points, buf_points

@@ -14,7 +14,7 @@ CFG = {"name": "tt", "vdd": 0.7, "temp": 25.0, "res_scale": 1.0, "cap_scale": 1.
 def test_plant_gives_the_band_nearest_4ghz_and_a_code_near_10mhz():
     print("band and code from the made-up plant")
     plant = Plant.from_dict(plant_case.plant_dict())
-    band, vlock, kvco, code = model_noise.loop_point(CFG, plant)
+    band, vlock, kvco, code = model_noise.loop_point(plant)
     expected = plant_case.nearest([plant_case.band_at_vset(b) for b in range(16)], 4e9)
     assert band == expected
     assert vlock == pytest.approx(plant_case.lock_voltage(band, 16), abs=1e-6)

@@ -175,3 +175,10 @@ def test_probe_copy_brings_nets_out_and_splits_a_drain(tmp_path):
     with pytest.raises(MeasureError):
         noise_runs.subckt_lines(path, "nocell")
     assert noise_runs.block_nets(path, "chain") == ["b", "c", "d"]
+
+
+def test_kicks_too_close_for_a_clean_edge_fail():
+    print("two kicks half a cycle apart")
+    kicks = np.array([2e-9, 2e-9 + PERIOD / 2])
+    with pytest.raises(MeasureError):
+        noise_runs.phase_shifts(edge_train(kicks, [1e-13, 1e-13]), kicks, PERIOD)

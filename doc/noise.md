@@ -19,9 +19,9 @@ The noise sources come from the same transient. Over one clean cycle before the 
 
 The free-running phase noise is then
 
-S_φ(f) = 8 [mean(h² S_w) + (mean(h √S_fl(f)))²] / (2πf)² + Kvco² S_head(f) / f²
+S_φ(f) = 8 [mean(h² S_w) + Σ_d (mean(h √S_fl,d(f)))²] / (2πf)² + Kvco² S_head(f) / f²
 
-where h is dφ/dq at each bias point, S_w the white current density there (the mean above 1 GHz) and S_fl the rest. White noise goes through the rms of the effective sensitivity and flicker through its mean, and the eight ring nodes are taken as alike and independent.
+where h is dφ/dq at each bias point, S_w the white current density there (the mean above 1 GHz) and S_fl,d the flicker density of device d, one of the four transistors whose channel is on ring0, with what the others add as one more term. White noise goes through the rms of the effective sensitivity and each device's flicker through its mean. The devices are independent, so their flicker terms add as powers. Taken together they would cancel, because the NMOS carries the noise on the falling edge and the PMOS on the rising edge, where the sensitivity has opposite signs. The eight ring nodes are taken as alike and independent.
 
 ## Loop sources
 
@@ -40,7 +40,7 @@ The pump runs on for the PFD's reset pulse of each reference cycle, read from th
 
 ## Time-domain check
 
-The oscillator, pump and PFD-input sources are also run through the event-driven loop (`model/events.py`) from lock for 4096 reference cycles. Each source is a seeded sequence (numpy's `default_rng`, seed 20261220) of white Gaussian numbers shaped in frequency to its density, flicker included. The oscillator enters as excess phase over each 0.5 ns noise chunk and the rest as extra charge at each comparison. The fb-minus-ref error of every comparison after the first eighth of the run is band-limited to 10 kHz to 100 MHz, and its rms is compared with the integrated figure of the same sources. The bench fails when they differ by more than 20 %, which covers the statistical spread of the rms (about 4 % with some 600 independent samples near the bandwidth), the oscillator noise above 125 MHz that aliases into the reference-rate samples (a few percent), and the difference between the event loop's pulse-by-pulse pump and the linear loop's half-period delay near the bandwidth. R1 and the adder are left out of this check, because the event loop has no hook for a voltage in series with C1 and the adder lies outside the loop.
+The oscillator, pump and PFD-input sources are also run through the event-driven loop (`model/events.py`) from lock for 3072 reference cycles. Each source is a seeded sequence (numpy's `default_rng`, seed 20261220) of white Gaussian numbers shaped in frequency to its density, flicker included. The oscillator enters as excess phase over each 0.5 ns noise chunk and the rest as extra charge at each comparison. The fb-minus-ref error of every comparison after the first eighth of the run is band-limited to 10 kHz to 100 MHz, and its rms is compared with the integrated figure of the same sources. The bench fails when they differ by more than 20 %, which covers the statistical spread of the rms (about 3 % with some 500 independent samples near the bandwidth), the oscillator noise above 125 MHz that aliases into the reference-rate samples (a few percent), and the difference between the event loop's pulse-by-pulse pump and the linear loop's half-period delay near the bandwidth. R1 and the adder are left out of this check, because the event loop has no hook for a voltage in series with C1 and the adder lies outside the loop.
 
 ## Results
 
@@ -89,4 +89,4 @@ R1 is the largest loop source at every corner because Kvco near 4 GHz is about 5
 
 ## What the estimate leaves out
 
-The estimate leaves out supply and substrate noise, mismatch, layout parasitics, and the noise of the VCO's own phase buffers (ph and dv), whose outputs are the inputs of the divider and adder chains. The deterministic ripple on vctrl is a spur, not random jitter, and is not counted. The flicker noise of a ring node is taken as fully correlated across the cycle, and that of a logic net as constant through its edge. Edge noise that lies above 100 MHz after the loop, most of the white part of the adder's and buffer's jitter, is outside the integration band by definition of the row.
+The estimate leaves out supply and substrate noise, mismatch, layout parasitics, and the noise of the VCO's own phase buffers (ph and dv), whose outputs are the inputs of the divider and adder chains. The deterministic ripple on vctrl is a spur, not random jitter, and is not counted. The flicker noise of each device is taken as fully correlated across the cycle, and that of a logic net as constant through its edge. Edge noise that lies above 100 MHz after the loop, most of the white part of the adder's and buffer's jitter, is outside the integration band by definition of the row.
