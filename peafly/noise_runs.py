@@ -16,9 +16,9 @@ NOISE_SWEEP = "dec 5 5e3 20e9"
 START_TIME = 1.5e-9
 KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 4e-12
-KICK_SPACING = 2.25      # cycles from one kick to the next
+KICK_SPACING = 2         # whole cycles from one kick to the next
 KICK_COUNT = 20
-KICK_SETTLE = 1.25       # cycles after a kick before its edges count
+KICK_SETTLE = 1.0        # cycles after a kick before its edges count
 ISF_MAX_STEP = 2e-12
 BIAS_POINTS = 16
 RING_NODES = [f"ring{k}" for k in range(8)]
@@ -134,7 +134,10 @@ def split_flicker(freq, density, white_from=1e9):
 # Impulse sensitivity
 
 def kick_times(first, period, count=KICK_COUNT, spacing=KICK_SPACING):
-    """Kick centres that walk once through the cycle, one kick every spacing cycles."""
+    """Kick centres that walk once through the cycle, one kick every spacing cycles and a
+    count-th of a cycle. A spacing of whole cycles keeps the kicks on count distinct phases."""
+    if int(spacing) != spacing or spacing < 1:
+        raise MeasureError(f"kick spacing {spacing} is not a whole number of cycles")
     return first + np.arange(count) * period * (spacing + 1 / count)
 
 

@@ -61,12 +61,19 @@ def test_missing_edge_fails():
 
 
 def test_kicks_walk_once_through_the_cycle():
-    print("kick phases against the edges")
-    kicks = noise_runs.kick_times(2e-9 + 10e-12, PERIOD, 24, 3)
+    print("kick phases against the edges, 3 and 2 cycles apart")
     edges = 1e-9 + np.arange(400) * PERIOD
-    phases = noise_runs.kick_phases(edges, kicks, PERIOD)
-    assert phases[0] == pytest.approx(10e-12 / PERIOD)
-    assert np.allclose(np.diff(phases), 1 / 24)
+    for spacing in (3, 2):
+        kicks = noise_runs.kick_times(2e-9 + 10e-12, PERIOD, 20, spacing)
+        phases = noise_runs.kick_phases(edges, kicks, PERIOD)
+        assert phases[0] == pytest.approx(10e-12 / PERIOD)
+        assert np.allclose(np.diff(phases), 1 / 20)
+
+
+def test_kicks_a_fraction_of_a_cycle_apart_are_refused():
+    print("spacing of 2.25 cycles, which would land the kicks on ten phases twice")
+    with pytest.raises(MeasureError):
+        noise_runs.kick_times(2e-9, PERIOD, 20, 2.25)
 
 
 def test_spectrum_file_is_read_and_squared(tmp_path):

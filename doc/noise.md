@@ -13,7 +13,7 @@ The bench is `benches/model_noise.py`. Its function `jitter_figures(cfg, plant)`
 
 ## Oscillator
 
-The band and control voltage at which the ring runs at 4 GHz are found by a short search of transistor runs. One transient of the ring with its next-stage loads then receives 20 triangular current kicks of 0.2 fC (4 ps wide) into ring0, one every 2.3 cycles, so the kicks walk once through the cycle. The ph0 rising edges are fitted with a common period and one step for each kick, leaving out the edges in the 1.25 cycles after each kick while the amplitude recovers. Leaving out 1, 1.5, 2 or 3 cycles instead moved no delay by more than 0.4 fs at ss. The step is the delay that the kick leaves, and dividing the phase change by the charge gives the sensitivity dφ/dq of the node at that point of the cycle, which is Γ/q_max in the notation of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". At ss the fit residual is 0.3 fs against delays of up to 565 fs. In a run outside the bench at ss, 24 kicks at 2 ps steps gave the same delays as 32 kicks at 1 ps steps within 10 fs, and the same mean within 1 %.
+The band and control voltage at which the ring runs at 4 GHz are found by a short search of transistor runs. One transient of the ring with its next-stage loads then receives 20 triangular current kicks of 0.2 fC (4 ps wide) into ring0, one every 2.05 cycles, so the kicks walk once through the cycle. The ph0 rising edges are fitted with a common period and one step for each kick, leaving out the edges in the cycle after each kick while the amplitude recovers. Leaving out 1.5, 2 or 3 cycles instead moved no delay by more than 0.4 fs at ss. The step is the delay that the kick leaves, and dividing the phase change by the charge gives the sensitivity dφ/dq of the node at that point of the cycle, which is Γ/q_max in the notation of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". At ss the fit residual is 0.3 fs against delays of up to 565 fs. In a run outside the bench at ss, 24 kicks at 2 ps steps gave the same delays as 32 kicks at 1 ps steps within 10 fs, and the same mean within 1 %.
 
 The noise sources come from the same transient. Over one clean cycle before the first kick, every ring node and the ring supply are sampled at 16 even instants. At each instant a copy of the VCO netlist with those nets brought out as ports is held at the sampled voltages by sources, and .noise gives the current noise into ring0's source, flicker included. The header and keeper drains are moved onto a net of their own in that copy, so their current noise is read alone and referred to vctrl through the header's transconductance.
 
