@@ -1,0 +1,183 @@
+# Loop model bench
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import analysis, blocks, table as pump_table   # noqa: E402
+from model.plant import BANDS, FORMAT, F_REF, RATIOS, Plant   # noqa: E402
+from peafly import spice, vco_char                     # noqa: E402
+from peafly.measure import MeasureError                # noqa: E402
+from peafly.spice import figure, progress              # noqa: E402
+
+LEGS = (1, 2, 4, 8, 16)
+LOCK_PAIR = 0.012       # V either side of the estimated lock voltage, for Kvco
+CLOSE = 0.004           # V, a point this near one already measured is skipped
+
+
+def estimate_lock(vctrls, freqs, target):
+    """Control voltage at target on a monotone fit through the points, clipped to them."""
+    order = np.argsort(vctrls)
+    v, f = np.asarray(vctrls)[order], np.asarray(freqs)[order]
+    fine = np.linspace(v[0], v[-1], 401)
+    curve = PchipInterpolator(v, f)(fine)
+    return float(np.interp(target, curve[::-1], fine[::-1]))
+
+
+def measure_plant(cfg, codes_for):
+    """Every block figure that the model uses, at this corner. codes_for gives the pump codes
+    to measure, and the code for the charge run, from the bands that the search picks."""
+    r, c1, c2 = blocks.corner_filter(cfg)
+    progress(f"filter: R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
+    vset, leak = blocks.pump_idle(cfg)
+    low, high = vco_char.window(cfg)
+
+    # every band at vset, as the search counts them
+    at_vset = blocks.oscillator(cfg, range(BANDS), [vset] * BANDS, "vco_vset")
+    progress("at vset: " + " ".join(f"{f / 1e9:.3f}" for f in at_vset) + " GHz")
+    chosen = {n: analysis.search_band(at_vset, n) for n in RATIOS}
+    progress("search picks " + ", ".join(f"N {n}: band {b}" for n, b in chosen.items()))
+    curves = {b: {vset: at_vset[b]} for b in range(BANDS)}
+
+    # the window end on the far side of each lock point from vset
+    points = sorted({(b, low if n * F_REF > at_vset[b] else high) for n, b in chosen.items()})
+    for (b, v), f in zip(points, blocks.oscillator(cfg, *zip(*points), "vco_ends")):
+        curves[b][v] = f
+
+    # a pair around each lock point for the slope there
+    points = []
+    for n, b in chosen.items():
+        target = n * F_REF
+        freqs = list(curves[b].values())
+        if not min(freqs) <= target <= max(freqs):
+            raise MeasureError(f"band {b} spans {min(freqs) / 1e9:.3f} to {max(freqs) / 1e9:.3f} GHz "
+                               f"in the window and misses {target / 1e9:.3f} GHz at N = {n}")
+        guess = estimate_lock(list(curves[b]), list(curves[b].values()), target)
+        for v in (guess - LOCK_PAIR, guess + LOCK_PAIR):
+            v = round(float(np.clip(v, low, high)), 5)
+            taken = [x for bb, x in points if bb == b] + list(curves[b])
+            if min(abs(v - x) for x in taken) > CLOSE:
+                points.append((b, v))
+    for (b, v), f in zip(points, blocks.oscillator(cfg, *zip(*points), "vco_lock")):
+        curves[b][v] = f
+
+    # pump currents, edge charge, reset and guard
+    codes, charge_code = codes_for(chosen)
+    codes = sorted(codes)
+    pump = {}
+    levels = None
+    for code in codes:
+        progress(f"pump currents at code {code}")
+        levels, up, dn = blocks.pump_currents(cfg, code)
+        pump[str(code)] = {"up": up, "dn": dn}
+    errors, charges, reset, guard, charge_vctrl = blocks.pump_charge(cfg, charge_code, c1, c2)
+    progress("charge: " + ", ".join(f"{e * 1e12:+.1f} ps {q * 1e15:+.3f} fC"
+                                     for e, q in zip(errors, charges)))
+    progress(f"pfd reset {reset * 1e12:.1f} ps, guard {guard * 1e12:.1f} ps")
+    delay, ctl_delay, fb_high, _ = blocks.divider(cfg)
+
+    return {
+        "format": FORMAT,
+        "notes": {"about": f"measured plant of peafly at corner {cfg['name']}, written by "
+                           "benches/model.py from ngspice runs of the blocks in that run",
+                  "leakage": "magnitude at mid-window with the pump off; the model runs both signs"},
+        "corner": {k: cfg[k] for k in ("name", "process", "vdd", "temp", "res_scale",
+                                       "cap_scale", "wire_cap")},
+        "filter": {"r": r, "c1": c1, "c2": c2},
+        "vco": {"vset": vset, "window": [low, high],
+                "bands": {str(b): {"vctrl": sorted(curves[b]),
+                                   "freq": [curves[b][v] for v in sorted(curves[b])]}
+                          for b in range(BANDS)}},
+        "pump": {"vctrl": levels, "codes": pump, "leakage": leak,
+                 "charge_error": errors.tolist(), "charge": charges.tolist(),
+                 "charge_code": charge_code, "charge_vctrl": charge_vctrl},
+        "pfd": {"reset": reset, "guard": guard},
+        "divider": {"delay": delay, "ctlclk_delay": ctl_delay, "fb_high": fb_high},
+    }
+
+
+def print_case(prefix, row):
+    figure(f"{prefix}_n", row["n"], "{:d}")
+    figure(f"{prefix}_band", row["band"], "{:d}")
+    figure(f"{prefix}_code", row["code"], "{:d}")
+    figure(f"{prefix}_kvco_ghz_per_v", row["kvco"] / 1e9)
+    figure(f"{prefix}_icp_ua", row["icp"] * 1e6)
+
+
+def main():
+    cfg = spice.corner()
+    plant_only = os.environ.get("PEAFLY_MODEL_PLANT_ONLY") == "1"
+    progress(f"model bench at {cfg['name']}, vdd {cfg['vdd']} V, {cfg['temp']} C"
+             + (", plant only" if plant_only else ""))
+
+    # pump codes: the table's at the chosen entries, and every leg for a new table
+    table = None
+    try:
+        table = pump_table.read()
+    except pump_table.TableError:
+        if not plant_only:
+            raise
+
+    def codes_for(chosen):
+        codes = sorted(table[b, n] for n, b in chosen.items()) if table else [8]
+        middle = codes[len(codes) // 2]
+        return (set(codes) | set(LEGS) if plant_only else set(codes)), middle
+
+    data = measure_plant(cfg, codes_for)
+    path = Path(cfg["dir"]) / "plant.json"
+    plant = Plant.from_dict(data)
+    plant.save(path)
+    progress(f"plant saved to {path}")
+    if plant_only:
+        return 0
+
+    # bandwidth and phase margin at every N
+    rows = analysis.loop_figures(plant, table)
+    for row in rows:
+        progress(f"N {row['n']}: band {row['band']}, code {row['code']}, vlock {row['vlock']:.4f} V, "
+                 f"Kvco {row['kvco'] / 1e9:.3f} GHz/V, Icp {row['icp'] * 1e6:.2f} uA, "
+                 f"bandwidth {row['bw'] / 1e6:.2f} MHz, margin {row['pm']:.1f} deg")
+    low = min(rows, key=lambda r: r["bw"])
+    high = max(rows, key=lambda r: r["bw"])
+    worst_pm = min(rows, key=lambda r: r["pm"])
+
+    # relock at every N, with the leakage either way
+    results = []
+    for row in rows:
+        for sign in (-1, 1):
+            result = analysis.relock(plant, row["band"], row["n"], row["code"], sign * plant.leakage)
+            progress(f"relock N {row['n']}, leakage {sign * plant.leakage * 1e9:+.3f} nA: "
+                     f"{result.relock * 1e9:.1f} ns, hold after {result.hold_entered * 1e9:.1f} ns, "
+                     f"first errors {np.round(result.errors[5:9] * 1e12, 1).tolist()} ps")
+            results.append(result)
+    slowest = max(results, key=lambda r: r.relock)
+
+    figure("bw_min_mhz", low["bw"] / 1e6)
+    figure("bw_max_mhz", high["bw"] / 1e6)
+    figure("pm_min_deg", worst_pm["pm"])
+    figure("relock_ns", slowest.relock * 1e9 if np.isfinite(slowest.relock) else 1e4)
+    figure("codes_held", int(all(r.codes_held for r in results)), "{:d}")
+    print_case("bwmin", low)
+    print_case("bwmax", high)
+    print_case("pmmin", worst_pm)
+    figure("relock_worst_n", slowest.n, "{:d}")
+    figure("r_kohm", plant.r / 1e3)
+    figure("c1_pf", plant.c1 * 1e12)
+    figure("c2_pf", plant.c2 * 1e12)
+    figure("vset_v", plant.vset)
+    figure("pulse_gain", plant.pulse_gain())
+    figure("static_offset_ps", plant.static_offset() * 1e12)
+    figure("pfd_reset_ps", plant.reset * 1e12)
+    figure("guard_ps", plant.guard * 1e12)
+    figure("divider_delay_ps", plant.divider_delay * 1e12)
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "model")

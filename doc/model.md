@@ -1,0 +1,80 @@
+# Loop model
+
+The loop model takes every parameter from ngspice runs of the blocks at the corner being judged, and answers two questions about the loop at that corner: its small-signal bandwidth and phase margin at every divide ratio, and its behaviour edge by edge, through a loss of reference and the relock that follows. The model bench (`benches/model.py`, bench `model` in `signoff/peafly.toml`) measures the blocks, writes the measured plant as `plant.json` in its run folder, and runs both parts.
+
+## Measured plant
+
+The bench measures only what the model uses. Every figure comes from a run made in the same bench run at that corner.
+
+| Figure | Run | Used for |
+|---|---|---|
+| R, C1, C2 | read from the lpf subcircuit of the corner's netlist, scaled by res_scale and cap_scale, with the wire load of each node | filter |
+| vset, pump leakage | the pump's preset from a supply ramp (the cp bench's idle run) | search and hold |
+| f(band, vset), all 16 bands | one VCO transient stepping the band code | band search |
+| f at the window ends (0.15 V and vdd − 0.15 V) | the bands that the search picks | tuning curve |
+| f at the lock estimate ± 12 mV | the bands that the search picks | Kvco at lock |
+| UP and DN currents at seven vctrl levels | the pump codes of the table at the picked entries | Icp |
+| net charge against fb − ref (−60 to +60 ps), reset pulse, guard time | the PFD driving the pump into the filter | pulse gain, static offset |
+| fixed delay from the clocking phase to fb, fb high time, dv0 to ctlclk | a restart run of the divider at 4 GHz, N = 8 | divider |
+
+A band that is measured at vset alone takes the shape of the nearest measured band, scaled to its own frequency at vset. The plant file format is `peafly-plant-1`, and `model.plant.Plant.load` rejects a file with a missing band, a curve that does not fall with vctrl, a non-finite number or a missing section.
+
+## Linear loop
+
+The open loop is
+
+    L(s) = Icp/(2π) · Z(s) · Kvco/(s·N) · e^(−s·Tref/2)
+
+with Z(s) the filter's impedance. For each N from 8 to 16 the model takes the band that the controller's search picks at this corner, the pump code of the committed table at that (band, N), the lock voltage where the measured curve crosses N × 250 MHz, Kvco as the curve's slope there, and Icp as the mean of the measured UP and DN currents at that voltage times the pump's narrow-pulse gain. The narrow-pulse gain is the slope of the measured net charge against phase error within ±20 ps, over the static current at the same code. The bandwidth is the unity-gain frequency of L, and the phase margin is read there.
+
+The search is modelled as the controller runs it: successive approximation from the MSB, keeping each bit while the count of ctlclk cycles over 256 reference cycles at vset is below 8·N, then the chosen band and the next one up are counted over 2048 cycles and the nearer to 64·N is kept.
+
+## Event-driven loop
+
+`model.events.EventLoop` advances the loop from edge to edge. Between events the pump current is constant, so the filter is updated in closed form, and the VCO phase is the integral of the measured f(band, vctrl) along that trajectory (four-point Gauss-Legendre, steps of at most 1 ns). The elements are modelled as follows:
+
+| Element | Model |
+|---|---|
+| PFD | UP rises on a reference edge and DN on an fb edge; both fall one measured reset pulse after the later one. With guard asserted, a pulse that stays alone for the measured guard time ends both |
+| Pump | measured UP and DN currents at the present vctrl and code while the pulses are high, plus the measured charge that level pulses miss (edge charge and static offset), added at the end of each comparison. Off when pump_en is low or preset is high. The leakage flows at all times |
+| Filter | R, C1 and C2 as measured. Preset holds both capacitors at vset |
+| VCO | phase in cycles of ph0, integrated on the measured curve of the present band |
+| Divider | fb rises every N cycles and falls after the measured high time, ctlclk toggles every 16 cycles, each after its measured delay. restart holds fb low, and N is taken only while held. After restart falls, the next reference edge starts the count on the first of the eight phases to rise after it |
+
+### Using it from a testbench
+
+You build a loop from a plant file and the controller's outputs, then alternate between setting outputs and advancing time:
+
+```python
+from model.events import EventLoop
+
+loop = EventLoop.from_file("model/plant_tt.json", band=9, n=12, icp_code=14,
+                           preset=True, pump_en=False, restart=True)
+edges = loop.advance(t_end=2e-6, ref_edges=[k * 4e-9 for k in range(1, 501)])
+loop.control(preset=False, restart=False, pump_en=True)
+```
+
+| Call | What it does |
+|---|---|
+| `EventLoop(plant, band, n, icp_code, vctrl=None, vc1=None, phase=0, time=0, preset=False, pump_en=True, guard=False, restart=False, divider_origin=0, phase_noise=None, charge_noise=None)` | a loop at a given state. vctrl and vc1 default to vset |
+| `EventLoop.from_file(path, band, n, icp_code, **state)` | the same, from a plant file |
+| `EventLoop.in_lock(plant, band, n, icp_code, first_ref, **state)` | a loop at its lock voltage whose next fb edge meets `first_ref`, half a reference period from its start, with the guard asserted |
+| `control(band=, n=, icp_code=, preset=, pump_en=, guard=, restart=)` | sets any of the controller's outputs at the present time |
+| `advance(t_end, ref_edges)` | runs to `t_end` with the reference's rising edges, which must rise in time, lie after the present time and not beyond `t_end`. Returns `[(time, "fb" or "ctlclk", level), ...]` in time order. An empty list of edges models a lost reference |
+| `time`, `vctrl`, `vc1`, `phase`, `frequency` | the present state |
+| `comparisons` | (ref, fb) times of every completed comparison |
+| `guard_cuts` | pulses that the guard has ended |
+
+Edges that fall after `t_end` stay queued and are returned by the next call, so you may advance in steps as short as you need, for example to one ctlclk edge at a time.
+
+The noise hooks are optional. `phase_noise(t0, t1)` returns the excess VCO phase in cycles between two times. The model calls it on consecutive intervals of 0.5 ns and spreads each result evenly over its interval, so a positive value makes the following edges earlier. `charge_noise(index)` returns extra charge in coulombs (positive into vctrl) for comparison number `index`, counted from zero.
+
+## Relock
+
+The relock run starts in lock, with the controller in LOCKED and the guard asserted, and removes 249 reference edges (1 µs). The model's controller acts as the architecture describes: the reference monitor samples a reference toggle on each falling fb edge and, on an unchanged sample, HOLD is taken at the next ctlclk edge (pump off, divider held, band and code frozen). When the reference returns, restart is released after the fourth good reference edge, the fifth starts the divider, and the pump is enabled half a reference period after the fifth, when the guard has already ended the lone UP pulse of that edge.
+
+relock_ns runs from the first reference edge after the gap to the first edge after which every edge stays within 20 ps to the end of the run (150 reference cycles). codes_held is 1 when the band and pump code are unchanged at the end, the loop has relocked and vctrl is inside the control window. The bench runs every N from 8 to 16, with the measured leakage flowing each way, and reports the worst.
+
+## Pump code table
+
+`scripts/pump_table.py` runs the model bench's block measurements at tt, ss and ff (`signoff sim signoff/peafly.toml model --corner C` with `PEAFLY_MODEL_PLANT_ONLY=1`, which measures the five pump legs and stops after saving the plant) and picks each (band, N) code so that the bandwidth is centred in 7 to 13 MHz over the corners whose search picks that band at N. The code with the largest worst-case distance to either limit is kept. An entry that no corner picks gets the code for the corner whose pick at that N is the nearest band. The script writes `model/pump_table.csv`, `rtl/pump_table.svh` (`PUMP_TABLE_RESET[band][n − 8]`) and the three plants as `model/plant_tt.json`, `model/plant_ss.json` and `model/plant_ff.json`. To rebuild the table from plants you already have, run `python3 scripts/pump_table.py --plants DIR`.
