@@ -136,7 +136,7 @@ def charge_deck(cfg, code, seed_nodes):
     # Merge breakpoints closer than 10 fs. Without it the run stopped on a collapsed time
     # step at the first edge after 16.4 ns, whatever the edge pattern.
     body = f"""
-{cp_bench.OPTIONS} minbreak=1e-14
+{cp_bench.SHUNTED} minbreak=1e-14
 Vdd vdd 0 {{vdd}}
 {drivers}{pump_lines(code, vdd)}{seed_nodes}
 .ic v(xp.ru)={vdd} v(xp.fu)={vdd}
@@ -169,8 +169,9 @@ def seed(cfg, code):
     """Nodeset from the DC solutions of the pump and of the PFD alone, as the cp bench does."""
     vdd = cfg["vdd"]
     idle = f"Vu up 0 0\nVub upb 0 {vdd}\nVd dn 0 0\nVdb dnb 0 {vdd}\n"
+    # The solves need the shunts of the cp bench's static decks at ff -40 C.
     pump = cp_bench.operating_point(
-        cfg, "charge_op_pump", cp_bench.OPTIONS + "\nVdd vdd 0 {vdd}\n" + pump_lines(code, vdd) + idle
+        cfg, "charge_op_pump", cp_bench.SHUNTED + "\nVdd vdd 0 {vdd}\n" + pump_lines(code, vdd) + idle
         + cp_bench.PUMP_NODESET.format(v=0.33) + " v(vctrl)=0.33\n", "vctrl")
     for node in list(pump):
         if node in ("vdd", "up", "upb", "dn", "dnb") or node.startswith(("hi", "icp", "preset")):

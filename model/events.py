@@ -206,9 +206,14 @@ class EventLoop:
             return np.full_like(np.asarray(h, dtype=float), p.vset), None
         return filter_update(self.v2, self.v1, current, h, p.r, p.c1, p.c2)
 
+    def _steady(self, current):
+        return self.preset or (current == 0.0 and self.v2 == self.v1)
+
     def _phase_gain(self, current, h):
         if h <= 0:
             return 0.0
+        if self._steady(current):
+            return h * (self.frequency + self.noise_rate)
         v2, _ = self._states(current, h * NODES)
         f = self.plant.frequency(self.band, v2)
         return h * float(np.dot(WEIGHTS, f)) + self.noise_rate * h
@@ -231,6 +236,8 @@ class EventLoop:
 
     def _crossing(self, current, h_max, wanted):
         """Time within h_max at which the phase has grown by wanted cycles."""
+        if self._steady(current):
+            return min(h_max, wanted / (self.frequency + self.noise_rate))
         low, high = 0.0, h_max
         h = min(h_max, max(0.0, wanted / (self.plant.frequency(self.band, self.v2) + self.noise_rate)))
         for _ in range(60):
