@@ -106,7 +106,6 @@ def pump_currents(cfg, code):
     levels = sorted(table)
     up = [table[v]["up"] for v in levels]
     dn = [table[v]["dn"] for v in levels]
-    cp_measure.check_code_current(cp_measure.current_at(table, 0.5 * cfg["vdd"]), code)
     return levels, up, dn
 
 

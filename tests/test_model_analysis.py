@@ -169,3 +169,12 @@ def test_pulse_gain_and_offset_of_the_made_up_pump():
     assert plant.pulse_gain() == pytest.approx(1.0, rel=1e-6)
     assert plant.static_offset() == pytest.approx(0.1e-15 / 20e-6, rel=1e-6)
     assert math.isclose(plant.charge_correction(0.0, 8, 0.35), 0.1e-15 - 0.0, rel_tol=1e-6)
+
+
+def test_lock_estimate_on_a_falling_curve():
+    print("3.0 GHz on a curve falling 2.5 GHz/V from 3.25 GHz at 0.2 V")
+    from benches.model import estimate_lock
+    v = [0.15, 0.2, 0.33, 0.55]
+    f = [3.375e9, 3.25e9, 2.925e9, 2.375e9]
+    assert estimate_lock(v, f, 3.0e9) == pytest.approx(0.3, abs=1e-3)
+    assert estimate_lock(v[::-1], f[::-1], 3.0e9) == pytest.approx(0.3, abs=1e-3)
