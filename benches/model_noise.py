@@ -1,6 +1,7 @@
 # Phase noise and jitter estimate
 
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -9,8 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from model import analysis, noise, table             # noqa: E402
 from model import loop as linear                     # noqa: E402
-from model import noise                              # noqa: E402
 from model.events import NOISE_CHUNK, EventLoop      # noqa: E402
 from model.plant import Plant                        # noqa: E402
 from peafly import cp_measure, noise_runs, spice, vco_char   # noqa: E402
@@ -41,20 +42,14 @@ def report(text):
 
 
 def loop_point(plant):
-    """Band, lock voltage, Kvco and pump code at 4 GHz from a plant, as the controller would
-    choose them: the band nearest 4 GHz at vset and the code nearest 10 MHz of bandwidth."""
-    band = min(range(16), key=lambda b: (abs(plant.at_vset(b) - F_VCO), b))
-    vlock = plant.lock_voltage(band, RATIO)
-    kvco = abs(plant.kvco(band, vlock))
-
-    def miss(code):
-        trial = linear.Loop(plant.icp(code, vlock), kvco, RATIO, plant.r, plant.c1, plant.c2)
-        return abs(linear.bandwidth(trial) - BANDWIDTH)
-
-    code = min(range(1, 32), key=lambda c: (miss(c), c))
-    report(f"from the plant: band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
-           f"code {code}")
-    return band, vlock, kvco, code
+    """Band, pump code and linear loop at N = 16 from a plant, as the model has them: the
+    band that the controller's search keeps and the code of the pump table."""
+    band = analysis.chosen_bands(plant)[RATIO]
+    code = table.read()[band, RATIO]
+    loop, vlock = analysis.linear_loop(plant, band, RATIO, code)
+    report(f"from the plant: band {band}, vctrl {vlock:.4f} V, Kvco {loop.kvco / 1e9:.3f} GHz/V, "
+           f"code {code}, bandwidth {linear.bandwidth(loop) / 1e6:.2f} MHz")
+    return band, vlock, code, loop
 
 
 def measured_plant(cfg, band, vlock, curve, code, pump, on_time):
@@ -131,8 +126,9 @@ def measure_curve(cfg, band, vlock, f_lock):
     return curve, (below - above) / (2 * KVCO_STEP)
 
 
-def pump_loop(cfg, band, vlock, kvco, code, folder):
-    """Pump noise at the lock voltage and the linear loop at N = 16 with the measured pump."""
+def pump_loop(cfg, band, vlock, kvco, code, folder, loop=None):
+    """Pump noise at the lock voltage, and the linear loop at N = 16 with the measured pump
+    unless the plant's loop is given."""
     if code is None:
         icp = linear.icp_for_bandwidth(kvco, RATIO, BANDWIDTH, 17.5e3 * cfg["res_scale"],
                                        5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
@@ -140,9 +136,10 @@ def pump_loop(cfg, band, vlock, kvco, code, folder):
     pump = noise_runs.run_pump_noise(cfg, vlock, int(code), folder / "pump_noise")
     for name in ("up", "dn"):
         cp_measure.check_code_current(pump[name], int(code))
-    icp = 0.5 * (pump["up"] + pump["dn"])
-    loop = linear.Loop(float(icp), float(kvco), RATIO, 17.5e3 * cfg["res_scale"],
-                       5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
+    if loop is None:
+        icp = 0.5 * (pump["up"] + pump["dn"])
+        loop = linear.Loop(float(icp), float(kvco), RATIO, 17.5e3 * cfg["res_scale"],
+                           5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
     report(f"code {code}: UP {pump['up'] * 1e6:.2f} uA, DN {pump['dn'] * 1e6:.2f} uA, "
            f"bandwidth {linear.bandwidth(loop) / 1e6:.2f} MHz, "
            f"phase margin {linear.phase_margin(loop):.1f} deg")
@@ -153,16 +150,17 @@ def jitter_figures(cfg, plant=None):
     """Noise runs at this corner and the jitter estimate at the 2 GHz output, in ps. The
     jitter is an estimate from simulated sensitivities and device noise.
 
-    With a plant (model.plant.Plant of this corner) the band, lock voltage, Kvco and pump
-    code come from it, and the event-driven loop runs on it. Without one they are measured
-    here, and the event-driven loop runs on a plant of the band and code in use."""
+    With a plant (model.plant.Plant of this corner) the band, pump code and linear loop are
+    the model's, and the event-driven loop runs on it. Without one they are measured here,
+    and the event-driven loop runs on a plant of the band and code in use."""
     folder = Path(cfg["dir"])
     netlist = cfg["netlist"]
     if plant is not None:
-        band, vlock, kvco, code = loop_point(plant)
+        band, vlock, code, plant_loop = loop_point(plant)
+        kvco = plant_loop.kvco
     else:
         band, vlock = vco_char.find_vctrl(cfg, F_VCO, folder / "find", tolerance=FIND_TOLERANCE)
-        code = None
+        code, plant_loop = None, None
 
     # oscillator
     ring = ring_sources(cfg, band, vlock)
@@ -172,7 +170,7 @@ def jitter_figures(cfg, plant=None):
     report(f"Kvco {kvco / 1e9:.3f} GHz/V at {vlock:.4f} V")
 
     # pump, filter and loop
-    code, loop, pump = pump_loop(cfg, band, vlock, kvco, code, folder)
+    code, loop, pump = pump_loop(cfg, band, vlock, kvco, code, folder, plant_loop)
     filt = noise_runs.run_filter_noise(cfg, folder / "filter_noise")
 
     # PFD edges and the pump's on-time
@@ -287,7 +285,14 @@ def main():
     cfg = spice.corner()
     report(f"corner {cfg['name']}: jitter estimate from simulated sensitivities and device "
            f"noise, N = {RATIO}, FREQ = {FREQ_WORD}")
-    figures = jitter_figures(cfg)
+
+    # a saved plant of this corner may stand in for the search
+    plant = None
+    if os.environ.get("PEAFLY_NOISE_PLANT"):
+        plant = Plant.load(os.environ["PEAFLY_NOISE_PLANT"])
+        if plant.corner.get("name") != cfg["name"]:
+            raise MeasureError(f"plant of corner {plant.corner.get('name')} at corner {cfg['name']}")
+    figures = jitter_figures(cfg, plant)
     for name, value in figures.items():
         figure(name, value)
 

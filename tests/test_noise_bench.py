@@ -5,22 +5,21 @@ import pytest
 
 import plant_case
 from benches import model_noise
-from model import loop as linear
+from model import analysis, table
 from model.plant import Plant
 
 CFG = {"name": "tt", "vdd": 0.7, "temp": 25.0, "res_scale": 1.0, "cap_scale": 1.0}
 
 
-def test_plant_gives_the_band_nearest_4ghz_and_a_code_near_10mhz():
-    print("band and code from the made-up plant")
+def test_plant_gives_the_searched_band_and_the_table_code():
+    print("band, code and loop at N = 16 from the made-up plant")
     plant = Plant.from_dict(plant_case.plant_dict())
-    band, vlock, kvco, code = model_noise.loop_point(plant)
-    expected = plant_case.nearest([plant_case.band_at_vset(b) for b in range(16)], 4e9)
-    assert band == expected
+    band, vlock, code, loop = model_noise.loop_point(plant)
+    assert band == analysis.chosen_bands(plant)[16]
+    assert code == table.read()[band, 16]
     assert vlock == pytest.approx(plant_case.lock_voltage(band, 16), abs=1e-6)
-    assert kvco == pytest.approx(abs(plant_case.KVCO), rel=1e-3)
-    loop = linear.Loop(plant.icp(code, vlock), kvco, 16, plant.r, plant.c1, plant.c2)
-    assert abs(linear.bandwidth(loop) - 10e6) < 1.5e6
+    assert loop.kvco == pytest.approx(abs(plant_case.KVCO), rel=1e-3)
+    assert loop.n == 16
 
 
 def test_measured_plant_runs_at_its_own_lock_point():
