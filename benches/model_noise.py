@@ -1,7 +1,6 @@
 # Phase noise and jitter estimate
 
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -285,14 +284,7 @@ def main():
     cfg = spice.corner()
     report(f"corner {cfg['name']}: jitter estimate from simulated sensitivities and device "
            f"noise, N = {RATIO}, FREQ = {FREQ_WORD}")
-
-    # a saved plant of this corner may stand in for the search
-    plant = None
-    if os.environ.get("PEAFLY_NOISE_PLANT"):
-        plant = Plant.load(os.environ["PEAFLY_NOISE_PLANT"])
-        if plant.corner.get("name") != cfg["name"]:
-            raise MeasureError(f"plant of corner {plant.corner.get('name')} at corner {cfg['name']}")
-    figures = jitter_figures(cfg, plant)
+    figures = jitter_figures(cfg)
     for name, value in figures.items():
         figure(name, value)
 

@@ -9,7 +9,7 @@ PEAFLY_JOBS=1 signoff sim signoff/peafly.toml noise --corner ss
 python3 scripts/plot_phase_noise.py build/signoff/peafly.sim.noise/spec/noise/ss/phase_noise.json doc/plots/phase_noise_ss.png
 ```
 
-The bench is `benches/model_noise.py`. Its function `jitter_figures(cfg, plant)` can also be called from the model bench with the corner's plant, and then takes the band the search keeps, the pump table's code and the linear loop from the model instead of measuring them. Setting `PEAFLY_NOISE_PLANT` to a saved plant of the same corner does the same from the command line.
+The bench is `benches/model_noise.py`. Its function `jitter_figures(cfg, plant)` can also be called from the model bench with the corner's plant, and then takes the band the search keeps, the pump table's code and the linear loop from the model instead of measuring them.
 
 ## Oscillator
 
@@ -73,7 +73,7 @@ Each figure below is from one run of the noise bench at that corner (`PEAFLY_JOB
 | Free-running L(1 MHz) at 4 GHz (dBc/Hz) | −85.4 | −82.8 | −88.9 |
 | CPU time of the bench (s) | 132 | 153 | 159 |
 
-With a plant the search and the tuning points are not run. The model's plant of ss (`PEAFLY_NOISE_PLANT=model/plant_ss.json` on the same command) gives 3.04 ps in 108 CPU-s, with the model's band 15, pump code 5 and a bandwidth of 10.6 MHz. Its event-driven loop agrees with the integrated loop sources within 0.4 %.
+With a plant the search and the tuning points are not run. A run of `jitter_figures` at ss outside sign-off, on the model's committed plant of ss (`model/plant_ss.json`), gave 3.04 ps in 108 CPU-s, with the model's band 15, pump code 5 and a bandwidth of 10.6 MHz, and its event-driven loop agreed with the integrated loop sources within 0.4 %.
 
 ![Closed-loop phase noise by source at ss](plots/phase_noise_ss.png)
 
