@@ -11,6 +11,18 @@ python3 scripts/plot_phase_noise.py build/signoff/peafly.sim.noise/spec/noise/ss
 
 The bench is `benches/model_noise.py`. Its function `jitter_figures(cfg, plant)` can also be called from the model bench with the corner's plant, and then takes the band the search keeps, the pump table's code and the linear loop from the model instead of measuring them.
 
+The bench prints these figures, all in ps unless named otherwise.
+
+| Figure | Meaning |
+|---|---|
+| jitter_ps | Total, root sum of squares of the sources below |
+| jitter_vco_ps, jitter_pump_ps, jitter_pfd_ps, jitter_div_ps, jitter_r1_ps, jitter_adder_ps | Each source through the loop |
+| jitter_ref_ps | The assumed reference noise through the loop |
+| ref_noise_assumed_dbc_hz | That assumption, a flat floor at 250 MHz |
+| jitter_time_domain_ps, jitter_loop_sources_ps, time_domain_agreement_pct | The event-driven check and the integrated figure it is compared with |
+| vco_free_running_dbc_hz_1mhz | Free-running L(1 MHz) of the oscillator at 4 GHz |
+| noise_bandwidth_mhz, noise_kvco_ghz_per_v, noise_icp_ua, pump_on_ps | The loop that shapes the noise |
+
 ## Oscillator
 
 The band and control voltage at which the ring runs at 4 GHz are found by a short search of transistor runs. One transient of the ring with its next-stage loads then receives 20 triangular current kicks of 0.2 fC (4 ps wide) into ring0, one every 2.05 cycles, so the kicks walk once through the cycle. The ph0 rising edges are fitted with a common period and one step for each kick, leaving out the edges in the cycle after each kick while the amplitude recovers. Leaving out 1.5, 2 or 3 cycles instead moved no delay by more than 0.4 fs at ss. The step is the delay that the kick leaves, and dividing the phase change by the charge gives the sensitivity dφ/dq of the node at that point of the cycle, which is Γ/q_max in the notation of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". At every corner the fit residual is 0.3 fs or less, against delays of up to 566 fs at ss. In a run outside the bench at ss, 24 kicks at 2 ps steps gave the same delays as 32 kicks at 1 ps steps within 10 fs, and the same mean within 1 %.
@@ -83,7 +95,7 @@ The plot is made by `scripts/plot_phase_noise.py` from the ss run above.
 
 The total is within the 3.8 ps of the jitter budget at every corner, and the oscillator, the adder with its buffer, and the pump with the PFD and R1 (2.12 ps at ss) are within theirs. The divider is not. At ss each fb edge carries 3.5 ps rms, 1.7 to 2.3 ps of it on each of the three nets of the clock select (t1, u1 and tout), which are driven through 2-fin transmission gates and switch at only 7 to 9 V/ns. Through the loop that is 1.37 ps against 0.5 ps. An inverter after each select level, or a retiming flop clocked straight from a buffered dv phase, would cut it (see the note on divider edge jitter).
 
-R1 is the largest loop source at every corner because Kvco near 4 GHz is about 5 GHz/V. At a fixed bandwidth its jitter falls in proportion to Kvco, so the oscillator's planned gain of at most 2.5 GHz/V would about halve it. In the oscillator the white noise of the ring nodes sets most of the figure (1.66 ps at ss). Flicker of the ring devices, taken up through Γ_dc device by device, is 0.18 ps at ss (0.16 at tt and 0.14 at ff) and adds little in quadrature. The header and keeper add 0.62 ps at ss. In the adder at ss the merged phase node (ga0) carries nearly all of each edge's 1.2 ps.
+R1 is the largest loop source at every corner because Kvco near 4 GHz is about 5 GHz/V. At a fixed bandwidth its jitter falls in proportion to Kvco, so the oscillator's planned gain of at most 2.5 GHz/V would about halve it. In the oscillator the white noise of the ring nodes sets most of the figure (1.66 ps at ss). Flicker of the ring devices, taken up through Γ_dc device by device, is 0.18 ps at ss (0.16 at tt and 0.14 at ff) and adds little in quadrature. The header and keeper add 0.62 ps at ss. In the adder at ss the merged phase node (ga0) carries 1.2 ps of each edge's 1.3 ps.
 
 ## What the estimate leaves out
 
