@@ -222,7 +222,7 @@ def isf_body(cfg, band, vctrl, kicks, stop, inject="ring0"):
         f"Ikick 0 {inject} {kick_pwl(kicks)}",
         "",
         "* next-stage loads",
-        *vco_char.load_lines(),
+        *ring_loads(),
         "",
         f".tran 0.25p {stop:.6g} 0 {ISF_MAX_STEP:.3g}",
         ".control",
@@ -279,7 +279,7 @@ def ring_noise_body(cfg, band, points, parts):
         f"Vctl vctrl 0 dc {first['vctrl']:.6g} ac 1",
         "",
         f"Xvco vdd 0 vctrl b0 b1 b2 b3 {outputs} {' '.join(RING_NODES)} vring vhead vco_probe",
-        *vco_char.load_lines(),
+        *ring_loads(),
         "",
         "* held nodes",
         *[f"Vr{k} {node} 0 dc {first[node]:.6g}" for k, node in enumerate(RING_NODES)],
@@ -569,6 +569,27 @@ def edge_noise(current, white, flicker, slope, vdd):
     return variance, np.asarray(flicker) * (window / current) ** 2
 
 
+def junctions(fins):
+    """Junction geometry of a bench device, from the aj and pj functions of the ip files."""
+    return f"asej={{aj({fins})}} adej={{aj({fins})}} psej={{pj({fins})}} pdej={{pj({fins})}}"
+
+
+def inverter_load(name, net, fins=2):
+    """An inverter's input on net as its next stage, with its output's wire load."""
+    return [f"Nl{name}p l_{name} {net} vdd vdd pmos_lvt l=20n nfin={fins} {junctions(fins)}",
+            f"Nl{name}n l_{name} {net} 0 0 nmos_lvt l=20n nfin={fins} {junctions(fins)}",
+            f"Cw{name} {net} 0 {{wire_cap}}",
+            f"Cwl{name} l_{name} 0 {{wire_cap}}"]
+
+
+def ring_loads():
+    """Next-stage inputs on every phase and divider output of the ring."""
+    lines = []
+    for name in [f"ph{k}" for k in range(8)] + [f"dv{k}" for k in range(8)]:
+        lines += inverter_load(name, name)
+    return lines
+
+
 def phase_driver_lines(freq, vdd, names):
     """Eight phases at freq with real edges: sines through a source resistance, squared by
     an inverter and driven by a buffer like the ring's own."""
@@ -577,10 +598,10 @@ def phase_driver_lines(freq, vdd, names):
         lines += [
             f"Vph{k} sine{k} 0 sin({vdd / 2} {vdd / 2} {freq:.6g} 0 0 {-45 * k})",
             f"Rph{k} sine{k} square{k} {SOURCE_OHMS}",
-            f"Nsp{k} drive{k} square{k} vdd vdd pmos_lvt l=20n nfin=2",
-            f"Nsn{k} drive{k} square{k} 0 0 nmos_lvt l=20n nfin=2",
-            f"Nbp{k} {name} drive{k} vdd vdd pmos_lvt l=20n nfin=2",
-            f"Nbn{k} {name} drive{k} 0 0 nmos_lvt l=20n nfin=2",
+            f"Nsp{k} drive{k} square{k} vdd vdd pmos_lvt l=20n nfin=2 {junctions(2)}",
+            f"Nsn{k} drive{k} square{k} 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}",
+            f"Nbp{k} {name} drive{k} vdd vdd pmos_lvt l=20n nfin=2 {junctions(2)}",
+            f"Nbn{k} {name} drive{k} 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}",
             f"Csq{k} square{k} 0 {{wire_cap}}",
             f"Cdr{k} drive{k} 0 {{wire_cap}}",
             f"Cph{k} {name} 0 {{wire_cap}}",
@@ -753,12 +774,8 @@ def run_divider(cfg, netlist, freq, folder):
         "Xdiv " + " ".join(connections) + " div",
         "",
         "* next stages: PFD input and the controller's clock buffer",
-        div_bench.FB_LOAD,
-        div_bench.CTL_LOAD,
-        "Cfb fb 0 {wire_cap}",
-        "Cfbl fb_load 0 {wire_cap}",
-        "Cck ctlclk 0 {wire_cap}",
-        "Cckl ck_load 0 {wire_cap}",
+        *inverter_load("fb", "fb"),
+        *inverter_load("ck", "ctlclk"),
         f".tran 0.5p {stop:.6e} 0 {DIVIDER_STEP:.3g}",
         ".control",
         "set wr_singlescale",
@@ -810,10 +827,7 @@ def run_adder(cfg, netlist, freq, folder):
         "",
         "* clock tree root and the register block's ack input",
         f"Cout out 0 {OUT_LOAD:.6g}",
-        "Nlap ack_in ack vdd vdd pmos_lvt l=20n nfin=1",
-        "Nlan ack_in ack 0 0 nmos_lvt l=20n nfin=1",
-        "Cwack ack 0 {wire_cap}",
-        "Cwai ack_in 0 {wire_cap}",
+        *inverter_load("ack", "ack", fins=1),
         "Cwclk clk 0 {wire_cap}",
         f".tran 1p {ADDER_STOP:.6g} 0 {ADDER_STEP:.3g}",
         ".control",

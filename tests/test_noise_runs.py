@@ -189,3 +189,18 @@ def test_kicks_too_close_for_a_clean_edge_fail():
     kicks = np.array([2e-9, 2e-9 + PERIOD / 2])
     with pytest.raises(MeasureError):
         noise_runs.phase_shifts(edge_train(kicks, [1e-13, 1e-13]), kicks, PERIOD)
+
+
+def test_bench_devices_carry_junction_geometry():
+    print("device lines of the ring loads, phase drivers and ISF deck")
+    cfg = {"vdd": 0.7}
+    lines = noise_runs.ring_loads() + noise_runs.phase_driver_lines(4e9, 0.7, ["dv0", "dv1"])
+    lines += noise_runs.isf_body(cfg, 13, 0.38, [2e-9], 3e-9).splitlines()
+    devices = [line for line in lines if line.startswith("N")]
+    assert len(devices) >= 36
+    for line in devices:
+        nfin = line.split("nfin=")[1].split()[0]
+        for key in ("asej", "adej"):
+            assert f"{key}={{aj({nfin})}}" in line
+        for key in ("psej", "pdej"):
+            assert f"{key}={{pj({nfin})}}" in line
