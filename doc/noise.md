@@ -25,7 +25,7 @@ The bench prints these figures, all in ps unless named otherwise.
 
 ## Oscillator
 
-The band and control voltage at which the ring runs at 4 GHz are found by a short search of transistor runs. One transient of the ring with its next-stage loads then receives 20 triangular current kicks of 0.2 fC (4 ps wide) into ring0, one every 2.05 cycles, so the kicks walk once through the cycle. The ph0 rising edges are fitted with a common period and one step for each kick, leaving out the edges in the cycle after each kick while the amplitude recovers. Leaving out 1.5, 2 or 3 cycles instead moved no delay by more than 0.4 fs at ss. The step is the delay that the kick leaves, and dividing the phase change by the charge gives the sensitivity dφ/dq of the node at that point of the cycle, which is Γ/q_max in the notation of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". At every corner the fit residual is 0.3 fs or less, against delays of up to 566 fs at ss. In a run outside the bench at ss, 24 kicks at 2 ps steps gave the same delays as 32 kicks at 1 ps steps within 10 fs, and the same mean within 1 %.
+The band and control voltage at which the ring runs at 4 GHz are found by a short search of transistor runs. One transient of the ring with its next-stage loads then receives 20 triangular current kicks of 0.2 fC (4 ps wide) into ring0, one every 2.05 cycles, so the kicks walk once through the cycle. The ph0 rising edges are fitted with a common period and one step for each kick, leaving out the edges in the cycle after each kick while the amplitude recovers. Leaving out 1.5, 2 or 3 cycles instead moved no delay by more than 0.4 fs at ss. The step is the delay that the kick leaves, and dividing the phase change by the charge gives the sensitivity dφ/dq of the node at that point of the cycle, which is Γ/q_max in the notation of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". At every corner the fit residual is 1 fs or less, against delays of up to 559 fs at ss. In a run outside the bench at ss, 24 kicks at 2 ps steps gave the same delays as 32 kicks at 1 ps steps within 10 fs, and the same mean within 1 %.
 
 The noise sources come from the same transient. Over one clean cycle before the first kick, every ring node and the ring supply are sampled at 16 even instants. At each instant a copy of the VCO netlist with those nets brought out as ports is held at the sampled voltages by sources, and .noise gives the current noise into ring0's source, flicker included. The header and keeper drains are moved onto a net of their own in that copy, so their current noise is read alone and referred to vctrl through the header's transconductance.
 
@@ -60,19 +60,19 @@ Each figure below is from one run of the noise bench at that corner (`PEAFLY_JOB
 
 | Jitter (ps) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| Total (specification: at most 5 at ss) | 2.23 | 3.12 | 1.75 | 3.8 |
-| Oscillator | 1.23 | 1.78 | 0.84 | 2.5 |
-| of which ring nodes | 1.15 | 1.67 | 0.80 | |
+| Total (specification: at most 5 at ss) | 2.23 | 3.16 | 1.75 | 3.8 |
+| Oscillator | 1.22 | 1.81 | 0.83 | 2.5 |
+| of which ring nodes | 1.15 | 1.70 | 0.79 | |
 | of which header and keeper | 0.42 | 0.62 | 0.25 | |
 | Pump | 0.73 | 0.99 | 0.60 | 2.5 with the PFD |
 | PFD | 0.36 | 0.51 | 0.29 | |
 | R1 | 1.46 | 1.81 | 1.29 | |
-| Divider | 0.80 | 1.37 | 0.48 | 0.5 |
-| Adder and buffer | 0.10 | 0.43 | 0.07 | 1 |
+| Divider | 0.81 | 1.42 | 0.48 | 0.5 |
+| Adder and buffer | 0.10 | 0.44 | 0.07 | 1 |
 | Reference, assumed at −150 dBc/Hz | 0.13 | 0.13 | 0.13 | |
-| Loop sources, integrated | 1.68 | 2.51 | 1.18 | |
-| Loop sources, event-driven loop | 1.59 | 2.39 | 1.12 | |
-| Difference (%) | −5.3 | −5.0 | −4.9 | ±20 |
+| Loop sources, integrated | 1.68 | 2.55 | 1.18 | |
+| Loop sources, event-driven loop | 1.60 | 2.43 | 1.12 | |
+| Difference (%) | −5.2 | −4.9 | −4.8 | ±20 |
 
 | Operating point | tt | ss | ff |
 |---|---|---|---|
@@ -81,9 +81,9 @@ Each figure below is from one run of the noise bench at that corner (`PEAFLY_JOB
 | Pump code, Icp (µA) | 5, 11.03 | 4, 9.44 | 5, 11.36 |
 | Bandwidth (MHz), phase margin (°) | 9.42, 62.6 | 9.30, 62.0 | 8.47, 59.8 |
 | Pump on-time a reference cycle (ps) | 57.0 | 78.6 | 43.1 |
-| Γ_dc / Γ_rms of ring0 | 0.31 | 0.42 | 0.13 |
-| Free-running L(1 MHz) at 4 GHz (dBc/Hz) | −85.4 | −82.8 | −88.9 |
-| CPU time of the bench (s) | 132 | 153 | 159 |
+| Γ_dc / Γ_rms of ring0 | 0.31 | 0.43 | 0.09 |
+| Free-running L(1 MHz) at 4 GHz (dBc/Hz) | −85.4 | −82.7 | −88.9 |
+| CPU time of the bench (s) | 155 | 127 | 172 |
 
 With a plant the search and the tuning points are not run. A run of `jitter_figures` at ss outside sign-off, on the model's committed plant of ss (`model/plant_ss.json`), gave 3.04 ps in 108 CPU-s, with the model's band 15, pump code 5 and a bandwidth of 10.6 MHz, and its event-driven loop agreed with the integrated loop sources within 0.4 %.
 
@@ -93,9 +93,9 @@ The plot is made by `scripts/plot_phase_noise.py` from the ss run above.
 
 ## Against the budget
 
-The total is within the 3.8 ps of the jitter budget at every corner, and the oscillator, the adder with its buffer, and the pump with the PFD and R1 (2.12 ps at ss) are within theirs. The divider is not. At ss each fb edge carries 3.5 ps rms, 1.7 to 2.3 ps of it on each of the three nets of the clock select (t1, u1 and tout), which are driven through 2-fin transmission gates and switch at only 7 to 9 V/ns. Through the loop that is 1.37 ps against 0.5 ps. An inverter after each select level, or a retiming flop clocked straight from a buffered dv phase, would cut it (see the note on divider edge jitter).
+The total is within the 3.8 ps of the jitter budget at every corner, and the oscillator, the adder with its buffer, and the pump with the PFD and R1 (2.12 ps at ss) are within theirs. The divider is not. At ss each fb edge carries 3.6 ps rms, 1.8 to 2.3 ps of it on each of the three nets of the clock select (t1, u1 and tout), which are driven through 2-fin transmission gates and switch at only 7 to 9 V/ns. Through the loop that is 1.42 ps against 0.5 ps. An inverter after each select level, or a retiming flop clocked straight from a buffered dv phase, would cut it (see the note on divider edge jitter).
 
-R1 is the largest loop source at every corner because Kvco near 4 GHz is about 5 GHz/V. At a fixed bandwidth its jitter falls in proportion to Kvco, so the oscillator's planned gain of at most 2.5 GHz/V would about halve it. In the oscillator the white noise of the ring nodes sets most of the figure (1.66 ps at ss). Flicker of the ring devices, taken up through Γ_dc device by device, is 0.18 ps at ss (0.16 at tt and 0.14 at ff) and adds little in quadrature. The header and keeper add 0.62 ps at ss. In the adder at ss the merged phase node (ga0) carries 1.2 ps of each edge's 1.3 ps.
+R1 is the largest loop source at every corner because Kvco near 4 GHz is about 5 GHz/V. At a fixed bandwidth its jitter falls in proportion to Kvco, so the oscillator's planned gain of at most 2.5 GHz/V would about halve it. In the oscillator the white noise of the ring nodes sets most of the figure (1.69 ps at ss). Flicker of the ring devices, taken up through Γ_dc device by device, is 0.19 ps at ss (0.15 at tt and 0.13 at ff) and adds little in quadrature. The header and keeper add 0.62 ps at ss. In the adder at ss the merged phase node (ga0) carries 1.26 ps of each edge's 1.40 ps.
 
 ## What the estimate leaves out
 
