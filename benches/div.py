@@ -8,13 +8,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from peafly import div_measure, spice                  # noqa: E402
+from peafly import div_measure, spice, vco_char        # noqa: E402
 from peafly.measure import MeasureError, crossings     # noqa: E402
 from peafly.spice import figure, progress  # noqa: E402
 
 RATIOS = list(range(8, 17))
 GROUPS = [[8, 11, 14], [9, 12, 15], [10, 13, 16]]
-FALLBACK_GHZ = {"tt": 4.4, "ss": 4.6, "ff": 5.0}
 PERIODS = 3
 COUNT_STEP = 4e-12
 STEPS_PER_CYCLE = 30
@@ -29,8 +28,11 @@ RESTART_STEP = 3e-12
 EDGE = 12e-12
 SOURCE_OHMS = 200
 RAMP = 100e-12
-FB_LOAD = "Nfbp fb_load fb vdd vdd pmos_lvt l=20n nfin=2\nNfbn fb_load fb 0 0 nmos_lvt l=20n nfin=2"
-CTL_LOAD = "Nckp ck_load ctlclk vdd vdd pmos_lvt l=20n nfin=2\nNckn ck_load ctlclk 0 0 nmos_lvt l=20n nfin=2"
+JUNCTION = "asej={{aj({0})}} adej={{aj({0})}} psej={{pj({0})}} pdej={{pj({0})}}"
+FB_LOAD = (f"Nfbp fb_load fb vdd vdd pmos_lvt l=20n nfin=2 {JUNCTION.format(2)}\n"
+           f"Nfbn fb_load fb 0 0 nmos_lvt l=20n nfin=2 {JUNCTION.format(2)}")
+CTL_LOAD = (f"Nckp ck_load ctlclk vdd vdd pmos_lvt l=20n nfin=2 {JUNCTION.format(2)}\n"
+            f"Nckn ck_load ctlclk 0 0 nmos_lvt l=20n nfin=2 {JUNCTION.format(2)}")
 SIGNALS = [f"dv{k}" for k in range(8)] + ["ref", "fb", "ctlclk", "s0", "s1", "s2", "s3"]
 PROBES = [f"v(dv{k})" for k in range(8)] + ["v(ref)", "v(fb)", "v(ctlclk)"] + \
     [f"v(xdiv.s{k})" for k in range(4)]
@@ -47,13 +49,8 @@ EARLIEST_RELEASE = 0.75e-9
 
 def vco_frequency(cfg):
     """Highest VCO frequency of the corner: band 15 at vctrl = 0 on the transistor VCO."""
-    if (ROOT / "ip" / "vco.spice").exists() and (ROOT / "peafly" / "vco_char.py").exists():
-        from peafly import vco_char
-        freq = vco_char.measure(cfg, 15, [0.0], Path(cfg["dir"]) / "vco")[0]
-        progress(f"transistor VCO at band 15, vctrl 0: {freq / 1e9:.3f} GHz")
-        return freq
-    freq = FALLBACK_GHZ[cfg["name"]] * 1e9
-    progress(f"no transistor VCO in ip/, so the divider runs at {freq / 1e9:.1f} GHz")
+    freq = vco_char.measure(cfg, 15, [0.0], Path(cfg["dir"]) / "vco")[0]
+    progress(f"transistor VCO at band 15, vctrl 0: {freq / 1e9:.3f} GHz")
     return freq
 
 
@@ -134,10 +131,10 @@ def deck(cfg, freq, releases, periods, step):
         lines += [
             f"Vph{k} sine{k} 0 sin({vdd / 2} {vdd / 2} {freq:.6g} 0 0 {-45 * k})",
             f"Rph{k} sine{k} square{k} {SOURCE_OHMS}",
-            f"Nsp{k} drive{k} square{k} vdd vdd pmos_lvt l=20n nfin=2",
-            f"Nsn{k} drive{k} square{k} 0 0 nmos_lvt l=20n nfin=2",
-            f"Nbp{k} dv{k} drive{k} vdd vdd pmos_lvt l=20n nfin=1",
-            f"Nbn{k} dv{k} drive{k} 0 0 nmos_lvt l=20n nfin=1",
+            f"Nsp{k} drive{k} square{k} vdd vdd pmos_lvt l=20n nfin=2 {JUNCTION.format(2)}",
+            f"Nsn{k} drive{k} square{k} 0 0 nmos_lvt l=20n nfin=2 {JUNCTION.format(2)}",
+            f"Nbp{k} dv{k} drive{k} vdd vdd pmos_lvt l=20n nfin=2 {JUNCTION.format(2)}",
+            f"Nbn{k} dv{k} drive{k} 0 0 nmos_lvt l=20n nfin=2 {JUNCTION.format(2)}",
             f"Csq{k} square{k} 0 {{wire_cap}}",
             f"Cdr{k} drive{k} 0 {{wire_cap}}",
             f"Cdv{k} dv{k} 0 {{wire_cap}}",

@@ -11,24 +11,34 @@ import numpy as np
 
 from peafly import spice, vco_char
 
-KVCO_STEP = 0.04
+KVCO_TARGET = 4e9
+COARSE_POINTS = 5
+FINE_OFFSETS = (-0.025, 0.0, 0.025)
+USED_RANGE = (2e9, 4e9)
 
 
-def control_points(cfg, count):
-    """Window ends, vset and the point above vset for the gain, with an even sweep on request."""
+def control_points(cfg, vset, count):
+    """Window ends and vset, with an even sweep on request."""
     low, high = vco_char.window(cfg)
-    vset = vco_char.vset_voltage(cfg)
-    points = {round(low, 6), round(high, 6), round(vset, 6), round(vset + KVCO_STEP, 6)}
+    points = {round(low, 6), round(high, 6), round(vset, 6)}
     if count:
         points |= {round(v, 6) for v in np.linspace(low, high, count)}
     return sorted(points)
 
 
+def fine_points(cfg, centre):
+    """Control voltages beside the 4 GHz point, inside the window."""
+    low, high = vco_char.window(cfg)
+    return sorted({round(min(max(centre + d, low), high), 6) for d in FINE_OFFSETS})
+
+
 def main():
     cfg = spice.corner()
     count = int(os.environ.get("PEAFLY_VCO_POINTS", "0"))
-    vctrls = control_points(cfg, count)
-    vset = vco_char.vset_voltage(cfg)
+
+    # take vset from the pump's own preset
+    vset = vco_char.vset_voltage(cfg, "preset")
+    vctrls = control_points(cfg, vset, count)
     spice.progress(f"corner {cfg['name']}: 16 bands at vctrl " + ", ".join(f"{v:.3f}" for v in vctrls))
 
     # sweep every band from its own start-up
@@ -50,24 +60,41 @@ def main():
     # range and overlap
     spans = [vco_char.span(vctrls, f) for f in curves]
     overlap, pair = vco_char.overlap_pct(spans)
+    used_least, used_most = vco_char.overlap_in_range(spans, *USED_RANGE)
     spice.progress(f"least overlap between bands {pair} and {pair + 1}")
     spice.figure("fmin_ghz", min(s[0] for s in spans) / 1e9)
     spice.figure("fmax_ghz", max(s[1] for s in spans) / 1e9)
     spice.figure("overlap_pct", overlap)
+    spice.figure("overlap_band", pair, "{:d}")
+    spice.figure("overlap_2to4_min_pct", used_least)
+    spice.figure("overlap_2to4_max_pct", used_most)
 
-    # position of vset in each span, and the gain there
+    # position of vset in each span
     at_vset = [f[vctrls.index(round(vset, 6))] for f in curves]
-    gains = [vco_char.kvco(vctrls, f, round(vset, 6), KVCO_STEP) for f in curves]
-    mids = [vco_char.mid_voltage(vctrls, f) for f in curves]
+    positions = [vco_char.span_position(f, low, high) for f, (low, high) in zip(at_vset, spans)]
     spice.figure("vset_v", vset)
-    spice.figure("vmid_mean_v", float(np.mean(mids)))
-    spice.figure("vmid_spread_mv", 1e3 * (max(mids) - min(mids)))
-    spice.figure("kvco_mid_ghz_per_v", max(abs(g) for g in gains) / 1e9)
-    near_4ghz = int(np.argmin([abs(f - 4e9) for f in at_vset]))
-    spice.figure("kvco_4ghz_ghz_per_v", abs(gains[near_4ghz]) / 1e9)
-    for band, (f, (low, high), mid) in enumerate(zip(at_vset, spans, mids)):
-        spice.figure(f"band{band}_vset_pos_pct", vco_char.span_position(f, low, high))
-        spice.figure(f"band{band}_vmid_v", mid)
+    spice.figure("vset_pos_min_pct", min(positions))
+    spice.figure("vset_pos_max_pct", max(positions))
+    for band, position in enumerate(positions):
+        spice.figure(f"band{band}_vset_pos_pct", position)
+
+    # gain and power where the ring runs at 4 GHz, in the band nearest it at vset
+    band = vco_char.band_for_frequency(at_vset, KVCO_TARGET)
+    low, high = vco_char.window(cfg)
+    coarse = [round(v, 6) for v in np.linspace(low, high, COARSE_POINTS)]
+    spice.progress(f"band {band} is nearest 4 GHz at vset; coarse run at "
+                   + ", ".join(f"{v:.3f}" for v in coarse))
+    freqs = vco_char.measure(cfg, band, coarse, "gain_coarse")
+    estimate = vco_char.crossing_voltage(coarse, freqs, KVCO_TARGET)
+    points = fine_points(cfg, estimate)
+    spice.progress(f"4 GHz near {estimate:.4f} V; fine run at " + ", ".join(f"{v:.3f}" for v in points))
+    freqs, powers = vco_char.run_steps(cfg, [band] * len(points), points, "gain_fine", power=True)
+    spice.progress("fine run: " + " ".join(f"{f / 1e9:.4f}" for f in freqs) + " GHz")
+    gain, where = vco_char.kvco_at_frequency(points, freqs, KVCO_TARGET)
+    spice.figure("kvco_4g_ghz_per_v", abs(gain) / 1e9)
+    spice.figure("kvco_4g_band", band, "{:d}")
+    spice.figure("kvco_4g_vctrl_v", where)
+    spice.figure("power_4g_mw", float(np.interp(where, points, powers)) * 1e3)
 
 
 if __name__ == "__main__":

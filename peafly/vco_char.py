@@ -8,21 +8,22 @@ from peafly import spice
 from peafly.measure import MeasureError, crossings
 
 WINDOW_MARGIN = 0.15
-START_TIME = 1.2e-9
-HOLD_TIME = 1.4e-9
-SETTLE_TIME = 0.2e-9
-MAX_STEP = 2e-12
+START_TIME = 1.5e-9
+HOLD_TIME = 1.1e-9
+SETTLE_TIME = 0.15e-9
+MAX_STEP = 2.5e-12
 RAMP_TIME = 100e-12
 EDGE_TIME = 20e-12
 SOURCE_OHMS = 200
 COARSE_BANDS = (3, 7, 11, 15)
 
-# vset sits a PMOS drop below vdd, like a diode-connected copy of the header. The drop is
-# fitted to the bands' mean v_mid in the schematic at tt, ss, ff, ss at -40 C and ff at 125 C
-# (within 5 mV at each), and falls with temperature like a threshold voltage.
-DROP_NOMINAL = 0.369
-DROP_PER_VOLT = 0.27
-DROP_PER_KELVIN = -0.336e-3
+# Preset run: the pump charges the filter from zero, so it runs until vctrl has settled.
+PRESET_STOP = 1000e-9
+PRESET_STEP = 400e-12
+PRESET_WINDOW = 2e-9
+PRESET_DRIFT_SPAN = 40e-9
+PRESET_DRIFT_LIMIT = 1e-3
+HEADER_LOAD = "pmos_lvt l=40n nfin=160"
 
 
 def window(cfg):
@@ -30,11 +31,89 @@ def window(cfg):
     return WINDOW_MARGIN, cfg["vdd"] - WINDOW_MARGIN
 
 
-def vset_voltage(cfg):
-    """Control voltage that the pump presets, where every band lies near mid-span."""
-    drop = (DROP_NOMINAL + DROP_PER_VOLT * (cfg["vdd"] - 0.7)
-            + DROP_PER_KELVIN * (cfg["temp"] - 25))
-    return round(cfg["vdd"] - drop, 4)
+def preset_body(cfg):
+    """Bias and pump with preset on and the pump off, into the filter and the header's gate."""
+    vdd = cfg["vdd"]
+    rise = pwl([(0.0, 0.0), (RAMP_TIME, vdd)])
+    lines = [
+        ".option method=trap itl1=500",
+        "",
+        "* supply ramp, no initial conditions",
+        f"Vdd vdd 0 {rise}",
+        "",
+        "* logic inputs from drivers that rise with the supply",
+        f"Vhigh high_source 0 {rise}",
+        "Vlow low_source 0 0",
+    ]
+    for name in ("bias_en", "upb", "dnb", "preset", "icp0", "icp1", "icp2", "icp3", "icp4"):
+        lines.append(f"R{name} high_source {name} {SOURCE_OHMS}")
+    for name in ("up", "dn", "pump_en"):
+        lines.append(f"R{name} low_source {name} {SOURCE_OHMS}")
+    lines += [
+        "",
+        "Xbias vdd 0 bias_en vbn vbp bias",
+        "Xcp vdd 0 up upb dn dnb pump_en icp0 icp1 icp2 icp3 icp4 preset vbn vbp vctrl cp",
+        "Xlpf vctrl 0 lpf",
+        "",
+        "* the VCO header's gate",
+        f"Nheader_load vdd vctrl vdd vdd {HEADER_LOAD} asej={{aj(160)}} adej={{aj(160)}} "
+        "psej={pj(160)} pdej={pj(160)}",
+        "Cvctrl vctrl 0 {wire_cap}",
+        "",
+        f".tran 1p {PRESET_STOP:.6g} 0 {PRESET_STEP:.3g}",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        spice.end_marker(),
+        "wrdata vctrl.txt v(vctrl)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def settled_level(time, value, window=PRESET_WINDOW, drift_span=PRESET_DRIFT_SPAN,
+                  drift_limit=PRESET_DRIFT_LIMIT):
+    """Mean of the last window of a waveform that must have settled.
+
+    Fails when the mean over the last window differs by more than drift_limit from the
+    mean over the window that ends drift_span earlier, or when the run is too short.
+    """
+    t = np.asarray(time, dtype=float)
+    v = np.asarray(value, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value arrays differ in shape or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds NaN or infinity")
+    end = t[-1]
+    if end - t[0] < drift_span + window:
+        raise MeasureError(f"run of {end - t[0]:.3g} s is shorter than the settling check")
+
+    def mean(stop):
+        inside = (t >= stop - window) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"fewer than two samples before {stop:.4g} s")
+        return float(np.mean(v[inside]))
+
+    last, earlier = mean(end), mean(end - drift_span)
+    if abs(last - earlier) > drift_limit:
+        raise MeasureError(f"level still moving: {earlier:.4f} V then {last:.4f} V")
+    return last
+
+
+def vset_voltage(cfg, folder="preset"):
+    """Control voltage that the pump's own preset sets, from a run of the bias and pump.
+
+    The netlist must hold the bias, cp and lpf blocks.
+    """
+    where = spice.run(str(folder), "Pump preset into the filter", preset_body(cfg), cfg,
+                      stop_time=PRESET_STOP)
+    wave = spice.read_wrdata(Path(where) / "vctrl.txt", ["vctrl"])
+    vset = settled_level(wave["time"], wave["vctrl"])
+    low, high = window(cfg)
+    if not low <= vset <= high:
+        raise MeasureError(f"preset gives {vset:.4f} V, outside the window {low:.2f} to {high:.2f} V")
+    spice.progress(f"pump preset settles at {vset:.4f} V")
+    return vset
 
 
 def band_bits(band):
@@ -62,15 +141,21 @@ def staircase(values, spans):
     return points
 
 
-def load_lines():
+def load_lines(supply="vdd"):
     """Next-stage inputs on every output: an inverter of nfin=2 n and p, minimum length."""
+    junction = "asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}"
     lines = []
     for name in [f"ph{k}" for k in range(8)] + [f"dv{k}" for k in range(8)]:
-        lines.append(f"Nlp_{name} load_{name} {name} vdd vdd pmos_lvt l=20n nfin=2")
-        lines.append(f"Nln_{name} load_{name} {name} 0 0 nmos_lvt l=20n nfin=2")
+        lines.append(f"Nlp_{name} load_{name} {name} {supply} {supply} pmos_lvt l=20n nfin=2 {junction}")
+        lines.append(f"Nln_{name} load_{name} {name} 0 0 nmos_lvt l=20n nfin=2 {junction}")
         lines.append(f"Cw_{name} {name} 0 {{wire_cap}}")
         lines.append(f"Cwl_{name} load_{name} 0 {{wire_cap}}")
     return lines
+
+
+def ramped(points):
+    """A logic level that rises with the supply before its first value."""
+    return [(0.0, 0.0), (RAMP_TIME, points[0][1])] + points[1:]
 
 
 def bench_body(cfg, bands, vctrls, spans, stop):
@@ -82,6 +167,7 @@ def bench_body(cfg, bands, vctrls, spans, stop):
         "",
         "* supply ramp, no initial conditions",
         f"Vdd vdd 0 pwl(0 0 {RAMP_TIME:.3g} {vdd})",
+        f"Vload vdd_load 0 pwl(0 0 {RAMP_TIME:.3g} {vdd})",
         "",
         "* control voltage through a source resistance",
         f"Vctrl vctrl_source 0 {pwl(staircase(vctrls, spans))}",
@@ -91,21 +177,21 @@ def bench_body(cfg, bands, vctrls, spans, stop):
     ]
     for bit in range(4):
         levels = [vdd * band_bits(b)[bit] for b in bands]
-        lines.append(f"Vb{bit} b{bit}_source 0 {pwl(staircase(levels, spans))}")
+        lines.append(f"Vb{bit} b{bit}_source 0 {pwl(ramped(staircase(levels, spans)))}")
         lines.append(f"Rb{bit} b{bit}_source b{bit} {SOURCE_OHMS}")
     lines += [
         "",
         f"Xvco vdd 0 vctrl b0 b1 b2 b3 {outputs} vco",
         "",
-        "* next-stage loads",
-        *load_lines(),
+        "* next-stage loads, on their own supply so that the VCO's current can be read",
+        *load_lines("vdd_load"),
         "",
         f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control",
         "set wr_singlescale",
         "run",
         spice.end_marker(),
-        "wrdata phases.txt " + " ".join(f"v(ph{k})" for k in range(8)),
+        "wrdata phases.txt " + " ".join(f"v(ph{k})" for k in range(8)) + " i(vdd)",
         ".endc",
     ]
     return "\n".join(lines)
@@ -140,8 +226,31 @@ def frequencies(time, phases, level, spans, settle=SETTLE_TIME):
     return out
 
 
-def run_steps(cfg, bands, vctrls, folder):
-    """One transient stepping band code and control voltage together; frequencies in Hz."""
+def span_power(time, current, vdd, spans, settle=SETTLE_TIME):
+    """Mean power in W drawn from a supply of vdd volts in each span after settling.
+
+    current is the current of the supply source as ngspice gives it, negative while
+    the source delivers power.
+    """
+    t = np.asarray(time, dtype=float)
+    i = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or t.size < 2:
+        raise MeasureError("time and current arrays differ in shape or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(i))):
+        raise MeasureError("current holds NaN or infinity")
+    out = []
+    for begin, end in spans:
+        inside = (t >= begin + settle) & (t <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"fewer than two samples between {begin + settle:.4g} s and {end:.4g} s")
+        tt, ii = t[inside], i[inside]
+        out.append(float(-vdd * np.trapezoid(ii, tt) / (tt[-1] - tt[0])))
+    return out
+
+
+def run_steps(cfg, bands, vctrls, folder, power=False):
+    """One transient stepping band code and control voltage together; frequencies in Hz,
+    and with power set, the VCO's own supply power in W in each step as well."""
     if len(bands) != len(vctrls) or not vctrls:
         raise ValueError("bands and control voltages must pair up")
     spans = step_schedule(len(vctrls))
@@ -149,9 +258,12 @@ def run_steps(cfg, bands, vctrls, folder):
     body = bench_body(cfg, bands, vctrls, spans, stop)
     title = f"VCO at bands {bands[0]} to {bands[-1]}"
     where = spice.run(str(folder), title, body, cfg, stop_time=stop)
-    names = [f"ph{k}" for k in range(8)]
+    names = [f"ph{k}" for k in range(8)] + ["ivdd"]
     wave = spice.read_wrdata(Path(where) / "phases.txt", names)
-    return frequencies(wave["time"], [wave[n] for n in names], cfg["vdd"] / 2, spans)
+    freqs = frequencies(wave["time"], [wave[n] for n in names[:8]], cfg["vdd"] / 2, spans)
+    if not power:
+        return freqs
+    return freqs, span_power(wave["time"], wave["ivdd"], cfg["vdd"], spans)
 
 
 def measure(cfg, band, vctrls, folder):
@@ -190,24 +302,25 @@ def nearest_band(survey, freq_hz):
     return min(bands, key=lambda b: abs(survey[b] - freq_hz))
 
 
-def find_vctrl(cfg, freq_hz, folder, tolerance=2e-3, tries=4):
-    """Band and control voltage that give freq_hz, with the band chosen nearest mid-span."""
+def find_vctrl(cfg, freq_hz, folder, tolerance=2e-3, tries=4, start=None):
+    """Band and control voltage that give freq_hz, with the band chosen nearest freq_hz at
+    the start voltage (the window's centre unless given, for example vset)."""
     folder = Path(folder)
-    vset = vset_voltage(cfg)
     low, high = window(cfg)
+    begin = (low + high) / 2 if start is None else float(start)
 
-    # survey every fourth band at vset, then the bands of the bracket
-    survey = dict(zip(COARSE_BANDS, run_steps(cfg, COARSE_BANDS, [vset] * len(COARSE_BANDS),
+    # survey every fourth band at the start voltage, then the bands of the bracket
+    survey = dict(zip(COARSE_BANDS, run_steps(cfg, COARSE_BANDS, [begin] * len(COARSE_BANDS),
                                               folder / "survey")))
     rest = bracket_bands(survey, freq_hz)
     if rest:
-        survey.update(zip(rest, run_steps(cfg, rest, [vset] * len(rest), folder / "bracket")))
+        survey.update(zip(rest, run_steps(cfg, rest, [begin] * len(rest), folder / "bracket")))
     band = nearest_band(survey, freq_hz)
-    spice.progress(f"band {band} gives {survey[band] / 1e9:.4f} GHz at vset {vset:.3f} V")
+    spice.progress(f"band {band} gives {survey[band] / 1e9:.4f} GHz at {begin:.3f} V")
 
     # secant on the control voltage
-    v0, f0 = vset, survey[band]
-    v1 = vset + (0.05 if f0 > freq_hz else -0.05)
+    v0, f0 = begin, survey[band]
+    v1 = begin + (0.05 if f0 > freq_hz else -0.05)
     f1 = measure(cfg, band, [v1], folder / "secant0")[0]
     spice.progress(f"vctrl {v1:.4f} V gives {f1 / 1e9:.4f} GHz")
     for attempt in range(1, tries + 1):
@@ -292,3 +405,51 @@ def kvco(vctrls, freqs, at, step):
     if abs(v[near[0]] - at) > 1e-6 or abs(v[near[1]] - at - step) > 1e-6 or near[0] == near[1]:
         raise MeasureError(f"no points at {at:.4g} V and {at + step:.4g} V")
     return float((f[near[1]] - f[near[0]]) / (v[near[1]] - v[near[0]]))
+
+
+def overlap_in_range(spans, low, high):
+    """Least and largest overlap, in % of the narrower span, of the adjacent pairs that carry
+    part of low to high: a pair counts when either band reaches into that range."""
+    if not high > low:
+        raise MeasureError(f"empty range {low:.4g} to {high:.4g} Hz")
+    shares = []
+    for k, ((low0, high0), (low1, high1)) in enumerate(zip(spans, spans[1:])):
+        narrower = min(high0 - low0, high1 - low1)
+        if not narrower > 0:
+            raise MeasureError(f"band {k} or {k + 1} has an empty span")
+        if min(low0, low1) <= high and max(high0, high1) >= low:
+            shares.append(100 * (min(high0, high1) - max(low0, low1)) / narrower)
+    if not shares:
+        raise MeasureError(f"no band reaches {low / 1e9:.3g} to {high / 1e9:.3g} GHz")
+    return min(shares), max(shares)
+
+
+def crossing_voltage(vctrls, freqs, target):
+    """Control voltage at which a falling tuning curve passes target, interpolated linearly."""
+    v, f = _curve(vctrls, freqs)
+    if np.any(np.diff(f) >= 0):
+        raise MeasureError("frequency does not fall with the control voltage")
+    if not f.min() <= target <= f.max():
+        raise MeasureError(f"{target / 1e9:.4g} GHz lies outside {f.min() / 1e9:.4g} to "
+                           f"{f.max() / 1e9:.4g} GHz")
+    return float(np.interp(target, f[::-1], v[::-1]))
+
+
+def kvco_at_frequency(vctrls, freqs, target):
+    """Gain in Hz/V of the segment of a falling tuning curve that holds target, and the
+    control voltage there. Negative for this oscillator."""
+    v, f = _curve(vctrls, freqs)
+    where = crossing_voltage(v, f, target)
+    k = int(np.clip(np.searchsorted(v, where, side="right") - 1, 0, v.size - 2))
+    return float((f[k + 1] - f[k]) / (v[k + 1] - v[k])), where
+
+
+def band_for_frequency(at_start, freq_hz):
+    """Band whose frequency at the start voltage lies nearest freq_hz, as the controller's
+    search and its comparison of two bands leave it; the lower band on a tie."""
+    if not at_start:
+        raise MeasureError("no bands measured")
+    freqs = np.asarray(at_start, dtype=float)
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError("band frequencies do not rise with the band code")
+    return int(np.argmin(np.abs(freqs - freq_hz)))

@@ -143,3 +143,115 @@ def test_survey_fails_on_bands_that_do_not_rise():
         vc.bracket_bands({3: 2e9, 7: 3e9}, 2.5e9)
     with pytest.raises(MeasureError):
         vc.nearest_band({}, 2e9)
+
+
+def test_settled_level_reads_the_final_value():
+    print("preset settling to 0.33 V with a 20 ns time constant")
+    t = np.arange(0, 400e-9, 0.2e-9)
+    v = 0.33 * (1 - np.exp(-t / 20e-9))
+    assert vc.settled_level(t, v) == pytest.approx(0.33, abs=1e-6)
+    assert vc.settled_level(t, 2 * v) == pytest.approx(0.66, abs=1e-6)
+
+
+def test_settled_level_fails_while_moving_or_garbled():
+    t = np.arange(0, 400e-9, 0.2e-9)
+    with pytest.raises(MeasureError):
+        vc.settled_level(t, 0.33 * (1 - np.exp(-t / 200e-9)))
+    with pytest.raises(MeasureError):
+        vc.settled_level(t[:100], np.full(100, 0.33))
+    bad = np.full(t.size, 0.33)
+    bad[-3] = np.nan
+    with pytest.raises(MeasureError):
+        vc.settled_level(t, bad)
+
+
+def test_span_power_of_known_currents():
+    print("supply power of 1 mA then 2 mA at 0.7 V")
+    t = np.arange(0, 2e-9, 1e-12)
+    i = np.where(t < 1e-9, -1e-3, -2e-3)
+    powers = vc.span_power(t, i, 0.7, [(0.0, 1e-9), (1e-9, 2e-9)], settle=0.1e-9)
+    assert powers == pytest.approx([0.7e-3, 1.4e-3], rel=1e-3)
+    with pytest.raises(MeasureError):
+        vc.span_power(t, i[:-1], 0.7, [(0.0, 1e-9)])
+    with pytest.raises(MeasureError):
+        vc.span_power(t, i, 0.7, [(3e-9, 4e-9)])
+
+
+def test_overlap_in_range_counts_only_the_pairs_that_carry_it():
+    print("overlap of pairs inside 2 to 4 GHz, the worst pair first and last")
+    spans = [(1.0e9, 1.5e9), (1.48e9, 1.98e9), (1.9e9, 2.6e9), (2.5e9, 3.3e9), (3.2e9, 4.5e9),
+             (4.3e9, 6.0e9), (5.95e9, 7.0e9)]
+    least, most = vc.overlap_in_range(spans, 2e9, 4e9)
+    assert least == pytest.approx(100 * 0.1 / 0.8)
+    assert most == pytest.approx(100 * 0.08 / 0.5)
+    spans[2] = (1.95e9, 2.6e9)
+    least, most = vc.overlap_in_range(spans, 2e9, 4e9)
+    assert least == pytest.approx(100 * 0.03 / 0.5)
+    assert most == pytest.approx(100 * 0.2 / 1.3)
+
+
+def test_overlap_in_range_fails_without_bands_or_range():
+    with pytest.raises(MeasureError):
+        vc.overlap_in_range([(5e9, 6e9), (5.5e9, 7e9)], 2e9, 4e9)
+    with pytest.raises(MeasureError):
+        vc.overlap_in_range([(1e9, 2e9), (1.5e9, 3e9)], 4e9, 2e9)
+    with pytest.raises(MeasureError):
+        vc.overlap_in_range([(2e9, 2e9), (1.5e9, 3e9)], 2e9, 4e9)
+
+
+def test_kvco_at_frequency_of_known_lines():
+    print("gain at 4 GHz on lines of -2 and -4 GHz/V")
+    v = [0.25, 0.30, 0.35, 0.40, 0.45]
+    f = [4.2e9, 4.1e9, 4.0e9, 3.9e9, 3.8e9]
+    gain, where = vc.kvco_at_frequency(v, f, 4.05e9)
+    assert gain == pytest.approx(-2e9)
+    assert where == pytest.approx(0.325)
+    gain, _ = vc.kvco_at_frequency(v, [4.4e9, 4.2e9, 4.0e9, 3.8e9, 3.6e9], 4.05e9)
+    assert gain == pytest.approx(-4e9)
+
+
+def test_kvco_at_frequency_takes_the_segment_that_holds_the_target():
+    print("gain of a bent curve on either side of the bend")
+    v = [0.25, 0.35, 0.45]
+    f = [4.3e9, 4.0e9, 3.9e9]
+    assert vc.kvco_at_frequency(v, f, 4.1e9)[0] == pytest.approx(-3e9)
+    assert vc.kvco_at_frequency(v, f, 3.95e9)[0] == pytest.approx(-1e9)
+    assert vc.kvco_at_frequency(v[::-1], f[::-1], 4.1e9)[0] == pytest.approx(-3e9)
+
+
+def test_kvco_at_frequency_fails_outside_or_on_a_bad_curve():
+    v = [0.25, 0.35, 0.45]
+    with pytest.raises(MeasureError):
+        vc.kvco_at_frequency(v, [4.3e9, 4.0e9, 3.9e9], 4.5e9)
+    with pytest.raises(MeasureError):
+        vc.kvco_at_frequency(v, [3.9e9, 4.0e9, 4.3e9], 4.1e9)
+    with pytest.raises(MeasureError):
+        vc.kvco_at_frequency(v, [4.3e9, np.nan, 3.9e9], 4.1e9)
+
+
+def test_band_for_frequency_is_the_nearest_at_the_start_voltage():
+    freqs = [1.5e9 + 0.25e9 * b for b in range(16)]
+    assert vc.band_for_frequency(freqs, 4.0e9) == 10
+    assert vc.band_for_frequency(freqs, 4.1e9) == 10
+    assert vc.band_for_frequency(freqs, 4.2e9) == 11
+    assert vc.band_for_frequency(freqs, 1.0e9) == 0
+    with pytest.raises(MeasureError):
+        vc.band_for_frequency(freqs[::-1], 4.0e9)
+    with pytest.raises(MeasureError):
+        vc.band_for_frequency([], 4.0e9)
+
+
+def test_band_bits_rise_with_the_supply():
+    spans = vc.step_schedule(2, start=1e-9, hold=1e-9)
+    points = vc.ramped(vc.staircase([0.7, 0.0], spans))
+    assert points[0] == (0.0, 0.0)
+    assert points[1] == pytest.approx((vc.RAMP_TIME, 0.7))
+    times = [p[0] for p in points]
+    assert times == sorted(times)
+
+
+def test_loads_carry_junction_geometry():
+    for line in vc.load_lines():
+        if line.startswith("N"):
+            for name in ("asej", "adej", "psej", "pdej"):
+                assert f"{name}=" in line
