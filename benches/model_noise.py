@@ -54,7 +54,8 @@ def loop_point(plant):
 def measured_plant(cfg, band, vlock, curve, code, pump, on_time):
     """A plant of the one band and code in use, from this bench's own runs, for the
     event-driven loop when no plant is given. The pump's edge charge is that of level
-    pulses of the measured currents."""
+    pulses of the measured currents. The loop starts in lock and never presets, so vset is
+    set to the lock voltage."""
     low, high = vco_char.window(cfg)
     errors = np.array([-100e-12, 0.0, 100e-12])
     up, dn = pump["up"], pump["dn"]
@@ -62,7 +63,7 @@ def measured_plant(cfg, band, vlock, curve, code, pump, on_time):
     return Plant(
         corner={"name": cfg["name"]}, r=17.5e3 * cfg["res_scale"],
         c1=5.0e-12 * cfg["cap_scale"], c2=0.17e-12 * cfg["cap_scale"],
-        vset=vco_char.vset_voltage(cfg), window=(low, high),
+        vset=vlock, window=(low, high),
         band_vctrl={band: np.array(curve[0])}, band_freq={band: np.array(curve[1])},
         pump_vctrl=np.array([low, high]), pump_up={code: np.array([up, up])},
         pump_dn={code: np.array([dn, dn])}, leakage=0.0, charge_error=errors,
