@@ -1,0 +1,323 @@
+# Logic bench harness
+
+import bisect
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
+from cocotb.utils import get_sim_time
+
+from loop_plant import T_REF, Loop, load_curves
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+
+STATES = ["RESET", "PRESET", "SEARCH", "CHOOSE", "SETTLE", "LOCKED", "HOLD", "FAIL"]
+CONTROL_FIELDS = [("enable", 1), ("band", 4), ("n", 5), ("icp", 5),
+                  ("preset", 1), ("pump_en", 1), ("guard", 1), ("restart", 1)]
+
+CTRL = 0x000
+STATUS = 0x004
+FA = 0x008
+
+PCLK_NS = 5
+POLL_NS = 200
+LOCK_WINDOW = 20e-12
+APB_STALL_LIMIT = 400
+STATUS_READS = 20
+ADDER_TAKE_NS = 12
+ADDER_RESET_NS = 3
+
+
+def icp_address(band, n):
+    return 0x400 | band << 6 | (n - 8) << 2
+
+
+def unpack(word):
+    fields = {}
+    shift = sum(width for _, width in CONTROL_FIELDS)
+    for name, width in CONTROL_FIELDS:
+        shift -= width
+        fields[name] = (word >> shift) & ((1 << width) - 1)
+    return fields
+
+
+def status_fields(word):
+    return dict(lock=word & 1, cal_fail=word >> 1 & 1, ref_lost=word >> 2 & 1,
+                band=word >> 8 & 15, state=STATES[word >> 16 & 7])
+
+
+def plant_path(corner):
+    return ROOT / "model" / f"plant_{corner}.json"
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Each fb rise against the nearest reference rise, in seconds (positive when fb is late)."""
+    if not ref_edges:
+        raise ValueError("no reference edges")
+    errors = []
+    for t in fb_edges:
+        k = bisect.bisect_left(ref_edges, t)
+        nearest = min((ref_edges[j] for j in (k - 1, k) if 0 <= j < len(ref_edges)),
+                      key=lambda r: abs(r - t))
+        errors.append(t - nearest)
+    return errors
+
+
+def case_scale(curves, case):
+    """Frequency scale that puts a case's target where the case asks, relative to the bands at vset."""
+    vset = curves.vset
+    if "at_vset" in case:
+        rule = case["at_vset"]
+        return rule["ratio"] * rule["n"] / T_REF / curves(rule["band"], vset)
+    if "between" in case:
+        rule = case["between"]
+        low = curves(rule["band"], vset)
+        high = curves(rule["band"] + 1, vset)
+        return rule["n"] / T_REF / (low + rule["fraction"] * (high - low))
+    return float(case.get("scale", 1.0))
+
+
+def search_result(curves, n):
+    """Band that the search should keep, and the one that the band choice should pick."""
+    target = n / T_REF
+    at_vset = [curves(band, curves.vset) for band in range(16)]
+    kept = max([band for band in range(16) if at_vset[band] < target], default=0)
+    if kept == 15:
+        return kept, kept
+    upper_nearer = abs(at_vset[kept + 1] - target) < abs(at_vset[kept] - target)
+    return kept, kept + 1 if upper_nearer else kept
+
+
+class Bench:
+    """One case: the controller, the loop around it, the adder's handshake and the checks."""
+
+    def __init__(self, dut, name, corner="tt", case=None):
+        self.dut = dut
+        self.name = name
+        self.case = json.loads((CASES / case).read_text()) if case else {}
+        self.curves = load_curves(plant_path(self.case.get("corner", corner)), self.case)
+        self.curves.scale = case_scale(self.curves, self.case)
+        self.loop = Loop(self.curves)
+        self.checks = 0
+        self.failures = []
+        self.controls = None
+        self.states = []
+        self.rstb_log = []
+        self.words = (16, 0)
+        self.acks = 0
+        self.unknown_reported = False
+        self.log = dut._log
+
+    # checks
+
+    def check(self, condition, text):
+        self.checks += 1
+        if not condition:
+            self.failures.append(text)
+            self.log.error(f"check failed: {text}")
+        return condition
+
+    def finish(self):
+        result = dict(case=self.name, checks=self.checks, failures=self.failures, finished=True)
+        out = Path(os.environ.get("LOGIC_RESULTS", "."))
+        out.mkdir(parents=True, exist_ok=True)
+        (out / f"{self.name}.json").write_text(json.dumps(result, indent=1))
+        self.log.info(f"case {self.name} finished: {self.checks} checks, {len(self.failures)} failed")
+        assert not self.failures, "; ".join(self.failures)
+
+    # time and state
+
+    def now(self):
+        return get_sim_time("ps") * 1e-12
+
+    def state(self):
+        return STATES[int(self.dut.ctrl.control.state.value)]
+
+    async def wait_for(self, condition, limit_us, what):
+        """Poll every 200 ns until condition() holds or limit_us of simulated time has passed."""
+        end = self.now() + limit_us * 1e-6
+        while self.now() < end:
+            if condition():
+                return True
+            await Timer(POLL_NS, unit="ns")
+        self.check(False, f"{what} within {limit_us} us")
+        return False
+
+    async def wait_state(self, name, limit_us):
+        """Wait until the controller enters a state, however briefly it stays there."""
+        mark = len(self.states)
+        return await self.wait_for(lambda: self.state() == name or
+                                   any(s[1] == name for s in self.states[mark:]),
+                                   limit_us, f"state {name}")
+
+    async def run_for(self, us):
+        await Timer(round(us * 1e6), unit="ps")
+
+    # start-up
+
+    async def start(self):
+        dut = self.dut
+        for pin in ("ref_clk", "fb", "ctlclk", "psel", "penable", "pwrite", "ack"):
+            getattr(dut, pin).value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        dut.rst_n.value = 0
+        Clock(dut.pclk, PCLK_NS, unit="ns").start()
+        cocotb.start_soon(self._drive())
+        cocotb.start_soon(self._adder())
+        cocotb.start_soon(self._watch_state())
+        await Timer(40, unit="ns")
+        dut.rst_n.value = 1
+        await Timer(40, unit="ns")
+        self.log.info(f"case {self.name}: reset released, plant {self.case.get('corner', 'tt')}"
+                      f" {self.case.get('about', '')}")
+
+    async def _watch_state(self):
+        signal = self.dut.ctrl.control.state
+        rstb = self.dut.rstb
+        last = None
+        while True:
+            await First(ValueChange(signal), ValueChange(rstb))
+            await ReadOnly()
+            if not (signal.value.is_resolvable and rstb.value.is_resolvable):
+                self.check(False, f"state or rstb unknown at {self.now() * 1e6:.3f} us")
+                continue
+            name = STATES[int(signal.value)]
+            self.rstb_log.append((self.now(), name, int(rstb.value)))
+            if name == last:
+                continue
+            last = name
+            c = self.controls or {}
+            band = int(self.dut.ctrl.band.value)
+            self.states.append((self.now(), name, band))
+            self.log.info(f"{self.now() * 1e6:9.3f} us  {name:6s} band {band} n {c.get('n')}"
+                          f" vctrl {self.loop.v:.3f} V  f {self.loop.frequency() / 1e9:.4f} GHz")
+
+    # loop
+
+    async def _drive(self):
+        dut = self.dut
+        while True:
+            t, pin, level = self.loop.next_edge()
+            wait = round(t * 1e12) - get_sim_time("ps")
+            if wait > 0:
+                await Timer(wait, unit="ps")
+            self._read_controls()
+            getattr(dut, pin).value = level
+
+    def _read_controls(self):
+        value = self.dut.controls.value
+        if not value.is_resolvable:
+            if not self.unknown_reported:
+                self.check(False, f"controller outputs unknown at {self.now() * 1e6:.3f} us: {value}")
+                self.unknown_reported = True
+            return
+        word = int(value)
+        new = unpack(word)
+        old = self.controls
+        if old is not None and new != old:
+            if new["n"] != old["n"]:
+                self.check(old["restart"] and new["restart"],
+                           f"n changed from {old['n']} to {new['n']} with the divider running")
+            if new["pump_en"] and new["preset"]:
+                self.check(False, f"pump on while preset at {self.now() * 1e6:.3f} us")
+        if new != old:
+            self.loop.set_controls(new)
+            self.controls = new
+
+    def lock_error(self, edges=64):
+        """Largest phase error over the last reference edges, in seconds."""
+        errors = phase_errors(self.loop.ref_edges, self.loop.fb_edges[-edges:])
+        return max(abs(e) for e in errors)
+
+    # adder handshake
+
+    async def _adder(self):
+        dut = self.dut
+        while True:
+            await First(ValueChange(dut.load), ValueChange(dut.rstb))
+            if not int(dut.rstb.value):
+                # in reset the adder's synchroniser follows load and the words return to 16 and 0
+                self.words = (16, 0)
+                await Timer(ADDER_RESET_NS, unit="ns")
+                if int(dut.ack.value) != int(dut.load.value):
+                    dut.ack.value = int(dut.load.value)
+                continue
+            if int(dut.load.value) == int(dut.ack.value):
+                continue
+            await Timer(ADDER_TAKE_NS, unit="ns")
+            if int(dut.rstb.value) and int(dut.load.value) != int(dut.ack.value):
+                self.words = (int(dut.freq.value), int(dut.dmode.value))
+                self.acks += 1
+                dut.ack.value = int(dut.load.value)
+
+    # APB
+
+    async def _transfer(self, address, data, write):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.penable.value = 0
+        dut.pwrite.value = int(write)
+        dut.paddr.value = address
+        dut.pwdata.value = data
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        stalls = 0
+        while True:
+            await FallingEdge(dut.pclk)
+            if int(dut.pready.value):
+                error = int(dut.pslverr.value)
+                read = int(dut.prdata.value) if not write else None
+                break
+            stalls += 1
+            if stalls > APB_STALL_LIMIT:
+                self.check(False, f"APB transfer to {address:#05x} stalled for {stalls} cycles")
+                error, read = None, None
+                break
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return error, read, stalls
+
+    async def write(self, address, data):
+        error, _, stalls = await self._transfer(address, data, True)
+        return error, stalls
+
+    async def read(self, address):
+        error, value, _ = await self._transfer(address, 0, False)
+        self.check(error == 0, f"read of {address:#05x} answered with an error")
+        return value
+
+    async def configure(self, n, enable=1):
+        error, _ = await self.write(CTRL, n << 8 | enable)
+        self.check(error == 0, f"CTRL write of N = {n} refused")
+
+    async def status(self):
+        return status_fields(await self.read(STATUS))
+
+    # common checks
+
+    async def check_locked(self, n):
+        """The controller reports lock, and the loop really is locked at N x 250 MHz."""
+        for _ in range(STATUS_READS):
+            status = await self.status()
+            if status["lock"]:
+                break
+        c = self.controls
+        self.check(status["lock"] == 1, "STATUS.lock set in LOCKED")
+        self.check(status["band"] == c["band"], "STATUS.band equals the band pins")
+        self.check(c["n"] == n, f"n pins read {c['n']}, expected {n}")
+        self.check(c["pump_en"] == 1 and c["guard"] == 1 and c["preset"] == 0 and c["restart"] == 0,
+                   f"pump on, guard armed, preset and restart low in LOCKED: {c}")
+        self.check(int(self.dut.rstb.value) == 1, "adder released in LOCKED")
+        error = self.lock_error()
+        self.check(error <= LOCK_WINDOW, f"phase error {error * 1e12:.1f} ps within 20 ps at lock")
+        f = self.loop.frequency()
+        self.check(abs(f / (n / T_REF) - 1) < 2e-3, f"VCO at {f / 1e9:.4f} GHz for N = {n}")
+        self.log.info(f"locked at band {c['band']}, pump code {c['icp']}, phase error"
+                      f" {error * 1e12:.2f} ps, vctrl {self.loop.v:.3f} V")
