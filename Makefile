@@ -38,3 +38,8 @@ lock-full:
 plots:
 	PEAFLY_VCO_POINTS=7 signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) scripts/plot_vco.py build/signoff/peafly.sim.vco/spec/vco/tt/vco_curves.csv doc/plots/vco_tuning_tt.png
+
+# controller RTL: reset test and cocotb cases around the loop model
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py

@@ -1,5 +1,6 @@
 # Logic bench
 
+import json
 import os
 import resource
 import shutil
@@ -56,7 +57,9 @@ def reset_test(work, include):
                "-o", str(binary)] + [str(f) for f in sources()] + [str(BENCH / "reset_tb.sv")]
     subprocess.run(command, check=True)
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
-    print(run.stdout, end="", flush=True)
+    for line in run.stdout.splitlines():
+        if "output bits unknown" in line:
+            progress(f"reset test, {line}")
     return logic_bench.reset_unknowns(run.stdout)
 
 
@@ -73,6 +76,7 @@ def run_cases(work, include, names):
         parameters={"WINDOW_BITS": WINDOW_BITS},
         build_dir=build,
         timescale=("1ns", "1ps"),
+        log_file=work / "build.log",
     )
     # the runner hands this process's path to the simulator's Python
     sys.path.insert(0, str(BENCH))
@@ -95,6 +99,7 @@ def run_cases(work, include, names):
                 results_xml=str(xml),
                 extra_env={"LOGIC_RESULTS": str(folder)},
                 seed=1,
+                log_file=folder / "sim.log",
             )
         except Exception as error:  # a crashed simulator is a failed case
             progress(f"case {name} did not run to the end: {error}")
@@ -104,8 +109,12 @@ def run_cases(work, include, names):
             record.read_text() if record.exists() else None,
             xml.read_text() if xml.exists() else None,
         )
+        if record.exists():
+            for failure in json.loads(record.read_text()).get("failures", []):
+                progress(f"case {name}: check failed: {failure}")
         progress(f"case {name}: {'passed' if passed else 'FAILED'}"
-                 f"{'' if finished else ' (did not finish)'}, {child_cpu() - start:.1f} s CPU")
+                 f"{'' if finished else ' (did not finish)'}, {child_cpu() - start:.1f} s CPU,"
+                 f" log in {folder / 'sim.log'}")
         outcomes.append((finished, passed))
     return outcomes
 

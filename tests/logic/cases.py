@@ -2,7 +2,7 @@
 
 import cocotb
 
-from harness import CTRL, FA, STATUS, T_REF, Bench, icp_address, phase_errors, search_result
+from harness import CTRL, F_REF, FA, LOCK_WINDOW, STATUS, T_REF, Bench, icp_address, search_result
 
 LOCK_LIMIT_US = 120
 FAIL_LIMIT_US = 160
@@ -42,7 +42,7 @@ def check_rstb_held(bench):
 async def lock_case(dut, name, n, case=None):
     bench = Bench(dut, name, case=case)
     await bench.start()
-    kept, chosen = search_result(bench.curves, n)
+    kept, chosen = search_result(bench.plant, n)
     bench.log.info(f"N = {n}: the search should keep band {kept} and settle on band {chosen}")
     await lock_at(bench, n)
     bench.check(band_at(bench, "CHOOSE") == kept, f"search kept band {band_at(bench, 'CHOOSE')}, expected {kept}")
@@ -77,7 +77,7 @@ async def lock_n16(dut):
 async def end_band_bottom(dut):
     bench = await lock_case(dut, "end_band_bottom", 8, "band_bottom.json")
     bench.check(bench.controls["band"] == 0, "locked in band 0")
-    bench.check(bench.curves(0, bench.curves.vset) > 8 / T_REF, "band 0 lies above 2 GHz at vset")
+    bench.check(bench.plant.at_vset(0) > 8 * F_REF, "band 0 lies above 2 GHz at vset")
     bench.finish()
 
 
@@ -85,7 +85,7 @@ async def end_band_bottom(dut):
 async def end_band_top(dut):
     bench = await lock_case(dut, "end_band_top", 16, "band_top.json")
     bench.check(bench.controls["band"] == 15, "locked in band 15")
-    bench.check(bench.curves(15, bench.curves.vset) < 16 / T_REF, "band 15 lies below 4 GHz at vset")
+    bench.check(bench.plant.at_vset(15) < 16 * F_REF, "band 15 lies below 4 GHz at vset")
     bench.finish()
 
 
@@ -138,8 +138,8 @@ async def calibration_fail(dut):
 async def slipping_loop(dut):
     bench = await failing_case(dut, "slipping_loop", 12, "slip.json")
     settle = [t for t, name, _ in bench.states if name == "SETTLE"][-1]
-    refs = sum(1 for t in bench.loop.ref_edges if t > settle)
-    fbs = sum(1 for t in bench.loop.fb_edges if t > settle)
+    refs = sum(1 for t in bench.ref_edges if t > settle)
+    fbs = sum(1 for t in bench.fb_edges if t > settle)
     bench.log.info(f"{refs} reference edges against {fbs} fb edges in SETTLE and FAIL")
     bench.check(refs - fbs >= refs // 400, f"the loop slipped ({refs - fbs} cycles in {refs})")
     bench.finish()
@@ -175,7 +175,7 @@ async def ref_loss_locked(dut):
     held = {k: bench.controls[k] for k in ("band", "icp", "n")}
     before = len(bench.states)
     start = bench.now() + 0.1e-6
-    bench.loop.stop_reference(start, REF_GAP_US * 1e-6)
+    bench.stop_reference(start, REF_GAP_US * 1e-6)
     bench.log.info(f"reference stopped from {start * 1e6:.3f} us for {REF_GAP_US} us")
 
     # watch the hold
@@ -201,9 +201,8 @@ async def ref_loss_locked(dut):
         bench.check(bench.controls[key] == value, f"{key} held after the resume")
 
     # relock, from the first reference edge after the gap
-    first = min(t for t in bench.loop.ref_edges if t >= start + REF_GAP_US * 1e-6)
-    errors = [(t, abs(e)) for t, e in zip(bench.loop.fb_edges, phase_errors(bench.loop.ref_edges, bench.loop.fb_edges)) if t > first]
-    late = [t for t, e in errors if e > 20e-12]
+    first = min(t for t in bench.ref_edges if t >= start + REF_GAP_US * 1e-6)
+    late = [ref for ref, fb in bench.loop.comparisons if ref >= first and abs(fb - ref) > LOCK_WINDOW]
     relock = (max(late) - first + T_REF) if late else 0.0
     bench.log.info(f"relock {relock * 1e9:.1f} ns after the first reference edge of the return")
     bench.check(relock <= RELOCK_LIMIT, f"relock in {relock * 1e9:.1f} ns, within 200 ns")
@@ -222,7 +221,7 @@ async def ref_loss_search(dut):
     await bench.run_for(1.5)
     before = len(bench.states)
     start = bench.now() + 0.05e-6
-    bench.loop.stop_reference(start, REF_GAP_US * 1e-6)
+    bench.stop_reference(start, REF_GAP_US * 1e-6)
     bench.log.info(f"reference stopped in SEARCH from {start * 1e6:.3f} us for {REF_GAP_US} us")
     await bench.wait_state("HOLD", 3)
     held = [t for t, name, _ in bench.states[before:] if name == "HOLD"]

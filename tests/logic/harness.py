@@ -3,17 +3,23 @@
 import bisect
 import json
 import os
+import sys
 from pathlib import Path
+
+import numpy as np
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-from loop_plant import T_REF, Loop, load_curves
-
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.events import EventLoop  # noqa: E402
+from model.plant import F_REF, T_REF, Plant  # noqa: E402
 
 STATES = ["RESET", "PRESET", "SEARCH", "CHOOSE", "SETTLE", "LOCKED", "HOLD", "FAIL"]
 CONTROL_FIELDS = [("enable", 1), ("band", 4), ("n", 5), ("icp", 5),
@@ -28,6 +34,7 @@ POLL_NS = 200
 LOCK_WINDOW = 20e-12
 APB_STALL_LIMIT = 400
 STATUS_READS = 20
+TABLE_POINTS = 1401
 ADDER_TAKE_NS = 12
 ADDER_RESET_NS = 3
 
@@ -54,42 +61,58 @@ def plant_path(corner):
     return ROOT / "model" / f"plant_{corner}.json"
 
 
-def phase_errors(ref_edges, fb_edges):
-    """Each fb rise against the nearest reference rise, in seconds (positive when fb is late)."""
-    if not ref_edges:
-        raise ValueError("no reference edges")
-    errors = []
-    for t in fb_edges:
-        k = bisect.bisect_left(ref_edges, t)
-        nearest = min((ref_edges[j] for j in (k - 1, k) if 0 <= j < len(ref_edges)),
-                      key=lambda r: abs(r - t))
-        errors.append(t - nearest)
-    return errors
+class RailedPlant(Plant):
+    """The measured plant with vctrl held inside the supply, where the oscillator's header
+    gate saturates, because the model continues its curves in straight lines past the window.
+    Each band's curve is tabulated every 0.5 mV once and then interpolated, which keeps the
+    cases inside their CPU budget."""
+
+    def frequency(self, band, vctrl):
+        tables = self.__dict__.setdefault("_tables", {})
+        if band not in tables:
+            grid = np.linspace(0.0, float(self.corner.get("vdd", 0.7)), TABLE_POINTS)
+            tables[band] = (grid, np.asarray(super().frequency(band, grid), dtype=float))
+        grid, table = tables[band]
+        f = np.interp(vctrl, grid, table)
+        return float(f) if np.ndim(f) == 0 else f
 
 
-def case_scale(curves, case):
-    """Frequency scale that puts a case's target where the case asks, relative to the bands at vset."""
-    vset = curves.vset
+def case_plant(data, case):
+    """The corner's plant with its frequencies scaled as a case asks, so that its target lands
+    at a chosen place against the bands."""
+    plant = RailedPlant.from_dict(data)
+    target = case["n"] * F_REF if "n" in case else None
     if "at_vset" in case:
-        rule = case["at_vset"]
-        return rule["ratio"] * rule["n"] / T_REF / curves(rule["band"], vset)
-    if "between" in case:
-        rule = case["between"]
-        low = curves(rule["band"], vset)
-        high = curves(rule["band"] + 1, vset)
-        return rule["n"] / T_REF / (low + rule["fraction"] * (high - low))
-    return float(case.get("scale", 1.0))
+        scale = case["at_vset"] * target / plant.at_vset(case["band"])
+    elif "between" in case:
+        low, high = plant.at_vset(case["band"]), plant.at_vset(case["band"] + 1)
+        scale = target / (low + case["between"] * (high - low))
+    elif "top_out" in case:
+        scale = case["top_out"] * target / float(plant.frequency(15, 0.0))
+    else:
+        return plant
+    scaled = json.loads(json.dumps(data))
+    for curve in scaled["vco"]["bands"].values():
+        curve["freq"] = [f * scale for f in curve["freq"]]
+    return RailedPlant.from_dict(scaled)
 
 
-def search_result(curves, n):
+def search_result(plant, n):
     """Band that the search should keep, and the one that the band choice should pick."""
-    target = n / T_REF
-    at_vset = [curves(band, curves.vset) for band in range(16)]
+    target = n * F_REF
+    at_vset = [plant.at_vset(band) for band in range(16)]
     kept = max([band for band in range(16) if at_vset[band] < target], default=0)
     if kept == 15:
         return kept, kept
     upper_nearer = abs(at_vset[kept + 1] - target) < abs(at_vset[kept] - target)
     return kept, kept + 1 if upper_nearer else kept
+
+
+def phase_errors(comparisons):
+    """fb minus ref of each PFD comparison, in seconds."""
+    if not comparisons:
+        raise ValueError("no PFD comparisons")
+    return [fb - ref for ref, fb in comparisons]
 
 
 class Bench:
@@ -99,9 +122,14 @@ class Bench:
         self.dut = dut
         self.name = name
         self.case = json.loads((CASES / case).read_text()) if case else {}
-        self.curves = load_curves(plant_path(self.case.get("corner", corner)), self.case)
-        self.curves.scale = case_scale(self.curves, self.case)
-        self.loop = Loop(self.curves)
+        self.corner = self.case.get("corner", corner)
+        data = json.loads(plant_path(self.corner).read_text())
+        self.plant = case_plant(data, self.case)
+        self.loop = EventLoop(self.plant, band=0, n=16, icp_code=0, preset=True, pump_en=False,
+                              guard=False, restart=True)
+        self.gaps = []
+        self.ref_edges = []
+        self.fb_edges = []
         self.checks = 0
         self.failures = []
         self.controls = None
@@ -148,11 +176,12 @@ class Bench:
         return False
 
     async def wait_state(self, name, limit_us):
-        """Wait until the controller enters a state, however briefly it stays there."""
+        """Wait until the controller enters a state, however briefly it stays there. FAIL ends
+        the wait early, since only a change of CTRL leaves it."""
         mark = len(self.states)
-        return await self.wait_for(lambda: self.state() == name or
-                                   any(s[1] == name for s in self.states[mark:]),
-                                   limit_us, f"state {name}")
+        entered = lambda state: self.state() == state or any(s[1] == state for s in self.states[mark:])
+        await self.wait_for(lambda: entered(name) or entered("FAIL"), limit_us, f"state {name}")
+        return self.check(entered(name), f"state {name} reached, not FAIL") if name != "FAIL" else entered(name)
 
     async def run_for(self, us):
         await Timer(round(us * 1e6), unit="ps")
@@ -173,7 +202,7 @@ class Bench:
         await Timer(40, unit="ns")
         dut.rst_n.value = 1
         await Timer(40, unit="ns")
-        self.log.info(f"case {self.name}: reset released, plant {self.case.get('corner', 'tt')}"
+        self.log.info(f"case {self.name}: reset released, plant {self.corner}"
                       f" {self.case.get('about', '')}")
 
     async def _watch_state(self):
@@ -195,19 +224,42 @@ class Bench:
             band = int(self.dut.ctrl.band.value)
             self.states.append((self.now(), name, band))
             self.log.info(f"{self.now() * 1e6:9.3f} us  {name:6s} band {band} n {c.get('n')}"
-                          f" vctrl {self.loop.v:.3f} V  f {self.loop.frequency() / 1e9:.4f} GHz")
+                          f" vctrl {self.loop.vctrl:.3f} V  f {self.loop.frequency / 1e9:.4f} GHz")
 
     # loop
 
+    def stop_reference(self, start, length):
+        """Leave out every reference edge in [start, start + length)."""
+        self.gaps.append((start, start + length))
+
+    def _present(self, t):
+        return not any(a <= t < b for a, b in self.gaps)
+
     async def _drive(self):
+        """Run the loop one reference period at a time, and play its edges into the controller.
+        The controller's outputs reach the loop at the next reference edge."""
         dut = self.dut
+        period = 0
         while True:
-            t, pin, level = self.loop.next_edge()
-            wait = round(t * 1e12) - get_sim_time("ps")
-            if wait > 0:
-                await Timer(wait, unit="ps")
+            period += 1
+            rise = period * T_REF
+            fall = rise - T_REF / 2
+            present = self._present(rise)
+            edges = self.loop.advance(rise, [rise] if present else [])
+            if present:
+                self.ref_edges.append(rise)
+                edges += [(fall, "ref_clk", 0), (rise, "ref_clk", 1)]
+            for t, pin, level in sorted(edges, key=lambda e: e[0]):
+                if pin == "fb" and level:
+                    self.fb_edges.append(t)
+                wait = round(t * 1e12) - get_sim_time("ps")
+                await Timer(max(wait, 1), unit="ps")
+                getattr(dut, pin).value = level
+            rest = round(rise * 1e12) - get_sim_time("ps")
+            if rest > 0 or not edges:
+                await Timer(max(rest, 1), unit="ps")
+            await ReadOnly()
             self._read_controls()
-            getattr(dut, pin).value = level
 
     def _read_controls(self):
         value = self.dut.controls.value
@@ -216,8 +268,7 @@ class Bench:
                 self.check(False, f"controller outputs unknown at {self.now() * 1e6:.3f} us: {value}")
                 self.unknown_reported = True
             return
-        word = int(value)
-        new = unpack(word)
+        new = unpack(int(value))
         old = self.controls
         if old is not None and new != old:
             if new["n"] != old["n"]:
@@ -225,14 +276,22 @@ class Bench:
                            f"n changed from {old['n']} to {new['n']} with the divider running")
             if new["pump_en"] and new["preset"]:
                 self.check(False, f"pump on while preset at {self.now() * 1e6:.3f} us")
-        if new != old:
-            self.loop.set_controls(new)
-            self.controls = new
+        if new == old:
+            return
+        changed = {k: v for k, v in new.items() if old is None or old[k] != v}
+        pump = new["pump_en"] and new["enable"]
+        self.loop.control(band=changed.get("band"), n=changed.get("n"), icp_code=changed.get("icp"),
+                          preset=changed.get("preset"), guard=changed.get("guard"),
+                          restart=changed.get("restart"),
+                          pump_en=pump if old is None or pump != (old["pump_en"] and old["enable"]) else None)
+        self.controls = new
 
-    def lock_error(self, edges=64):
-        """Largest phase error over the last reference edges, in seconds."""
-        errors = phase_errors(self.loop.ref_edges, self.loop.fb_edges[-edges:])
-        return max(abs(e) for e in errors)
+    def lock_error(self, count=64):
+        """Largest phase error over the last PFD comparisons, in seconds."""
+        return max(abs(e) for e in phase_errors(self.loop.comparisons[-count:]))
+
+    def frequency(self):
+        return self.loop.frequency
 
     # adder handshake
 
@@ -317,7 +376,7 @@ class Bench:
         self.check(int(self.dut.rstb.value) == 1, "adder released in LOCKED")
         error = self.lock_error()
         self.check(error <= LOCK_WINDOW, f"phase error {error * 1e12:.1f} ps within 20 ps at lock")
-        f = self.loop.frequency()
-        self.check(abs(f / (n / T_REF) - 1) < 2e-3, f"VCO at {f / 1e9:.4f} GHz for N = {n}")
+        f = self.loop.frequency
+        self.check(abs(f / (n * F_REF) - 1) < 2e-3, f"VCO at {f / 1e9:.4f} GHz for N = {n}")
         self.log.info(f"locked at band {c['band']}, pump code {c['icp']}, phase error"
-                      f" {error * 1e12:.2f} ps, vctrl {self.loop.v:.3f} V")
+                      f" {error * 1e12:.2f} ps, vctrl {self.loop.vctrl:.3f} V")
