@@ -97,3 +97,12 @@ def test_tally_in_both_orders():
     assert logic_bench.tally(outcomes) == (2, 2)
     assert logic_bench.tally(outcomes[::-1]) == (2, 2)
     assert logic_bench.tally([(True, True)] * 3) == (0, 3)
+
+
+def test_table_values_from_the_generator():
+    from model import table as pump_table
+    codes = {(band, n): 1 + (band * 3 + n) % 31 for band in range(16) for n in range(8, 17)}
+    values = logic_bench.table_values(pump_table.svh_text(codes))
+    assert values[0] == codes[0, 8] and values[8] == codes[0, 16] and values[9] == codes[1, 8]
+    text = logic_bench.flat_table(pump_table.svh_text(codes))
+    assert flat_entry(text, 5, 3) == codes[5, 11]
