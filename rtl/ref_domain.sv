@@ -48,17 +48,21 @@ module ref_domain #(
     else if (!hold_ref)        good_edges <= '0;
     else if (good_edges != 3'd6) good_edges <= good_edges + 1'b1;
 
-  // A resume from LOCKED releases restart here on the fourth good edge, and turns the pump on two
-  // edges later when the first restarted fb edge is due, to keep the sequencer's latency out of relock.
+  // A resume from LOCKED releases restart here on the fourth good edge, which keeps the
+  // sequencer's latency out of the relock. The next edge starts the divider.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      restart     <= 1'b1;
-      pump_resume <= 1'b0;
-      good        <= 1'b0;
+      restart <= 1'b1;
+      good    <= 1'b0;
     end else begin
-      restart     <= request_ref || (hold_ref && !(armed_ref && good_edges >= 3'd3));
-      pump_resume <= hold_ref && armed_ref && good_edges >= 3'd5;
-      good        <= hold_ref && good_edges >= 3'd5;
+      restart <= request_ref || (hold_ref && !(armed_ref && good_edges >= 3'd3));
+      good    <= hold_ref && good_edges >= 3'd5;
     end
+
+  // Turn the pump on at the falling edge after the divider starts. The guard has ended that edge's
+  // lone UP pulse by then, and the first restarted fb edge is compared half a period later.
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) pump_resume <= 1'b0;
+    else        pump_resume <= hold_ref && armed_ref && good_edges >= 3'd5;
 
 endmodule

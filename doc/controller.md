@@ -86,10 +86,10 @@ Outside LOCKED, a watchdog on ctlclk declares the reference lost when no window 
 
 HOLD freezes band, icp and n and turns the pump off. While the reference is present, the reference domain counts good edges, and the sequencer leaves HOLD on the sixth. What happens next depends on where HOLD was entered:
 
-- From LOCKED, the codes are resumed. The reference domain holds the divider with restart from the second edge after the hold reaches it, releases restart on the fourth good edge, and turns the pump on two edges later, when the first restarted fb edge is due. The sequencer's own pump enable follows a few ctlclk cycles later and takes over. rstb stays high throughout, and the long windows restart from the next window edge.
+- From LOCKED, the codes are resumed. The reference domain raises restart as soon as it sees the hold, releases it on the fourth good edge, and turns the pump on at the falling edge after the next one, which starts the divider. The guard has ended that edge's lone UP pulse by then, and the first restarted fb edge is compared half a period later. The sequencer's own pump enable follows a few ctlclk cycles later and takes over. rstb stays high throughout, and the long windows restart from the next window edge.
 - From any other state, the controller returns to PRESET and searches again.
 
-If you model the relock, use these edge counts: restart falls on the fourth reference edge after the hold is synchronised into the reference domain (two edges), and the pump comes on two edges after that.
+If you model the relock, count the reference edges of the return from 1. Edges 1 and 2 synchronise the hold, restart falls on edge 6, edge 7 starts the divider, the pump comes on at the falling edge after edge 7, and edge 8 meets the first restarted fb edge.
 
 ## Change of N
 
