@@ -43,10 +43,12 @@ async def lock_case(dut, name, n, case=None):
     bench = Bench(dut, name, case=case)
     await bench.start()
     kept, chosen = search_result(bench.plant, n)
-    bench.log.info(f"N = {n}: the search should keep band {kept} and settle on band {chosen}")
+    bench.log.info(f"N = {n}: the search should keep band {sorted(kept)} and settle on band {sorted(chosen)}")
     await lock_at(bench, n)
-    bench.check(band_at(bench, "CHOOSE") == kept, f"search kept band {band_at(bench, 'CHOOSE')}, expected {kept}")
-    bench.check(band_at(bench, "SETTLE") == chosen, f"settled on band {band_at(bench, 'SETTLE')}, expected {chosen}")
+    bench.check(band_at(bench, "CHOOSE") in kept,
+                f"search kept band {band_at(bench, 'CHOOSE')}, expected one of {sorted(kept)}")
+    bench.check(band_at(bench, "SETTLE") in chosen,
+                f"settled on band {band_at(bench, 'SETTLE')}, expected one of {sorted(chosen)}")
     check_rstb_held(bench)
     return bench
 

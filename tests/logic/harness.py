@@ -1,12 +1,9 @@
 # Logic bench harness
 
-import bisect
 import json
 import os
 import sys
 from pathlib import Path
-
-import numpy as np
 
 import cocotb
 from cocotb.clock import Clock
@@ -19,7 +16,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.events import EventLoop  # noqa: E402
-from model.plant import F_REF, T_REF, Plant  # noqa: E402
+from model.plant import F_REF, T_REF  # noqa: E402
+from peafly.logic_plant import case_plant, phase_errors, search_result  # noqa: E402
 
 STATES = ["RESET", "PRESET", "SEARCH", "CHOOSE", "SETTLE", "LOCKED", "HOLD", "FAIL"]
 CONTROL_FIELDS = [("enable", 1), ("band", 4), ("n", 5), ("icp", 5),
@@ -34,7 +32,6 @@ POLL_NS = 200
 LOCK_WINDOW = 20e-12
 APB_STALL_LIMIT = 400
 STATUS_READS = 20
-TABLE_POINTS = 1401
 ADDER_TAKE_NS = 12
 ADDER_RESET_NS = 3
 
@@ -59,60 +56,6 @@ def status_fields(word):
 
 def plant_path(corner):
     return ROOT / "model" / f"plant_{corner}.json"
-
-
-class RailedPlant(Plant):
-    """The measured plant with vctrl held inside the supply, where the oscillator's header
-    gate saturates, because the model continues its curves in straight lines past the window.
-    Each band's curve is tabulated every 0.5 mV once and then interpolated, which keeps the
-    cases inside their CPU budget."""
-
-    def frequency(self, band, vctrl):
-        tables = self.__dict__.setdefault("_tables", {})
-        if band not in tables:
-            grid = np.linspace(0.0, float(self.corner.get("vdd", 0.7)), TABLE_POINTS)
-            tables[band] = (grid, np.asarray(super().frequency(band, grid), dtype=float))
-        grid, table = tables[band]
-        f = np.interp(vctrl, grid, table)
-        return float(f) if np.ndim(f) == 0 else f
-
-
-def case_plant(data, case):
-    """The corner's plant with its frequencies scaled as a case asks, so that its target lands
-    at a chosen place against the bands."""
-    plant = RailedPlant.from_dict(data)
-    target = case["n"] * F_REF if "n" in case else None
-    if "at_vset" in case:
-        scale = case["at_vset"] * target / plant.at_vset(case["band"])
-    elif "between" in case:
-        low, high = plant.at_vset(case["band"]), plant.at_vset(case["band"] + 1)
-        scale = target / (low + case["between"] * (high - low))
-    elif "top_out" in case:
-        scale = case["top_out"] * target / float(plant.frequency(15, 0.0))
-    else:
-        return plant
-    scaled = json.loads(json.dumps(data))
-    for curve in scaled["vco"]["bands"].values():
-        curve["freq"] = [f * scale for f in curve["freq"]]
-    return RailedPlant.from_dict(scaled)
-
-
-def search_result(plant, n):
-    """Band that the search should keep, and the one that the band choice should pick."""
-    target = n * F_REF
-    at_vset = [plant.at_vset(band) for band in range(16)]
-    kept = max([band for band in range(16) if at_vset[band] < target], default=0)
-    if kept == 15:
-        return kept, kept
-    upper_nearer = abs(at_vset[kept + 1] - target) < abs(at_vset[kept] - target)
-    return kept, kept + 1 if upper_nearer else kept
-
-
-def phase_errors(comparisons):
-    """fb minus ref of each PFD comparison, in seconds."""
-    if not comparisons:
-        raise ValueError("no PFD comparisons")
-    return [fb - ref for ref, fb in comparisons]
 
 
 class Bench:
@@ -289,9 +232,6 @@ class Bench:
     def lock_error(self, count=64):
         """Largest phase error over the last PFD comparisons, in seconds."""
         return max(abs(e) for e in phase_errors(self.loop.comparisons[-count:]))
-
-    def frequency(self):
-        return self.loop.frequency
 
     # adder handshake
 

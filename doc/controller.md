@@ -130,7 +130,9 @@ A FA write updates freq and dmode and toggles load, and pready stays low until a
 
 You run the logic bench with `make logic`, or through signoff as the bench `logic` (one run, with no corners). It first runs the reset test in Icarus, which counts the output bits that are X or Z in reset without clocks, in reset with clocks and after the release. It then runs each cocotb case in its own Icarus process. The cases close the controller's loops around the model's event-driven loop (`model/events.py`) on the measured plant of a corner (`model/plant_tt.json` and the others), and play an adder that acknowledges loads as the adder's design describes. The controller's outputs reach the loop at the next reference edge. A case counts as run when it reaches its end, and as failed when any check fails or it does not finish.
 
-Two changes to the model's plant are made in the bench. vctrl is held inside the supply, where the oscillator's header saturates, because the model continues its curves past the measured window. Each band's curve is tabulated every 0.5 mV and interpolated, to keep the bench within its CPU budget.
+Icarus takes no array parameters, so the bench writes `PUMP_TABLE_RESET` again as one vector in its run folder and compiles the RTL with `PEAFLY_FLAT_TABLE` defined. Yosys and Verilator read the header as it is.
+
+Two changes to the model's plant are made in the bench (`peafly/logic_plant.py`). vctrl is held inside the supply, where the oscillator's header saturates, because the model continues its curves past the measured window. Each band's curve is tabulated every 0.5 mV and interpolated, to keep the bench within its CPU budget.
 
 Every case uses the real window of 256 reference cycles. The checks that apply to every case are that no output is ever unknown, that n never changes while the divider runs, that the pump is never on while preset is, and, where the case records it, that rstb stays low from PRESET until LOCKED.
 
