@@ -114,7 +114,7 @@ async def failing_case(dut, name, n, case):
     await bench.start()
     await bench.configure(n)
     await bench.wait_state("FAIL", FAIL_LIMIT_US)
-    status = await bench.status()
+    status = await bench.status("FAIL")
     c = bench.controls
     bench.check(status["cal_fail"] == 1 and status["lock"] == 0, f"STATUS shows cal_fail without lock: {status}")
     bench.check(c["pump_en"] == 0, "pump off after a failed calibration")

@@ -189,6 +189,7 @@ class Bench:
             fall = rise - T_REF / 2
             present = self._present(rise)
             edges = self.loop.advance(rise, [rise] if present else [])
+            self._rails()
             if present:
                 self.ref_edges.append(rise)
                 edges += [(fall, "ref_clk", 0), (rise, "ref_clk", 1)]
@@ -203,6 +204,13 @@ class Bench:
                 await Timer(max(rest, 1), unit="ps")
             await ReadOnly()
             self._read_controls()
+
+    def _rails(self):
+        """Hold the filter's nodes inside the supply, as the pump's output stages do, because the
+        model's filter has no rails. A loop that tops out then recovers from the rail."""
+        vdd = float(self.plant.corner.get("vdd", 0.7))
+        self.loop.v2 = min(max(self.loop.v2, 0.0), vdd)
+        self.loop.v1 = min(max(self.loop.v1, 0.0), vdd)
 
     def _read_controls(self):
         value = self.dut.controls.value
@@ -296,17 +304,20 @@ class Bench:
         error, _ = await self.write(CTRL, n << 8 | enable)
         self.check(error == 0, f"CTRL write of N = {n} refused")
 
-    async def status(self):
-        return status_fields(await self.read(STATUS))
+    async def status(self, state=None):
+        """STATUS, read again until it shows a state if one is given, because it reaches pclk
+        through a handshake a few cycles after the sequencer."""
+        for _ in range(STATUS_READS):
+            fields = status_fields(await self.read(STATUS))
+            if state is None or fields["state"] == state:
+                break
+        return fields
 
     # common checks
 
     async def check_locked(self, n):
         """The controller reports lock, and the loop really is locked at N x 250 MHz."""
-        for _ in range(STATUS_READS):
-            status = await self.status()
-            if status["lock"]:
-                break
+        status = await self.status("LOCKED")
         c = self.controls
         self.check(status["lock"] == 1, "STATUS.lock set in LOCKED")
         self.check(status["band"] == c["band"], "STATUS.band equals the band pins")

@@ -132,7 +132,7 @@ You run the logic bench with `make logic`, or through signoff as the bench `logi
 
 Icarus takes no array parameters, so the bench writes `PUMP_TABLE_RESET` again as one vector in its run folder and compiles the RTL with `PEAFLY_FLAT_TABLE` defined. Yosys and Verilator read the header as it is.
 
-Two changes to the model's plant are made in the bench (`peafly/logic_plant.py`). vctrl is held inside the supply, where the oscillator's header saturates, because the model continues its curves past the measured window. Each band's curve is tabulated every 0.5 mV and interpolated, to keep the bench within its CPU budget.
+Three changes to the model's loop are made in the bench, because the model has no supply rails. The oscillator's frequency is taken at vctrl held inside the supply, where the header saturates (`peafly/logic_plant.py`), and both filter nodes are held inside the supply after every reference period, as the pump's output stages would hold them. Each band's curve is also tabulated every 0.5 mV and interpolated, to keep the bench within its CPU budget.
 
 Every case uses the real window of 256 reference cycles. The checks that apply to every case are that no output is ever unknown, that n never changes while the divider runs, that the pump is never on while preset is, and, where the case records it, that rstb stays low from PRESET until LOCKED.
 
