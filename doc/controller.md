@@ -11,7 +11,7 @@ At reset the controller holds preset high, so the VCO runs at vset and ctlclk ex
 | rst_n | in | none | Asynchronous reset, low active. Each clock has its own reset synchroniser |
 | ref_clk | in | | 250 MHz reference (`ref` is a keyword in SystemVerilog) |
 | fb | in | | Divider output, used on its falling edge |
-| ctlclk | in | | VCO ÷ 32 from the divider, 37 to 375 MHz over the bands |
+| ctlclk | in | | VCO ÷ 32 from the divider, 39 to 256 MHz at vset over the bands and corners |
 | pclk, psel, penable, pwrite, paddr[11:0], pwdata[31:0] | in | pclk | APB requester side |
 | prdata[31:0], pready, pslverr | out | pclk | APB completer side |
 | enable | out | ctlclk | Bias enable |
@@ -82,7 +82,7 @@ In LOCKED the adder is released, the guard is armed and the reference monitor ru
 
 In LOCKED the reference monitor toggles a flop on every reference edge and samples it through two flops on every falling fb edge, half a reference period from the locked edges. An unchanged sample is a missing edge. The monitor's enable is cleared at once when LOCKED is left, and it ignores its first three samples after it starts. The PFD's guard has stopped the pump by then.
 
-Outside LOCKED, a watchdog on ctlclk declares the reference lost when no window edge arrives within twice the last window's count. A gap shorter than a window only stretches that window, so the watchdog also watches bit 4 of the reference counter, which changes every 64 ns, and declares the reference lost after 32 ctlclk cycles without a change. That is 86 to 880 ns over the VCO's range.
+Outside LOCKED, a watchdog on ctlclk declares the reference lost when no window edge arrives within twice the last window's count. A gap shorter than a window only stretches that window, so the watchdog also watches bit 4 of the reference counter, which changes every 64 ns, and declares the reference lost after 32 ctlclk cycles without a change. That is 125 to 830 ns at vset over the bands and corners.
 
 HOLD freezes band, icp and n and turns the pump off. While the reference is present, the reference domain counts good edges, and the sequencer leaves HOLD on the sixth. What happens next depends on where HOLD was entered:
 
