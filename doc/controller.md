@@ -150,6 +150,22 @@ Every case uses the real window of 256 reference cycles. The checks that apply t
 | reset_after_load | tt | A FA load stalls the bus until ack; after the adder's reset by a change of N the words are re-issued once |
 | register_errors | tt, disabled | Out-of-range and misplaced writes get PSLVERR and change nothing; legal writes read back |
 
+## Results
+
+These figures come from `signoff sim signoff/peafly.toml logic --corner tt` on the measured plants of the model (`model/plant_tt.json`, `plant_ss.json`, `plant_ff.json`) and the generated pump table. The bench took 5.8 CPU-minutes, 348 s of it in the simulations.
+
+| Row | Limit | Value | Run |
+|---|---|---|---|
+| logic_failures | 0 | 0 | logic bench, RTL in Icarus around the model |
+| logic_cases | at least 6 | 14 | logic bench |
+| reset_unknowns | 0 | 0 | reset test in Icarus |
+
+Every lock case declared LOCKED 56 µs after reset: 4.1 µs of search, 16.4 µs of band choice and 33.8 µs in SETTLE. The largest phase error over the last 64 comparisons at lock was 2.15 ps (band 15 at N = 16 on the scaled ss plant). Both failing cases raised cal_fail after 8.12 long windows in SETTLE. After the 1 µs loss in LOCKED the loop was back within 20 ps 136 ns after the first reference edge of the return. That figure includes the bench's delay of up to one reference period from an output to the loop, and the specification's relock row is judged by the model bench instead.
+
+The fault `tests/faults/lock_target_32n.patch` compares the long windows with 32·N. A patched copy run by hand gave failures = 11 with cases = 14: only calibration_fail, slipping_loop and register_errors still passed.
+
+The RTL passes Verilator's lint with every warning on except unused signals, and Yosys synthesises it with no latch into 1026 flops, 720 of them in the pump table. It has not been through the OpenROAD flow, a gate-level simulation or a formal check of its crossings here.
+
 You can also check the RTL alone:
 
 ```
