@@ -160,7 +160,7 @@ These figures come from `signoff sim signoff/peafly.toml logic --corner tt` on t
 | logic_cases | at least 6 | 14 | logic bench |
 | reset_unknowns | 0 | 0 | reset test in Icarus |
 
-Every lock case declared LOCKED 56 µs after reset: 4.1 µs of search, 16.4 µs of band choice and 33.8 µs in SETTLE. The largest phase error over the last 64 comparisons at lock was 2.15 ps (band 15 at N = 16 on the scaled ss plant). Both failing cases raised cal_fail after 8.12 long windows in SETTLE. After the 1 µs loss in LOCKED the loop was back within 20 ps 136 ns after the first reference edge of the return. That figure includes the bench's delay of up to one reference period from an output to the loop, and the specification's relock row is judged by the model bench instead.
+A lock case declared LOCKED about 56 µs after reset: 1.5 µs in PRESET, 4.1 µs of search, 16.4 µs of band choice and 33.8 µs in SETTLE. A search that ends on band 15 skips the second window of the band choice and locked at 48 µs. The largest phase error over the last 64 comparisons at lock was 2.15 ps (band 15 at N = 16 on the scaled ss plant). Both failing cases raised cal_fail after 8.12 long windows in SETTLE. After the 1 µs loss in LOCKED the loop was back within 20 ps 136 ns after the first reference edge of the return. That figure includes the bench's delay of up to one reference period from an output to the loop, and the specification's relock row is judged by the model bench instead.
 
 The fault `tests/faults/lock_target_32n.patch` compares the long windows with 32·N. A patched copy run by hand gave failures = 11 with cases = 14: only calibration_fail, slipping_loop and register_errors still passed.
 
