@@ -8,6 +8,10 @@ BANDS = 16
 RATIOS = 9
 CODE_BITS = 5
 
+STATES = ["RESET", "PRESET", "SEARCH", "CHOOSE", "SETTLE", "LOCKED", "HOLD", "FAIL"]
+CONTROL_FIELDS = [("enable", 1), ("band", 4), ("n", 5), ("icp", 5),
+                  ("preset", 1), ("pump_en", 1), ("guard", 1), ("restart", 1)]
+
 LITERAL = re.compile(r"(?:(\d+)\s*)?'\s*([dDhHbB])\s*([0-9a-fA-F_]+)|\b(\d+)\b")
 
 
@@ -84,3 +88,22 @@ def tally(outcomes):
     cases = sum(1 for finished, _ in outcomes if finished)
     failures = sum(1 for _, passed in outcomes if not passed)
     return failures, cases
+
+
+def unpack(word):
+    """The loop's inputs from the testbench's controls word, first field in the top bits."""
+    fields = {}
+    shift = sum(width for _, width in CONTROL_FIELDS)
+    if not 0 <= word < 1 << shift:
+        raise ValueError(f"controls word {word:#x} wider than {shift} bits")
+    for name, width in CONTROL_FIELDS:
+        shift -= width
+        fields[name] = (word >> shift) & ((1 << width) - 1)
+    return fields
+
+
+def status_fields(word):
+    """Fields of the STATUS register."""
+    return dict(lock=word & 1, cal_fail=word >> 1 & 1, ref_lost=word >> 2 & 1,
+                band=word >> 8 & 15, state=STATES[word >> 16 & 7])
+

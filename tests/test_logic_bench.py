@@ -106,3 +106,33 @@ def test_table_values_from_the_generator():
     assert values[0] == codes[0, 8] and values[8] == codes[0, 16] and values[9] == codes[1, 8]
     text = logic_bench.flat_table(pump_table.svh_text(codes))
     assert flat_entry(text, 5, 3) == codes[5, 11]
+
+
+def test_unpack_fields_in_order():
+    print("controls word with a distinct value in every field")
+    word = int("1" "1010" "01100" "10011" "1" "0" "1" "0", 2)
+    assert logic_bench.unpack(word) == dict(enable=1, band=10, n=12, icp=19, preset=1,
+                                            pump_en=0, guard=1, restart=0)
+    assert logic_bench.unpack(1)["restart"] == 1 and logic_bench.unpack(1 << 18)["enable"] == 1
+    with pytest.raises(ValueError):
+        logic_bench.unpack(1 << 19)
+
+
+def test_controls_word_matches_the_testbench():
+    print("field order and widths against bench_top.sv")
+    from pathlib import Path
+    text = (Path(__file__).parent / "logic" / "bench_top.sv").read_text()
+    names = re.search(r"assign controls = \{([^}]*)\};", text).group(1).replace(" ", "").split(",")
+    assert names == [name for name, _ in logic_bench.CONTROL_FIELDS]
+    for name, width in logic_bench.CONTROL_FIELDS:
+        declared = re.search(rf"logic\s*(?:\[(\d+):0\])?\s+{name};", text)
+        assert declared, name
+        assert (int(declared.group(1)) + 1 if declared.group(1) else 1) == width
+    total = int(re.search(r"output logic \[(\d+):0\] controls", text).group(1)) + 1
+    assert total == sum(width for _, width in logic_bench.CONTROL_FIELDS)
+
+
+def test_status_fields():
+    fields = logic_bench.status_fields(5 << 16 | 13 << 8 | 0b101)
+    assert fields == dict(lock=1, cal_fail=0, ref_lost=1, band=13, state="LOCKED")
+    assert logic_bench.status_fields(7 << 16 | 0b010)["state"] == "FAIL"

@@ -17,11 +17,8 @@ if str(ROOT) not in sys.path:
 
 from model.events import EventLoop  # noqa: E402
 from model.plant import F_REF, T_REF  # noqa: E402
+from peafly.logic_bench import STATES, status_fields, unpack  # noqa: E402
 from peafly.logic_plant import case_plant, phase_errors, search_result  # noqa: E402
-
-STATES = ["RESET", "PRESET", "SEARCH", "CHOOSE", "SETTLE", "LOCKED", "HOLD", "FAIL"]
-CONTROL_FIELDS = [("enable", 1), ("band", 4), ("n", 5), ("icp", 5),
-                  ("preset", 1), ("pump_en", 1), ("guard", 1), ("restart", 1)]
 
 CTRL = 0x000
 STATUS = 0x004
@@ -38,20 +35,6 @@ ADDER_RESET_NS = 3
 
 def icp_address(band, n):
     return 0x400 | band << 6 | (n - 8) << 2
-
-
-def unpack(word):
-    fields = {}
-    shift = sum(width for _, width in CONTROL_FIELDS)
-    for name, width in CONTROL_FIELDS:
-        shift -= width
-        fields[name] = (word >> shift) & ((1 << width) - 1)
-    return fields
-
-
-def status_fields(word):
-    return dict(lock=word & 1, cal_fail=word >> 1 & 1, ref_lost=word >> 2 & 1,
-                band=word >> 8 & 15, state=STATES[word >> 16 & 7])
 
 
 def plant_path(corner):
