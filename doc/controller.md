@@ -19,7 +19,7 @@ At reset the controller holds preset high, so the VCO runs at vset and ctlclk ex
 | n[4:0] | out | ctlclk | Divide ratio, 8 to 16, changed only while restart is high |
 | icp[4:0] | out | ctlclk | Pump code, from the table entry of (band, N) |
 | preset | out | ctlclk | Ties vctrl to vset |
-| pump_en | out | ctlclk, ref | Pump enable |
+| pump_en | out | ctlclk, ref (falling edge) | Pump enable, the OR of the sequencer's enable and the resume enable of the reference domain |
 | guard | out | ctlclk | PFD guard, armed in LOCKED and in a hold entered from LOCKED |
 | restart | out | ref | Holds the divider, released on a reference edge |
 | rstb | out | ctlclk | Adder reset, low active |
@@ -42,7 +42,7 @@ The parameter WINDOW_BITS (default 8) sets the short window to 2^WINDOW_BITS ref
 |---|---|---|---|---|
 | windows.msb_sync | bit_sync | ref | ctlclk | Window counter MSB, one rise each short window |
 | windows.beat_sync | bit_sync | ref | ctlclk | Counter bit 4, for the reference watchdog |
-| good_sync, restart_sync | bit_sync | ref | ctlclk | Four good edges seen in a hold, and restart |
+| good_sync, restart_sync | bit_sync | ref | ctlclk | Good edges seen in a hold, and restart |
 | missing_sync | bit_sync | fb | ctlclk | Missing reference edge |
 | reference.hold_sync, armed_sync, request_sync | bit_sync | ctlclk | ref | Hold, resume allowed, restart request |
 | monitor.run_sync | reset_sync | ctlclk | fb | Monitor enable, cleared at once |
@@ -53,7 +53,7 @@ The parameter WINDOW_BITS (default 8) sets the short window to 2^WINDOW_BITS ref
 | rstb_sync, ack_sync | bit_sync | ctlclk, adder | pclk | Adder reset and acknowledge |
 | ref_reset, ctl_reset, bus_reset | reset_sync | rst_n | each clock | Reset release |
 
-A `word_sync` is a toggle handshake: only its toggle passes two flops, and the word it carries is held still until the acknowledge returns. The data path of a `word_sync` and the inputs of every `bit_sync` and `reset_sync` need no timing between clocks.
+A `word_sync` is a toggle handshake: only its toggle passes two flops, and the word it carries is held still until the acknowledge returns. The held word must reach its capture flops within one period of the destination clock, which a maximum delay of that period covers. The first flop of every `bit_sync` and `reset_sync` needs no timing from the other clock. The resume enable of the pump (`reference.pump_resume`) is clocked on the falling reference edge, so its inputs have half a reference period.
 
 ## Normal operation
 
@@ -67,7 +67,7 @@ The sequencer runs on ctlclk and moves through the states below. Each output is 
 | CHOOSE | 3 | 1 | 1 | 0 | 1 | 0 | 0 | The chosen band and the next one up have each been counted over a long window |
 | SETTLE | 4 | 1 | 1, then 0 | 0, then 1 | 1, then 0 | 0 | 0 | Four long windows in a row within ±1 count (LOCKED), or eight without that (FAIL) |
 | LOCKED | 5 | 1 | 0 | 1 | 0 | 1 | 1 | A long window off by 3 counts or more (PRESET), or a missing reference edge (HOLD) |
-| HOLD | 6 | 1 | held | 0 | see below | from LOCKED | held | Four good reference edges |
+| HOLD | 6 | 1 | held | 0 | see below | from LOCKED | held | Six good reference edges |
 | FAIL | 7 | 1 | 1 | 0 | 1 | 0 | 0 | A change of CTRL.N, or CTRL.enable cleared |
 
 The window counter in the reference domain is WINDOW_BITS wide, and its MSB rises once every short window (256 reference cycles). It crosses into ctlclk through two flops, and the ctlclk cycles between two of its rises are the window's count: 8·N at lock. Eight short windows make a long window of 2048 reference cycles, whose count is 64·N at lock. The quantisation is ±1 count in either.
