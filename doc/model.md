@@ -78,3 +78,26 @@ relock_ns runs from the first reference edge after the gap to the first edge aft
 ## Pump code table
 
 `scripts/pump_table.py` runs the model bench's block measurements at tt, ss and ff (`signoff sim signoff/peafly.toml model --corner C` with `PEAFLY_MODEL_PLANT_ONLY=1`, which measures the five pump legs and stops after saving the plant) and picks each (band, N) code so that the bandwidth is centred in 7 to 13 MHz over the corners whose search picks that band at N. The code with the largest worst-case distance to either limit is kept. An entry that no corner picks gets the code for the corner whose pick at that N is the nearest band. The script writes `model/pump_table.csv`, `rtl/pump_table.svh` (`PUMP_TABLE_RESET[band][n − 8]`) and the three plants as `model/plant_tt.json`, `model/plant_ss.json` and `model/plant_ff.json`. To rebuild the table from plants you already have, run `python3 scripts/pump_table.py --plants DIR`.
+
+## Results
+
+The figures below come from the model bench on the schematic, one corner a run (`PEAFLY_JOBS=1 signoff sim signoff/peafly.toml model --corner C`), with the pump table and plants of the present blocks. Every figure is from the model, with its parameters measured on transistors in the same run.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Least bandwidth (MHz) | ≥ 7 | 9.46 (N 12) | 9.54 (N 9) | 9.55 (N 16) |
+| Greatest bandwidth (MHz) | ≤ 13 | 10.33 (N 10) | 10.59 (N 12) | 10.49 (N 13) |
+| Least phase margin (°) | ≥ 55 | 62.0 | 60.2 | 60.2 |
+| Relock after 1 µs without reference (ns) | ≤ 200 | 52 | 52 | 56 |
+| Codes held | 1 | 1 | 1 | 1 |
+| Kvco at lock, least to greatest (GHz/V) | | 1.98 to 4.89 | 1.68 to 4.92 | 2.26 to 5.30 |
+| Narrow-pulse gain | | 0.928 | 0.928 | 0.947 |
+| Static offset, fb late (ps) | | −0.58 | −0.13 | −1.87 |
+| PFD reset pulse (ps) | | 54.4 | 74.3 | 41.1 |
+| Guard time (ps) | | 173 | 241 | 122 |
+| Divider delay, phase to fb (ps) | | 67.7 | 93.6 | 50.0 |
+| Bench CPU time (s) | 360 | 281 | 250 | 267 |
+
+The first compared edge after a restart lands 75 to 140 ps after its reference edge, because the restart starts the count on the first phase after the reference edge but keeps the divider's own delay from phase to fb. The guard time stays above it at every corner, so the first comparison is never cut, and the loop removes the error within about eight reference cycles.
+
+With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, the bench at tt gives a least bandwidth of 5.05 MHz (N 12, code 6), so bandwidth_low fails as it must.
