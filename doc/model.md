@@ -90,7 +90,7 @@ The figures below come from the model bench on the schematic, one corner a run (
 | Least phase margin (°) | ≥ 55 | 62.0 | 60.2 | 60.2 |
 | Relock after 1 µs without reference (ns) | ≤ 200 | 52 | 52 | 56 |
 | Codes held | 1 | 1 | 1 | 1 |
-| Kvco at lock, least to greatest (GHz/V) | | 1.98 to 4.89 | 1.68 to 4.92 | 2.26 to 5.30 |
+| Kvco at lock, least to greatest (GHz/V) | | 1.98 to 4.89 | 1.68 to 4.92 | 2.47 to 5.30 |
 | Narrow-pulse gain | | 0.928 | 0.928 | 0.947 |
 | Static offset, fb late (ps) | | −0.58 | −0.13 | −1.87 |
 | PFD reset pulse (ps) | | 54.4 | 74.3 | 41.1 |
@@ -98,6 +98,6 @@ The figures below come from the model bench on the schematic, one corner a run (
 | Divider delay, phase to fb (ps) | | 67.7 | 93.6 | 50.0 |
 | Bench CPU time (s) | 360 | 281 | 250 | 267 |
 
-The first compared edge after a restart lands 75 to 140 ps after its reference edge, because the restart starts the count on the first phase after the reference edge but keeps the divider's own delay from phase to fb. The guard time stays above it at every corner, so the first comparison is never cut, and the loop removes the error within about eight reference cycles.
+The first compared edge after a restart lands 59 to 155 ps after its reference edge, because the restart starts the count on the first phase after the reference edge but keeps the divider's own delay from phase to fb. The guard time stays above it at every corner, so the first comparison is never cut, though only by 15 ps at ff (107 ps against 122 ps), and the loop removes the error within about eight reference cycles.
 
 With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, the bench at tt gives a least bandwidth of 5.05 MHz (N 12, code 6), so bandwidth_low fails as it must.
