@@ -45,8 +45,8 @@ def measure_plant(cfg, codes_for):
     progress("search picks " + ", ".join(f"N {n}: band {b}" for n, b in chosen.items()))
     curves = {b: {vset: at_vset[b]} for b in range(BANDS)}
 
-    # the window end on the far side of each lock point from vset
-    points = sorted({(b, low if n * F_REF > at_vset[b] else high) for n, b in chosen.items()})
+    # every band at both ends of the window
+    points = [(b, v) for b in range(BANDS) for v in (low, high)]
     for (b, v), f in zip(points, blocks.oscillator(cfg, *zip(*points), "vco_ends")):
         curves[b][v] = f
 

@@ -88,6 +88,7 @@ class Plant:
         if not isinstance(data, dict) or data.get("format") != FORMAT:
             raise PlantError(f"not a plant file of format {FORMAT}")
         corner = _section(data, "corner")
+        _number(corner, "vdd", "corner", 0.3, 1.5)
         lpf = _section(data, "filter")
         vco = _section(data, "vco")
         pump = _section(data, "pump")
@@ -215,9 +216,14 @@ class Plant:
     def measured_bands(self):
         return [b for b in range(BANDS) if self.band_vctrl[b].size >= 3]
 
+    @property
+    def vdd(self):
+        return float(self.corner["vdd"])
+
     def _curve(self, band):
-        """Interpolant of a band's curve. A band measured at vset alone takes the shape of the
-        nearest band with a curve, scaled to its own frequency at vset."""
+        """Interpolant of a band's curve, and the same tabulated every 0.5 mV from 0 to vdd.
+        A band measured at vset alone takes the shape of the nearest band with a curve,
+        scaled to its own frequency at vset."""
         if band in self._curves:
             return self._curves[band]
         if not 0 <= band < BANDS:
@@ -229,22 +235,28 @@ class Plant:
             f = self.band_freq[shape] * self.at_vset(band) / self.at_vset(shape)
         curve = PchipInterpolator(v, f, extrapolate=False)
         ends = (v[0], v[-1], f[0], f[-1], float(curve(v[0], 1)), float(curve(v[-1], 1)))
-        self._curves[band] = (curve, ends)
+        grid = np.linspace(0.0, self.vdd, int(round(self.vdd / 0.5e-3)) + 1)
+        self._curves[band] = (curve, ends, grid, self._extended(curve, ends, grid))
         return self._curves[band]
 
-    def frequency(self, band, vctrl):
-        """f(band, vctrl) in Hz, continued in straight lines beyond the measured points."""
-        curve, (v0, v1, f0, f1, d0, d1) = self._curve(band)
-        v = np.asarray(vctrl, dtype=float)
-        inside = np.clip(v, v0, v1)
-        f = curve(inside)
+    @staticmethod
+    def _extended(curve, ends, v):
+        v0, v1, f0, f1, d0, d1 = ends
+        f = curve(np.clip(v, v0, v1))
         f = np.where(v < v0, f0 + d0 * (v - v0), f)
         f = np.where(v > v1, f1 + d1 * (v - v1), f)
-        return np.maximum(f, 1e6) if f.ndim else max(float(f), 1e6)
+        return np.maximum(f, 1e6)
+
+    def frequency(self, band, vctrl):
+        """f(band, vctrl) in Hz, continued in straight lines beyond the measured points and
+        held at the rails, where the header can go no further."""
+        _, _, grid, table = self._curve(band)
+        f = np.interp(vctrl, grid, table)
+        return f if np.ndim(f) else float(f)
 
     def kvco(self, band, vctrl):
         """Slope of f(band, vctrl) in Hz/V, negative for this oscillator."""
-        curve, (v0, v1, _, _, d0, d1) = self._curve(band)
+        curve, (v0, v1, _, _, d0, d1), _, _ = self._curve(band)
         if vctrl <= v0:
             return d0
         if vctrl >= v1:
@@ -279,12 +291,22 @@ class Plant:
         return float(np.interp(vctrl, self.pump_vctrl, table[nearest])) * code / nearest
 
     def pump_current(self, code, vctrl, side):
-        """UP (sink) or DN (source) current of a code at vctrl, positive, in A."""
+        """UP (sink) or DN (source) current of a code at vctrl, positive, in A. Beyond the
+        measured levels the current falls in a straight line to zero at the rail it drives
+        towards, as the output devices leave saturation."""
         if not 0 <= code <= 31:
             raise PlantError(f"pump code {code} outside 0 to 31")
         if code == 0:
             return 0.0
-        return self._code_current(self.pump_up if side == "up" else self.pump_dn, code, vctrl)
+        if side == "up":
+            current = self._code_current(self.pump_up, code, vctrl)
+            low = self.pump_vctrl[0]
+            return current * min(1.0, max(vctrl, 0.0) / low) if vctrl < low else current
+        current = self._code_current(self.pump_dn, code, vctrl)
+        high = self.pump_vctrl[-1]
+        if vctrl > high:
+            return current * max(self.vdd - vctrl, 0.0) / (self.vdd - high)
+        return current
 
     def icp(self, code, vctrl):
         return 0.5 * (self.pump_current(code, vctrl, "up") + self.pump_current(code, vctrl, "dn"))

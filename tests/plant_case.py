@@ -28,7 +28,7 @@ def plant_dict(kvco=KVCO, unit=UNIT, leakage=0.0, offset_charge=0.0, curves=rang
     return {
         "format": "peafly-plant-1",
         "notes": {"about": "made-up plant for tests"},
-        "corner": {"name": "tt"},
+        "corner": {"name": "tt", "vdd": 0.7},
         "filter": {"r": 17.5e3, "c1": 5e-12, "c2": 0.17e-12},
         "vco": {"vset": VSET, "window": [0.15, 0.55], "bands": bands},
         "pump": {"vctrl": pump_v,

@@ -177,3 +177,20 @@ def test_plant_round_trip(tmp_path):
     plant().save(path)
     again = Plant.load(path)
     assert again.frequency(4, 0.3) == pytest.approx(plant().frequency(4, 0.3))
+
+
+def test_pump_and_oscillator_stop_at_the_rails():
+    print("UP current at 0 V, DN current at vdd, frequency beyond the supply")
+    p = plant()
+    assert p.pump_current(8, 0.0, "up") == 0.0
+    assert p.pump_current(8, 0.7, "dn") == 0.0
+    assert p.pump_current(8, 0.075, "up") == pytest.approx(10e-6)
+    assert p.frequency(3, -0.2) == p.frequency(3, 0.0)
+    assert p.frequency(3, 0.9) == p.frequency(3, 0.7)
+
+
+def test_reference_far_ahead_holds_vctrl_above_ground():
+    print("fb held in restart while UP runs unguarded for 2 us")
+    loop = EventLoop(plant(), 5, 12, 8, vctrl=0.2, restart=True)
+    loop.advance(2e-6, reference_edges(4e-9, 499))
+    assert 0.0 <= loop.vctrl < 0.01

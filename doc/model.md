@@ -11,13 +11,13 @@ The bench measures only what the model uses. Every figure comes from a run made 
 | R, C1, C2 | read from the lpf subcircuit of the corner's netlist, scaled by res_scale and cap_scale, with the wire load of each node | filter |
 | vset, pump leakage | the pump's preset from a supply ramp (the cp bench's idle run) | search and hold |
 | f(band, vset), all 16 bands | one VCO transient stepping the band code | band search |
-| f at the window end (0.15 V or vdd − 0.15 V) beyond each lock point as seen from vset | the bands that the search picks | tuning curve |
+| f at both window ends (0.15 V and vdd − 0.15 V), all 16 bands | one VCO transient stepping band and vctrl | tuning curves |
 | f at the lock estimate ± 12 mV | the bands that the search picks | Kvco at lock |
 | UP and DN currents at seven vctrl levels | the pump codes of the table at the picked entries | Icp |
 | net charge against fb − ref (seven errors from −60 to +60 ps), reset pulse, guard time | the PFD driving the pump into the filter, at the middle code of those in use | pulse gain, static offset |
 | fixed delay from the clocking phase to fb, fb high time, dv0 to ctlclk | a restart run of the divider at 4 GHz, N = 8 | divider |
 
-A band that is measured at vset alone takes the shape of the nearest measured band, scaled to its own frequency at vset. The plant file format is `peafly-plant-1`, and `model.plant.Plant.load` rejects a file with a missing band, a curve that does not fall with vctrl, a non-finite number or a missing section.
+Each curve is interpolated monotonically between its points and continued in a straight line beyond them, and it is held at the supply rails. The pump's currents fall in a straight line to zero at the rail they drive towards, beyond the measured levels. The plant file format is `peafly-plant-1`, and `model.plant.Plant.load` rejects a file with a missing band, a curve that does not fall with vctrl, a non-finite number or a missing section.
 
 ## Linear loop
 
