@@ -2,33 +2,13 @@
 
 import json
 
-import numpy as np
-
 from model.plant import F_REF, Plant
-
-TABLE_POINTS = 1401
-
-
-class RailedPlant(Plant):
-    """The measured plant with vctrl held inside the supply, where the oscillator's header
-    gate saturates, because the model continues its curves in straight lines past the window.
-    Each band's curve is tabulated every 0.5 mV once and then interpolated, which keeps the
-    cases inside their CPU budget."""
-
-    def frequency(self, band, vctrl):
-        tables = self.__dict__.setdefault("_tables", {})
-        if band not in tables:
-            grid = np.linspace(0.0, float(self.corner.get("vdd", 0.7)), TABLE_POINTS)
-            tables[band] = (grid, np.asarray(super().frequency(band, grid), dtype=float))
-        grid, table = tables[band]
-        f = np.interp(vctrl, grid, table)
-        return float(f) if np.ndim(f) == 0 else f
 
 
 def case_plant(data, case):
     """The corner's plant with its frequencies scaled as a case asks, so that its target lands
     at a chosen place against the bands."""
-    plant = RailedPlant.from_dict(data)
+    plant = Plant.from_dict(data)
     rules = [rule for rule in ("at_vset", "between", "top_out") if rule in case]
     if len(rules) > 1:
         raise ValueError(f"a case takes one scaling rule, not {', '.join(rules)}")
@@ -45,7 +25,7 @@ def case_plant(data, case):
     scaled = json.loads(json.dumps(data))
     for curve in scaled["vco"]["bands"].values():
         curve["freq"] = [f * scale for f in curve["freq"]]
-    return RailedPlant.from_dict(scaled)
+    return Plant.from_dict(scaled)
 
 
 def search_result(plant, n):

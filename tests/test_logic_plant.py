@@ -2,27 +2,9 @@
 
 import pytest
 
-from model.plant import F_REF, Plant
-from peafly.logic_plant import RailedPlant, case_plant, phase_errors, search_result
+from model.plant import F_REF
+from peafly.logic_plant import case_plant, phase_errors, search_result
 from plant_case import band_at_vset, plant_dict
-
-
-def test_railed_plant_follows_the_plant_inside_the_supply():
-    print("tabulated curve against the model's own at three control voltages")
-    exact = Plant.from_dict(plant_dict())
-    railed = RailedPlant.from_dict(plant_dict())
-    for v in (0.2, 0.35, 0.5):
-        assert railed.frequency(9, v) == pytest.approx(exact.frequency(9, v), rel=1e-6)
-    assert railed.frequency(3, [0.2, 0.4])[1] == pytest.approx(exact.frequency(3, 0.4), rel=1e-6)
-
-
-def test_railed_plant_stops_at_the_rails():
-    print("vctrl below ground and above the supply")
-    railed = RailedPlant.from_dict(plant_dict())
-    exact = Plant.from_dict(plant_dict())
-    assert railed.frequency(15, -0.3) == pytest.approx(exact.frequency(15, 0.0), rel=1e-6)
-    assert railed.frequency(15, 0.9) == pytest.approx(exact.frequency(15, 0.7), rel=1e-6)
-    assert exact.frequency(15, -0.3) > exact.frequency(15, 0.0)
 
 
 def test_case_plant_places_the_target():

@@ -172,7 +172,6 @@ class Bench:
             fall = rise - T_REF / 2
             present = self._present(rise)
             edges = self.loop.advance(rise, [rise] if present else [])
-            self._rails()
             if present:
                 self.ref_edges.append(rise)
                 edges += [(fall, "ref_clk", 0), (rise, "ref_clk", 1)]
@@ -187,13 +186,6 @@ class Bench:
                 await Timer(max(rest, 1), unit="ps")
             await ReadOnly()
             self._read_controls()
-
-    def _rails(self):
-        """Hold the filter's nodes inside the supply, as the pump's output stages do, because the
-        model's filter has no rails. A loop that tops out then recovers from the rail."""
-        vdd = float(self.plant.corner.get("vdd", 0.7))
-        self.loop.v2 = min(max(self.loop.v2, 0.0), vdd)
-        self.loop.v1 = min(max(self.loop.v1, 0.0), vdd)
 
     def _read_controls(self):
         value = self.dut.controls.value
