@@ -152,7 +152,7 @@ Every case uses the real window of 256 reference cycles. The checks that apply t
 
 ## Results
 
-These figures come from `signoff sim signoff/peafly.toml logic --corner tt` on the measured plants of the model (`model/plant_tt.json`, `plant_ss.json`, `plant_ff.json`) and the generated pump table. The bench took 5.8 CPU-minutes, 348 s of it in the simulations.
+These figures come from `signoff sim signoff/peafly.toml logic --corner tt` on the measured plants of the model (`model/plant_tt.json`, `plant_ss.json`, `plant_ff.json`) and the generated pump table. The bench took 6.0 CPU-minutes, 358 s of it in the simulations.
 
 | Row | Limit | Value | Run |
 |---|---|---|---|
