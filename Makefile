@@ -66,3 +66,8 @@ crossings:
 	  run $$bench ss_passives_low "$(PASS_LOW)"; run $$bench ff_passives_high "$(PASS_HI)"; \
 	done
 	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.md
+
+# controller RTL: reset test and cocotb cases around the loop model
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
