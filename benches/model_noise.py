@@ -61,7 +61,8 @@ def measured_plant(cfg, band, vlock, curve, code, pump, on_time):
     up, dn = pump["up"], pump["dn"]
     level = [dn * (max(-e, 0) + on_time) - up * (max(e, 0) + on_time) for e in errors]
     return Plant(
-        corner={"name": cfg["name"]}, r=17.5e3 * cfg["res_scale"],
+        corner={k: cfg[k] for k in ("name", "process", "vdd", "temp", "res_scale", "cap_scale",
+                                    "wire_cap")}, r=17.5e3 * cfg["res_scale"],
         c1=5.0e-12 * cfg["cap_scale"], c2=0.17e-12 * cfg["cap_scale"],
         vset=vlock, window=(low, high),
         band_vctrl={band: np.array(curve[0])}, band_freq={band: np.array(curve[1])},

@@ -8,7 +8,8 @@ from benches import model_noise
 from model import analysis, table
 from model.plant import Plant
 
-CFG = {"name": "tt", "vdd": 0.7, "temp": 25.0, "res_scale": 1.0, "cap_scale": 1.0}
+CFG = {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25.0, "res_scale": 1.0,
+       "cap_scale": 1.0, "wire_cap": 0.15e-15}
 
 
 def test_plant_gives_the_searched_band_and_the_table_code():
