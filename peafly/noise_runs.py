@@ -14,7 +14,7 @@ NOISE_SWEEP = "dec 5 5e3 20e9"
 
 # Ring oscillator impulse sensitivity
 START_TIME = 1.5e-9
-KICK_CHARGE = 0.2e-15
+KICK_CHARGE = 0.4e-15
 KICK_WIDTH = 4e-12
 KICK_SPACING = 2         # whole cycles from one kick to the next
 KICK_COUNT = 20
