@@ -25,7 +25,7 @@ The bench prints these figures, all in ps unless named otherwise.
 
 ## Oscillator
 
-The band and control voltage at which the ring runs at 4 GHz are found by a short search of transistor runs. One transient of the ring with its next-stage loads then receives 20 triangular current kicks of 0.2 fC (4 ps wide) into ring0, one every 2.05 cycles, so the kicks walk once through the cycle. The ph0 rising edges are fitted with a common period and one step for each kick, leaving out the edges in the cycle after each kick while the amplitude recovers. Leaving out 1.5, 2 or 3 cycles instead moved no delay by more than 0.4 fs at ss. The step is the delay that the kick leaves, and dividing the phase change by the charge gives the sensitivity dφ/dq of the node at that point of the cycle, which is Γ/q_max in the notation of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". At every corner the fit residual is 1 fs or less, against delays of up to 559 fs at ss. In a run outside the bench at ss, 24 kicks at 2 ps steps gave the same delays as 32 kicks at 1 ps steps within 10 fs, and the same mean within 1 %.
+The band and control voltage at which the ring runs at 4 GHz are found by a short search of transistor runs. One transient of the ring with its next-stage loads then receives 20 triangular current kicks of 0.4 fC (4 ps wide) into ring0, one every 2.05 cycles, so the kicks walk once through the cycle. The ph0 rising edges are fitted with a common period and one step for each kick, leaving out the edges in the cycle after each kick while the amplitude recovers. Leaving out 1.5, 2 or 3 cycles instead moved no delay by more than 0.4 fs at ss on the earlier ring. The step is the delay that the kick leaves, and dividing the phase change by the charge gives the sensitivity dφ/dq of the node at that point of the cycle, which is Γ/q_max in the notation of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". The fit residual and the range of the delays at each corner are in the results below. In a run outside the bench at ss on the earlier ring, 24 kicks at 2 ps steps gave the same delays as 32 kicks at 1 ps steps within 10 fs, and the same mean within 1 %. On the redesigned ring, bench runs at ss with kicks of 0.2 fC and 0.4 fC gave the same rms sensitivity (1.32e13 rad/C), so the kicks are small signals.
 
 The noise sources come from the same transient. Over one clean cycle before the first kick, every ring node and the ring supply are sampled at 16 even instants. At each instant a copy of the VCO netlist with those nets brought out as ports is held at the sampled voltages by sources, and .noise gives the current noise into ring0's source, flicker included. The header and keeper drains are moved onto a net of their own in that copy, so their current noise is read alone and referred to vctrl through the header's transconductance.
 
@@ -56,36 +56,37 @@ The oscillator, pump and PFD-input sources are also run through the event-driven
 
 ## Results
 
-Each figure below is from one run of the noise bench at that corner (`PEAFLY_JOBS=1 signoff sim signoff/peafly.toml noise --corner CORNER`), on the schematic with estimated wire loads, without a plant, so the search and the tuning points are the bench's own. Jitter is rms from 10 kHz to 100 MHz at the 2 GHz output.
+Each figure below is from one run of the noise bench at that corner (`PEAFLY_JOBS=1 signoff sim signoff/peafly.toml noise --corner CORNER`), on the schematic with estimated wire loads and the redesigned VCO, without a plant, so the search and the tuning points are the bench's own. Jitter is rms from 10 kHz to 100 MHz at the 2 GHz output.
 
 | Jitter (ps) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| Total (specification: at most 5 at ss) | 2.23 | 3.16 | 1.75 | 3.8 |
-| Oscillator | 1.22 | 1.81 | 0.83 | 2.5 |
-| of which ring nodes | 1.15 | 1.70 | 0.79 | |
-| of which header and keeper | 0.42 | 0.62 | 0.25 | |
-| Pump | 0.73 | 0.99 | 0.60 | 2.5 with the PFD |
-| PFD | 0.36 | 0.51 | 0.29 | |
-| R1 | 1.46 | 1.81 | 1.29 | |
-| Divider | 0.81 | 1.42 | 0.48 | 0.5 |
-| Adder and buffer | 0.10 | 0.44 | 0.07 | 1 |
-| Reference, assumed at −150 dBc/Hz | 0.13 | 0.13 | 0.13 | |
-| Loop sources, integrated | 1.68 | 2.55 | 1.18 | |
-| Loop sources, event-driven loop | 1.60 | 2.43 | 1.12 | |
-| Difference (%) | −5.2 | −4.9 | −4.8 | ±20 |
+| Total (specification: at most 5 at ss) | 1.55 | 2.32 | 1.11 | 3.8 |
+| Oscillator | 0.80 | 1.05 | 0.48 | 2.5 |
+| of which ring nodes | 0.77 | 1.00 | 0.46 | |
+| of which header and keeper | 0.23 | 0.29 | 0.10 | |
+| Pump | 0.63 | 0.67 | 0.49 | 2.5 with the PFD |
+| PFD | 0.35 | 0.54 | 0.30 | |
+| R1 | 0.78 | 1.07 | 0.63 | |
+| Divider | 0.78 | 1.48 | 0.51 | 0.5 |
+| Adder and buffer | 0.10 | 0.48 | 0.07 | 1 |
+| Reference, assumed at −150 dBc/Hz | 0.12 | 0.13 | 0.13 | |
+| Loop sources, integrated | 1.34 | 2.01 | 0.91 | |
+| Loop sources, event-driven loop | 1.28 | 1.97 | 0.89 | |
+| Difference (%) | −4.2 | −1.9 | −2.4 | ±20 |
 
 | Operating point | tt | ss | ff |
 |---|---|---|---|
-| Band, control voltage (V) | 13, 0.3765 | 15, 0.3831 | 11, 0.3485 |
-| Kvco (GHz/V) | 5.05 | 4.97 | 5.27 |
-| Pump code, Icp (µA) | 5, 11.03 | 4, 9.44 | 5, 11.36 |
-| Bandwidth (MHz), phase margin (°) | 9.42, 62.6 | 9.30, 62.0 | 8.47, 59.8 |
-| Pump on-time a reference cycle (ps) | 57.0 | 78.6 | 43.1 |
-| Γ_dc / Γ_rms of ring0 | 0.31 | 0.43 | 0.09 |
-| Free-running L(1 MHz) at 4 GHz (dBc/Hz) | −85.4 | −82.7 | −88.9 |
-| CPU time of the bench (s) | 155 | 127 | 172 |
+| Band, control voltage (V) | 13, 0.4000 | 15, 0.3226 | 10, 0.3175 |
+| Kvco (GHz/V) | 2.65 | 3.05 | 2.69 |
+| Pump code, Icp (µA) | 9, 19.7 | 7, 16.8 | 11, 25.1 |
+| Bandwidth (MHz), phase margin (°) | 8.87, 62.9 | 10.09, 60.9 | 9.46, 60.2 |
+| Pump on-time a reference cycle (ps) | 56.9 | 79.1 | 43.5 |
+| Kick delays (fs), fit residual (fs) | −336 to 184, 2.1 | −465 to 287, 0.2 | −175 to 137, 4.6 |
+| Γ_dc / Γ_rms of ring0 | 0.28 | 0.30 | 0.10 |
+| Free-running L(1 MHz) at 4 GHz (dBc/Hz) | −89.7 | −87.5 | −93.7 |
+| CPU time of the bench (s) | 127 | 122 | 140 |
 
-With a plant the search and the tuning points are not run. A run of `jitter_figures` at ss outside sign-off, on the model's committed plant of ss (`model/plant_ss.json`), gave 3.04 ps in 108 CPU-s, with the model's band 15, pump code 5 and a bandwidth of 10.6 MHz, and its event-driven loop agreed with the integrated loop sources within 0.4 %.
+With a plant the search and the tuning points are not run.
 
 ![Closed-loop phase noise by source at ss](plots/phase_noise_ss.png)
 
@@ -93,9 +94,9 @@ The plot is made by `scripts/plot_phase_noise.py` from the ss run above.
 
 ## Against the budget
 
-The total is within the 3.8 ps of the jitter budget at every corner, and the oscillator, the adder with its buffer, and the pump with the PFD and R1 (2.12 ps at ss) are within theirs. The divider is not. At ss each fb edge carries 3.6 ps rms, 1.8 to 2.3 ps of it on each of the three nets of the clock select (t1, u1 and tout), which are driven through 2-fin transmission gates and switch at only 7 to 9 V/ns. Through the loop that is 1.42 ps against 0.5 ps. An inverter after each select level, or a retiming flop clocked straight from a buffered dv phase, would cut it (see the note on divider edge jitter).
+The total is within the 3.8 ps of the jitter budget at every corner, and the oscillator, the adder with its buffer, and the pump with the PFD and R1 (1.37 ps at ss) are within theirs. The divider is not, at any corner. At ss each fb edge carries 3.6 ps rms, 1.8 to 2.3 ps of it on each of the three nets of the clock select (t1, u1 and tout), which are driven through 2-fin transmission gates and switch at only 7 to 9 V/ns. Through the loop that is 1.48 ps against 0.5 ps, and the divider is now the largest source. An inverter after each select level, or a retiming flop clocked straight from a buffered dv phase, would cut it (see the note on divider edge jitter).
 
-R1 is the largest loop source at every corner because Kvco near 4 GHz is about 5 GHz/V. At a fixed bandwidth its jitter falls in proportion to Kvco, so the oscillator's planned gain of at most 2.5 GHz/V would about halve it. In the oscillator the white noise of the ring nodes sets most of the figure (1.69 ps at ss). Flicker of the ring devices, taken up through Γ_dc device by device, is 0.19 ps at ss (0.15 at tt and 0.13 at ff) and adds little in quadrature. The header and keeper add 0.62 ps at ss. In the adder at ss the merged phase node (ga0) carries 1.26 ps of each edge's 1.40 ps.
+R1 follows Kvco at a fixed bandwidth. With the earlier ring at 4.97 GHz/V it gave 1.81 ps at ss, and with the redesigned ring at 3.05 GHz/V it gives 1.07 ps. In the oscillator the white noise of the ring nodes sets most of the figure. Flicker of the ring devices, taken up through Γ_dc device by device, comes to about 0.1 ps at every corner and adds little in quadrature. In the adder at ss the merged phase node (ga0) carries 1.38 ps of each edge's 1.51 ps.
 
 ## What the estimate leaves out
 
