@@ -33,7 +33,7 @@ The free-running phase noise is then
 
 S_φ(f) = 8 [mean(h² S_w) + Σ_d (mean(h √S_fl,d(f)))²] / (2πf)² + Kvco² S_head(f) / f²
 
-where h is dφ/dq at each bias point, S_w the white current density there (the mean above 1 GHz) and S_fl,d the flicker density of device d, one of the four transistors whose channel is on ring0, with what the others add as one more term. White noise goes through the rms of the effective sensitivity and each device's flicker through its mean. The devices are independent, so their flicker terms add as powers. Taken together they would cancel, because the NMOS carries the noise on the falling edge and the PMOS on the rising edge, where the sensitivity has opposite signs. The eight ring nodes are taken as alike and independent.
+where h is dφ/dq at each bias point, S_w the white current density there (the mean above 1 GHz) and S_fl,d the flicker density of device d, one of the four transistors whose channel is on ring0, with what the others add as one more term. White noise goes through the rms of the effective sensitivity and each device's flicker through its mean. The devices are independent, so their flicker terms add as powers. Taken together they would partly cancel, because the NMOS carries the noise on the falling edge and the PMOS on the rising edge, where the sensitivity has opposite signs. The eight ring nodes are taken as alike and independent.
 
 ## Loop sources
 
