@@ -86,7 +86,7 @@ Each figure below is from one run of the noise bench at that corner (`PEAFLY_JOB
 | Free-running L(1 MHz) at 4 GHz (dBc/Hz) | −89.7 | −87.5 | −93.7 |
 | CPU time of the bench (s) | 127 | 122 | 140 |
 
-With a plant the search and the tuning points are not run.
+With a plant the search and the tuning points are not run. A call of `jitter_figures` at ss outside sign-off, on the model's plant of ss for the redesigned VCO (`model/plant_ss.json`), gave 2.35 ps in 84 CPU-s, with the model's band 15, pump code 7 and a bandwidth of 9.71 MHz, and its event-driven loop came within 2.7 % of the integrated loop sources.
 
 ![Closed-loop phase noise by source at ss](plots/phase_noise_ss.png)
 
