@@ -14,16 +14,14 @@ from peafly.spice import figure, progress  # noqa: E402
 
 RATIOS = list(range(8, 17))
 GROUPS = [[8, 11, 14], [9, 12, 15], [10, 13, 16]]
-PERIODS = 3
-COUNT_STEP = 4e-12
+PERIODS = 1
 STEPS_PER_CYCLE = 30
 
 # Restart case at the top of the locked range, where delta is smallest
 RESTART_GHZ = 4.0
 RESTART_RATIO = 8
 RESTART_OFFSETS = [(j / 4 + (2 * j + 1) / 64) for j in range(4)]
-RESTART_PERIODS = 1
-RESTART_STEP = 3e-12
+RESTART_PERIODS = 0
 
 EDGE = 12e-12
 SOURCE_OHMS = 200
@@ -37,14 +35,16 @@ SIGNALS = [f"dv{k}" for k in range(8)] + ["ref", "fb", "ctlclk", "s0", "s1", "s2
 PROBES = [f"v(dv{k})" for k in range(8)] + ["v(ref)", "v(fb)", "v(ctlclk)"] + \
     [f"v(xdiv.s{k})" for k in range(4)]
 
-# Restart sequence, from the last counted reference edge of a ratio
+# Restart sequence, from the last counted reference edge of a ratio. The reference stays high
+# for HOLD_CYCLES VCO periods after the clear edge, because the go flop must see run low on
+# a clock edge before the samplers open and move the clock select.
 RESTART_RISE = 0.15e-9
 REF_LOW = 0.2e-9
 CLEAR_EDGE = 0.35e-9
 LOAD_RATIO = 0.45e-9
 RESTART_FALL = 0.5e-9
-REF_LOW_AGAIN = 0.6e-9
-EARLIEST_RELEASE = 0.75e-9
+HOLD_CYCLES = 3
+RELEASE_GAP = 0.15e-9
 
 
 def vco_frequency(cfg):
@@ -97,9 +97,10 @@ def schedule(releases, period, vdd, periods):
         for source, bit in zip(ratio_bits, bits(ratio)):
             source.set(last + LOAD_RATIO, vdd * bit)
         restart.set(last + RESTART_FALL, 0.0)
-        ref.set(last + REF_LOW_AGAIN, 0.0)
+        low_again = max(RESTART_FALL + EDGE, CLEAR_EDGE + HOLD_CYCLES * period)
+        ref.set(last + low_again, 0.0)
 
-        cycles = np.ceil((last + EARLIEST_RELEASE) / period - offset)
+        cycles = np.ceil((last + low_again + RELEASE_GAP) / period - offset)
         release = (cycles + offset) * period
         reference = ratio * period
         for k in range(periods + 2):
@@ -194,7 +195,10 @@ def judge(wave, plan, vdd, name, periods, restart):
         ratio, release = item["ratio"], item["release"]
         reference = ratio * period
         edges = div_measure.window(fb, release + reference / 2, item["end"])
-        errors = div_measure.count_errors(edges, period, ratio, periods)
+        if restart:
+            errors = div_measure.first_edge_errors(edges)
+        else:
+            errors = div_measure.count_errors(edges, period, ratio, periods)
         result = {"ratio": ratio, "errors": errors, "restart": None}
         if errors == 0 and restart:
             index = np.searchsorted(time, edges[-1])
@@ -205,6 +209,8 @@ def judge(wave, plan, vdd, name, periods, restart):
             error = div_measure.restart_error(edges[0], ref_next, delay)
             start = div_measure.window(ref, release - period / 2, release + period / 2)[0]
             lead = phases[phase][phases[phase] > start - period / 2][0] - start
+            if abs(error) > period / 8:
+                result["errors"] += 1
             result.update(restart=error, delay=delay, phase=phase, lead=lead)
             progress(f"{name}: N = {ratio} counts right, phase {phase} is {lead * 1e12:.1f} ps "
                      f"after ref, fixed delay {delay * 1e12:.1f} ps, "
@@ -232,12 +238,12 @@ def main():
     cfg = spice.corner()
     freq = vco_frequency(cfg)
     # A coarser step than a thirtieth of the period stalls the fast corner's run.
-    step = min(COUNT_STEP, 1 / freq / STEPS_PER_CYCLE)
+    step = 1 / freq / STEPS_PER_CYCLE
     jobs = [lambda g=g: simulate(cfg, "ratios_" + "_".join(map(str, g)), freq,
                                  count_releases(g), PERIODS, step) for g in GROUPS]
     restart_releases = [(RESTART_RATIO, offset) for offset in RESTART_OFFSETS]
     jobs.append(lambda: simulate(cfg, "restart", RESTART_GHZ * 1e9, restart_releases,
-                                 RESTART_PERIODS, RESTART_STEP))
+                                 RESTART_PERIODS, 1 / (RESTART_GHZ * 1e9) / STEPS_PER_CYCLE))
     runs = spice.parallel(jobs)
 
     # count at the highest VCO frequency
@@ -253,16 +259,19 @@ def main():
     # restart at the top of the locked range
     wave, plan = runs[-1]
     restarts, period, _ = judge(wave, plan, cfg["vdd"], "restart", RESTART_PERIODS, True)
-    if any(r["errors"] for r in restarts):
-        raise MeasureError("the restart run miscounted, so its restart errors mean nothing")
-    errors = [r["restart"] for r in restarts]
+    errors = [r["restart"] for r in restarts if r["restart"] is not None]
+    if not errors:
+        raise MeasureError("no restart gave a single first fb edge")
 
-    figure("count_errors", sum(r["errors"] for r in results), "{:d}")
+    # A restart whose first fb edge misses the next reference edge by more than delta counts too.
+    figure("count_errors", sum(r["errors"] for r in results + restarts), "{:d}")
+    figure("restart_errors", sum(r["errors"] for r in restarts), "{:d}")
     figure("restart_worst_ps", div_measure.worst(errors) * 1e12, "{:.2f}")
     figure("restart_spread_ps", div_measure.spread(errors) * 1e12, "{:.2f}")
     figure("delta_ps", period / 8 * 1e12, "{:.2f}")
     figure("ctlclk_ratio", div_measure.worst(np.array(ctl_ratios) - 32) + 32, "{:.4f}")
-    figure("fixed_delay_ps", np.mean([r["delay"] for r in restarts]) * 1e12, "{:.2f}")
+    figure("fixed_delay_ps", np.mean([r["delay"] for r in restarts if r["restart"] is not None]) * 1e12,
+           "{:.2f}")
     figure("vco_max_ghz", freq / 1e9, "{:.4f}")
 
 

@@ -38,6 +38,13 @@ def count_errors(fb_edges, vco_period, ratio, periods=3, tolerance=0.25):
     return int(np.count_nonzero(wrong)) + max(0, periods - found.size)
 
 
+def first_edge_errors(fb_edges):
+    """Errors of a restart window that must hold exactly one fb edge: a missing edge or
+    every extra one counts."""
+    fb_edges = _edges(fb_edges)
+    return abs(fb_edges.size - 1)
+
+
 # Selected phase for each pattern of the sampled phases (s0, s1, s2, s3); the pattern is
 # a thermometer code, and the phase that rises next is the first one still low.
 PHASE_OF_PATTERN = {

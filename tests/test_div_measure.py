@@ -120,3 +120,12 @@ def test_ctlclk_ratio_is_not_halved_or_doubled():
     assert d.ratio_of_periods(edges[::2], T, cycles=1) == pytest.approx(64)
     with pytest.raises(MeasureError):
         d.ratio_of_periods(edges[:2], T)
+
+
+def test_first_edge_errors_counts_missing_and_extra_edges():
+    print("restart windows with none, one and three fb edges")
+    assert d.first_edge_errors([2.1e-9]) == 0
+    assert d.first_edge_errors([]) == 1
+    assert d.first_edge_errors([2.1e-9, 2.3e-9, 2.5e-9]) == 2
+    with pytest.raises(MeasureError):
+        d.first_edge_errors([2.3e-9, 2.1e-9])
