@@ -108,9 +108,10 @@ def schedule(releases, period, vdd, periods):
             if k < periods + 1:
                 ref.set(release + (k + 0.5) * reference, 0.0)
         last = release + (periods + 1) * reference
-        plan.append({"ratio": ratio, "release": release, "end": last + RESTART_RISE})
+        # fb edges count until the next clear edge, which is what stops the counter
+        plan.append({"ratio": ratio, "release": release, "end": last + CLEAR_EDGE})
     # The log gives the end time to six digits, so end on a round time.
-    stop = np.ceil((last + RESTART_RISE) / 0.1e-9 + 1) * 0.1e-9
+    stop = np.ceil((last + CLEAR_EDGE) / 0.1e-9 + 1) * 0.1e-9
     return ref, restart, ratio_bits, plan, stop
 
 

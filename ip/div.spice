@@ -76,16 +76,16 @@ Npmk m mb vdd vdd pmos_lvt l=80n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} p
 Nnmk m mb vss vss nmos_lvt l=80n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * arm flop, slave
-Npag mb refb arm vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nnag mb ref arm vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Npai armb arm vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nnai armb arm vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npag mb refb arm vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}   $ two fins, so arm and run reach the go flop before the first selected clock edge at ss and -40 C
+Nnag mb ref arm vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npai armb arm vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnai armb arm vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Npak arm armb vdd vdd pmos_lvt l=80n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nnak arm armb vss vss nmos_lvt l=80n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * Run must reach the go flop after the new select has settled and before the next falling clock.
-Npr1 run armb vdd vdd pmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nnr1 run armb vss vss nmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Npr1 run armb vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnr1 run armb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * clock select, first level
 Npl0a dv0 s0 t0 vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
