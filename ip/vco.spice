@@ -7,8 +7,8 @@
 
 .subckt vco vdd vss vctrl b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dv0 dv1 dv2 dv3 dv4 dv5 dv6 dv7
 * ring supply
-Nkeep vring vss vdd vdd pmos_lvt l=40n nfin=74 asej={aj(74)} adej={aj(74)} psej={pj(74)} pdej={pj(74)}   $ fixed path, carries most of the ring current so the ring runs near vdd with the header off
-Nhead vring vctrl vdd vdd pmos_lvt l=40n nfin=160 asej={aj(160)} adej={aj(160)} psej={pj(160)} pdej={pj(160)}   $ adds up to about 20 % to a band; larger raises Kvco near 4 GHz past 2.5 GHz/V
+Nkeep vring vss vdd vdd pmos_lvt l=40n nfin=74 asej={aj(74)} adej={aj(74)} psej={pj(74)} pdej={pj(74)}   $ fixed path, about 70 % of the ring current at vset, so the header starves the ring only lightly
+Nhead vring vctrl vdd vdd pmos_lvt l=40n nfin=160 asej={aj(160)} adej={aj(160)} psej={pj(160)} pdej={pj(160)}   $ widens a band by 13 to 26 %; a wider header raises Kvco near 4 GHz
 
 * stage inverters
 * Ring k is driven by ring k+3, so ring k rises k*T/8 after ring0.
