@@ -3,7 +3,7 @@
 SHELL   := /bin/bash
 CONFIG  := signoff/peafly.toml
 CORNER  ?= tt
-BENCHES := vco div cp loop duty switching power
+BENCHES := vco div cp model loop duty switching power logic
 PYTHON  ?= python3
 
 # Keep ngspice runs at most one a core: signoff's parallel benches times each bench's workers.
@@ -41,10 +41,12 @@ lock-full:
 	$(PYTHON) scripts/lock_full.py
 	$(PYTHON) scripts/plot_lock_full.py
 
-# tuning curves of every band at tt, seven control voltages a band
+# tuning curves of every band at tt, seven control voltages a band, and phase noise by source at ss
 plots:
 	PEAFLY_VCO_POINTS=7 signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) scripts/plot_vco.py build/signoff/peafly.sim.vco/spec/vco/tt/vco_curves.csv doc/plots/vco_tuning_tt.png
+	signoff sim $(CONFIG) model --corner ss
+	$(PYTHON) scripts/plot_phase_noise.py build/signoff/peafly.sim.model/spec/model/ss/phase_noise.json doc/plots/phase_noise_ss.png
 
 # each block's shortest bench once at the crossings, outside CI; doc/crossings.md is written from them
 CROSSINGS          ?= vco div cp switching

@@ -10,6 +10,7 @@ from scipy.interpolate import PchipInterpolator
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.model_noise import jitter_figures         # noqa: E402
 from model import analysis, blocks, table as pump_table   # noqa: E402
 from model.plant import BANDS, FORMAT, F_REF, RATIOS, Plant   # noqa: E402
 from peafly import spice, vco_char                     # noqa: E402
@@ -158,11 +159,16 @@ def main():
             results.append(result)
     slowest = max(results, key=lambda r: r.relock)
 
+    # jitter at the 2 GHz output, an estimate from simulated sensitivities and device noise
+    jitter = jitter_figures(cfg, plant)
+
     figure("bw_min_mhz", low["bw"] / 1e6)
     figure("bw_max_mhz", high["bw"] / 1e6)
     figure("pm_min_deg", worst_pm["pm"])
     figure("relock_ns", slowest.relock * 1e9 if np.isfinite(slowest.relock) else 1e4)
     figure("codes_held", int(all(r.codes_held for r in results)), "{:d}")
+    for name, value in jitter.items():
+        figure(name, value)
     print_case("bwmin", low)
     print_case("bwmax", high)
     print_case("pmmin", worst_pm)

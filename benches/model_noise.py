@@ -13,9 +13,9 @@ from model import analysis, noise, table             # noqa: E402
 from model import loop as linear                     # noqa: E402
 from model.events import NOISE_CHUNK, EventLoop      # noqa: E402
 from model.plant import Plant                        # noqa: E402
-from peafly import cp_measure, noise_runs, spice, vco_char   # noqa: E402
+from peafly import cp_measure, noise_runs, vco_char   # noqa: E402
 from peafly.measure import MeasureError, crossings   # noqa: E402
-from peafly.spice import cpu_seconds, figure, progress   # noqa: E402
+from peafly.spice import cpu_seconds, progress      # noqa: E402
 
 F_VCO = 4.0e9
 RATIO = 16
@@ -281,15 +281,3 @@ def jitter_figures(cfg, plant=None):
     }
     return figures
 
-
-def main():
-    cfg = spice.corner()
-    report(f"corner {cfg['name']}: jitter estimate from simulated sensitivities and device "
-           f"noise, N = {RATIO}, FREQ = {FREQ_WORD}")
-    figures = jitter_figures(cfg)
-    for name, value in figures.items():
-        figure(name, value)
-
-
-if __name__ == "__main__":
-    spice.bench_main(main, "noise")

@@ -5,13 +5,13 @@ The jitter row of the specification is an estimate from simulated sensitivities 
 You run it at one corner with
 
 ```
-PEAFLY_JOBS=1 signoff sim signoff/peafly.toml noise --corner ss
-python3 scripts/plot_phase_noise.py build/signoff/peafly.sim.noise/spec/noise/ss/phase_noise.json doc/plots/phase_noise_ss.png
+signoff sim signoff/peafly.toml model --corner ss
+python3 scripts/plot_phase_noise.py build/signoff/peafly.sim.model/spec/model/ss/phase_noise.json doc/plots/phase_noise_ss.png
 ```
 
-The bench is `benches/model_noise.py`. Its function `jitter_figures(cfg, plant)` can also be called from the model bench with the corner's plant, and then takes the band the search keeps, the pump table's code and the linear loop from the model instead of measuring them.
+The noise runs are in `benches/model_noise.py`. The model bench calls its function `jitter_figures(cfg, plant)` with the plant it has just measured at the corner, so the noise takes the band that the search keeps, the pump table's code and the linear loop from the model. Called without a plant, the function measures these itself.
 
-The bench prints these figures, all in ps unless named otherwise.
+The model bench prints these figures, all in ps unless named otherwise.
 
 | Figure | Meaning |
 |---|---|
