@@ -11,6 +11,6 @@ A settling run at 10 ps steps was also tried, to halve its cost. It stopped at 1
 
 With the first two changes the bench took 17.4 CPU-minutes and 13.8 minutes of wall time at tt, with the transistor run at 6.5 minutes and the two start probes at 2.6. With all three it took 13.1 CPU-minutes and 10.8 minutes of wall time, and on the redesigned VCO 15.1 and 12.8 at tt and 16.8 and 13.9 at ff, where the transistor decks start at 3 ps (two workers, `signoff sim signoff/peafly.toml loop --corner CORNER`). Both are still just over the 15 CPU-minutes, and the starts of the three transistor decks (about 3 minutes) are what is left to cut.
 
-Note that the settling run's length follows the preset's frequency offset. At ss, where the VCO's band 15 gives 4 GHz only 44 mV below vset (5.7 % off at vset), the model's settling time is 525 ns and the settling run alone costs about 11 CPU-minutes. That corner cannot meet the 15-minute budget until the lock point lies nearer vset.
+Note that the settling run's length follows the preset's frequency offset. On the first VCO, band 15 gave 4 GHz at ss only 44 mV below vset (5.7 % off at vset), the model's settling time was 525 ns, and the bench took 18.8 CPU-minutes and 16.3 minutes of wall time. On the redesigned VCO the offset at ss is 1.2 %, the settling run lasts 378 ns, and the bench took 17.3 CPU-minutes and 14.7 minutes of wall time.
 
-Seen in the loop bench at tt and ss.
+Seen in the loop bench at tt, ss and ff.
