@@ -85,19 +85,21 @@ The figures below come from the model bench on the schematic, one corner a run (
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least bandwidth (MHz) | ≥ 7 | 9.46 (N 12) | 9.54 (N 9) | 9.55 (N 16) |
-| Greatest bandwidth (MHz) | ≤ 13 | 10.33 (N 10) | 10.59 (N 12) | 10.49 (N 13) |
-| Least phase margin (°) | ≥ 55 | 62.0 | 60.2 | 60.2 |
-| Relock after 1 µs without reference (ns) | ≤ 200 | 52 | 52 | 56 |
+| Least bandwidth (MHz) | ≥ 7 | 9.52 (N 14) | 9.58 (N 10) | 9.77 (N 16) |
+| Greatest bandwidth (MHz) | ≤ 13 | 10.39 (N 10) | 10.17 (N 15) | 10.28 (N 14) |
+| Least phase margin (°) | ≥ 55 | 62.0 | 60.8 | 60.3 |
+| Relock after 1 µs without reference (ns) | ≤ 200 | 56 | 56 | 60 |
 | Codes held | 1 | 1 | 1 | 1 |
-| Kvco at lock, least to greatest (GHz/V) | | 1.98 to 4.89 | 1.68 to 4.92 | 2.47 to 5.30 |
-| Narrow-pulse gain | | 0.928 | 0.928 | 0.947 |
-| Static offset, fb late (ps) | | −0.58 | −0.13 | −1.87 |
-| PFD reset pulse (ps) | | 54.4 | 74.3 | 41.1 |
+| Kvco at lock, least to greatest (GHz/V) | | 1.30 to 2.94 | 1.22 to 3.15 | 1.31 to 2.96 |
+| Pump codes in use | | 9 to 12 | 7 to 10 | 9 to 17 |
+| Narrow-pulse gain | | 0.929 | 0.927 | 0.944 |
+| Static offset, fb late (ps) | | 2.2 | 2.3 | 1.5 |
+| PFD reset pulse (ps) | | 54.4 | 74.4 | 41.1 |
 | Guard time (ps) | | 173 | 241 | 122 |
-| Divider delay, phase to fb (ps) | | 67.7 | 93.6 | 50.0 |
-| Bench CPU time (s) | 360 | 281 | 250 | 267 |
+| Divider delay, phase to fb (ps) | | 64.7 | 89.7 | 47.6 |
+| First compared edge after a restart, fb late (ps) | | 69 to 114 | 93 to 150 | 52 to 116 |
+| Bench CPU time (s) | 360 | 229 | 240 | 264 |
 
-The first compared edge after a restart lands 59 to 155 ps after its reference edge, because the restart starts the count on the first phase after the reference edge but keeps the divider's own delay from phase to fb. The guard time stays above it at every corner, so the first comparison is never cut, though only by 15 ps at ff (107 ps against 122 ps), and the loop removes the error within about eight reference cycles.
+The first compared edge after a restart lands late by the divider's own delay from phase to fb plus up to an eighth of a VCO period, because the restart starts the count on the first phase after the reference edge and does not take that delay off. The guard time stays above it at every corner, so the first comparison is never cut, but only by 6 ps at ff (116 ps against 122 ps). The loop removes the error within about nine reference cycles.
 
-With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, the bench at tt gives a least bandwidth of 5.05 MHz (N 12, code 6), so bandwidth_low fails as it must.
+With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, the bench at tt gives a least bandwidth of 5.57 MHz (N 14, code 9), so bandwidth_low fails as it must.
