@@ -38,19 +38,19 @@ def measure_plant(cfg, codes_for):
     vset, leak = blocks.pump_idle(cfg)
     low, high = vco_char.window(cfg)
 
-    # every band at vset, as the search counts them
+    # measure every band at vset, as the search counts them
     at_vset = blocks.oscillator(cfg, range(BANDS), [vset] * BANDS, "vco_vset")
     progress("at vset: " + " ".join(f"{f / 1e9:.3f}" for f in at_vset) + " GHz")
     chosen = {n: analysis.search_band(at_vset, n) for n in RATIOS}
     progress("search picks " + ", ".join(f"N {n}: band {b}" for n, b in chosen.items()))
     curves = {b: {vset: at_vset[b]} for b in range(BANDS)}
 
-    # every band at both ends of the window
+    # measure every band at both ends of the window
     points = [(b, v) for b in range(BANDS) for v in (low, high)]
     for (b, v), f in zip(points, blocks.oscillator(cfg, *zip(*points), "vco_ends")):
         curves[b][v] = f
 
-    # a pair around each lock point for the slope there
+    # measure a pair around each lock point for the slope there
     points = []
     for n, b in chosen.items():
         target = n * F_REF
@@ -67,7 +67,7 @@ def measure_plant(cfg, codes_for):
     for (b, v), f in zip(points, blocks.oscillator(cfg, *zip(*points), "vco_lock")):
         curves[b][v] = f
 
-    # pump currents, edge charge, reset and guard
+    # measure pump currents, edge charge, reset and guard
     codes, charge_code = codes_for(chosen)
     codes = sorted(codes)
     pump = {}
@@ -116,7 +116,7 @@ def main():
     progress(f"model bench at {cfg['name']}, vdd {cfg['vdd']} V, {cfg['temp']} C"
              + (", plant only" if plant_only else ""))
 
-    # pump codes: the table's at the chosen entries, and every leg for a new table
+    # take the table's codes at the chosen entries, and every leg for a new table
     table = None
     try:
         table = pump_table.read()
@@ -137,7 +137,7 @@ def main():
     if plant_only:
         return 0
 
-    # bandwidth and phase margin at every N
+    # find the bandwidth and phase margin at every N
     rows = analysis.loop_figures(plant, table)
     for row in rows:
         progress(f"N {row['n']}: band {row['band']}, code {row['code']}, vlock {row['vlock']:.4f} V, "

@@ -101,7 +101,7 @@ def relock(plant, band, n, code, leakage=None, settle=60, gap=1e-6, after=150, t
     refs = before + [resume + k * T_REF for k in range(after)]
     log = []
 
-    # locked until the monitor sees a missing edge
+    # run locked until the monitor sees a missing edge
     _advance_to(loop, before[-1] + T_REF / 4, refs, log)
     falls = [time for time, name, level in log if name == "fb" and not level]
     seen = sum(1 for r in refs if r <= falls[-1]) % 2 if falls else None
@@ -124,7 +124,7 @@ def relock(plant, band, n, code, leakage=None, settle=60, gap=1e-6, after=150, t
         if hold_at is not None:
             loop.control(pump_en=False, restart=True)
 
-    # four good edges, restart, then the pump a half period after the fifth
+    # wait for four good edges, release restart, and enable the pump half a period after the fifth
     _advance_to(loop, refs[settle + 3] + tick, refs, log)
     loop.control(restart=False)
     _advance_to(loop, refs[settle + 4] + T_REF / 2, refs, log)

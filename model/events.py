@@ -53,14 +53,14 @@ class EventLoop:
         self.band = self.n = self.icp_code = None
         self.preset = self.pump_en = self.guard = self.restart = False
 
-        # PFD state
+        # clear the PFD
         self.up = self.dn = False
         self.ref_time = self.fb_time = None
         self.lone = 0
         self.comparisons = []
         self.guard_cuts = 0
 
-        # divider and queue
+        # start the divider and the event queue
         self.queue = []
         self.sequence = 0
         self.fb_level = False
@@ -176,7 +176,7 @@ class EventLoop:
                 self._cross(name, target)
                 continue
 
-            # queued events first, then the reference
+            # handle queued events first, then the reference
             while self.queue and self.queue[0][0] <= self.time:
                 _, _, kind, data = heapq.heappop(self.queue)
                 edge = self._handle(kind, data)

@@ -95,7 +95,7 @@ class Plant:
         pfd = _section(data, "pfd")
         div = _section(data, "divider")
 
-        # filter and window
+        # read the filter and window
         r = _number(lpf, "r", "filter", 1e2, 1e7)
         c1 = _number(lpf, "c1", "filter", 1e-15, 1e-9)
         c2 = _number(lpf, "c2", "filter", 1e-16, 1e-9)
@@ -104,7 +104,7 @@ class Plant:
             raise PlantError("vco: empty control window")
         vset = _number(vco, "vset", "vco", low, high)
 
-        # oscillator curves
+        # read the oscillator curves
         bands = vco.get("bands")
         if not isinstance(bands, dict) or sorted(int(b) for b in bands) != list(range(BANDS)):
             raise PlantError("vco: bands must hold every band from 0 to 15")
@@ -128,7 +128,7 @@ class Plant:
             if not np.any(np.isclose(band_vctrl[band], vset, atol=1e-6)):
                 raise PlantError(f"vco band {band}: no point at vset")
 
-        # pump
+        # read the pump
         pv = _array(pump, "vctrl", "pump")
         if np.any(np.diff(pv) <= 0):
             raise PlantError("pump: control voltages do not rise")
