@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
 
 from benches import cp as cp_bench                      # noqa: E402
 from benches import div as div_bench                    # noqa: E402
-from peafly import cp_measure, spice, vco_char   # noqa: E402
+from peafly import cp_measure, div_measure, spice, vco_char   # noqa: E402
 from peafly.measure import MeasureError, crossings      # noqa: E402
 
 SOURCE_OHMS = 200
@@ -232,36 +232,52 @@ def pump_charge(cfg, code, c1, c2):
 DIVIDER_GHZ = 4.0
 DIVIDER_RATIO = 8
 DIVIDER_OFFSETS = (0.3, 0.8)
+DIVIDER_PERIODS = 2
 
 
 def divider(cfg):
-    """Delay from the clocking phase to fb, from dv0 to ctlclk, and fb's high time in VCO
-    cycles, from a restart run of the divider at 4 GHz."""
+    """Delay from the clocking phase to fb, from dv0 to ctlclk, fb's high time in VCO cycles
+    and the worst restart error, from restarts of the divider at 4 GHz that each count two
+    more periods."""
     vdd = cfg["vdd"]
     freq = DIVIDER_GHZ * 1e9
-    period = 1 / freq
     releases = [(DIVIDER_RATIO, offset) for offset in DIVIDER_OFFSETS]
-    wave, plan = div_bench.simulate(cfg, "divider", freq, releases, 2, div_bench.RESTART_STEP)
-    results, _, _ = div_bench.judge(wave, plan, vdd, "divider", 2, True)
+    wave, plan = div_bench.simulate(cfg, "divider", freq, releases, DIVIDER_PERIODS,
+                                    1 / freq / div_bench.STEPS_PER_CYCLE)
+    results, period, _ = div_bench.judge(wave, plan, vdd, "divider", DIVIDER_PERIODS, False)
     if any(r["errors"] for r in results):
         raise MeasureError("the divider miscounted in its restart run")
-    delay = float(np.mean([r["delay"] for r in results]))
-    lead = max(r["restart"] for r in results)
 
+    # delay and restart error of each release, high time of each whole fb pulse
     t = wave["time"]
-    rises = crossings(t, wave["fb"], vdd / 2, "rise")
-    falls = crossings(t, wave["fb"], vdd / 2, "fall")
-    highs = [falls[falls > r][0] - r for r in rises if np.any(falls > r)]
+    level = vdd / 2
+    phases = [crossings(t, wave[f"dv{k}"], level, "rise") for k in range(8)]
+    rises = crossings(t, wave["fb"], level, "rise")
+    falls = crossings(t, wave["fb"], level, "fall")
+    ref = crossings(t, wave["ref"], level, "rise")
+    delays, errors, highs = [], [], []
+    for item in plan:
+        reference = item["ratio"] * period
+        edges = div_measure.window(rises, item["release"] + reference / 2, item["end"])
+        index = np.searchsorted(t, edges[-1])
+        phase = div_measure.selected_phase([wave[f"s{k}"][index] for k in range(4)], vdd)
+        delay = div_measure.fixed_delay(edges[-1], phases[phase], period)
+        ref_next = div_measure.window(ref, item["release"] + reference / 2, item["end"])[0]
+        errors.append(div_measure.restart_error(edges[0], ref_next, delay))
+        delays.append(delay)
+        highs += [falls[falls > e][0] - e for e in edges[:-1]]
     if not highs:
-        raise MeasureError("fb never falls")
-    dv0 = crossings(t, wave["dv0"], vdd / 2, "rise")
-    ctl = crossings(t, wave["ctlclk"], vdd / 2, "rise")
+        raise MeasureError("no whole fb pulse in the restart run")
+
+    # The divide-by-32 runs free, so only its delay within a VCO cycle matters.
+    dv0 = phases[0]
+    ctl = crossings(t, wave["ctlclk"], level, "rise")
     ctl = ctl[ctl > dv0[0] + period]
     if ctl.size == 0:
         raise MeasureError("no ctlclk edge")
-    # The divide-by-32 runs free, so only its delay within a VCO cycle matters.
     ctl_delay = float(np.mean([c - dv0[dv0 < c][-1] for c in ctl]))
-    spice.progress(f"divider: fb {delay * 1e12:.1f} ps after its phase, high for "
-                   f"{np.median(highs) / period:.2f} cycles, ctlclk {ctl_delay * 1e12:.1f} ps after dv0, "
-                   f"restart error up to {lead * 1e12:.1f} ps")
-    return delay, ctl_delay, float(np.median(highs) / period), lead
+    delay, high = float(np.mean(delays)), float(np.median(highs) / period)
+    spice.progress(f"divider: fb {delay * 1e12:.1f} ps after its phase, high for {high:.2f} cycles, "
+                   f"ctlclk {ctl_delay * 1e12:.1f} ps after dv0, restart error up to "
+                   f"{max(errors) * 1e12:.1f} ps")
+    return delay, ctl_delay, high, max(errors)
