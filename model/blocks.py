@@ -244,14 +244,12 @@ def divider(cfg):
     releases = [(DIVIDER_RATIO, offset) for offset in DIVIDER_OFFSETS]
     wave, plan = div_bench.simulate(cfg, "divider", freq, releases, DIVIDER_PERIODS,
                                     1 / freq / div_bench.STEPS_PER_CYCLE)
-    results, period, _ = div_bench.judge(wave, plan, vdd, "divider", DIVIDER_PERIODS, False)
-    if any(r["errors"] for r in results):
-        raise MeasureError("the divider miscounted in its restart run")
 
-    # delay and restart error of each release, high time of each whole fb pulse
+    # count check, delay and restart error of each release, high time of each whole fb pulse
     t = wave["time"]
     level = vdd / 2
     phases = [crossings(t, wave[f"dv{k}"], level, "rise") for k in range(8)]
+    period = float(np.mean(np.diff(phases[0][phases[0] > 1e-9])))
     rises = crossings(t, wave["fb"], level, "rise")
     falls = crossings(t, wave["fb"], level, "fall")
     ref = crossings(t, wave["ref"], level, "rise")
@@ -259,6 +257,8 @@ def divider(cfg):
     for item in plan:
         reference = item["ratio"] * period
         edges = div_measure.window(rises, item["release"] + reference / 2, item["end"])
+        if div_measure.count_errors(edges, period, item["ratio"], DIVIDER_PERIODS):
+            raise MeasureError("the divider miscounted in its restart run")
         index = np.searchsorted(t, edges[-1])
         phase = div_measure.selected_phase([wave[f"s{k}"][index] for k in range(4)], vdd)
         delay = div_measure.fixed_delay(edges[-1], phases[phase], period)
