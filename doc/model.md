@@ -15,7 +15,7 @@ The bench measures only what the model uses. Every figure comes from a run made 
 | f at the lock estimate ± 12 mV | the bands that the search picks | Kvco at lock |
 | UP and DN currents at seven vctrl levels | the pump codes of the table at the picked entries | Icp |
 | net charge against fb − ref (seven errors from −60 to +60 ps), reset pulse, guard time | the PFD driving the pump into the filter, at the middle code of those in use | pulse gain, static offset |
-| fixed delay from the clocking phase to fb, fb high time, dv0 to ctlclk | a restart run of the divider at 4 GHz, N = 8 | divider |
+| fixed delay from the clocking phase to fb, fb high time, dv0 to ctlclk | two restarts of the divider at 4 GHz and N = 8, each counting two more periods | divider |
 
 Each curve is interpolated monotonically between its points and continued in a straight line beyond them, and it is held at the supply rails. The pump's currents fall in a straight line to zero at the rail they drive towards, beyond the measured levels. The plant file format is `peafly-plant-1`, and `model.plant.Plant.load` rejects a file with a missing band, a curve that does not fall with vctrl, a non-finite number or a missing section.
 
@@ -96,10 +96,11 @@ The figures below come from the model bench on the schematic, one corner a run (
 | Static offset, fb late (ps) | | 2.2 | 2.3 | 1.5 |
 | PFD reset pulse (ps) | | 54.4 | 74.4 | 41.1 |
 | Guard time (ps) | | 173 | 241 | 122 |
-| Divider delay, phase to fb (ps) | | 64.7 | 89.7 | 47.6 |
+| Divider delay, phase to fb (ps) | | 64.8 | 90.6 | 49.4 |
 | First compared edge after a restart, fb late (ps) | | 69 to 114 | 93 to 150 | 52 to 116 |
-| Bench CPU time (s) | 360 | 229 | 240 | 264 |
+| CPU time of the block runs and the model (s) | 360 | 262 | 227 | 276 |
+| CPU time of the whole bench, with the jitter estimate (s) | | 379 | 318 | 414 |
 
 The first compared edge after a restart lands late by the divider's own delay from phase to fb plus up to an eighth of a VCO period, because the restart starts the count on the first phase after the reference edge and does not take that delay off. The guard time stays above it at every corner, so the first comparison is never cut, but only by 6 ps at ff (116 ps against 122 ps). The loop removes the error within about nine reference cycles.
 
-With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, the bench at tt gives a least bandwidth of 5.57 MHz (N 14, code 9), so bandwidth_low fails as it must.
+With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, the bench gives a least bandwidth of 5.57 MHz at tt (N 14, code 9) and 5.98 MHz at ff, so bandwidth_low fails as it must. The fault was not run at ss.
