@@ -101,6 +101,8 @@ The figures below come from the model bench on the schematic, one corner a run (
 | CPU time of the block runs and the model (s) | 360 | 262 | 227 | 276 |
 | CPU time of the whole bench, with the jitter estimate (s) | | 379 | 318 | 414 |
 
+The committed plants were measured before the divider's restart flop was resized, so their divider delay differs from the present one by under 2 ps. The pump table does not depend on the divider.
+
 The first compared edge after a restart lands late by the divider's own delay from phase to fb plus up to an eighth of a VCO period, because the restart starts the count on the first phase after the reference edge and does not take that delay off. The guard time stays above it at every corner, so the first comparison is never cut, but only by 6 ps at ff (116 ps against 122 ps). The loop removes the error within about nine reference cycles.
 
 With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, the bench gives a least bandwidth of 5.57 MHz at tt (N 14, code 9) and 5.98 MHz at ff, so bandwidth_low fails as it must. The fault was not run at ss.
