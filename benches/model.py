@@ -155,7 +155,7 @@ def main():
             result = analysis.relock(plant, row["band"], row["n"], row["code"], sign * plant.leakage)
             progress(f"relock N {row['n']}, leakage {sign * plant.leakage * 1e9:+.3f} nA: "
                      f"{result.relock * 1e9:.1f} ns, hold after {result.hold_entered * 1e9:.1f} ns, "
-                     f"first errors {np.round(result.errors[5:9] * 1e12, 1).tolist()} ps")
+                     f"first errors {np.round(result.errors[7:11] * 1e12, 1).tolist()} ps")
             results.append(result)
     slowest = max(results, key=lambda r: r.relock)
 

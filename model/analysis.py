@@ -89,9 +89,11 @@ def _advance_to(loop, t_end, refs, log):
 def relock(plant, band, n, code, leakage=None, settle=60, gap=1e-6, after=150, tick=50e-12):
     """Lock, a gap of reference edges, and relock, with the controller as in LOCKED and
     HOLD: the guard armed, the reference monitor sampling a ref toggle on each falling fb
-    edge, HOLD taken on the next ctlclk edge (pump off, divider held in restart), restart
-    released on the fourth good reference edge, and the pump enabled half a reference
-    period after the fifth, once the guard has ended its lone UP pulse."""
+    edge, HOLD taken on the next ctlclk edge (pump off, divider held in restart), and the
+    resume as the controller's reference domain times it, counting the edges of the return
+    from 1: two edges synchronise the hold, restart falls on edge 6 (the fourth good edge
+    after them), edge 7 starts the divider, and the pump comes on at the falling reference
+    edge after edge 7, once the guard has ended that edge's lone UP pulse."""
     if leakage is not None:
         plant = dataclasses.replace(plant, leakage=leakage, _curves={})
     first = T_REF
@@ -124,10 +126,10 @@ def relock(plant, band, n, code, leakage=None, settle=60, gap=1e-6, after=150, t
         if hold_at is not None:
             loop.control(pump_en=False, restart=True)
 
-    # wait for four good edges, release restart, and enable the pump half a period after the fifth
-    _advance_to(loop, refs[settle + 3] + tick, refs, log)
+    # release restart on edge 6 of the return, and enable the pump half a period after edge 7
+    _advance_to(loop, refs[settle + 5] + tick, refs, log)
     loop.control(restart=False)
-    _advance_to(loop, refs[settle + 4] + T_REF / 2, refs, log)
+    _advance_to(loop, refs[settle + 6] + T_REF / 2, refs, log)
     loop.control(pump_en=True)
     _advance_to(loop, refs[-1] + T_REF / 2, refs, log)
 

@@ -63,10 +63,11 @@ def test_relock_known_case():
         band = analysis.chosen_bands(plant)[n]
         result = analysis.relock(plant, band, n, 8)
         assert result.codes_held
-        # five reference edges pass before the divider's first edge
-        assert 5 * 4e-9 <= result.relock < 80e-9
-        # the first compared edge lands after its reference by the divider delay and up to an eighth
-        first = result.errors[5]
+        # seven reference edges of the return pass before the divider's first edge
+        assert 7 * 4e-9 <= result.relock < 80e-9
+        # the first compared edge, the eighth, lands after its reference by the divider delay
+        # and up to an eighth of a VCO period
+        first = result.errors[7]
         period = 1 / (n * F_REF)
         assert 30e-12 - 2e-12 < first < 30e-12 + period / 8 + 2e-12
 

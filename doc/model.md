@@ -71,7 +71,7 @@ The noise hooks are optional. `phase_noise(t0, t1)` returns the excess VCO phase
 
 ## Relock
 
-The relock run starts in lock, with the controller in LOCKED and the guard asserted, and removes 249 reference edges (1 µs). The model's controller acts as the architecture describes: the reference monitor samples a reference toggle on each falling fb edge and, on an unchanged sample, HOLD is taken at the next ctlclk edge (pump off, divider held, band and code frozen). When the reference returns, restart is released after the fourth good reference edge, the fifth starts the divider, and the pump is enabled half a reference period after the fifth, when the guard has already ended the lone UP pulse of that edge.
+The relock run starts in lock, with the controller in LOCKED and the guard asserted, and removes 249 reference edges (1 µs). The model's controller acts as the architecture describes: the reference monitor samples a reference toggle on each falling fb edge and, on an unchanged sample, HOLD is taken at the next ctlclk edge (pump off, divider held, band and code frozen). When the reference returns, the model follows the controller's reference domain (the controller guide, Reference loss and hold). Counting the edges of the return from 1, edges 1 and 2 synchronise the hold, restart falls on edge 6, edge 7 starts the divider, and the pump is enabled at the falling reference edge after edge 7, when the guard has already ended the lone UP pulse of that edge.
 
 relock_ns runs from the first reference edge after the gap to the first edge after which every edge stays within 20 ps to the end of the run (150 reference cycles). codes_held is 1 when the band and pump code are unchanged at the end, the loop has relocked and vctrl is inside the control window. The bench runs every N from 8 to 16, with the measured leakage flowing each way, and reports the worst.
 
