@@ -39,19 +39,19 @@ def measure_plant(cfg, codes_for):
     vset, leak = blocks.pump_idle(cfg)
     low, high = vco_char.window(cfg)
 
-    # every band at vset, as the search counts them
+    # measure every band at vset, as the search counts them
     at_vset = blocks.oscillator(cfg, range(BANDS), [vset] * BANDS, "vco_vset")
     progress("at vset: " + " ".join(f"{f / 1e9:.3f}" for f in at_vset) + " GHz")
     chosen = {n: analysis.search_band(at_vset, n) for n in RATIOS}
     progress("search picks " + ", ".join(f"N {n}: band {b}" for n, b in chosen.items()))
     curves = {b: {vset: at_vset[b]} for b in range(BANDS)}
 
-    # every band at both ends of the window
+    # measure every band at both ends of the window
     points = [(b, v) for b in range(BANDS) for v in (low, high)]
     for (b, v), f in zip(points, blocks.oscillator(cfg, *zip(*points), "vco_ends")):
         curves[b][v] = f
 
-    # a pair around each lock point for the slope there
+    # measure a pair around each lock point for the slope there
     points = []
     for n, b in chosen.items():
         target = n * F_REF
@@ -68,7 +68,7 @@ def measure_plant(cfg, codes_for):
     for (b, v), f in zip(points, blocks.oscillator(cfg, *zip(*points), "vco_lock")):
         curves[b][v] = f
 
-    # pump currents, edge charge, reset and guard
+    # measure pump currents, edge charge, reset and guard
     codes, charge_code = codes_for(chosen)
     codes = sorted(codes)
     pump = {}
@@ -117,7 +117,7 @@ def main():
     progress(f"model bench at {cfg['name']}, vdd {cfg['vdd']} V, {cfg['temp']} C"
              + (", plant only" if plant_only else ""))
 
-    # pump codes: the table's at the chosen entries, and every leg for a new table
+    # take the table's codes at the chosen entries, and every leg for a new table
     table = None
     try:
         table = pump_table.read()
@@ -138,7 +138,7 @@ def main():
     if plant_only:
         return 0
 
-    # bandwidth and phase margin at every N
+    # find the bandwidth and phase margin at every N
     rows = analysis.loop_figures(plant, table)
     for row in rows:
         progress(f"N {row['n']}: band {row['band']}, code {row['code']}, vlock {row['vlock']:.4f} V, "
@@ -155,7 +155,7 @@ def main():
             result = analysis.relock(plant, row["band"], row["n"], row["code"], sign * plant.leakage)
             progress(f"relock N {row['n']}, leakage {sign * plant.leakage * 1e9:+.3f} nA: "
                      f"{result.relock * 1e9:.1f} ns, hold after {result.hold_entered * 1e9:.1f} ns, "
-                     f"first errors {np.round(result.errors[5:9] * 1e12, 1).tolist()} ps")
+                     f"first errors {np.round(result.errors[7:11] * 1e12, 1).tolist()} ps")
             results.append(result)
     slowest = max(results, key=lambda r: r.relock)
 

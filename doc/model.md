@@ -15,7 +15,7 @@ The bench measures only what the model uses. Every figure comes from a run made 
 | f at the lock estimate ± 12 mV | the bands that the search picks | Kvco at lock |
 | UP and DN currents at seven vctrl levels | the pump codes of the table at the picked entries | Icp |
 | net charge against fb − ref (seven errors from −60 to +60 ps), reset pulse, guard time | the PFD driving the pump into the filter, at the middle code of those in use | pulse gain, static offset |
-| fixed delay from the clocking phase to fb, fb high time, dv0 to ctlclk | a restart run of the divider at 4 GHz, N = 8 | divider |
+| fixed delay from the clocking phase to fb, fb high time, dv0 to ctlclk | two restarts of the divider at 4 GHz and N = 8, each counting two more periods | divider |
 
 Each curve is interpolated monotonically between its points and continued in a straight line beyond them, and it is held at the supply rails. The pump's currents fall in a straight line to zero at the rail they drive towards, beyond the measured levels. The plant file format is `peafly-plant-1`, and `model.plant.Plant.load` rejects a file with a missing band, a curve that does not fall with vctrl, a non-finite number or a missing section.
 
@@ -71,7 +71,7 @@ The noise hooks are optional. `phase_noise(t0, t1)` returns the excess VCO phase
 
 ## Relock
 
-The relock run starts in lock, with the controller in LOCKED and the guard asserted, and removes 249 reference edges (1 µs). The model's controller acts as the architecture describes: the reference monitor samples a reference toggle on each falling fb edge and, on an unchanged sample, HOLD is taken at the next ctlclk edge (pump off, divider held, band and code frozen). When the reference returns, restart is released after the fourth good reference edge, the fifth starts the divider, and the pump is enabled half a reference period after the fifth, when the guard has already ended the lone UP pulse of that edge.
+The relock run starts in lock, with the controller in LOCKED and the guard asserted, and removes 249 reference edges (1 µs). The model's controller acts as the architecture describes: the reference monitor samples a reference toggle on each falling fb edge and, on an unchanged sample, HOLD is taken at the next ctlclk edge (pump off, divider held, band and code frozen). When the reference returns, the model follows the controller's reference domain (the controller guide, Reference loss and hold). Counting the edges of the return from 1, edges 1 and 2 synchronise the hold, restart falls on edge 6, edge 7 starts the divider, and the pump is enabled at the falling reference edge after edge 7, when the guard has already ended the lone UP pulse of that edge.
 
 relock_ns runs from the first reference edge after the gap to the first edge after which every edge stays within 20 ps to the end of the run (150 reference cycles). codes_held is 1 when the band and pump code are unchanged at the end, the loop has relocked and vctrl is inside the control window. The bench runs every N from 8 to 16, with the measured leakage flowing each way, and reports the worst.
 
@@ -85,19 +85,24 @@ The figures below come from the model bench on the schematic, one corner a run (
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least bandwidth (MHz) | ≥ 7 | 9.46 (N 12) | 9.54 (N 9) | 9.55 (N 16) |
-| Greatest bandwidth (MHz) | ≤ 13 | 10.33 (N 10) | 10.59 (N 12) | 10.49 (N 13) |
-| Least phase margin (°) | ≥ 55 | 62.0 | 60.2 | 60.2 |
-| Relock after 1 µs without reference (ns) | ≤ 200 | 52 | 52 | 56 |
+| Least bandwidth (MHz) | ≥ 7 | 9.52 (N 14) | 9.58 (N 10) | 9.77 (N 16) |
+| Greatest bandwidth (MHz) | ≤ 13 | 10.39 (N 10) | 10.17 (N 15) | 10.28 (N 14) |
+| Least phase margin (°) | ≥ 55 | 62.0 | 60.8 | 60.3 |
+| Relock after 1 µs without reference (ns) | ≤ 200 | 56 | 56 | 60 |
 | Codes held | 1 | 1 | 1 | 1 |
-| Kvco at lock, least to greatest (GHz/V) | | 1.98 to 4.89 | 1.68 to 4.92 | 2.47 to 5.30 |
-| Narrow-pulse gain | | 0.928 | 0.928 | 0.947 |
-| Static offset, fb late (ps) | | −0.58 | −0.13 | −1.87 |
-| PFD reset pulse (ps) | | 54.4 | 74.3 | 41.1 |
+| Kvco at lock, least to greatest (GHz/V) | | 1.30 to 2.94 | 1.22 to 3.15 | 1.31 to 2.96 |
+| Pump codes in use | | 9 to 12 | 7 to 10 | 9 to 17 |
+| Narrow-pulse gain | | 0.929 | 0.927 | 0.944 |
+| Static offset, fb late (ps) | | 2.2 | 2.3 | 1.5 |
+| PFD reset pulse (ps) | | 54.4 | 74.4 | 41.1 |
 | Guard time (ps) | | 173 | 241 | 122 |
-| Divider delay, phase to fb (ps) | | 67.7 | 93.6 | 50.0 |
-| Bench CPU time (s) | 360 | 281 | 250 | 267 |
+| Divider delay, phase to fb (ps) | | 64.8 | 90.6 | 49.4 |
+| First compared edge after a restart, fb late (ps) | | 69 to 114 | 93 to 150 | 52 to 116 |
+| CPU time of the block runs and the model (s) | 360 | 262 | 227 | 276 |
+| CPU time of the whole bench, with the jitter estimate (s) | | 379 | 318 | 414 |
 
-The first compared edge after a restart lands 59 to 155 ps after its reference edge, because the restart starts the count on the first phase after the reference edge but keeps the divider's own delay from phase to fb. The guard time stays above it at every corner, so the first comparison is never cut, though only by 15 ps at ff (107 ps against 122 ps), and the loop removes the error within about eight reference cycles.
+The committed plants were measured before the divider's restart flop was resized, so their divider delay differs from the present one by under 2 ps. The pump table does not depend on the divider.
 
-With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, the bench at tt gives a least bandwidth of 5.05 MHz (N 12, code 6), so bandwidth_low fails as it must.
+The first compared edge after a restart lands late by the divider's own delay from phase to fb plus up to an eighth of a VCO period, because the restart starts the count on the first phase after the reference edge and does not take that delay off. The guard time stays above it at every corner, so the first comparison is never cut, but only by 6 ps at ff (116 ps against 122 ps). The loop removes the error within about nine reference cycles.
+
+With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, the bench gives a least bandwidth of 5.57 MHz at tt (N 14, code 9) and 5.98 MHz at ff, so bandwidth_low fails as it must. The fault was not run at ss.
