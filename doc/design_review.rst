@@ -101,8 +101,63 @@ Severity *serious* means that, as first written, the plan fails a binding row or
      - serious
      - Held codes are resumed only when HOLD was entered from LOCKED. From any other state the controller returns to PRESET after four good edges.
      - Logic bench case ``ref_loss_search``.
+   * - B1
+     - No device carried junction geometry, so no drain or source had diffusion capacitance. A five-stage ring of 4-fin inverters at tt runs at a 23.9 ps period bare and 33.7 ps with junction areas, so every timing, frequency and power figure was optimistic.
+     - serious
+     - Every device carries ASEJ, ADEJ, PSEJ and PDEJ from its fins (width nfin × 27 nm, length half the 54 nm gate pitch), written once a file as ``.func aj`` and ``pj``. The kit's cards leave the junction coefficients unset, so BSIM-CMG's defaults apply. Every block was re-centred.
+     - ``tests/test_junctions.py`` checks every device line of ``ip/`` against its fins. Every bench was rerun on the new netlists.
+   * - B2
+     - Bands 12 to 15 lay above 4 GHz at tt, the pairs that carry 2 to 4 GHz overlapped 55 to 70 %, Kvco near 4 GHz was 4.7 GHz/V and the ring ran at 0.75 vdd, which cost spur margin, R1 noise, bandwidth steps and matching.
+     - serious
+     - Band capacitors weighted 36 : 76 : 148 : 316 fins with a fixed 48-fin capacitor, a ring of twice the width, a fixed path that carries 67 to 70 % of the ring current at vset, and a 160-fin header.
+     - The vco bench prints ``kvco_4g_ghz_per_v``, ``overlap_2to4_min_pct`` and ``overlap_2to4_max_pct`` at every corner, and the duty bench prints the spread of the VCO's phases alone. Partly met: Kvco at 4 GHz is 2.5, 3.1 and 2.7 GHz/V (tt, ss, ff) against about 2.5, the ring runs at 0.80 vdd, and pairs in the low bands overlap 60 to 75 % (``doc/notes/vco-band-steps.md``).
+   * - B3
+     - locked_cycles counted the settling run and passed a transistor run that ended outside ±20 ps, the pump code used nominal R and C at every corner, and the loop ran at N = 12 only.
+     - serious
+     - The loop bench runs N = 12 at tt, 16 at ss and 8 at ff. The pump code comes from the corner's R and C and the unit current measured in the run, the run length from the linear loop's settling time with the measured narrow-pulse gain plus 40 ns, and locked_cycles is 0 unless the transistor run's last edges are inside ±20 ps.
+     - The loop bench at every corner, and the unit test of the lock gate in ``tests/test_loop_bench.py``.
+   * - B4
+     - At ff the transistor pump settled with fb about 6 ps early against a 25 ps step, so the phase-step agreement missed 20 % from the offset alone.
+     - serious
+     - The transistor run starts at the settling run's offset with the pump held off until the divider is released, steps the reference by 55 ps, and compares deviations from each run's own pre-step mean, with the model's parameters measured in the same bench run.
+     - The loop bench's ``agreement_pct`` at every corner (``doc/notes/loop-agreement-start.md``).
+   * - B5
+     - vset came from an offline formula, logic inputs were ideal sources, and the power window ended before the bias and replica settled.
+     - serious
+     - vset comes from the pump's own preset in the same run, every logic input passes a source impedance with real edges, and power is averaged in steady state at lock.
+     - The vco, model, loop, cp and power benches.
+   * - B6
+     - The adder's load synchroniser was one flop without regeneration whose output set the write enable in the same cycle, so a load on the sampling edge could corrupt the words and leave path B stopped until rstb.
+     - serious
+     - Two regenerative flops sample load and the write decision is registered. Path B's toggle takes path A's state at each B edge, so a lost or extra edge heals. The controller holds the adder in reset until LOCKED.
+     - The switching bench's start from a corrupted toggle state, which must heal within two periods, and the logic bench's check of rstb until lock.
+   * - B7
+     - rstb left the adder in a state that depended on the parity of earlier loads.
+     - serious
+     - During reset the synchroniser follows load and ack is loaded from it, so the adder leaves reset at FREQ 16, Dmode 0 with ack equal to load, and the register block re-issues its words.
+     - The switching bench's release of rstb with load high and other words on the pins, and the logic bench case ``reset_after_load``.
+   * - B8
+     - The duty bench averaged two periods whose edges pass different toggle devices, which halved an alternating error.
+     - serious
+     - Every period is a sample of its own, odd and even periods are kept apart, and the worse is reported.
+     - The duty bench, and the unit test of the duty measure with an alternating error in ``tests/test_fa_measure.py``.
+   * - B9
+     - No bench checked ack.
+     - serious
+     - Both adder benches record ack and require exactly one toggle per load at the expected edge within one step, and none after rstb.
+     - The duty and switching benches.
+   * - B10
+     - The adder netlist was the flat output of a generator script.
+     - serious
+     - ``ip/fa.spice`` is written by hand as small sub-circuits. The mismatch writer flattens the netlist before drawing, so every device instance gets its own offset.
+     - The duty and switching benches on the hand-written netlist, and the unit test in ``tests/test_mismatch.py`` that two instances of one sub-circuit draw different offsets.
+   * - B11
+     - signoff ran up to 8 benches at once, each with up to 3 ngspice runs, so about 24 processes shared 8 cores and the loop bench was killed at the 30-minute limit.
+     - serious
+     - ``make test`` runs ``signoff run -j`` with half the cores and two ngspice runs a bench, so ngspice runs never outnumber the cores. Each bench's CPU budget is kept by count.
+     - CI prints every bench's CPU and wall time at each corner (``scripts/cpu_table.py``), and the README records both for the last run.
    * - A1
      - The plan's path mux moves its select by at most two phases while the old and new phases are at the same level. The built adder instead gates each phase through its own enable latch and merges the eight gated phases on one node with a weak PMOS load, so a path fires on one edge of the selected phase in the enabled VCO cycle.
      - change
      - The change removes the select-move timing of the plan. Its own timing windows are given in the adder's design notes.
-     - Not reviewed yet by reviewers outside the design (pending ``adder-review``). The duty and switching benches run it at every corner.
+     - The review of the built loop and adder read the pulse-selecting adder as built and found B6 to B10, whose fixes are above. The hand-written adder keeps pulse gating, and the architecture now describes it. The duty and switching benches run it at every corner.
