@@ -10,7 +10,7 @@ CASES = {
     "ss_passives_low": "ss, R and C at 0.8",
     "ff_passives_high": "ff, R and C at 1.2",
 }
-FIGURES = re.compile(r"^(\w+) (tt|ss|ff)[^:]*: (\w+=\S+(?:, \w+=\S+)*)\s*$", re.M)
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 ROW = re.compile(r"^row (\w+), (.*)$", re.M)
 EXIT = re.compile(r"^exit (\d+)\s*$", re.M)
 
@@ -20,16 +20,17 @@ class CrossingError(ValueError):
 
 
 def read_run(path):
-    """Figures, row verdicts and exit code of one saved signoff sim output."""
-    text = Path(path).read_text(errors="replace")
+    """Figures, row verdicts and exit code of one crossing run: the saved signoff sim output
+    (path) and the bench's command log in the run folder beside it, whose figures signoff
+    shortens on its own output."""
+    path = Path(path)
+    text = path.read_text(errors="replace")
     code = EXIT.findall(text)
     if not code:
         raise CrossingError(f"{path}: no exit line")
     figures = {}
-    for match in FIGURES.finditer(text):
-        for item in match.group(3).split(", "):
-            name, value = item.split("=", 1)
-            figures[name] = value
+    for log in sorted(path.with_suffix("").glob("spec/*/*/command.log")):
+        figures.update(FIGURE.findall(log.read_text(errors="replace")))
     rows = {name: verdict for name, verdict in ROW.findall(text)}
     return {"figures": figures, "rows": rows, "exit": int(code[-1])}
 

@@ -15,9 +15,19 @@ exit 0
 """
 
 
+LOG = "# pump currents\nicp_ua_code1 = 3.7374\nmismatch_pct = 9.9\nmismatch_pct = 2.2873\ncpu_s = 42.045\n"
+
+
+def write_log(folder, text):
+    log = folder / "spec" / "cp" / "ff_temp_125.0_vdd_0.665" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
 def test_figures_rows_and_exit(tmp_path):
     path = tmp_path / "cp.ff_hot_low.txt"
     path.write_text(RUN)
+    write_log(tmp_path / "cp.ff_hot_low", LOG)
     run = crossings_table.read_run(path)
     assert run["figures"] == {"icp_ua_code1": "3.7374", "mismatch_pct": "2.2873", "cpu_s": "42.045"}
     assert run["rows"]["pump_mismatch"].startswith("met")
