@@ -13,47 +13,50 @@ from peafly.measure import crossings
 VCO_HZ = 4.0e9
 FREQ = 16
 SEEDS = range(1, 9)
-RELEASE = 1.0e-9
+RELEASE = 0.8e-9
 EDGE = 15e-12
 SOURCE_OHMS = 200
 LOAD_FARADS = 20e-15
-WORD_LEAD = 0.25e-9
+WORD_LEAD = 0.1e-9
 
-# A 3 ps step moves the duty error of a draw by at most 0.04 % of the period against 2 ps,
-# and saves a fifth of the CPU time.
-MAX_STEP = 3e-12
+# The transient takes the largest step it is allowed between edges, so the step sets the
+# CPU time almost in proportion.
+MAX_STEP = 5e-12
 
 # Loads go 37 phase steps after the release and then every two output periods. At FREQ 16
-# a load is taken at the ph3 edge that ends an A cycle, and from 35 to 39 steps every
+# a load is taken at the ph3 edge that starts a commit cycle, and from 35 to 39 steps every
 # release phase gives each Dmode exactly two periods with the words held until the ack,
 # so no phase run is needed.
 FIRST_LOAD_STEPS = 37
 HOLD_STEPS = 2 * FREQ
 CYCLES_PER_DMODE = 2
 
-# the first A edge comes at least 21 steps after the release
-FIRST_EDGE_STEPS = 20
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+def junctions(fins):
+    return f"asej={{aj({fins})}} adej={{aj({fins})}} psej={{pj({fins})}} pdej={{pj({fins})}}"
+
+
 def word_levels(value, bits, vdd):
     return [vdd * ((value >> bit) & 1) for bit in range(bits)]
 
 
-def reset_points(vdd, releases, low_time):
-    """rstb held low from the start, released at each time, and pulled low low_time before the next."""
-    points = [(0.0, 0.0)]
+def reset_points(vdd, releases, low_time, start_high=False):
+    """rstb low from the start (or high, with start_high), released at each time, and pulled
+    low low_time before every release after the first (or before every release)."""
+    points = [(0.0, vdd if start_high else 0.0)]
     for index, release in enumerate(releases):
-        if index:
+        if index or start_high:
             points += [(release - low_time, vdd), (release - low_time + EDGE, 0.0)]
         points += [(release, 0.0), (release + EDGE, vdd)]
     return points
 
 
-def stimulus(vdd, releases, loads, start=(FREQ, 0), low_time=0.75e-9):
+def stimulus(vdd, releases, loads, start=(FREQ, 0), low_time=0.75e-9, start_high=False):
     """Sources for rstb, load and the words. loads holds (time, freq, dmode); each toggles
     load at its time, with the words changed WORD_LEAD before."""
     freq_points = [[(0.0, v)] for v in word_levels(start[0], 7, vdd)]
@@ -72,7 +75,7 @@ def stimulus(vdd, releases, loads, start=(FREQ, 0), low_time=0.75e-9):
         words = (freq, dmode)
 
     lines = ["* reset, load and words through the register block's drive"]
-    lines.append(f"Vrst rstb_source 0 {pwl(reset_points(vdd, releases, low_time))}")
+    lines.append(f"Vrst rstb_source 0 {pwl(reset_points(vdd, releases, low_time, start_high))}")
     lines.append(f"Rrst rstb_source rstb {SOURCE_OHMS}")
     lines.append(f"Vload load_source 0 {pwl(load_points)}")
     lines.append(f"Rload load_source load {SOURCE_OHMS}")
@@ -86,16 +89,24 @@ def stimulus(vdd, releases, loads, start=(FREQ, 0), low_time=0.75e-9):
 
 
 def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start=(FREQ, 0),
-              max_step=MAX_STEP):
-    """VCO, adder and output buffer from a supply ramp; the VCO is set by band and vctrl."""
+              max_step=MAX_STEP, initial=None):
+    """VCO, adder and output buffer from a supply ramp; the VCO is set by band and vctrl.
+
+    With initial, a map of node to voltage, the supply is up from the start, those nodes
+    are set by .ic, and rstb starts high.
+    """
     vdd = cfg["vdd"]
     phases = " ".join(f"ph{k}" for k in range(8))
     dividers = " ".join(f"dv{k}" for k in range(8))
+    if initial:
+        supply = ["* supply up from the start, state from initial conditions", f"Vdd vdd 0 {vdd}"]
+        supply += [f".ic v({node})={value:.6g}" for node, value in initial.items()]
+    else:
+        supply = ["* supply ramp, no initial conditions", f"Vdd vdd 0 pwl(0 0 100p {vdd})"]
     lines = [
         ".option method=trap",
         "",
-        "* supply ramp, no initial conditions",
-        f"Vdd vdd 0 pwl(0 0 100p {vdd})",
+        *supply,
         "",
         "* control voltage through the pump's output resistance, band code from logic",
         f"Vctrl vctrl_source 0 {vctrl:.6g}",
@@ -113,20 +124,20 @@ def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start
         "* the divider's inputs, the clock tree root and the register block's ack input",
     ]
     for k in range(8):
-        lines.append(f"Nldp{k} load_dv{k} dv{k} vdd vdd pmos_lvt l=20n nfin=2")
-        lines.append(f"Nldn{k} load_dv{k} dv{k} 0 0 nmos_lvt l=20n nfin=2")
+        lines.append(f"Nldp{k} load_dv{k} dv{k} vdd vdd pmos_lvt l=20n nfin=2 {junctions(2)}")
+        lines.append(f"Nldn{k} load_dv{k} dv{k} 0 0 nmos_lvt l=20n nfin=2 {junctions(2)}")
         lines.append(f"Cwdv{k} dv{k} 0 {{wire_cap}}")
         lines.append(f"Cwld{k} load_dv{k} 0 {{wire_cap}}")
         lines.append(f"Cwph{k} ph{k} 0 {{wire_cap}}")
     lines += [
         f"Cout out 0 {LOAD_FARADS:.6g}",
-        "Nlap ack_in ack vdd vdd pmos_lvt l=20n nfin=1",
-        "Nlan ack_in ack 0 0 nmos_lvt l=20n nfin=1",
+        f"Nlap ack_in ack vdd vdd pmos_lvt l=20n nfin=1 {junctions(1)}",
+        f"Nlan ack_in ack 0 0 nmos_lvt l=20n nfin=1 {junctions(1)}",
         "Cwack ack 0 {wire_cap}",
         "Cwai ack_in 0 {wire_cap}",
         "Cwclk clk 0 {wire_cap}",
         "",
-        *stimulus(vdd, releases, loads, start),
+        *stimulus(vdd, releases, loads, start, start_high=bool(initial)),
         "",
         f".tran 1p {stop:.6g} 0 {max_step:.3g}",
         ".control",
@@ -149,9 +160,20 @@ def dmode_schedule(step, release=RELEASE):
     return loads, release + (latest + 6) * step
 
 
+def expected_periods(grid, loads):
+    """The model's A edges, the Dmode of each period and the ack times, in seconds on the
+    measured phase grid of the run."""
+    release = grid.steps(RELEASE)
+    steps = [(grid.steps(t), f, d) for t, f, d in loads]
+    a, b, acks = fa_measure.simulate(int(steps[-1][0] // fa_measure.PHASES) + 12, loads=steps, release=release)
+    dmodes = [FREQ // 2 - int(b[b > t][0] - t) for t in a[:-1] if np.any(b > t)]
+    return grid.times(a), dmodes, grid.times(np.array(acks, dtype=float))
+
+
 def run_draw(cfg, band, vctrl, seed):
-    """One transient through Dmode 0 to 7 with one mismatch draw; the duty error of each
-    Dmode as a fraction of the period, averaged over its two periods."""
+    """One transient through Dmode 0 to 7 with one mismatch draw. Returns the duty error
+    of each Dmode's even and odd period, as a fraction of the period, and the rising-edge
+    error of each VCO phase against its place, as a fraction of the output period."""
     name = f"seed{seed}"
     folder = Path(cfg["dir"]) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -166,27 +188,55 @@ def run_draw(cfg, band, vctrl, seed):
     step = 1 / (fa_measure.PHASES * vco_hz)
     loads, stop = dmode_schedule(step)
     title = f"Adder duty at FREQ {FREQ}, Dmode 0 to 7, {name}"
-    body = deck_body(cfg, band, vctrl, [RELEASE], loads, stop)
+    probes = ["v(out)", "v(ack)"] + [f"v(ph{k})" for k in range(fa_measure.PHASES)]
+    body = deck_body(cfg, band, vctrl, [RELEASE], loads, stop, probes=probes)
     where = spice.run(name, title, body, draw, stop_time=stop)
-    wave = spice.read_wrdata(Path(where) / "waves.txt", ["out"])
+    names = ["out", "ack"] + [f"ph{k}" for k in range(fa_measure.PHASES)]
+    wave = spice.read_wrdata(Path(where) / "waves.txt", names)
     level = cfg["vdd"] / 2
-    rises = crossings(wave["time"], wave["out"], level, "rise")
-    falls = crossings(wave["time"], wave["out"], level, "fall")
+    time = wave["time"]
+    phases = [crossings(time, wave[f"ph{k}"], level, "rise") for k in range(fa_measure.PHASES)]
+    grid = fa_measure.PhaseGrid(phases[0], after=RELEASE - 2 * fa_measure.PHASES * step)
 
-    # skip the pulses that the toggles make before the synchroniser lets reset go
-    rises = rises[rises > RELEASE + FIRST_EDGE_STEPS * step]
-    if rises.size < 8 * CYCLES_PER_DMODE + 1:
-        raise fa_measure.MeasureError(f"{name}: {rises.size - 1} output cycles, expected {8 * CYCLES_PER_DMODE}")
-    period = float(np.median(np.diff(rises)))
-    found = fa_measure.duty_by_dmode(rises, falls, FREQ, period)
+    # every period after the release against the model's Dmode for it
+    edges, dmodes, acks = expected_periods(grid, loads)
+    rises = crossings(time, wave["out"], level, "rise")
+    falls = crossings(time, wave["out"], level, "fall")
+    errors = fa_measure.duty_by_period(rises, falls, edges, dmodes, FREQ, grid.step)
+    spice.progress(f"{name}: VCO {vco_hz / 1e9:.4f} GHz, " + " ".join(
+        f"{d}:{100 * e[0]:+.3f}/{100 * e[1]:+.3f}%" for d, e in sorted(errors.items())))
 
-    # Both periods of a Dmode are needed, because alternate periods pass different toggles.
-    counts = [len(found.get(d, [])) for d in range(8)]
-    if any(c != CYCLES_PER_DMODE for c in counts[:7]) or counts[7] < CYCLES_PER_DMODE:
-        raise fa_measure.MeasureError(f"{name}: periods per Dmode {counts}, expected {CYCLES_PER_DMODE} each")
-    errors = {d: float(np.mean(found[d][:CYCLES_PER_DMODE])) for d in range(8)}
-    spice.progress(f"{name}: VCO {vco_hz / 1e9:.4f} GHz, " + " ".join(f"{d}:{100 * e:+.3f}%" for d, e in errors.items()))
-    return errors
+    # one ack toggle per load at its edge, and none from the release
+    toggles = np.sort(np.concatenate([crossings(time, wave["ack"], level, edge) for edge in ("rise", "fall")]))
+    delay = fa_measure.check_acks(toggles[toggles > RELEASE], acks, grid.step)
+    spice.progress(f"{name}: {len(acks)} acks, each {delay:.2f} steps after its ph7 edge")
+
+    spacing = fa_measure.phase_spacing(phases, RELEASE, stop) / (FREQ * grid.step)
+    return errors, spacing
+
+
+def main():
+    cfg = spice.corner()
+    spice.progress(f"corner {cfg['name']}: VCO to {VCO_HZ / 1e9:.1f} GHz")
+    band, vctrl = vco_char.find_vctrl(cfg, VCO_HZ, Path(cfg["dir"]) / "vctrl")
+    spice.progress(f"band {band}, vctrl {vctrl:.4f} V; seeds {SEEDS[0]} to {SEEDS[-1]}")
+
+    # one transient for each seeded draw, at most two at once
+    runs = spice.parallel([lambda s=s: run_draw(cfg, band, vctrl, s) for s in SEEDS], limit=2)
+
+    # mean and sample sigma over the draws, for each Dmode's even and odd periods
+    errors = {(d, parity): [run[0][d][parity] for run in runs] for d in range(8) for parity in (0, 1)}
+    stats, worst = fa_measure.duty_statistics(errors)
+    spice.figure("error_pct", 100 * worst)
+    spice.figure("samples", len(SEEDS))
+    for (dmode, parity), (mean, sigma) in stats.items():
+        kind = "odd" if parity else "even"
+        spice.figure(f"dmode{dmode}_{kind}_mean_pct", 100 * mean)
+        spice.figure(f"dmode{dmode}_{kind}_sigma_pct", 100 * sigma)
+
+    # the VCO's share: 3 sigma over the draws of each phase's spacing error
+    spacing = np.array([run[1] for run in runs])
+    spice.figure("vco_phase_3sigma_pct", 100 * fa_measure.phase_spread(spacing))
 
 
 def main():

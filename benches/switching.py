@@ -8,91 +8,89 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from duty import SOURCE_OHMS, VCO_HZ, WORD_LEAD, deck_body
+from duty import VCO_HZ, WORD_LEAD, deck_body
 from peafly import fa_measure, spice, vco_char
 from peafly.measure import crossings, pulses
 
 NEVER = 99
-PHASE_RUN = 2.5e-9
-PHASE_SETTLE = 0.75e-9
-ORIGIN_RUN = 1.15e-9
-START_CYCLE = 1
+PHASE_SETTLE = 0.5e-9
+ORIGIN_RUN = 1.6e-9
 HOLD = 2
 
 # a load may reach the synchroniser up to this many steps after the model's time
 LATE_STEPS = 1.5
 
-# Keep the 2 ps step here. At 3 ps the run at ff stopped with a timestep collapse on vctrl
-# about 0.9 ns after an rstb release, with or without the filter capacitor on that node.
-MAX_STEP = 2e-12
+# The runs start with the supply up and their state set by initial conditions. The 3 ps
+# step that once collapsed on vctrl at ff did so after a supply ramp.
+MAX_STEP = 5e-12
 
 # (FREQ, Dmode, phase steps after the A edge on which load arrives, and optionally the
-# phase that A edge must sit on); each run starts from rstb at FREQ 16, Dmode 0
+# phase that A edge must sit on); each run's loads start from rstb at FREQ 16, Dmode 0
 LOAD_RUNS = {
     "dmode": [(16, 7, 4), (16, 0, 7), (30, 0, 13), (16, 0, 10, 4), (17, 0, 4), (16, 0, -0.5, 6)],
     "freq64": [(64, 0, 1), (16, 0, 4)],
 }
 
-# rstb releases after the loads of each run, in phase steps after a rising edge of ph3
-RELEASES = {"dmode": [0, 2], "freq64": [4, 6]}
+# VCO cycle and phase step of each run's first release, 4 or 2 steps after a rising edge of
+# ph3. The dmode run first shows its toggles heal from a corrupted start.
+STARTS = {"dmode": (11, 7), "freq64": (1, 5)}
+HEAL_END = 2.6e-9
+
+# release at the end of each run, in phase steps after a rising edge of ph3, with load
+# toggled high and other words put on the pins while rstb is low
+RELEASES = {"dmode": [0], "freq64": [6]}
+RESET_WORDS = {"dmode": (30, 2), "freq64": (41, 5)}
 RESET_LOW = 0.75e-9
 RESET_CHECK = 2.0e-9
 
 
-def phase_run(cfg, band, vctrl):
-    """Rising edges of ph0 from the VCO alone with the adder's input load on every phase."""
+def start_state(cfg, corrupt):
+    """Initial conditions: the VCO ring kicked, the adder in its reset state at FREQ 16,
+    Dmode 0 with load and ack low, and the toggles consistent or corrupted (path A's pair
+    equal and path B inverted)."""
     vdd = cfg["vdd"]
-    phases = " ".join(f"ph{k}" for k in range(8))
-    dividers = " ".join(f"dv{k}" for k in range(8))
-    lines = [
-        ".option method=trap",
-        f"Vdd vdd 0 pwl(0 0 100p {vdd})",
-        f"Vctrl vctrl_source 0 {vctrl:.6g}",
-        f"Rctrl vctrl_source vctrl {SOURCE_OHMS}",
-    ]
-    for bit, level in enumerate(vco_char.band_bits(band)):
-        lines.append(f"Vb{bit} b{bit}_source 0 {vdd * level}")
-        lines.append(f"Rb{bit} b{bit}_source b{bit} {SOURCE_OHMS}")
-    lines.append(f"Xvco vdd 0 vctrl b0 b1 b2 b3 {phases} {dividers} vco")
-    lines += vco_char.load_lines()
-    lines += [f".tran 1p {PHASE_RUN:.6g} 0 2p", ".control", "set wr_singlescale", "run",
-              spice.end_marker(), "wrdata phases.txt v(ph0)", ".endc"]
-    where = spice.run("phase", "VCO phase before the adder runs", "\n".join(lines), cfg,
-                      stop_time=PHASE_RUN)
-    wave = spice.read_wrdata(Path(where) / "phases.txt", ["ph0"])
-    edges = crossings(wave["time"], wave["ph0"], vdd / 2, "rise")
+    state = {"xvco.ring0": 0.0, "xvco.ring4": vdd, "xfa.rs1": vdd, "xfa.rs2": vdd,
+             "xfa.ls": 0.0, "xfa.aks": 0.0, "xfa.wrq": 0.0, "xfa.crs": vdd}
+    for bit in range(3):
+        state[f"xfa.sas{bit}"] = 0.0
+        state[f"xfa.sbs{bit}"] = 0.0
+        state[f"xfa.cbs{bit}"] = vdd
+        state[f"xfa.cas{bit}"] = vdd if bit == 0 else 0.0
+
+    # word latches hold the complement of their bit: r = 0, q - 1 = 1, high = 8
+    latches = [f"r{b}" for b in range(3)] + [f"q{b}" for b in range(3)] + [f"h{b}" for b in range(6)]
+    for latch in latches:
+        state[f"xfa.x{latch}.w"] = 0.0 if latch in ("q0", "h3") else vdd
+    if corrupt:
+        state.update({"xfa.zaq": 0.0, "xfa.zaqb": 0.0, "xfa.zbq": vdd, "xfa.zbqb": 0.0})
+    else:
+        state.update({"xfa.zaq": 0.0, "xfa.zaqb": vdd, "xfa.zbq": 0.0, "xfa.zbqb": vdd})
+    return state
+
+
+def origin_run(cfg, band, vctrl):
+    """Rising edges of ph0 once the VCO has settled, from the load runs' own start."""
+    body = deck_body(cfg, band, vctrl, [], [], ORIGIN_RUN, probes=("v(ph0)",), max_step=MAX_STEP,
+                     initial=start_state(cfg, False))
+    where = spice.run("origin", "VCO phase from the load runs' start", body, cfg, stop_time=ORIGIN_RUN)
+    wave = spice.read_wrdata(Path(where) / "waves.txt", ["ph0"])
+    edges = crossings(wave["time"], wave["ph0"], cfg["vdd"] / 2, "rise")
     edges = edges[edges > PHASE_SETTLE]
-    if edges.size < 6:
+    if edges.size < 4:
         raise fa_measure.MeasureError("the VCO did not start")
     return edges
 
 
-def origin_run(cfg, band, vctrl):
-    """First rising edge of ph0 after the VCO settles, from the load runs' own deck held in reset.
-
-    The ring starts from the supply ramp, and its phase at the release depends on every load
-    on it, so the phase run alone misplaces the loads by up to 4 steps.
-    """
-    body = deck_body(cfg, band, vctrl, [], [], ORIGIN_RUN, probes=("v(ph0)",), max_step=MAX_STEP)
-    where = spice.run("origin", "VCO phase under the adder held in reset", body, cfg, stop_time=ORIGIN_RUN)
-    wave = spice.read_wrdata(Path(where) / "waves.txt", ["ph0"])
-    edges = crossings(wave["time"], wave["ph0"], cfg["vdd"] / 2, "rise")
-    edges = edges[edges > PHASE_SETTLE]
-    if edges.size == 0:
-        raise fa_measure.MeasureError("no ph0 edge after the VCO settles")
-    return float(edges[0])
-
-
 class Clock:
-    """Phase steps of the adder's model to seconds, from a ph0 edge and the VCO period."""
+    """Phase steps of the adder's model to seconds, from the settled ph0 edges."""
 
-    def __init__(self, origin, ph0_edges):
-        self.origin = origin
-        self.period = float(np.mean(np.diff(ph0_edges[-5:])))
+    def __init__(self, ph0_edges):
+        self.origin = float(ph0_edges[0])
+        self.period = float(np.mean(np.diff(ph0_edges)))
         self.step = self.period / fa_measure.PHASES
 
     def time(self, steps):
-        return self.origin + steps * self.step
+        return self.origin + np.asarray(steps, dtype=float) * self.step
 
 
 def hold_periods(freq):
@@ -108,10 +106,10 @@ def ready_edge(loads, release):
                for late in (0, LATE_STEPS))
 
 
-def schedule(plan):
+def schedule(plan, start):
     """Load times in phase steps, each a set number of steps after a modelled A edge. The
     next load arrives in the last period that must hold, which the check still covers."""
-    release = fa_measure.PHASES * START_CYCLE + 7
+    release = fa_measure.PHASES * start[0] + start[1]
     lead = WORD_LEAD * fa_measure.PHASES * VCO_HZ
     loads = []
     a, _, acks = fa_measure.simulate(800, release=release)
@@ -125,7 +123,7 @@ def schedule(plan):
         loads.append((edges[edges >= acked][0] + offset, freq, dmode))
         a, _, acks = fa_measure.simulate(800, loads=loads, release=release)
         ready = ready_edge(loads, release)
-    return release, loads, a
+    return release, loads, a, acks
 
 
 def check_loads(clock, rises, falls, loads, start_words, predicted):
@@ -174,27 +172,53 @@ def release_times(clock, after_steps, offsets):
     cycle = int(np.ceil((after_steps + RESET_LOW / clock.step) / fa_measure.PHASES))
     times = []
     for offset in offsets:
-        times.append(clock.time(fa_measure.PHASES * cycle + fa_measure.EDGE_PHASE + offset))
+        times.append(float(clock.time(fa_measure.PHASES * cycle + fa_measure.EDGE_PHASE + offset)))
         cycle += int(np.ceil((RESET_CHECK + RESET_LOW) / clock.period))
     return times
 
 
-def check_releases(rises, falls, releases, offsets, step):
-    """Releases after which no clock at FREQ 16, Dmode 0 follows within the check time."""
+def clock_at_16(rises, falls, begin, end, step):
+    """Whether the last two periods between begin and end are FREQ 16, Dmode 0."""
+    edges = rises[(rises > begin) & (rises < end)]
+    if edges.size < 3:
+        return False
+    periods = np.diff(edges[-3:])
+    highs = [falls[falls > r][0] - r for r in edges[-3:-1]]
+    return bool(np.all(np.abs(periods - 16 * step) < step / 4)
+                and np.all(np.abs(np.array(highs) - 8 * step) < step / 4))
+
+
+def check_releases(wave, rises, falls, releases, offsets, step, level):
+    """Releases after which no clock at FREQ 16, Dmode 0 follows within the check time, or
+    after which ack moves or differs from load."""
     failures = 0
+    toggles = np.sort(np.concatenate([crossings(wave["time"], wave["ack"], level, e) for e in ("rise", "fall")]))
     for offset, release in zip(offsets, releases):
-        window = (rises > release) & (rises < release + RESET_CHECK)
-        edges = rises[window]
-        ok = edges.size >= 3
-        if ok:
-            periods = np.diff(edges[-3:])
-            highs = [falls[falls > r][0] - r for r in edges[-3:-1]]
-            ok = (np.all(np.abs(periods - 16 * step) < step / 4)
-                  and np.all(np.abs(np.array(highs) - 8 * step) < step / 4))
-        spice.progress(f"rstb released {offset} steps after ph3: "
-                       f"{'clock at FREQ 16, Dmode 0' if ok else 'no correct clock'}")
-        failures += 0 if ok else 1
+        ok = clock_at_16(rises, falls, release, release + RESET_CHECK, step)
+        moved = int(np.count_nonzero((toggles > release) & (toggles < release + RESET_CHECK)))
+        end = np.searchsorted(wave["time"], release + RESET_CHECK) - 1
+        equal = (wave["ack"][end] > level) == (wave["load"][end] > level)
+        spice.progress(f"rstb released {offset} steps after ph3 with load high and other words: "
+                       f"{'clock at FREQ 16, Dmode 0' if ok else 'no correct clock'}, "
+                       f"{moved} ack toggles after the release, ack {'equal to' if equal else 'unlike'} load")
+        failures += 0 if ok and moved == 0 and equal else 1
     return failures
+
+
+def heal_periods(rises, falls, end, step):
+    """Wrong periods from the first output rise until the output holds FREQ 16, Dmode 0 to end."""
+    edges = rises[rises < end]
+    if edges.size < 5:
+        raise fa_measure.MeasureError(f"{edges.size} output rises before {end:.4g} s from the corrupted start")
+    good = []
+    for r0, r1 in zip(edges[:-1], edges[1:]):
+        inside = falls[(falls > r0) & (falls < r1)]
+        good.append(abs(r1 - r0 - 16 * step) < step / 4 and inside.size == 1
+                    and abs(inside[0] - r0 - 8 * step) < step / 4)
+    if not all(good[-2:]):
+        return NEVER
+    bad = [i for i, g in enumerate(good) if not g]
+    return bad[-1] + 1 if bad else 0
 
 
 def output_delay(clock, rises, edges):
@@ -211,9 +235,9 @@ def output_delay(clock, rises, edges):
 
 
 def load_run(cfg, band, vctrl, clock, name):
-    """Loads from rstb at FREQ 16, Dmode 0, then rstb pulled low and released at set phases
-    of ph3, all on one start of the VCO."""
-    release, loads, a = schedule(LOAD_RUNS[name])
+    """From initial conditions: the corrupted start (dmode run), then rstb low and released
+    at FREQ 16, Dmode 0, the loads, and a last release with load high and other words."""
+    release, loads, a, acks = schedule(LOAD_RUNS[name], STARTS[name])
 
     # pull rstb low once the last load's words have held, even for a late arrival
     hold = hold_periods(loads[-1][1])
@@ -221,38 +245,61 @@ def load_run(cfg, band, vctrl, clock, name):
     offsets = RELEASES[name]
     releases = release_times(clock, settled, offsets)
     stop = releases[-1] + RESET_CHECK
-    load_times = [(clock.time(t), f, d) for t, f, d in loads]
-    body = deck_body(cfg, band, vctrl, [clock.time(release), *releases], load_times, stop, max_step=MAX_STEP)
+    load_times = [(float(clock.time(t)), f, d) for t, f, d in loads]
+
+    # load goes high with other words in the middle of the last reset
+    reset_load = (releases[0] - RESET_LOW / 2, *RESET_WORDS[name])
+    first = float(clock.time(release))
+    body = deck_body(cfg, band, vctrl, [first, *releases], [*load_times, reset_load], stop,
+                     probes=("v(out)", "v(ack)", "v(load)"), max_step=MAX_STEP,
+                     initial=start_state(cfg, corrupt=name == "dmode"))
     where = spice.run(name, f"Adder loads of FREQ and Dmode and rstb releases, run {name}", body,
                       cfg, stop_time=stop)
-    wave = spice.read_wrdata(Path(where) / "waves.txt", ["out"])
+    wave = spice.read_wrdata(Path(where) / "waves.txt", ["out", "ack", "load"])
     level = cfg["vdd"] / 2
     rises = crossings(wave["time"], wave["out"], level, "rise")
     falls = crossings(wave["time"], wave["out"], level, "fall")
     before = releases[0] - RESET_LOW
+    extra = 0
+
+    # toggles from a corrupted state must heal within two periods
+    if name == "dmode":
+        wrong = heal_periods(rises, falls, min(HEAL_END, first - RESET_LOW), clock.step)
+        spice.progress(f"run {name}: corrupted toggles, {wrong} wrong periods before FREQ 16, Dmode 0 holds")
+        extra = wrong if wrong > HOLD else 0
 
     # count the model's cycles from output rises, which lag the A edges by the measured delay
     delay = output_delay(clock, rises, a[a < loads[0][0]])
     spice.progress(f"run {name}: output rises {delay:.2f} steps after the A edges of the model")
     predicted = [fa_measure.model_settle(loads[:index + 1], release, hold_periods(freq), delay=delay)[0]
                  for index, (_, freq, _) in enumerate(loads)]
-    worst, runts = check_loads(clock, rises[rises < before], falls[falls < before], loads, (16, 0), predicted)
-    failures = check_releases(rises, falls, releases, offsets, clock.step)
-    return worst, runts, failures
+    kept = (rises > first) & (rises < before)
+    worst, runts = check_loads(clock, rises[kept], falls[(falls > first) & (falls < before)], loads, (16, 0),
+                               predicted)
+
+    # one ack toggle per load at its ph7 edge, and none from the release
+    toggles = np.sort(np.concatenate([crossings(wave["time"], wave["ack"], level, e) for e in ("rise", "fall")]))
+    toggles = toggles[(toggles > first) & (toggles < before)]
+    ack_delay = fa_measure.check_acks(toggles, clock.time(np.array(acks, dtype=float)), clock.step)
+    spice.progress(f"run {name}: {len(acks)} acks, each {ack_delay:.2f} steps after its ph7 edge")
+
+    failures = check_releases(wave, rises, falls, releases, offsets, clock.step, level)
+    return max(worst, extra), runts, failures
 
 
 def main():
     cfg = spice.corner()
     spice.progress(f"corner {cfg['name']}: VCO to {VCO_HZ / 1e9:.1f} GHz")
     band, vctrl = vco_char.find_vctrl(cfg, VCO_HZ, Path(cfg["dir"]) / "vctrl")
-    clock = Clock(origin_run(cfg, band, vctrl), phase_run(cfg, band, vctrl))
+    clock = Clock(origin_run(cfg, band, vctrl))
     spice.progress(f"band {band}, vctrl {vctrl:.4f} V, VCO period {clock.period * 1e12:.2f} ps")
 
-    # the two load runs in parallel, each ending with two rstb releases
-    runs = spice.parallel([lambda n=n: load_run(cfg, band, vctrl, clock, n) for n in LOAD_RUNS])
-    spice.figure("cycles", max(c for c, _, _ in runs))
+    # the two load runs side by side
+    runs = spice.parallel([lambda n=n: load_run(cfg, band, vctrl, clock, n) for n in LOAD_RUNS], limit=2)
+    failures = sum(f for _, _, f in runs)
+    spice.figure("cycles", NEVER if failures else max(c for c, _, _ in runs))
     spice.figure("runts", sum(r for _, r, _ in runs))
-    spice.figure("rstb_failures", sum(f for _, _, f in runs))
+    spice.figure("rstb_failures", failures)
 
 
 if __name__ == "__main__":

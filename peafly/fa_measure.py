@@ -51,7 +51,9 @@ class Controller:
 
     State s_c is held from 8c - 5 to 8c + 3 (in phase steps) and sets the enables of
     cycle c, which runs from 8c to 8c + 8. Path A fires in cycle c when count_a is 0,
-    at phase select_a; path B when count_b is 0, at phase select_b.
+    at phase select_a; path B when count_b is 0, at phase select_b. The load
+    synchroniser (sync) samples on ph3; the write decision (write) and ack change on
+    ph7, half a cycle later.
     """
     select_a: int = 0
     count_a: int = 1
@@ -59,6 +61,7 @@ class Controller:
     count_b: int = 7
     words: Words = field(default_factory=lambda: Words.of(16, 0))
     sync: int = 0
+    write: int = 0
     ack: int = 0
 
     def fires(self):
@@ -67,13 +70,13 @@ class Controller:
         return a, b
 
     def step(self, load, words_in):
-        """Advance one edge; load is the level sampled at it and words_in the input words."""
-        pending = self.sync ^ self.ack
+        """Advance one ph3 edge and the ph7 edge after it; load is the level sampled at
+        the ph3 edge and words_in the input words."""
         commit = self.count_a == 1
-        write = pending and commit
-        words = words_in if write else self.words
-        # the synchroniser holds at a commit edge, so a load taken there waits for the next commit
-        nxt = Controller(words=words, sync=self.sync if commit else load, ack=self.ack ^ int(write))
+
+        # a write decided at the previous ph7 edge spans this commit edge
+        words = words_in if self.write and commit else self.words
+        nxt = Controller(words=words, sync=load, ack=self.ack, write=self.write)
 
         # path A
         if self.count_a == 0:
@@ -84,7 +87,7 @@ class Controller:
             nxt.select_a = self.select_a
             nxt.count_a = self.count_a - 1
 
-        # path B, slaved to A at the commit
+        # path B, loaded from A at the commit
         if commit:
             total = self.select_a + words.high
             nxt.select_b = total % PHASES
@@ -92,6 +95,10 @@ class Controller:
         else:
             nxt.select_b = self.select_b
             nxt.count_b = (self.count_b - 1) % PHASES
+
+        # ph7 edge: ack ends the write, and the next decision is taken in a commit cycle
+        nxt.ack = self.ack ^ self.write
+        nxt.write = int(nxt.count_a == 1 and (nxt.sync ^ self.ack) == 1)
         return nxt
 
 
@@ -99,22 +106,31 @@ def simulate(cycles, loads=(), release=0, freq=16, dmode=0, sync_phase=SYNC_PHAS
     """Edge times of paths A and B in phase steps.
 
     Reset holds the controller until the first ph3 edge at or after release + 8 (two
-    synchroniser flops). The load input is sampled on ph3, except at a commit edge, and
-    acted on at the next commit. loads is a list of (time, freq, dmode): at each time the
-    load input toggles and the input words change to the new ones. Edges at phase steps
-    before the first cycle are not produced. Returns (a_edges, b_edges, acks) where acks
-    lists the steps at which ack toggled.
+    synchroniser flops), and in reset the synchroniser and ack follow the load input.
+    The load input is sampled on ph3 and acted on at the next commit whose cycle
+    starts after the sample. loads is a list of (time, freq, dmode): at each time the
+    load input toggles and the input words change to the new ones. Edges at phase
+    steps before the first cycle are not produced. Returns (a_edges, b_edges, acks)
+    where acks lists the steps at which ack toggled.
     """
     check_words(freq, dmode)
     for _, f, d in loads:
         check_words(f, d)
     loads = sorted(loads)
     first = int(np.ceil((release - EDGE_PHASE) / PHASES)) + 2
-    state = Controller(words=Words.of(16, 0))
     words_in = Words.of(freq, dmode)
+
+    # in reset ack follows the synchroniser one edge behind, and the first write decision
+    # comes at the ph7 edge before the first free ph3 edge
+    ack = sum(1 for t, _, _ in loads if t < PHASES * (first - 2) + sync_phase) % 2
     level = 0
-    a_edges, b_edges, acks = [], [], []
     pending = list(loads)
+    while pending and pending[0][0] < PHASES * (first - 1) + sync_phase:
+        _, f, d = pending.pop(0)
+        level ^= 1
+        words_in = Words.of(f, d)
+    state = Controller(words=Words.of(16, 0), sync=level, ack=ack, write=level ^ ack)
+    a_edges, b_edges, acks = [], [], []
     for c in range(first, first + cycles):
         # state s_c is valid now; record its fires
         a, b = state.fires()
@@ -132,7 +148,7 @@ def simulate(cycles, loads=(), release=0, freq=16, dmode=0, sync_phase=SYNC_PHAS
         before = state.ack
         state = state.step(level, words_in)
         if state.ack != before:
-            acks.append(edge)
+            acks.append(edge + PHASES // 2)
     return np.array(a_edges), np.array(b_edges), acks
 
 
@@ -285,3 +301,128 @@ def model_settle(loads, release=0, hold=2, late=0.0, delay=0.0, cycles=800):
     after = a[a >= before[-1]]
     count = settle_count(after, arrival - delay, freq, 0.01, hold=hold, falls=b, new_high=high_steps(freq, dmode))
     return count, int(after[count + hold])
+
+
+class PhaseGrid:
+    """Phase steps of the cycle model against time, from the rising edges of ph0 in a run.
+
+    Step 0 is the first ph0 edge after `after`, and steps between edges are linear in
+    time, so the grid follows a VCO whose period drifts.
+    """
+
+    def __init__(self, ph0_rises, after=0.0):
+        edges = np.asarray(ph0_rises, dtype=float)
+        edges = edges[edges > after]
+        if edges.size < 4:
+            raise MeasureError(f"{edges.size} ph0 edges after {after:.4g} s, need 4")
+        periods = np.diff(edges)
+        if np.any(periods <= 0) or periods.max() > 1.5 * np.median(periods):
+            raise MeasureError("ph0 edges are not a steady clock")
+        self.edges = edges
+        self.step = float(np.median(periods)) / PHASES
+
+    def steps(self, time):
+        index = np.arange(self.edges.size) * PHASES
+        return float(np.interp(time, self.edges, index, left=np.nan, right=np.nan)) if np.isscalar(time) \
+            else np.interp(time, self.edges, index, left=np.nan, right=np.nan)
+
+    def times(self, steps):
+        index = np.arange(self.edges.size) * PHASES
+        values = np.interp(np.asarray(steps, dtype=float), index, self.edges, left=np.nan, right=np.nan)
+        if np.any(np.isnan(values)):
+            raise MeasureError("a model edge lies outside the run")
+        return values
+
+
+def duty_by_period(rises, falls, a_edges, dmodes, freq, step, lag=(-1.0, 5.0)):
+    """Duty error of every period the model names, kept by Dmode and by the parity of the
+    period's place after the release.
+
+    a_edges are the model's A edges in seconds and dmodes the Dmode of the period that
+    starts at each. Each period must start with one output rise within lag steps of its
+    A edge, last FREQ steps and stay high for the table's high time, both within 0.45 of
+    a step. Returns {dmode: (even error, odd error)} as fractions of the period, from the
+    first period of each parity, and fails unless every Dmode has both.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size < 2:
+        raise MeasureError("fewer than two output rises")
+    found = {}
+    for index, (edge, dmode) in enumerate(zip(a_edges, dmodes)):
+        window = rises[(rises >= edge + lag[0] * step) & (rises < edge + lag[1] * step)]
+        if index + 1 >= len(a_edges) or rises[-1] < a_edges[index + 1] + lag[0] * step:
+            break
+        if window.size != 1:
+            raise MeasureError(f"{window.size} output rises near the A edge at {edge:.4g} s")
+        start = window[0]
+        following = rises[rises > start + step / 2]
+        inside = falls[(falls > start) & (falls < following[0])] if following.size else []
+        if following.size == 0 or len(inside) != 1:
+            raise MeasureError(f"the period at {start:.4g} s has no end or not one fall")
+        period = following[0] - start
+        high = inside[0] - start
+        table = high_steps(freq, dmode)
+        if abs(period / step - freq) > 0.45 or abs(high / step - table) > 0.45:
+            raise MeasureError(f"period {period / step:.2f} and high {high / step:.2f} steps at "
+                               f"{start:.4g} s, expected {freq} and {table} (Dmode {dmode})")
+        found.setdefault(dmode, {}).setdefault(index % 2, high / period - table / freq)
+    missing = [d for d in range(DMODE_RANGE[0], DMODE_RANGE[1] + 1)
+               if freq // 2 - d >= 1 and len(found.get(d, {})) != 2]
+    if missing:
+        raise MeasureError(f"Dmodes {missing} lack an even or an odd period")
+    return {d: (errors[0], errors[1]) for d, errors in found.items()}
+
+
+def check_acks(toggles, expected, step):
+    """Delay in steps of every ack toggle behind its expected ph7 edge.
+
+    There must be exactly one toggle for each expected edge. Their median delay must lie
+    between 0 and 4 steps (half a VCO cycle), and each toggle within one step of it, or
+    the check fails.
+    """
+    toggles = np.sort(np.asarray(toggles, dtype=float))
+    expected = np.sort(np.asarray(expected, dtype=float))
+    if expected.size == 0:
+        raise MeasureError("no ack expected")
+    if toggles.size != expected.size:
+        raise MeasureError(f"{toggles.size} ack toggles for {expected.size} loads")
+    delays = (toggles - expected) / step
+    median = float(np.median(delays))
+    if not 0 < median < PHASES / 2:
+        raise MeasureError(f"ack comes {median:.2f} steps after its edge, not within half a cycle")
+    worst = np.abs(delays - median).max()
+    if worst > 1:
+        raise MeasureError(f"an ack is {worst:.2f} steps off its edge")
+    return median
+
+
+def phase_spacing(phases, start, stop):
+    """Mean error in seconds of each phase's rising edge against k/8 of the VCO period
+    after ph0, over the cycles between start and stop; phases lists the rising edges of
+    ph0 to ph7."""
+    if len(phases) != PHASES:
+        raise MeasureError(f"{len(phases)} phases, need {PHASES}")
+    ph0 = np.asarray(phases[0], dtype=float)
+    ph0 = ph0[(ph0 >= start) & (ph0 <= stop)]
+    if ph0.size < 3:
+        raise MeasureError("fewer than three ph0 edges")
+    errors = np.zeros(PHASES)
+    for k in range(1, PHASES):
+        edges = np.asarray(phases[k], dtype=float)
+        values = []
+        for e0, e1 in zip(ph0[:-1], ph0[1:]):
+            inside = edges[(edges > e0) & (edges < e1)]
+            if inside.size != 1:
+                raise MeasureError(f"{inside.size} edges of ph{k} in the VCO cycle at {e0:.4g} s")
+            values.append(inside[0] - e0 - k * (e1 - e0) / PHASES)
+        errors[k] = np.mean(values)
+    return errors
+
+
+def phase_spread(spacing):
+    """Largest 3 sigma over draws (rows) of the spacing error of any phase (columns)."""
+    spacing = np.asarray(spacing, dtype=float)
+    if spacing.ndim != 2 or spacing.shape[0] < 2 or spacing.shape[1] != PHASES:
+        raise MeasureError(f"spacing of shape {spacing.shape}, need draws by {PHASES}")
+    return float(3 * spacing[:, 1:].std(axis=0, ddof=1).max())

@@ -159,25 +159,38 @@ def test_late_load_at_freq_16_on_phase_7_takes_three_cycles():
     assert cycles(edge + 1) <= 2
 
 
-def test_load_waits_at_a_commit_edge():
-    print("checking that the load sample holds at a commit edge")
-    commit = fm.Controller(count_a=1)
-    assert commit.step(1, fm.Words.of(16, 7)).sync == 0
-    assert commit.step(1, fm.Words.of(16, 7)).words == fm.Words.of(16, 0)
-    other = fm.Controller(count_a=0)
-    assert other.step(1, fm.Words.of(16, 7)).sync == 1
+def test_write_is_decided_in_a_commit_cycle_and_acked_after_it():
+    print("checking the write decision and the ack")
+    # a load sampled at the edge into a commit cycle is written at the commit edge
+    state = fm.Controller(count_a=2).step(1, fm.Words.of(16, 7))
+    assert state.sync == 1 and state.count_a == 1 and state.write == 1 and state.ack == 0
+    state = state.step(1, fm.Words.of(16, 7))
+    assert state.words == fm.Words.of(16, 7) and state.ack == 1 and state.write == 0
+    assert state.count_b == 0 and state.select_b == 1
+
+    # a load sampled at the edge into a fire cycle waits for the next commit
+    state = fm.Controller(count_a=1).step(1, fm.Words.of(16, 7))
+    assert state.sync == 1 and state.write == 0 and state.words == fm.Words.of(16, 0)
+
+
+def test_reset_leaves_ack_equal_to_load():
+    print("checking a release with load high")
+    a, b, acks = fm.simulate(40, loads=[(-30, 30, 2)], release=0)
+    assert acks == []
+    per, high = periods_and_highs(a, b, after=a[0])
+    assert np.all(per == 16) and np.all(high == 8)
 
 
 def test_dmode_sweep_gives_two_periods_at_every_release_phase():
     print("checking the duty sweep's load offsets")
-    offsets, latest = fm.dmode_sweep(36, 32)
-    assert offsets == [36, 68, 100, 132, 164, 196, 228]
-    assert 228 + 32 < latest < 228 + 96
-    for early_or_late in (30, 40):
+    offsets, latest = fm.dmode_sweep(37, 32, lead=3.2)
+    assert offsets == [37, 69, 101, 133, 165, 197, 229]
+    assert 229 + 32 < latest < 229 + 96
+    for early_or_late in (33, 41):
         with pytest.raises(MeasureError):
-            fm.dmode_sweep(early_or_late, 32)
+            fm.dmode_sweep(early_or_late, 32, lead=3.2)
     with pytest.raises(MeasureError):
-        fm.dmode_sweep(36, 16)
+        fm.dmode_sweep(37, 16, lead=3.2)
 
 
 def test_ack_margin_known_answer_and_unacked_load():
@@ -208,3 +221,113 @@ def test_model_settle_in_and_out_of_the_freq_17_window():
         fm.model_settle([])
     with pytest.raises(MeasureError):
         fm.model_settle([(-50, 16, 0)])
+
+
+def sweep_edges(step=31.25e-12, lag=2.5, error=None):
+    """Output edges of a Dmode 0 to 7 sweep at FREQ 16, two periods each, and the model's A edges."""
+    error = error or (lambda index: 0.0)
+    a_edges = np.arange(17) * 16 * step + 1e-9
+    dmodes = [d for d in range(8) for _ in range(2)]
+    rises = a_edges + lag * step
+    falls = np.array([r + (8 - d) * step + error(i) for i, (r, d) in enumerate(zip(rises, dmodes))])
+    return rises, falls, a_edges, dmodes
+
+
+def test_duty_by_period_keeps_an_alternating_error_whole():
+    print("checking an 8 ps error on every other period")
+    step = 31.25e-12
+    rises, falls, a_edges, dmodes = sweep_edges(step, error=lambda i: 8e-12 if i % 2 else 0.0)
+    found = fm.duty_by_period(rises, falls, a_edges, dmodes, 16, step)
+    for d in range(8):
+        assert found[d][0] == pytest.approx(0.0, abs=1e-9)
+        assert found[d][1] == pytest.approx(0.016, abs=1e-6)
+
+    # the error on the even periods lands there, not on the odd ones
+    rises, falls, a_edges, dmodes = sweep_edges(step, error=lambda i: -8e-12 if i % 2 == 0 else 0.0)
+    found = fm.duty_by_period(rises, falls, a_edges, dmodes, 16, step)
+    assert found[3][0] == pytest.approx(-0.016, abs=1e-6)
+    assert found[3][1] == pytest.approx(0.0, abs=1e-9)
+
+    # the worst over draws picks the odd periods here, in either order of the keys
+    errors = {(3, 0): [0.0, 0.001, -0.001], (3, 1): [0.016, 0.017, 0.015]}
+    _, worst = fm.duty_statistics(errors)
+    assert worst == pytest.approx(0.016 + 3 * 0.001)
+    _, worst = fm.duty_statistics(dict(reversed(list(errors.items()))))
+    assert worst == pytest.approx(0.016 + 3 * 0.001)
+
+
+def test_duty_by_period_fails_on_a_wrong_or_missing_period():
+    print("checking wrong and missing periods")
+    step = 31.25e-12
+    rises, falls, a_edges, dmodes = sweep_edges(step)
+
+    # a high time one step long is the wrong Dmode
+    bad = falls.copy()
+    bad[5] += step
+    with pytest.raises(MeasureError):
+        fm.duty_by_period(rises, bad, a_edges, dmodes, 16, step)
+
+    # a lost output edge
+    with pytest.raises(MeasureError):
+        fm.duty_by_period(np.delete(rises, 7), falls, a_edges, dmodes, 16, step)
+
+    # a run cut short leaves Dmode 7 without its odd period
+    with pytest.raises(MeasureError):
+        fm.duty_by_period(rises[:-2], falls[:-2], a_edges, dmodes, 16, step)
+    with pytest.raises(MeasureError):
+        fm.duty_by_period([], [], a_edges, dmodes, 16, step)
+
+
+def test_check_acks_known_delay_and_faults():
+    print("checking the ack check")
+    step = 31.25e-12
+    expected = np.array([1e-9, 2e-9, 3e-9])
+    assert fm.check_acks(expected + 2 * step, expected, step) == pytest.approx(2.0)
+    assert fm.check_acks((expected + 2 * step)[::-1], expected, step) == pytest.approx(2.0)
+
+    # on the wrong clock phase, a cycle late, one missing, one extra, or one off by 1.5 steps
+    for toggles in (expected - 2 * step, expected + 10 * step, expected[:2] + 2 * step,
+                    np.append(expected + 2 * step, 4e-9), expected + np.array([2, 2, 3.6]) * step):
+        with pytest.raises(MeasureError):
+            fm.check_acks(toggles, expected, step)
+    with pytest.raises(MeasureError):
+        fm.check_acks([], [], step)
+
+
+def test_phase_spacing_and_spread():
+    print("checking the VCO phase spacing")
+    period = 250e-12
+    ph0 = np.arange(10) * period
+    shift = {3: 2e-12, 6: -1e-12}
+    phases = [ph0] + [ph0 + k * period / 8 + shift.get(k, 0.0) for k in range(1, 8)]
+    errors = fm.phase_spacing(phases, 0.0, ph0[-1])
+    assert errors[0] == 0.0
+    assert errors[3] == pytest.approx(2e-12)
+    assert errors[6] == pytest.approx(-1e-12)
+    assert errors[1] == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(MeasureError):
+        fm.phase_spacing(phases[:7], 0.0, ph0[-1])
+    with pytest.raises(MeasureError):
+        fm.phase_spacing([ph0] + [np.array([])] * 7, 0.0, ph0[-1])
+
+    draws = np.zeros((4, 8))
+    draws[:, 2] = [0.01, -0.01, 0.01, -0.01]
+    draws[:, 5] = [0.02, -0.02, 0.02, -0.02]
+    assert fm.phase_spread(draws) == pytest.approx(3 * np.std([0.02, -0.02, 0.02, -0.02], ddof=1))
+    assert fm.phase_spread(draws[:, [0, 1, 5, 3, 4, 2, 6, 7]]) == pytest.approx(fm.phase_spread(draws))
+    with pytest.raises(MeasureError):
+        fm.phase_spread(draws[:1])
+
+
+def test_phase_grid_follows_the_edges():
+    print("checking the phase grid")
+    edges = 1e-9 + np.arange(20) * 250e-12
+    grid = fm.PhaseGrid(edges, after=1.1e-9)
+    assert grid.step == pytest.approx(31.25e-12)
+    assert grid.steps(1.25e-9) == pytest.approx(0.0)
+    assert grid.steps(1.25e-9 + 3 * 31.25e-12) == pytest.approx(3.0)
+    assert grid.times([8, 12]) == pytest.approx([1.5e-9, 1.625e-9])
+    with pytest.raises(MeasureError):
+        grid.times([1000])
+    with pytest.raises(MeasureError):
+        fm.PhaseGrid(edges[:3])

@@ -77,3 +77,67 @@ def test_empty_netlist_fails():
         mm.with_mismatch("* nothing here\n", 1)
     with pytest.raises(mm.MismatchError):
         mm.with_mismatch(CELL, 1, sigma=0)
+
+
+NESTED = """* a cell used twice inside a block
+.subckt inv2 vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+Nn y a vss vss nmos_lvt l=20n nfin=2
+.ends inv2
+
+.subckt chain vdd vss in out
+Xfirst vdd vss in mid inv2
+Xsecond vdd vss mid out inv2
+Cw mid vss {wire_cap}
+.ends chain
+"""
+
+
+def test_two_instances_draw_their_own_offsets():
+    print("checking that each instance of a sub-circuit gets its own offsets")
+    text = mm.with_mismatch(NESTED, 5)
+    body = text[text.index(".subckt chain"):]
+    devices = [line for line in body.splitlines() if line.startswith("N")]
+    assert len(devices) == 4
+    names = [line.split()[0] for line in devices]
+    assert names == ["Np_first", "Nn_first", "Np_second", "Nn_second"]
+    values = mm.offsets("\n".join(devices))
+    assert np.unique(values).size == 4
+    assert "Xfirst" not in body and "Xsecond" not in body
+
+    # the nets follow the instance ports, and internal nets get the instance path
+    assert devices[0].split()[1:5] == ["mid", "in", "vdd", "vdd"]
+    assert devices[2].split()[1:5] == ["out", "mid", "vdd", "vdd"]
+    assert mm.with_mismatch(NESTED, 5) == text
+
+
+def test_internal_nets_of_an_instance_are_kept_apart():
+    print("checking internal nets of nested instances")
+    cell = """.subckt buf vdd vss a y
+Np1 m a vdd vdd pmos_lvt l=20n nfin=1
+Nn1 m a vss vss nmos_lvt l=20n nfin=1
+Np2 y m vdd vdd pmos_lvt l=20n nfin=2
+Nn2 y m vss vss nmos_lvt l=20n nfin=2
+Cw m vss {wire_cap}
+.ends
+.subckt top vdd vss a y
+Xone vdd vss a b buf
+Xtwo vdd vss b y buf
+.ends
+"""
+    flat = mm.flatten(cell)
+    top = flat[flat.index(".subckt top"):]
+    assert "Cw_one one.m vss {wire_cap}" in top
+    assert "Np2_two y two.m vdd vdd" in top
+
+
+@pytest.mark.parametrize("bad", [
+    ".subckt top vdd a\nXone vdd a missing_pins inv2\n.ends\n",
+    ".subckt top vdd a\nXone vdd a a a inv2 w=2\n.ends\n",
+    ".subckt loop vdd a\nXone vdd a loop\n.ends\n",
+    ".subckt open vdd a\nNp a a vdd vdd pmos_lvt l=20n nfin=1\n",
+])
+def test_bad_hierarchy_fails(bad):
+    print(f"checking that a bad hierarchy is refused: {bad.splitlines()[1]!r}")
+    with pytest.raises(mm.MismatchError):
+        mm.with_mismatch(NESTED + bad, 1)
