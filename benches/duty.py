@@ -93,7 +93,8 @@ def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start
     """VCO, adder and output buffer from a supply ramp; the VCO is set by band and vctrl.
 
     With initial, a map of node to voltage, the supply is up from the start, those nodes
-    are set by .ic, and rstb starts high.
+    start from their .ic values and every other node from 0 V, and rstb starts high. The
+    operating point is skipped, because with the ring held it has no solution.
     """
     vdd = cfg["vdd"]
     phases = " ".join(f"ph{k}" for k in range(8))
@@ -139,7 +140,7 @@ def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start
         "",
         *stimulus(vdd, releases, loads, start, start_high=bool(initial)),
         "",
-        f".tran 1p {stop:.6g} 0 {max_step:.3g}",
+        f".tran 1p {stop:.6g} 0 {max_step:.3g}" + (" uic" if initial else ""),
         ".control",
         "set wr_singlescale",
         "run",
@@ -166,8 +167,10 @@ def expected_periods(grid, loads):
     release = grid.steps(RELEASE)
     steps = [(grid.steps(t), f, d) for t, f, d in loads]
     a, b, acks = fa_measure.simulate(int(steps[-1][0] // fa_measure.PHASES) + 12, loads=steps, release=release)
-    dmodes = [FREQ // 2 - int(b[b > t][0] - t) for t in a[:-1] if np.any(b > t)]
-    return grid.times(a), dmodes, grid.times(np.array(acks, dtype=float))
+    last = grid.steps(grid.edges[-1])
+    a = a[a < last]
+    dmodes = [FREQ // 2 - int(b[b > t][0] - t) for t in a[:-1]]
+    return grid.times(a), dmodes, grid.times(np.array([x for x in acks if x < last], dtype=float))
 
 
 def run_draw(cfg, band, vctrl, seed):

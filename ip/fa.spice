@@ -395,26 +395,32 @@ Nna nb a nc vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pde
 Nnb nc b vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * gate, rises on x falling, so every phase passes the same two stages
-Ngp1 gm l vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Ngp2 g x gm vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+* The edge-setting devices are drawn as two 1-fin units each, so their offsets average.
+Ngp1 gm1 l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ngp2 g x gm1 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ngp3 gm2 l vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Ngp4 g x gm2 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Ngn1 g l vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Ngn2 g x vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * pull-down onto the shared merge node
-Nm merge g vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nm1 merge g vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nm2 merge g vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 Cw1 pa vss {wire_cap}
 Cw2 l vss {wire_cap}
 Cw3 nb vss {wire_cap}
 Cw4 nc vss {wire_cap}
-Cw5 gm vss {wire_cap}
-Cw6 g vss {wire_cap}
+Cw5 gm1 vss {wire_cap}
+Cw6 gm2 vss {wire_cap}
+Cw7 g vss {wire_cap}
 .ends fa_phase_gate
 
 * merge load and toggle clock driver
 .subckt fa_merge vdd vss merge k
 Nload merge vss vdd vdd pmos_lvt l=60n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ weak load at 3x length, which draws current only while a pulse passes
-Xdrive vdd vss merge k fa_inv2
+Xdrive1 vdd vss merge k fa_inv1
+Xdrive2 vdd vss merge k fa_inv1
 .ends fa_merge
 
 * TSPC flop whose output is the complement of d at the rising edge of ck
@@ -423,16 +429,27 @@ Np1 a d vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pde
 Np2 x ck a vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nn1 x d vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Np3 y ck vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nn2 y x b vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nn3 b ck vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Np4 q y vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}   $ with n2 to n5 at 2, rise and fall match within 1 ps at tt
-Nn4 q ck c vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nn5 c y vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+
+* clock to output in 1-fin units, so their offsets average
+Nn2a y x b1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn3a b1 ck vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn2b y x b2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn3b b2 ck vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np4a q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ 3 fins up against 2 down, so rise and fall match within 1 ps at tt
+Np4b q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np4c q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn4a q ck c1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn5a c1 y vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn4b q ck c2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn5b c2 y vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+
 Cw1 a vss {wire_cap}
 Cw2 x vss {wire_cap}
 Cw3 y vss {wire_cap}
-Cw4 b vss {wire_cap}
-Cw5 c vss {wire_cap}
+Cw4 b1 vss {wire_cap}
+Cw5 b2 vss {wire_cap}
+Cw6 c1 vss {wire_cap}
+Cw7 c2 vss {wire_cap}
 .ends fa_toggle
 
 * gate load equal to a toggle's d input
@@ -442,20 +459,44 @@ Nn t a vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej
 Cw t vss {wire_cap}
 .ends fa_toggle_load
 
-* output XOR of the two paths
-.subckt fa_output_xor vdd vss a ab b bb y
-Npa1 pa bb vdd vdd pmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}   $ 6 to 4 against the pull-down evens the duty with the buffer
-Npa2 y a pa vdd pmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
-Npb1 pb b vdd vdd pmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
-Npb2 y ab pb vdd pmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
-Nna1 na b vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nna2 y a na vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nnb1 nb bb vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nnb2 y ab nb vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+* output XOR unit
+.subckt fa_xor_unit vdd vss a ab b bb y
+Npa1 pa bb vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}   $ 3 to 2 against the pull-down evens the duty with the buffer
+Npa2 y a pa vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Npb1 pb b vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Npb2 y ab pb vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nna1 na b vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nna2 y a na vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnb1 nb bb vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnb2 y ab nb vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Cw1 pa vss {wire_cap}
 Cw2 pb vss {wire_cap}
 Cw3 na vss {wire_cap}
 Cw4 nb vss {wire_cap}
+.ends fa_xor_unit
+
+* output XOR unit with the lighter pull-up
+.subckt fa_xor_trim vdd vss a ab b bb y
+Npa1 pa bb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npa2 y a pa vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npb1 pb b vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npb2 y ab pb vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nna1 na b vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nna2 y a na vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnb1 nb bb vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnb2 y ab nb vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Cw1 pa vss {wire_cap}
+Cw2 pb vss {wire_cap}
+Cw3 na vss {wire_cap}
+Cw4 nb vss {wire_cap}
+.ends fa_xor_trim
+
+* output XOR of the two paths, two units side by side
+* Use 5 fins of pull-up against 4 of pull-down to hold the buffered high time within 1 ps of
+* half the period at tt. Six fins up gave +1.8 ps.
+.subckt fa_output_xor vdd vss a ab b bb y
+Xunit vdd vss a ab b bb y fa_xor_unit
+Xtrim vdd vss a ab b bb y fa_xor_trim
 .ends fa_output_xor
 
 * one path, from the phase enables to the XOR drivers
@@ -486,8 +527,14 @@ Xtq vdd vss dq k zq fa_toggle
 Xtv vdd vss dv k zqb fa_toggle
 Nqr zq rst vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ reset holds while the clock is low
 Nvr zqb rstn vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Xiq vdd vss zq iqb fa_inv4
-Xiv vdd vss zqb iq fa_inv4
+Xiq1 vdd vss zq iqb fa_inv1
+Xiq2 vdd vss zq iqb fa_inv1
+Xiq3 vdd vss zq iqb fa_inv1
+Xiq4 vdd vss zq iqb fa_inv1
+Xiv1 vdd vss zqb iq fa_inv1
+Xiv2 vdd vss zqb iq fa_inv1
+Xiv3 vdd vss zqb iq fa_inv1
+Xiv4 vdd vss zqb iq fa_inv1
 
 Cw1 pre0 vss {wire_cap}
 Cw2 pre1 vss {wire_cap}
