@@ -195,12 +195,15 @@ def check_releases(wave, rises, falls, releases, offsets, step, level):
     toggles = np.sort(np.concatenate([crossings(wave["time"], wave["ack"], level, e) for e in ("rise", "fall")]))
     for offset, release in zip(offsets, releases):
         ok = clock_at_16(rises, falls, release, release + RESET_CHECK, step)
-        moved = int(np.count_nonzero((toggles > release) & (toggles < release + RESET_CHECK)))
+
+        # ack may still follow load until the synchronised reset ends, two ph3 edges on
+        free = release + (2 * fa_measure.PHASES + 1) * step
+        moved = int(np.count_nonzero((toggles > free) & (toggles < release + RESET_CHECK)))
         end = np.searchsorted(wave["time"], release + RESET_CHECK) - 1
         equal = (wave["ack"][end] > level) == (wave["load"][end] > level)
         spice.progress(f"rstb released {offset} steps after ph3 with load high and other words: "
                        f"{'clock at FREQ 16, Dmode 0' if ok else 'no correct clock'}, "
-                       f"{moved} ack toggles after the release, ack {'equal to' if equal else 'unlike'} load")
+                       f"{moved} ack toggles once out of reset, ack {'equal to' if equal else 'unlike'} load")
         failures += 0 if ok and moved == 0 and equal else 1
     return failures
 
