@@ -459,7 +459,7 @@ Nn t a vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej
 Cw t vss {wire_cap}
 .ends fa_toggle_load
 
-* output XOR unit
+* output XOR unit, half of the output XOR
 .subckt fa_xor_unit vdd vss a ab b bb y
 Npa1 pa bb vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}   $ 3 to 2 against the pull-down evens the duty with the buffer
 Npa2 y a pa vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
@@ -475,28 +475,12 @@ Cw3 na vss {wire_cap}
 Cw4 nb vss {wire_cap}
 .ends fa_xor_unit
 
-* output XOR unit with the lighter pull-up
-.subckt fa_xor_trim vdd vss a ab b bb y
-Npa1 pa bb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Npa2 y a pa vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Npb1 pb b vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Npb2 y ab pb vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nna1 na b vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nna2 y a na vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nnb1 nb bb vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nnb2 y ab nb vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Cw1 pa vss {wire_cap}
-Cw2 pb vss {wire_cap}
-Cw3 na vss {wire_cap}
-Cw4 nb vss {wire_cap}
-.ends fa_xor_trim
-
 * output XOR of the two paths, two units side by side
-* Use 5 fins of pull-up against 4 of pull-down to hold the buffered high time within 1 ps of
-* half the period at tt. Six fins up gave +1.8 ps.
+* Keep 6 fins of pull-up against 4 of pull-down. Five fins up held the high time at Dmode 0
+* within 1 ps of half the period at tt, but cut the one-step pulse of Dmode 7 by 3 ps more.
 .subckt fa_output_xor vdd vss a ab b bb y
-Xunit vdd vss a ab b bb y fa_xor_unit
-Xtrim vdd vss a ab b bb y fa_xor_trim
+Xunit1 vdd vss a ab b bb y fa_xor_unit
+Xunit2 vdd vss a ab b bb y fa_xor_unit
 .ends fa_output_xor
 
 * one path, from the phase enables to the XOR drivers

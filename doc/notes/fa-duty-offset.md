@@ -10,4 +10,4 @@ Drawing the edge-setting devices as parallel units brought the offset to +1.8 ps
 | 6 and 6 | −4.2 to −4.4 ps |
 | 5 and 4 | −0.8 to −1.5 ps |
 
-The XOR is now one unit of 3 and 2 fins beside one of 2 and 2.
+The lighter XOR (one unit of 3 and 2 fins beside one of 2 and 2) held Dmode 0 within 1 ps, but the first two mismatch draws of the duty bench then read −0.84 and −0.73 % at Dmode 7 against −0.34 and +0.09 % at Dmode 0. The weaker pull-up clipped the one-step pulse by about 3 ps more than it moved the wide ones, while the nominal runs before it had shown Dmode 7 only 0.12 % below Dmode 0 with 6 fins up. The XOR is back to two units of 3 and 2 fins, which leaves the nominal offset near +1.8 ps at every Dmode at tt, and the duty bench reports what remains.
