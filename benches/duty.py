@@ -157,8 +157,8 @@ def dmode_schedule(step, release=RELEASE):
     offsets, latest = fa_measure.dmode_sweep(FIRST_LOAD_STEPS, HOLD_STEPS, FREQ, CYCLES_PER_DMODE, lead)
     loads = [(release + o * step, FREQ, d + 1) for d, o in enumerate(offsets)]
 
-    # the output rises two to three steps after its A edge
-    return loads, release + (latest + 6) * step
+    # the output rises three to four steps after its A edge, and a ph0 edge must follow it
+    return loads, release + (latest + 8) * step
 
 
 def expected_periods(grid, loads):
@@ -168,7 +168,7 @@ def expected_periods(grid, loads):
     steps = [(grid.steps(t), f, d) for t, f, d in loads]
     a, b, acks = fa_measure.simulate(int(steps[-1][0] // fa_measure.PHASES) + 12, loads=steps, release=release)
     last = grid.steps(grid.edges[-1])
-    a = a[a < last]
+    a = a[a <= last]
     dmodes = [FREQ // 2 - int(b[b > t][0] - t) for t in a[:-1]]
     return grid.times(a), dmodes, grid.times(np.array([x for x in acks if x < last], dtype=float))
 
