@@ -20,6 +20,9 @@ HOLD = 2
 # a load may reach the synchroniser up to this many steps after the model's time
 LATE_STEPS = 1.5
 
+# the output rises about 3 steps after its A edge at tt and more than 4 at ss
+OUTPUT_LAG = 6
+
 # The runs start with the supply up and their state set by initial conditions. The 3 ps
 # step that once collapsed on vctrl at ff did so after a supply ramp.
 MAX_STEP = 5e-12
@@ -231,8 +234,8 @@ def output_delay(clock, rises, edges):
     lags = []
     for edge in clock.time(edges):
         following = rises[rises >= edge - clock.step]
-        if following.size == 0 or following[0] - edge > 4 * clock.step:
-            raise fa_measure.MeasureError(f"no output rise within 4 steps of the A edge at {edge:.4g} s")
+        if following.size == 0 or following[0] - edge > OUTPUT_LAG * clock.step:
+            raise fa_measure.MeasureError(f"no output rise within {OUTPUT_LAG} steps of the A edge at {edge:.4g} s")
         lags.append((following[0] - edge) / clock.step)
     return float(np.median(lags))
 
