@@ -13,7 +13,7 @@ from peafly.measure import crossings
 VCO_HZ = 4.0e9
 FREQ = 16
 SEEDS = range(1, 9)
-RELEASE = 0.8e-9
+RELEASE = 1.0e-9
 EDGE = 15e-12
 SOURCE_OHMS = 200
 LOAD_FARADS = 20e-15
@@ -23,12 +23,19 @@ WORD_LEAD = 0.1e-9
 # CPU time almost in proportion.
 MAX_STEP = 5e-12
 
-# Loads go 37 phase steps after the release and then every two output periods. At FREQ 16
-# a load is taken at the ph3 edge that starts a commit cycle, and from 35 to 39 steps every
-# release phase gives each Dmode exactly two periods with the words held until the ack,
-# so no phase run is needed.
-FIRST_LOAD_STEPS = 37
+# Loads go 53 phase steps after the release and then every two output periods. At FREQ 16
+# a load is taken at the ph3 edge that starts a commit cycle, and from 51 to 55 steps every
+# release phase gives each Dmode exactly two periods, after the first period of Dmode 0,
+# with the words held until the ack, so no phase run is needed.
+FIRST_LOAD_STEPS = 53
+
+# Leave out the first period after the release. At ss its rising edge came 1.8 steps later
+# than those that follow.
+SKIP_PERIODS = 1
 HOLD_STEPS = 2 * FREQ
+
+# the output rises about 3 phase steps after its A edge at tt and more than 5 at ss
+OUTPUT_LAG = (-1.0, 8.0)
 CYCLES_PER_DMODE = 2
 
 
@@ -154,7 +161,8 @@ def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start
 def dmode_schedule(step, release=RELEASE):
     """Load times of Dmode 1 to 7 at FREQ 16 and the stop time, for a phase step in seconds."""
     lead = WORD_LEAD * fa_measure.PHASES * VCO_HZ
-    offsets, latest = fa_measure.dmode_sweep(FIRST_LOAD_STEPS, HOLD_STEPS, FREQ, CYCLES_PER_DMODE, lead)
+    offsets, latest = fa_measure.dmode_sweep(FIRST_LOAD_STEPS, HOLD_STEPS, FREQ, CYCLES_PER_DMODE, lead,
+                                             skip=SKIP_PERIODS)
     loads = [(release + o * step, FREQ, d + 1) for d, o in enumerate(offsets)]
 
     # the output rises three to four steps after its A edge, and a ph0 edge must follow it
@@ -205,7 +213,8 @@ def run_draw(cfg, band, vctrl, seed):
     edges, dmodes, acks = expected_periods(grid, loads)
     rises = crossings(time, wave["out"], level, "rise")
     falls = crossings(time, wave["out"], level, "fall")
-    errors = fa_measure.duty_by_period(rises, falls, edges, dmodes, FREQ, grid.step)
+    errors = fa_measure.duty_by_period(rises, falls, edges, dmodes, FREQ, grid.step, lag=OUTPUT_LAG,
+                                       skip=SKIP_PERIODS)
     spice.progress(f"{name}: VCO {vco_hz / 1e9:.4f} GHz, " + " ".join(
         f"{d}:{100 * e[0]:+.3f}/{100 * e[1]:+.3f}%" for d, e in sorted(errors.items())))
 

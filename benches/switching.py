@@ -20,8 +20,8 @@ HOLD = 2
 # a load may reach the synchroniser up to this many steps after the model's time
 LATE_STEPS = 1.5
 
-# the output rises about 3 steps after its A edge at tt and more than 4 at ss
-OUTPUT_LAG = 6
+# the output rises about 3 steps after its A edge at tt and more than 5 at ss
+OUTPUT_LAG = 8
 
 # The runs start with the supply up and their state set by initial conditions. The 3 ps
 # step that once collapsed on vctrl at ff did so after a supply ramp.

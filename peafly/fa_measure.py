@@ -152,12 +152,12 @@ def simulate(cycles, loads=(), release=0, freq=16, dmode=0, sync_phase=SYNC_PHAS
     return np.array(a_edges), np.array(b_edges), acks
 
 
-def dmode_sweep(first_load, hold, freq=16, cycles=2, lead=8, resolution=0.125):
+def dmode_sweep(first_load, hold, freq=16, cycles=2, lead=8, resolution=0.125, skip=0):
     """Load offsets in phase steps after the rstb release for Dmode 1 to 7 in turn, and the
     latest end of the sweep, the A edge that closes the last Dmode's periods.
 
-    Dmode 0 runs from reset. Every release phase against ph3 is tried, and each must give
-    every Dmode exactly cycles periods, and must ack every load at least ACK_MARGIN steps
+    Dmode 0 runs from reset, and its first skip periods are not counted. Every release
+    phase against ph3 is tried, and each must give every Dmode exactly cycles periods, and must ack every load at least ACK_MARGIN steps
     before the words of the next change (lead steps ahead of its load), or the sweep fails.
     """
     offsets = [first_load + (dmode - 1) * hold for dmode in range(1, 8)]
@@ -168,8 +168,8 @@ def dmode_sweep(first_load, hold, freq=16, cycles=2, lead=8, resolution=0.125):
         a, b, acks = simulate(int(offsets[-1] + 4 * hold) // PHASES + 20, loads=loads, release=release)
         highs = [b[b > t][0] - t for t in a[:-1]]
         order = [freq // 2 - h for h in highs]
-        counts = [order.count(d) for d in range(8)]
-        if any(c != cycles for c in counts[:7]) or counts[7] < cycles:
+        counts = [order[skip:].count(d) for d in range(8)]
+        if any(c != cycles for c in counts[:7]) or counts[7] < cycles or order[0] != 0:
             raise MeasureError(f"release phase {phase}: periods per Dmode {counts}")
         if ack_margin(loads, acks, lead) < ACK_MARGIN:
             raise MeasureError(f"release phase {phase}: words change before the previous ack")
@@ -334,15 +334,16 @@ class PhaseGrid:
         return values
 
 
-def duty_by_period(rises, falls, a_edges, dmodes, freq, step, lag=(-1.0, 5.0)):
+def duty_by_period(rises, falls, a_edges, dmodes, freq, step, lag=(-1.0, 5.0), skip=0):
     """Duty error of every period the model names, kept by Dmode and by the parity of the
     period's place after the release.
 
     a_edges are the model's A edges in seconds and dmodes the Dmode of the period that
     starts at each. Each period must start with one output rise within lag steps of its
     A edge, last FREQ steps and stay high for the table's high time, both within 0.45 of
-    a step. Returns {dmode: (even error, odd error)} as fractions of the period, from the
-    first period of each parity, and fails unless every Dmode has both.
+    a step. The first skip periods are left out. Returns {dmode: (even error, odd error)}
+    as fractions of the period, from the first period of each parity, and fails unless
+    every Dmode has both.
     """
     rises = np.asarray(rises, dtype=float)
     falls = np.asarray(falls, dtype=float)
@@ -353,6 +354,8 @@ def duty_by_period(rises, falls, a_edges, dmodes, freq, step, lag=(-1.0, 5.0)):
         window = rises[(rises >= edge + lag[0] * step) & (rises < edge + lag[1] * step)]
         if index + 1 >= len(a_edges) or rises[-1] < a_edges[index + 1] + lag[0] * step:
             break
+        if index < skip:
+            continue
         if window.size != 1:
             raise MeasureError(f"{window.size} output rises near the A edge at {edge:.4g} s")
         start = window[0]

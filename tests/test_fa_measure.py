@@ -183,14 +183,16 @@ def test_reset_leaves_ack_equal_to_load():
 
 def test_dmode_sweep_gives_two_periods_at_every_release_phase():
     print("checking the duty sweep's load offsets")
-    offsets, latest = fm.dmode_sweep(37, 32, lead=3.2)
-    assert offsets == [37, 69, 101, 133, 165, 197, 229]
-    assert 229 + 32 < latest < 229 + 96
-    for early_or_late in (33, 41):
+    offsets, latest = fm.dmode_sweep(53, 32, lead=3.2, skip=1)
+    assert offsets == [53, 85, 117, 149, 181, 213, 245]
+    assert 245 + 32 < latest < 245 + 96
+    for early_or_late in (49, 57):
         with pytest.raises(MeasureError):
-            fm.dmode_sweep(early_or_late, 32, lead=3.2)
+            fm.dmode_sweep(early_or_late, 32, lead=3.2, skip=1)
     with pytest.raises(MeasureError):
-        fm.dmode_sweep(37, 16, lead=3.2)
+        fm.dmode_sweep(53, 16, lead=3.2, skip=1)
+    with pytest.raises(MeasureError):
+        fm.dmode_sweep(53, 32, lead=3.2)
 
 
 def test_ack_margin_known_answer_and_unacked_load():
@@ -270,6 +272,20 @@ def test_duty_by_period_fails_on_a_wrong_or_missing_period():
     # a lost output edge
     with pytest.raises(MeasureError):
         fm.duty_by_period(np.delete(rises, 7), falls, a_edges, dmodes, 16, step)
+
+    # the first period left out, then Dmode 0 lacks its even one
+    with pytest.raises(MeasureError):
+        fm.duty_by_period(rises, falls, a_edges, dmodes, 16, step, skip=1)
+
+    # a late first period after the release is left out with skip, and only then
+    early = a_edges[0] - 16 * step
+    rises3 = np.insert(rises, 0, early + 4.5 * step)
+    falls3 = np.insert(falls, 0, early + 4.5 * step + 6 * step)
+    edges3 = np.insert(a_edges, 0, early)
+    found = fm.duty_by_period(rises3, falls3, edges3, [0] + dmodes, 16, step, skip=1)
+    assert found[0][1] == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        fm.duty_by_period(rises3, falls3, edges3, [0] + dmodes, 16, step)
 
     # a run cut short leaves Dmode 7 without its odd period
     with pytest.raises(MeasureError):
