@@ -588,7 +588,7 @@ Xdecide vdd vss rstn pend commit wdn fa_nand3
 Xdecideb vdd vss wdn wd fa_inv1
 Xwrite vdd vss wd ck7 ck3 wrq fa_sync_flop
 Xwsel vdd vss wrq wsel fa_inv3
-Xwen vdd vss wsel wen fa_inv6   $ wen and wenb each drive 24 fins of write gates and 12 of operand muxes
+Xwen vdd vss wsel wen fa_inv6   $ wen and wenb each drive 24 fins of write gates and six muxes
 Xwenb vdd vss wen wenb fa_inv6
 
 * ack, toggled as the write ends and loaded from the synchroniser in reset
@@ -638,7 +638,7 @@ Xcanb vdd vss can0 canb0 fa_inv1
 Xcommitnext vdd vss canb0 can1 can2 cmd fa_nor3
 Xcommitflop vdd vss cmd ck3 ck7 crs rst fa_flop_set
 Xcommitb vdd vss crs commitb fa_inv3
-Xcommit vdd vss commitb commit fa_inv4   $ selects 19 pass-gate muxes and feeds the write decision
+Xcommit vdd vss commitb commit fa_inv4   $ selects 12 pass-gate muxes and feeds the write decision
 
 * shared adder, select A + r and (q - 1) + carry, or select A + high at a commit
 Xol0 vdd vss commit commitb hw0 rw0 opl0 fa_mux2

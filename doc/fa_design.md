@@ -39,7 +39,7 @@ The adder turns the VCO's eight phases into the output clock. One phase step is 
 | fa_phase_gate, fa_merge | enable latch and gate of one phase onto the merge node, and the node's load and driver |
 | fa_toggle, fa_toggle_load | TSPC toggle and a gate load equal to its input |
 | fa_path | one path from its enables to the XOR drivers |
-| fa_xor_unit, fa_xor_trim, fa_output_xor | output XOR in two units |
+| fa_xor_unit, fa_output_xor | output XOR in two equal units |
 
 ## How it works
 
