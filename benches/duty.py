@@ -251,24 +251,5 @@ def main():
     spice.figure("vco_phase_3sigma_pct", 100 * fa_measure.phase_spread(spacing))
 
 
-def main():
-    cfg = spice.corner()
-    spice.progress(f"corner {cfg['name']}: VCO to {VCO_HZ / 1e9:.1f} GHz")
-    band, vctrl = vco_char.find_vctrl(cfg, VCO_HZ, Path(cfg["dir"]) / "vctrl")
-    spice.progress(f"band {band}, vctrl {vctrl:.4f} V; seeds {SEEDS[0]} to {SEEDS[-1]}")
-
-    # one transient for each seeded draw
-    runs = spice.parallel([lambda s=s: run_draw(cfg, band, vctrl, s) for s in SEEDS])
-
-    # mean and sample sigma over the draws, per Dmode
-    errors = {d: [run[d] for run in runs] for d in range(8)}
-    stats, worst = fa_measure.duty_statistics(errors)
-    spice.figure("error_pct", 100 * worst)
-    spice.figure("samples", len(SEEDS))
-    for dmode, (mean, sigma) in stats.items():
-        spice.figure(f"dmode{dmode}_mean_pct", 100 * mean)
-        spice.figure(f"dmode{dmode}_sigma_pct", 100 * sigma)
-
-
 if __name__ == "__main__":
     spice.bench_main(main, "duty")
