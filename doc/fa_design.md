@@ -108,3 +108,30 @@ The switching bench runs the same cells with nominal devices. Each run starts wi
 | FREQ 64 to 16 | 4 | freq64 |
 
 Both benches use a maximum time step of 5 ps. The transient takes the largest step it is allowed, and on the first 3 ns of a duty draw 5 ps took 645 time points and 57 s against 1041 points and 67 s at 3 ps, while the high times of the output moved by at most 0.3 ps.
+
+## Results
+
+Every figure below is from the schematic (transistors, pre-layout), from `signoff sim signoff/peafly.toml duty` and `switching` at each corner, run one at a time with `PEAFLY_JOBS=2`. CPU is the bench's own `cpu_s` on this machine, shared with other runs.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | DUTY_TT | DUTY_SS | DUTY_FF |
+| duty samples | 8 | 8 | SAMPLES_SS | SAMPLES_FF |
+| vco_phase_3sigma_pct | | VCO_TT | VCO_SS | VCO_FF |
+| switching cycles | 2 | 3 for the late load (printed 99, see below) | bench failed | 3 for the late load |
+| switching runts | 0 | 0 | bench failed | 0 |
+| rstb_failures of 2 end releases | | 1 (see below) | bench failed | 0 |
+| wrong periods after the corrupted start | 2 | 1 | 2 | 1 |
+| CPU, duty bench | 15 min | CPU_TT | CPU_SS | CPU_FF |
+| CPU, switching bench | 6 min | 600 s | 514 s (failed) | 846 s |
+
+At tt every load settled as the cycle model predicts (2 cycles, 1 after FREQ 30 to 16 and 64 to 16, and 3 for the late load at FREQ 17 to 16), and every ack came 2.3 steps after its ph7 edge. The one release failure at tt came from the first form of the release check, which counted an ack that followed load 2 steps after rstb rose, while the synchronised reset still held. The check now waits for the reset to end, and the tt run was not repeated. At ff the same loads gave the same counts, the acks came 1.7 steps after ph7, and both end releases gave FREQ 16, Dmode 0 with ack equal to load. At ss the bench failed (note on count B at ss).
+
+## Known limits
+
+- Count B changes after the commit edge at ss, so the first period after a change of FREQ 16 to 64 has the wrong high time and the switching bench fails at ss (note on count B at ss). The first period after every release is also late at ss (note on the first period at ss). Neither cause has been found.
+- A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17).
+- DUTY_LIMIT
+- The duty bench takes about CPU_DUTY CPU-minutes a corner against 15, and the switching bench 10 to 14 against 6 (note on the benches' CPU time).
+- The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run with the hand-written adder.
+- The pulse-selecting mux, the registered write decision and path B taking path A's state differ from the reviewed plan and have not had an independent review.
