@@ -111,21 +111,32 @@ Both benches use a maximum time step of 5 ps. The transient takes the largest st
 
 ## Results
 
-Every figure below is from the schematic (transistors, pre-layout), from `signoff sim signoff/peafly.toml duty` and `switching` at each corner, run one at a time with `PEAFLY_JOBS=2`. CPU is the bench's own `cpu_s` on this machine, shared with other runs.
+Every figure below is from the schematic (transistors, pre-layout), from `signoff sim signoff/peafly.toml duty` and `switching` at each corner, run one at a time with `PEAFLY_JOBS=2`. The duty runs use the redesigned VCO. The switching runs were made before it was merged, with the earlier VCO and the same adder. CPU is the bench's own `cpu_s` on this machine, shared with other runs.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | DUTY_TT | DUTY_SS | DUTY_FF |
+| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | 1.93 % (Dmode 4, odd) | DUTY_SS | DUTY_FF |
 | duty samples | 8 | 8 | SAMPLES_SS | SAMPLES_FF |
-| vco_phase_3sigma_pct | | VCO_TT | VCO_SS | VCO_FF |
+| vco_phase_3sigma_pct | | 1.15 % | VCO_SS | VCO_FF |
 | switching cycles | 2 | 3 for the late load (printed 99, see below) | bench failed | 3 for the late load |
 | switching runts | 0 | 0 | bench failed | 0 |
 | rstb_failures of 2 end releases | | 1 (see below) | bench failed | 0 |
 | wrong periods after the corrupted start | 2 | 1 | 2 | 1 |
-| CPU, duty bench | 15 min | CPU_TT | CPU_SS | CPU_FF |
-| CPU, switching bench | 6 min | 600 s | 514 s (failed) | 846 s |
+| CPU, duty bench | 900 s | 1498 s | CPU_SS | CPU_FF |
+| CPU, switching bench | 360 s | 600 s | 514 s (failed) | 846 s |
 
-At tt every load settled as the cycle model predicts (2 cycles, 1 after FREQ 30 to 16 and 64 to 16, and 3 for the late load at FREQ 17 to 16), and every ack came 2.3 steps after its ph7 edge. The one release failure at tt came from the first form of the release check, which counted an ack that followed load 2 steps after rstb rose, while the synchronised reset still held. The check now waits for the reset to end, and the tt run was not repeated. At ff the same loads gave the same counts, the acks came 1.7 steps after ph7, and both end releases gave FREQ 16, Dmode 0 with ack equal to load. At ss the bench failed (note on count B at ss).
+Duty error at tt by Dmode, mean and sigma over the eight draws, in % of the period, for the even and odd period after each load:
+
+| Dmode | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| mean, even | +0.39 | +0.26 | +0.37 | +0.31 | +0.51 | +0.44 | +0.24 | +0.11 |
+| sigma, even | 0.11 | 0.23 | 0.29 | 0.42 | 0.41 | 0.27 | 0.29 | 0.48 |
+| mean, odd | +0.33 | +0.22 | +0.26 | +0.26 | +0.48 | +0.34 | +0.20 | +0.06 |
+| sigma, odd | 0.15 | 0.33 | 0.34 | 0.42 | 0.48 | 0.29 | 0.28 | 0.61 |
+
+Every period is long by 0.1 to 0.5 % of the period on average, which is the output XOR and buffer (Dmode 0, where both paths use ph0, has the smallest sigma and +0.33 to +0.39 %). The spread grows with the phase that path B uses, and the VCO's phases alone come to 1.15 % (3σ of the worst phase's spacing error over the same draws), so the ring still takes most of the limit. In every draw ack toggled once for each load, 2.4 steps after its ph7 edge.
+
+At tt every switching load settled as the cycle model predicts (2 cycles, 1 after FREQ 30 to 16 and 64 to 16, and 3 for the late load at FREQ 17 to 16), and every ack came 2.3 steps after its ph7 edge. The one release failure at tt came from the first form of the release check, which counted an ack that followed load 2 steps after rstb rose, while the synchronised reset still held. The check now waits for the reset to end, and the tt run was not repeated. At ff the same loads gave the same counts, the acks came 1.7 steps after ph7, and both end releases gave FREQ 16, Dmode 0 with ack equal to load. At ss the bench failed (note on count B at ss).
 
 ## Known limits
 
