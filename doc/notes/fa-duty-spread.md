@@ -9,3 +9,7 @@ With the merge and the XOR fixed, the duty bench gave means within 0.36 % at eve
 | both, as measured | 1.58 % | 2.24 % | 1.54 % |
 
 At tt and ff the adder's part is a nearly constant offset (+0.2 % and +0.3 % of the period, the XOR and the buffer) with a sigma of 0.15 to 0.25 %. The VCO's phases alone take about 1.25 % at every corner, which leaves too little of the 1.5 % for the rest. The row cannot be met by the adder alone while the ring's phase spacing under mismatch stays where it is, and the ring is not part of this block. The figures come from the duty bench runs of 20 December 2026 on the schematic (`signoff sim signoff/peafly.toml duty` at each corner) and a 2.5 ns run of the VCO alone for each draw.
+
+## With the hand-written adder and the redesigned VCO
+
+The duty bench now treats every period as its own sample and prints the spread of the VCO's phases from the same runs. At tt on the redesigned VCO it gave 1.93 % (Dmode 4, odd periods: mean +0.48 %, sigma 0.48 %), with the VCO's phases alone at 1.15 %. The adder's edge-setting devices are drawn as parallel units, and Dmode 0, whose two edges both come from ph0, has a sigma of 0.11 to 0.15 %. The rest of the spread follows the phase that path B uses, as the ring's spacing does. The mean error of +0.1 to +0.5 % is the XOR and the buffer. Run: `signoff sim signoff/peafly.toml duty --corner tt`, 1498 s of CPU.
