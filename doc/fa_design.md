@@ -142,7 +142,7 @@ At tt every switching load settled as the cycle model predicts (2 cycles, 1 afte
 
 - Count B changes after the commit edge at ss, so the first period after a change of FREQ 16 to 64 has the wrong high time and the switching bench fails at ss (note on count B at ss). The first period after every release is also late at ss (note on the first period at ss). Neither cause has been found.
 - A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17).
-- DUTY_LIMIT
-- The duty bench takes about CPU_DUTY CPU-minutes a corner against 15, and the switching bench 10 to 14 against 6 (note on the benches' CPU time).
+- The duty row is missed (1.93 % at tt). The VCO's phases alone take 1.15 % at tt on the redesigned VCO, and the adder adds a mean of +0.1 to +0.5 % and its own spread.
+- The duty bench takes about 25 CPU-minutes a corner against 15, and the switching bench 9 to 14 against 6 (note on the benches' CPU time).
 - The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run with the hand-written adder.
 - The pulse-selecting mux, the registered write decision and path B taking path A's state differ from the reviewed plan and have not had an independent review.
