@@ -115,14 +115,14 @@ Every figure below is from the schematic (transistors, pre-layout), from `signof
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | 1.93 % (Dmode 4, odd) | DUTY_SS | DUTY_FF |
-| duty samples | 8 | 8 | SAMPLES_SS | SAMPLES_FF |
-| vco_phase_3sigma_pct | | 1.15 % | VCO_SS | VCO_FF |
+| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | 1.93 % (Dmode 4, odd) | bench failed | DUTY_FF |
+| duty samples | 8 | 8 | bench failed | SAMPLES_FF |
+| vco_phase_3sigma_pct | | 1.15 % | bench failed | VCO_FF |
 | switching cycles | 2 | 3 for the late load (printed 99, see below) | bench failed | 3 for the late load |
 | switching runts | 0 | 0 | bench failed | 0 |
 | rstb_failures of 2 end releases | | 1 (see below) | bench failed | 0 |
 | wrong periods after the corrupted start | 2 | 1 | 2 | 1 |
-| CPU, duty bench | 900 s | 1498 s | CPU_SS | CPU_FF |
+| CPU, duty bench | 900 s | 1498 s | stopped after two draws | CPU_FF |
 | CPU, switching bench | 360 s | 600 s | 514 s (failed) | 846 s |
 
 Duty error at tt by Dmode, mean and sigma over the eight draws, in % of the period, for the even and odd period after each load:
@@ -138,11 +138,13 @@ Every period is long by 0.1 to 0.5 % of the period on average, which is the outp
 
 At tt every switching load settled as the cycle model predicts (2 cycles, 1 after FREQ 30 to 16 and 64 to 16, and 3 for the late load at FREQ 17 to 16), and every ack came 2.3 steps after its ph7 edge. The one release failure at tt came from the first form of the release check, which counted an ack that followed load 2 steps after rstb rose, while the synchronised reset still held. The check now waits for the reset to end, and the tt run was not repeated. At ff the same loads gave the same counts, the acks came 1.7 steps after ph7, and both end releases gave FREQ 16, Dmode 0 with ack equal to load. At ss the bench failed (note on count B at ss).
 
+The duty bench at ss was stopped after its first two draws, because both had already failed. In draw 1 a Dmode 1 period had a high time of 14.9 steps instead of 7, path B one VCO cycle late, which is the fault of count B at ss. In draw 2 every Dmode had its table high time less about 0.2 steps, but each load took effect one period later than the cycle model gives, so the run ended before Dmode 6 had its odd period.
+
 ## Known limits
 
 - Count B changes after the commit edge at ss, so the first period after a change of FREQ 16 to 64 has the wrong high time and the switching bench fails at ss (note on count B at ss). The first period after every release is also late at ss (note on the first period at ss). Neither cause has been found.
 - A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17).
-- The duty row is missed (1.93 % at tt). The VCO's phases alone take 1.15 % at tt on the redesigned VCO, and the adder adds a mean of +0.1 to +0.5 % and its own spread.
+- The duty row is missed (1.93 % at tt), and the duty bench fails at ss. The VCO's phases alone take 1.15 % at tt on the redesigned VCO, and the adder adds a mean of +0.1 to +0.5 % and its own spread.
 - The duty bench takes about 25 CPU-minutes a corner against 15, and the switching bench 9 to 14 against 6 (note on the benches' CPU time).
 - The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run with the hand-written adder.
 - The pulse-selecting mux, the registered write decision and path B taking path A's state differ from the reviewed plan and have not had an independent review.
