@@ -115,14 +115,14 @@ Every figure below is from the schematic (transistors, pre-layout), from `signof
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | 1.93 % (Dmode 4, odd) | bench failed | DUTY_FF |
-| duty samples | 8 | 8 | bench failed | SAMPLES_FF |
-| vco_phase_3sigma_pct | | 1.15 % | bench failed | VCO_FF |
+| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | 1.93 % (Dmode 4, odd) | bench failed | 1.76 % (Dmode 4, odd) |
+| duty samples | 8 | 8 | bench failed | 8 |
+| vco_phase_3sigma_pct | | 1.15 % | bench failed | 1.00 % |
 | switching cycles | 2 | 3 for the late load (printed 99, see below) | bench failed | 3 for the late load |
 | switching runts | 0 | 0 | bench failed | 0 |
 | rstb_failures of 2 end releases | | 1 (see below) | bench failed | 0 |
 | wrong periods after the corrupted start | 2 | 1 | 2 | 1 |
-| CPU, duty bench | 900 s | 1498 s | stopped after two draws | CPU_FF |
+| CPU, duty bench | 900 s | 1498 s | stopped after two draws | 2341 s |
 | CPU, switching bench | 360 s | 600 s | 514 s (failed) | 846 s |
 
 Duty error at tt by Dmode, mean and sigma over the eight draws, in % of the period, for the even and odd period after each load:
@@ -144,7 +144,7 @@ The duty bench at ss was stopped after its first two draws, because both had alr
 
 - Count B changes after the commit edge at ss, so the first period after a change of FREQ 16 to 64 has the wrong high time and the switching bench fails at ss (note on count B at ss). The first period after every release is also late at ss (note on the first period at ss). Neither cause has been found.
 - A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17).
-- The duty row is missed (1.93 % at tt), and the duty bench fails at ss. The VCO's phases alone take 1.15 % at tt on the redesigned VCO, and the adder adds a mean of +0.1 to +0.5 % and its own spread.
+- The duty row is missed (1.76 % at ff and 1.93 % at tt), and the duty bench fails at ss. The VCO's phases alone take 1.15 % at tt on the redesigned VCO, and the adder adds a mean of +0.1 to +0.5 % and its own spread.
 - The duty bench takes about 25 CPU-minutes a corner against 15, and the switching bench 9 to 14 against 6 (note on the benches' CPU time).
 - The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run with the hand-written adder.
 - The pulse-selecting mux, the registered write decision and path B taking path A's state differ from the reviewed plan and have not had an independent review.
