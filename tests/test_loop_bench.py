@@ -24,41 +24,34 @@ def synthetic_probe(start):
 
 
 def test_reference_edges_step_later_at_the_right_edge():
-    print("reference edges with a 25 ps step at edge 3")
+    print("reference edges with a 55 ps step at edge 3")
     edges = loop.reference_edges(5e-9)
     assert edges.size == loop.TRANSISTOR_CYCLES + 1
     gaps = np.diff(edges)
     assert gaps[1] == pytest.approx(loop.T_REF)
-    assert gaps[2] == pytest.approx(loop.T_REF + 25e-12)
+    assert gaps[2] == pytest.approx(loop.T_REF + 55e-12)
     assert gaps[3] == pytest.approx(loop.T_REF)
     assert edges[0] == pytest.approx(5e-9)
 
 
-def test_lock_start_of_known_probes_in_both_orders():
-    print("lock start from two synthetic probes")
-    starts = [0.29, 0.31]
-    for order in (starts, starts[::-1]):
-        vstart = loop.lock_start(order, [synthetic_probe(s) for s in order], 3e9)
+def test_lock_start_of_known_probes():
+    print("lock start from a synthetic probe either side of the lock point")
+    for start in (0.29, 0.31):
+        vstart = loop.lock_start(start, synthetic_probe(start), 3e9, 2.5e9)
         # the ring is at 3 GHz where vctrl = 0.30 V, so the filter must share 0.30 V
         assert vstart == pytest.approx(0.302, abs=1e-6)
-    higher = loop.lock_start(starts, [synthetic_probe(s) for s in starts], 3.05e9)
+    higher = loop.lock_start(0.29, synthetic_probe(0.29), 3.05e9, 2.5e9)
     assert higher == pytest.approx(0.282, abs=1e-6)
 
 
 def test_lock_start_rejects_bad_probes():
-    probes = [synthetic_probe(0.29), synthetic_probe(0.31)]
+    probe = synthetic_probe(0.29)
     with pytest.raises(MeasureError):
-        loop.lock_start([0.3, 0.3], probes, 3e9)
+        loop.lock_start(0.29, dict(probe, freq=np.nan), 3e9, 2.5e9)
     with pytest.raises(MeasureError):
-        loop.lock_start([0.29], probes[:1], 3e9)
-    broken = [dict(probes[0], freq=np.nan), probes[1]]
+        loop.lock_start(0.29, probe, 3e9, -2.5e9)
     with pytest.raises(MeasureError):
-        loop.lock_start([0.29, 0.31], broken, 3e9)
-    rising = [dict(p, freq=6e9 - p["freq"]) for p in probes]
-    with pytest.raises(MeasureError):
-        loop.lock_start([0.29, 0.31], rising, 3e9)
-    with pytest.raises(MeasureError):
-        loop.lock_start([0.29, 0.31], probes, 4e9)
+        loop.lock_start(0.29, probe, 4e9, 2.5e9)
 
 
 def test_probe_result_of_a_known_ring():
@@ -146,4 +139,41 @@ def test_steps_start_lower_at_ff_only():
     print("time steps at tt and ff")
     assert loop.steps_from({"name": "tt"}, "settle", loop.SETTLE_STEPS) == loop.SETTLE_STEPS
     assert loop.steps_from({"name": "ff"}, "settle", loop.SETTLE_STEPS) == (4e-12, 3e-12, 2e-12)
-    assert loop.steps_from({"name": "ff"}, "transistor", loop.TRANSISTOR_STEPS) == (2e-12, 1.5e-12)
+    assert loop.steps_from({"name": "ff"}, "transistor", loop.TRANSISTOR_STEPS) == (3e-12, 2e-12, 1.5e-12)
+
+
+def test_lock_gate_needs_the_transistor_run_inside_the_window():
+    print("lock gate with transistor runs inside and outside 20 ps")
+    inside = np.array([2, 3, -55, -40, -20, -8, 1, 4, 3]) * 1e-12
+    assert loop.lock_gate(26, inside, 0, True) == 26
+    outside = np.array([2, 3, -55, -40, -30, -26, -24, -22, -21]) * 1e-12
+    assert loop.lock_gate(26, outside, 0, True) == 0
+    late = np.array([2, 3, -55, -40, -20, -8, 1, 4, 25]) * 1e-12
+    assert loop.lock_gate(26, late, 0, True) == 0
+    assert loop.lock_gate(26, inside, 1, True) == 0
+    assert loop.lock_gate(26, inside, 0, False) == 0
+    with pytest.raises(MeasureError):
+        loop.lock_gate(26, inside[:2], 0, True)
+    with pytest.raises(MeasureError):
+        loop.lock_gate(26, np.append(inside, np.nan), 0, True)
+
+
+def test_model_response_starts_at_minus_the_step_and_returns():
+    print("model response to a 55 ps early divided edge")
+    model = loop.linear.Loop(25e-6, 2.5e9, 12)
+    times = loop.T_REF * np.arange(40)
+    response = loop.model_response(model, 55e-12, times)
+    assert response[0] == pytest.approx(-55e-12, rel=1e-3)
+    assert response[3] > response[1] > -55e-12
+    assert abs(response[-1]) < 10e-12
+
+
+def test_start_kick_of_a_known_jump():
+    print("vctrl 8 mV above C1 at the start")
+    t = np.linspace(0, 1e-9, 1001)
+    wave = {"time": t, "vctrl": np.where(t > 0.1e-9, 0.308, 0.300), "mid": np.full_like(t, 0.300)}
+    assert loop.start_kick(wave) == pytest.approx(8e-3)
+    wave["vctrl"] = np.where(t > 0.1e-9, 0.292, 0.300)
+    assert loop.start_kick(wave) == pytest.approx(-8e-3)
+    with pytest.raises(MeasureError):
+        loop.start_kick({"time": t[:100], "vctrl": wave["vctrl"][:100], "mid": wave["mid"][:100]})
