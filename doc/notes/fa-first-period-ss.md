@@ -5,3 +5,9 @@ The first duty run at ss stopped on its first draw: the first period after the r
 A nominal ss run of the same deck, probed on the synchronised reset, showed rst falling 11 steps after the release and the first A edge of the cycle model 10 steps later, yet the output rose 6.5 steps after that A edge against 4.75 steps for the following ones, and the first high time was short. Driving rst and rstn from 6-fin inverters instead of 2-fin ones moved nothing (the same edges within 0.01 step), so a slow reset is not the cause. The cause has not been found.
 
 The duty bench now leaves the first period after the release out of its samples and loads Dmode 1 one period later, so Dmode 0 still has an even and an odd period. Both benches accept an output rise up to 8 steps after its A edge (it is about 3.3 steps at tt and 4.75 at ss). The duty release is back at 1.0 ns, because at 0.8 ns the ring at ss had run cleanly for less than the three VCO cycles that rstb must stay low. The switching bench's release checks still look at the last two periods within 2 ns of each release, so a late first period does not fail them.
+
+## After the count B fix
+
+With count B meeting setup at ss (note on count B at ss), the first period after a release is still short. In the switching bench at ss the first rise after each release came 0.6 steps late (periods of 15.38 and 15.40 steps after the two releases of the freq64 run, and 15.42 in the dmode run), and the first fall came 0.75 steps late, so the low pulse of that period was 7.25 steps and the bench counted it as a runt. The first A edge at FREQ 64 after a FREQ 16 period also came 0.43 steps late (periods of 64.43 and then 64.00 steps). Every period after a short gap (FREQ 16) is within 0.02 steps of its place. An edge that follows a long idle time of its path is therefore late at ss, by more than the bench's quarter step.
+
+A probe of the freq64 deck at ss (0 to 5.2 ns) wrote out both merge nodes. 20 ps before each falling edge of path A's merge node it stood at 0.66 V in steady FREQ 16 periods, but at 0.58 V before the first edge after the release and at 0.61 V before the late FREQ 64 edge. Path B's merge node showed the same (0.57 V and 0.62 V against 0.66 V). The merge node is thus partly discharged before the late edges, which points at the phase gates of an idle path conducting weakly before their enabled edge. The cause has not been found, and no fix has been tried.

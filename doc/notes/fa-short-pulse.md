@@ -5,3 +5,7 @@ At Dmode 7 and FREQ = 16 the high pulse is one phase step (31 ps at 4 GHz). With
 Even then the adder at ss (pulse phases) gave a 24 ps pulse, although the two paths matched within 0.1 ps up to the toggles. Every output rise of the XOR is started by a falling toggle output and every fall by a rising one, and the toggle fell through a one-fin stack, so the XOR rose slowly and a short pulse was clipped before it reached full swing. A larger XOR made it worse (5 to 8 ps short), because it slowed the toggles further.
 
 Each toggle output now drives the XOR through its own 2-fin inverter, and the toggle's last stage is 3 fins up and 2 fins down. In a standalone run of the toggles, inverters, XOR and buffer the high-time error stays within 0.2 to 0.8 ps at tt for pulses of 31, 250 and 469 ps, and from -3.1 to +0.4 ps at ss.
+
+## One-step pulse lost at ss in the full adder
+
+In the switching bench at ss (nominal devices, 4 GHz), the load from Dmode 0 to Dmode 7 at FREQ 16 was taken at the right commit, and count A, count B and both selects then stepped as the cycle model gives. Yet `out` showed no rising edge for 80 steps, from the last Dmode 0 period until the next load of Dmode 0. Every one-step pulse of Dmode 7 was lost. A probe of the same deck with the adder from before the count B fix (note on count B at ss) gave the same gap, so that fix did not cause it. Where the pulse is lost, in the XOR or the output buffer, was not probed. Runs: switching bench at ss, and a 6.2 ns probe of its `dmode` deck with the adder before and after the count B fix.
