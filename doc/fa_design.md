@@ -68,7 +68,7 @@ The devices that time an output edge (the gate and pull-down of each phase, the 
 
 You change f and d, toggle `load` at least 0.1 ns later, and keep the words until `ack` follows. The load is sampled on ck3 by a static flop with regenerating latches. Half a VCO cycle later, on ck7, a second such flop registers the write decision, which is the load sample differing from ack, inside a commit cycle and out of reset. The decision therefore has half a cycle to resolve, and it never changes while commit does.
 
-While the decision is high the word latches are open, from the middle of the commit cycle to the middle of the next. Path B at the commit edge takes select A + H from a second adder fed straight from the pins, which settles long before that edge, so the decision only has to pass one mux. Path A takes the new FREQ at its next edge from the latched words. The period that starts at that A edge uses the new FREQ and H, and the running period finishes with the old ones, so the output never shows a pulse narrower than the narrower of the old and new table's pulses. `ack` toggles on ck7 at the end of the write, about 2.5 steps after ph7 at tt.
+While the decision is high the word latches are open, from the middle of the commit cycle to the middle of the next. Path B at the commit edge takes select A + H from a second adder fed straight from the pins, which settles long before that edge, so the decision only has to pass one mux. At ss the loaded value still reaches count B only about 55 ps before the commit edge, and the set flop charges its master through three PMOS in series, so that stack has 2 fins. Path A takes the new FREQ at its next edge from the latched words. The period that starts at that A edge uses the new FREQ and H, and the running period finishes with the old ones, so the output never shows a pulse narrower than the narrower of the old and new table's pulses. `ack` toggles on ck7 at the end of the write, about 2.5 steps after ph7 at tt.
 
 A load sampled at the ck3 edge that starts a commit cycle reaches the period that starts one commit later. At FREQ 16 to 21, when A sits on a late phase, a load that arrives in the last few steps before an output rising edge misses that commit and takes 3 output cycles. The output rises about 2 to 3 steps after the selected phase, and for that delay the cycle model gives the window below (steps before the output rise, for the phase A sits on). At the phase A takes from reset (phase 0) there is no window, and above FREQ 21 there is none at any phase.
 
@@ -115,15 +115,15 @@ Every figure below is from the schematic (transistors, pre-layout), from `signof
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | 1.93 % (Dmode 4, odd) | bench failed | 1.76 % (Dmode 4, odd) |
+| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | 1.93 % (Dmode 4, odd) | bench failed (Dmode 6 and 7 lack a period) | 1.76 % (Dmode 4, odd) |
 | duty samples | 8 | 8 | bench failed | 8 |
 | vco_phase_3sigma_pct | | 1.15 % | bench failed | 1.00 % |
-| switching cycles | 2 | 3 for the late load (printed 99, see below) | bench failed | 3 for the late load |
-| switching runts | 0 | 0 | bench failed | 0 |
+| switching cycles | 2 | 3 for the late load (printed 99, see below) | bench failed at the Dmode 7 load, 99 for both freq64 loads | 3 for the late load |
+| switching runts | 0 | 0 | bench failed, 1 + 1 in the freq64 run | 0 |
 | rstb_failures of 2 end releases | | 1 (see below) | bench failed | 0 |
 | wrong periods after the corrupted start | 2 | 1 | 2 | 1 |
-| CPU, duty bench | 900 s | 1498 s | stopped after two draws | 2341 s |
-| CPU, switching bench | 360 s | 600 s | 514 s (failed) | 846 s |
+| CPU, duty bench | 900 s | 1498 s | 1437 s (failed) | 2341 s |
+| CPU, switching bench | 360 s | 600 s | 625 s (failed) | 846 s |
 
 Duty error at tt by Dmode, mean and sigma over the eight draws, in % of the period, for the even and odd period after each load:
 
@@ -136,13 +136,14 @@ Duty error at tt by Dmode, mean and sigma over the eight draws, in % of the peri
 
 Every period is long by 0.1 to 0.5 % of the period on average, which is the output XOR and buffer (Dmode 0, where both paths use ph0, has the smallest sigma and +0.33 to +0.39 %). The spread grows with the phase that path B uses, and the VCO's phases alone come to 1.15 % (3σ of the worst phase's spacing error over the same draws), so the ring still takes most of the limit. In every draw ack toggled once for each load, 2.4 steps after its ph7 edge.
 
-At tt every switching load settled as the cycle model predicts (2 cycles, 1 after FREQ 30 to 16 and 64 to 16, and 3 for the late load at FREQ 17 to 16), and every ack came 2.3 steps after its ph7 edge. The one release failure at tt came from the first form of the release check, which counted an ack that followed load 2 steps after rstb rose, while the synchronised reset still held. The check now waits for the reset to end, and the tt run was not repeated. At ff the same loads gave the same counts, the acks came 1.7 steps after ph7, and both end releases gave FREQ 16, Dmode 0 with ack equal to load. At ss the bench failed (note on count B at ss).
+At tt every switching load settled as the cycle model predicts (2 cycles, 1 after FREQ 30 to 16 and 64 to 16, and 3 for the late load at FREQ 17 to 16), and every ack came 2.3 steps after its ph7 edge. The one release failure at tt came from the first form of the release check, which counted an ack that followed load 2 steps after rstb rose, while the synchronised reset still held. The check now waits for the reset to end, and the tt run was not repeated. At ff the same loads gave the same counts, the acks came 1.7 steps after ph7, and both end releases gave FREQ 16, Dmode 0 with ack equal to load. At ss the bench first failed because count B missed setup at the commit edge (note on count B at ss). With that fixed, FREQ 64 had its high time of 32 steps, and the bench failed on the late edges after an idle path and on the lost one-step pulse (see Known limits).
 
-The duty bench at ss was stopped after its first two draws, because both had already failed. In draw 1 a Dmode 1 period had a high time of 14.9 steps instead of 7, path B one VCO cycle late, which is the fault of count B at ss. In draw 2 every Dmode had its table high time less about 0.2 steps, but each load took effect one period later than the cycle model gives, so the run ended before Dmode 6 had its odd period.
+With count B fixed, the duty bench at ss ran all eight draws and failed, because no draw had a Dmode 7 pulse at `out` and Dmode 6 therefore had no period that ends. The other high times were about 0.2 steps short of the table. The ss CPU times are the `user` time of the failed runs.
 
 ## Known limits
 
-- Count B changes after the commit edge at ss, so the first period after a change of FREQ 16 to 64 has the wrong high time and the switching bench fails at ss (note on count B at ss). The first period after every release is also late at ss (note on the first period at ss). Neither cause has been found.
+- At ss an edge that follows a long idle time of its path comes 0.4 to 0.75 steps late (the first period after every release, and the first A edge at FREQ 64), which the switching bench counts as an unsettled load and a runt (note on the first period at ss). The cause has not been found.
+- At ss the one-step high pulse of Dmode 7 at FREQ 16 does not reach `out`, so the switching bench fails at its first load (note on short output pulses).
 - A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17).
 - The duty row is missed (1.76 % at ff and 1.93 % at tt), and the duty bench fails at ss. The VCO's phases alone take 1.15 % at tt on the redesigned VCO, and the adder adds a mean of +0.1 to +0.5 % and its own spread.
 - The duty bench takes about 25 CPU-minutes a corner against 15, and the switching bench 9 to 14 against 6 (note on the benches' CPU time).
