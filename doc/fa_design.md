@@ -143,7 +143,7 @@ With count B fixed, the duty bench at ss ran all eight draws and failed, because
 ## Known limits
 
 - At ss an edge that follows a long idle time of its path comes 0.4 to 0.75 steps late (the first period after every release, and the first A edge at FREQ 64), which the switching bench counts as an unsettled load and a runt (note on the first period at ss). The cause has not been found.
-- At ss the one-step high pulse of Dmode 7 at FREQ 16 does not reach `out`, so the switching bench fails at its first load (note on short output pulses).
+- At ss the one-step high pulse of Dmode 7 at FREQ 16 does not reach `out`, because path B's toggles sample path A's toggles while they still move. The switching bench fails at its first load and the duty bench on Dmode 6 and 7 (note on short output pulses).
 - A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17).
 - The duty row is missed (1.76 % at ff and 1.93 % at tt), and the duty bench fails at ss. The VCO's phases alone take 1.15 % at tt on the redesigned VCO, and the adder adds a mean of +0.1 to +0.5 % and its own spread.
 - The duty bench takes about 25 CPU-minutes a corner against 15, and the switching bench 9 to 14 against 6 (note on the benches' CPU time).
