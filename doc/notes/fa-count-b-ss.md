@@ -17,3 +17,5 @@ An earlier reading of the same run took the slow rise of the bit for a change th
 ## Runs
 
 Probes: the freq64 deck at ss, 0 to 3.2 ns with a 2 ps maximum step, with the old adder and with each attempt.
+
+With the 2-fin stack, the switching bench at ss gave the FREQ 64 period its high time of 32.34 steps (40.25 before), and the load back to FREQ 16 gave 16-step periods with 8-step high times. The bench still failed at ss, on edges that come late after an idle path (note on the first period at ss) and on the lost one-step pulse of Dmode 7 (note on short output pulses). At tt and ff the bench gave the same cycle counts as before, no runt and no release failure.
