@@ -125,7 +125,7 @@ Every figure below is from the schematic (transistors, pre-layout), from `signof
 | CPU, duty bench | 900 s | 1498 s | 1437 s (failed) | 2341 s |
 | CPU, switching bench | 360 s | 600 s | 625 s (failed) | 846 s |
 
-After the count B fix (note on count B at ss) the switching bench was run again with the redesigned VCO. At tt it gave cycles = 3 (the late load, every other load as the model predicts), runts = 0 and rstb_failures = 0 in 531 CPU-s. At ss it failed as described under Known limits. At ff it gave the same figures (cycles = 3, runts = 0, rstb_failures = 0) in 980 CPU-s.
+After the count B fix (note on count B at ss) the switching bench was run again with the redesigned VCO. At tt it gave cycles = 3 (the late load, every other load as the model predicts), runts = 0 and rstb_failures = 0 in 531 CPU-s. At ss it failed as described under Known limits. At ff it gave the same figures (cycles = 3, runts = 0, rstb_failures = 0) in 980 CPU-s. The duty figures at tt and ff are from before this fix, which adds one fin of ck3 load to each of the five set flops, and were not run again.
 
 Duty error at tt by Dmode, mean and sigma over the eight draws, in % of the period, for the even and odd period after each load:
 
