@@ -6,7 +6,7 @@
 
 ## Result
 
-The run of 20 December 2026 on the schematic at tt locked. These figures come from that run's `result.json` and its saved waveforms.
+The run of 20 December 2026 on the schematic at tt locked. It was made on the earlier blocks, before junction capacitance was added to every device and before the VCO's bands were redesigned, so its figures do not describe the present design. A run on the present blocks was started and had not completed when this record was last written. These figures come from that run's `result.json` and its saved waveforms.
 
 | Item | Value |
 |---|---|
