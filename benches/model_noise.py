@@ -13,7 +13,7 @@ from model import analysis, noise, table             # noqa: E402
 from model import loop as linear                     # noqa: E402
 from model.events import NOISE_CHUNK, EventLoop      # noqa: E402
 from model.plant import Plant                        # noqa: E402
-from peafly import cp_measure, noise_runs, vco_char   # noqa: E402
+from peafly import cp_measure, mismatch, noise_runs, vco_char   # noqa: E402
 from peafly.measure import MeasureError, crossings   # noqa: E402
 from peafly.spice import cpu_seconds, progress      # noqa: E402
 
@@ -192,11 +192,16 @@ def jitter_figures(cfg, plant=None):
     div_var, div_flicker, _, rows = noise_runs.chain_jitter(cfg, netlist, "div", div_points,
                                                             folder / "div_noise")
     report("divider chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
-    fa_points, buf_points = noise_runs.run_adder(cfg, netlist, f_lock, folder / "adder")
-    fa_var, fa_flicker, _, rows = noise_runs.chain_jitter(cfg, netlist, "fa", fa_points,
+    # Trace the adder and buffer on a flattened netlist, because the chain search and the
+    # frozen-point runs read a block's own device lines and the adder is built of sub-circuits.
+    flat = folder / "flat_cells.spice"
+    flat.write_text(mismatch.flatten(Path(netlist).read_text()))
+    flat_cfg = dict(cfg, netlist=flat)
+    fa_points, buf_points = noise_runs.run_adder(flat_cfg, flat, f_lock, folder / "adder")
+    fa_var, fa_flicker, _, rows = noise_runs.chain_jitter(flat_cfg, flat, "fa", fa_points,
                                                           folder / "fa_noise")
     report("adder chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
-    buf_var, buf_flicker, _, rows = noise_runs.chain_jitter(cfg, netlist, "outbuf", buf_points,
+    buf_var, buf_flicker, _, rows = noise_runs.chain_jitter(flat_cfg, flat, "outbuf", buf_points,
                                                             folder / "outbuf_noise")
     report("buffer chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
 
