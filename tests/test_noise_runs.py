@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from peafly import noise_runs
+from peafly import mismatch, noise_runs
 from peafly.measure import MeasureError
 
 PERIOD = 250e-12
@@ -204,3 +204,28 @@ def test_bench_devices_carry_junction_geometry():
             assert f"{key}={{aj({nfin})}}" in line
         for key in ("psej", "pdej"):
             assert f"{key}={{pj({nfin})}}" in line
+
+
+HIERARCHY = """* two stages of unit inverters
+.subckt unit vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=1
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt stages vdd vss in out
+Xa vdd vss in mid unit
+Xb vdd vss mid out unit
+.ends
+"""
+
+
+def test_chain_through_sub_circuits_needs_the_flat_block(tmp_path):
+    print("two unit inverters instanced in a block, traced before and after flattening")
+    edges = {"in": [1.00e-9], "mid": [1.02e-9], "out": [1.04e-9]}
+    path = tmp_path / "stages.spice"
+    path.write_text(HIERARCHY)
+    lines = noise_runs.subckt_lines(path, "stages")[1:-1]
+    assert [n for n, _ in noise_runs.trace_chain(lines, edges, "out", 1.04e-9, ("in",))] == ["out"]
+    path.write_text(mismatch.flatten(HIERARCHY))
+    lines = noise_runs.subckt_lines(path, "stages")[1:-1]
+    assert [n for n, _ in noise_runs.trace_chain(lines, edges, "out", 1.04e-9, ("in",))] == [
+        "in", "mid", "out"]
