@@ -50,12 +50,12 @@ Severity *serious* means that, as first written, the plan fails a binding row or
      - The whole-transistor loop with the adder took 43 to 77 minutes a corner.
      - serious
      - The loop deck holds the loop alone (``peafly_loop``), with the adder's input stages as loads. The loop bench uses the settling run with the behavioural oscillator and divider, whose length is the linear loop's settling time plus 40 ns, and ten reference cycles on transistors started in lock. The whole-transistor lock at tt is the make target ``lock-full``.
-     - The loop bench's figures, each naming its run: the settling run from preset on vset with a 100 ps phase error, sized by the linear loop with the pump current measured at that corner, and the ten-cycle transistor run started in lock with a 25 ps reference step. The ``lock-full`` run at tt is recorded in ``doc/lock_full.md`` (28 locked edges, 55 CPU-minutes).
+     - The loop bench's figures, each naming its run: the settling run from preset on vset with a 100 ps phase error, sized by the linear loop with the pump's narrow-pulse gain measured at that corner, and the ten-cycle transistor run started at the settling run's offset with a 55 ps reference step. The ``lock-full`` run at tt recorded in ``doc/lock_full.md`` (28 locked edges, 55 CPU-minutes) predates junction capacitance and the redesigned VCO, and has not been repeated on the present blocks.
    * - DR8
      - CI came to about 700 CPU-minutes, with a 63-minute duty job at each corner.
      - serious
      - Each bench has a CPU budget at each corner, under 200 CPU-minutes in all, so CI also lands on a 2-core machine.
-     - CI prints every bench's CPU time at each corner, and the README records the wall time of the last CI run.
+     - CI prints every bench's CPU and wall time at each corner, and the README records them for the last CI check. Not met: the benches take more than 200 CPU-minutes (pending ``ci-cpu-budget``).
    * - DR9
      - One toggle flop had no defined state after power-up, inverted for good after one missed edge, and could not toggle twice in 31 ps at ss.
      - serious
