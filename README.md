@@ -70,7 +70,7 @@ The duty and switching rows are open. On the hand-written adder the means are 0.
 
 The whole transistor loop at tt, from preset to lock, is the make target `lock-full`, outside CI. The run recorded in `doc/lock_full.md` (28 locked edges after 379 ns, 55 CPU-minutes) was made on the earlier blocks, before junction capacitance and the redesigned VCO. A run on the present blocks was started and had not finished when this was written.
 
-The CI check ran for more than 48 minutes of wall time on 8 cores, and it cannot end in SIGNOFF OPEN, because the model bench failed at every corner: its noise runs traced the adder and buffer as flat blocks, and both are now built of sub-circuits. The noise runs now trace a flattened copy of the netlist, and the model bench then ran to the end at tt, ss and ff with every model row met (the runs above). No whole CI run was made after that change. The benches' own times in the CI check, in CPU-minutes and wall minutes at tt, ss and ff, were: vco 3.1, 2.9, 3.3 (2.0, 2.0, 2.1), div 2.7, 2.8, 3.1 (1.6, 1.6, 1.8), cp 0.5, 0.6, 0.7, loop 15.0, 16.6, 16.2 (12.3, 13.8, 13.3), duty 26.3 and 38.3 at tt and ff (13.5 and 19.6), switching 9.6 and 15.0 at tt and ff (6.7 and 10.2), power 3.8 at tt, and the logic bench 5.5 in its simulations. The model bench took 6.1 to 6.9 CPU-minutes a corner in its own runs. With the faults this is more than the plan's 200 CPU-minutes (`signoff/pending`, ci-cpu-budget), and the duty bench at ff runs longer than 15 minutes of wall time.
+The CI check took 57 minutes of wall time on 8 cores and ended in SIGNOFF FAIL, because the model bench failed at every corner: its noise runs traced the adder and buffer as flat blocks, and both are now built of sub-circuits. The noise runs now trace a flattened copy of the netlist, and the model bench then ran to the end at tt, ss and ff with every model row met (the runs above). No whole CI run was made after that change. Of the three faults, the check caught div_ratio_tap (divider_count) and lock_target_32n (logic_failures), and could not judge pump_leg_size, whose row failed without the fault. A patched copy run by hand after the change gave bw_min_mhz = 5.58 at tt, so bandwidth_low catches it there. The benches' own times in the CI check, in CPU-minutes and wall minutes at tt, ss and ff, were: vco 3.1, 2.9, 3.3 (2.0, 2.0, 2.1), div 2.7, 2.8, 3.1 (1.6, 1.6, 1.8), cp 0.5, 0.6, 0.7, loop 15.0, 16.6, 16.2 (12.3, 13.8, 13.3), duty 26.3 and 38.3 at tt and ff (13.5 and 19.6), switching 9.6 and 15.0 at tt and ff (6.7 and 10.2), power 3.8 at tt, and the logic bench 5.5 in its simulations. The model bench took 6.1 to 6.9 CPU-minutes a corner in its own runs. With the faults this is more than the plan's 200 CPU-minutes (`signoff/pending`, ci-cpu-budget), and the duty bench at ff runs longer than 15 minutes of wall time.
 
 ## Setting up and running
 
