@@ -6,6 +6,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -151,4 +152,9 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    start = time.monotonic()
+    code = main()
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + child_cpu():.6g}")
+    print(f"wall_s = {time.monotonic() - start:.6g}")
+    sys.exit(code)
