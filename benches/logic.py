@@ -6,13 +6,12 @@ import resource
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from peafly import logic_bench  # noqa: E402
+from peafly import logic_bench, spice  # noqa: E402
 
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "logic"
@@ -152,9 +151,4 @@ def main():
 
 
 if __name__ == "__main__":
-    start = time.monotonic()
-    code = main()
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + child_cpu():.6g}")
-    print(f"wall_s = {time.monotonic() - start:.6g}")
-    sys.exit(code)
+    spice.bench_main(main, "logic")
