@@ -73,3 +73,27 @@ crossings:
 .PHONY: logic
 logic:
 	$(PYTHON) benches/logic.py
+
+# every circuit bench and the model at the default and the doubled wire load, outside CI; doc/margins.md is written from them
+CORNERS        ?= tt ss ff
+MARGIN_BENCHES := cp div vco power model loop duty switching
+MARGIN_LOADS   := w015=0.15e-15 w030=0.3e-15
+.PHONY: margins
+margins:
+	@mkdir -p build/margins
+	@set -u; commit=$$(git describe --always --dirty --abbrev=12); \
+	for bench in $(filter $(BENCHES),$(MARGIN_BENCHES)); do \
+	  for corner in $(CORNERS); do \
+	    for load in $(MARGIN_LOADS); do \
+	      run=build/margins/$$bench.$$corner.$${load%%=*}; \
+	      echo "== $$bench at $$corner, wire_cap=$${load#*=}"; \
+	      rm -rf $$run; \
+	      { echo "commit $$commit"; echo "wire_cap $${load#*=}"; } > $$run.txt; \
+	      /usr/bin/time -f "cpu %U %S" -a -o $$run.txt \
+	        signoff sim $(CONFIG) $$bench --corner $$corner --at wire_cap=$${load#*=} --out $$run >> $$run.txt 2>&1; \
+	      echo "exit $$?" >> $$run.txt; tail -n 3 $$run.txt; \
+	    done; \
+	  done; \
+	done
+	$(PYTHON) scripts/margins_table.py build/margins doc/margins.md
+	$(PYTHON) scripts/plot_margins.py build/margins doc/plots/margins.png
