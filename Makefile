@@ -12,7 +12,7 @@ BENCH_JOBS   := $(if $(filter 1,$(CORES)),1,2)
 SIGNOFF_JOBS := $(shell echo $$(( $(CORES) / $(BENCH_JOBS) > 0 ? $(CORES) / $(BENCH_JOBS) : 1 )))
 export PEAFLY_JOBS := $(BENCH_JOBS)
 
-.PHONY: run test unit signoff lock-full plots crossings $(addprefix bench-,$(BENCHES))
+.PHONY: run test unit signoff lock-full plots plot-duty crossings $(addprefix bench-,$(BENCHES))
 
 # closed loop at tt with its figures and the lock-transient plot
 run:
@@ -47,6 +47,10 @@ plots:
 	$(PYTHON) scripts/plot_vco.py build/signoff/peafly.sim.vco/spec/vco/tt/vco_curves.csv doc/plots/vco_tuning_tt.png
 	signoff sim $(CONFIG) model --corner ss
 	$(PYTHON) scripts/plot_phase_noise.py build/signoff/peafly.sim.model/spec/model/ss/phase_noise.json doc/plots/phase_noise_ss.png
+
+# duty error by Dmode at tt, ss and ff, from the duty runs of the last make test
+plot-duty:
+	$(PYTHON) scripts/plot_duty.py build/signoff/peafly/spec doc/plots/duty_error.png
 
 # each block's shortest bench once at the crossings, outside CI; doc/crossings.md is written from them
 CROSSINGS          ?= vco div cp switching
