@@ -23,7 +23,7 @@ def test_only_rows_with_limits_from_circuits():
     rows = [{"name": "a", "figure": "cp.mismatch_pct", "max": 5},
             {"name": "b", "figure": "logic.cases", "min": 6}]
     labels = [item["label"] for item in plot_margins.limited_items(rows)]
-    assert labels[0] == "a" and "b" not in labels and "Guard time" not in labels
+    assert labels[0] == "a" and "b" not in labels and "Guard time" in labels and "Static phase offset" not in labels
 
 
 def test_missing_folder_fails(tmp_path):
