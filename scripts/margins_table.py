@@ -106,7 +106,7 @@ def read_run(path, bench, load):
     cpu = CPU.findall(text)[-1]
     run = {"commit": COMMIT.search(text)[1], "exit": int(EXIT.findall(text)[-1]),
            "cpu_s": float(cpu[0]) + float(cpu[1]), "figures": {}, "failure": "",
-           "missed": [name for name, verdict in VERDICT.findall(text) if verdict != "met"]}
+           "missed": [name for name, verdict in VERDICT.findall(text) if verdict == "missed"]}
 
     # Take figures only from a bench that ran to its end, where it prints cpu_s and wall_s,
     # because a bench that stopped early leaves a partial set.
@@ -163,13 +163,14 @@ def margin(value, item, run):
 
 
 def limit_text(item):
+    """The limit as printed; an empty string when there is none."""
     if "max" in item:
         return f"≤ {item['max']:g}"
     if "min" in item:
         return f"≥ {item['min']:g}"
     if "abs_max" in item:
         return f"\\|x\\| ≤ {item['abs_max'].split('.', 1)[1]}"
-    return "none"
+    return ""
 
 
 def number(value):
@@ -258,7 +259,7 @@ def markdown(runs, rows, summary):
               "|---|---|---|---|---|---|---|---|"]
     targets = []
     for item in DESIGN:
-        label = f"{item['label']} ({item['unit']}), {limit_text(item)}"
+        label = f"{item['label']} ({item['unit']})" + (f", {limit_text(item)}" if limit_text(item) else "")
         for corner in CORNERS:
             lines.append(row_line(runs, item, label, corner))
         if "source" in item:
@@ -299,7 +300,8 @@ def main(argv):
     try:
         print(f"# reading margin runs in {folder}", file=sys.stderr)
         runs = runs_in(folder)
-        print(f"# {len(runs)} runs, {sum(r['exit'] != 0 for r in runs.values())} failed", file=sys.stderr)
+        print(f"# {len(runs)} runs, {sum(not r['figures'] for r in runs.values())} without figures",
+              file=sys.stderr)
         rows = spec_rows()
         if not SUMMARY.exists():
             raise MarginError(f"{SUMMARY}: missing")

@@ -37,7 +37,9 @@ def draw(runs, items, target):
                 x = place + (step - 0.5) * 0.38
                 value, amount, text = margins_table.cell(runs, item, corner, load)
                 if amount is not None:
+                    # mark the value too, so that a margin of exactly zero shows
                     axis.bar(x, amount, width=0.36, color=COLOURS[load])
+                    axis.plot(x, amount, marker="o", markersize=3, color=COLOURS[load])
                 elif value is None:
                     axis.text(x, 0, text, rotation=90, fontsize=6, ha="center", va="bottom")
         axis.axhline(0, color="black", linewidth=0.6)
@@ -50,7 +52,7 @@ def draw(runs, items, target):
 
     handles = [plt.Rectangle((0, 0), 1, 1, color=COLOURS[k]) for k in margins_table.LOADS]
     figure.legend(handles, [margins_table.LOAD_NAMES[k] for k in margins_table.LOADS],
-                  loc="upper right", fontsize=8, title="wire_cap", title_fontsize=8)
+                  loc="upper left", fontsize=8, title="wire_cap", title_fontsize=8)
     figure.suptitle("Margin to the limit (positive when met), schematic and model runs", fontsize=9)
     figure.tight_layout(rect=(0, 0, 0.94, 0.97))
     figure.savefig(target, dpi=60)

@@ -123,3 +123,11 @@ def test_empty_or_missing_folder_fails(tmp_path):
 def test_every_locked_row_is_read():
     names = {row["name"] for row in margins_table.spec_rows()}
     assert {"range_low", "jitter", "power", "pump_mismatch", "route_violations"} <= names
+
+
+def test_unmeasured_rows_of_a_failed_run_are_not_called_missed(tmp_path):
+    save_run(tmp_path, "vco", "ff", "w030", {}, code=1, tail="vco bench failed: preset\n")
+    path = tmp_path / "vco.ff.w030.txt"
+    path.write_text(path.read_text().replace("row x, met", "row range_high, not measured"))
+    run = margins_table.runs_in(tmp_path)[("vco", "ff", "w030")]
+    assert run["missed"] == [] and run["failure"] == "preset" and run["figures"] == {}
