@@ -6,9 +6,9 @@ Every local net of the IP carries an estimated wire load of `wire_cap`, 0.15 fF 
 
 ## Sensitivity
 
-The divider and the PFD are the blocks most sensitive to wire load, because their gates have one or two fins and their internal nodes carry only a few femtofarads, so a further 0.15 fF on each is a large share of every node. At 0.30 fF the divider miscounts at the highest VCO frequency of every corner, so the divider_count row fails at tt, ss and ff, and at ss one restart also lands outside its phase step. The PFD's reset pulse at ss grows past the 60 ps ceiling of its window and its guard past 250 ps. The longer reset also raises the static phase offset that the model finds, from 3.8 to 5.7 ps at tt. The ring and the pump hardly move. The ring's nodes carry the band capacitors and wide devices, so its highest frequency falls by only 0.3 %, and the pump's mismatch is set by its replica, not by edge timing. At the loop level the bandwidth and phase margin move by about 2 % at tt and ff, the relock changes by 8 ns or less and the jitter rises by about 4 %, all inside their rows. At ss the model bench stopped in its jitter estimate and printed no figures, but its log shows that the band search then picks band 15 instead of band 14 at N = 15, where the pump table's code gives 12.56 MHz and 57.1°, close to the 13 MHz and 55° rows. The power rises by 2 to 4 %.
+The divider and the PFD are the blocks most sensitive to wire load, because their gates have one or two fins and their internal nodes carry only a few femtofarads, so a further 0.15 fF on each is a large share of every node. At 0.30 fF the divider miscounts at the highest VCO frequency of every corner, so the divider_count row fails at tt, ss and ff, and at ss one restart also lands outside its phase step. The PFD's reset pulse at ss grows past the 60 ps ceiling of its window and its guard past 250 ps. The longer reset also raises the static phase offset that the model finds, from 3.8 to 5.7 ps at tt. The ring and the pump hardly move. The ring's nodes carry the band capacitors and wide devices, so its highest frequency falls by only 0.3 %, and the pump's mismatch is set by its replica, not by edge timing. At the loop level the bandwidth and phase margin move by about 2 % at tt and ff, the relock changes by 8 ns or less and the jitter rises by about 4 %, all inside their rows. At ss the model bench stopped in its jitter estimate and printed no figures, but its log shows that the band search then picks band 15 instead of band 14 at N = 15, where the pump table's code gives 12.56 MHz and 57.1°, close to the 13 MHz and 55° rows. The power rises by 2 to 4 %. The loop bench at tt gives no lock at 0.30 fF, so lock_typical and lock fail there, but only through its sign check on an overshoot edge that lands at 5.5 ps instead of 4.5 ps, while the agreement and spur move little (doc/notes/loop-wire-load-sign.md).
 
-Two runs failed in their benches rather than in the design: the vco bench's preset deck at ff and the model bench's PFD noise deck at ss (doc/notes/vco-preset-timestep.md and doc/notes/model-pfd-noise-start.md). The VCO's range and overlap at ff and the jitter at ss are therefore unmeasured at 0.30 fF. The duty and switching benches were not run on the present circuits, because the adder and the VCO's drawing are still being changed, and every margin here is a first pass that must be run again on the final circuits.
+Two runs failed in their benches rather than in the design: the vco bench's preset deck at ff and the model bench's PFD noise deck at ss (doc/notes/vco-preset-timestep.md and doc/notes/model-pfd-noise-start.md). The VCO's range and overlap at ff and the jitter at ss are therefore unmeasured at 0.30 fF. The loop bench was run at tt only, for lack of time. The duty and switching benches were not run on the present circuits, because the adder and the VCO's drawing are still being changed, and every margin here is a first pass that must be run again on the final circuits.
 
 ## Rows of the specification
 
@@ -26,16 +26,16 @@ Two runs failed in their benches rather than in the design: the vco bench's pres
 | divider_count, ≤ 0 | tt | 0 | 0 | 3 | -3 (missed) | +3 | div.tt.w015, div.tt.w030 |
 | divider_count, ≤ 0 | ss | 0 | 0 | 4 | -4 (missed) | +4 | div.ss.w015, div.ss.w030 |
 | divider_count, ≤ 0 | ff | 0 | 0 | 1 | -1 (missed) | +1 | div.ff.w015, div.ff.w030 |
-| lock_typical, ≥ 10 | tt | not run | not run | not run | not run | none | loop.tt.w015, loop.tt.w030 |
+| lock_typical, ≥ 10 | tt | 18 | 8 | 0 | -10 (missed) | -18 | loop.tt.w015, loop.tt.w030 |
 | lock_typical, ≥ 10 | ss | not run | no limit at ss | not run | no limit at ss | none | loop.ss.w015, loop.ss.w030 |
 | lock_typical, ≥ 10 | ff | not run | no limit at ff | not run | no limit at ff | none | loop.ff.w015, loop.ff.w030 |
-| lock, ≥ 10 | tt | not run | not run | not run | not run | none | loop.tt.w015, loop.tt.w030 |
+| lock, ≥ 10 | tt | 18 | 8 | 0 | -10 (missed) | -18 | loop.tt.w015, loop.tt.w030 |
 | lock, ≥ 10 | ss | not run | not run | not run | not run | none | loop.ss.w015, loop.ss.w030 |
 | lock, ≥ 10 | ff | not run | not run | not run | not run | none | loop.ff.w015, loop.ff.w030 |
-| model_agreement (%), ≤ 20 | tt | not run | not run | not run | not run | none | loop.tt.w015, loop.tt.w030 |
+| model_agreement (%), ≤ 20 | tt | 11.58 | 8.423 | 9.693 | 10.31 | -1.883 | loop.tt.w015, loop.tt.w030 |
 | model_agreement (%), ≤ 20 | ss | not run | not run | not run | not run | none | loop.ss.w015, loop.ss.w030 |
 | model_agreement (%), ≤ 20 | ff | not run | not run | not run | not run | none | loop.ff.w015, loop.ff.w030 |
-| reference_spur (dBc), ≤ -35 | tt | not run | not run | not run | not run | none | loop.tt.w015, loop.tt.w030 |
+| reference_spur (dBc), ≤ -35 | tt | -65.87 | 30.87 | -63.64 | 28.64 | +2.226 | loop.tt.w015, loop.tt.w030 |
 | reference_spur (dBc), ≤ -35 | ss | not run | not run | not run | not run | none | loop.ss.w015, loop.ss.w030 |
 | reference_spur (dBc), ≤ -35 | ff | not run | not run | not run | not run | none | loop.ff.w015, loop.ff.w030 |
 | bandwidth_low (MHz), ≥ 7 | tt | 9.524 | 2.524 | 9.342 | 2.342 | -0.1816 | model.tt.w015, model.tt.w030 |
@@ -104,10 +104,10 @@ These figures carry no row of the specification. A limit given here is the desig
 | VCO power at 4 GHz (mW) | tt | 1.088 | no limit | 1.097 | no limit | +0.00868 | vco.tt.w015, vco.tt.w030 |
 | VCO power at 4 GHz (mW) | ss | 0.5969 | no limit | 0.6051 | no limit | +0.008126 | vco.ss.w015, vco.ss.w030 |
 | VCO power at 4 GHz (mW) | ff | 1.782 | no limit | failed (exit 1) | no limit | none | vco.ff.w015, vco.ff.w030 |
-| Settling run, locked edges (cycles) | tt | not run | no limit | not run | no limit | none | loop.tt.w015, loop.tt.w030 |
+| Settling run, locked edges (cycles) | tt | 18 | no limit | 16 | no limit | -2 | loop.tt.w015, loop.tt.w030 |
 | Settling run, locked edges (cycles) | ss | not run | no limit | not run | no limit | none | loop.ss.w015, loop.ss.w030 |
 | Settling run, locked edges (cycles) | ff | not run | no limit | not run | no limit | none | loop.ff.w015, loop.ff.w030 |
-| Transistor run, locked edges (cycles) | tt | not run | no limit | not run | no limit | none | loop.tt.w015, loop.tt.w030 |
+| Transistor run, locked edges (cycles) | tt | 5 | no limit | 5 | no limit | +0 | loop.tt.w015, loop.tt.w030 |
 | Transistor run, locked edges (cycles) | ss | not run | no limit | not run | no limit | none | loop.ss.w015, loop.ss.w030 |
 | Transistor run, locked edges (cycles) | ff | not run | no limit | not run | no limit | none | loop.ff.w015, loop.ff.w030 |
 | Static phase offset (ps) | tt | 3.752 | no limit | 5.702 | no limit | +1.95 | model.tt.w015, model.tt.w030 |
@@ -180,8 +180,8 @@ Design targets:
 | model.ss.w030 | model | ss | 0.30 fF | 67e6fcd76379 | model, from blocks simulated in its own run | failed (exit 1): PFD dn: 0 rising and 1 falling edges | 5.4 |
 | model.ff.w015 | model | ff | 0.15 fF | 67e6fcd76379 | model, from blocks simulated in its own run | exit 0 | 7.8 |
 | model.ff.w030 | model | ff | 0.30 fF | 67e6fcd76379 | model, from blocks simulated in its own run | exit 0 | 7.4 |
-| loop.tt.w015 | loop | tt | 0.15 fF | none | schematic | not run | none |
-| loop.tt.w030 | loop | tt | 0.30 fF | none | schematic | not run | none |
+| loop.tt.w015 | loop | tt | 0.15 fF | 5b5de1de19da | schematic | exit 0 | 19.5 |
+| loop.tt.w030 | loop | tt | 0.30 fF | 5b5de1de19da | schematic | exit 1, missed lock_typical, lock | 16.8 |
 | loop.ss.w015 | loop | ss | 0.15 fF | none | schematic | not run | none |
 | loop.ss.w030 | loop | ss | 0.30 fF | none | schematic | not run | none |
 | loop.ff.w015 | loop | ff | 0.15 fF | none | schematic | not run | none |
