@@ -390,9 +390,14 @@ Cw3 b vss {wire_cap}
 Npa pa a vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Npb pa b vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Npc l y pa vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nnc l x nb vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nna nb a nc vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nnb nc b vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nnc l x nb vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}   $ phase on top, so an enable that moves while the latch is closed cannot reach l
+Nnb nb b nc vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ the late enable in the middle, with the node below it already discharged
+Nna nc a vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+
+* Complete the capture once the gate passes its phase. At ss the count-zero enable arrives so
+* late that the phase can close the latch with l still at 0.2 to 0.3 V, which leaves the gate
+* half on and its edge up to 0.75 steps late.
+Nfb l g vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 * gate, rises on x falling, so every phase passes the same two stages
 * The edge-setting devices are drawn as two 1-fin units each, so their offsets average.
@@ -431,13 +436,25 @@ Nn1 x d vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pde
 Np3 y ck vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * clock to output in 1-fin units, so their offsets average
+* A rising output passes y first and a falling one does not. Four units pull y down and eight
+* pull the output up against two stacks down, so both outputs switch within 1 to 2 ps of each
+* other at tt and ss. The rising output sets every other output edge.
 Nn2a y x b1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nn3a b1 ck vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nn2b y x b2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nn3b b2 ck vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Np4a q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ 3 fins up against 2 down, so rise and fall match within 1 ps at tt
+Nn2c y x b3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn3c b3 ck vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn2d y x b4 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn3d b4 ck vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np4a q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Np4b q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Np4c q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np4d q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np4e q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np4f q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np4g q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np4h q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nn4a q ck c1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nn5a c1 y vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Nn4b q ck c2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -448,8 +465,10 @@ Cw2 x vss {wire_cap}
 Cw3 y vss {wire_cap}
 Cw4 b1 vss {wire_cap}
 Cw5 b2 vss {wire_cap}
-Cw6 c1 vss {wire_cap}
-Cw7 c2 vss {wire_cap}
+Cw6 b3 vss {wire_cap}
+Cw7 b4 vss {wire_cap}
+Cw8 c1 vss {wire_cap}
+Cw9 c2 vss {wire_cap}
 .ends fa_toggle
 
 * gate load equal to a toggle's d input
@@ -459,28 +478,40 @@ Nn t a vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej
 Cw t vss {wire_cap}
 .ends fa_toggle_load
 
-* output XOR unit, half of the output XOR
+* output XOR unit, a NAND of two NANDs, so each output edge passes one NMOS stack and one PMOS
 .subckt fa_xor_unit vdd vss a ab b bb y
-Npa1 pa bb vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}   $ 3 to 2 against the pull-down evens the duty with the buffer
-Npa2 y a pa vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Npb1 pb b vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Npb2 y ab pb vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
-Nna1 na b vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nna2 y a na vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nnb1 nb bb vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nnb2 y ab nb vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Cw1 pa vss {wire_cap}
-Cw2 pb vss {wire_cap}
-Cw3 na vss {wire_cap}
-Cw4 nb vss {wire_cap}
+* first level, a and bb, on top of the output stack
+Np1a m1 a vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Np1b m1 bb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn1a m1 a s1 vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)}   $ A's input on top, where it switches the rising output
+Nn1b s1 bb vss vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)}
+
+* first level, ab and b, below in the output stack
+Np2a m2 ab vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Np2b m2 b vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn2a m2 ab s2 vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}   $ one fin more than the upper half, whose output device turns off first
+Nn2b s2 b vss vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
+
+* output NAND
+Npo1 y m1 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Npo2 y m2 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nno1 y m1 so vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nno2 so m2 vss vss nmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+
+Cw1 m1 vss {wire_cap}
+Cw2 m2 vss {wire_cap}
+Cw3 s1 vss {wire_cap}
+Cw4 s2 vss {wire_cap}
+Cw5 so vss {wire_cap}
 .ends fa_xor_unit
 
 * output XOR of the two paths, two units side by side
-* Keep 6 fins of pull-up against 4 of pull-down. Five fins up held the high time at Dmode 0
-* within 1 ps of half the period at tt, but cut the one-step pulse of Dmode 7 by 3 ps more.
+* The second unit takes both inputs complemented, so its output stack has the other half on
+* top. An edge through the bottom device also moves the stack's middle node, which cost 3 ps
+* at ss on every other period with both units alike.
 .subckt fa_output_xor vdd vss a ab b bb y
 Xunit1 vdd vss a ab b bb y fa_xor_unit
-Xunit2 vdd vss a ab b bb y fa_xor_unit
+Xunit2 vdd vss ab a bb b y fa_xor_unit
 .ends fa_output_xor
 
 * one path, from the phase enables to the XOR drivers
@@ -682,21 +713,28 @@ Xnb0 vdd vss commit commitb bh0 cbb0 cbn0 fa_mux1
 Xnb1 vdd vss commit commitb bh1 decb1 cbn1 fa_mux1
 Xnb2 vdd vss commit commitb bh2 decb2 cbn2 fa_mux1
 
-* paths; A toggles freely and B takes A's state at each of its edges
+* paths; B toggles on its own state, and A takes the complement of B's state at each A edge
+* B fires at least eight steps before the next A edge, so A samples a still state, and a lost
+* or extra edge on either path is gone after the next A edge. B never samples A, because at
+* H = 1 A is still switching at the B edge.
 Xpatha vdd vss ck3 ck7 rst rstn x0 x1 x2 x3 x4 x5 x6 x7 y0 y1 y2 y3 y4 y5 y6 y7
-+ sas0 sas1 sas2 sab0 sab1 sab2 cas0 cas1 cas2 zaq iaqb zaq zaqb iaq iaqb fa_path
++ sas0 sas1 sas2 sab0 sab1 sab2 cas0 cas1 cas2 zbq ibqb zaq zaqb iaq iaqb fa_path
 Xpathb vdd vss ck3 ck7 rst rstn x0 x1 x2 x3 x4 x5 x6 x7 y0 y1 y2 y3 y4 y5 y6 y7
-+ sbs0 sbs1 sbs2 sbb0 sbb1 sbb2 cbs0 cbs1 cbs2 zaqb zaq zbq zbqb ibq ibqb fa_path
++ sbs0 sbs1 sbs2 sbb0 sbb1 sbb2 cbs0 cbs1 cbs2 zbq ibqb zbq zbqb ibq ibqb fa_path
 
 * dummy loads, so every toggle output and XOR input carries two toggle inputs
-Xbalance1 vdd vss zaqb fa_toggle_load
-Xbalance2 vdd vss iaq fa_toggle_load
-Xbalance3 vdd vss zbq fa_toggle_load
-Xbalance4 vdd vss zbq fa_toggle_load
+Xbalance1 vdd vss zaq fa_toggle_load
+Xbalance2 vdd vss zaq fa_toggle_load
+Xbalance3 vdd vss zaqb fa_toggle_load
+Xbalance4 vdd vss zaqb fa_toggle_load
 Xbalance5 vdd vss zbqb fa_toggle_load
 Xbalance6 vdd vss zbqb fa_toggle_load
-Xbalance7 vdd vss ibq fa_toggle_load
-Xbalance8 vdd vss ibqb fa_toggle_load
+Xbalance7 vdd vss iaq fa_toggle_load
+Xbalance8 vdd vss iaq fa_toggle_load
+Xbalance9 vdd vss iaqb fa_toggle_load
+Xbalance10 vdd vss iaqb fa_toggle_load
+Xbalance11 vdd vss ibq fa_toggle_load
+Xbalance12 vdd vss ibq fa_toggle_load
 
 * output
 Xxor vdd vss iaq iaqb ibq ibqb clk fa_output_xor
