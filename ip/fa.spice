@@ -229,7 +229,9 @@ Cw w vss {wire_cap}
 
 * phase input, the same load on every phase
 .subckt fa_phase_input vdd vss ph x y
-Xfirst vdd vss ph x fa_inv2
+* x times both paths' edges of this phase, so it is drawn as two 1-fin units whose offsets average
+Xfirst1 vdd vss ph x fa_inv1
+Xfirst2 vdd vss ph x fa_inv1
 Xsecond vdd vss x y fa_inv1
 .ends fa_phase_input
 

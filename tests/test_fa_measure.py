@@ -195,6 +195,16 @@ def test_dmode_sweep_gives_two_periods_at_every_release_phase():
         fm.dmode_sweep(53, 32, lead=3.2)
 
 
+def test_dmode_sweep_with_the_first_period_counted():
+    print("checking the duty sweep's load offsets with no period left out")
+    offsets, latest = fm.dmode_sweep(37, 32, lead=3.2)
+    assert offsets == [37, 69, 101, 133, 165, 197, 229]
+    assert 229 + 32 < latest < 229 + 96
+    for early_or_late in (33, 41):
+        with pytest.raises(MeasureError):
+            fm.dmode_sweep(early_or_late, 32, lead=3.2)
+
+
 def test_ack_margin_known_answer_and_unacked_load():
     print("checking the margin from an ack to the next word change")
     loads = [(100, 16, 7), (140, 16, 0), (200, 16, 3)]

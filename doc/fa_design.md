@@ -37,9 +37,9 @@ The adder turns the VCO's eight phases into the output clock. One phase step is 
 | fa_count_down | count decrement |
 | fa_phase_decode, fa_hold_latch | phase enables of a path and the hold of those for ph4 to ph7 |
 | fa_phase_gate, fa_merge | enable latch and gate of one phase onto the merge node, and the node's load and driver |
-| fa_toggle, fa_toggle_load | TSPC toggle and a gate load equal to its input |
+| fa_toggle, fa_toggle_load | TSPC toggle with balanced rising and falling outputs, and a gate load equal to its input |
 | fa_path | one path from its enables to the XOR drivers |
-| fa_xor_unit, fa_output_xor | output XOR in two equal units |
+| fa_xor_unit, fa_output_xor | output XOR as a NAND of two NANDs, in two units with their halves swapped |
 
 ## How it works
 
@@ -58,11 +58,13 @@ A controller advances once a VCO cycle on ck3, the buffered rising edge of ph3. 
 
 When count A is 0, a shared 3-bit adder moves select A by FREQ mod 8 and reloads count A with FREQ/8 − 1 plus the carry. In the cycle before, when count A is 1 (the commit cycle), the same adder gives select A + H, and at the ck3 edge that ends the cycle B is loaded from it. This edge is the commit. B is therefore always one high time behind the A edge that follows, and the two paths cannot drift apart.
 
-Each path selects a phase with eight enable latches, one for each phase. The latch for phase k is open while ph k is low, and a NOR of the latch and the inverted phase passes ph k in the enabled cycle only, so the selected pulse has no glitch. The eight pulses pull down one merge node, whose weak PMOS load and driver make the toggle clock, so every phase passes the same devices in the same place. The enables of ph4 to ph7 pass a latch that holds while ph3 is high, because those phases rise while the decode is still settling. Because every phase has its own enable latch, the select of a path can jump by any number of phases from one period to the next.
+Each path selects a phase with eight enable latches, one for each phase. The latch for phase k is open while ph k is low, and a NOR of the latch and the inverted phase passes ph k in the enabled cycle only, so the selected pulse has no glitch. At ss the count-zero enable arrives only just before ph0 rises, so a small NMOS from the latch node to ground, gated by the NOR's output, completes the capture once the gate starts to pass its phase. Without it the latch could close half discharged and the edge came up to 0.75 steps late. The eight pulses pull down one merge node, whose weak PMOS load and driver make the toggle clock, so every phase passes the same devices in the same place. The enables of ph4 to ph7 pass a latch that holds while ph3 is high, because those phases rise while the decode is still settling. Because every phase has its own enable latch, the select of a path can jump by any number of phases from one period to the next.
 
-Path A's toggles run free: the toggle cleared in reset takes its own complement, and the toggle set in reset takes the complement of the first through its XOR driver, so a pair left unequal is made complementary at the next A edge. Path B's toggles take path A's state at each B edge, which ends the high pulse. A lost or extra edge on either path is therefore gone within one period. B samples A's toggles one high time after A changed them, so at H = 1 the setup time is one phase step less A's clock-to-output delay. Toggle outputs and XOR inputs that feed fewer toggle inputs carry a dummy gate load, so every one of them sees the same load.
+Path B's toggles run free: the toggle cleared in reset takes its own complement, and the toggle set in reset takes the complement of the first through its XOR driver, so a pair left unequal is made complementary at the next B edge. Path A's toggles take the complement of path B's state at each A edge, which starts the high pulse. B fires at least FREQ/2 steps before the next A edge, so A always samples a state that has been still for at least eight steps, and nothing samples A, which at H = 1 is still switching at the B edge. A lost or extra edge on either path is therefore gone after the next A edge. Toggle outputs and XOR inputs that feed fewer toggle inputs carry a dummy gate load, so every one of them sees the same load.
 
-The devices that time an output edge (the gate and pull-down of each phase, the merge driver, the toggles' clock-to-output stages, the XOR drivers, the XOR and every buffer stage) are drawn as parallel units. The mismatch draw gives each unit its own offset, as a layout of unit devices would, and their delays average.
+A TSPC output rises through two stages after its clock and falls through one. Each path's pair has one of each at every edge, and which one sets the output edge alternates, so the toggles are sized for equal delays (four units pull the middle node down, eight pull the output up against two stacks down). The output XOR is a NAND of two NANDs, so every output edge passes one NMOS stack and one PMOS. The half of the XOR that switches at a given edge alternates too, and an edge through the bottom device of the output stack also moves the stack's middle node, so the second unit takes its inputs complemented, which puts the other half on top.
+
+The devices that time an output edge (the gate and pull-down of each phase, the merge driver, the toggles' clock-to-output stages, the XOR drivers, the XOR and every buffer stage) are drawn as parallel units or parallel cells. The mismatch draw gives each unit its own offset, as a layout of unit devices would, and their delays average.
 
 ## Loading new words
 
@@ -90,7 +92,7 @@ rstb passes two static flops on ck3. While the synchronised reset is high, every
 
 ## Simulation
 
-The duty bench runs the VCO, the adder and the output buffer at 4 GHz from a supply ramp, with rstb released at 1.0 ns. Dmode 0 runs from reset, and Dmode 1 to 7 are loaded in turn at FREQ = 16, the first 53 phase steps after the release and then every 32 steps. The first period after the release is not a sample, because at ss its rising edge comes late (note on the first period at ss). The cycle model shows that loads from 51 to 55 steps after the release give each Dmode exactly two further output periods at every release phase, with every load acked at least 3 steps before the next words change. Each of seeds 1 to 8 sets a threshold offset of σ = 10 mV on every device of the flattened netlist, the VCO's included. Each draw first runs its own VCO alone at the control voltage found for nominal devices, and times its loads from that frequency.
+The duty bench runs the VCO, the adder and the output buffer at 4 GHz from a supply ramp, with rstb released at 1.0 ns. Dmode 0 runs from reset, and Dmode 1 to 7 are loaded in turn at FREQ = 16, the first 37 phase steps after the release and then every 32 steps. The cycle model shows that loads from 35 to 39 steps after the release give each Dmode exactly two output periods at every release phase, the first period after the release included, with every load acked at least 3 steps before the next words change. Each of seeds 1 to 8 sets a threshold offset of σ = 10 mV on every device of the flattened netlist, the VCO's included. Each draw first runs its own VCO alone at the control voltage found for nominal devices, and times its loads from that frequency.
 
 In each run the bench takes the ph0 edges as the grid of the cycle model, and the model then names the Dmode of every period and the time of every ack. Every period is a sample of its own: its duty error is its high time over its length against the table. The two periods of a Dmode start on an even and an odd A edge after the release and pass different toggle edges, so they are kept apart. For each Dmode and parity the mean and the sample sigma are taken over the eight draws, and `error_pct` is the largest |mean| + 3σ, in percent of the period. The run fails if a period does not match the model's Dmode within 0.45 of a step, if ack does not toggle exactly once for each load within one step of the same delay after the model's ph7 edge (and between 0 and 4 steps after it), or if it toggles after the release. The bench also prints `vco_phase_3sigma_pct`, the largest 3σ over the draws of the error of any phase's rising edge against its place in the cycle, measured in the same runs, in percent of the output period.
 
