@@ -14,6 +14,12 @@ VCO_HZ = 4.0e9
 FREQ = 16
 SEEDS = range(1, 9)
 RELEASE = 1.0e-9
+
+# rstb is released this many phase steps after a rising edge of ph3, at or after RELEASE.
+# Near ph3 the synchroniser's sampling edge is ambiguous: at ss a release 0.6 steps after
+# ph3 was taken one VCO cycle before the cycle model's edge. The draw's own VCO run sets
+# the ph3 edge, within about half a step of the full run.
+RELEASE_PHASE = 4
 EDGE = 15e-12
 SOURCE_OHMS = 200
 LOAD_FARADS = 20e-15
@@ -166,10 +172,19 @@ def dmode_schedule(step, release=RELEASE):
     return loads, release + (latest + 8) * step
 
 
-def expected_periods(grid, loads):
+def release_time(time, ph3, step, level):
+    """Release RELEASE_PHASE steps after the first ph3 rise that puts it at or after RELEASE."""
+    edges = crossings(time, ph3, level, "rise") + RELEASE_PHASE * step
+    later = edges[edges >= RELEASE]
+    if later.size == 0:
+        raise fa_measure.MeasureError(f"no ph3 edge in the VCO run puts the release after {RELEASE:.3g} s")
+    return float(later[0])
+
+
+def expected_periods(grid, loads, release_s):
     """The model's A edges, the Dmode of each period and the ack times, in seconds on the
     measured phase grid of the run."""
-    release = grid.steps(RELEASE)
+    release = grid.steps(release_s)
     steps = [(grid.steps(t), f, d) for t, f, d in loads]
     a, b, acks = fa_measure.simulate(int(steps[-1][0] // fa_measure.PHASES) + 12, loads=steps, release=release)
     last = grid.steps(grid.edges[-1])
@@ -194,20 +209,22 @@ def run_draw(cfg, band, vctrl, seed):
     # nominal control voltage, which over the sweep is more than the 2-step margin.
     vco_hz = vco_char.measure(draw, band, [vctrl], folder / "vco")[0]
     step = 1 / (fa_measure.PHASES * vco_hz)
-    loads, stop = dmode_schedule(step)
+    alone = spice.read_wrdata(folder / "vco" / "phases.txt", [f"ph{k}" for k in range(8)] + ["ivdd"])
+    release = release_time(alone["time"], alone["ph3"], step, cfg["vdd"] / 2)
+    loads, stop = dmode_schedule(step, release)
     title = f"Adder duty at FREQ {FREQ}, Dmode 0 to 7, {name}"
     probes = ["v(out)", "v(ack)"] + [f"v(ph{k})" for k in range(fa_measure.PHASES)]
-    body = deck_body(cfg, band, vctrl, [RELEASE], loads, stop, probes=probes)
+    body = deck_body(cfg, band, vctrl, [release], loads, stop, probes=probes)
     where = spice.run(name, title, body, draw, stop_time=stop)
     names = ["out", "ack"] + [f"ph{k}" for k in range(fa_measure.PHASES)]
     wave = spice.read_wrdata(Path(where) / "waves.txt", names)
     level = cfg["vdd"] / 2
     time = wave["time"]
     phases = [crossings(time, wave[f"ph{k}"], level, "rise") for k in range(fa_measure.PHASES)]
-    grid = fa_measure.PhaseGrid(phases[0], after=RELEASE - 2 * fa_measure.PHASES * step)
+    grid = fa_measure.PhaseGrid(phases[0], after=release - 2 * fa_measure.PHASES * step)
 
     # every period after the release against the model's Dmode for it
-    edges, dmodes, acks = expected_periods(grid, loads)
+    edges, dmodes, acks = expected_periods(grid, loads, release)
     rises = crossings(time, wave["out"], level, "rise")
     falls = crossings(time, wave["out"], level, "fall")
     errors = fa_measure.duty_by_period(rises, falls, edges, dmodes, FREQ, grid.step, lag=OUTPUT_LAG,
@@ -217,10 +234,10 @@ def run_draw(cfg, band, vctrl, seed):
 
     # one ack toggle per load at its edge, and none from the release
     toggles = np.sort(np.concatenate([crossings(time, wave["ack"], level, edge) for edge in ("rise", "fall")]))
-    delay = fa_measure.check_acks(toggles[toggles > RELEASE], acks, grid.step)
+    delay = fa_measure.check_acks(toggles[toggles > release], acks, grid.step)
     spice.progress(f"{name}: {len(acks)} acks, each {delay:.2f} steps after its ph7 edge")
 
-    spacing = fa_measure.phase_spacing(phases, RELEASE, stop) / (FREQ * grid.step)
+    spacing = fa_measure.phase_spacing(phases, release, stop) / (FREQ * grid.step)
     return errors, spacing
 
 
