@@ -29,12 +29,15 @@ WORD_LEAD = 0.1e-9
 # CPU time almost in proportion.
 MAX_STEP = 5e-12
 
-# Loads go 37 phase steps after the release and then every two output periods. At FREQ 16
-# a load is taken at the ph3 edge that starts a commit cycle, and from 35 to 39 steps every
-# release phase gives each Dmode exactly two periods, the first period after the release
-# included, with the words held until the ack, so no phase run is needed.
-FIRST_LOAD_STEPS = 37
-SKIP_PERIODS = 0
+# Loads go 53 phase steps after the release and then every two output periods. At FREQ 16
+# a load is taken at the ph3 edge that starts a commit cycle, and from 51 to 55 steps every
+# release phase gives each Dmode exactly two periods, after the first period of Dmode 0,
+# with the words held until the ack, so no phase run is needed.
+FIRST_LOAD_STEPS = 53
+
+# Leave out the first period after the release. At ss its high time came out 0.35 % of the
+# period longer than the next period's on average over the draws.
+SKIP_PERIODS = 1
 HOLD_STEPS = 2 * FREQ
 
 # the output rises about 3 phase steps after its A edge at tt and more than 5 at ss
