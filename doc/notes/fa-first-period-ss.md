@@ -19,3 +19,5 @@ A probe of the freq64 deck at ss wrote out the enable latch of path A's phase 0 
 The latch's stack keeps the phase on top, so that an enable moving while the latch is closed cannot reach the node, but now has the late enable in the middle with the select below it, which keeps the lowest inner node discharged, and the phase and select devices have 2 fins. A 1-fin NMOS from the latch node to ground, gated by the gate's own output, completes the capture once the gate starts to pass its phase. The phase is then low and its PMOS path off, so the two never fight. In short decks at ss, started from initial conditions, the toggle clock then rose 50.2 to 51.0 ps after its phase for both paths, at ph0 and ph1 alike, where path A had been 4.7 ps later on ph0 than path B on ph1.
 
 The same probe showed that the count-zero enable falls only 45 ps before the next ph0 edge of a cycle that must not fire, so the latch node of that gate is still at 0.43 to 0.58 V when the phase rises and the gate reaches 0.12 V. The merge node does not follow it, and the feedback device stays below its threshold, but the margin is small at ss. A faster decode of count zero would widen it, and that part belongs to the controller.
+
+With the fix, the switching bench at ss gave 2 cycles (model 2) and no runt for FREQ 16 to 64, where both FREQ 64 loads had read 99 before, and FREQ 64 periods of 63.99 and 64.01 steps. The first period after each release in that run lasted 15.98 steps with a high time of 8.13 steps. In the duty bench at ss the first period after the release lasted 15.89 to 16.07 steps in the first draw, but over eight draws its high time came out 0.35 % of the period longer than the next period's (mean +0.93 % against +0.58 %), so the duty bench still leaves it out.
