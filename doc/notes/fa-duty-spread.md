@@ -21,3 +21,5 @@ After the toggle, XOR and enable-latch changes (notes on short output pulses, th
 At ss a run with the first period after the release counted gave 2.17 %, set by that first period (Dmode 0 even, mean +0.93 %, sigma 0.41 %), and Dmode 7 odd came to 2.04 % (mean −0.23 %, sigma 0.60 %), with the VCO's phases alone at 1.04 %. The one-step pulse is narrow against the XOR's and the buffer's edges at ss, so a small change of the two paths' skew moves its width by more than the skew. The means at ss run from −0.34 % (Dmode 7) to +0.58 % (Dmode 0, second period), the long high times coming out long as the short decks predicted (note on the duty offset).
 
 Runs: `signoff sim signoff/peafly.toml duty --corner tt` (1772 CPU-s) and `--corner ss` (1455 CPU-s).
+
+At ff the bench gave 1.30 % (Dmode 4, even periods: mean +0.14 %, sigma 0.39 %), against 1.76 % before, with the VCO's phases alone at 1.00 %, so the row is met there (`signoff sim signoff/peafly.toml duty --corner ff`, 2781 CPU-s).
