@@ -20,4 +20,4 @@ The latch's stack keeps the phase on top, so that an enable moving while the lat
 
 The same probe showed that the count-zero enable falls only 45 ps before the next ph0 edge of a cycle that must not fire, so the latch node of that gate is still at 0.43 to 0.58 V when the phase rises and the gate reaches 0.12 V. The merge node does not follow it, and the feedback device stays below its threshold, but the margin is small at ss. A faster decode of count zero would widen it, and that part belongs to the controller.
 
-With the fix, the switching bench at ss gave 2 cycles (model 2) and no runt for FREQ 16 to 64, where both FREQ 64 loads had read 99 before, and FREQ 64 periods of 63.99 and 64.01 steps. The first period after each release in that run lasted 15.98 steps with a high time of 8.13 steps. In the duty bench at ss the first period after the release lasted 15.89 to 16.07 steps in the first draw, but over eight draws its high time came out 0.35 % of the period longer than the next period's (mean +0.93 % against +0.58 %), so the duty bench still leaves it out.
+With the fix, the switching bench at ss gave 2 cycles (model 2) and no runt for FREQ 16 to 64, where both FREQ 64 loads had read 99 before, and FREQ 64 periods of 63.99 and 64.01 steps. The first period after each release in that run lasted 15.98 steps with a high time of 8.13 steps. In the duty bench at ss the first period after the release lasted 15.89 steps with a high time of 8.00 steps in the first draw, but over eight draws its high time came out 0.35 % of the period longer than the next period's (mean +0.93 % against +0.58 %), so the duty bench still leaves it out.
