@@ -117,10 +117,10 @@ Every figure below is from the schematic (transistors, pre-layout), from `signof
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | 1.56 % (Dmode 7, odd) | 2.17 % (Dmode 0 even, with the first period counted), 2.04 % for Dmode 7 odd | 1.30 % (Dmode 4, even) |
+| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | 1.56 % (Dmode 7, odd) | 2.04 % (Dmode 7, odd) | 1.30 % (Dmode 4, even) |
 | duty samples | 8 | 8 | 8 | 8 |
 | vco_phase_3sigma_pct | | 1.15 % | 1.04 % | 1.00 % |
-| CPU, duty bench | 900 s | 1772 s | 1455 s | 2781 s |
+| CPU, duty bench | 900 s | 1772 s | 1672 s | 2781 s |
 
 Duty error at tt by Dmode, mean and sigma over the eight draws, in % of the period, for the even and odd period after each load:
 
@@ -135,17 +135,17 @@ The means are within −0.05 and +0.29 % at tt, and every Dmode and parity but D
 
 At ff the means lie within −0.16 and +0.14 % and the sigmas within 0.13 and 0.39 %, and the worst is Dmode 4 even (mean +0.14 %, sigma 0.39 %).
 
-The ss run was made with the first period after the release counted, and that period set error_pct (Dmode 0 even, mean +0.93 % and sigma 0.41 % against +0.58 % and 0.37 % for the next period), so the bench leaves it out again. Dmode 7 odd came to 2.04 % (mean −0.23 %, sigma 0.60 %), the means ran from −0.34 % (Dmode 7) to +0.58 %, and the acks came 3.2 to 3.5 steps after their ph7 edges.
+At ss the bench gave 2.04 % (Dmode 7 odd, mean −0.23 %, sigma 0.60 %), with the means from −0.35 to +0.52 %. An earlier ss run made with the first period after the release counted gave 2.17 % in 1455 CPU-s, set by that period (Dmode 0 even, mean +0.93 % and sigma 0.41 % against +0.58 % and 0.37 % for the next period), so the bench leaves it out again. The acks came 3.2 to 3.5 steps after their ph7 edges at ss.
 
 The switching bench was run at ss on this datapath. It stopped at its check of the corrupted start, which needs five output rises before 2.6 ns, because the toggles healed at once and gave four, all of them right. The bench's own measures applied to the waves of that run, with the check allowed four rises, gave no wrong period after the corrupted start, 3 cycles (model 3) and no runt for Dmode 0 to 7 at FREQ 16, 2 cycles (model 2) for Dmode 7 to 0 and for FREQ 16 to 30, and then stopped at FREQ 30 to 16 with A on phase 4, with two periods before the next load against the three that the check needs. In the freq64 run FREQ 16 to 64 took 2 cycles (model 2) with no runt, FREQ 64 to 16 2 cycles with one runt, which is the pulse cut short as rstb went low (note on the pulse at reset), and the end release gave FREQ 16, Dmode 0 with ack equal to load. The run took 554 CPU-s of user time (a failed bench prints no `cpu_s`). The switching bench was not run at tt and ff on this datapath.
 
 ## Known limits
 
-- The duty row is met at ff (1.30 %) and missed at tt (1.56 %) and ss (2.17 % with the first period counted, and 2.04 % for Dmode 7 odd). At tt every Dmode but the one-step pulse of Dmode 7 is within 1.17 %. The VCO's phases alone take 1.15 % at tt, and the one-step pulse, narrow against the XOR's and the buffer's edges, adds a spread that follows the paths' skew (note on the duty spread).
+- The duty row is met at ff (1.30 %) and missed at tt (1.56 %) and ss (2.04 %). At tt every Dmode but the one-step pulse of Dmode 7 is within 1.17 %. The VCO's phases alone take 1.15 % at tt, and the one-step pulse, narrow against the XOR's and the buffer's edges, adds a spread that follows the paths' skew (note on the duty spread).
 - At ss the long high times come out about 0.5 % long and the one-step pulse 0.2 to 0.3 % short. No size of the XOR that was tried centred both (note on the duty offset).
 - At ss the first period after a release still comes out 0.35 % long on average over the mismatch draws, so the duty bench leaves it out (note on the first period at ss).
 - The switching bench's check of the corrupted start needs five output rises before 2.6 ns and gets four with these toggles, so the bench stops there. Its FREQ 30 to 16 load at ss leaves two periods before the next load where the check needs three, and its FREQ 64 to 16 load counts the pulse cut short at reset entry (note on the pulse at reset). Those parts of the bench belong to the controller.
 - A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17).
-- The duty bench takes 24 to 46 CPU-minutes a corner against 15 (1772 s at tt, 1455 s at ss, 2781 s at ff) (note on the benches' CPU time).
+- The duty bench takes 28 to 46 CPU-minutes a corner against 15 (1772 s at tt, 1672 s at ss, 2781 s at ff) (note on the benches' CPU time).
 - The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run with the hand-written adder.
 - The pulse-selecting mux, the registered write decision and path A taking path B's state differ from the reviewed plan and have not had an independent review.

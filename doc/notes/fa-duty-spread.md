@@ -23,3 +23,5 @@ At ss a run with the first period after the release counted gave 2.17 %, set by 
 Runs: `signoff sim signoff/peafly.toml duty --corner tt` (1772 CPU-s) and `--corner ss` (1455 CPU-s).
 
 At ff the bench gave 1.30 % (Dmode 4, even periods: mean +0.14 %, sigma 0.39 %), against 1.76 % before, with the VCO's phases alone at 1.00 %, so the row is met there (`signoff sim signoff/peafly.toml duty --corner ff`, 2781 CPU-s).
+
+With the first period left out again, the ss bench gave 2.04 % (Dmode 7, odd periods: mean −0.23 %, sigma 0.60 %), with the VCO's phases alone at 1.04 % (`signoff sim signoff/peafly.toml duty --corner ss`, 1672 CPU-s).
