@@ -142,7 +142,7 @@ The switching bench was run at ss on this datapath. It stopped at its check of t
 ## Known limits
 
 - The duty row is met at ff (1.30 %) and missed at tt (1.56 %) and ss (2.04 %). At tt every Dmode but the one-step pulse of Dmode 7 is within 1.17 %. The VCO's phases alone take 1.15 % at tt, and the one-step pulse, narrow against the XOR's and the buffer's edges, adds a spread that follows the paths' skew (note on the duty spread).
-- At ss the long high times come out about 0.5 % long and the one-step pulse 0.2 to 0.3 % short. No size of the XOR that was tried centred both (note on the duty offset).
+- At ss the long high times come out 0.1 to 0.5 % long and the one-step pulse 0.2 to 0.35 % short. No size of the XOR that was tried centred both (note on the duty offset).
 - At ss the first period after a release still comes out 0.35 % long on average over the mismatch draws, so the duty bench leaves it out (note on the first period at ss).
 - The switching bench's check of the corrupted start needs five output rises before 2.6 ns and gets four with these toggles, so the bench stops there. Its FREQ 30 to 16 load at ss leaves two periods before the next load where the check needs three, and its FREQ 64 to 16 load counts the pulse cut short at reset entry (note on the pulse at reset). Those parts of the bench belong to the controller.
 - A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17).
