@@ -213,8 +213,10 @@ def check_releases(wave, rises, falls, releases, offsets, step, level):
 
 def heal_periods(rises, falls, end, step):
     """Wrong periods from the first output rise until the output holds FREQ 16, Dmode 0 to end."""
+    # Four rises show one wrong period and the two good ones after it. A start that needs
+    # more wrong periods shows fewer good ones at the end and counts as never healed.
     edges = rises[rises < end]
-    if edges.size < 5:
+    if edges.size < 4:
         raise fa_measure.MeasureError(f"{edges.size} output rises before {end:.4g} s from the corrupted start")
     good = []
     for r0, r1 in zip(edges[:-1], edges[1:]):

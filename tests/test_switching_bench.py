@@ -27,6 +27,14 @@ def test_heal_counts_the_wrong_periods_before_the_clock_holds():
     rises, falls = edges([16, 16, 9, 16, 16, 16], [8, 8, 1, 8, 8, 8])
     assert switching.heal_periods(rises, falls, rises[-1] + STEP, STEP) == 3
 
+    # four rises: a clean start, one wrong period, and two wrong ones that cannot show healing
+    rises, falls = edges([16, 16, 16], [8, 8, 8])
+    assert switching.heal_periods(rises, falls, rises[-1] + STEP, STEP) == 0
+    rises, falls = edges([12, 16, 16], [4, 8, 8])
+    assert switching.heal_periods(rises, falls, rises[-1] + STEP, STEP) == 1
+    rises, falls = edges([12, 12, 16], [4, 4, 8])
+    assert switching.heal_periods(rises, falls, rises[-1] + STEP, STEP) == switching.NEVER
+
     # a clock that never settles, and a run too short to tell
     rises, falls = edges([16, 16, 16, 16, 16, 12], [8, 8, 8, 8, 8, 8])
     assert switching.heal_periods(rises, falls, rises[-1] + STEP, STEP) == switching.NEVER
