@@ -9,12 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from peafly import spice, vco_char
+from peafly import fa_measure, mismatch, spice, vco_char
 
 KVCO_TARGET = 4e9
 COARSE_POINTS = 5
 FINE_OFFSETS = (-0.025, 0.0, 0.025)
 USED_RANGE = (2e9, 4e9)
+MATCH_SEEDS = 8
 
 
 def control_points(cfg, vset, count):
@@ -97,5 +98,49 @@ def main():
     spice.figure("power_4g_mw", float(np.interp(where, points, powers)) * 1e3)
 
 
+def match_main():
+    """Phase matching at 4 GHz under mismatch, the VCO alone with its next-stage loads.
+
+    PEAFLY_VCO_MATCH_DEVICES, a regular expression on device names, keeps the offsets of
+    those devices only, and PEAFLY_VCO_SEEDS sets the number of draws (seeds 1 to N).
+    """
+    cfg = spice.corner()
+    keep = os.environ.get("PEAFLY_VCO_MATCH_DEVICES", ".*")
+    count = int(os.environ.get("PEAFLY_VCO_SEEDS", str(MATCH_SEEDS)))
+    seeds = range(1, count + 1)
+
+    # find 4 GHz with nominal devices, as the duty bench does
+    band, vctrl = vco_char.find_vctrl(cfg, KVCO_TARGET, "vctrl")
+    shares, freq = vco_char.match_run(cfg, band, vctrl, "nominal")
+    spice.progress(f"band {band}, vctrl {vctrl:.4f} V: nominal {freq / 1e9:.4f} GHz, spacing "
+                   + " ".join(f"{100 * x:+.3f}" for x in shares[1:]) + " %")
+
+    # one run for each seeded draw
+    def job(seed):
+        folder = Path(cfg["dir"]) / f"seed{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        drawn = mismatch.with_mismatch(Path(cfg["netlist"]).read_text(), seed)
+        drawn, kept = vco_char.selected_offsets(drawn, keep)
+        netlist = folder / "netlist_mismatch.spice"
+        netlist.write_text(drawn)
+        shares, freq = vco_char.match_run(dict(cfg, netlist=netlist), band, vctrl, folder.name)
+        spice.progress(f"seed {seed}: {kept} offsets, {freq / 1e9:.4f} GHz, spacing "
+                       + " ".join(f"{100 * x:+.3f}" for x in shares[1:]) + " %")
+        return shares
+
+    draws = np.array(spice.parallel([lambda s=s: job(s) for s in seeds]))
+    spice.figure("match_band", band, "{:d}")
+    spice.figure("match_vctrl_v", vctrl)
+    spice.figure("match_seeds", count, "{:d}")
+    spice.figure("vco_phase_3sigma_pct", 100 * fa_measure.phase_spread(draws))
+    for k in range(1, 8):
+        spice.figure(f"ph{k}_3sigma_pct", 300 * draws[:, k].std(ddof=1))
+        spice.figure(f"ph{k}_mean_pct", 100 * draws[:, k].mean())
+
+
 if __name__ == "__main__":
-    spice.bench_main(main, "vco")
+    mode = os.environ.get("PEAFLY_VCO_MODE", "tuning")
+    if mode not in ("tuning", "match"):
+        print(f"vco bench failed: unknown PEAFLY_VCO_MODE {mode!r}", file=sys.stderr)
+        sys.exit(1)
+    spice.bench_main(match_main if mode == "match" else main, "vco")

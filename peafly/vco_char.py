@@ -1,10 +1,11 @@
 # VCO characterisation
 
+import re
 from pathlib import Path
 
 import numpy as np
 
-from peafly import spice
+from peafly import fa_measure, mismatch, spice
 from peafly.measure import MeasureError, crossings
 
 WINDOW_MARGIN = 0.15
@@ -24,6 +25,11 @@ PRESET_WINDOW = 2e-9
 PRESET_DRIFT_SPAN = 40e-9
 PRESET_DRIFT_LIMIT = 1e-3
 HEADER_LOAD = "pmos_lvt l=40n nfin=160"
+
+# Phase matching run: the adder reads phases at FREQ 16, so errors are shares of 16 steps.
+MATCH_FREQ = 16
+MATCH_START = 1.0e-9
+MATCH_STOP = 4.0e-9
 
 
 def window(cfg):
@@ -453,3 +459,47 @@ def band_for_frequency(at_start, freq_hz):
     if np.any(np.diff(freqs) <= 0):
         raise MeasureError("band frequencies do not rise with the band code")
     return int(np.argmin(np.abs(freqs - freq_hz)))
+
+
+def phase_shares(time, phases, level, start, stop, freq_word=MATCH_FREQ):
+    """Error of each phase's rising edge against k/8 of the VCO period after ph0, averaged
+    over the cycles from start to stop, as a share of the adder's output period at
+    freq_word (freq_word phase steps), and the VCO frequency over the same cycles."""
+    if len(phases) != 8:
+        raise MeasureError(f"{len(phases)} phases, expected 8")
+    rises = [crossings(time, wave, level, "rise") for wave in phases]
+    ph0 = rises[0][(rises[0] >= start) & (rises[0] <= stop)]
+    if ph0.size < 3:
+        raise MeasureError(f"{ph0.size} ph0 edges between {start:.4g} s and {stop:.4g} s, need 3")
+    period = float(np.median(np.diff(ph0)))
+    errors = fa_measure.phase_spacing(rises, start, stop)
+    return errors / (freq_word * period / 8), 1 / period
+
+
+def selected_offsets(text, keep):
+    """A netlist from mismatch.with_mismatch with every offset set to zero but those of the
+    devices whose name matches the regular expression keep."""
+    pattern = re.compile(keep)
+    out = []
+    kept = 0
+    for line in text.splitlines():
+        if line[:1] in ("N", "n") and f"{mismatch.PARAMETER}=" in line:
+            if pattern.fullmatch(line.split()[0]):
+                kept += 1
+            else:
+                line = re.sub(rf"{mismatch.PARAMETER}=\S+", f"{mismatch.PARAMETER}=0", line)
+        out.append(line)
+    if kept == 0:
+        raise MeasureError(f"no device matches {keep!r}")
+    return "\n".join(out) + "\n", kept
+
+
+def match_run(cfg, band, vctrl, folder):
+    """Phase shares and frequency of one VCO with its loads at a fixed band and vctrl."""
+    spans = [(MATCH_START, MATCH_STOP)]
+    body = bench_body(cfg, [band], [vctrl], spans, MATCH_STOP)
+    where = spice.run(str(folder), f"VCO phases at band {band}, vctrl {vctrl:.4f} V", body, cfg,
+                      stop_time=MATCH_STOP)
+    names = [f"ph{k}" for k in range(8)] + ["ivdd"]
+    wave = spice.read_wrdata(Path(where) / "phases.txt", names)
+    return phase_shares(wave["time"], [wave[n] for n in names[:8]], cfg["vdd"] / 2, MATCH_START, MATCH_STOP)

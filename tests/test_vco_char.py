@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from peafly import mismatch
 from peafly import vco_char as vc
 from peafly.measure import MeasureError
 
@@ -255,3 +256,51 @@ def test_loads_carry_junction_geometry():
         if line.startswith("N"):
             for name in ("asej", "adej", "psej", "pdej"):
                 assert f"{name}=" in line
+
+
+def shifted_phases(period, stop, shifts, step=0.25e-12, rise=10e-12):
+    """Eight phases as eight_phases gives them, with phase k moved later by shifts[k]."""
+    t = np.arange(0, stop, step)
+    waves = []
+    for k in range(8):
+        phase = np.mod(t - k * period / 8 - shifts.get(k, 0.0), period)
+        waves.append(0.7 * (np.clip(phase / rise, 0, 1) - np.clip((phase - period / 2) / rise, 0, 1)))
+    return t, waves
+
+
+def test_phase_shares_of_known_shifts():
+    print("phase shares of a 4 GHz ring with ph3 late and ph6 early")
+    t, waves = shifted_phases(250e-12, 3e-9, {3: 5e-12, 6: -2e-12})
+    shares, freq = vc.phase_shares(t, waves, 0.35, 0.5e-9, 2.9e-9)
+    assert freq == pytest.approx(4e9, rel=1e-4)
+    assert shares[3] == pytest.approx(0.01, abs=1e-4)
+    assert shares[6] == pytest.approx(-0.004, abs=1e-4)
+    assert shares[0] == 0.0
+    assert np.all(np.abs(shares[[1, 2, 4, 5, 7]]) < 1e-4)
+
+
+def test_phase_shares_fail_on_missing_input():
+    t, waves = shifted_phases(250e-12, 3e-9, {})
+    with pytest.raises(MeasureError):
+        vc.phase_shares(t, waves[:7], 0.35, 0.5e-9, 2.9e-9)
+    with pytest.raises(MeasureError):
+        vc.phase_shares(t, waves, 0.35, 2.8e-9, 2.9e-9)
+    flat = [np.zeros_like(t)] + waves[1:]
+    with pytest.raises(MeasureError):
+        vc.phase_shares(t, flat, 0.35, 0.5e-9, 2.9e-9)
+
+
+def test_selected_offsets_keep_only_the_named_devices():
+    print("offsets on the stage devices alone")
+    text = ("* cell\n.subckt cell a b vdd vss\n"
+            "Nsp0 a b vdd vdd pmos_lvt l=40n nfin=4\n"
+            "Nsn0 a b vss vss nmos_lvt l=40n nfin=4\n"
+            "Nlp0 b a vdd vdd pmos_lvt l=40n nfin=2\n"
+            ".ends cell\n")
+    drawn = mismatch.with_mismatch(text, 3)
+    kept, count = vc.selected_offsets(drawn, r"Ns[pn]\d")
+    assert count == 2
+    assert np.array_equal(mismatch.offsets(kept)[:2], mismatch.offsets(drawn)[:2])
+    assert mismatch.offsets(kept)[2] == 0.0
+    with pytest.raises(MeasureError):
+        vc.selected_offsets(drawn, "Nheader")
