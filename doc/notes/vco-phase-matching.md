@@ -41,3 +41,5 @@ With attempt 3 the VCO's phases alone take 0.50 % at tt (band 13), 0.48 % at ss 
 The figures before are those of the CI check of 20 December 2026 on the same ring with single devices, and those after come from `signoff sim signoff/peafly.toml vco --corner C` on attempt 3. The low end of the vset positions at ff is band 2, whose three points (2.366, 2.181 and 2.058 GHz) come from runs that hold each voltage for about two cycles. The VCO now has 314 devices against 108, so its own runs take about 2.7 times the CPU: the vco bench took 505, 478 and 580 s at tt, ss and ff against 3.1, 2.9 and 3.3 minutes in the CI check, and the match mode takes 230 to 345 s a corner.
 
 Kvco at 4 GHz rose by 1.6 % at tt and 3.6 % at ff, enough to move pump codes, so the pump table and the three plants were regenerated with `python3 scripts/pump_table.py` (1929 s of CPU for the three plant runs). 45 of the 144 codes moved, 43 of them by one step. The other two are bands 14 and 15 at N = 15, which ss now reaches in band 15 instead of band 14 (its pick at N = 9 moved from band 8 to 9 as well). From the new plants the script gives 9.54 to 10.32 MHz and at least 62.0° at tt, 9.45 to 10.46 MHz and 60.3° at ss, and 9.66 to 10.32 MHz and 60.3° at ff.
+
+The loop bench at tt on the new VCO and table (`signoff sim signoff/peafly.toml loop --corner tt`) gave 18 locked cycles, 11.2 % agreement and a spur of −66.9 dBc, against 18, 11.6 % and −65.9 dBc in the CI check. It took 1429 s of CPU against 15.0 minutes there. The loop bench at ss and ff, the model bench with its noise runs, and the div, duty, switching and power benches were not run on the new VCO.
