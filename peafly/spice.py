@@ -20,19 +20,22 @@ class SimulationError(RuntimeError):
 
 
 def corner():
-    """Corner settings from the sign-off environment."""
+    """Corner settings from the sign-off environment. Every setting must be there: a default
+    would run a corner other than the one signoff names."""
     env = os.environ
-    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(k)]
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "VDD", "TEMP", "RES_SCALE",
+             "CAP_SCALE", "WIRE_CAP")
+    missing = [f"SIGNOFF_{name}" for name in names if not env.get(f"SIGNOFF_{name}")]
     if missing:
         raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
     return {
-        "name": env.get("SIGNOFF_CORNER", "tt"),
-        "process": env.get("SIGNOFF_PROCESS", "tt"),
+        "name": env["SIGNOFF_CORNER"],
+        "process": env["SIGNOFF_PROCESS"],
         "vdd": float(env["SIGNOFF_VDD"]),
         "temp": float(env["SIGNOFF_TEMP"]),
-        "res_scale": float(env.get("SIGNOFF_RES_SCALE", "1")),
-        "cap_scale": float(env.get("SIGNOFF_CAP_SCALE", "1")),
-        "wire_cap": float(env.get("SIGNOFF_WIRE_CAP", "0.15e-15")),
+        "res_scale": float(env["SIGNOFF_RES_SCALE"]),
+        "cap_scale": float(env["SIGNOFF_CAP_SCALE"]),
+        "wire_cap": float(env["SIGNOFF_WIRE_CAP"]),
         "header": Path(env["SIGNOFF_HEADER"]),
         "netlist": Path(env["SIGNOFF_NETLIST"]),
         "dir": Path(env["SIGNOFF_DIR"]),
