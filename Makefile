@@ -73,3 +73,9 @@ crossings:
 .PHONY: logic
 logic:
 	$(PYTHON) benches/logic.py
+
+# controller through the stock OpenROAD flow on asap7, then the routed layout's plot
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py
+	$(PYTHON) scripts/plot_layout.py build/flow/orfs/results/asap7/peafly_ctrl/base/6_final.gds doc/plots/controller_layout.png

@@ -1,0 +1,116 @@
+# Flow report readers
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from peafly import flow_reports  # noqa: E402
+
+
+def table(rows):
+    lines = ["Group                                  Slack",
+             "--------------------------------------------"]
+    lines += [f"{name:<30}{value:>14.2f}" for name, value in rows]
+    return "\n".join(lines) + "\n"
+
+
+def slack_report(values):
+    """A per-corner report whose ctlclk group carries the given slack and every other group more."""
+    parts = ["Worst slack of each path group after detailed routing"]
+    for scene in ("slow", "fast"):
+        for side in ("max", "min"):
+            worst = values[(scene, side)]
+            parts.append(f"\n== scene {scene} path_delay {side}")
+            parts.append(table([("asynchronous", worst + 300.0), ("ctlclk", worst),
+                                ("pclk", worst + 12.5)]))
+    parts.append("\n== worst path, scene slow path_delay max\nStartpoint: x\nslack (MET)\n")
+    return "\n".join(parts)
+
+
+KNOWN = {("slow", "max"): 812.25, ("slow", "min"): 14.5,
+         ("fast", "max"): 1900.0, ("fast", "min"): -3.75}
+
+
+def test_worst_group_of_each_scene_and_side():
+    worst = flow_reports.corner_slacks(slack_report(KNOWN))
+    assert worst == KNOWN
+
+
+def test_worst_is_found_in_either_order():
+    text = slack_report(KNOWN)
+    swapped = text.replace("ctlclk     ", "zz_ctlclk  ", 1)
+    first = table([("a", 10.0), ("b", -20.0)])
+    second = table([("a", -20.0), ("b", 10.0)])
+    for block in (first, second):
+        report = "== scene slow path_delay max\n" + block
+        for scene, side in KNOWN:
+            if (scene, side) != ("slow", "max"):
+                report += f"\n== scene {scene} path_delay {side}\n" + table([("g", 1.0)])
+        assert flow_reports.corner_slacks(report)[("slow", "max")] == -20.0
+    assert flow_reports.corner_slacks(swapped) == KNOWN
+
+
+def test_missing_scene_fails():
+    text = slack_report(KNOWN).replace("== scene fast path_delay min", "== scene typ path_delay min")
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.corner_slacks(text)
+
+
+def test_empty_section_fails():
+    text = slack_report(KNOWN).replace("== scene fast path_delay max",
+                                       "== scene fast path_delay max\n\n== note")
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.corner_slacks(text)
+
+
+def test_garbled_row_fails():
+    text = slack_report(KNOWN).replace("812.25", "812.2x")
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.corner_slacks(text)
+
+
+def test_empty_report_fails():
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.corner_slacks("")
+
+
+DRC_TWO = """violation type: Short
+\tsrcs: net1 net2
+\tbbox = ( 1.0, 2.0 ) - ( 1.1, 2.1 ) on Layer M2
+violation type: Metal Spacing
+\tsrcs: net3 net4
+\tbbox = ( 3.0, 2.0 ) - ( 3.1, 2.1 ) on Layer M3
+"""
+
+
+def test_route_violations_agree():
+    metrics = json.dumps({"detailedroute__route__drc_errors": 2})
+    assert flow_reports.route_violations(metrics, DRC_TWO) == 2
+    clean = json.dumps({"detailedroute__route__drc_errors": 0})
+    assert flow_reports.route_violations(clean, "") == 0
+
+
+def test_route_violations_disagree_fails():
+    metrics = json.dumps({"detailedroute__route__drc_errors": 0})
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.route_violations(metrics, DRC_TWO)
+
+
+def test_route_metrics_missing_or_garbled_fails():
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.route_violations(json.dumps({"other": 1}), "")
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.route_violations("{not json", "")
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.route_violations(json.dumps({"detailedroute__route__drc_errors": "N/A"}), "")
+
+
+def test_design_size():
+    metrics = json.dumps({"finish__design__instance__count__stdcell": 9012,
+                          "finish__design__instance__area__stdcell": 1074.5})
+    assert flow_reports.design_size(metrics) == {"cells": 9012.0, "area_um2": 1074.5}
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.design_size(json.dumps({"finish__design__instance__count__stdcell": 1}))
