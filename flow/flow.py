@@ -58,6 +58,19 @@ def figures(work):
     return slacks, violations, size
 
 
+def bench_figures(slacks, violations, size):
+    """The bench's figures, slack in ns from the reports' ps."""
+    return {
+        "setup_slack_slow_ns": slacks[("slow", "max")] / 1000,
+        "hold_slack_slow_ns": slacks[("slow", "min")] / 1000,
+        "setup_slack_fast_ns": slacks[("fast", "max")] / 1000,
+        "hold_slack_fast_ns": slacks[("fast", "min")] / 1000,
+        "route_violations": violations,
+        "cells": size["cells"],
+        "area_um2": size["area_um2"],
+    }
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve() / "orfs"
     if work.exists():
@@ -67,14 +80,8 @@ def main():
     run_steps(work)
     slacks, violations, size = figures(work)
 
-    # ps in the reports, ns in the figures
-    spice.figure("setup_slack_slow_ns", slacks[("slow", "max")] / 1000)
-    spice.figure("hold_slack_slow_ns", slacks[("slow", "min")] / 1000)
-    spice.figure("setup_slack_fast_ns", slacks[("fast", "max")] / 1000)
-    spice.figure("hold_slack_fast_ns", slacks[("fast", "min")] / 1000)
-    spice.figure("route_violations", violations)
-    spice.figure("cells", size["cells"])
-    spice.figure("area_um2", size["area_um2"])
+    for name, value in bench_figures(slacks, violations, size).items():
+        spice.figure(name, value)
     progress(f"layout in {work / 'results' / DESIGN / '6_final.gds'}")
     return 0
 

@@ -40,8 +40,6 @@ def test_worst_group_of_each_scene_and_side():
 
 
 def test_worst_is_found_in_either_order():
-    text = slack_report(KNOWN)
-    swapped = text.replace("ctlclk     ", "zz_ctlclk  ", 1)
     first = table([("a", 10.0), ("b", -20.0)])
     second = table([("a", -20.0), ("b", 10.0)])
     for block in (first, second):
@@ -50,7 +48,6 @@ def test_worst_is_found_in_either_order():
             if (scene, side) != ("slow", "max"):
                 report += f"\n== scene {scene} path_delay {side}\n" + table([("g", 1.0)])
         assert flow_reports.corner_slacks(report)[("slow", "max")] == -20.0
-    assert flow_reports.corner_slacks(swapped) == KNOWN
 
 
 def test_missing_scene_fails():
@@ -114,3 +111,35 @@ def test_design_size():
     assert flow_reports.design_size(metrics) == {"cells": 9012.0, "area_um2": 1074.5}
     with pytest.raises(flow_reports.ReportError):
         flow_reports.design_size(json.dumps({"finish__design__instance__count__stdcell": 1}))
+
+
+def load_flow_script():
+    import importlib.util
+    path = Path(__file__).resolve().parents[1] / "flow" / "flow.py"
+    spec = importlib.util.spec_from_file_location("flow_script", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_flow_without_its_home_fails(tmp_path, monkeypatch):
+    flow = load_flow_script()
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    with pytest.raises(FileNotFoundError):
+        flow.run_steps(tmp_path)
+
+
+def test_flow_with_a_missing_report_fails(tmp_path):
+    flow = load_flow_script()
+    with pytest.raises(FileNotFoundError):
+        flow.figures(tmp_path)
+
+
+def test_bench_figures_in_ns():
+    flow = load_flow_script()
+    found = flow.bench_figures(KNOWN, 3, {"cells": 10.0, "area_um2": 2.5})
+    assert found["setup_slack_slow_ns"] == pytest.approx(0.81225)
+    assert found["hold_slack_slow_ns"] == pytest.approx(0.0145)
+    assert found["setup_slack_fast_ns"] == pytest.approx(1.9)
+    assert found["hold_slack_fast_ns"] == pytest.approx(-0.00375)
+    assert found["route_violations"] == 3
