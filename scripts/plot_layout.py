@@ -10,7 +10,8 @@ import klayout.lay as lay
 WIDTH = 900
 HEIGHT = 900
 LIMIT_BYTES = 200_000
-SHOWN = {"M1", "M2", "M3", "M4", "M5", "M6", "M7", "V1", "V2", "V3", "V4", "V5", "V6", "boundary"}
+COLOURS = {"M1": 0x9e9e9e, "M2": 0x1f5fd0, "M3": 0xd03a2f, "M4": 0x2f9e44, "M5": 0xe08a00,
+           "M6": 0x8e44ad, "M7": 0x17a2b8}
 
 
 def main():
@@ -36,9 +37,15 @@ def main():
     view.load_layer_props(str(layers))
     view.max_hier()
 
-    # show routing and cell outlines only
+    # show the drawn metal only, named as "19 / 0 M1 drawing" in the kit's file, in solid colours
     for node in view.each_layer():
-        node.visible = node.source_name in SHOWN or node.name in SHOWN
+        words = node.name.split()
+        metal = words[-2] if len(words) >= 2 and words[-1] == "drawing" else None
+        node.visible = metal in COLOURS
+        if node.visible:
+            node.fill_color = COLOURS[metal]
+            node.frame_color = COLOURS[metal]
+            node.dither_pattern = 0
     view.zoom_fit()
 
     top = view.cellview(index).layout().top_cell()
