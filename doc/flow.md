@@ -101,7 +101,7 @@ These figures come from `signoff sim signoff/peafly.toml flow --corner tt` on 21
 | CPU time | 86.7 CPU-minutes (5203 s) |
 | Wall time | 48.0 minutes (2877 s) on two threads |
 
-The detailed router took 66 of the 87 CPU-minutes, and pin access another 10 in global and detailed routing together, so the flow costs far more than the 10 CPU-minutes planned for it (see the note on the flow's run time). The bench's time limit is 100 minutes for that reason.
+The detailed router took 66 of the 87 CPU-minutes, its own pin access included, and the global routing step another 6, most of it in pin access. The flow therefore costs far more than the 10 CPU-minutes planned for it (see the note on the flow's run time). The bench's time limit is 100 minutes for that reason.
 
 A separate OpenSTA session on the routed database, with the SDC as committed and the clocks propagated, found timed paths between two different clocks only in the group of the synchronisers' maximum delays, for every ordered pair of the four clocks. That session used no parasitics and is not part of the bench.
 
