@@ -111,7 +111,7 @@ The plot `doc/plots/controller_layout.png` shows the routed metal (M1 grey, M2 b
 
 `tests/faults/fb_period_ns.patch` writes the fb period in ns (1) in the SDC, whose times are in ps. It is the fourth fault of the project, and the row slack_slow_setup must catch it.
 
-One patched copy was run as the bench by `signoff sim` on 21 December 2026, and it had reached detailed routing but not the end when this was written, so the row's figure and its verdict have not been seen. Up to the clock trees the copy ran as fast as the clean flow (the clock tree step took 82 s of wall time against 78 s). Timing repair found 15 endpoints with setup violations, reported that it could not repair them, and went on, and the flow's own worst setup slack over both corners read −332 ps after floorplanning and −348 ps after the clock trees. With fb at 1 ps less the 50 ps uncertainty, every path that ends on an fb flop has a negative required time, so flow.setup_slack_slow_ns is expected to read below zero after routing as well.
+One patched copy was run as the bench by `signoff sim` on 21 December 2026, and it was stopped by hand in the detailed router's second iteration, 27 minutes in, because it could not have ended in the time left. The row's figure and its verdict have therefore not been seen. Up to the clock trees the copy ran as fast as the clean flow (the clock tree step took 82 s of wall time against 78 s). Timing repair found 15 endpoints with setup violations, reported that it could not repair them, and went on, and the flow's own worst setup slack over both corners read −332 ps after floorplanning and −348 ps after the clock trees. With fb at 1 ps less the 50 ps uncertainty, every path that ends on an fb flop has a negative required time, so flow.setup_slack_slow_ns is expected to read below zero after routing as well.
 
 ## Limits
 
