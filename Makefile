@@ -101,3 +101,9 @@ margins:
 	done
 	$(PYTHON) scripts/margins_table.py build/margins doc/margins.md
 	$(PYTHON) scripts/plot_margins.py build/margins doc/plots/margins.png
+
+# controller through the stock OpenROAD flow on asap7, then the routed layout's plot
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py
+	$(PYTHON) scripts/plot_layout.py build/flow/orfs/results/asap7/peafly_ctrl/base/6_final.gds doc/plots/controller_layout.png
