@@ -184,6 +184,19 @@ def release_time(time, ph3, step, level):
     return float(later[0])
 
 
+def capture_edge(time, sync, ph3, release, step, level):
+    """Time of the ph3 edge at which the reset synchroniser took the release: the last ph3
+    rise before its first flop's output rises, looked for from one step before the release."""
+    rises = crossings(time, sync, level, "rise")
+    rises = rises[rises > release - step]
+    if rises.size == 0:
+        raise fa_measure.MeasureError(f"the reset synchroniser never takes the release at {release:.4g} s")
+    edges = ph3[ph3 < rises[0]]
+    if edges.size == 0 or rises[0] - edges[-1] > fa_measure.PHASES * step:
+        raise fa_measure.MeasureError(f"no ph3 edge in the VCO cycle before the synchroniser rises at {rises[0]:.4g} s")
+    return float(edges[-1])
+
+
 def expected_periods(grid, loads, release_s):
     """The model's A edges, the Dmode of each period and the ack times, in seconds on the
     measured phase grid of the run."""
@@ -216,18 +229,27 @@ def run_draw(cfg, band, vctrl, seed):
     release = release_time(alone["time"], alone["ph3"], step, cfg["vdd"] / 2)
     loads, stop = dmode_schedule(step, release)
     title = f"Adder duty at FREQ {FREQ}, Dmode 0 to 7, {name}"
-    probes = ["v(out)", "v(ack)"] + [f"v(ph{k})" for k in range(fa_measure.PHASES)]
+    probes = ["v(out)", "v(ack)", "v(xfa.rs1)"] + [f"v(ph{k})" for k in range(fa_measure.PHASES)]
     body = deck_body(cfg, band, vctrl, [release], loads, stop, probes=probes)
     where = spice.run(name, title, body, draw, stop_time=stop)
-    names = ["out", "ack"] + [f"ph{k}" for k in range(fa_measure.PHASES)]
+    names = ["out", "ack", "rs1"] + [f"ph{k}" for k in range(fa_measure.PHASES)]
     wave = spice.read_wrdata(Path(where) / "waves.txt", names)
     level = cfg["vdd"] / 2
     time = wave["time"]
     phases = [crossings(time, wave[f"ph{k}"], level, "rise") for k in range(fa_measure.PHASES)]
     grid = fa_measure.PhaseGrid(phases[0], after=release - 2 * fa_measure.PHASES * step)
 
+    # Align the model to the ph3 edge that took the release in this run. The VCO run
+    # alone can place that edge a few steps off the full run's, and a release near ph3 is
+    # then taken one cycle earlier or later than planned.
+    taken = capture_edge(time, wave["rs1"], phases[3], release, grid.step, level)
+    planned = release + (-(grid.steps(release) - fa_measure.EDGE_PHASE) % fa_measure.PHASES) * grid.step
+    if abs(taken - planned) > grid.step:
+        spice.progress(f"{name}: release taken at the ph3 edge {(taken - release) / grid.step:+.1f} steps "
+                       "from it, one cycle off the plan")
+
     # every period after the release against the model's Dmode for it
-    edges, dmodes, acks = expected_periods(grid, loads, release)
+    edges, dmodes, acks = expected_periods(grid, loads, taken - grid.step / 2)
     rises = crossings(time, wave["out"], level, "rise")
     falls = crossings(time, wave["out"], level, "fall")
     errors = fa_measure.duty_by_period(rises, falls, edges, dmodes, FREQ, grid.step, lag=OUTPUT_LAG,
