@@ -129,7 +129,7 @@ Severity *serious* means that, as first written, the plan fails a binding row or
    * - B6
      - The adder's load synchroniser was one flop without regeneration whose output set the write enable in the same cycle, so a load on the sampling edge could corrupt the words and leave path B stopped until rstb.
      - serious
-     - Two regenerative flops sample load and the write decision is registered. Path B's toggle takes path A's state at each B edge, so a lost or extra edge heals. The controller holds the adder in reset until LOCKED.
+     - Two regenerative flops sample load and the write decision is registered. Path A's toggles take the complement of path B's state at each A edge, while path B has been still for at least 8 steps, so a lost or extra edge heals at the next A edge. The controller holds the adder in reset until LOCKED.
      - The switching bench's start from a corrupted toggle state, which must heal within two periods, and the logic bench's check of rstb until lock.
    * - B7
      - rstb left the adder in a state that depended on the parity of earlier loads.

@@ -1,0 +1,140 @@
+# peafly clock generator
+
+peafly is a clock generator for dynamic frequency scaling on an ASAP7 SoC. An integer-N charge-pump PLL locks an eight-phase ring oscillator to a 250 MHz reference at N·250 MHz, with N from 8 to 16, so the oscillator runs from 2 to 4 GHz. A two-path flying adder turns the eight phases into the output clock, f_out = 8·f_VCO/FREQ with FREQ from 16 to 64, so the output spans 0.25 to 2 GHz at the duty of the flying adder's duty table. You change FREQ and Dmode through the register block while the clock runs, and the new period follows within two output cycles.
+
+The analog macro is hand-written transistor netlists on the kit's low-threshold FinFETs at 0.7 V. The controller is synthesisable SystemVerilog with an APB register block. The design is pre-layout, so every circuit figure in this datasheet comes from the schematic with junction capacitance and estimated wire loads, and the loop's bandwidth, phase margin, relock and jitter come from the Python model, whose parameters are measured from the blocks at the same corner.
+
+## Block diagram
+
+```
+ ref ──► pfd ──up/dn──► cp ──► lpf ──vctrl──► vco ──ph0..ph7──► fa ──► outbuf ──► clk_out
+          ▲  guard       ▲ icp,en,preset       ▲ band  │dv0..dv7  ▲ freq,dmode,load,rstb
+          └──── fb ◄──── div ◄─────────────────────────┘          │
+                         │ ctlclk, restart                        │
+ bias ──vbn,vbp──► cp    └────────► peafly_ctrl (rtl/) ◄────┘
+```
+
+| Block | Cell | Function |
+|---|---|---|
+| Bias | `bias` | Beta multiplier with start-up, 10 µA |
+| Phase detector | `pfd` | Tri-state NAND PFD with a reset delay, and a guard that ends a lone pulse after a reference loss |
+| Charge pump | `cp` | Current-steering pump with a replica buffer, 2.5 µA a code step (codes 1 to 31), with a preset that ties vctrl to vset |
+| Loop filter | `lpf` | 17.5 kΩ and 5 pF in series, 0.17 pF across |
+| Oscillator | `vco` | Four-stage pseudo-differential ring with cross-coupled latches, tuned by a PMOS header on vctrl beside a fixed path, with 16 bands of switched MOS capacitors |
+| Divider | `div` | TSPC counter for N = 8 to 16 with a phase-aligned restart, and a divide by 32 for ctlclk |
+| Flying adder | `fa` | Two paths of pulse-gated phase selection, a controller clocked once a VCO cycle, and an output XOR |
+| Output buffer | `outbuf` | Four inverter stages into the 20 fF root of a clock tree |
+| Controller | `peafly_ctrl` | Start-up sequencer, band search, lock and loss-of-lock detection, reference monitor, APB registers with the pump table |
+
+## Ports
+
+The SoC sees the supply, the reference, the output clock, the APB bus and one reset. The analog macro `peafly` (`ip/peafly.spice`) and the controller `peafly_ctrl` (`rtl/`) are joined inside the IP.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V ±5 % |
+| ref | in | 250 MHz reference |
+| clk_out | out | Output clock, 0.25 to 2 GHz, into a clock tree root of about 20 fF |
+| rst_n | in | Asynchronous reset of the controller, low active |
+| pclk | in | APB clock, up to 200 MHz |
+| psel, penable, pwrite, paddr[11:0], pwdata[31:0] | in | APB requester side |
+| prdata[31:0], pready, pslverr | out | APB completer side |
+
+| Internal net | From | To | Function |
+|---|---|---|---|
+| enable | controller | bias | Bias enable |
+| band[3:0] | controller | vco | Band, 15 the fastest |
+| n[4:0] | controller | div | Divide ratio, changed only while restart is high |
+| icp[4:0], pump_en, preset | controller | cp | Pump code, enable and preset to vset |
+| guard | controller | pfd | Ends a lone pulse while the loop is locked or held |
+| restart | controller | div | Holds the divider, released on a reference edge |
+| fb, ctlclk | div | controller | Divided feedback and the VCO divided by 32 |
+| freq[6:0], dmode[2:0], load, rstb | controller | fa | Adder words, their load toggle and the adder reset |
+| ack | fa | controller | Follows load once the adder has taken the words |
+
+## Registers
+
+The register block is an APB completer on pclk. Addresses are byte addresses, and every register is 32 bits wide.
+
+| Address | Name | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0x000 | CTRL | 0 | enable | 0 | RW |
+| | | 12:8 | N, 8 to 16 | 16 | RW |
+| 0x004 | STATUS | 0 | lock | 0 | RO |
+| | | 1 | cal_fail | 0 | RO |
+| | | 2 | ref_lost | 0 | RO |
+| | | 11:8 | band | 0 | RO |
+| | | 18:16 | sequencer state | 0 | RO |
+| 0x008 | FA | 6:0 | FREQ, 16 to 64 | 16 | RW |
+| | | 10:8 | Dmode, 0 to 7 | 0 | RW |
+| 0x400 + 0x40·band + 4·(N − 8) | ICP | 4:0 | Pump code of (band, N), 1 to 31 | from the generated table | RW |
+
+These accesses complete with PSLVERR and change nothing: a CTRL write with N outside 8 to 16, a FA write with FREQ outside 16 to 64, an ICP write of code 0, a write to STATUS, and any access to an unused address. STATUS reaches pclk through a handshake, so it lags the sequencer by a few cycles of each clock.
+
+The ICP reset values are generated by the loop model from the blocks at tt, ss and ff (`scripts/pump_table.py`, `rtl/pump_table.svh`). They set the bandwidth near 10 MHz for every band and ratio at every corner, so you should not need to write them. A new entry takes effect at the next lock.
+
+The output clock has high time H·Δ and period FREQ·Δ, with Δ = T_VCO/8 and H = ⌊FREQ/2⌋ − Dmode, the duty table of the flying adder's reference paper (Huang and Gui, "A 250MHz-to-4GHz Δ-Σ Fractional-N Frequency Synthesizer with Adjustable Duty Cycle", ISCAS 2010, Table I). Dmode 0 gives 50 % at even FREQ.
+
+## Start-up and lock
+
+After rst_n is released, the controller holds the pump preset, so the oscillator runs at vset and ctlclk exists. Nothing else starts until you set CTRL.enable. To start the clock:
+
+1. Write CTRL with enable = 1 and the divide ratio N.
+2. Write FA with FREQ and Dmode, or keep the reset values (FREQ 16, Dmode 0).
+3. Poll STATUS until lock is 1 (or cal_fail is 1).
+
+The sequencer presets the loop, searches the band by successive approximation over four windows of 256 reference cycles, compares the chosen band with the next one up over a window of 2048 cycles each, loads the pump code of (band, N), and releases the loop. It declares lock after four consecutive windows of 2048 reference cycles within ±1 count of 64·N. Only then is the adder released and the clock present at clk_out. In the controller's bench around the model a lock took about 56 µs from enable: 1.5 µs in preset, 4.1 µs of search, 16.4 µs of band choice and 33.8 µs of settling (`doc/controller.md`).
+
+If no band reaches the target, the sequencer sets cal_fail after eight windows of 2048 cycles in settling, turns the pump off and ties vctrl to vset. A new CTRL.N, or enable cleared and set again, starts over.
+
+A window off by 3 counts or more in lock is a loss of lock, which holds the adder in reset and starts the search again. A missing reference edge in lock freezes the band and pump code and turns the pump off (STATUS.ref_lost). When the reference returns, the divider restarts on its sixth good edge and the loop resumes without a search. The model gives a relock within 64 to 68 ns after a 1 µs loss, against 200 ns.
+
+## Changing frequency and duty
+
+You write FA with the new FREQ and Dmode. The register block toggles load, and pready stays low until the adder's ack follows, so the write completes once the adder has taken the words. The period that starts at the adder's next commit uses the new words, and the running period ends with the old ones, so no pulse is narrower than the narrower of the two table entries. A change of N is not glitch-free: the controller searches the band again and holds the adder in reset, so clk_out stops until the loop is locked at the new ratio.
+
+While the adder is in reset a FA write completes at once, and after every adder reset the register block issues its words again.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 0.665 | 0.70 | 0.735 | V |
+| Junction temperature | −40 | 25 | 125 | °C |
+| Reference frequency | | 250 | | MHz |
+| Divide ratio N | 8 | | 16 | |
+| Oscillator frequency | 2.0 | | 4.0 | GHz |
+| FREQ | 16 | | 64 | |
+| Output frequency | 0.25 | | 2.0 | GHz |
+| APB clock pclk | | | 200 | MHz |
+| Output load | | 20 | | fF |
+
+The figures below are given at three corners of the kit's models: tt (0.70 V, 25 °C, resistors and capacitors nominal), ss (0.665 V, 125 °C, ×1.2) and ff (0.735 V, −40 °C, ×0.8). Every local net carries 0.15 fF of wire load, and every device its junction geometry, with the BSIM-CMG default junction coefficients because the kit's cards leave them unset. Mismatch is a threshold offset of 10 mV σ on every device instance, and every edge-setting device is drawn as parallel units, each with its own offset.
+
+## Performance
+
+RESULTS
+
+## Plots
+
+| Plot | File | Run |
+|---|---|---|
+| Tuning curves of every band at tt | `doc/plots/vco_tuning_tt.png` | `make plots`, vco bench, schematic |
+| Lock transient at tt, transistors with the model beside it | `doc/plots/lock_transient_tt.png` | `make run`, loop bench, schematic and model |
+| Phase noise by source at ss | `doc/plots/phase_noise_ss.png` | `make plots`, model bench, an estimate from simulated sensitivities and device noise |
+| Duty error by Dmode at tt, ss and ff | `doc/plots/duty_error.png` | `make plot-duty` after `make test`, duty bench, schematic |
+| Margins at doubled wire loads | `doc/plots/margins.png` | `make margins`, schematic and model |
+| Routed controller | `doc/plots/controller_layout.png` | `make flow`, OpenROAD flow on asap7 |
+
+## Known limits
+
+Every item below is open in `signoff/pending`, which the CI run prints.
+
+- Duty error. The row is met at ff and missed at tt and ss, where the one-step high pulse of Dmode 7 sets it (`doc/fa_design.md`). The VCO's phases alone take about 0.5 % of the period under mismatch.
+- Switching. A FREQ or Dmode load that arrives in the last few phase steps before an output rise at FREQ 16 to 21, with path A on a late phase, takes 3 output cycles instead of 2, because the adder's commit sits at a fixed VCO phase. Every other arrival takes at most 2. At ss the switching bench also stops on a load placed too close to the next one, and counts the pulse cut short at the entry of a reset as a runt.
+- The adder's registered write decision, its datapath that heals through path A, and its output XOR differ from the reviewed architecture and have not had an independent review.
+- Kvco near 4 GHz is 2.5 to 3.1 GHz/V over the corners, above the 2.5 GHz/V that the architecture plans, and the ring runs at 0.80 vdd at vset.
+- The controller's layout fault (the fb period written in ns in the SDC) is built but not run in CI, because a flow run takes about 87 CPU-minutes.
+- The CI run takes more than its planned 200 CPU-minutes.
+- The power bench holds the loop at its searched lock voltage without phase lock (the divided edge lies about 72 ps from the reference), so the power figure is at the right frequencies but not phase-locked.
+- At doubled wire loads (0.30 fF on every local net) the divider miscounts at the highest VCO frequency of each corner, and the loop bench's sign check fails at tt. The first margins run (`doc/margins.md`) predates the VCO's unit devices and the adder's new datapath, and has gaps.
