@@ -139,13 +139,18 @@ At ss the bench gave 2.04 % (Dmode 7 odd, mean −0.23 %, sigma 0.60 %), with th
 
 The switching bench was run at ss on this datapath. It stopped at its check of the corrupted start, which needs five output rises before 2.6 ns, because the toggles healed at once and gave four, all of them right. The bench's own measures applied to the waves of that run, with the check allowed four rises, gave no wrong period after the corrupted start, 3 cycles (model 3) and no runt for Dmode 0 to 7 at FREQ 16, 2 cycles (model 2) for Dmode 7 to 0 and for FREQ 16 to 30, and then stopped at FREQ 30 to 16 with A on phase 4, with two periods before the next load against the three that the check needs. In the freq64 run FREQ 16 to 64 took 2 cycles (model 2) with no runt, FREQ 64 to 16 2 cycles with one runt, which is the pulse cut short as rstb went low (note on the pulse at reset), and the end release gave FREQ 16, Dmode 0 with ack equal to load. The run took 554 CPU-s of user time (a failed bench prints no `cpu_s`). The switching bench was not run at tt and ff on this datapath.
 
+### With the VCO drawn as unit devices
+
+The CI check of 21 December 2026 (commit d5249d4) ran both benches on this datapath with the VCO's stage, latch and phase-buffer devices drawn as units. The duty bench gave 1.15 % at tt (worst entry Dmode 6 odd, mean +0.17 %, sigma 0.33 %) with the VCO's phases alone at 0.50 %, and at ss and ff it did not finish. At ss it stopped on a draw whose release its cycle model placed one cycle late (note on the release phase), and at ff it passed its 30-minute limit of wall time on a loaded machine. After the bench was changed to read the synchroniser, `signoff sim signoff/peafly.toml duty --corner ss` on commit 5424cce gave 1.59 % (Dmode 0 odd, mean +0.60 %, sigma 0.33 %) with 8 samples and the VCO's phases alone at 0.48 %, in 2075 CPU-s, and at ff 1.31 % (Dmode 6 even, mean +0.12 %, sigma 0.40 %) with 8 samples and the VCO's phases alone at 0.54 %, in 2626 CPU-s. Every Dmode at ss is 0.2 to 0.6 % long on average except Dmode 7, so the offset of the long high times at ss sets the row there.
+
+The switching bench in the same check gave cycles = 3 (the late load, every other load as the model gives), runts = 0 and rstb_failures = 0 at tt (937 CPU-s) and at ff (1294 CPU-s), with the corrupted start healed at once. At ss it stopped at the FREQ 30 to 16 load, which leaves two periods before the next load where the check needs three, because the output lags its A edge by more at ss than the schedule allows for.
+
 ## Known limits
 
-- The duty row is met at ff (1.30 %) and missed at tt (1.56 %) and ss (2.04 %). At tt every Dmode but the one-step pulse of Dmode 7 is within 1.17 %. The VCO's phases alone take 1.15 % at tt, and the one-step pulse, narrow against the XOR's and the buffer's edges, adds a spread that follows the paths' skew (note on the duty spread).
-- At ss the long high times come out 0.1 to 0.5 % long and the one-step pulse 0.2 to 0.35 % short. No size of the XOR that was tried centred both (note on the duty offset).
+- The duty row is met at tt (1.15 %) and ff (1.31 %), and missed at ss (1.59 %), where the long high times come out 0.2 to 0.6 % long on average and no size of the XOR that was tried centred both them and the one-step pulse (note on the duty offset).
 - At ss the first period after a release still comes out 0.35 % long on average over the mismatch draws, so the duty bench leaves it out (note on the first period at ss).
-- The switching bench's check of the corrupted start needs five output rises before 2.6 ns and gets four with these toggles, so the bench stops there. Its FREQ 30 to 16 load at ss leaves two periods before the next load where the check needs three, and its FREQ 64 to 16 load counts the pulse cut short at reset entry (note on the pulse at reset). Those parts of the bench belong to the controller.
-- A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17).
-- The duty bench takes 28 to 46 CPU-minutes a corner against 15 (1772 s at tt, 1672 s at ss, 2781 s at ff) (note on the benches' CPU time).
+- The switching bench's FREQ 30 to 16 load at ss leaves two periods before the next load where the check needs three, so the bench has no figure at ss, and its FREQ 64 to 16 load at ss counts the pulse cut short at reset entry (note on the pulse at reset).
+- A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17, and the note on the write slot that follows path A for the controller that was tried).
+- The duty bench takes 35 to 46 CPU-minutes a corner against 15, and the switching bench 16 to 22 against 6 (note on the benches' CPU time).
 - The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run with the hand-written adder.
-- The pulse-selecting mux, the registered write decision and path A taking path B's state differ from the reviewed plan and have not had an independent review.
+- The pulse-selecting mux, the registered write decision, path A taking the complement of path B's state and the NAND-NAND output XOR differ from the reviewed plan and have not had an independent review.
