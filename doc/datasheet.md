@@ -109,7 +109,7 @@ While the adder is in reset a FA write completes at once, and after every adder 
 | APB clock pclk | | | 200 | MHz |
 | Output load | | 20 | | fF |
 
-The figures below are given at three corners of the kit's models: tt (0.70 V, 25 °C, resistors and capacitors nominal), ss (0.665 V, 125 °C, ×1.2) and ff (0.735 V, −40 °C, ×0.8). Every local net carries 0.15 fF of wire load, and every device its junction geometry, with the BSIM-CMG default junction coefficients because the kit's cards leave them unset. Mismatch is a threshold offset of 10 mV σ on every device instance, and every edge-setting device is drawn as parallel units, each with its own offset.
+The figures below are given at three corners of the kit's models: tt (0.70 V, 25 °C, resistors and capacitors nominal), ss (0.665 V, 125 °C, ×1.2) and ff (0.735 V, −40 °C, ×0.8). Every local net carries 0.15 fF of wire load, and every device its junction geometry, with the BSIM-CMG default junction coefficients because the kit's cards leave them unset. Mismatch is a threshold offset of 10 mV σ on every device instance. The devices of the VCO and the adder that set the output's edges are drawn as parallel units, each with its own offset.
 
 ## Performance
 
