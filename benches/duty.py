@@ -18,7 +18,8 @@ RELEASE = 1.0e-9
 # rstb is released this many phase steps after a rising edge of ph3, at or after RELEASE.
 # Near ph3 the synchroniser's sampling edge is ambiguous: at ss a release 0.6 steps after
 # ph3 was taken one VCO cycle before the cycle model's edge. The draw's own VCO run sets
-# the ph3 edge, within about half a step of the full run.
+# the ph3 edge, which can lie a few steps off the full run's, so the bench also reads the
+# edge that took the release from the run.
 RELEASE_PHASE = 4
 EDGE = 15e-12
 SOURCE_OHMS = 200
@@ -243,7 +244,7 @@ def run_draw(cfg, band, vctrl, seed):
     # alone can place that edge a few steps off the full run's, and a release near ph3 is
     # then taken one cycle earlier or later than planned.
     taken = capture_edge(time, wave["rs1"], phases[3], release, grid.step, level)
-    planned = release + (-(grid.steps(release) - fa_measure.EDGE_PHASE) % fa_measure.PHASES) * grid.step
+    planned = release + (fa_measure.PHASES - RELEASE_PHASE) * step
     if abs(taken - planned) > grid.step:
         spice.progress(f"{name}: release taken at the ph3 edge {(taken - release) / grid.step:+.1f} steps "
                        "from it, one cycle off the plan")
