@@ -714,7 +714,10 @@ def pfd_body(cfg, vctrl, code, bench_names):
         "Xc vdd 0 up upb dn dnb en icp0 icp1 icp2 icp3 icp4 pre vbn vbp vctrl cp",
         f"Vctl vctrl 0 {vctrl:.6g}",
         PUMP_NODESET.format(v=f"{vctrl:.4f}"),
-        ".nodeset " + " ".join(idle),
+        "",
+        "* Hold the PFD at idle through the DC solve. A nodeset alone let it land with DN on",
+        "* at ss and 0.30 fF, where no DN edge follows the inputs.",
+        ".ic " + " ".join(idle),
         "",
         f".tran 0.25p {PFD_STOP:.6g} 0 {LOGIC_STEP:.3g}",
         ".control",
@@ -726,6 +729,22 @@ def pfd_body(cfg, vctrl, code, bench_names):
     ])
 
 
+def single_pulse(time, wave, level, start, name):
+    """Rise and fall of the one pulse of an output after start. The output must stay low
+    from the beginning of the run to start, and then rise exactly once and fall once."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    rise = crossings(time, wave, level, "rise")
+    fall = crossings(time, wave, level, "fall")
+    early = np.count_nonzero(rise <= start) + np.count_nonzero(fall <= start)
+    if wave[0] >= level or early:
+        raise MeasureError(f"{name}: not idle before the inputs ({early} edges before "
+                           f"{start:.3g} s)")
+    if rise.size != 1 or fall.size != 1 or fall[0] < rise[0]:
+        raise MeasureError(f"{name}: {rise.size} rising and {fall.size} falling edges")
+    return float(rise[0]), float(fall[0])
+
+
 def run_pfd(cfg, netlist, vctrl, code, folder):
     """UP and DN pulse widths in lock and the switching points of their rising edges."""
     vdd = cfg["vdd"]
@@ -735,14 +754,9 @@ def run_pfd(cfg, netlist, vctrl, code, folder):
     wave = spice.read_wrdata(where / "waves.txt", block)
     out = {"chains": []}
     for output, source in (("up", "ref"), ("dn", "fb")):
-        # The DC start is not always the idle state, so edges before the inputs' are dropped.
-        rise = crossings(wave["time"], wave[output], vdd / 2, "rise")
-        fall = crossings(wave["time"], wave[output], vdd / 2, "fall")
-        rise, fall = rise[rise > PFD_START], fall[fall > PFD_START]
-        if rise.size != 1 or fall.size != 1 or fall[0] < rise[0]:
-            raise MeasureError(f"PFD {output}: {rise.size} rising and {fall.size} falling edges")
-        out[f"{output}_width"] = float(fall[0] - rise[0])
-        chain, points = switching_points(netlist, "pfd", wave, block, output, float(rise[0]),
+        rise, fall = single_pulse(wave["time"], wave[output], vdd / 2, PFD_START, f"PFD {output}")
+        out[f"{output}_width"] = fall - rise
+        chain, points = switching_points(netlist, "pfd", wave, block, output, rise,
                                          (source,), vdd)
         if chain[0][0] != source:
             raise MeasureError(f"PFD {output} chain starts at {chain[0][0]}, not {source}")

@@ -229,3 +229,42 @@ def test_chain_through_sub_circuits_needs_the_flat_block(tmp_path):
     lines = noise_runs.subckt_lines(path, "stages")[1:-1]
     assert [n for n, _ in noise_runs.trace_chain(lines, edges, "out", 1.04e-9, ("in",))] == [
         "in", "mid", "out"]
+
+
+def pulse_wave(edges, start=0.0, stop=1e-9, vdd=0.7):
+    """A logic wave from start to stop that toggles at each of edges, with 10 ps ramps."""
+    time = np.linspace(start, stop, 2001)
+    level = np.zeros_like(time)
+    for at in edges:
+        level = np.where(time >= at, vdd - level, level)
+    return time, np.convolve(level, np.ones(21) / 21, mode="same")
+
+
+def test_single_pulse_gives_its_rise_and_fall():
+    print("one pulse from 0.5 to 0.55 ns after inputs at 0.4 ns")
+    time, wave = pulse_wave([0.5e-9, 0.55e-9])
+    rise, fall = noise_runs.single_pulse(time, wave, 0.35, 0.4e-9, "up")
+    assert rise == pytest.approx(0.5e-9, abs=1e-12)
+    assert fall - rise == pytest.approx(50e-12, abs=1e-12)
+
+
+def test_single_pulse_refuses_a_start_out_of_idle():
+    print("output high at the start, falling before the inputs, then one pulse")
+    time, wave = pulse_wave([0.2e-9, 0.5e-9, 0.55e-9])
+    with pytest.raises(MeasureError, match="not idle"):
+        noise_runs.single_pulse(time, 0.7 - wave, 0.35, 0.4e-9, "dn")
+    with pytest.raises(MeasureError, match="not idle"):
+        noise_runs.single_pulse(time, wave, 0.35, 0.4e-9, "dn")
+
+
+def test_single_pulse_needs_exactly_one_rise_after_the_inputs():
+    print("no pulse, two pulses and a fall with no rise")
+    time, flat = pulse_wave([])
+    with pytest.raises(MeasureError, match="0 rising"):
+        noise_runs.single_pulse(time, flat, 0.35, 0.4e-9, "dn")
+    time, twice = pulse_wave([0.5e-9, 0.55e-9, 0.7e-9, 0.75e-9])
+    with pytest.raises(MeasureError, match="2 rising"):
+        noise_runs.single_pulse(time, twice, 0.35, 0.4e-9, "up")
+    time, held = pulse_wave([0.5e-9])
+    with pytest.raises(MeasureError, match="0 falling"):
+        noise_runs.single_pulse(time, held, 0.35, 0.4e-9, "up")
