@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,28 +32,70 @@ def estimate_lock(vctrls, freqs, target):
     return float(np.interp(target, curve[::-1], fine[::-1]))
 
 
-def measure_plant(cfg, codes_for):
+def groups_in_parts(groups, parts):
+    """Split a list of groups into at most parts runs of whole groups, in order, each with
+    about the same number of items."""
+    groups = [list(g) for g in groups if g]
+    parts = max(1, min(int(parts), len(groups)))
+    total = sum(len(g) for g in groups)
+    out, count = [[]], 0
+    for group in groups:
+        if out[-1] and count >= total * len(out) / parts:
+            out.append([])
+        out[-1] += group
+        count += len(group)
+    return [part for part in out if part]
+
+
+def oscillator_runs(pool, cfg, groups, name):
+    """Submit (band, vctrl) points to the pool as one VCO run for each worker; a pair of
+    points at one lock stays in one run, so its second point follows the first."""
+    runs = groups_in_parts(groups, spice.workers())
+    jobs = []
+    for k, points in enumerate(runs):
+        label = name if len(runs) == 1 else f"{name}{k}"
+        jobs.append((points, pool.submit(blocks.oscillator, cfg, *zip(*points), label)))
+    return jobs
+
+
+def collect(jobs, curves):
+    """Wait for the runs of oscillator_runs and enter their frequencies in curves."""
+    for points, job in jobs:
+        for (b, v), f in zip(points, job.result()):
+            curves.setdefault(b, {})[v] = f
+
+
+def measure_plant(cfg, codes_for, pool, every_band=False):
     """Every block figure that the model uses, at this corner. codes_for gives the pump codes
-    to measure, and the code for the charge run, from the bands that the search picks."""
+    to measure, and the code for the charge run, from the bands that the search picks. Only
+    the chosen bands get whole curves unless every_band is set, as the pump table needs."""
     r, c1, c2 = blocks.corner_filter(cfg)
     progress(f"filter: R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
-    vset, leak = blocks.pump_idle(cfg)
     low, high = vco_char.window(cfg)
+    idle = pool.submit(blocks.pump_idle, cfg)
+    divider = pool.submit(blocks.divider, cfg)
+    vset, leak = idle.result()
 
     # measure every band at vset, as the search counts them
-    at_vset = blocks.oscillator(cfg, range(BANDS), [vset] * BANDS, "vco_vset")
+    curves = {}
+    collect(oscillator_runs(pool, cfg, [[(b, vset)] for b in range(BANDS)], "vco_vset"), curves)
+    at_vset = [curves[b][vset] for b in range(BANDS)]
     progress("at vset: " + " ".join(f"{f / 1e9:.3f}" for f in at_vset) + " GHz")
     chosen = {n: analysis.search_band(at_vset, n) for n in RATIOS}
     progress("search picks " + ", ".join(f"N {n}: band {b}" for n, b in chosen.items()))
-    curves = {b: {vset: at_vset[b]} for b in range(BANDS)}
 
-    # measure every band at both ends of the window
-    points = [(b, v) for b in range(BANDS) for v in (low, high)]
-    for (b, v), f in zip(points, blocks.oscillator(cfg, *zip(*points), "vco_ends")):
-        curves[b][v] = f
+    # measure the bands in use at both ends of the window
+    used = range(BANDS) if every_band else sorted(set(chosen.values()))
+    ends = oscillator_runs(pool, cfg, [[(b, low), (b, high)] for b in used], "vco_ends")
+
+    # pump currents, edge charge, reset and guard, beside the oscillator runs
+    codes, charge_code = codes_for(chosen)
+    codes = sorted(codes)
+    charge = pool.submit(blocks.pump_charge, cfg, charge_code, c1, c2)
+    collect(ends, curves)
 
     # measure a pair around each lock point for the slope there
-    points = []
+    pairs = []
     for n, b in chosen.items():
         target = n * F_REF
         freqs = list(curves[b].values())
@@ -60,28 +103,28 @@ def measure_plant(cfg, codes_for):
             raise MeasureError(f"band {b} spans {min(freqs) / 1e9:.3f} to {max(freqs) / 1e9:.3f} GHz "
                                f"in the window and misses {target / 1e9:.3f} GHz at N = {n}")
         guess = estimate_lock(list(curves[b]), list(curves[b].values()), target)
+        pair = []
         for v in (guess - LOCK_PAIR, guess + LOCK_PAIR):
             v = round(float(np.clip(v, low, high)), 5)
-            taken = [x for bb, x in points if bb == b] + list(curves[b])
-            if min(abs(v - x) for x in taken) > CLOSE:
-                points.append((b, v))
-    for (b, v), f in zip(points, blocks.oscillator(cfg, *zip(*points), "vco_lock")):
-        curves[b][v] = f
+            taken = [x for group in pairs for bb, x in group if bb == b] + [x for _, x in pair]
+            if min(abs(v - x) for x in taken + list(curves[b])) > CLOSE:
+                pair.append((b, v))
+        pairs.append(pair)
+    lock = oscillator_runs(pool, cfg, pairs, "vco_lock")
+    statics = [pool.submit(blocks.pump_currents, cfg, code) for code in codes]
+    collect(lock, curves)
 
-    # measure pump currents, edge charge, reset and guard
-    codes, charge_code = codes_for(chosen)
-    codes = sorted(codes)
     pump = {}
     levels = None
-    for code in codes:
+    for code, job in zip(codes, statics):
+        levels, up, dn = job.result()
         progress(f"pump currents at code {code}")
-        levels, up, dn = blocks.pump_currents(cfg, code)
         pump[str(code)] = {"up": up, "dn": dn}
-    errors, charges, reset, guard, charge_vctrl = blocks.pump_charge(cfg, charge_code, c1, c2)
+    errors, charges, reset, guard, charge_vctrl = charge.result()
     progress("charge: " + ", ".join(f"{e * 1e12:+.1f} ps {q * 1e15:+.3f} fC"
                                      for e, q in zip(errors, charges)))
     progress(f"pfd reset {reset * 1e12:.1f} ps, guard {guard * 1e12:.1f} ps")
-    delay, ctl_delay, fb_high, _ = blocks.divider(cfg)
+    delay, ctl_delay, fb_high, _ = divider.result()
 
     return {
         "format": FORMAT,
@@ -130,13 +173,28 @@ def main():
         middle = codes[len(codes) // 2]
         return (set(codes) | set(LEGS) if plant_only else set(codes)), middle
 
-    data = measure_plant(cfg, codes_for)
+    # One ngspice run a worker. A failed run cancels the runs still queued.
+    pool = ThreadPoolExecutor(max_workers=spice.workers())
+    try:
+        return figures(cfg, pool, table, codes_for, plant_only)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def figures(cfg, pool, table, codes_for, plant_only):
+    data = measure_plant(cfg, codes_for, pool, every_band=plant_only)
     path = Path(cfg["dir"]) / "plant.json"
     plant = Plant.from_dict(data)
     plant.save(path)
     progress(f"plant saved to {path}")
     if plant_only:
         return 0
+
+    # Start the noise runs from a thread of their own, which only queues runs on the pool and
+    # waits for them, then work out the loop figures while they run.
+    noise = ThreadPoolExecutor(max_workers=1)
+    jitter = noise.submit(jitter_figures, cfg, plant, pool)
+    noise.shutdown(wait=False)
 
     # find the bandwidth and phase margin at every N
     rows = analysis.loop_figures(plant, table)
@@ -160,7 +218,7 @@ def main():
     slowest = max(results, key=lambda r: r.relock)
 
     # jitter at the 2 GHz output, an estimate from simulated sensitivities and device noise
-    jitter = jitter_figures(cfg, plant)
+    jitter = jitter.result()
 
     figure("bw_min_mhz", low["bw"] / 1e6)
     figure("bw_max_mhz", high["bw"] / 1e6)

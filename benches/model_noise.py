@@ -2,6 +2,7 @@
 
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ from model.events import NOISE_CHUNK, EventLoop      # noqa: E402
 from model.plant import Plant                        # noqa: E402
 from peafly import cp_measure, mismatch, noise_runs, vco_char   # noqa: E402
 from peafly.measure import MeasureError, crossings   # noqa: E402
-from peafly.spice import cpu_seconds, progress      # noqa: E402
+from peafly.spice import cpu_seconds, progress, workers   # noqa: E402
 
 F_VCO = 4.0e9
 RATIO = 16
@@ -73,13 +74,10 @@ def measured_plant(cfg, band, vlock, curve, code, pump, on_time):
         notes={"about": "one band and one code from the noise bench"})
 
 
-def ring_sources(cfg, band, vlock):
-    """Free-running ring: the impulse sensitivity from kicks, and each node's noise at
-    frozen bias points across the cycle."""
+def ring_kicks(cfg, kicks, wave):
+    """Edges of the kicked ring: the shift each kick leaves, its phase in the cycle, the
+    period, and the bias points over the clean cycle before the first kick."""
     vdd = cfg["vdd"]
-    netlist = cfg["netlist"]
-    folder = Path(cfg["dir"])
-    kicks, wave = noise_runs.run_isf(cfg, netlist, band, vlock, 1 / F_VCO, folder / "isf")
     edges = crossings(wave["time"], wave["ph0"], vdd / 2, "rise")
     edges = edges[edges > noise_runs.START_TIME - noise_runs.KICK_SPACING / F_VCO]
     guess = float(np.median(np.diff(edges)))
@@ -88,12 +86,17 @@ def ring_sources(cfg, band, vlock):
     report(f"ring at {1e-9 / period:.4f} GHz, {kicks.size} kicks of "
            f"{noise_runs.KICK_CHARGE * 1e15:.2f} fC, shifts {shifts.min() * 1e15:.0f} to "
            f"{shifts.max() * 1e15:.0f} fs, fit residual {residual * 1e15:.2f} fs")
-
-    # bias points over the clean cycle before the first kick
     start = edges[edges < kicks[0] - period][-1]
     points = noise_runs.bias_points(wave, start, period)
-    ring = noise_runs.run_ring_noise(cfg, netlist, band, points, folder / "ring_noise")
-    h = noise.effective_sensitivity(phases, shifts, noise_runs.KICK_CHARGE, period, len(points))
+    return {"period": period, "phases": phases, "shifts": shifts, "points": points}
+
+
+def ring_sources(kicked, ring):
+    """Free-running ring: the impulse sensitivity from the kicks, and each node's noise at
+    the frozen bias points across the cycle."""
+    phases, shifts, period = kicked["phases"], kicked["shifts"], kicked["period"]
+    h = noise.effective_sensitivity(phases, shifts, noise_runs.KICK_CHARGE, period,
+                                    len(kicked["points"]))
 
     # Each device's flicker noise keeps its sign through the cycle, but the devices are
     # independent, so they go through the sensitivity one by one.
@@ -116,10 +119,11 @@ def ring_sources(cfg, band, vlock):
             "phases": phases, "shifts": shifts, "gamma_ratio": gamma_ratio}
 
 
-def measure_curve(cfg, band, vlock, f_lock):
+def measure_curve(cfg, band, vlock, f_lock, pool):
     """Frequencies just below and above the lock voltage; the curve and Kvco in Hz/V."""
     vctrls = [vlock - KVCO_STEP, vlock + KVCO_STEP]
-    below, above = vco_char.measure(cfg, band, vctrls, Path(cfg["dir"]) / "kvco")
+    below, above = pool.submit(vco_char.measure, cfg, band, vctrls,
+                               Path(cfg["dir"]) / "kvco").result()
     if not below > f_lock > above:
         raise MeasureError(f"frequency does not fall through the lock voltage: "
                            f"{below / 1e9:.4f}, {f_lock / 1e9:.4f}, {above / 1e9:.4f} GHz")
@@ -127,14 +131,16 @@ def measure_curve(cfg, band, vlock, f_lock):
     return curve, (below - above) / (2 * KVCO_STEP)
 
 
-def pump_loop(cfg, band, vlock, kvco, code, folder, loop=None):
-    """Pump noise at the lock voltage, and the linear loop at N = 16 with the measured pump
-    unless the plant's loop is given."""
-    if code is None:
-        icp = linear.icp_for_bandwidth(kvco, RATIO, BANDWIDTH, 17.5e3 * cfg["res_scale"],
-                                       5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
-        code = int(np.clip(round(icp / cp_measure.UNIT_CURRENT), 1, 31))
-    pump = noise_runs.run_pump_noise(cfg, vlock, int(code), folder / "pump_noise")
+def pump_code(cfg, kvco):
+    """Pump code for the target bandwidth at N = 16 when no plant gives one."""
+    icp = linear.icp_for_bandwidth(kvco, RATIO, BANDWIDTH, 17.5e3 * cfg["res_scale"],
+                                   5.0e-12 * cfg["cap_scale"], 0.17e-12 * cfg["cap_scale"])
+    return int(np.clip(round(icp / cp_measure.UNIT_CURRENT), 1, 31))
+
+
+def pump_loop(cfg, kvco, code, pump, loop=None):
+    """The pump noise run's currents checked against the code, and the linear loop at
+    N = 16 with the measured pump unless the plant's loop is given."""
     for name in ("up", "dn"):
         cp_measure.check_code_current(pump[name], int(code))
     if loop is None:
@@ -144,16 +150,20 @@ def pump_loop(cfg, band, vlock, kvco, code, folder, loop=None):
     report(f"code {code}: UP {pump['up'] * 1e6:.2f} uA, DN {pump['dn'] * 1e6:.2f} uA, "
            f"bandwidth {linear.bandwidth(loop) / 1e6:.2f} MHz, "
            f"phase margin {linear.phase_margin(loop):.1f} deg")
-    return int(code), loop, pump
+    return loop
 
 
-def jitter_figures(cfg, plant=None):
+def jitter_figures(cfg, plant=None, pool=None):
     """Noise runs at this corner and the jitter estimate at the 2 GHz output, in ps. The
     jitter is an estimate from simulated sensitivities and device noise.
 
     With a plant (model.plant.Plant of this corner) the band, pump code and linear loop are
     the model's, and the event-driven loop runs on it. Without one they are measured here,
-    and the event-driven loop runs on a plant of the band and code in use."""
+    and the event-driven loop runs on a plant of the band and code in use. The runs go to
+    pool, an executor with one ngspice run a worker, or to a pool of this call's own."""
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=workers()) as own:
+            return jitter_figures(cfg, plant, own)
     folder = Path(cfg["dir"])
     netlist = cfg["netlist"]
     if plant is not None:
@@ -163,47 +173,72 @@ def jitter_figures(cfg, plant=None):
         band, vlock = vco_char.find_vctrl(cfg, F_VCO, folder / "find", tolerance=FIND_TOLERANCE)
         code, plant_loop = None, None
 
+    # Queue every run that needs no other first. The divider and adder take phases at the
+    # locked frequency, N times the reference, so they need not wait for the ring.
+    isf = pool.submit(noise_runs.run_isf, cfg, netlist, band, vlock, 1 / F_VCO, folder / "isf")
+    runs = {}
+    if code is not None:
+        runs["pump"] = pool.submit(noise_runs.run_pump_noise, cfg, vlock, int(code),
+                                   folder / "pump_noise")
+        runs["pfd"] = pool.submit(noise_runs.run_pfd, cfg, netlist, vlock, code, folder / "pfd")
+    runs["filter"] = pool.submit(noise_runs.run_filter_noise, cfg, folder / "filter_noise")
+    runs["div"] = pool.submit(noise_runs.run_divider, cfg, netlist, F_VCO, folder / "div")
+    # Trace the adder and buffer on a flattened netlist, because the chain search and the
+    # frozen-point runs read a block's own device lines and the adder is built of sub-circuits.
+    flat = folder / "flat_cells.spice"
+    flat.write_text(mismatch.flatten(Path(netlist).read_text()))
+    flat_cfg = dict(cfg, netlist=flat)
+    runs["adder"] = pool.submit(noise_runs.run_adder, flat_cfg, flat, F_VCO, folder / "adder")
+
     # oscillator
-    ring = ring_sources(cfg, band, vlock)
-    f_lock = 1 / ring["period"]
+    kicked = ring_kicks(cfg, *isf.result())
+    ring_noise = pool.submit(noise_runs.run_ring_noise, cfg, netlist, band, kicked["points"],
+                             folder / "ring_noise")
+    f_lock = 1 / kicked["period"]
     if plant is None:
-        curve, kvco = measure_curve(cfg, band, vlock, f_lock)
+        curve, kvco = measure_curve(cfg, band, vlock, f_lock, pool)
+        code = pump_code(cfg, kvco)
+        runs["pump"] = pool.submit(noise_runs.run_pump_noise, cfg, vlock, code,
+                                   folder / "pump_noise")
+        runs["pfd"] = pool.submit(noise_runs.run_pfd, cfg, netlist, vlock, code, folder / "pfd")
     report(f"Kvco {kvco / 1e9:.3f} GHz/V at {vlock:.4f} V")
 
+    # frozen-point runs along each edge's chain
+    pfd = runs["pfd"].result()
+    pfd_chains = [pool.submit(noise_runs.chain_jitter, cfg, netlist, "pfd", points,
+                              folder / f"pfd_noise{k}") for k, points in enumerate(pfd["chains"])]
+    div_chain = pool.submit(noise_runs.chain_jitter, cfg, netlist, "div", runs["div"].result(),
+                            folder / "div_noise")
+    fa_points, buf_points = runs["adder"].result()
+    fa_chain = pool.submit(noise_runs.chain_jitter, flat_cfg, flat, "fa", fa_points,
+                           folder / "fa_noise")
+    buf_chain = pool.submit(noise_runs.chain_jitter, flat_cfg, flat, "outbuf", buf_points,
+                            folder / "outbuf_noise")
+
     # pump, filter and loop
-    code, loop, pump = pump_loop(cfg, band, vlock, kvco, code, folder, plant_loop)
-    filt = noise_runs.run_filter_noise(cfg, folder / "filter_noise")
+    pump = runs["pump"].result()
+    loop = pump_loop(cfg, kvco, code, pump, plant_loop)
+    filt = runs["filter"].result()
 
     # PFD edges and the pump's on-time
-    pfd = noise_runs.run_pfd(cfg, netlist, vlock, code, folder / "pfd")
     on_time = 0.5 * (pfd["up_width"] + pfd["dn_width"])
     duty = on_time / linear.T_REF
     pfd_var, pfd_flicker = 0.0, 0.0
-    for k, points in enumerate(pfd["chains"]):
-        var, flick, freq_pfd, rows = noise_runs.chain_jitter(cfg, netlist, "pfd", points,
-                                                             folder / f"pfd_noise{k}")
+    for job in pfd_chains:
+        var, flick, freq_pfd, rows = job.result()
         pfd_var += var
         pfd_flicker = pfd_flicker + flick
         report("PFD chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
     report(f"pump on {on_time * 1e12:.1f} ps a cycle (duty {duty * 100:.2f} %)")
 
     # divider and adder edges
-    div_points = noise_runs.run_divider(cfg, netlist, f_lock, folder / "div")
-    div_var, div_flicker, _, rows = noise_runs.chain_jitter(cfg, netlist, "div", div_points,
-                                                            folder / "div_noise")
+    div_var, div_flicker, _, rows = div_chain.result()
     report("divider chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
-    # Trace the adder and buffer on a flattened netlist, because the chain search and the
-    # frozen-point runs read a block's own device lines and the adder is built of sub-circuits.
-    flat = folder / "flat_cells.spice"
-    flat.write_text(mismatch.flatten(Path(netlist).read_text()))
-    flat_cfg = dict(cfg, netlist=flat)
-    fa_points, buf_points = noise_runs.run_adder(flat_cfg, flat, f_lock, folder / "adder")
-    fa_var, fa_flicker, _, rows = noise_runs.chain_jitter(flat_cfg, flat, "fa", fa_points,
-                                                          folder / "fa_noise")
+    fa_var, fa_flicker, _, rows = fa_chain.result()
     report("adder chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
-    buf_var, buf_flicker, _, rows = noise_runs.chain_jitter(flat_cfg, flat, "outbuf", buf_points,
-                                                            folder / "outbuf_noise")
+    buf_var, buf_flicker, _, rows = buf_chain.result()
     report("buffer chain " + ", ".join(f"{n} {s * 1e15:.1f} fs" for n, _, _, s in rows))
+    ring = ring_sources(kicked, ring_noise.result())
 
     # sources on one frequency grid
     freq = ring["freq"]
