@@ -21,17 +21,34 @@ FIRST_REF = 0.5e-9
 RSTB = 0.8e-9
 MAX_STEP = 5e-12
 
-# Average over one reference period around the first compared edge, which holds whole cycles
-# of the ring, the divider, the adder and the reference. ctlclk (VCO / 32) passes one edge in
-# every such window.
+# Average over one reference period that holds the first compared edge, so whole cycles of
+# the ring, the divider, the adder and the reference. ctlclk (VCO / 32) passes one edge in
+# every such window. The window ends 1.2 ns after the compared edge, which takes in the
+# reset pulse and the pump's answer to it, and so starts at 1.7 ns, once the adder gives
+# whole output periods (its first comes at 1.65 ns at tt, with rstb at 0.2 or 0.8 ns).
 WINDOW = T_REF
+AFTER_EDGE = 1.2e-9
+
+# Each one-point run of the vctrl search measures from 0.75 ns after the supply ramp. Near
+# 4 GHz the ring is within 0.01 % of its final frequency by then, against the search's
+# 0.2 % tolerance.
+SECANT_START = 0.6e-9
+
+
+def period_across(edges, at):
+    """Time from the last edge at or before at to the first edge after it."""
+    edges = np.asarray(edges, dtype=float)
+    before, after = edges[edges <= at], edges[edges > at]
+    if not before.size or not after.size:
+        raise measure.MeasureError(f"no edge on either side of {at:.4g} s")
+    return float(after[0] - before[-1])
 
 
 def main():
     cfg = spice.corner()
     vdd = cfg["vdd"]
     target = RATIO * F_REF
-    band, vctrl = vco_char.find_vctrl(cfg, target, cfg["dir"] / "find")
+    band, vctrl = vco_char.find_vctrl(cfg, target, cfg["dir"] / "find", secant_start=SECANT_START)
     progress(f"band {band}, vctrl {vctrl:.4f} V for {target/1e9:.2f} GHz")
 
     # start the bias and pump at rest, so the window sees no start-up current
@@ -40,8 +57,8 @@ def main():
 
     # reference from the start; the restart puts the first divided edge on the second one
     refs = FIRST_REF + T_REF * np.arange(3)
-    begin = refs[1] - WINDOW / 2
-    stop = begin + WINDOW
+    stop = refs[1] + AFTER_EDGE
+    begin = stop - WINDOW
     groups = (("b", band, 4), ("n", RATIO, 5), ("icp", ICP_CODE, 5), ("f", FREQ, 7), ("d", 0, 3))
     names = {prefix: [f"{prefix}{i}" for i in range(width)] for prefix, _, width in groups}
     logic = {"enable": vdd, "guard": vdd, "preset": 0, "pump_en": vdd, "restart": vdd,
@@ -105,6 +122,10 @@ wrdata power.txt i(Vdd) v(clk_out) v(xip.ph0) v(ref) v(fb) v(xip.vbn) v(xip.xcp.
         raise measure.MeasureError(f"VCO at {f_vco/1e9:.3f} GHz, not {target/1e9:.2f} GHz")
     if abs(f_out - f_vco * 8 / FREQ) > 0.02 * f_out:
         raise measure.MeasureError(f"output at {f_out/1e9:.3f} GHz, not 8 f_VCO/FREQ")
+    across = period_across(measure.crossings(t, wave["clk"], vdd / 2, "rise"), begin)
+    if abs(across * f_out - 1) > 0.02:
+        raise measure.MeasureError(f"the output period across the window's start is "
+                                   f"{across*1e12:.0f} ps, not yet the output's own")
     if abs(error) > T_REF / 8:
         raise measure.MeasureError(f"divided edge {error*1e12:.0f} ps from the reference")
 

@@ -254,12 +254,13 @@ def span_power(time, current, vdd, spans, settle=SETTLE_TIME):
     return out
 
 
-def run_steps(cfg, bands, vctrls, folder, power=False):
+def run_steps(cfg, bands, vctrls, folder, power=False, start=START_TIME):
     """One transient stepping band code and control voltage together; frequencies in Hz,
-    and with power set, the VCO's own supply power in W in each step as well."""
+    and with power set, the VCO's own supply power in W in each step as well. start is the
+    time from the supply ramp to the first step's span."""
     if len(bands) != len(vctrls) or not vctrls:
         raise ValueError("bands and control voltages must pair up")
-    spans = step_schedule(len(vctrls))
+    spans = step_schedule(len(vctrls), start=start)
     stop = spans[-1][1]
     body = bench_body(cfg, bands, vctrls, spans, stop)
     title = f"VCO at bands {bands[0]} to {bands[-1]}"
@@ -272,10 +273,10 @@ def run_steps(cfg, bands, vctrls, folder, power=False):
     return freqs, span_power(wave["time"], wave["ivdd"], cfg["vdd"], spans)
 
 
-def measure(cfg, band, vctrls, folder):
+def measure(cfg, band, vctrls, folder, start=START_TIME):
     """Frequencies of one band at each control voltage, from a start-up with no initial conditions."""
     vctrls = [float(v) for v in vctrls]
-    return run_steps(cfg, [band] * len(vctrls), vctrls, folder)
+    return run_steps(cfg, [band] * len(vctrls), vctrls, folder, start=start)
 
 
 def bracket_bands(coarse, freq_hz):
@@ -308,9 +309,11 @@ def nearest_band(survey, freq_hz):
     return min(bands, key=lambda b: abs(survey[b] - freq_hz))
 
 
-def find_vctrl(cfg, freq_hz, folder, tolerance=2e-3, tries=4, start=None):
+def find_vctrl(cfg, freq_hz, folder, tolerance=2e-3, tries=4, start=None,
+               secant_start=START_TIME):
     """Band and control voltage that give freq_hz, with the band chosen nearest freq_hz at
-    the start voltage (the window's centre unless given, for example vset)."""
+    the start voltage (the window's centre unless given, for example vset). secant_start
+    is the start-up time of each one-point run of the secant."""
     folder = Path(folder)
     low, high = window(cfg)
     begin = (low + high) / 2 if start is None else float(start)
@@ -327,7 +330,7 @@ def find_vctrl(cfg, freq_hz, folder, tolerance=2e-3, tries=4, start=None):
     # secant on the control voltage
     v0, f0 = begin, survey[band]
     v1 = begin + (0.05 if f0 > freq_hz else -0.05)
-    f1 = measure(cfg, band, [v1], folder / "secant0")[0]
+    f1 = measure(cfg, band, [v1], folder / "secant0", start=secant_start)[0]
     spice.progress(f"vctrl {v1:.4f} V gives {f1 / 1e9:.4f} GHz")
     for attempt in range(1, tries + 1):
         if abs(f1 - freq_hz) <= tolerance * freq_hz:
@@ -338,7 +341,7 @@ def find_vctrl(cfg, freq_hz, folder, tolerance=2e-3, tries=4, start=None):
         v2 = min(max(v2, low), high)
         v0, f0 = v1, f1
         v1 = v2
-        f1 = measure(cfg, band, [v1], folder / f"secant{attempt}")[0]
+        f1 = measure(cfg, band, [v1], folder / f"secant{attempt}", start=secant_start)[0]
         spice.progress(f"vctrl {v1:.4f} V gives {f1 / 1e9:.4f} GHz")
     if abs(f1 - freq_hz) > tolerance * freq_hz:
         raise MeasureError(f"{freq_hz / 1e9:.3f} GHz not reached: {f1 / 1e9:.4f} GHz in band {band}")
