@@ -57,7 +57,8 @@ def main():
 
     # reference from the start; the restart puts the first divided edge on the second one
     refs = FIRST_REF + T_REF * np.arange(3)
-    stop = refs[1] + AFTER_EDGE
+    # the deck's stop time as written, so that the window ends on the run's last point
+    stop = float(f"{refs[1] + AFTER_EDGE:.6e}")
     begin = stop - WINDOW
     groups = (("b", band, 4), ("n", RATIO, 5), ("icp", ICP_CODE, 5), ("f", FREQ, 7), ("d", 0, 3))
     names = {prefix: [f"{prefix}{i}" for i in range(width)] for prefix, _, width in groups}
