@@ -676,7 +676,10 @@ DIVIDER_STEP = 3e-12
 # divider runs at N = 8, which halves its transient against N = 16.
 DIVIDER_RATIO = 8
 ADDER_RELEASE = 0.8e-9
-ADDER_STOP = 1.75e-9
+# The adder's first output edge after its reset comes 1.17 ns after rstb at ss with 0.30 fF
+# on every net, against about 0.5 ns at 0.15 fF, so a run that ends without it is run
+# again to the later stop.
+ADDER_STOPS = (1.75e-9, 2.75e-9)
 ADDER_FREQ = 16
 OUT_LOAD = 20e-15
 
@@ -843,24 +846,23 @@ def run_adder(cfg, netlist, freq, folder):
         f"Cout out 0 {OUT_LOAD:.6g}",
         *inverter_load("ack", "ack", fins=1),
         "Cwclk clk 0 {wire_cap}",
-        f".tran 1p {ADDER_STOP:.6g} 0 {ADDER_STEP:.3g}",
-        ".control",
-        "set wr_singlescale",
-        "run",
-        spice.end_marker(),
-        write_waves(list(dict.fromkeys(fa_bench + buf_bench))),
-        ".endc",
     ]
-    where = Path(spice.run(str(folder), "Adder and buffer edge at FREQ 16", "\n".join(lines),
-                           cfg, stop_time=ADDER_STOP))
     names = list(dict.fromkeys(fa_bench + buf_bench))
-    raw = spice.read_wrdata(where / "waves.txt", names)
+    for k, stop in enumerate(ADDER_STOPS):
+        name = str(folder) if k == 0 else f"{folder}_to{stop * 1e9:.2f}ns"
+        deck = lines + [f".tran 1p {stop:.6g} 0 {ADDER_STEP:.3g}", ".control", "set wr_singlescale",
+                        "run", spice.end_marker(), write_waves(names), ".endc"]
+        where = Path(spice.run(name, "Adder and buffer edge at FREQ 16", "\n".join(deck), cfg,
+                               stop_time=stop))
+        raw = spice.read_wrdata(where / "waves.txt", names)
+        rise = crossings(raw["time"], raw["out"], vdd / 2, "rise")
+        rise = rise[rise > ADDER_RELEASE + 0.3e-9]
+        if rise.size:
+            break
+    else:
+        raise MeasureError(f"no output edge after the release by {ADDER_STOPS[-1]:.3g} s")
     buf_wave = {"time": raw["time"], **{b: raw[n] for b, n in zip(buf_block, buf_bench)}}
     fa_wave = {"time": raw["time"], **{b: raw[n] for b, n in zip(fa_block, fa_bench)}}
-    rise = crossings(raw["time"], raw["out"], vdd / 2, "rise")
-    rise = rise[rise > ADDER_RELEASE + 0.3e-9]
-    if rise.size < 1:
-        raise MeasureError("no output edge after the release")
     chain, buf_points = switching_points(netlist, "outbuf", buf_wave, buf_block, "out",
                                          float(rise[0]), ("in",), vdd)
     if chain[0][0] != "in":
