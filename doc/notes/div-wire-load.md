@@ -31,4 +31,6 @@ The div bench, at the corner's highest VCO frequency for the count and at 4 GHz 
 
 The fixed delay from the clocking phase to fb did not move (65, 90 and 49 ps at 0.15 fF before the change), because the fb flop and its clock path were not changed. The restart's first edge stays within the phase step at every corner and load, with about 5 ps to spare at ff (note on the restart at doubled wire loads). The CPU times were taken on a machine loaded by other runs (note on the bench's CPU budget).
 
-Seen in the div bench at tt, ss and ff with `--at wire_cap=0.3e-15`, and in decks of the bench with the divider's nodes probed.
+The loop bench at tt on the changed divider gave locked_cycles 18, model_agreement 11.1 % and a reference spur of −67.0 dBc, against 18, 11.2 % and −66.9 dBc in the CI check before the change. Its transistor run counted right and corrected with the right sign, and it took 22 CPU-minutes.
+
+Seen in the div bench at tt, ss and ff at 0.15 fF and with `--at wire_cap=0.3e-15`, in decks of the bench with the divider's nodes probed, and in the loop bench at tt.
