@@ -13,4 +13,6 @@ Three attempts were made on the input inverter, judged in restart decks of the b
 
 The chain of three was slower than the single 40 nm inverter, and more so under load. The 20 nm inverter met the row but left 2.6 ps at tt. With the 30 nm inverter, a sweep of eight release phases across the step gave first-edge errors from −3.9 to 25.7 ps at ff and 0.15 fF, −9.9 to 19.0 ps at tt and 0.15 fF, and −21.0 to 4.6 ps at ss and 0.30 fF. That leaves about 5 ps on each side of the step at the two ends. A wider margin needs a sampling instant that tracks the enable path over the corners, which this sampler does not give.
 
-Seen in the div bench at ss with `--at wire_cap=0.3e-15`, and in restart decks of the bench with the sampler nodes probed.
+At the crossings of the specification's ranges the div bench on the 30 nm inverter counted right and gave a worst restart error of 24.2 ps at ss and −40 °C (17.2 ps before) and 18.6 ps at ff, 125 °C and 0.665 V (18.6 ps before).
+
+Seen in the div bench at ss with `--at wire_cap=0.3e-15` and at the two crossings, and in restart decks of the bench with the sampler nodes probed.
