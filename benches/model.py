@@ -32,30 +32,17 @@ def estimate_lock(vctrls, freqs, target):
     return float(np.interp(target, curve[::-1], fine[::-1]))
 
 
-def groups_in_parts(groups, parts):
-    """Split a list of groups into at most parts runs of whole groups, in order, each with
-    about the same number of items."""
-    groups = [list(g) for g in groups if g]
-    parts = max(1, min(int(parts), len(groups)))
-    total = sum(len(g) for g in groups)
-    out, count = [[]], 0
-    for group in groups:
-        if out[-1] and count >= total * len(out) / parts:
-            out.append([])
-        out[-1] += group
-        count += len(group)
-    return [part for part in out if part]
-
-
 def oscillator_runs(pool, cfg, groups, name):
-    """Submit (band, vctrl) points to the pool as one VCO run for each worker; a pair of
-    points at one lock stays in one run, so its second point follows the first."""
-    runs = groups_in_parts(groups, spice.workers())
-    jobs = []
-    for k, points in enumerate(runs):
-        label = name if len(runs) == 1 else f"{name}{k}"
-        jobs.append((points, pool.submit(blocks.oscillator, cfg, *zip(*points), label)))
-    return jobs
+    """Submit (band, vctrl) points to the pool as one VCO run, in order.
+
+    The runs are not split between workers. The frequency still moves by 0.05 to 0.2 % a
+    nanosecond after a step, and more after a cold start, so a point's value depends on the
+    point before it. Split at two workers, the first point of the second run started cold,
+    and Kvco at N = 13 moved by 11 % at ff."""
+    points = [point for group in groups for point in group]
+    if not points:
+        return []
+    return [(points, pool.submit(blocks.oscillator, cfg, *zip(*points), name))]
 
 
 def collect(jobs, curves):

@@ -10,14 +10,14 @@ The bench measures only what the model uses. Every figure comes from a run made 
 |---|---|---|
 | R, C1, C2 | read from the lpf subcircuit of the corner's netlist, scaled by res_scale and cap_scale, with the wire load of each node | filter |
 | vset, pump leakage | the pump's preset from a supply ramp (the cp bench's idle run) | search and hold |
-| f(band, vset), all 16 bands | VCO transients stepping the band code, one a worker | band search |
-| f at both window ends (0.15 V and vdd − 0.15 V) | the bands that the search picks, or all 16 for the pump table | tuning curves |
-| f at the lock estimate ± 12 mV | the bands that the search picks, each pair in one transient | Kvco at lock |
+| f(band, vset), all 16 bands | one VCO transient stepping the band code | band search |
+| f at both window ends (0.15 V and vdd − 0.15 V) | one VCO transient over the bands that the search picks, or all 16 for the pump table | tuning curves |
+| f at the lock estimate ± 12 mV | one VCO transient over the bands that the search picks | Kvco at lock |
 | UP and DN currents at seven vctrl levels | the pump codes of the table at the picked entries | Icp |
 | net charge against fb − ref (seven errors from −60 to +60 ps), reset pulse, guard time | the PFD driving the pump into the filter, at the middle code of those in use | pulse gain, static offset |
 | fixed delay from the clocking phase to fb, fb high time, dv0 to ctlclk | two restarts of the divider at 4 GHz and N = 8, each counting two more periods | divider |
 
-The bench runs these on `PEAFLY_JOBS` workers, one ngspice run a worker, and starts each run as soon as the runs it needs have ended, so the divider, pump and charge runs go beside the VCO runs. The noise runs of the jitter estimate go the same way, beside the relock.
+The bench runs these on `PEAFLY_JOBS` workers, one ngspice run a worker, and starts each run as soon as the runs it needs have ended, so the divider, pump and charge runs go beside the VCO runs. Each VCO transient stays whole, because a point's frequency depends on the point before it. The noise runs of the jitter estimate go the same way, beside the relock.
 
 Each curve is interpolated monotonically between its points and continued in a straight line beyond them, and it is held at the supply rails. The pump's currents fall in a straight line to zero at the rail they drive towards, beyond the measured levels. The plant file format is `peafly-plant-1`, and `model.plant.Plant.load` rejects a file with a missing band, a curve that does not fall with vctrl, a non-finite number or a missing section.
 

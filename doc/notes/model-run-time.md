@@ -19,7 +19,9 @@ Every VCO point holds 1.1 ns and takes 4 to 5 CPU-s, because the 2.5 ps step bin
 
 ## What changed
 
-The bench now queues its runs on `PEAFLY_JOBS` workers, one ngspice run a worker, and starts each run as soon as the runs it needs have ended. Each VCO step run is split into one run a worker. The two points around one lock voltage stay in one run, so the second still follows the first by 24 mV as before. The divider restarts, the idle pump, the charge run and the static currents run beside the VCO runs, and the noise runs beside each other. The relock and loop figures are worked out while the noise runs go.
+The bench now queues its runs on `PEAFLY_JOBS` workers, one ngspice run a worker, and starts each run as soon as the runs it needs have ended. The divider restarts, the idle pump, the charge run and the static currents run beside the VCO runs, and the noise runs beside each other. The relock and loop figures are worked out while the noise runs go.
+
+Each VCO step run was first split into one run a worker. At ff with two workers the first point of the second run then started cold instead of following its neighbour, and Kvco at N = 13 (band 8) came out 2.41 GHz/V against 2.71 GHz/V, so the least bandwidth fell from 9.71 to 8.92 MHz. The VCO runs are therefore kept whole, and the figures no longer depend on the number of workers.
 
 The window ends are measured only on the bands that the search picks at some N (8 of the 16 at tt and at ss), because no figure reads the others. With `PEAFLY_MODEL_PLANT_ONLY=1`, which `scripts/pump_table.py` uses, every band is still measured.
 
