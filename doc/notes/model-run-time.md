@@ -48,3 +48,5 @@ The hold of each VCO point was kept. After a step in the low bands the frequency
 "Before" at tt is a run of the old bench on this machine, and the CI columns are those of the CI check. Every run after the change was `PEAFLY_JOBS=1 signoff sim signoff/peafly.toml model --corner C`, with the machine's eight cores loaded by other runs (load 6 to 9), which makes CPU times a little longer than on an idle machine.
 
 The bandwidths moved by 0.3 %, because the low end of each chosen band now follows the high end of the previous chosen band instead of its neighbour, and the frequency there has not quite settled. The oscillator's jitter moved by 0.7 to 2 % with the ring's lock voltage in its fifth digit, which moves the kicks' phases in the cycle. The adder's moved by 2 to 3 % with the phases at 4.000 GHz. At ff the oscillator's share came out 0.559 ps against 0.49 ps in the CI check (ring nodes 0.548 ps, ratio of the sensitivity's mean to its rms 0.164), which lifts the total from 1.16 to 1.19 ps. The old bench was not run at ff here, so it is not settled whether that is the same spread of the kicked-ring estimate or has another cause.
+
+After the divider was mended for 0.30 fF, the bench with whole VCO runs gave at tt the same figures apart from the divider's jitter (0.817 ps) in 655 CPU-s and 648 s of wall time on one worker, and at ff on two workers the same figures as on one (divider 0.521 ps) in 730 CPU-s and 502 s of wall time. With the VCO runs whole, their chain (about 60 ns of ring at 2.5 ps steps, 4 to 5 CPU-minutes) sets the wall time, and the bench stays well above the plan's 6 CPU-minutes a corner.
