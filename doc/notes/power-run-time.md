@@ -15,3 +15,5 @@ The divided edge lay 72.8 ps after the reference at the compared edge, outside t
 The pump now comes on 0.4 ns after the first reference edge, as the controller enables it after a restart, and a run of the loop alone (`ip/peafly_loop.spice`, with the adder's input stages as loads) from the same start finds where the first divided edge lands. Every reference edge after the first is moved by that offset, so the compared edge meets the divided one, and the pump closes the loop through the window. The bench fails when the divided edge lies more than 20 ps from the reference there, and prints the error as fb_error_ps.
 
 At tt the loop alone put the first divided edge 86.1 ps late, and the whole IP then met the moved reference edge with fb 7.5 ps early. The power came out at 1.1193 mW, with the VCO at 3.9924 GHz and the output at 1.9962 GHz. The run of the loop alone cost 56 CPU-s, and the bench took 374 CPU-s against 282 s without it, on the same loaded machine (`signoff sim signoff/peafly.toml power --corner tt`, PEAFLY_JOBS=1).
+
+After the divider was mended for 0.30 fF, the same run gave 1.1196 mW with fb 7.5 ps early (first divided edge 86.2 ps late on the loop alone), in 314 CPU-s and 313 s of wall time.
