@@ -14,7 +14,6 @@ from peafly.measure import crossings, pulses
 
 NEVER = 99
 PHASE_SETTLE = 0.5e-9
-ORIGIN_RUN = 1.6e-9
 HOLD = 2
 
 # a load may reach the synchroniser up to this many steps after the model's time
@@ -23,28 +22,39 @@ LATE_STEPS = 1.5
 # the output rises about 3 steps after its A edge at tt and more than 5 at ss
 OUTPUT_LAG = 8
 
+# A next load must come after the output rise that starts the last period the previous
+# load must hold, or that load's check loses a period. The rise's lag is measured in the
+# heal run and this margin covers its spread over the eight phases.
+LAG_MARGIN = 0.5
+
 # The runs start with the supply up and their state set by initial conditions. The 3 ps
 # step that once collapsed on vctrl at ff did so after a supply ramp.
 MAX_STEP = 5e-12
 
 # (FREQ, Dmode, phase steps after the A edge on which load arrives, and optionally the
-# phase that A edge must sit on); each run's loads start from rstb at FREQ 16, Dmode 0
+# phase that A edge must sit on); each run's loads start from rstb at FREQ 16, Dmode 0.
+# The FREQ 17 load follows the load that leaves A on phase 4, so A reaches phase 6 for the
+# late load soon after the FREQ 17 periods hold, and the two runs take about equal time.
 LOAD_RUNS = {
-    "dmode": [(16, 7, 4), (16, 0, 7), (30, 0, 13), (16, 0, 10, 4), (17, 0, 4), (16, 0, -0.5, 6)],
-    "freq64": [(64, 0, 1), (16, 0, 4)],
+    "freq30": [(30, 0, 13), (16, 0, 10, 4), (17, 0, 4), (16, 0, -0.5, 6)],
+    "freq64": [(64, 0, 1), (16, 0, 4), (16, 7, 4), (16, 0, 7)],
 }
 
-# VCO cycle and phase step of each run's first release, 4 or 2 steps after a rising edge of
-# ph3. The dmode run first shows its toggles heal from a corrupted start.
-STARTS = {"dmode": (11, 7), "freq64": (1, 5)}
+# VCO cycle and phase step of each run's first release, 4 or 2 steps after a rising edge of ph3
+STARTS = {"freq30": (1, 7), "freq64": (1, 5)}
+
+# The heal run starts from corrupted toggles with rstb high. Its ph0 edges also give the
+# load runs their clock, and its healed periods the output's lag.
 HEAL_END = 2.6e-9
 
 # release at the end of each run, in phase steps after a rising edge of ph3, with load
 # toggled high and other words put on the pins while rstb is low
-RELEASES = {"dmode": [0], "freq64": [6]}
-RESET_WORDS = {"dmode": (30, 2), "freq64": (41, 5)}
+RELEASES = {"freq30": [0], "freq64": [6]}
+RESET_WORDS = {"freq30": (30, 2), "freq64": (41, 5)}
 RESET_LOW = 0.75e-9
-RESET_CHECK = 2.0e-9
+
+# a release's check ends this many steps after the third output rise the model gives it
+RESET_TAIL = 1
 
 
 def start_state(cfg, corrupt):
@@ -71,17 +81,42 @@ def start_state(cfg, corrupt):
     return state
 
 
-def origin_run(cfg, band, vctrl):
-    """Rising edges of ph0 once the VCO has settled, from the load runs' own start."""
-    body = deck_body(cfg, band, vctrl, [], [], ORIGIN_RUN, probes=("v(ph0)",), max_step=MAX_STEP,
-                     initial=start_state(cfg, False))
-    where = spice.run("origin", "VCO phase from the load runs' start", body, cfg, stop_time=ORIGIN_RUN)
-    wave = spice.read_wrdata(Path(where) / "waves.txt", ["ph0"])
-    edges = crossings(wave["time"], wave["ph0"], cfg["vdd"] / 2, "rise")
+def heal_run(cfg, band, vctrl):
+    """The settled rising edges of ph0 and the output's edges, from corrupted toggles with rstb high."""
+    body = deck_body(cfg, band, vctrl, [], [], HEAL_END, probes=("v(ph0)", "v(out)"), max_step=MAX_STEP,
+                     initial=start_state(cfg, True))
+    where = spice.run("heal", "Adder from corrupted toggles, and the VCO phase of the load runs' start", body,
+                      cfg, stop_time=HEAL_END)
+    wave = spice.read_wrdata(Path(where) / "waves.txt", ["ph0", "out"])
+    level = cfg["vdd"] / 2
+    edges = crossings(wave["time"], wave["ph0"], level, "rise")
     edges = edges[edges > PHASE_SETTLE]
     if edges.size < 4:
         raise fa_measure.MeasureError("the VCO did not start")
-    return edges
+    rises = crossings(wave["time"], wave["out"], level, "rise")
+    falls = crossings(wave["time"], wave["out"], level, "fall")
+    return edges, rises, falls
+
+
+def output_lag(ph0_edges, rises, step, count=3):
+    """Largest lag in phase steps of the last count output rises behind the ph0 edge before
+    each, which is path A's edge once the output holds FREQ 16, Dmode 0."""
+    ph0_edges = np.asarray(ph0_edges, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < count:
+        raise fa_measure.MeasureError(f"{rises.size} output rises, need {count} to measure the output's lag")
+    lags = []
+    for rise in rises[-count:]:
+        before = ph0_edges[ph0_edges < rise]
+        if before.size == 0:
+            raise fa_measure.MeasureError(f"no ph0 edge before the output rise at {rise:.4g} s")
+        lags.append((rise - before[-1]) / step)
+
+    # every healed period starts on ph0, so a spread of more than the margin means another phase
+    if max(lags) - min(lags) > LAG_MARGIN:
+        raise fa_measure.MeasureError("output rises " + ", ".join(f"{x:.2f}" for x in lags)
+                                      + " steps after ph0, not one phase")
+    return float(max(lags))
 
 
 class Clock:
@@ -109,17 +144,18 @@ def ready_edge(loads, release):
                for late in (0, LATE_STEPS))
 
 
-def schedule(plan, start):
+def schedule(plan, start, lag):
     """Load times in phase steps, each a set number of steps after a modelled A edge. The
-    next load arrives in the last period that must hold, which the check still covers."""
+    next load arrives in the last period that must hold, which the check still covers, and
+    after that period's output rise, lag steps behind its A edge."""
     release = fa_measure.PHASES * start[0] + start[1]
     lead = WORD_LEAD * fa_measure.PHASES * VCO_HZ
     loads = []
     a, _, acks = fa_measure.simulate(800, release=release)
-    ready = a[0] + 1
+    ready = a[0]
     for freq, dmode, offset, *phase in plan:
         # the words of this load must not change before the last load is acked
-        edges = a[a + min(offset, 0) >= ready]
+        edges = a[(a >= ready) & (a + offset >= ready + lag)]
         if phase:
             edges = edges[edges % fa_measure.PHASES == phase[0]]
         acked = acks[-1] + fa_measure.ACK_MARGIN + lead - offset if loads else -np.inf
@@ -170,14 +206,26 @@ def check_loads(clock, rises, falls, loads, start_words, predicted):
     return worst, runts
 
 
-def release_times(clock, after_steps, offsets):
-    """rstb releases at each offset after a ph3 edge, the first at least after_steps from the origin."""
-    cycle = int(np.ceil((after_steps + RESET_LOW / clock.step) / fa_measure.PHASES))
-    times = []
+def check_end(release, lag):
+    """Step at which the check of a release ends: the model's third A edge after it, and the
+    output's lag and RESET_TAIL on top."""
+    a, _, _ = fa_measure.simulate(8, release=release)
+    if a.size < 3:
+        raise fa_measure.MeasureError(f"the model gives {a.size} A edges after the release at step {release}")
+    return float(a[2] + lag + RESET_TAIL)
+
+
+def release_steps(after, offsets, step, lag):
+    """rstb releases at each offset after a ph3 edge, each with rstb low from no earlier than
+    after or the end of the previous check, and the step at which each check ends."""
+    low = RESET_LOW / step
+    windows = []
     for offset in offsets:
-        times.append(float(clock.time(fa_measure.PHASES * cycle + fa_measure.EDGE_PHASE + offset)))
-        cycle += int(np.ceil((RESET_CHECK + RESET_LOW) / clock.period))
-    return times
+        cycle = int(np.ceil((after + low - fa_measure.EDGE_PHASE - offset) / fa_measure.PHASES))
+        release = fa_measure.PHASES * cycle + fa_measure.EDGE_PHASE + offset
+        after = check_end(release, lag)
+        windows.append((release, after))
+    return windows
 
 
 def clock_at_16(rises, falls, begin, end, step):
@@ -191,18 +239,18 @@ def clock_at_16(rises, falls, begin, end, step):
                 and np.all(np.abs(np.array(highs) - 8 * step) < step / 4))
 
 
-def check_releases(wave, rises, falls, releases, offsets, step, level):
-    """Releases after which no clock at FREQ 16, Dmode 0 follows within the check time, or
-    after which ack moves or differs from load."""
+def check_releases(wave, rises, falls, windows, offsets, step, level):
+    """Releases after which no clock at FREQ 16, Dmode 0 follows before the check ends, or
+    after which ack moves or differs from load; windows holds (release, end) times."""
     failures = 0
     toggles = np.sort(np.concatenate([crossings(wave["time"], wave["ack"], level, e) for e in ("rise", "fall")]))
-    for offset, release in zip(offsets, releases):
-        ok = clock_at_16(rises, falls, release, release + RESET_CHECK, step)
+    for offset, (release, stop) in zip(offsets, windows):
+        ok = clock_at_16(rises, falls, release, stop, step)
 
         # ack may still follow load until the synchronised reset ends, two ph3 edges on
         free = release + (2 * fa_measure.PHASES + 1) * step
-        moved = int(np.count_nonzero((toggles > free) & (toggles < release + RESET_CHECK)))
-        end = np.searchsorted(wave["time"], release + RESET_CHECK) - 1
+        moved = int(np.count_nonzero((toggles > free) & (toggles < stop)))
+        end = np.searchsorted(wave["time"], stop) - 1
         equal = (wave["ack"][end] > level) == (wave["load"][end] > level)
         spice.progress(f"rstb released {offset} steps after ph3 with load high and other words: "
                        f"{'clock at FREQ 16, Dmode 0' if ok else 'no correct clock'}, "
@@ -242,17 +290,20 @@ def output_delay(clock, rises, edges):
     return float(np.median(lags))
 
 
-def load_run(cfg, band, vctrl, clock, name):
-    """From initial conditions: the corrupted start (dmode run), then rstb low and released
-    at FREQ 16, Dmode 0, the loads, and a last release with load high and other words."""
-    release, loads, a, acks = schedule(LOAD_RUNS[name], STARTS[name])
+def load_run(cfg, band, vctrl, clock, lag, name):
+    """From initial conditions: rstb low and released at FREQ 16, Dmode 0, the loads, and a
+    last release with load high and other words. lag is the output's lag behind its A edge
+    with the margin, in phase steps."""
+    release, loads, a, acks = schedule(LOAD_RUNS[name], STARTS[name], lag)
 
     # pull rstb low once the last load's words have held, even for a late arrival
     hold = hold_periods(loads[-1][1])
-    settled = max(fa_measure.model_settle(loads, release, hold, late)[1] for late in (0, LATE_STEPS)) + 4
+    settled = max(fa_measure.model_settle(loads, release, hold, late)[1] for late in (0, LATE_STEPS)) + lag + 1
     offsets = RELEASES[name]
-    releases = release_times(clock, settled, offsets)
-    stop = releases[-1] + RESET_CHECK
+    windows = release_steps(settled, offsets, clock.step, lag)
+    releases = [float(clock.time(r)) for r, _ in windows]
+    ends = [float(clock.time(e)) for _, e in windows]
+    stop = ends[-1]
     load_times = [(float(clock.time(t)), f, d) for t, f, d in loads]
 
     # load goes high with other words in the middle of the last reset
@@ -260,7 +311,7 @@ def load_run(cfg, band, vctrl, clock, name):
     first = float(clock.time(release))
     body = deck_body(cfg, band, vctrl, [first, *releases], [*load_times, reset_load], stop,
                      probes=("v(out)", "v(ack)", "v(load)"), max_step=MAX_STEP,
-                     initial=start_state(cfg, corrupt=name == "dmode"))
+                     initial=start_state(cfg, corrupt=False))
     where = spice.run(name, f"Adder loads of FREQ and Dmode and rstb releases, run {name}", body,
                       cfg, stop_time=stop)
     wave = spice.read_wrdata(Path(where) / "waves.txt", ["out", "ack", "load"])
@@ -268,17 +319,13 @@ def load_run(cfg, band, vctrl, clock, name):
     rises = crossings(wave["time"], wave["out"], level, "rise")
     falls = crossings(wave["time"], wave["out"], level, "fall")
     before = releases[0] - RESET_LOW
-    extra = 0
-
-    # toggles from a corrupted state must heal within two periods
-    if name == "dmode":
-        wrong = heal_periods(rises, falls, min(HEAL_END, first - RESET_LOW), clock.step)
-        spice.progress(f"run {name}: corrupted toggles, {wrong} wrong periods before FREQ 16, Dmode 0 holds")
-        extra = wrong if wrong > HOLD else 0
 
     # count the model's cycles from output rises, which lag the A edges by the measured delay
     delay = output_delay(clock, rises, a[a < loads[0][0]])
     spice.progress(f"run {name}: output rises {delay:.2f} steps after the A edges of the model")
+    if delay > lag:
+        raise fa_measure.MeasureError(f"run {name}: the output lags {delay:.2f} steps, but its loads were "
+                                      f"placed for {lag:.2f}")
     predicted = [fa_measure.model_settle(loads[:index + 1], release, hold_periods(freq), delay=delay)[0]
                  for index, (_, freq, _) in enumerate(loads)]
     kept = (rises > first) & (rises < before)
@@ -291,21 +338,30 @@ def load_run(cfg, band, vctrl, clock, name):
     ack_delay = fa_measure.check_acks(toggles, clock.time(np.array(acks, dtype=float)), clock.step)
     spice.progress(f"run {name}: {len(acks)} acks, each {ack_delay:.2f} steps after its ph7 edge")
 
-    failures = check_releases(wave, rises, falls, releases, offsets, clock.step, level)
-    return max(worst, extra), runts, failures
+    failures = check_releases(wave, rises, falls, list(zip(releases, ends)), offsets, clock.step, level)
+    return worst, runts, failures
 
 
 def main():
     cfg = spice.corner()
     spice.progress(f"corner {cfg['name']}: VCO to {VCO_HZ / 1e9:.1f} GHz")
     band, vctrl = vco_char.find_vctrl(cfg, VCO_HZ, Path(cfg["dir"]) / "vctrl")
-    clock = Clock(origin_run(cfg, band, vctrl))
+    ph0, rises, falls = heal_run(cfg, band, vctrl)
+    clock = Clock(ph0)
     spice.progress(f"band {band}, vctrl {vctrl:.4f} V, VCO period {clock.period * 1e12:.2f} ps")
 
+    # toggles from a corrupted state must heal within two periods
+    wrong = heal_periods(rises, falls, HEAL_END, clock.step)
+    spice.progress(f"corrupted toggles: {wrong} wrong periods before FREQ 16, Dmode 0 holds")
+    lag = output_lag(ph0, rises, clock.step)
+    spice.progress(f"output rises {lag:.2f} steps after ph0 once healed; loads are placed for {lag + LAG_MARGIN:.2f}")
+
     # the two load runs side by side
-    runs = spice.parallel([lambda n=n: load_run(cfg, band, vctrl, clock, n) for n in LOAD_RUNS], limit=2)
+    runs = spice.parallel([lambda n=n: load_run(cfg, band, vctrl, clock, lag + LAG_MARGIN, n) for n in LOAD_RUNS],
+                          limit=2)
     failures = sum(f for _, _, f in runs)
-    spice.figure("cycles", NEVER if failures else max(c for c, _, _ in runs))
+    worst = max(max(c for c, _, _ in runs), wrong if wrong > HOLD else 0)
+    spice.figure("cycles", NEVER if failures else worst)
     spice.figure("runts", sum(r for _, r, _ in runs))
     spice.figure("rstb_failures", failures)
 
