@@ -354,7 +354,8 @@ def main():
     wrong = heal_periods(rises, falls, HEAL_END, clock.step)
     spice.progress(f"corrupted toggles: {wrong} wrong periods before FREQ 16, Dmode 0 holds")
     lag = output_lag(ph0, rises, clock.step)
-    spice.progress(f"output rises {lag:.2f} steps after ph0 once healed; loads are placed for {lag + LAG_MARGIN:.2f}")
+    spice.progress(f"output rises {lag:.2f} steps after ph0 once healed, loads placed for "
+                   f"{lag + LAG_MARGIN:.2f}")
 
     # the two load runs side by side
     runs = spice.parallel([lambda n=n: load_run(cfg, band, vctrl, clock, lag + LAG_MARGIN, n) for n in LOAD_RUNS],
