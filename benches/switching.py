@@ -81,10 +81,19 @@ def start_state(cfg, corrupt):
     return state
 
 
+def saved(body, probes):
+    """The deck with only the probed vectors stored. Storing every node's vector took about a
+    fifth of the CPU time of a run, and the edges come out the same to the picosecond."""
+    if body.count("\n.control\n") != 1:
+        raise spice.SimulationError("the deck has no single .control block to put .save before")
+    return body.replace("\n.control\n", f"\n.save {' '.join(probes)}\n.control\n")
+
+
 def heal_run(cfg, band, vctrl):
     """The settled rising edges of ph0 and the output's edges, from corrupted toggles with rstb high."""
-    body = deck_body(cfg, band, vctrl, [], [], HEAL_END, probes=("v(ph0)", "v(out)"), max_step=MAX_STEP,
-                     initial=start_state(cfg, True))
+    probes = ("v(ph0)", "v(out)")
+    body = saved(deck_body(cfg, band, vctrl, [], [], HEAL_END, probes=probes, max_step=MAX_STEP,
+                           initial=start_state(cfg, True)), probes)
     where = spice.run("heal", "Adder from corrupted toggles, and the VCO phase of the load runs' start", body,
                       cfg, stop_time=HEAL_END)
     wave = spice.read_wrdata(Path(where) / "waves.txt", ["ph0", "out"])
@@ -309,9 +318,9 @@ def load_run(cfg, band, vctrl, clock, lag, name):
     # load goes high with other words in the middle of the last reset
     reset_load = (releases[0] - RESET_LOW / 2, *RESET_WORDS[name])
     first = float(clock.time(release))
-    body = deck_body(cfg, band, vctrl, [first, *releases], [*load_times, reset_load], stop,
-                     probes=("v(out)", "v(ack)", "v(load)"), max_step=MAX_STEP,
-                     initial=start_state(cfg, corrupt=False))
+    probes = ("v(out)", "v(ack)", "v(load)")
+    body = saved(deck_body(cfg, band, vctrl, [first, *releases], [*load_times, reset_load], stop,
+                           probes=probes, max_step=MAX_STEP, initial=start_state(cfg, corrupt=False)), probes)
     where = spice.run(name, f"Adder loads of FREQ and Dmode and rstb releases, run {name}", body,
                       cfg, stop_time=stop)
     wave = spice.read_wrdata(Path(where) / "waves.txt", ["out", "ack", "load"])
@@ -335,11 +344,18 @@ def load_run(cfg, band, vctrl, clock, lag, name):
     # one ack toggle per load at its ph7 edge, and none from the release
     toggles = np.sort(np.concatenate([crossings(wave["time"], wave["ack"], level, e) for e in ("rise", "fall")]))
     toggles = toggles[(toggles > first) & (toggles < before)]
-    ack_delay = fa_measure.check_acks(toggles, clock.time(np.array(acks, dtype=float)), clock.step)
-    spice.progress(f"run {name}: {len(acks)} acks, each {ack_delay:.2f} steps after its ph7 edge")
+    # A wrong ack is the circuit's failure, not the bench's, so it is counted and the run's
+    # cycles and runts are still given.
+    try:
+        ack_delay = fa_measure.check_acks(toggles, clock.time(np.array(acks, dtype=float)), clock.step)
+        spice.progress(f"run {name}: {len(acks)} acks, each {ack_delay:.2f} steps after its ph7 edge")
+        ack_failures = 0
+    except fa_measure.MeasureError as error:
+        spice.progress(f"run {name}: acks fail: {error}")
+        ack_failures = 1
 
     failures = check_releases(wave, rises, falls, list(zip(releases, ends)), offsets, clock.step, level)
-    return worst, runts, failures
+    return worst, runts, failures, ack_failures
 
 
 def main():
@@ -360,11 +376,13 @@ def main():
     # the two load runs side by side
     runs = spice.parallel([lambda n=n: load_run(cfg, band, vctrl, clock, lag + LAG_MARGIN, n) for n in LOAD_RUNS],
                           limit=2)
-    failures = sum(f for _, _, f in runs)
-    worst = max(max(c for c, _, _ in runs), wrong if wrong > HOLD else 0)
-    spice.figure("cycles", NEVER if failures else worst)
-    spice.figure("runts", sum(r for _, r, _ in runs))
+    failures = sum(run[2] for run in runs)
+    ack_failures = sum(run[3] for run in runs)
+    worst = max(max(run[0] for run in runs), wrong if wrong > HOLD else 0)
+    spice.figure("cycles", NEVER if failures or ack_failures else worst)
+    spice.figure("runts", sum(run[1] for run in runs))
     spice.figure("rstb_failures", failures)
+    spice.figure("ack_failures", ack_failures)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import pytest
 from benches import switching
 from peafly import fa_measure as fm
 from peafly.measure import MeasureError
+from peafly.spice import SimulationError
 
 STEP = 31.25e-12
 
@@ -139,3 +140,12 @@ def test_release_check_ends_after_the_third_rise():
     assert release % fm.PHASES == (fm.EDGE_PHASE + 6) % fm.PHASES
     assert 300.0 <= release - low < 300.0 + fm.PHASES
     assert end == switching.check_end(release, 4.0)
+
+
+def test_saved_keeps_only_the_probes():
+    print("checking the .save line")
+    body = ".tran 1p 1n\n.control\nrun\nwrdata waves.txt v(out)\n.endc"
+    lines = switching.saved(body, ("v(out)", "v(ack)")).splitlines()
+    assert lines[1] == ".save v(out) v(ack)" and lines[2] == ".control"
+    with pytest.raises(SimulationError):
+        switching.saved(".tran 1p 1n\nrun", ("v(out)",))
