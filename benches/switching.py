@@ -19,7 +19,7 @@ HOLD = 2
 # a load may reach the synchroniser up to this many steps after the model's time
 LATE_STEPS = 1.5
 
-# the output rises about 3 steps after its A edge at tt and more than 5 at ss
+# the output rises 2.7 steps after its A edge at ff and 4.6 at ss
 OUTPUT_LAG = 8
 
 # A next load must come after the output rise that starts the last period the previous
@@ -33,8 +33,8 @@ MAX_STEP = 5e-12
 
 # (FREQ, Dmode, phase steps after the A edge on which load arrives, and optionally the
 # phase that A edge must sit on); each run's loads start from rstb at FREQ 16, Dmode 0.
-# The FREQ 17 load follows the load that leaves A on phase 4, so A reaches phase 6 for the
-# late load soon after the FREQ 17 periods hold, and the two runs take about equal time.
+# The loads are split so that the two runs take about equal time. Each load's case is set
+# by the words before it, its offset and the phase of its A edge, which the unit tests pin.
 LOAD_RUNS = {
     "freq30": [(30, 0, 13), (16, 0, 10, 4), (17, 0, 4), (16, 0, -0.5, 6)],
     "freq64": [(64, 0, 1), (16, 0, 4), (16, 7, 4), (16, 0, 7)],

@@ -95,18 +95,24 @@ def test_schedule_moves_a_load_by_a_period_and_keeps_its_arrival():
     assert [t for t, _, _ in tt] == [53, 142, 182, 277.5]
     assert [t for t, _, _ in ss] == [53, 142, 198, 293.5]
 
-    # every load keeps its words, offset and A phase
+    # every load keeps the words before it, its offset and the phase of the A edge before it
+    expected = {
+        "freq30": [((16, 0), (30, 0), 13, 0), ((30, 0), (16, 0), 10, 4), ((16, 0), (17, 0), 4, 2),
+                   ((17, 0), (16, 0), 16.5, 5)],
+        "freq64": [((16, 0), (64, 0), 1, 0), ((64, 0), (16, 0), 4, 0), ((16, 0), (16, 7), 4, 0),
+                   ((16, 7), (16, 0), 7, 0)],
+    }
     for name, plan in switching.LOAD_RUNS.items():
-        arrivals = []
-        for lag in (3.9, 4.9):
+        for lag in (3.2, 3.9, 5.1):
             release, loads, _, _ = switching.schedule(plan, switching.STARTS[name], lag)
             found = []
+            words = (16, 0)
             for index, (time, freq, dmode) in enumerate(loads):
                 a, _, _ = fm.simulate(800, loads=loads[:index + 1], release=release)
                 edge = a[a <= time][-1]
-                found.append((freq, dmode, time - edge, edge % fm.PHASES))
-            arrivals.append(found)
-        assert arrivals[0] == arrivals[1]
+                found.append((words, (freq, dmode), time - edge, edge % fm.PHASES))
+                words = (freq, dmode)
+            assert found == expected[name]
 
 
 def test_output_lag_known_answer_and_faults():
