@@ -13,3 +13,11 @@ The hand-written adder samples load on ck3, registers the write decision on ck7 
 The switching bench at tt (nominal devices) placed the load 3.8 steps before the output rise and measured 3 cycles, as the model predicts, with no runt. Every other load of the bench settled within 2 cycles.
 
 Two ways to shrink the window were weighed and not built. Sampling load on ck7 and deciding at the commit edge leaves the decision no time to resolve and pass the mux before that edge. A controller that steps on both ck3 and ck7 would cut the sampling delay by up to 4 steps, which at FREQ 16 still leaves about 2 steps of window with A on phase 7. A load reaches the new period within two cycles from every arrival phase only if the commit follows path A's phase, as in a flying adder whose accumulator is clocked by its own output, and that is a different controller.
+
+## Late load at ss with the datapath that heals through path A
+
+Once the switching bench placed its loads for the output's lag at ss (note on the bench's stop at ss), the late load ran there for the first time on this datapath, and it does not come out as the cycle model gives. The load arrived 12.0 steps after an output rise and 5.0 before the next, as at tt (13.0 and 4.0). The output then gave periods of 17 and 17 steps, a period of 8.95 steps made of the 8-step high time and a low pulse of 0.91 step, a period of 32 steps with a high time of 24, and from then on 16 steps with a high time of 8. Path A therefore fired about 8 steps early, and path B missed the edge that should have ended the next high pulse. The load's ack came 8.15 steps after the ph7 edge the model gives, one VCO cycle late, so the write was taken a cycle after the model's commit or was split across two. The low pulse is a runt, and the FREQ 16 clock holds only from the fifth period after the load.
+
+The cause has not been traced. It fits the timing that the earlier sections describe, where at ss the write and the shared adder need most of a cycle before the commit edge, but no probe of the adder's internal nodes was run. The fix belongs in the adder's write path, together with the window itself.
+
+Run: `signoff sim signoff/peafly.toml switching --corner ss`, run freq30.
