@@ -24,10 +24,15 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.50
+export PLACE_DENSITY    = 0.55
+
+# Pad every cell so that neighbouring pins do not share the M2 access tracks, because end-of-line
+# keep-out on M2 between abutted cells was most of the detailed router's repair work.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
@@ -35,6 +40,13 @@ export SETUP_SLACK_MARGIN = 20
 # Placement is not timing or routability driven, because the slack is large and the routing demand low.
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
+
+# Signals and clocks use M2 to M5 alone, because the routed design left under 0.1 mm of wire on M6
+# and M7, and two fewer layers shrink every search of the detailed router.
+export MAX_ROUTING_LAYER = M5
+
+# The global routing step has already found every pin's access points, and the router reuses them.
+export DETAILED_ROUTE_ARGS = -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # worst slack of each corner into the final reports
 export POST_FINAL_REPORT_TCL = $(PEAFLY_FLOW)/corner_report.tcl

@@ -1,9 +1,11 @@
 # Controller through the OpenROAD flow
 
 import os
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,11 +16,22 @@ from peafly import flow_reports, spice  # noqa: E402
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "asap7/peafly_ctrl/base"
 STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
-THREADS = 2
 
 
 def progress(text):
     print(f"[flow] {text}", flush=True)
+
+
+def threads():
+    value = os.environ.get("PEAFLY_JOBS", "2")
+    if not value.isdigit() or int(value) < 1:
+        raise ValueError(f"PEAFLY_JOBS is not a thread count: {value!r}")
+    return int(value)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read(path):
@@ -37,14 +50,16 @@ def run_steps(work):
         raise FileNotFoundError(f"missing tools: {', '.join(missing)}")
 
     command = ["make", "-f", str(makefile), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               f"NUM_CORES={THREADS}"]
+               f"NUM_CORES={threads()}"]
     log = work / "flow.log"
     with log.open("w") as output:
         for step in STEPS:
             progress(f"{step}, log in {log}")
+            cpu, wall = child_cpu(), time.monotonic()
             done = subprocess.run(command + [step], cwd=work, stdout=output, stderr=subprocess.STDOUT)
             if done.returncode != 0:
                 raise RuntimeError(f"flow step {step} failed with exit code {done.returncode}, see {log}")
+            progress(f"{step} done, {child_cpu() - cpu:.0f} s CPU, {time.monotonic() - wall:.0f} s wall")
 
 
 def figures(work):

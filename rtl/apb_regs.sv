@@ -69,6 +69,12 @@ module apb_regs #(
   logic        reissue;
   logic [3:0]  ready_wait;
   logic [31:0] read_word;
+  logic        table_write;
+  logic        icp_read;
+  logic        lookup_waiting;
+  logic [3:0]  port_band;
+  logic [3:0]  port_ratio;
+  logic [4:0]  port_word;
 
   // decode
   assign access    = psel && penable;
@@ -112,17 +118,11 @@ module apb_regs #(
       dmode      <= 3'd0;
       load       <= 1'b0;
       fa_started <= 1'b0;
-      for (int band = 0; band < 16; band++)
-        for (int ratio = 0; ratio < 9; ratio++)
-          pump_table[band][ratio] <= table_reset(band, ratio);
     end else begin
       if (access && pwrite && !error && is_ctrl) begin
         cfg_enable <= pwdata[0];
         cfg_n      <= pwdata[12:8];
       end
-
-      if (access && pwrite && !error && is_icp)
-        pump_table[icp_band][icp_ratio] <= pwdata[4:0];
 
       if (fa_write && !fa_started && !adder_busy) begin
         freq  <= pwdata[6:0];
@@ -151,21 +151,50 @@ module apb_regs #(
       else if (reissue && !adder_busy && !fa_write)       reissue <= 1'b0;
     end
 
+  // The table loads its reset values on the pclk edges that the bus reset spans, which its
+  // synchroniser holds for two edges after rst_n rises. Plain flops with the reset value folded
+  // into the write enable are far smaller than set-reset flops, each with a tie cell.
+  assign table_write = access && pwrite && !error && is_icp;
+
+  always_ff @(posedge pclk)
+    if (!rst_n) begin
+      for (int band = 0; band < 16; band++)
+        for (int ratio = 0; ratio < 9; ratio++)
+          pump_table[band][ratio] <= table_reset(band, ratio);
+    end else if (table_write) begin
+      pump_table[icp_band][icp_ratio] <= pwdata[4:0];
+    end
+
+  // One read port serves the APB read and the sequencer's look-up. The APB read takes it in its
+  // setup cycle, and a look-up that meets it waits one cycle, which the handshake absorbs.
+  assign icp_read   = psel && !penable && !pwrite && is_icp;
+  assign port_band  = icp_read ? icp_band  : table_index[7:4];
+  assign port_ratio = icp_read ? icp_ratio : table_index[3:0];
+
+  assign port_word  = pump_table[port_band][port_ratio];
+
   // serve the sequencer's pump table look-up
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
-      table_reply <= 1'b0;
-      table_word  <= 5'd0;
+      lookup_waiting <= 1'b0;
+      table_reply    <= 1'b0;
+      table_word     <= 5'd0;
     end else begin
-      table_reply <= table_request;
-      if (table_request) table_word <= pump_table[table_index[7:4]][table_index[3:0]];
+      table_reply <= 1'b0;
+      if ((table_request || lookup_waiting) && !icp_read) begin
+        lookup_waiting <= 1'b0;
+        table_reply    <= 1'b1;
+        table_word     <= port_word;
+      end else if (table_request) begin
+        lookup_waiting <= 1'b1;
+      end
     end
 
   // read back
   assign read_word = is_ctrl   ? {19'd0, cfg_n, 7'd0, cfg_enable}
                    : is_status ? {13'd0, status[9:7], 4'd0, status[6:3], 5'd0, status[2:0]}
                    : is_fa     ? {21'd0, dmode, 1'b0, freq}
-                   : is_icp && icp_ratio <= 4'd8 ? {27'd0, pump_table[icp_band][icp_ratio]}
+                   : is_icp && icp_ratio <= 4'd8 ? {27'd0, port_word}
                    : '0;
 
   always_ff @(posedge pclk or negedge rst_n)

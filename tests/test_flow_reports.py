@@ -143,3 +143,19 @@ def test_bench_figures_in_ns():
     assert found["setup_slack_fast_ns"] == pytest.approx(1.9)
     assert found["hold_slack_fast_ns"] == pytest.approx(-0.00375)
     assert found["route_violations"] == 3
+
+
+def test_flow_threads_from_jobs(monkeypatch):
+    flow = load_flow_script()
+    monkeypatch.setenv("PEAFLY_JOBS", "3")
+    assert flow.threads() == 3
+    monkeypatch.delenv("PEAFLY_JOBS")
+    assert flow.threads() == 2
+
+
+@pytest.mark.parametrize("value", ["", "two", "0", "-1"])
+def test_flow_garbled_jobs_fail(monkeypatch, value):
+    flow = load_flow_script()
+    monkeypatch.setenv("PEAFLY_JOBS", value)
+    with pytest.raises(ValueError):
+        flow.threads()
