@@ -29,8 +29,7 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55
 
-# Pad every cell so that neighbouring pins do not share the M2 access tracks, because end-of-line
-# keep-out on M2 between abutted cells was most of the detailed router's repair work.
+# Pad every cell, because pin access of rows of abutted cells took most of the global routing step.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
@@ -41,8 +40,7 @@ export SETUP_SLACK_MARGIN = 20
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 
-# Signals and clocks use M2 to M5 alone, because the routed design left under 0.1 mm of wire on M6
-# and M7, and two fewer layers shrink every search of the detailed router.
+# Route on M2 to M5 alone, because a routed run up to M7 left under 0.1 mm of wire above M5.
 export MAX_ROUTING_LAYER = M5
 
 # The global routing step has already found every pin's access points, and the router reuses them.

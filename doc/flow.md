@@ -10,7 +10,7 @@ You run the flow with `make flow`, which also redraws `doc/plots/controller_layo
 signoff sim signoff/peafly.toml flow --corner tt
 ```
 
-The bench runs once, with no transistor corner, because the flow times the logic at its own Liberty corners. It works in `build/flow/orfs` (or in the bench's run folder under signoff), which it empties first, and it runs the flow's steps `synth`, `floorplan`, `place`, `cts`, `route` and `finish` one after the other with `NUM_CORES = 2`. The bench fails when a step fails, or when a report or a figure in it is missing or does not parse.
+The bench runs once, with no transistor corner, because the flow times the logic at its own Liberty corners. It works in `build/flow/orfs` (or in the bench's run folder under signoff), which it empties first, and it runs the flow's steps `synth`, `floorplan`, `place`, `cts`, `route` and `finish` one after the other with `NUM_CORES` taken from `PEAFLY_JOBS` (2 when it is unset). It prints the CPU and wall time of each step. The bench fails when a step fails, or when a report or a figure in it is missing or does not parse.
 
 | Figure | Source | Row |
 |---|---|---|
@@ -31,9 +31,12 @@ Each path group's worst slack counts, so recovery and removal on the asynchronou
 | CORNERS | slow fast, with the WC and BC NLDM Liberty lists | Repair and reports see both corners in one session |
 | ABC_AREA | 1 | Every path has ample room, and area mapping gives fewer cells to route |
 | ABC_CLOCK_PERIOD_IN_PS | 4000 | The SDC holds four clocks, and ctlclk and ref carry most of the logic |
-| CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.50 | |
+| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.55 | Leaves room for the cell padding |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2, 1 | Separates neighbouring cells, which cut pin access in the global routing step from 293 to 36 CPU-seconds |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 20 ps | Repair aims past zero, so the routed slack stays positive |
 | GPL_TIMING_DRIVEN, GPL_ROUTABILITY_DRIVEN | 0 | The slack is large and the routing demand low |
+| MAX_ROUTING_LAYER | M5 | A run up to M7 left under 0.1 mm of wire above M5 |
+| DETAILED_ROUTE_ARGS | `-verbose 1 -drc_report_iter_step 5 -no_pin_access` | The detailed router reuses the access points of the global routing step instead of finding them again |
 | POST_FINAL_REPORT_TCL | `flow/corner_report.tcl` | Worst slack of each corner after routing |
 
 ## Clocks
@@ -82,36 +85,45 @@ Every input is driven by a BUFx4 and every output carries 2 fF. The minimum inpu
 
 ## Results
 
-These figures come from `signoff sim signoff/peafly.toml flow --corner tt` on 21 December 2026, on the files of commit dc8be8b. signoff judged all five rows met.
+These figures come from `signoff sim signoff/peafly.toml flow --corner tt` with `PEAFLY_JOBS=2` on 21 December 2026, on the files of commit fa3dff8. signoff judged all five rows met.
 
 | Row | Limit | Value | Worst path |
 |---|---|---|---|
-| slack_slow_setup | at least 0 ns | 0.463 ns | paddr to pready, the APB's combinational ready (pclk group) |
-| slack_slow_hold | at least 0 ns | 0.064 ns | ctlclk group |
-| slack_fast_setup | at least 0 ns | 0.813 ns | fb group |
-| slack_fast_hold | at least 0 ns | 0.018 ns | windows.limit[1] onto itself (ctlclk group) |
+| slack_slow_setup | at least 0 ns | 0.470 ns | paddr to pready, the APB's combinational ready (pclk group) |
+| slack_slow_hold | at least 0 ns | 0.063 ns | missing_sync's first flop onto its second (ctlclk group) |
+| slack_fast_setup | at least 0 ns | 0.814 ns | the monitor's warm-up counter (fb group) |
+| slack_fast_hold | at least 0 ns | 0.017 ns | windows.limit[9] onto itself (ctlclk group) |
 | route_violations | 0 | 0 | |
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis | 6402, 1026 of them flops (720 in the pump table), 879 µm² |
-| Standard cells in the routed design | 8483, 1015 µm², 41 % of a 2484 µm² core (die 54.1 µm square) |
-| Cells the flow added | 1047 tie cells, 461 endcaps and taps, 333 hold buffers, 75 port buffers |
-| Routed wire and vias | 39.9 mm, 79188 vias, 0 violations after five iterations |
-| CPU time | 86.7 CPU-minutes (5203 s) |
-| Wall time | 48.0 minutes (2877 s) on two threads |
+| Cells after synthesis | 5710, 1027 of them flops (720 in the pump table), 801 µm² |
+| Standard cells in the routed design | 7244, 911 µm², 34 % of a 2646 µm² core (die 55.7 µm square) |
+| Cells the flow added | 328 tie cells, 572 endcaps and taps, 410 hold buffers, 69 port buffers |
+| Routed wire and vias | 35.4 mm, 63750 vias, 0 violations after four iterations |
+| CPU time | 57.8 CPU-minutes (3467 s) |
+| Wall time | 33.3 minutes (1997 s) on two threads, with the machine's other cores busy |
 
-The detailed router took 66 of the 87 CPU-minutes, its own pin access included, and the global routing step another 6, most of it in pin access. The flow therefore costs far more than the 10 CPU-minutes planned for it (see the note on the flow's run time). The bench's time limit is 100 minutes for that reason.
+| Step | CPU (s) | Wall (s) |
+|---|---|---|
+| synth | 33 | 34 |
+| floorplan | 62 | 65 |
+| place | 131 | 117 |
+| cts | 178 | 121 |
+| route | 2991 | 1596 |
+| finish | 72 | 63 |
 
-A separate OpenSTA session on the routed database, with the SDC as committed and the clocks propagated, found timed paths between two different clocks only in the group of the synchronisers' maximum delays, for every ordered pair of the four clocks. That session used no parasitics and is not part of the bench.
+The detailed router took 2847 of the route step's 2991 CPU-seconds, in four iterations of 17.2, 20.0, 7.7 and 1.7 CPU-minutes that left 1391, 152, 63 and 0 violations, most of the first ones end-of-line keep-out on M2. The global routing step, its pin access included, took the other 129 s. The flow therefore still costs far more than the 10 CPU-minutes planned for it (see the note on the flow's run time), and the bench's time limit is 75 minutes of wall time.
 
-The plot `doc/plots/controller_layout.png` shows the routed metal (M1 grey, M2 blue, M3 red, M4 green, M5 orange, M6 purple) of this run, drawn by `scripts/plot_layout.py` from the flow's GDS with KLayout's Python module.
+A separate OpenSTA session on an earlier routed database, with the SDC as committed and the clocks propagated, found timed paths between two different clocks only in the group of the synchronisers' maximum delays, for every ordered pair of the four clocks. That session used no parasitics and is not part of the bench, and it was not repeated on this run.
+
+The plot `doc/plots/controller_layout.png` shows the routed metal (M1 grey, M2 blue, M3 red, M4 green, M5 orange, M6 purple) of this run, drawn by `scripts/plot_layout.py` from the flow's GDS with KLayout's Python module. M6 carries only the power grid.
 
 ## Fault
 
-`tests/faults/fb_period_ns.patch` writes the fb period in ns (1) in the SDC, whose times are in ps. It is meant as the fourth fault of the project, caught by the row slack_slow_setup. It is not yet a `[[fault]]` of `signoff/peafly.toml`, because each fault run is a whole flow run of about 87 CPU-minutes and 48 minutes of wall time, which the CI run cannot carry until the flow is faster. It stays listed as open in `signoff/pending`.
+The fault `fb_period_ns` (`tests/faults/fb_period_ns.patch`) writes the fb period in ns (1) in the SDC, whose times are in ps, so fb is timed at 1 ps. It is a `[[fault]]` of `signoff/peafly.toml`, and the row slack_slow_setup must catch it. Its run is a whole flow run at tt, so it costs about as much as the clean bench.
 
-One patched copy was run as the bench by `signoff sim` on 21 December 2026, and it was stopped by hand in the detailed router's second iteration, 27 minutes in, because it could not have ended in the time left. The row's figure and its verdict have therefore not been seen. Up to the clock trees the copy ran as fast as the clean flow (the clock tree step took 82 s of wall time against 78 s). Timing repair found 15 endpoints with setup violations, reported that it could not repair them, and went on, and the flow's own worst setup slack over both corners read −332 ps after floorplanning and −348 ps after the clock trees. With fb at 1 ps less the 50 ps uncertainty, every path that ends on an fb flop has a negative required time, so flow.setup_slack_slow_ns is expected to read below zero after routing as well.
+FAULT_RESULT
 
 ## Limits
 

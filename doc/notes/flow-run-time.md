@@ -1,7 +1,29 @@
 # Flow run time
 
-The first run of the controller through the flow, with delay-oriented mapping, 45 % core utilisation and a placement density of 0.60, had 7233 cells after synthesis and 8764 instances at routing, 1030 of them TIEHI cells on the unused set or reset pins of the DFFASRHQNx1 flops that carry the reset values. Pin access took 150 s of wall time in global routing, and the detailed router's first iteration had reached 80 % with 1157 violations after 8 min 51 s. The router alone had then used 24 CPU-minutes on two threads, against an aim of 10 CPU-minutes for the whole flow, so the run was stopped.
+The first run of the controller through the flow, with delay-oriented mapping, 45 % core utilisation and a placement density of 0.60, had 7233 cells after synthesis and 8764 instances at routing, 1030 of them TIEHI cells on the unused set or reset pins of the DFFASRHQNx1 flops that carried the reset values. It was stopped in the detailed router's first iteration. Mapping for area (6402 cells), 35 % utilisation, a density of 0.50 and placement without its timing-driven and routability-driven passes then routed cleanly, but the CI check of 21 December 2026 still took 68 CPU-minutes and 38 minutes of wall time on two threads, and a bench run the same day 86.7 CPU-minutes and 48.0 minutes. The detailed router took 66 of those 87 CPU-minutes: its own pin access 5.1, and five iterations of 20.5, 24.0, 14.4, 6.8 and 0.7 CPU-minutes that left 2279, 274, 173, 14 and 0 violations, most of them end-of-line keep-out on M2.
 
-Most of the cells belong to the pump table: 720 flops with reset values, a write enable on each, and two 144-to-1 read multiplexers five bits wide (the APB read and the look-up for the sequencer). The RTL goes through synthesis and meets timing with room, so it was left as it is. The flow now maps for area (6402 cells after synthesis), places at 35 % and a density of 0.50, and places without the timing-driven and routability-driven passes, which the slack and the low routing demand (13 % of the global routing resources) do not need.
+## Attempt 1: one read port and a synchronously loaded table
 
-That did not bring the router down. In the bench run of 21 December 2026 the steps up to global routing took 13 CPU-minutes, 6.3 of them in the global routing step, whose pin access alone took 148 s of wall time on two threads. The detailed router's pin access took 5.1 CPU-minutes, and its first iteration 20.5 CPU-minutes (10.5 minutes of wall time) with 2279 violations left, most of them end-of-line keep-out on M2, and 79188 vias for 39.9 mm of wire in a core about 50 µm square. The next four iterations took 24.0, 14.4, 6.8 and 0.7 CPU-minutes and left 274, 173, 14 and 0 violations. The router took 66.3 CPU-minutes in all, and the whole bench 86.7 CPU-minutes and 48.0 minutes of wall time. An earlier bench run with a limit of 45 minutes was stopped by hand in the router's second iteration, after 27 minutes of wall time, because it could not have finished within that limit, so the bench's limit is now 100 minutes, and the cost stays open with the CI budget. The cells that would bring it nearer the aim are in the RTL's pump table: one read port in place of two would drop one of the multiplexers, and a table without reset values, loaded by software, would drop the 1030 tie cells. Neither was tried here.
+The pump table now has one read port, which the APB read of an ICP word takes in its setup cycle and the sequencer's look-up takes otherwise, and its 720 flops load their reset values synchronously while the bus reset is held. Synthesis gives 5744 cells in place of 6402, with the table in plain DFFHQx4 flops, and the floorplan adds 328 tie cells in place of 1047. The steps up to the clock trees took 5.3 CPU-minutes, the global routing step 5.9 (4.9 of them in pin access), and the detailed router's pin access another 5.9. Its first iteration took 16.5 CPU-minutes (8.7 minutes of wall time) and left 1308 violations, again mostly end-of-line keep-out on M2, so the run was stopped in the second iteration. A smaller table alone does not bring the router near the aim.
+
+Other forms of the same RTL were synthesised and not kept: the reset folded into the load enable and two shared data words (6145 cells), a one-hot AND-OR read (5781 to 5864), each table word in a kept module of its own (6186), and the table on DFFHQNx1 flops (5965).
+
+## Attempt 2: padded cells and one pin access
+
+Every cell is padded by two sites on each side in global placement and one in detailed placement, at 30 % utilisation and a density of 0.55, and the detailed router reuses the access points that the global routing step has already found (`-no_pin_access`). Pin access in the global routing step fell from 293 to 36 CPU-seconds, and the whole step from 5.9 to 1.7 CPU-minutes, and the router's own pin access is gone. The router's first iteration still took 14.5 CPU-minutes and left 1115 violations, so the run was stopped in its second iteration.
+
+## Attempt 3: routing on M2 to M5
+
+With the routing layers limited to M2 to M5 on top of attempt 2 (5710 cells after synthesis), the router's four iterations took 17.2, 20.0, 7.7 and 1.7 CPU-minutes and left 1391, 152, 63 and 0 violations, so the fewer layers did not shorten them. The bench (`signoff sim signoff/peafly.toml flow --corner tt`, commit fa3dff8, two threads, with the machine's other cores busy) met all five rows, with 0.470 and 0.814 ns of setup slack and 0.063 and 0.017 ns of hold slack at the slow and fast corners, and 7244 cells after routing.
+
+| Step | CPU (s) | Wall (s) |
+|---|---|---|
+| synth | 33 | 34 |
+| floorplan | 62 | 65 |
+| place | 131 | 117 |
+| cts | 178 | 121 |
+| route (global 129 s CPU, detailed 2847 s CPU) | 2991 | 1596 |
+| finish | 72 | 63 |
+| bench | 3467 | 1997 |
+
+The bench took 57.8 CPU-minutes and 33.3 minutes of wall time, against 86.7 and 48.0 in the bench run before these changes and against the aim of 10 to 15 CPU-minutes. Every step but the detailed router now takes about 10 CPU-minutes together. The router's first iteration routes the whole design and costs 14.5 to 17.2 CPU-minutes whatever the padding, density and layers tried here, and its second costs as much, so the aim is out of reach while the design has about 7000 instances at routing. The pump table is still most of them (5710 cells after synthesis against 1864 with the table as constants), because asap7 has no flop with an enable and every table bit needs a multiplexer in front of its flop. Clock gating of each table word would remove those multiplexers, but the platform marks its ICG cells as not to be used, and it was not tried.
