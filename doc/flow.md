@@ -123,7 +123,7 @@ The plot `doc/plots/controller_layout.png` shows the routed metal (M1 grey, M2 b
 
 The fault `fb_period_ns` (`tests/faults/fb_period_ns.patch`) writes the fb period in ns (1) in the SDC, whose times are in ps, so fb is timed at 1 ps. It is a `[[fault]]` of `signoff/peafly.toml`, and the row slack_slow_setup must catch it. Its run is a whole flow run at tt, so it costs about as much as the clean bench.
 
-FAULT_RESULT
+A patched copy of commit fa3dff8 was run once with `signoff sim signoff/peafly.toml flow --corner tt` and `PEAFLY_JOBS=2` on 21 December 2026. signoff judged slack_slow_setup missed at −0.334 ns, on the monitor's warm-up counter (fb group), and slack_fast_setup missed as well at −0.177 ns. The other three rows were met, with 0.041 and 0.006 ns of hold slack and no routing violation. Timing repair reported the 15 fb endpoints that it could not repair after the floorplan and after the clock trees and went on, so the run took 63.5 CPU-minutes and 36.4 minutes of wall time, 52.8 CPU-minutes of it in the detailed router's six iterations.
 
 ## Limits
 
