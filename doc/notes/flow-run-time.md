@@ -27,3 +27,5 @@ With the routing layers limited to M2 to M5 on top of attempt 2 (5710 cells afte
 | bench | 3467 | 1997 |
 
 The bench took 57.8 CPU-minutes and 33.3 minutes of wall time, against 86.7 and 48.0 in the bench run before these changes and against the aim of 10 to 15 CPU-minutes. Every step but the detailed router now takes about 10 CPU-minutes together. The router's first iteration routes the whole design and costs 14.5 to 17.2 CPU-minutes whatever the padding, density and layers tried here, and its second costs as much, so the aim is out of reach while the design has about 7000 instances at routing. The pump table is still most of them (5710 cells after synthesis against 1864 with the table as constants), because asap7 has no flop with an enable and every table bit needs a multiplexer in front of its flop. Clock gating of each table word would remove those multiplexers, but the platform marks its ICG cells as not to be used, and it was not tried.
+
+The layout fault (the fb period written in ns) runs the same flow at the same cost. Its one run on this configuration took 63.5 CPU-minutes and 36.4 minutes of wall time, because timing repair gave up on the 15 fb endpoints at once and the router needed six iterations in place of four. CI's flow rows therefore cost about 120 CPU-minutes with the fault, against the 10 planned for the flow.
