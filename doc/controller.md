@@ -120,7 +120,7 @@ The following accesses complete with PSLVERR and change nothing:
 - a write to STATUS;
 - any access to an unused address, including ICP addresses with N − 8 above 8.
 
-The ICP reset values come from `rtl/pump_table.svh`, which `scripts/pump_table.py` generates from the model at all three corners. A new entry is used at the next SETTLE.
+The ICP reset values come from `rtl/pump_table.svh`, which `scripts/pump_table.py` generates from the model at all three corners. The table's flops have no reset pins: they load these values on every pclk edge while the bus reset is held, so pclk must run during reset, and the reset synchroniser holds the reset for two pclk edges after rst_n rises. The table has one read port. An APB read of an ICP word takes it in the read's setup cycle, and a look-up of the sequencer that meets such a read waits one pclk cycle. A new entry is used at the next SETTLE.
 
 ## Adder handshake
 
@@ -164,7 +164,7 @@ A lock case declared LOCKED about 56 µs after reset: 1.5 µs in PRESET, 4.1 µs
 
 The fault `tests/faults/lock_target_32n.patch` compares the long windows with 32·N. A patched copy run by hand gave failures = 11 with cases = 14: only calibration_fail, slipping_loop and register_errors still passed.
 
-The RTL passes Verilator's lint with every warning on except unused signals, and Yosys synthesises it with no latch into 1026 flops, 720 of them in the pump table. It has not been through the OpenROAD flow, a gate-level simulation or a formal check of its crossings here.
+The RTL passes Verilator's lint with every warning on except unused signals, and Yosys synthesises it with no latch into 1027 flops, 720 of them in the pump table. It goes through the stock OpenROAD flow on asap7 (`make flow`, `doc/flow.md`). It has not been through a gate-level simulation or a formal check of its crossings here.
 
 You can also check the RTL alone:
 
