@@ -120,7 +120,7 @@ The following accesses complete with PSLVERR and change nothing:
 - a write to STATUS;
 - any access to an unused address, including ICP addresses with N − 8 above 8.
 
-The ICP reset values come from `rtl/pump_table.svh`, which `scripts/pump_table.py` generates from the model at all three corners. The table's flops have no reset pins: they load these values on every pclk edge while the bus reset is held, so pclk must run during reset, and the reset synchroniser holds the reset for two pclk edges after rst_n rises. The table has one read port. An APB read of an ICP word takes it in the read's setup cycle, and a look-up of the sequencer that meets such a read waits one pclk cycle. A new entry is used at the next SETTLE.
+The ICP reset values come from `rtl/pump_table.svh`, which `scripts/pump_table.py` generates from the model at all three corners. The table's flops have no reset pins. They load these values on every pclk edge while the bus reset is held, and the reset synchroniser holds that reset for two pclk edges after rst_n rises, so the table is loaded even when pclk is stopped during reset. The table has one read port. An APB read of an ICP word takes it in the read's setup cycle, and a look-up of the sequencer that meets such a read waits one pclk cycle. A new entry is used at the next SETTLE.
 
 ## Adder handshake
 

@@ -35,7 +35,7 @@ The SoC sees the supply, the reference, the output clock, the APB bus and one re
 | vdd, vss | supply | 0.7 V ±5 % |
 | ref | in | 250 MHz reference |
 | clk_out | out | Output clock, 0.25 to 2 GHz, into a clock tree root of about 20 fF |
-| rst_n | in | Asynchronous reset of the controller, low active; pclk must run for at least two cycles while it is low, so the pump table loads its reset values |
+| rst_n | in | Asynchronous reset of the controller, low active. The pump table loads its reset values on the pclk edges while the bus reset is held, which includes the two edges after rst_n rises |
 | pclk | in | APB clock, up to 200 MHz |
 | psel, penable, pwrite, paddr[11:0], pwdata[31:0] | in | APB requester side |
 | prdata[31:0], pready, pslverr | out | APB completer side |
