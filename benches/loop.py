@@ -47,6 +47,14 @@ SETTLE_STEPS = (5e-12, 4e-12, 3e-12, 2e-12)
 # Skip the largest steps at ff, where every run at them so far stopped on a collapsed step
 FIRST_STEPS = {"ff": {"transistor": 3e-12, "settle": 4e-12}}
 START = 1.0e-9
+RELEASE = 0.5e-9
+
+# Start state: the ring's start from ring_start takes about 2000 points in its first 0.45 ns,
+# a third to a half of a short deck's cost, so one deck runs it and saves every node there,
+# and the probes and the transistor run start from that state.
+STATE_TIME = 0.45e-9
+STATE_SAVED = 10e-12
+STATE_START = START - STATE_TIME
 
 # The ring supply runs near 0.75 vdd in lock (0.55 V at ff)
 RING_SUPPLY = 0.75
@@ -374,24 +382,53 @@ wrdata pulses.txt i(vctrl)
 
 
 def transistor_deck(cfg, band, n, code, vstart, refs, stop, name, preset_until=None,
-                    rest=None, max_step=2e-12, kick=0.0):
+                    rest=None, max_step=2e-12, kick=0.0, state=None, save_state=False):
     """peafly_loop from a given vctrl with the pump at rest, or from preset when preset_until
     is set, with the pump enabled 0.4 ns after the first reference edge. That edge releases
     the divider. The guard is armed only when starting in lock, as the controller does in
     LOCKED. rest is the pump's rest state when it is already known. kick is the jump of
-    vctrl against the filter's C1 that the start couples in, which the start takes off."""
+    vctrl against the filter's C1 that the start couples in, which the start takes off.
+
+    state, from a deck run with save_state, holds every node STATE_TIME after the ring's
+    start, and a deck started from it runs STATE_TIME earlier on every source. With
+    save_state the deck runs to STATE_TIME and returns that state."""
     vdd = cfg["vdd"]
     in_lock = preset_until is None
     guard = vdd if in_lock else 0
-    if rest is None:
+    if rest is None and state is None:
         rest = pump_operating_point(cfg, vstart, code, enabled=in_lock)
-    held = held_sources({f"xloop.{node}": value for node, value in rest.items()})
     logic = {"enable": vdd, "guard": guard, "preset": 0 if in_lock else vdd,
              "pump_en": 0, "restart": vdd, "ref": 0}
     for prefix, value, width in (("b", band, 4), ("n", n, 5), ("icp", code, 5)):
         logic.update({f"{prefix}{i}": vdd * b for i, b in enumerate(bits(value, width))})
     sources = {"vdd": vdd, **driven_levels(logic), **pfd_idle(vdd, "xloop.")}
-    release = 0.5e-9
+    filter_start = f"v(vctrl)={vstart - kick:.6g} v(xloop.xlpf.mid)={vstart + kick * C2_OVER_C1:.6g}"
+    if state is None:
+        release = RELEASE
+        restart = f"PWL({start_corners(vdd)} {release} {vdd} {release + EDGE} 0)"
+        held = held_sources({f"xloop.{node}": value for node, value in rest.items()})
+        start = f"""* start the bias and pump at rest and the ring running
+.ic {filter_start} {held}
+.ic {held_sources(ring_start(vdd))}
+.ic {held_sources(sources)}"""
+    else:
+        release = RELEASE - STATE_TIME
+        restart = f"PWL(0 {vdd} {release} {vdd} {release + EDGE} 0)"
+        nodes = {node: value for node, value in state.items()
+                 if node not in ("vctrl", "xloop.xlpf.mid")}
+        names = sorted(nodes)
+        start = "* start every node from the saved state, the filter from vstart\n" + "\n".join(
+            [f".ic {filter_start}"]
+            + [".ic " + held_sources({k: nodes[k] for k in names[i:i + 40]})
+               for i in range(0, len(names), 40)])
+    if save_state:
+        stop = STATE_TIME
+        analysis = f".tran 1p {stop:.6e} {stop - STATE_SAVED:.6e} {max_step:.3g} uic"
+        output = "set filetype=ascii\nwrite state.raw"
+    else:
+        analysis = f".tran 1p {stop:.6e} 0 {max_step:.3g} uic"
+        output = ("set wr_singlescale\n"
+                  "wrdata loop.txt v(ref) v(fb) v(vctrl) v(xloop.ph0) v(xloop.xlpf.mid)")
     pump_on = refs[0] + 0.4e-9
     # Enable the pump only after the first reference edge, whose lone UP pulse the guard
     # cuts. With the pump on, that pulse put 2 to 3 fC on vctrl, and the loop was still
@@ -410,26 +447,50 @@ Xloop vdd 0 enable ref pump_en preset guard restart {' '.join(f'b{i}' for i in r
 {driven("enable", vdd)}
 {driven("guard", guard)}
 {preset}
-{driven("restart", f"PWL({start_corners(vdd)} {release} {vdd} {release + EDGE} 0)")}
+{driven("restart", restart)}
 {pump}
 {logic_sources([f'b{i}' for i in range(4)], bits(band, 4), vdd)}
 {logic_sources([f'n{i}' for i in range(5)], bits(n, 5), vdd)}
 {logic_sources([f'icp{i}' for i in range(5)], bits(code, 5), vdd)}
-* start the bias and pump at rest and the ring running
-.ic v(vctrl)={vstart - kick:.6g} v(xloop.xlpf.mid)={vstart + kick * C2_OVER_C1:.6g} {held}
-.ic {held_sources(ring_start(vdd))}
-.ic {held_sources(sources)}
+{start}
 .option method=trap minbreak=1e-14
-.tran 1p {stop:.6e} 0 {max_step:.3g} uic
+{analysis}
 .control
-set wr_singlescale
 run
-wrdata loop.txt v(ref) v(fb) v(vctrl) v(xloop.ph0) v(xloop.xlpf.mid)
+{output}
 {spice.end_marker()}
 .endc
 """
     folder = spice.run(name, "Loop on transistors from lock", body, cfg, stop_time=stop)
+    if save_state:
+        return read_state(folder / "state.raw")
     return spice.read_wrdata(folder / "loop.txt", ["ref", "fb", "vctrl", "ph0", "mid"])
+
+
+def read_state(path):
+    """Node voltages at the last point of an ASCII raw file, by node name. The devices' own
+    internal nodes are left out, because ngspice takes no initial condition on them."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"missing state file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError) as error:
+        raise measure.MeasureError(f"{path}: not an ASCII raw file ({error})") from None
+    if not tokens or len(tokens) % (count + 1):
+        raise measure.MeasureError(f"{path}: {len(tokens)} values for {count} variables")
+    try:
+        values = [float(x) for x in tokens[-count:]]
+    except ValueError:
+        raise measure.MeasureError(f"{path}: a value is not a number") from None
+    if names[0] != "time" or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"{path}: no time column, or a value is not finite")
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and "#" not in name}
 
 
 def start_kick(wave, at=(0.15e-9, 0.25e-9)):
@@ -504,6 +565,16 @@ def filter_steps(wave, compared):
                for c, node in ((linear.Loop.c1, "mid"), (linear.Loop.c2, "vctrl")))
 
 
+def settled_sign(errors, charge_steps, offset):
+    """Correction sign judged on each edge's deviation from the settled offset, where the
+    pump is balanced, over the edges that deviate by more than the threshold.
+
+    The loop's normal overshoot toward a settled offset of 10 ps or more carries edges past
+    zero while the pump still rightly answers the step, so the sign is never judged against
+    zero."""
+    if not np.isfinite(offset):
+        raise measure.MeasureError("settled offset is not a number")
+    return measure.correction_sign(np.asarray(errors, dtype=float) - offset, charge_steps)
 
 
 def lock_gate(settled, tran_errors, miscounts, sign_ok, window=LOCK_WINDOW, last=LOCK_EDGES):
@@ -527,14 +598,19 @@ def model_response(loop_model, step, times):
 
 
 def start_probes(cfg, band, n, code, vfind, kvco, rest, max_step):
-    """Start voltage and first divided edge of the transistor loop deck."""
+    """Start state, start voltage and first divided edge of the transistor loop deck."""
     vdd = cfg["vdd"]
     target = n * F_REF
 
+    # run the ring's start once, for every later deck
+    state = transistor_deck(cfg, band, n, code, vfind, np.array([START]), STATE_TIME, "start",
+                            rest=rest, max_step=max_step, save_state=True)
+    progress(f"start state: {len(state)} nodes at {STATE_TIME*1e9:.2f} ns")
+
     def probe(name, vstart, stop, kick=0.0):
-        wave = transistor_deck(cfg, band, n, code, vstart, np.array([START]), stop, name,
-                               rest=rest, max_step=max_step, kick=kick)
-        result = probe_result(wave, vdd, START)
+        wave = transistor_deck(cfg, band, n, code, vstart, np.array([STATE_START]), stop, name,
+                               max_step=max_step, kick=kick, state=state)
+        result = probe_result(wave, vdd, STATE_START)
         progress(f"{name} from {vstart:.4f} V: {result['freq']/1e9:.4f} GHz at "
                  f"{result['vctrl']:.4f} V, filter {result['shared']:.4f} V, start kick "
                  f"{result['kick']*1e3:+.2f} mV")
@@ -543,7 +619,7 @@ def start_probes(cfg, band, n, code, vfind, kvco, rest, max_step):
     # The ring in the loop deck runs a little apart from the oscillator bench's ring, so a
     # short probe from the searched voltage sets the start voltage. It also gives the kick
     # that the start couples onto vctrl, which the later decks take off their start.
-    first = probe("probe", vfind, START + PROBE_TIME)
+    first = probe("probe", vfind, STATE_START + PROBE_TIME)
     vstart = lock_start(vfind, first, target, kvco)
     kick = first["kick"]
 
@@ -551,22 +627,22 @@ def start_probes(cfg, band, n, code, vfind, kvco, rest, max_step):
     # edge jumps by an eighth of a ring period where that choice changes with the start
     # voltage. A probe from the start voltage itself gives the edge exactly, because the
     # transistor run is the same deck up to its first compared edge.
-    start = probe("probe_lock", vstart, START + (n + 2) / (n * F_REF), kick)
+    start = probe("probe_lock", vstart, STATE_START + (n + 2) / (n * F_REF), kick)
     if start["fb"] is None:
         raise measure.MeasureError("no divided edge after the restart")
     progress(f"first divided edge at {start['fb']*1e9:.4f} ns, reference edge "
              f"{start['ref_delay']*1e12:.1f} ps ahead of its crossing")
     return {"step": max_step, "vstart": vstart, "fb": start["fb"],
-            "ref_delay": start["ref_delay"], "kick": kick}
+            "ref_delay": start["ref_delay"], "kick": kick, "state": state}
 
 
-def transistor_run(cfg, band, n, code, start, offset, rest):
+def transistor_run(cfg, band, n, code, start, offset):
     """The transistor run from lock at the settled offset, with the reference step."""
     compared = reference_edges(start["fb"] - start["ref_delay"] - offset)
-    refs = np.concatenate([[START], compared])
+    refs = np.concatenate([[STATE_START], compared])
     stop = refs[-1] + 0.5e-9
     return transistor_deck(cfg, band, n, code, start["vstart"], refs, stop, "transistors",
-                           rest=rest, max_step=start["step"], kick=start["kick"])
+                           max_step=start["step"], kick=start["kick"], state=start["state"])
 
 
 def main():
@@ -617,7 +693,7 @@ def main():
             steps_from(cfg, "settle", SETTLE_STEPS), [settle_log])
         return gain, errors, vsettled
 
-    probe_logs = [cfg["dir"] / name / "ngspice.log" for name in ("probe", "probe_lock")]
+    probe_logs = [cfg["dir"] / name / "ngspice.log" for name in ("start", "probe", "probe_lock")]
     transistor_steps = steps_from(cfg, "transistor", TRANSISTOR_STEPS)
     (gain, errors, vsettled), start = spice.parallel(
         [settling, lambda: with_fallback(
@@ -635,7 +711,7 @@ def main():
     def from_lock(step):
         begin = start if step == start["step"] else start_probes(cfg, band, n, code, vfind,
                                                                  kvco, rest_lock, step)
-        return begin, transistor_run(cfg, band, n, code, begin, offset, rest_lock)
+        return begin, transistor_run(cfg, band, n, code, begin, offset)
 
     start, wave = with_fallback(from_lock, remaining, logs)
 
@@ -650,15 +726,15 @@ def main():
     tran_errors = measure.phase_errors(compared, fb)
     miscounts = count_errors(fb, ph0, compared, n)
     steps = filter_steps(wave, compared)
-    sign_ok, judged = measure.correction_sign(tran_errors[PHASE_STEP_EDGE:],
-                                              steps[PHASE_STEP_EDGE:])
+    sign_ok, judged = settled_sign(tran_errors[PHASE_STEP_EDGE:], steps[PHASE_STEP_EDGE:],
+                                   offset)
     tran_locked = measure.locked_cycles(tran_errors)
     before_step = ph0[(ph0 > compared[0]) & (ph0 <= compared[PHASE_STEP_EDGE])]
     spur = measure.spur_dbc(before_step, F_REF)
     progress(f"transistor run: errors {np.round(tran_errors*1e12, 1).tolist()} ps, "
              f"filter steps {np.round(steps*1e15, 2).tolist()} fC, count errors {miscounts}, "
-             f"filter step against the error in all {judged} cycles above 5 ps after the "
-             f"{PHASE_STEP*1e12:.0f} ps step: {sign_ok}")
+             f"filter step against the deviation from the settled offset in all {judged} cycles "
+             f"more than 5 ps off it after the {PHASE_STEP*1e12:.0f} ps step: {sign_ok}")
 
     # model against the transistors after the step
     model = linear.Loop(gain, kvco, n, r, c1, c2)

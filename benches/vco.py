@@ -27,6 +27,17 @@ def control_points(cfg, vset, count):
     return sorted(points)
 
 
+def coarse_points(vctrls, freqs, coarse):
+    """The band's sweep as a curve, and the coarse control voltages that it does not hold.
+
+    The window ends and vset are points of the sweep already, so the coarse run measures
+    only the voltages between them."""
+    if len(vctrls) != len(freqs):
+        raise vco_char.MeasureError("sweep voltages and frequencies differ in length")
+    curve = dict(zip(vctrls, freqs))
+    return curve, [v for v in coarse if v not in curve]
+
+
 def fine_points(cfg, centre):
     """Control voltages beside the 4 GHz point, inside the window."""
     low, high = vco_char.window(cfg)
@@ -83,10 +94,12 @@ def main():
     band = vco_char.band_for_frequency(at_vset, KVCO_TARGET)
     low, high = vco_char.window(cfg)
     coarse = [round(v, 6) for v in np.linspace(low, high, COARSE_POINTS)]
+    curve, missing = coarse_points(vctrls, curves[band], coarse)
     spice.progress(f"band {band} is nearest 4 GHz at vset; coarse run at "
-                   + ", ".join(f"{v:.3f}" for v in coarse))
-    freqs = vco_char.measure(cfg, band, coarse, "gain_coarse")
-    estimate = vco_char.crossing_voltage(coarse, freqs, KVCO_TARGET)
+                   + ", ".join(f"{v:.3f}" for v in missing) + ", the rest from its sweep")
+    if missing:
+        curve.update(zip(missing, vco_char.measure(cfg, band, missing, "gain_coarse")))
+    estimate = vco_char.crossing_voltage(list(curve), list(curve.values()), KVCO_TARGET)
     points = fine_points(cfg, estimate)
     spice.progress(f"4 GHz near {estimate:.4f} V; fine run at " + ", ".join(f"{v:.3f}" for v in points))
     freqs, powers = vco_char.run_steps(cfg, [band] * len(points), points, "gain_fine", power=True)

@@ -24,6 +24,7 @@ PRESET_STEP = 400e-12
 PRESET_WINDOW = 2e-9
 PRESET_DRIFT_SPAN = 40e-9
 PRESET_DRIFT_LIMIT = 1e-3
+PRESET_CORNER = 1e-12
 HEADER_LOAD = "pmos_lvt l=40n nfin=160"
 
 # Phase matching run: the adder reads phases at FREQ 16, so errors are shares of 16 steps.
@@ -37,10 +38,18 @@ def window(cfg):
     return WINDOW_MARGIN, cfg["vdd"] - WINDOW_MARGIN
 
 
+def ramp_corners(vdd, ramp=RAMP_TIME, corner=PRESET_CORNER):
+    """Supply ramp from zero to vdd with a PWL corner every corner seconds."""
+    count = int(round(ramp / corner))
+    return [(k * corner, vdd * k / count) for k in range(count + 1)]
+
+
 def preset_body(cfg):
     """Bias and pump with preset on and the pump off, into the filter and the header's gate."""
     vdd = cfg["vdd"]
-    rise = pwl([(0.0, 0.0), (RAMP_TIME, vdd)])
+    # Hold the steps short through the ramp by its corners. With a single 100 ps ramp the
+    # deck stopped on a collapsed time step inside it at ff with 0.30 fF on every net.
+    rise = pwl(ramp_corners(vdd))
     lines = [
         ".option method=trap itl1=500",
         "",

@@ -177,3 +177,69 @@ def test_start_kick_of_a_known_jump():
     assert loop.start_kick(wave) == pytest.approx(-8e-3)
     with pytest.raises(MeasureError):
         loop.start_kick({"time": t[:100], "vctrl": wave["vctrl"][:100], "mid": wave["mid"][:100]})
+
+
+def test_settled_sign_passes_an_overshoot_toward_the_offset():
+    print("overshoot past zero toward a 11.9 ps settled offset, and a true wrong sign")
+    errors = np.array([-46.2, -37.3, -26.9, -17.1, -9.2, -2.7, 2.1, 5.5]) * 1e-12
+    charges = np.array([1.2, 0.9, 0.7, 0.5, 0.3, 0.15, 0.08, 0.03]) * 1e-15
+    assert loop.settled_sign(errors, charges, 11.9e-12) == (True, 8)
+    assert loop.measure.correction_sign(errors, charges)[0] is False
+    wrong = charges.copy()
+    wrong[2] = -0.7e-15
+    assert loop.settled_sign(errors, wrong, 11.9e-12)[0] is False
+    late = np.append(errors[:-1], 20e-12)
+    assert loop.settled_sign(late, charges, 11.9e-12)[0] is False
+    assert loop.settled_sign(late, np.append(charges[:-1], -0.03e-15), 11.9e-12) == (True, 8)
+
+
+def test_settled_sign_with_an_early_offset():
+    print("decay from a 55 ps early step toward a -6 ps settled offset")
+    errors = np.array([-61.0, -45.0, -30.0, -18.0, -10.0, -5.2]) * 1e-12
+    charges = np.array([1.0, 0.8, 0.5, 0.3, 0.1, 0.01]) * 1e-15
+    assert loop.settled_sign(errors, charges, -6e-12) == (True, 4)
+    assert loop.settled_sign(errors, -charges, -6e-12)[0] is False
+    with pytest.raises(MeasureError):
+        loop.settled_sign(errors, charges, np.nan)
+    with pytest.raises(MeasureError):
+        loop.settled_sign(errors, charges[:-1], -6e-12)
+
+
+def raw_text(names, points):
+    """An ASCII raw file of ngspice with the given variables and rows."""
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, row in enumerate(points):
+        lines.append(f" {k}\t{row[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_state_takes_the_last_point(tmp_path):
+    print("state of three nodes at the last of two points")
+    names = ["time", "v(vctrl)", "v(xloop.xvco.ring0)", "v(n.xloop.xbias.nm1#di)", "i(vdd)"]
+    path = tmp_path / "state.raw"
+    path.write_text(raw_text(names, [[0.44e-9, 0.30, 0.1, 0.7, -1e-4],
+                                     [0.45e-9, 0.31, 0.2, 0.6, -2e-4]]))
+    state = loop.read_state(path)
+    assert state == {"vctrl": pytest.approx(0.31), "xloop.xvco.ring0": pytest.approx(0.2)}
+
+
+def test_read_state_fails_on_missing_or_garbled_files(tmp_path):
+    names = ["time", "v(vctrl)"]
+    with pytest.raises(loop.spice.SimulationError):
+        loop.read_state(tmp_path / "none.raw")
+    short = tmp_path / "short.raw"
+    short.write_text(raw_text(names, [[0.45e-9, 0.31]]).rsplit("\t", 1)[0])
+    with pytest.raises(MeasureError):
+        loop.read_state(short)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(raw_text(names, [[0.45e-9, 0.31]]).replace("3.100000e-01", "nan"))
+    with pytest.raises(MeasureError):
+        loop.read_state(garbled)
+    empty = tmp_path / "empty.raw"
+    empty.write_text("Title: test\n")
+    with pytest.raises(MeasureError):
+        loop.read_state(empty)

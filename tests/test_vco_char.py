@@ -304,3 +304,27 @@ def test_selected_offsets_keep_only_the_named_devices():
     assert mismatch.offsets(kept)[2] == 0.0
     with pytest.raises(MeasureError):
         vc.selected_offsets(drawn, "Nheader")
+
+
+def test_coarse_run_measures_only_what_the_sweep_lacks():
+    print("coarse points between the window ends and vset")
+    from benches import vco
+    vctrls = [0.15, 0.331, 0.55]
+    curve, missing = vco.coarse_points(vctrls, [4.6e9, 4.0e9, 3.4e9], [0.15, 0.25, 0.35, 0.45, 0.55])
+    assert missing == [0.25, 0.35, 0.45]
+    assert curve == {0.15: 4.6e9, 0.331: 4.0e9, 0.55: 3.4e9}
+    curve, missing = vco.coarse_points(vctrls, [4.6e9, 4.0e9, 3.4e9], [0.15, 0.331, 0.55])
+    assert missing == []
+    with pytest.raises(MeasureError):
+        vco.coarse_points(vctrls, [4.6e9, 4.0e9], [0.15, 0.25])
+
+
+def test_preset_ramp_has_a_corner_every_picosecond():
+    print("preset supply ramp corners")
+    points = vc.ramp_corners(0.735)
+    times = np.array([t for t, _ in points])
+    levels = np.array([v for _, v in points])
+    assert times[-1] == pytest.approx(vc.RAMP_TIME)
+    assert np.allclose(np.diff(times), 1e-12)
+    assert levels[0] == 0 and levels[-1] == pytest.approx(0.735)
+    assert np.allclose(np.diff(levels), 0.735 / (times.size - 1))

@@ -1,0 +1,13 @@
+# Loop decks from a saved start state
+
+The loop bench's three transistor decks (the two start probes and the ten-cycle run) each began with the ring's start from `uic`, with a PWL corner every picosecond on the restart source through the first 0.45 ns (see the note on time step collapse). At tt that start took about 2000 of the 2790 points of the first probe and 60 to 90 s of CPU in every deck, so the three starts cost about 3.5 minutes of a 20-minute bench.
+
+A start from a DC operating point with the `.ic` nodes held was tried first, without `uic` and without the corners. ngspice spent 102 s of CPU in gmin and source stepping and stopped with "Transient op failed, timestep too small" on the tt probe deck, as the note on the transistor run's start found for the whole loop before.
+
+The ring's start now runs once, in a deck of its own (`start`) that is the probe deck up to 0.45 ns, with restart asserted, the pump disabled and the reference low. It writes every node voltage at its last point to an ASCII raw file, and the probes and the transistor run start from those voltages with `uic`, with vctrl and C1 set from their own start voltage and every source 0.45 ns earlier than before. ngspice takes no initial condition on the devices' internal drain and thermal nodes (it warns and ignores them), so those are left out of the state. Note that the divider is held by restart in the saved state, so its dynamic nodes are restored from the held level and no count is lost.
+
+At tt the probe from the state took 804 points and 31 s, against 2790 points and 88 s from the corners, and it ran through with no collapsed step and no corners. The start probes then gave 2.9998 GHz at the start voltage (2.9998 GHz before) with a start kick of 1.2 mV (0.8 mV before).
+
+A settling run at 10 ps steps, to halve its cost, ran through at tt in 153 s against 250 s at 5 ps, but its settled offset moved from 9.8 to 12.4 ps and its locked edges from 18 to 23, so the settling run keeps 5 ps.
+
+Seen in copies of the loop bench's decks at tt and in the loop bench at tt (`signoff sim signoff/peafly.toml loop --corner tt`).
