@@ -10,4 +10,6 @@ At tt the probe from the state took 804 points and 31 s, against 2790 points and
 
 A settling run at 10 ps steps, to halve its cost, ran through at tt in 153 s against 250 s at 5 ps, but its settled offset moved from 9.8 to 12.4 ps and its locked edges from 18 to 23, so the settling run keeps 5 ps.
 
+In the loop bench at tt the three transistor decks then took 804, 1346 and 11464 points, against 2790, 3324 and 13437 from the corners, and the start deck about 2000 points (63 s). That is a fifth fewer points in the transistor decks, or about 160 s of CPU at tt at the first run's 40 ms a point. The figures held: 18 locked cycles, count errors 0, agreement 10.7 % (11.2 % before) and spur -67.4 dBc (-66.9 dBc before). The bench's CPU time moved little (1187 s against 1220 s, one worker), because the machine carried six to seven other runs during the second run and the same fit deck took 54 s there against 38 s in the first.
+
 Seen in copies of the loop bench's decks at tt and in the loop bench at tt (`signoff sim signoff/peafly.toml loop --corner tt`).
