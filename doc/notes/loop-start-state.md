@@ -12,4 +12,6 @@ A settling run at 10 ps steps, to halve its cost, ran through at tt in 153 s aga
 
 In the loop bench at tt the three transistor decks then took 804, 1346 and 11464 points, against 2790, 3324 and 13437 from the corners, and the start deck about 2000 points (63 s). That is a fifth fewer points in the transistor decks, or about 160 s of CPU at tt at the first run's 40 ms a point. The figures held: 18 locked cycles, count errors 0, agreement 10.7 % (11.2 % before) and spur -67.4 dBc (-66.9 dBc before). The bench's CPU time moved little (1187 s against 1220 s, one worker), because the machine carried six to seven other runs during the second run and the same fit deck took 54 s there against 38 s in the first.
 
-Seen in copies of the loop bench's decks at tt and in the loop bench at tt (`signoff sim signoff/peafly.toml loop --corner tt`).
+At ss and ff the bench held 22 and 24 locked cycles with no count error, agreement 13.4 and 14.3 % and spurs of -61.3 and -67.6 dBc. It took 1383 and 1369 s of CPU with one worker on the same loaded machine, where its settling runs alone took 483 and 356 s and its transistor runs 508 and 601 s. Those two runs follow one another, because the transistor run starts at the settling run's offset, and both take their largest step almost everywhere, so together they set a floor of 14 to 17 CPU-minutes on this machine, and as much wall time whatever the number of workers.
+
+Seen in copies of the loop bench's decks at tt and in the loop bench at tt, ss and ff (`signoff sim signoff/peafly.toml loop --corner CORNER`, one worker), before the divider was mended.
