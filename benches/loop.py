@@ -571,7 +571,8 @@ def settled_sign(errors, charge_steps, offset):
 
     The loop's normal overshoot toward a settled offset of 10 ps or more carries edges past
     zero while the pump still rightly answers the step, so the sign is never judged against
-    zero."""
+    zero. The offset is the transistor run's own mean before the step: with 0.30 fF of wire
+    load the transistor loop balanced about 5 ps below the behavioural settling run."""
     if not np.isfinite(offset):
         raise measure.MeasureError("settled offset is not a number")
     return measure.correction_sign(np.asarray(errors, dtype=float) - offset, charge_steps)
@@ -726,15 +727,17 @@ def main():
     tran_errors = measure.phase_errors(compared, fb)
     miscounts = count_errors(fb, ph0, compared, n)
     steps = filter_steps(wave, compared)
+    balanced = float(np.mean(tran_errors[:PHASE_STEP_EDGE]))
     sign_ok, judged = settled_sign(tran_errors[PHASE_STEP_EDGE:], steps[PHASE_STEP_EDGE:],
-                                   offset)
+                                   balanced)
     tran_locked = measure.locked_cycles(tran_errors)
     before_step = ph0[(ph0 > compared[0]) & (ph0 <= compared[PHASE_STEP_EDGE])]
     spur = measure.spur_dbc(before_step, F_REF)
     progress(f"transistor run: errors {np.round(tran_errors*1e12, 1).tolist()} ps, "
              f"filter steps {np.round(steps*1e15, 2).tolist()} fC, count errors {miscounts}, "
-             f"filter step against the deviation from the settled offset in all {judged} cycles "
-             f"more than 5 ps off it after the {PHASE_STEP*1e12:.0f} ps step: {sign_ok}")
+             f"filter step against the deviation from the pre-step mean {balanced*1e12:+.1f} ps in "
+             f"all {judged} cycles more than 5 ps off it after the {PHASE_STEP*1e12:.0f} ps step: "
+             f"{sign_ok}")
 
     # model against the transistors after the step
     model = linear.Loop(gain, kvco, n, r, c1, c2)

@@ -6,6 +6,8 @@ The sign is now judged against each edge's deviation from the settled offset, wh
 
 The rerun at 0.30 fF on the mended divider still gave locked_cycles = 0 (tran_sign_ok = 0), with 16 locked edges in the settling run at an offset of 12.2 ps. The transistor run's errors after the step were -45.4, -36.6, -25.6, -15.9, -7.8, -1.2, 3.6 and 6.9 ps, with filter steps of +1.07 down to +0.09 fC and then -0.02 fC on the last edge. That edge lies 5.3 ps below the settling run's offset, so it is judged, and its near-zero charge has the wrong sign against that offset. The transistor loop balances near 7 ps, about 5 ps below the settling run, whose behavioural divider has its own edge shape (see the behavioural model's comment on its edge), so the settling run's offset is not the transistor pump's balance point to within the 5 ps threshold. At 0.15 fF the new check passed at tt, ss and ff (8, 8 and 7 edges judged), in runs made before the divider was mended.
 
-Judged offline from the errors and filter steps that the four runs logged (rounded to 0.1 ps and 0.01 fC), the sign against zero passes all four runs on the mended divider (the last edge at 0.30 fF lies 6.9 ps late with a falling charge), and so does the sign against the mean of the transistor run's three errors before the step (11.3 ps at 0.30 fF). Neither has been run in the bench, and the check against the settling run's offset is what the bench runs now, so the wire-load case stays open.
+Judged offline from the errors and filter steps that the four runs logged (rounded to 0.1 ps and 0.01 fC), the sign against zero passes all four runs on the mended divider (the last edge at 0.30 fF lies 6.9 ps late with a falling charge), and so does the sign against the mean of the transistor run's three errors before the step (11.3 ps at 0.30 fF).
+
+The bench now judges the sign against that pre-step mean of the transistor run itself, which is the transistor pump's own balance point and the baseline that agreement_pct already uses. The settling run's offset still sets where the transistor run starts.
 
 Seen in the loop bench at tt with `--at wire_cap=0.3e-15` (runs loop.tt.w015 and loop.tt.w030 of doc/margins.md, and `signoff sim signoff/peafly.toml loop --corner tt --at wire_cap=0.3e-15` after the change), and in the loop bench at tt, ss and ff.
