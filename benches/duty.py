@@ -13,7 +13,11 @@ from peafly.measure import crossings
 VCO_HZ = 4.0e9
 FREQ = 16
 SEEDS = range(1, 9)
-RELEASE = 1.0e-9
+
+# Every run starts with the supply up and the ring kicked, so the VCO runs at its settled
+# period from its second cycle. rstb is held low for three VCO cycles, the least reset the
+# adder takes.
+RELEASE = 0.8e-9
 
 # rstb is released this many phase steps after a rising edge of ph3, at or after RELEASE.
 # Near ph3 the synchroniser's sampling edge is ambiguous: at ss a release 0.6 steps after
@@ -21,6 +25,16 @@ RELEASE = 1.0e-9
 # the ph3 edge, which can lie a few steps off the full run's, so the bench also reads the
 # edge that took the release from the run.
 RELEASE_PHASE = 4
+
+# The VCO run alone must hold a ph3 edge that places the release, and two whole cycles
+# after its first period for the frequency.
+VCO_RUN = 1.0e-9
+VCO_SETTLE = 0.35e-9
+
+# Each band of the search holds long enough for a whole cycle of the slowest band (1.3 GHz
+# at ss) after the settling time.
+SEARCH_FIRST = 1.1e-9
+SEARCH_HOLD = 0.9e-9
 EDGE = 15e-12
 SOURCE_OHMS = 200
 LOAD_FARADS = 20e-15
@@ -102,26 +116,16 @@ def stimulus(vdd, releases, loads, start=(FREQ, 0), low_time=0.75e-9, start_high
     return lines
 
 
-def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start=(FREQ, 0),
-              max_step=MAX_STEP, initial=None):
-    """VCO, adder and output buffer from a supply ramp; the VCO is set by band and vctrl.
-
-    With initial, a map of node to voltage, the supply is up from the start, those nodes
-    start from their .ic values and every other node from 0 V, and rstb starts high. The
-    operating point is skipped, because with the ring held it has no solution.
-    """
+def supply_lines(cfg, band, vctrl, initial=None):
+    """Supply, control voltage and band code, with the supply ramped or, given initial
+    conditions, up from the start."""
     vdd = cfg["vdd"]
-    phases = " ".join(f"ph{k}" for k in range(8))
-    dividers = " ".join(f"dv{k}" for k in range(8))
     if initial:
-        supply = ["* supply up from the start, state from initial conditions", f"Vdd vdd 0 {vdd}"]
-        supply += [f".ic v({node})={value:.6g}" for node, value in initial.items()]
+        lines = ["* supply up from the start, state from initial conditions", f"Vdd vdd 0 {vdd}"]
+        lines += [f".ic v({node})={value:.6g}" for node, value in initial.items()]
     else:
-        supply = ["* supply ramp, no initial conditions", f"Vdd vdd 0 pwl(0 0 100p {vdd})"]
-    lines = [
-        ".option method=trap",
-        "",
-        *supply,
+        lines = ["* supply ramp, no initial conditions", f"Vdd vdd 0 pwl(0 0 100p {vdd})"]
+    lines += [
         "",
         "* control voltage through the pump's output resistance, band code from logic",
         f"Vctrl vctrl_source 0 {vctrl:.6g}",
@@ -130,6 +134,39 @@ def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start
     for bit, level in enumerate(vco_char.band_bits(band)):
         lines.append(f"Vb{bit} b{bit}_source 0 {vdd * level}")
         lines.append(f"Rb{bit} b{bit}_source b{bit} {SOURCE_OHMS}")
+    return lines
+
+
+def transient_lines(stop, max_step, probes, initial, output="waves.txt"):
+    """Save only the probes, which the bench reads: storing every node of the adder cost
+    about 8 % of the run's CPU time."""
+    return [
+        ".save " + " ".join(probes),
+        f".tran 1p {stop:.6g} 0 {max_step:.3g}" + (" uic" if initial else ""),
+        ".control",
+        "set wr_singlescale",
+        "run",
+        spice.end_marker(),
+        f"wrdata {output} " + " ".join(probes),
+        ".endc",
+    ]
+
+
+def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start=(FREQ, 0),
+              max_step=MAX_STEP, initial=None, start_high=None):
+    """VCO, adder and output buffer from a supply ramp; the VCO is set by band and vctrl.
+
+    With initial, a map of node to voltage, the supply is up from the start, those nodes
+    start from their .ic values and every other node from 0 V, and rstb starts high unless
+    start_high is False. The operating point is skipped, because with the ring held it has
+    no solution.
+    """
+    if start_high is None:
+        start_high = bool(initial)
+    vdd = cfg["vdd"]
+    phases = " ".join(f"ph{k}" for k in range(8))
+    dividers = " ".join(f"dv{k}" for k in range(8))
+    lines = [".option method=trap", "", *supply_lines(cfg, band, vctrl, initial)]
     lines += [
         "",
         f"Xvco vdd 0 vctrl b0 b1 b2 b3 {phases} {dividers} vco",
@@ -152,17 +189,103 @@ def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start
         "Cwai ack_in 0 {wire_cap}",
         "Cwclk clk 0 {wire_cap}",
         "",
-        *stimulus(vdd, releases, loads, start, start_high=bool(initial)),
+        *stimulus(vdd, releases, loads, start, start_high=start_high),
         "",
-        f".tran 1p {stop:.6g} 0 {max_step:.3g}" + (" uic" if initial else ""),
-        ".control",
-        "set wr_singlescale",
-        "run",
-        spice.end_marker(),
-        "wrdata waves.txt " + " ".join(probes),
-        ".endc",
+        *transient_lines(stop, max_step, probes, initial),
     ]
     return "\n".join(lines)
+
+
+def kick(vdd):
+    """Initial conditions that start the ring at its running swing: one stage low and the
+    stage opposite it high. Every other node starts at 0 V."""
+    return {"xvco.ring0": 0.0, "xvco.ring4": vdd}
+
+
+def vco_body(cfg, bands, vctrls, spans, stop, max_step=MAX_STEP):
+    """The VCO alone from the draws' start, its outputs loaded as the adder and the divider
+    load them. The band code and control voltage hold bands[i] and vctrls[i] over spans[i]."""
+    vdd = cfg["vdd"]
+    outputs = " ".join(f"ph{k}" for k in range(8)) + " " + " ".join(f"dv{k}" for k in range(8))
+    initial = kick(vdd)
+    lines = [".option method=trap", "", "* supply up from the start, ring kicked", f"Vdd vdd 0 {vdd}"]
+    lines += [f".ic v({node})={value:.6g}" for node, value in initial.items()]
+    lines += [
+        "",
+        "* control voltage and band code through a source resistance",
+        f"Vctrl vctrl_source 0 {pwl(vco_char.staircase(vctrls, spans))}",
+        f"Rctrl vctrl_source vctrl {SOURCE_OHMS}",
+    ]
+    for bit in range(4):
+        levels = [vdd * vco_char.band_bits(band)[bit] for band in bands]
+        lines.append(f"Vb{bit} b{bit}_source 0 {pwl(vco_char.staircase(levels, spans))}")
+        lines.append(f"Rb{bit} b{bit}_source b{bit} {SOURCE_OHMS}")
+    lines += [
+        "",
+        f"Xvco vdd 0 vctrl b0 b1 b2 b3 {outputs} vco",
+        "",
+        "* a 2-fin inverter on every output, as the adder's phase inputs and the divider",
+        *vco_char.load_lines("vdd"),
+        "",
+        *transient_lines(stop, max_step, [f"v(ph{k})" for k in range(8)], initial, "phases.txt"),
+    ]
+    return "\n".join(lines)
+
+
+def vco_steps(cfg, bands, vctrls, folder, first=VCO_RUN, hold=SEARCH_HOLD, max_step=MAX_STEP):
+    """Frequency of each band and control voltage pair, the first held to `first` and each
+    later one for `hold`, in one kicked run of the VCO alone; and the ph3 rising edges."""
+    spans = [(0.0, first)] + [(first + i * hold, first + (i + 1) * hold) for i in range(len(bands) - 1)]
+    stop = spans[-1][1]
+    body = vco_body(cfg, bands, vctrls, spans, stop, max_step)
+    title = f"VCO alone at bands {bands[0]} to {bands[-1]} from a kick"
+    where = spice.run(str(folder), title, body, cfg, stop_time=stop)
+    names = [f"ph{k}" for k in range(8)]
+    wave = spice.read_wrdata(Path(where) / "phases.txt", names)
+    level = cfg["vdd"] / 2
+    settles = [(begin + (VCO_SETTLE if begin == 0 else vco_char.SETTLE_TIME), end) for begin, end in spans]
+    freqs = vco_char.frequencies(wave["time"], [wave[n] for n in names], level, settles, settle=0.0)
+    return freqs, crossings(wave["time"], wave["ph3"], level, "rise")
+
+
+def vco_alone(cfg, band, vctrl, folder):
+    """Frequency and ph3 rising edges of a draw's VCO alone, from the same kick as its run."""
+    freqs, ph3 = vco_steps(cfg, [band], [vctrl], folder)
+    return freqs[0], ph3
+
+
+def find_vctrl(cfg, folder, tolerance=2e-3, tries=4):
+    """Band and control voltage that give VCO_HZ with nominal devices, in kicked runs of the
+    VCO alone: every fourth band at the window's centre, the bands of the bracket, then a
+    secant on the control voltage, as the VCO's own search does from a supply ramp."""
+    folder = Path(folder)
+    low, high = vco_char.window(cfg)
+    begin = (low + high) / 2
+
+    # survey every fourth band, then the bands of the bracket
+    coarse = list(vco_char.COARSE_BANDS)
+    survey = dict(zip(coarse, vco_steps(cfg, coarse, [begin] * len(coarse), folder / "survey",
+                                        first=SEARCH_FIRST, max_step=vco_char.MAX_STEP)[0]))
+    rest = vco_char.bracket_bands(survey, VCO_HZ)
+    if rest:
+        survey.update(zip(rest, vco_steps(cfg, rest, [begin] * len(rest), folder / "bracket",
+                                          first=SEARCH_FIRST, max_step=vco_char.MAX_STEP)[0]))
+    band = vco_char.nearest_band(survey, VCO_HZ)
+    spice.progress(f"band {band} gives {survey[band] / 1e9:.4f} GHz at {begin:.3f} V")
+
+    # secant on the control voltage
+    v0, f0 = begin, survey[band]
+    v1 = begin + (0.05 if f0 > VCO_HZ else -0.05)
+    for attempt in range(tries + 1):
+        f1 = vco_alone(cfg, band, v1, folder / f"secant{attempt}")[0]
+        spice.progress(f"vctrl {v1:.4f} V gives {f1 / 1e9:.4f} GHz")
+        if abs(f1 - VCO_HZ) <= tolerance * VCO_HZ:
+            return band, float(v1)
+        if f1 == f0:
+            raise fa_measure.MeasureError("frequency does not move with the control voltage")
+        v0, f0, v1 = v1, f1, min(max(v1 + (VCO_HZ - f1) * (v1 - v0) / (f1 - f0), low), high)
+    raise fa_measure.MeasureError(f"{VCO_HZ / 1e9:.3f} GHz not reached: {f1 / 1e9:.4f} GHz in band {band}")
+
 
 
 def dmode_schedule(step, release=RELEASE):
@@ -176,9 +299,9 @@ def dmode_schedule(step, release=RELEASE):
     return loads, release + (latest + 8) * step
 
 
-def release_time(time, ph3, step, level):
+def release_time(ph3, step):
     """Release RELEASE_PHASE steps after the first ph3 rise that puts it at or after RELEASE."""
-    edges = crossings(time, ph3, level, "rise") + RELEASE_PHASE * step
+    edges = np.asarray(ph3, dtype=float) + RELEASE_PHASE * step
     later = edges[edges >= RELEASE]
     if later.size == 0:
         raise fa_measure.MeasureError(f"no ph3 edge in the VCO run puts the release after {RELEASE:.3g} s")
@@ -224,14 +347,14 @@ def run_draw(cfg, band, vctrl, seed):
 
     # Time the loads from this draw's own VCO. Mismatch moves it by up to 3 % at the
     # nominal control voltage, which over the sweep is more than the 2-step margin.
-    vco_hz = vco_char.measure(draw, band, [vctrl], folder / "vco")[0]
+    vco_hz, ph3 = vco_alone(draw, band, vctrl, folder / "vco")
     step = 1 / (fa_measure.PHASES * vco_hz)
-    alone = spice.read_wrdata(folder / "vco" / "phases.txt", [f"ph{k}" for k in range(8)] + ["ivdd"])
-    release = release_time(alone["time"], alone["ph3"], step, cfg["vdd"] / 2)
+    release = release_time(ph3, step)
     loads, stop = dmode_schedule(step, release)
     title = f"Adder duty at FREQ {FREQ}, Dmode 0 to 7, {name}"
     probes = ["v(out)", "v(ack)", "v(xfa.rs1)"] + [f"v(ph{k})" for k in range(fa_measure.PHASES)]
-    body = deck_body(cfg, band, vctrl, [release], loads, stop, probes=probes)
+    body = deck_body(cfg, band, vctrl, [release], loads, stop, probes=probes, initial=kick(cfg["vdd"]),
+                     start_high=False)
     where = spice.run(name, title, body, draw, stop_time=stop)
     names = ["out", "ack", "rs1"] + [f"ph{k}" for k in range(fa_measure.PHASES)]
     wave = spice.read_wrdata(Path(where) / "waves.txt", names)
@@ -255,7 +378,8 @@ def run_draw(cfg, band, vctrl, seed):
     falls = crossings(time, wave["out"], level, "fall")
     errors = fa_measure.duty_by_period(rises, falls, edges, dmodes, FREQ, grid.step, lag=OUTPUT_LAG,
                                        skip=SKIP_PERIODS)
-    spice.progress(f"{name}: VCO {vco_hz / 1e9:.4f} GHz, " + " ".join(
+    spice.progress(f"{name}: VCO {vco_hz / 1e9:.4f} GHz alone, {1e-9 / (fa_measure.PHASES * grid.step):.4f} GHz "
+                   "in the run, " + " ".join(
         f"{d}:{100 * e[0]:+.3f}/{100 * e[1]:+.3f}%" for d, e in sorted(errors.items())))
 
     # one ack toggle per load at its edge, and none from the release
@@ -270,7 +394,7 @@ def run_draw(cfg, band, vctrl, seed):
 def main():
     cfg = spice.corner()
     spice.progress(f"corner {cfg['name']}: VCO to {VCO_HZ / 1e9:.1f} GHz")
-    band, vctrl = vco_char.find_vctrl(cfg, VCO_HZ, Path(cfg["dir"]) / "vctrl")
+    band, vctrl = find_vctrl(cfg, Path(cfg["dir"]) / "vctrl")
     spice.progress(f"band {band}, vctrl {vctrl:.4f} V; seeds {SEEDS[0]} to {SEEDS[-1]}")
 
     # one transient for each seeded draw, at most two at once
