@@ -92,7 +92,7 @@ rstb passes two static flops on ck3. While the synchronised reset is high, every
 
 ## Simulation
 
-The duty bench runs the VCO, the adder and the output buffer at 4 GHz from a supply ramp. rstb is released 4 phase steps after the first rising edge of ph3 that puts the release at or after 1.0 ns, with that edge taken from the draw's own run of the VCO alone, because a release just after ph3 can be sampled one VCO cycle earlier than the cycle model assumes (at ss, 0.6 steps after ph3). The VCO run alone can still place that edge a few steps off the full run's, so the bench reads the reset synchroniser's first flop in the run and aligns the cycle model to the ph3 edge that took the release. Dmode 0 runs from reset, and Dmode 1 to 7 are loaded in turn at FREQ = 16, the first 53 phase steps after the release and then every 32 steps. The first period after the release is not a sample, because at ss its high time comes out about 0.35 % of the period longer than the next period's. The cycle model shows that loads from 51 to 55 steps after the release give each Dmode exactly two further output periods at every release phase, with every load acked at least 3 steps before the next words change. Each of seeds 1 to 8 sets a threshold offset of σ = 10 mV on every device of the flattened netlist, the VCO's included. Each draw first runs its own VCO alone at the control voltage found for nominal devices, and times its loads from that frequency.
+The duty bench runs the VCO, the adder and the output buffer at 4 GHz. Each run starts with the supply up and the ring kicked (one ring node at 0 V, the opposite one at vdd, every other node at 0 V), so the ring runs at its settled period from its second cycle. rstb is held low from the start and released 4 phase steps after the first rising edge of ph3 that puts the release at or after 0.8 ns, which gives the adder at least three VCO cycles of reset. The ph3 edge is taken from the draw's own 1 ns run of the VCO alone from the same kick, whose edges fall within a fraction of a picosecond of the full run's. A release just after ph3 can be sampled one VCO cycle earlier than the cycle model assumes (at ss, 0.6 steps after ph3), so the bench also reads the reset synchroniser's first flop in the run and aligns the cycle model to the ph3 edge that took the release. Dmode 0 runs from reset, and Dmode 1 to 7 are loaded in turn at FREQ = 16, the first 53 phase steps after the release and then every 32 steps. The first period after the release is not a sample, because at ss its high time comes out about 0.35 % of the period longer than the next period's. The cycle model shows that loads from 51 to 55 steps after the release give each Dmode exactly two further output periods at every release phase, with every load acked at least 3 steps before the next words change. Each of seeds 1 to 8 sets a threshold offset of σ = 10 mV on every device of the flattened netlist, the VCO's included. The control voltage for 4 GHz is found once for nominal devices in kicked runs of the VCO alone. Each draw's own run of the VCO alone at that voltage gives its frequency, from which its loads are timed, and both runs store only the nodes the bench reads.
 
 In each run the bench takes the ph0 edges as the grid of the cycle model, and the model then names the Dmode of every period and the time of every ack. Every period is a sample of its own: its duty error is its high time over its length against the table. The two periods of a Dmode start on an even and an odd A edge after the release and pass different toggle edges, so they are kept apart. For each Dmode and parity the mean and the sample sigma are taken over the eight draws, and `error_pct` is the largest |mean| + 3σ, in percent of the period. The run fails if a period does not match the model's Dmode within 0.45 of a step, if ack does not toggle exactly once for each load within one step of the same delay after the model's ph7 edge (and between 0 and 4 steps after it), or if it toggles after the release. The bench also prints `vco_phase_3sigma_pct`, the largest 3σ over the draws of the error of any phase's rising edge against its place in the cycle, measured in the same runs, in percent of the output period.
 
