@@ -370,8 +370,11 @@ Xe0 vdd vss s1 s0 pre0 fa_nor2
 Xe1 vdd vss s1 sb0 pre1 fa_nor2
 Xe2 vdd vss sb1 s0 pre2 fa_nor2
 Xe3 vdd vss sb1 sb0 pre3 fa_nor2
-Xlow vdd vss c0 c1 c2 s2 u0 fa_nor4
-Xhigh vdd vss c0 c1 c2 sb2 u1 fa_nor4
+* Count bit 0 is the last input to fall as a count reaches zero, so it drives the PMOS next
+* to the output, under a stack that is already charged. On top, it left the enable of phase 0
+* so late at ss that the ph0 edges came 1.2 ps after the other phases' edges.
+Xlow vdd vss s2 c2 c1 c0 u0 fa_nor4
+Xhigh vdd vss sb2 c2 c1 c0 u1 fa_nor4
 .ends fa_phase_decode
 
 * enable hold latch, open while ck is low
@@ -491,8 +494,8 @@ Nn1b s1 bb vss vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} 
 * first level, ab and b, below in the output stack
 Np2a m2 ab vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Np2b m2 b vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nn2a m2 ab s2 vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}   $ one fin more than the upper half, whose output device turns off first
-Nn2b s2 b vss vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
+Nn2a m2 ab s2 vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)}   $ as the upper half; with 6 fins long high times came out 0.2 % long at ss
+Nn2b s2 b vss vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)}
 
 * output NAND
 Npo1 y m1 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
