@@ -494,8 +494,8 @@ Nn1b s1 bb vss vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} 
 * first level, ab and b, below in the output stack
 Np2a m2 ab vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Np2b m2 b vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nn2a m2 ab s2 vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)}   $ as the upper half; with 6 fins long high times came out 0.2 % long at ss
-Nn2b s2 b vss vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)}
+Nn2a m2 ab s2 vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}   $ one fin more than the upper half, whose output device turns off first
+Nn2b s2 b vss vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
 
 * output NAND
 Npo1 y m1 vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
