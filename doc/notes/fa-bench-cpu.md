@@ -27,11 +27,15 @@ Before this change each draw ran its VCO alone for 2.6 ns from a supply ramp (ab
 
 Every duty run now starts with the supply up and the ring kicked (`ring0` at 0 V, `ring4` at vdd, every other node at 0 V, `uic`). The ring runs at its settled period from its second cycle (245 ps, then 250.2 ps at tt), so rstb is held low for three VCO cycles, the least reset the adder takes, and released 4 steps after the first ph3 edge that puts the release at or after 0.8 ns. Each draw's VCO alone runs 1 ns from the same kick at the same 5 ps step, and the frequency is taken from its whole cycles after 0.35 ns. In draw 1 at tt its ph3 edges lay within 0.1 ps of the full run's, and its frequency within 0.06 % of the run's own. The nominal control voltage is found in the same kind of run (every fourth band, then the bracket, held 0.9 ns each after 1.1 ns, at the VCO bench's 2.5 ps step, then a secant of 1 ns runs), in about 50 s instead of 75 s.
 
-| Duty bench at tt, PEAFLY_JOBS=2 | cpu_s | wall_s | error_pct |
+| Duty bench, PEAFLY_JOBS=2 | cpu_s | wall_s | error_pct |
 |---|---|---|---|
-| before (commit bec32b2) | 2135 | 1151 | 1.154 % |
-| after | 1945 | 1092 | 1.214 % |
+| tt, before (commit bec32b2) | 2135 | 1151 | 1.154 % |
+| tt, after | 1945 | 1092 | 1.214 % |
+| ss, before (CPU from the CI check, error from the README) | about 2100 | | 1.59 % |
+| ss, after | 1877 | 978 | 1.526 % |
+| ff, before (CPU from the CI check, error from the README) | about 2640 | | 1.31 % |
+| ff, after, with the XOR change of the note on long high times at ss | 2998 | 1555 | 1.541 % |
 
-Both runs shared the machine with other benches (a load average of 6 to 7.6 on 8 cores). In the run after the change, draws 7 and 8 took 345 s each against 207 to 244 s for the others with the same number of time points, so much of the remaining difference is the load. The per-draw duty errors moved by up to 0.1 % of the period between the two runs, because the kicked ring runs 0.1 to 0.2 % faster than the ramped one at the same control voltage and the search now stops at 0.400 V instead of 0.403 V. Every mean moved by less than 0.08 % and every sigma by less than 0.06 %.
+The runs shared the machine with other benches (a load average of 6 to 7.6 on 8 cores). In the tt run after the change, draws 7 and 8 took 345 s each against 207 to 244 s for the others with the same number of time points, so much of the remaining difference is the load. The per-draw duty errors moved by up to 0.1 % of the period between the two tt runs, because the kicked ring runs 0.1 to 0.2 % faster than the ramped one at the same control voltage and the search now stops at 0.400 V instead of 0.403 V. Every mean moved by less than 0.08 % and every sigma by less than 0.06 %.
 
 The bench still cannot meet 15 CPU-minutes a corner. The row needs 16 periods of 0.5 ns in each of eight draws, which is 64 ns of the whole deck, and at 19 s a nanosecond that alone is about 20 CPU-minutes. Each draw also needs three VCO cycles of reset, two cycles of the synchroniser and one left-out period before its first counted one.

@@ -31,4 +31,4 @@ The short-pulse fix (note on short output pulses) replaced the XOR and resized t
 
 With 3, 6 and 2 units the toggle's rising output came 2.6 ps after its falling one at ss, 1.2 ps at tt and 0.5 ps at ff, which moved the offset with the corner. With 4, 8 and 2 it came within 1 to 2 ps at tt and ss. The first-level NMOS sets the one-step pulse, because the node it pulls down at the A edge must come back up at the B edge one step later. Every size that brought Dmode 0 to zero left Dmode 7 2.5 to 4 ps short. The last row is kept. It leaves long high times about 0.1 % (tt) to 0.5 % (ss) long and the one-step pulse about 0.2 % short, which favours Dmode 7, whose spread over the mismatch draws is the largest.
 
-The lower half of the first level now has 5 fins like the upper, and the count-zero enable of phase 0 is no longer late at ss, which moved every offset (note on long high times at ss).
+The count-zero enable of phase 0 is no longer late at ss, which moved the offsets there (note on long high times at ss). The XOR's sizes are unchanged.
