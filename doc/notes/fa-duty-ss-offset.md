@@ -19,6 +19,6 @@ Two causes were found. Path A always fires on ph0 at FREQ 16, and at ss its togg
 4. Attempt 3 with the XOR's output NMOS widened from 3 to 4 fins, to speed up the falling output. At ss the output errors became −0.8 ps (Dmode 0) and −5.2 and −3.7 ps (Dmode 7), far too short. Not kept.
 5. Attempt 3 with the lower first-level NMOS of each XOR unit at 5 fins like the upper one (6 before). Output errors at ss: +0.9 and +1.3 ps (Dmode 0), −2.6 and −1.2 ps (Dmode 7), +1.8 ps (Dmode 4). At tt: −0.2 and −0.1 ps (Dmode 0), −0.7 and −0.6 ps (Dmode 7), +0.4 ps (Dmode 4). At ff Dmode 0 moved from +0.3 and 0.0 ps to −2.2 and −0.3 ps, Dmode 7 from −0.5 and −0.7 ps to −1.5 and −0.4 ps, and Dmode 4 from 0.0 to −0.5 ps. This is kept.
 
-With attempt 5 the duty bench at ss gave 1.47 % (Dmode 7 odd periods: mean −0.08 %, sigma 0.46 %), against 1.53 % before. Dmode 0 came down to means of +0.29 % and +0.27 % with sigmas of 0.26 % and 0.29 % (1.06 % and 1.12 %), and the other means lie between −0.08 % and +0.29 %. The sigmas of Dmode 1 to 7 rose by 0.03 to 0.05 %, so the row is now set by the spread of the short pulse and of Dmode 5 and 6 (1.45 % each), with little margin. Run: `signoff sim signoff/peafly.toml duty --corner ss`, 1963 CPU-s and 1031 s of wall time.
+With attempt 5 the duty bench at ss gave 1.47 % (Dmode 7 odd periods: mean −0.08 %, sigma 0.46 %), against 1.53 % before. Dmode 0 came down to means of +0.29 % and +0.27 % with sigmas of 0.26 % and 0.29 % (1.06 % and 1.12 %), and the other means lie between −0.08 % and +0.29 %. The sigmas of Dmode 1 to 7 rose by 0.03 to 0.05 %, so the row is now set by the spread of the short pulse (1.47 %) and of Dmode 5 and 6 (1.45 % each), with little margin. Run: `signoff sim signoff/peafly.toml duty --corner ss`, 1963 CPU-s and 1031 s of wall time.
 
-The duty bench at ff then gave 1.54 % (Dmode 6 even periods: mean −0.13 %, sigma 0.47 %), against 1.31 % in the last run before the kicked start, with every mean between −0.24 % and +0.02 % (`signoff sim signoff/peafly.toml duty --corner ff`, 2998 CPU-s on a loaded machine). The fifth attempt fixes ss by moving ff past the limit, so its XOR size was returned to 6 fins. The ff bench was not run with the kicked start alone, so part of that change may come from the start. The reordered NOR4 of attempt 3 is kept, because it removes a timing fault at ss and leaves tt and ff unchanged. The duty bench has not been run at ss with attempt 3 alone. From the nominal decks it should give about the figure before (1.53 %), with Dmode 1 to 6 about 0.2 % longer and Dmode 0 unchanged, so the row stays open at ss. A change that shortens the long high times at ss alone is still needed. The XOR's offset grows from tt to ss with the stacked output NMOS, and every XOR size tried here moved ff or Dmode 7 as far as ss.
+The duty bench at ff then gave 1.54 % (Dmode 6 even periods: mean −0.13 %, sigma 0.47 %), against 1.31 % in the last run before the kicked start, with every mean between −0.24 % and +0.02 % (`signoff sim signoff/peafly.toml duty --corner ff`, 2998 CPU-s on a loaded machine). The fifth attempt fixes ss by moving ff past the limit, so its XOR size was returned to 6 fins. The ff bench was not run with the kicked start alone, so part of that change may come from the start. The reordered NOR4 of attempt 3 is kept, because it removes a timing fault at ss and leaves tt and ff unchanged. The duty bench has not been run at ss with attempt 3 alone. From the nominal decks it should give about 1.55 %, with Dmode 1 to 6 about 0.2 % longer than in the run before and Dmode 0 unchanged, so the row stays open at ss. A change that shortens the long high times at ss alone is still needed. The XOR's offset grows from tt to ss, and every XOR size tried here moved ff or Dmode 7 as far as ss.
