@@ -22,3 +22,5 @@ Two causes were found. Path A always fires on ph0 at FREQ 16, and at ss its togg
 With attempt 5 the duty bench at ss gave 1.47 % (Dmode 7 odd periods: mean −0.08 %, sigma 0.46 %), against 1.53 % before. Dmode 0 came down to means of +0.29 % and +0.27 % with sigmas of 0.26 % and 0.29 % (1.06 % and 1.12 %), and the other means lie between −0.08 % and +0.29 %. The sigmas of Dmode 1 to 7 rose by 0.03 to 0.05 %, so the row is now set by the spread of the short pulse (1.47 %) and of Dmode 5 and 6 (1.45 % each), with little margin. Run: `signoff sim signoff/peafly.toml duty --corner ss`, 1963 CPU-s and 1031 s of wall time.
 
 The duty bench at ff then gave 1.54 % (Dmode 6 even periods: mean −0.13 %, sigma 0.47 %), against 1.31 % in the last run before the kicked start, with every mean between −0.24 % and +0.02 % (`signoff sim signoff/peafly.toml duty --corner ff`, 2998 CPU-s on a loaded machine). The fifth attempt fixes ss by moving ff past the limit, so its XOR size was returned to 6 fins. The ff bench was not run with the kicked start alone, so part of that change may come from the start. The reordered NOR4 of attempt 3 is kept, because it removes a timing fault at ss and leaves tt and ff unchanged. The duty bench has not been run at ss with attempt 3 alone. From the nominal decks it should give about 1.55 %, with Dmode 1 to 6 about 0.2 % longer than in the run before and Dmode 0 unchanged, so the row stays open at ss. A change that shortens the long high times at ss alone is still needed. The XOR's offset grows from tt to ss, and every XOR size tried here moved ff or Dmode 7 as far as ss.
+
+With the reordered NOR4 the switching bench at tt gave 3 cycles (the FREQ 17 to 16 load in the late-load window, model 3, as before), no runt and no reset or ack failure (`signoff sim signoff/peafly.toml switching --corner tt`, 804 CPU-s and 476 s of wall time).
