@@ -12,6 +12,9 @@ BENCH_JOBS   := $(if $(filter 1,$(CORES)),1,2)
 SIGNOFF_JOBS := $(shell echo $$(( $(CORES) / $(BENCH_JOBS) > 0 ? $(CORES) / $(BENCH_JOBS) : 1 )))
 export PEAFLY_JOBS := $(BENCH_JOBS)
 
+# signoff starts the flow bench after every other bench, so it takes every core.
+export PEAFLY_FLOW_THREADS := $(CORES)
+
 .PHONY: run test unit signoff lock-full plots plot-duty crossings $(addprefix bench-,$(BENCHES))
 
 # closed loop at tt with its figures and the lock-transient plot

@@ -23,9 +23,11 @@ def progress(text):
 
 
 def threads():
-    value = os.environ.get("PEAFLY_JOBS", "2")
+    # CI starts the flow after every other bench, so it gives the flow its own, larger count.
+    name = "PEAFLY_FLOW_THREADS" if "PEAFLY_FLOW_THREADS" in os.environ else "PEAFLY_JOBS"
+    value = os.environ.get(name, "2")
     if not value.isdigit() or int(value) < 1:
-        raise ValueError(f"PEAFLY_JOBS is not a thread count: {value!r}")
+        raise ValueError(f"{name} is not a thread count: {value!r}")
     return int(value)
 
 

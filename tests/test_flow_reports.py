@@ -147,15 +147,28 @@ def test_bench_figures_in_ns():
 
 def test_flow_threads_from_jobs(monkeypatch):
     flow = load_flow_script()
+    monkeypatch.delenv("PEAFLY_FLOW_THREADS", raising=False)
     monkeypatch.setenv("PEAFLY_JOBS", "3")
     assert flow.threads() == 3
     monkeypatch.delenv("PEAFLY_JOBS")
     assert flow.threads() == 2
 
 
-@pytest.mark.parametrize("value", ["", "two", "0", "-1"])
-def test_flow_garbled_jobs_fail(monkeypatch, value):
+def test_flow_threads_of_its_own_come_first(monkeypatch):
     flow = load_flow_script()
-    monkeypatch.setenv("PEAFLY_JOBS", value)
+    monkeypatch.setenv("PEAFLY_JOBS", "2")
+    monkeypatch.setenv("PEAFLY_FLOW_THREADS", "8")
+    assert flow.threads() == 8
+    monkeypatch.setenv("PEAFLY_FLOW_THREADS", "5")
+    monkeypatch.setenv("PEAFLY_JOBS", "7")
+    assert flow.threads() == 5
+
+
+@pytest.mark.parametrize("name", ["PEAFLY_JOBS", "PEAFLY_FLOW_THREADS"])
+@pytest.mark.parametrize("value", ["", "two", "0", "-1"])
+def test_flow_garbled_jobs_fail(monkeypatch, name, value):
+    flow = load_flow_script()
+    monkeypatch.delenv("PEAFLY_FLOW_THREADS", raising=False)
+    monkeypatch.setenv(name, value)
     with pytest.raises(ValueError):
         flow.threads()

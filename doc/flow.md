@@ -10,7 +10,7 @@ You run the flow with `make flow`, which also redraws `doc/plots/controller_layo
 signoff sim signoff/peafly.toml flow --corner tt
 ```
 
-The bench runs once, with no transistor corner, because the flow times the logic at its own Liberty corners. It works in `build/flow/orfs` (or in the bench's run folder under signoff), which it empties first, and it runs the flow's steps `synth`, `floorplan`, `place`, `cts`, `route` and `finish` one after the other with `NUM_CORES` taken from `PEAFLY_JOBS` (2 when it is unset). It prints the CPU and wall time of each step. The bench fails when a step fails, or when a report or a figure in it is missing or does not parse.
+The bench runs once, with no transistor corner, because the flow times the logic at its own Liberty corners. It works in `build/flow/orfs` (or in the bench's run folder under signoff), which it empties first, and it runs the flow's steps `synth`, `floorplan`, `place`, `cts`, `route` and `finish` one after the other with `NUM_CORES` taken from `PEAFLY_FLOW_THREADS`, or from `PEAFLY_JOBS` when that is unset (2 when both are). `make test` sets `PEAFLY_FLOW_THREADS` to the machine's core count, because signoff starts the flow bench after every other bench. It prints the CPU and wall time of each step. The bench fails when a step fails, or when a report or a figure in it is missing or does not parse.
 
 | Figure | Source | Row |
 |---|---|---|
