@@ -370,11 +370,8 @@ Xe0 vdd vss s1 s0 pre0 fa_nor2
 Xe1 vdd vss s1 sb0 pre1 fa_nor2
 Xe2 vdd vss sb1 s0 pre2 fa_nor2
 Xe3 vdd vss sb1 sb0 pre3 fa_nor2
-* Count bit 0 is the last input to fall as a count reaches zero, so it drives the PMOS next
-* to the output, under a stack that is already charged. On top, it left the enable of phase 0
-* so late at ss that the ph0 edges came 1.2 ps after the other phases' edges.
-Xlow vdd vss s2 c2 c1 c0 u0 fa_nor4
-Xhigh vdd vss sb2 c2 c1 c0 u1 fa_nor4
+Xlow vdd vss c0 c1 c2 s2 u0 fa_nor4
+Xhigh vdd vss c0 c1 c2 sb2 u1 fa_nor4
 .ends fa_phase_decode
 
 * enable hold latch, open while ck is low

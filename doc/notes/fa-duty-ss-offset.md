@@ -24,3 +24,5 @@ With attempt 5 the duty bench at ss gave 1.47 % (Dmode 7 odd periods: mean −0.
 The duty bench at ff then gave 1.54 % (Dmode 6 even periods: mean −0.13 %, sigma 0.47 %), against 1.31 % in the last run before the kicked start, with every mean between −0.24 % and +0.02 % (`signoff sim signoff/peafly.toml duty --corner ff`, 2998 CPU-s on a loaded machine). The fifth attempt fixes ss by moving ff past the limit, so its XOR size was returned to 6 fins. The ff bench was not run with the kicked start alone, so part of that change may come from the start. The reordered NOR4 of attempt 3 is kept, because it removes a timing fault at ss and leaves tt and ff unchanged. The duty bench has not been run at ss with attempt 3 alone. From the nominal decks it should give about 1.55 %, with Dmode 1 to 6 about 0.2 % longer than in the run before and Dmode 0 unchanged, so the row stays open at ss. A change that shortens the long high times at ss alone is still needed. The XOR's offset grows from tt to ss, and every XOR size tried here moved ff or Dmode 7 as far as ss.
 
 With the reordered NOR4 the switching bench at tt gave 3 cycles (the FREQ 17 to 16 load in the late-load window, model 3, as before), no runt and no reset or ack failure (`signoff sim signoff/peafly.toml switching --corner tt`, 804 CPU-s and 476 s of wall time).
+
+The duty bench at ss with attempt 3 alone then gave 1.69 % (every mean of Dmode 0 to 6 between +0.38 % and +0.52 %), against 1.53 % without it, on the same mismatch draws, because the reorder changes no device line and so no offset (`signoff sim signoff/peafly.toml duty --corner ss`, run pre.duty.ss of 21 December 2026). The nominal decks did not show this, so the reorder was taken out again, and the count-zero NOR4 has its first order. The row stays open at ss at 1.53 %.
