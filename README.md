@@ -14,7 +14,7 @@ Every analog block is a hand-written transistor netlist on the kit's low-thresho
 
 ## Results
 
-Every figure below was made by the CI check of 21 December 2026 (`.ci/run` on a clean clone of commit d5249d4, `signoff run` at tt, ss and ff), except where a row names another run. Circuit figures come from the schematic, with junction capacitance on every device and wire loads of 0.15 fF on every local net. "tt, ss, ff" give the value at each corner. A row marked open is listed in `signoff/pending` with its reason. The IP's datasheet, `doc/datasheet.md`, gives its ports, registers, start-up sequence, operating conditions and known limits.
+Every figure below was made by the CI check of 21 December 2026 (`.ci/run` on a clean clone of commit 107a9ee, `signoff run` at tt, ss and ff), except where a row names another run. Circuit figures come from the schematic, with junction capacitance on every device and wire loads of 0.15 fF on every local net. "tt, ss, ff" give the value at each corner. A row marked open is listed in `signoff/pending` with its reason. The IP's datasheet, `doc/datasheet.md`, gives its ports, registers, start-up sequence, operating conditions and known limits.
 
 | Row | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|
@@ -25,60 +25,61 @@ Every figure below was made by the CI check of 21 December 2026 (`.ci/run` on a 
 | pump_mismatch (%) | ≤ 5 | 0.53 | 2.79 | 0.70 | met | cp bench, transistors |
 | lock_typical (cycles) | ≥ 10 | 18 | |  | met | loop bench: settling run with behavioural VCO and divider, gated by the transistor run |
 | lock (cycles) | ≥ 10 | 18 | 22 | 24 | met | loop bench, as above |
-| model_agreement (%) | ≤ 20 | 11.2 | 12.3 | 14.2 | met | loop bench: transistor run against the linear model with parameters from the same bench run |
-| reference_spur (dBc) | ≤ −35 | −66.9 | −59.3 | −69.0 | met | loop bench, transistor run |
-| bandwidth_low (MHz) | ≥ 7 | 9.54 | 9.45 | 9.66 | met | model bench, model |
-| bandwidth_high (MHz) | ≤ 13 | 10.32 | 10.46 | 10.32 | met | model bench, model |
+| model_agreement (%) | ≤ 20 | 10.8 | 13.5 | 14.3 | met | loop bench: transistor run against the linear model with parameters from the same bench run |
+| reference_spur (dBc) | ≤ −35 | −67.4 | −63.1 | −67.7 | met | loop bench, transistor run |
+| bandwidth_low (MHz) | ≥ 7 | 9.51 | 9.46 | 9.71 | met | model bench, model |
+| bandwidth_high (MHz) | ≤ 13 | 10.36 | 10.50 | 10.39 | met | model bench, model |
 | phase_margin (°) | ≥ 55 | 62.0 | 60.3 | 60.3 | met | model bench, model |
-| jitter (ps) | ≤ 5 at ss | 1.45 | 2.27 | 1.16 | met | model bench: an estimate from simulated sensitivities and device noise (model) |
+| jitter (ps) | ≤ 5 at ss | 1.44 | 2.27 | 1.19 | met | model bench: an estimate from simulated sensitivities and device noise (model) |
 | relock (ns) | ≤ 200 | 64 | 64 | 68 | met | model bench, event-driven model |
 | codes_held | 1 | 1 | 1 | 1 | met | model bench, event-driven model |
-| duty_error (%) | ≤ 1.5 | 1.15 | 1.59 (a) | 1.31 (a) | open at ss | duty bench, transistors, 8 mismatch draws |
-| duty_samples | ≥ 8 | 8 | 8 (a) | 8 (a) | met | duty bench |
-| switch_cycles | ≤ 2 | 3 | − | 3 | open | switching bench, transistors |
-| runt_pulses | 0 | 0 | − | 0 | open at ss | switching bench, transistors |
-| power (mW) | ≤ 12 | 1.12 | |  | met | power bench, whole IP on transistors at 4 GHz VCO and 2 GHz output |
+| duty_error (%) | ≤ 1.5 | 1.21 | 1.53 | 1.24 | open at ss | duty bench, transistors, 8 mismatch draws |
+| duty_samples | ≥ 8 | 8 | 8 | 8 | met | duty bench |
+| switch_cycles | ≤ 2 | 3 | 99 | 3 | open | switching bench, transistors (99 marks a failed load) |
+| runt_pulses | 0 | 0 | 2 | 0 | open at ss | switching bench, transistors |
+| power (mW) | ≤ 12 | 1.12 | |  | met | power bench, whole IP on transistors, phase-locked at 4 GHz VCO and 2 GHz output |
 | logic_failures | 0 | 0 | |  | met | logic bench, RTL in Icarus around the event-driven model |
 | logic_cases | ≥ 6 | 14 | |  | met | logic bench |
 | reset_unknowns | 0 | 0 | |  | met | reset test in Icarus |
-| slack_slow_setup (ns) | ≥ 0 | 0.474 | |  | met | flow bench, routed controller at the WC Liberty corner with 5 % derate |
-| slack_slow_hold (ns) | ≥ 0 | 0.064 | |  | met | flow bench, as above |
+| slack_slow_setup (ns) | ≥ 0 | 0.470 | |  | met | flow bench, routed controller at the WC Liberty corner with 5 % derate |
+| slack_slow_hold (ns) | ≥ 0 | 0.063 | |  | met | flow bench, as above |
 | slack_fast_setup (ns) | ≥ 0 | 0.814 | |  | met | flow bench, at the BC Liberty corner |
-| slack_fast_hold (ns) | ≥ 0 | 0.018 | |  | met | flow bench, as above |
+| slack_fast_hold (ns) | ≥ 0 | 0.017 | |  | met | flow bench, as above |
 | route_violations | 0 | 0 | |  | met | flow bench, after detailed routing |
 
-A dash marks a bench that failed at that corner. (a) The CI check's duty bench stopped at ss on one draw whose release its cycle model placed a cycle late, which the bench now reads from the circuit (`doc/notes/fa-duty-release-phase.md`), and at ff it passed its time limit on the loaded machine. These figures come from `signoff sim signoff/peafly.toml duty --corner ss` and `--corner ff` on commit 5424cce, which holds that change. Further figures for design use, from the same run unless named:
+Further figures for design use, from the same run unless named:
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Kvco of the band that gives 4 GHz (GHz/V) | 2.52 (band 12) | 3.12 (band 15) | 2.82 (band 10) | vco bench |
+| Kvco of the band that gives 4 GHz (GHz/V) | 2.55 (band 12) | 3.12 (band 15) | 2.83 (band 10) | vco bench |
 | Overlap of the band pairs that carry 2 to 4 GHz (%) | 39.0 to 70.2 | 45.9 to 67.7 | 24.9 to 69.1 | vco bench |
 | f(vset) position in every band's span (%) | 43.7 to 46.9 | 47.5 to 48.3 | 39.7 to 46.8 | vco bench, vset from the pump's own preset |
 | VCO power at 4 GHz (mW) | 1.11 | 0.62 | 1.79 | vco bench |
-| Divider restart, worst first-edge offset (ps), against Δ = 31.3 ps | 20.0 | −12.5 | 22.7 | div bench at 4 GHz |
+| Divider restart, worst first-edge offset (ps), against Δ = 31.3 ps | 20.0 | 19.9 | 22.7 | div bench at 4 GHz |
 | PFD reset pulse (ps) | 42.3 to 43.4 | 57.3 to 59.0 | 32.3 to 33.0 | cp bench |
 | Guard time (ps) | 158 | 220 | 112 | cp bench |
 | Divide ratio, band and pump code of the loop bench | N = 12, band 9, code 10 | N = 16, band 15, code 7 | N = 8, band 1, code 17 | loop bench |
 | Worst-case bandwidth: N, band, code | N = 14, band 11, code 9 | N = 15, band 15, code 7 | N = 11, band 6, code 9 | model bench |
-| Jitter by source: VCO, pump, PFD, divider, R1, adder (ps) | 0.68, 0.53, 0.40, 0.82, 0.71, 0.08 | 1.06, 0.62, 0.57, 1.44, 1.11, 0.15 | 0.49, 0.47, 0.35, 0.52, 0.68, 0.06 | model bench, estimate |
-| Time-domain jitter of the event-driven loop with the same noise, against the integrated figure (ps) | 1.29 against 1.26 | 2.05 against 1.98 | 0.94 against 0.94 | model bench, estimate |
-| VCO phases alone under mismatch, 3σ (% of the output period) | 0.50 | 0.48 (a) | 0.54 (a) | duty bench |
+| Jitter by source: VCO, pump, PFD, divider, R1, adder (ps) | 0.67, 0.53, 0.40, 0.82, 0.71, 0.08 | 1.04, 0.62, 0.57, 1.45, 1.11, 0.15 | 0.56, 0.47, 0.35, 0.52, 0.68, 0.06 | model bench, estimate |
+| Time-domain jitter of the event-driven loop with the same noise, against the integrated figure (ps) | 1.29 against 1.25 | 2.05 against 1.97 | 0.97 against 0.97 | model bench, estimate |
+| VCO phases alone under mismatch, 3σ (% of the output period) | 0.49 | 0.49 | 0.53 | duty bench |
+| Power bench: divided edge against the reference (ps) | −7.5 | | | power bench |
 
 The jitter figure assumes a clean reference with a flat phase noise floor of −150 dBc/Hz at 250 MHz, which is not simulated (`doc/noise.md`). The phase noise by source at ss is plotted in `doc/plots/phase_noise_ss.png`.
 
 The loop bench runs N = 12 at tt, 16 at ss and 8 at ff, in two runs. The settling run uses the transistor PFD, pump, filter and bias with a behavioural oscillator and divider fitted to transistor runs of the VCO at the same corner. It starts from preset on vset with the divided edge 100 ps late and lasts the linear loop's settling time, with the pump's narrow-pulse gain measured in the same bench run, plus 40 ns. The pump code comes from the corner's R and C, measured by an AC run of the filter, and the unit current measured in the run. The transistor run holds ten reference cycles on the whole transistor loop, started at the settling run's offset, and steps the reference 55 ps later after three cycles. It must count right in every divider period, correct with the right sign, and end with its last three edges inside ±20 ps, or locked_cycles is 0. The spur is read from the transistor run, and agreement_pct compares its response to the step with the linear model's, each as the deviation from its own pre-step mean. The plot `doc/plots/lock_transient_tt.png` shows the tt run with the model beside it.
 
-The model bench measures the blocks at the corner (VCO curves of all 16 bands, pump currents, the PFD's charge against phase error, the divider's delay and the filter), then gives the bandwidth and phase margin at every N from 8 to 16 with the band that the controller's search picks and the code of the committed pump table, the relock after a 1 µs loss of reference with the controller's guard, hold and restart timed as the RTL does them, and the jitter estimate (`doc/model.md`, `doc/noise.md`). The crossings of the specification's ranges are recorded in `doc/crossings.md`, made before the VCO was drawn as unit devices: the VCO, divider and pump at ss and −40 °C and at ff, 125 °C and 0.665 V, and the pump and model with R and C at 0.8 at ss and 1.2 at ff, all met. The adder's crossings have not been run.
+The model bench measures the blocks at the corner (every band at vset and the control window's ends of the bands that the search picks, pump currents, the PFD's charge against phase error, the divider's delay and the filter), then gives the bandwidth and phase margin at every N from 8 to 16 with the band that the controller's search picks and the code of the committed pump table, the relock after a 1 µs loss of reference with the controller's guard, hold and restart timed as the RTL does them, and the jitter estimate (`doc/model.md`, `doc/noise.md`). The crossings of the specification's ranges are recorded in `doc/crossings.md`, made before the VCO was drawn as unit devices: the VCO, divider and pump at ss and −40 °C and at ff, 125 °C and 0.665 V, and the pump and model with R and C at 0.8 at ss and 1.2 at ff, all met. The adder's crossings have not been run.
 
-The VCO's stage, latch and phase-buffer devices are drawn as parallel units, each with its own threshold offset, so the VCO's phases alone take about 0.5 % of the output period under mismatch (1.15 % before), and the tuning figures moved by less than 2 % (`doc/notes/vco-phase-matching.md`). The adder's datapath now heals through path A, which takes the complement of path B's state at each A edge, so path B never samples a toggle that is still moving and the one-step pulse of Dmode 7 comes out whole at ss (`doc/fa_design.md`). The duty row is met at tt (1.15 %) and ff (1.31 %) and missed at ss (1.59 %) by a systematic offset, where the long high times come out 0.2 to 0.6 % long. A load that arrives in the late-load window at FREQ 16 to 21 still takes 3 cycles at tt and ff (`doc/notes/fa-late-load-window.md`), and a controller whose write slot follows path A was built and not kept (`doc/notes/fa-write-slot-attempt.md`). At ss the switching bench stops on a load placed too close to the next one for the output's longer lag there.
+The VCO's stage, latch and phase-buffer devices are drawn as parallel units, each with its own threshold offset, so the VCO's phases alone take about 0.5 % of the output period under mismatch. The adder's datapath heals through path A, which takes the complement of path B's state at each A edge (`doc/fa_design.md`). The duty row is met at tt and missed at ss by a systematic offset, where the long high times come out 0.2 to 0.6 % long because the output XOR falls about 9 ps slower than it rises there (`doc/notes/fa-duty-ss-offset.md`). A load that arrives in the late-load window at FREQ 16 to 21 takes 3 cycles at tt and ff (`doc/notes/fa-late-load-window.md`). The switching bench now places each load after the output's measured lag, so it gives figures at ss too, and there the late load fails: a low pulse of 0.91 steps, a period of 32 steps and an ack one VCO cycle late, so the bench counts the load as failed (99) and two runts. The cause has not been traced.
 
-The controller goes through the stock OpenROAD flow on asap7 (`make flow`, `doc/flow.md`), which routes it with no violation and positive slack at the slow and fast Liberty corners with a 5 % derate. The routed controller has 8476 cells in 1015 µm², most of them in the 720-bit pump table, and the flow took 68 CPU-minutes and 38 minutes of wall time in the CI check, most of it in the detailed router. Its layout fault is built but not run in CI for that reason.
+The controller goes through the stock OpenROAD flow on asap7 (`make flow`, `doc/flow.md`), which routes it with no violation and positive slack at the slow and fast Liberty corners with a 5 % derate. The pump table now has one read port and loads its reset values synchronously, so the routed controller has 7244 cells in 911 µm². The flow took 50.2 CPU-minutes and 13.9 minutes of wall time on every core in the CI check, most of it in the detailed router. The layout fault fb_period_ns (the fb period written in ns in the ps SDC) is a fault of CI.
 
-The doubled wire loads of the specification's sensitivity report are the target `make margins` (`doc/margins.md`, `doc/plots/margins.png`). Its first run, made before the VCO's unit devices and the adder's new datapath, found the divider miscounting at the highest VCO frequency of every corner with 0.30 fF on every local net, and the loop bench's sign check failing at tt. Both stay open.
+The doubled wire loads of the specification's sensitivity report are the target `make margins` (`doc/margins.md`, `doc/plots/margins.png`). Its only whole run was made on commit 67e6fcd, before the VCO's unit devices, the adder's new datapath and the mended divider. Since then the divider counts right at 0.30 fF at every corner, and the loop bench at tt locks at 0.30 fF, with the correction's sign judged against the transistor run's own mean before the step. The margins have not been run again on the present circuits (`signoff/pending`, wire2-runs).
 
-The whole transistor loop at tt, from preset to lock, is the make target `lock-full`, outside CI. Its run of 21 December 2026 on the present blocks (`doc/lock_full.md`) locked with 21 edges inside ±20 ps at the end of 287 ns and took 78 CPU-minutes.
+The whole transistor loop at tt, from preset to lock, is the make target `lock-full`, outside CI. Its run of 21 December 2026 on the blocks of that day, before the divider was mended for doubled wire loads (`doc/lock_full.md`), locked with 21 edges inside ±20 ps at the end of 287 ns and took 78 CPU-minutes.
 
-The CI check ran on 8 cores beside other runs of this machine (the whole-transistor lock and two duty runs) and had run for more than two hours of wall time when this was written, its last fault still running. Its spec check ended in error on the duty bench alone, so its verdict is SIGNOFF FAIL: at ss one draw's release was taken a cycle before the bench's cycle model placed it, and at ff the bench passed its 30-minute limit of wall time on the loaded machine. Every other failed row was an open one. The duty bench now reads the release from the circuit and has 60 minutes, and `signoff sim signoff/peafly.toml duty` on commit 5424cce then gave 1.15 % at tt, 1.59 % at ss and 1.31 % at ff, with 8 samples at every corner. No whole CI run was made after those changes, so the CI of this commit is the first on them. Of the three faults, div_ratio_tap (divider_count 4 at every corner) and lock_target_32n (logic_failures 11) were caught, and pump_leg_size gave bw_min_mhz 5.59 at tt and 5.03 at ss against 7, with its ff run still going. The benches' own times in CPU-minutes at tt, ss and ff were: vco 7.6, 7.5, 8.0, div 2.8, 2.0, 2.9, cp 0.7, 0.6, 0.7, loop 18.4, 21.8, 20.6, model 10.5, 12.6, 14.1, duty 39.5 at tt, switching 15.6 and 21.6 at tt and ff, power 5.9, logic 6.7 and flow 68.2 (38 minutes of wall time). That is more than the plan's 200 CPU-minutes (`signoff/pending`, ci-cpu-budget).
+CI_PARAGRAPH
 
 ## Setting up and running
 
@@ -89,9 +90,9 @@ On a fresh machine, two commands cover everything:
 | Command | What it does |
 |---|---|
 | `make run` | Runs the closed loop at tt (the loop bench through `signoff sim`), prints its figures and writes `doc/plots/lock_transient_tt.png` |
-| `make test` | What CI runs: the unit tests, then `signoff run signoff/peafly.toml` at every corner with its three faults, the CPU and wall time of each bench and the open items |
+| `make test` | What CI runs: the unit tests, then `signoff run signoff/peafly.toml` at every corner with its four faults, the CPU and wall time of each bench and the open items |
 
-`.ci/run` installs what is missing (ngspice, Icarus and the Python packages in `requirements.txt`), stops if signoff, the kit or the flow is missing, and calls `make test`. `make test` runs half as many benches at once as the machine has cores, each with two ngspice runs, so ngspice never has more runs than cores. Further targets are `make bench-NAME CORNER=ss` for one bench at one corner, `make logic` for the controller's bench alone, `make flow` for the controller through the OpenROAD flow and the plot of its layout, `make margins` for every circuit bench and the model at 0.15 and 0.30 fF of wire load (`doc/margins.md`, outside CI, `BENCHES=` and `CORNERS=` to restrict it), `make plot-duty` for the duty plot from the last `make test`, `make crossings` for the crossings of `doc/crossings.md`, `make lock-full` for the whole-transistor lock at tt (outside CI, recorded in `doc/lock_full.md`), `make plots` for the tuning curves and the phase noise plot, and `python3 scripts/pump_table.py` to regenerate the pump table and the model's plants from tt, ss and ff.
+`.ci/run` installs what is missing (ngspice, Icarus and the Python packages in `requirements.txt`), stops if signoff, the kit or the flow is missing, and calls `make test`. `make test` runs half as many benches at once as the machine has cores, each with two ngspice runs, so ngspice never has more runs than cores. signoff starts the flow bench after every other bench, so the flow takes every core (`PEAFLY_FLOW_THREADS`). Further targets are `make bench-NAME CORNER=ss` for one bench at one corner, `make logic` for the controller's bench alone, `make flow` for the controller through the OpenROAD flow and the plot of its layout, `make margins` for every circuit bench and the model at 0.15 and 0.30 fF of wire load (`doc/margins.md`, outside CI, `BENCHES=` and `CORNERS=` to restrict it), `make plot-duty` for the duty plot from the last `make test`, `make crossings` for the crossings of `doc/crossings.md`, `make lock-full` for the whole-transistor lock at tt (outside CI, recorded in `doc/lock_full.md`), `make plots` for the tuning curves and the phase noise plot, and `python3 scripts/pump_table.py` to regenerate the pump table and the model's plants from tt, ss and ff.
 
 ## Blocks
 

@@ -113,7 +113,7 @@ The figures below are given at three corners of the kit's models: tt (0.70 V, 25
 
 ## Performance
 
-Unless a row names another run, every figure below comes from the CI check of 21 December 2026 (`signoff run` on commit d5249d4). "Schematic" means the hand-written transistor netlists with junction capacitance and 0.15 fF of wire load on every local net. The rows follow the specification's binding rows and the rows of the locked limits.
+Unless a row names another run, every figure below comes from the CI check of 21 December 2026 (`signoff run` on commit 107a9ee). "Schematic" means the hand-written transistor netlists with junction capacitance and 0.15 fF of wire load on every local net. The rows follow the specification's binding rows and the rows of the locked limits.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
@@ -123,38 +123,39 @@ Unless a row names another run, every figure below comes from the CI check of 21
 | Divider count errors | 0 | 0 | 0 | 0 | schematic | div bench |
 | Pump up and down mismatch (%) | at most 5 | 0.53 | 2.79 | 0.70 | schematic | cp bench |
 | Locked reference cycles | at least 10 | 18 | 22 | 24 | behavioural settling run (transistor pump, PFD, filter and bias), gated by ten cycles on transistors | loop bench |
-| Model against transistors on a 55 ps reference step (%) | at most 20 | 11.2 | 12.3 | 14.2 | schematic and model | loop bench |
-| Reference spur at the VCO (dBc) | at most −35 | −66.9 | −59.3 | −69.0 | schematic | loop bench, transistor run |
-| Loop bandwidth over N = 8 to 16 (MHz) | 7 to 13 | 9.54 to 10.32 | 9.45 to 10.46 | 9.66 to 10.32 | model | model bench |
+| Model against transistors on a 55 ps reference step (%) | at most 20 | 10.8 | 13.5 | 14.3 | schematic and model | loop bench |
+| Reference spur at the VCO (dBc) | at most −35 | −67.4 | −63.1 | −67.7 | schematic | loop bench, transistor run |
+| Loop bandwidth over N = 8 to 16 (MHz) | 7 to 13 | 9.51 to 10.36 | 9.46 to 10.50 | 9.71 to 10.39 | model | model bench |
 | Phase margin, least over N (°) | at least 55 | 62.0 | 60.3 | 60.3 | model | model bench |
-| Jitter, 10 kHz to 100 MHz at 2 GHz output (ps rms) | at most 5 at ss | 1.45 | 2.27 | 1.16 | model, an estimate from simulated sensitivities and device noise | model bench |
+| Jitter, 10 kHz to 100 MHz at 2 GHz output (ps rms) | at most 5 at ss | 1.44 | 2.27 | 1.19 | model, an estimate from simulated sensitivities and device noise | model bench |
 | Relock after a 1 µs reference loss (ns) | at most 200 | 64 | 64 | 68 | model | model bench |
 | Band and pump codes held through the loss | held | held | held | held | model | model bench |
-| Duty error, worst \|mean\| + 3σ over 8 draws (% of the period) | at most 1.5 | 1.15 | 1.59 (a) | 1.31 (a) | schematic | duty bench |
-| Cycles to reach a new FREQ or Dmode | at most 2 | 3 | bench failed | 3 | schematic | switching bench |
-| Runt pulses in a change | 0 | 0 | bench failed | 0 | schematic | switching bench |
-| Supply power at 4 GHz VCO and 2 GHz output (mW) | at most 12 | 1.12 | | | schematic | power bench |
+| Duty error, worst \|mean\| + 3σ over 8 draws (% of the period) | at most 1.5 | 1.21 | 1.53 | 1.24 | schematic | duty bench |
+| Cycles to reach a new FREQ or Dmode | at most 2 | 3 | failed load (99) | 3 | schematic | switching bench |
+| Runt pulses in a change | 0 | 0 | 2 | 0 | schematic | switching bench |
+| Supply power at 4 GHz VCO and 2 GHz output, phase-locked (mW) | at most 12 | 1.12 | | | schematic | power bench |
 | Controller bench failures, cases | 0, at least 6 | 0, 14 | | | RTL in Icarus around the model | logic bench |
 | Unknown outputs in the reset test | 0 | 0 | | | RTL in Icarus | logic bench |
-| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 0.474 and 0.064 | | | routed controller, 5 % derate | flow bench |
-| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 0.814 and 0.018 | | | routed controller, 5 % derate | flow bench |
+| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 0.470 and 0.063 | | | routed controller, 5 % derate | flow bench |
+| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 0.814 and 0.017 | | | routed controller, 5 % derate | flow bench |
 | Routing violations | 0 | 0 | | | routed controller | flow bench |
 
-(a) From `signoff sim signoff/peafly.toml duty --corner ss` and `--corner ff` on commit 5424cce. In the CI check the duty bench stopped at ss on a draw whose release it timed a cycle late, and passed its time limit at ff on a loaded machine.
-
-The spread of the duty error comes from mismatch. At tt the means lie within +0.08 and +0.23 % of the period, and at ss the long high times come out about 0.6 % long, which sets the figure there (`doc/plots/duty_error.png`).
+The spread of the duty error comes from mismatch. At tt the means lie within +0.07 and +0.23 % of the period, and at ss the long high times come out 0.2 to 0.6 % long, which sets the figure there (`doc/plots/duty_error.png`).
 
 ### At doubled wire loads
 
-The specification's sensitivity report doubles every local net's wire load to 0.30 fF. The first run of `make margins` (`doc/margins.md`) was made on commit 67e6fcd, before the VCO was drawn as unit devices and before the adder's present datapath, and it has gaps where a bench stopped. These figures are from the schematic with doubled wire loads, except the model rows.
+The specification's sensitivity report doubles every local net's wire load to 0.30 fF. The first run of `make margins` (`doc/margins.md`) was made on commit 67e6fcd, before the VCO was drawn as unit devices, before the adder's present datapath and before the divider was mended, and it has not been made again. The single runs of 21 December 2026 below were made on the present blocks with `signoff sim ... --at wire_cap=0.3e-15`. These figures are from the schematic with doubled wire loads, except the model rows.
 
-| Figure | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| Divider count errors | 0 | 3 | 4 | 1 | schematic at 0.30 fF |
-| Locked reference cycles | at least 10 | 0 | not run | not run | schematic at 0.30 fF |
-| Loop bandwidth (MHz) | 7 to 13 | 9.34 to 10.62 | bench failed | 9.54 to 10.24 | model from blocks at 0.30 fF |
-| Phase margin (°) | at least 55 | 61.8 | bench failed | 60.2 | model from blocks at 0.30 fF |
-| Supply power (mW) | at most 12 | 1.13 | | | schematic at 0.30 fF |
+| Figure | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| Divider count errors | 0 | 0 | 0 | 0 | schematic at 0.30 fF | div bench on the mended divider |
+| Divider restart, worst first-edge offset (ps), against Δ = 31.3 ps | | 23.3 | −15.0 | 26.3 | schematic at 0.30 fF | div bench on the mended divider |
+| Locked reference cycles | at least 10 | 16 | not run | not run | schematic at 0.30 fF | loop bench, sign judged against the transistor run's pre-step mean |
+| Least overlap of adjacent bands (%) | at least 10 | | | 19.2 | schematic at 0.30 fF | vco bench |
+| Loop bandwidth (MHz) | 7 to 13 | 9.34 to 10.62 | 9.24 to 10.38 | 9.54 to 10.24 | model from blocks at 0.30 fF | model bench, ss on the present blocks, tt and ff from the first margins run |
+| Phase margin (°) | at least 55 | 61.8 | 60.5 | 60.2 | model from blocks at 0.30 fF | as above |
+| Jitter (ps rms) | at most 5 at ss | | 2.48 | | model, an estimate | model bench on the present blocks |
+| Supply power (mW) | at most 12 | 1.13 | | | schematic at 0.30 fF | first margins run |
 
 ## Plots
 
@@ -171,11 +172,9 @@ The specification's sensitivity report doubles every local net's wire load to 0.
 
 Every item below is open in `signoff/pending`, which the CI run prints.
 
-- Duty error. The row is met at tt (1.15 %) and ff (1.31 %) and missed at ss (1.59 % against 1.5 %), where the long high times come out about 0.6 % long on average (`doc/fa_design.md`). The VCO's phases alone take about 0.5 % of the period under mismatch.
-- Switching. A FREQ or Dmode load that arrives in the last few phase steps before an output rise at FREQ 16 to 21, with path A on a late phase, takes 3 output cycles instead of 2, because the adder's commit sits at a fixed VCO phase. Every other arrival takes at most 2. At ss the switching bench stops on a load placed too close to the next one for the output's longer lag there, so the switching rows have no figure at ss.
+- Duty error. The row is met at tt (1.21 %) and ff (1.24 %) and missed at ss (1.53 % against 1.5 %), where the long high times come out 0.2 to 0.6 % long on average because the output XOR falls slower than it rises (`doc/fa_design.md`). The VCO's phases alone take about 0.5 % of the period under mismatch.
+- Switching. A FREQ or Dmode load that arrives in the last few phase steps before an output rise at FREQ 16 to 21, with path A on a late phase, takes 3 output cycles instead of 2, because the adder's commit sits at a fixed VCO phase. Every other arrival takes at most 2 at tt and ff. At ss that late load gives a short low pulse, a wrong period and a late ack, and the FREQ 16 to 17 and Dmode 7 loads take 3 cycles.
 - The adder's registered write decision, its datapath that heals through path A, and its output XOR differ from the reviewed architecture and have not had an independent review.
 - Kvco near 4 GHz is 2.5 to 3.1 GHz/V over the corners, above the 2.5 GHz/V that the architecture plans, and the ring runs at 0.80 vdd at vset.
-- The controller's layout fault (the fb period written in ns in the SDC) is built but not run in CI, because a flow run takes 68 to 87 CPU-minutes.
-- The CI run takes more than its planned 200 CPU-minutes.
-- The power bench holds the loop at its searched lock voltage without phase lock (the divided edge lies about 72 ps from the reference), so the power figure is at the right frequencies but not phase-locked.
-- At doubled wire loads (0.30 fF on every local net) the divider miscounts at the highest VCO frequency of each corner, and the loop bench's sign check fails at tt. The first margins run (`doc/margins.md`) predates the VCO's unit devices and the adder's new datapath, and has gaps.
+- The CI run takes well over its planned 200 CPU-minutes, the flow and its fault alone about 120.
+- The margins at doubled wire loads (`doc/margins.md`) come from a first run on an earlier commit and have not been made again on the present circuits.

@@ -145,12 +145,16 @@ The CI check of 21 December 2026 (commit d5249d4) ran both benches on this datap
 
 The switching bench in the same check gave cycles = 3 (the late load, every other load as the model gives), runts = 0 and rstb_failures = 0 at tt (937 CPU-s) and at ff (1294 CPU-s), with the corrupted start healed at once. At ss it stopped at the FREQ 30 to 16 load, which leaves two periods before the next load where the check needs three, because the output lags its A edge by more at ss than the schedule allows for.
 
+### With the kicked start and the schedule for the output's lag
+
+The duty bench now starts every run with the supply up and the ring kicked, and the switching bench places each load after the output rise of the previous load's last held period, by the output's lag measured in its own first run (3.4 steps at tt, 4.6 at ss and 2.7 at ff). Both benches give a figure at every corner. `signoff sim signoff/peafly.toml duty` gave 1.21 % at tt and 1.53 % at ss (Dmode 0 even, mean +0.59 %, sigma 0.31 %), with 8 samples each. At ss every long high time is still 0.2 to 0.6 % long, from the output XOR, whose falling output is 9 ps slower than its rising one there (note on long high times at ss). `signoff sim signoff/peafly.toml switching` gave 3 cycles and no runt at tt and ff, where the late load takes 3 cycles as the cycle model predicts. At ss it gave cycles = 99 and 2 runts. The late load there gives a low pulse of 0.91 steps, a period of 32 steps and its ack one VCO cycle late, the FREQ 16 to 17 and Dmode 7 loads take 3 cycles, and path A fires a 4.1-step pulse inside the first reset of the run, which the FREQ 64 to 16 window reaches only at ss (notes on the late load and on the schedule at ss). The cause of the late load's failure at ss has not been traced.
+
 ## Known limits
 
-- The duty row is met at tt (1.15 %) and ff (1.31 %), and missed at ss (1.59 %), where the long high times come out 0.2 to 0.6 % long on average and no size of the XOR that was tried centred both them and the one-step pulse (note on the duty offset).
+- The duty row is met at tt (1.21 %) and missed at ss (1.53 %), where the long high times come out 0.2 to 0.6 % long on average and no size of the XOR that was tried centred them without moving ff or the one-step pulse past the limit (notes on the duty offset and on long high times at ss).
 - At ss the first period after a release still comes out 0.35 % long on average over the mismatch draws, so the duty bench leaves it out (note on the first period at ss).
-- The switching bench's FREQ 30 to 16 load at ss leaves two periods before the next load where the check needs three, so the bench has no figure at ss, and its FREQ 64 to 16 load at ss counts the pulse cut short at reset entry (note on the pulse at reset).
+- At ss the late load gives a runt, a wrong period and a late ack, so switch_cycles is 99 and runt_pulses 2 there, one of them the pulse cut short at reset entry (notes on the late load and on the pulse at reset).
 - A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17, and the note on the write slot that follows path A for the controller that was tried).
-- The duty bench takes 35 to 46 CPU-minutes a corner against 15, and the switching bench 16 to 22 against 6 (note on the benches' CPU time).
+- The duty bench takes 31 to 33 CPU-minutes a corner against 15, and the switching bench 12 to 19 against 6 (notes on the benches' CPU time and on the switching bench's cost).
 - The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run with the hand-written adder.
 - The pulse-selecting mux, the registered write decision, path A taking the complement of path B's state and the NAND-NAND output XOR differ from the reviewed plan and have not had an independent review.
