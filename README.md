@@ -79,7 +79,7 @@ The doubled wire loads of the specification's sensitivity report are the target 
 
 The whole transistor loop at tt, from preset to lock, is the make target `lock-full`, outside CI. Its run of 21 December 2026 on the blocks of that day, before the divider was mended for doubled wire loads (`doc/lock_full.md`), locked with 21 edges inside ±20 ps at the end of 287 ns and took 78 CPU-minutes.
 
-CI_PARAGRAPH
+The CI check (`.ci/run` on a clean clone of commit 107a9ee with an empty HOME, on 8 cores with nothing else running) ended in SIGNOFF OPEN (exit 0) after 85 minutes of wall time. Its spec check took 61 minutes and its faults 24. Every failed row was an open one: duty_error at ss, switch_cycles at every corner and runt_pulses at ss. All four faults were caught: div_ratio_tap (divider_count 4 at every corner), lock_target_32n (logic_failures 11), pump_leg_size (bw_min_mhz 5.58, 5.02 and 5.87 at tt, ss and ff against 7) and fb_period_ns (slack_slow_setup −0.334 ns). The benches took 369 CPU-minutes before the faults (vco 28.5, div 9.6, cp 1.9, loop 62.7, model 34.2, duty 123.7, switching 45.7, power 5.8, logic 6.3 and flow 50.2), which is more than the plan's 200 CPU-minutes for the whole of CI (`signoff/pending`, ci-cpu-budget). signoff starts the flow bench after every other bench, so it runs on every core, and the model bench runs its block simulations on two workers, which brought the check from over two hours to about 85 minutes.
 
 ## Setting up and running
 
