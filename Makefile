@@ -81,29 +81,37 @@ crossings:
 logic:
 	$(PYTHON) benches/logic.py
 
-# every circuit bench and the model at the default and the doubled wire load, outside CI; doc/margins.md is written from them
+# every circuit bench and the model at the default and the doubled wire load, outside CI; doc/margins.md is written from them.
+# Each run is a target of its own, and SIGNOFF_JOBS of them run at once, so ngspice keeps one run a core.
+# MARGIN_BENCHES lists the longest benches first, so the last runs to start are short.
 CORNERS        ?= tt ss ff
-MARGIN_BENCHES := cp div vco power model loop duty switching
-MARGIN_LOADS   := w015=0.15e-15 w030=0.3e-15
-.PHONY: margins
+MARGIN_BENCHES := duty switching loop model vco div power cp
+MARGIN_LOADS   := w015 w030
+MARGIN_CAP_w015 := 0.15e-15
+MARGIN_CAP_w030 := 0.3e-15
+MARGIN_RUNS := $(foreach b,$(filter $(BENCHES),$(MARGIN_BENCHES)),$(foreach c,$(CORNERS),$(foreach l,$(MARGIN_LOADS),build/margins/$(b).$(c).$(l).txt)))
+MARGIN_COMMIT := $(shell git describe --always --dirty --abbrev=12)
+
+.PHONY: margins margin-runs FORCE
 margins:
-	@mkdir -p build/margins
-	@set -u; commit=$$(git describe --always --dirty --abbrev=12); \
-	for bench in $(filter $(BENCHES),$(MARGIN_BENCHES)); do \
-	  for corner in $(CORNERS); do \
-	    for load in $(MARGIN_LOADS); do \
-	      run=build/margins/$$bench.$$corner.$${load%%=*}; \
-	      echo "== $$bench at $$corner, wire_cap=$${load#*=}"; \
-	      rm -rf $$run; \
-	      { echo "commit $$commit"; echo "wire_cap $${load#*=}"; } > $$run.txt; \
-	      /usr/bin/time -f "cpu %U %S" -a -o $$run.txt \
-	        signoff sim $(CONFIG) $$bench --corner $$corner --at wire_cap=$${load#*=} --out $$run >> $$run.txt 2>&1; \
-	      echo "exit $$?" >> $$run.txt; tail -n 3 $$run.txt; \
-	    done; \
-	  done; \
-	done
+	$(MAKE) -j $(SIGNOFF_JOBS) margin-runs
 	$(PYTHON) scripts/margins_table.py build/margins doc/margins.md
 	$(PYTHON) scripts/plot_margins.py build/margins doc/plots/margins.png
+
+margin-runs: $(MARGIN_RUNS)
+
+build/margins/%.txt: FORCE
+	@mkdir -p build/margins
+	@set -u; bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); load=$(word 3,$(subst ., ,$*)); \
+	cap=$(MARGIN_CAP_$(word 3,$(subst ., ,$*))); \
+	echo "== $$bench at $$corner, wire_cap=$$cap"; \
+	rm -rf build/margins/$*; \
+	{ echo "commit $(MARGIN_COMMIT)"; echo "wire_cap $$cap"; } > $@; \
+	/usr/bin/time -f "cpu %U %S" -a -o $@ \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --at wire_cap=$$cap --out build/margins/$* >> $@ 2>&1; \
+	echo "exit $$?" >> $@; echo "== $* done"; tail -n 3 $@
+
+FORCE:
 
 # controller through the stock OpenROAD flow on asap7, then the routed layout's plot
 .PHONY: flow
