@@ -255,37 +255,14 @@ def vco_alone(cfg, band, vctrl, folder):
 
 
 def find_vctrl(cfg, folder, tolerance=2e-3, tries=4):
-    """Band and control voltage that give VCO_HZ with nominal devices, in kicked runs of the
-    VCO alone: every fourth band at the window's centre, the bands of the bracket, then a
-    secant on the control voltage, as the VCO's own search does from a supply ramp."""
-    folder = Path(folder)
-    low, high = vco_char.window(cfg)
-    begin = (low + high) / 2
-
-    # survey every fourth band, then the bands of the bracket
-    coarse = list(vco_char.COARSE_BANDS)
-    survey = dict(zip(coarse, vco_steps(cfg, coarse, [begin] * len(coarse), folder / "survey",
-                                        first=SEARCH_FIRST, max_step=vco_char.MAX_STEP)[0]))
-    rest = vco_char.bracket_bands(survey, VCO_HZ)
-    if rest:
-        survey.update(zip(rest, vco_steps(cfg, rest, [begin] * len(rest), folder / "bracket",
-                                          first=SEARCH_FIRST, max_step=vco_char.MAX_STEP)[0]))
-    band = vco_char.nearest_band(survey, VCO_HZ)
-    spice.progress(f"band {band} gives {survey[band] / 1e9:.4f} GHz at {begin:.3f} V")
-
-    # secant on the control voltage
-    v0, f0 = begin, survey[band]
-    v1 = begin + (0.05 if f0 > VCO_HZ else -0.05)
-    for attempt in range(tries + 1):
-        f1 = vco_alone(cfg, band, v1, folder / f"secant{attempt}")[0]
-        spice.progress(f"vctrl {v1:.4f} V gives {f1 / 1e9:.4f} GHz")
-        if abs(f1 - VCO_HZ) <= tolerance * VCO_HZ:
-            return band, float(v1)
-        if f1 == f0:
-            raise fa_measure.MeasureError("frequency does not move with the control voltage")
-        v0, f0, v1 = v1, f1, min(max(v1 + (VCO_HZ - f1) * (v1 - v0) / (f1 - f0), low), high)
-    raise fa_measure.MeasureError(f"{VCO_HZ / 1e9:.3f} GHz not reached: {f1 / 1e9:.4f} GHz in band {band}")
-
+    """Band and control voltage that give VCO_HZ with nominal devices, by the VCO's own
+    search (every fourth band at the window's centre, the bands of the bracket, a secant on
+    the control voltage), measured in kicked runs of the VCO alone."""
+    return vco_char.find_vctrl(
+        cfg, VCO_HZ, folder, tolerance, tries,
+        steps=lambda bands, vctrls, where: vco_steps(cfg, bands, vctrls, where, first=SEARCH_FIRST,
+                                                    max_step=vco_char.MAX_STEP)[0],
+        point=lambda band, vctrl, where: vco_alone(cfg, band, vctrl, where)[0])
 
 
 def dmode_schedule(step, release=RELEASE):

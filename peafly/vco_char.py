@@ -319,27 +319,33 @@ def nearest_band(survey, freq_hz):
 
 
 def find_vctrl(cfg, freq_hz, folder, tolerance=2e-3, tries=4, start=None,
-               secant_start=START_TIME):
+               secant_start=START_TIME, steps=None, point=None):
     """Band and control voltage that give freq_hz, with the band chosen nearest freq_hz at
-    the start voltage (the window's centre unless given, for example vset). secant_start
-    is the start-up time of each one-point run of the secant."""
+    the start voltage (the window's centre unless given, for example vset).
+
+    steps(bands, vctrls, folder) gives the frequencies of a survey run and point(band,
+    vctrl, folder) the frequency of one secant point. By default both start from a supply
+    ramp, and secant_start is the start-up time of each one-point run of the secant."""
     folder = Path(folder)
+    if steps is None:
+        steps = lambda bands, vctrls, where: run_steps(cfg, bands, vctrls, where)
+    if point is None:
+        point = lambda band, vctrl, where: measure(cfg, band, [vctrl], where, start=secant_start)[0]
     low, high = window(cfg)
     begin = (low + high) / 2 if start is None else float(start)
 
     # survey every fourth band at the start voltage, then the bands of the bracket
-    survey = dict(zip(COARSE_BANDS, run_steps(cfg, COARSE_BANDS, [begin] * len(COARSE_BANDS),
-                                              folder / "survey")))
+    survey = dict(zip(COARSE_BANDS, steps(COARSE_BANDS, [begin] * len(COARSE_BANDS), folder / "survey")))
     rest = bracket_bands(survey, freq_hz)
     if rest:
-        survey.update(zip(rest, run_steps(cfg, rest, [begin] * len(rest), folder / "bracket")))
+        survey.update(zip(rest, steps(rest, [begin] * len(rest), folder / "bracket")))
     band = nearest_band(survey, freq_hz)
     spice.progress(f"band {band} gives {survey[band] / 1e9:.4f} GHz at {begin:.3f} V")
 
     # secant on the control voltage
     v0, f0 = begin, survey[band]
     v1 = begin + (0.05 if f0 > freq_hz else -0.05)
-    f1 = measure(cfg, band, [v1], folder / "secant0", start=secant_start)[0]
+    f1 = point(band, v1, folder / "secant0")
     spice.progress(f"vctrl {v1:.4f} V gives {f1 / 1e9:.4f} GHz")
     for attempt in range(1, tries + 1):
         if abs(f1 - freq_hz) <= tolerance * freq_hz:
@@ -350,7 +356,7 @@ def find_vctrl(cfg, freq_hz, folder, tolerance=2e-3, tries=4, start=None,
         v2 = min(max(v2, low), high)
         v0, f0 = v1, f1
         v1 = v2
-        f1 = measure(cfg, band, [v1], folder / f"secant{attempt}", start=secant_start)[0]
+        f1 = point(band, v1, folder / f"secant{attempt}")
         spice.progress(f"vctrl {v1:.4f} V gives {f1 / 1e9:.4f} GHz")
     if abs(f1 - freq_hz) > tolerance * freq_hz:
         raise MeasureError(f"{freq_hz / 1e9:.3f} GHz not reached: {f1 / 1e9:.4f} GHz in band {band}")
