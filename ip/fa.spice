@@ -671,26 +671,42 @@ Xcanb vdd vss can0 canb0 fa_inv1
 Xcommitnext vdd vss canb0 can1 can2 cmd fa_nor3
 Xcommitflop vdd vss cmd ck3 ck7 crs rst fa_flop_set
 Xcommitb vdd vss crs commitb fa_inv3
-Xcommit vdd vss commitb commit fa_inv4   $ selects 12 pass-gate muxes and feeds the write decision
+Xcommit vdd vss commitb commit fa_inv4   $ selects path B's six pass-gate muxes and feeds the write decision
 
-* shared adder, select A + r and (q - 1) + carry, or select A + high at a commit
-Xol0 vdd vss commit commitb hw0 rw0 opl0 fa_mux2
-Xol1 vdd vss commit commitb hw1 rw1 opl1 fa_mux2
-Xol2 vdd vss commit commitb hw2 rw2 opl2 fa_mux2
-Xoh0 vdd vss commit commitb hw3 qw0 oph0 fa_mux2
-Xoh1 vdd vss commit commitb hw4 qw1 oph1 fa_mux2
-Xoh2 vdd vss commit commitb hw5 qw2 oph2 fa_mux2
-Xolb0 vdd vss opl0 oplb0 fa_inv1
-Xolb1 vdd vss opl1 oplb1 fa_inv1
-Xolb2 vdd vss opl2 oplb2 fa_inv1
-Xohb0 vdd vss oph0 ophb0 fa_inv1
-Xohb1 vdd vss oph1 ophb1 fa_inv1
-Xohb2 vdd vss oph2 ophb2 fa_inv1
-Xshared vdd vss sa0 sa1 sa2 sab0 sab1 sab2 opl0 opl1 opl2 oplb0 oplb1 oplb2 oph0 oph1 oph2 ophb0 ophb1 ophb2
+* step adder of path A, select A + r and (q - 1) + carry, straight from the word latches
+* It has no operand select, so it settles in the cycles before the A edge. Shared with the
+* commit's sum, it settled only 5 ps before ck3 at ss when select 7 + r carried into q - 1.
+Xrwb0 vdd vss rw0 rwb0 fa_inv1
+Xrwb1 vdd vss rw1 rwb1 fa_inv1
+Xrwb2 vdd vss rw2 rwb2 fa_inv1
+Xqwb0 vdd vss qw0 qwb0 fa_inv1
+Xqwb1 vdd vss qw1 qwb1 fa_inv1
+Xqwb2 vdd vss qw2 qwb2 fa_inv1
+Xstep vdd vss sa0 sa1 sa2 sab0 sab1 sab2 rw0 rw1 rw2 rwb0 rwb1 rwb2 qw0 qw1 qw2 qwb0 qwb1 qwb2
 + s0 s1 s2 hi0 hi1 hi2 fa_adder
 
-* second adder, select A + high from the pins, settled long before the commit
-Xpins vdd vss sa0 sa1 sa2 sab0 sab1 sab2 hp0 hp1 hp2 nh0 nh1 nh2 hp3 hp4 hp5 nh3 nh4 nh5
+* copy of select A for path B's adders
+* The step adder keeps the flops' own copy to itself. With all three adders on that copy, it
+* rose 5.6 steps after ck3 at ss, and select B missed the commit edge that follows an A edge.
+Xscb0 vdd vss sas0 scb0 fa_inv1
+Xscb1 vdd vss sas1 scb1 fa_inv1
+Xscb2 vdd vss sas2 scb2 fa_inv1
+Xscq0 vdd vss scb0 scq0 fa_inv1
+Xscq1 vdd vss scb1 scq1 fa_inv1
+Xscq2 vdd vss scb2 scq2 fa_inv1
+
+* commit adder of path B, select A + high from the word latches
+Xhwb0 vdd vss hw0 hwb0 fa_inv1
+Xhwb1 vdd vss hw1 hwb1 fa_inv1
+Xhwb2 vdd vss hw2 hwb2 fa_inv1
+Xhwb3 vdd vss hw3 hwb3 fa_inv1
+Xhwb4 vdd vss hw4 hwb4 fa_inv1
+Xhwb5 vdd vss hw5 hwb5 fa_inv1
+Xsum vdd vss scq0 scq1 scq2 scb0 scb1 scb2 hw0 hw1 hw2 hwb0 hwb1 hwb2 hw3 hw4 hw5 hwb3 hwb4 hwb5
++ hs0 hs1 hs2 hh0 hh1 hh2 fa_adder
+
+* pin adder, select A + high from the pins, settled long before the commit
+Xpins vdd vss scq0 scq1 scq2 scb0 scb1 scb2 hp0 hp1 hp2 nh0 nh1 nh2 hp3 hp4 hp5 nh3 nh4 nh5
 + ps0 ps1 ps2 phi0 phi1 phi2 fa_adder
 
 * next state of path A
@@ -702,12 +718,12 @@ Xna1 vdd vss za zab hi1 deca1 can1 fa_mux1
 Xna2 vdd vss za zab hi2 deca2 can2 fa_mux1
 
 * next state of path B, loaded from A at each commit
-Xbs0 vdd vss wen wenb ps0 s0 bs0 fa_mux1
-Xbs1 vdd vss wen wenb ps1 s1 bs1 fa_mux1
-Xbs2 vdd vss wen wenb ps2 s2 bs2 fa_mux1
-Xbh0 vdd vss wen wenb phi0 hi0 bh0 fa_mux1
-Xbh1 vdd vss wen wenb phi1 hi1 bh1 fa_mux1
-Xbh2 vdd vss wen wenb phi2 hi2 bh2 fa_mux1
+Xbs0 vdd vss wen wenb ps0 hs0 bs0 fa_mux1
+Xbs1 vdd vss wen wenb ps1 hs1 bs1 fa_mux1
+Xbs2 vdd vss wen wenb ps2 hs2 bs2 fa_mux1
+Xbh0 vdd vss wen wenb phi0 hh0 bh0 fa_mux1
+Xbh1 vdd vss wen wenb phi1 hh1 bh1 fa_mux1
+Xbh2 vdd vss wen wenb phi2 hh2 bh2 fa_mux1
 Xmb0 vdd vss commit commitb bs0 sb0 sbn0 fa_mux1
 Xmb1 vdd vss commit commitb bs1 sb1 sbn1 fa_mux1
 Xmb2 vdd vss commit commitb bs2 sb2 sbn2 fa_mux1
@@ -880,18 +896,18 @@ Cw135 canb0 vss {wire_cap}
 Cw136 cmd vss {wire_cap}
 Cw137 crs vss {wire_cap}
 Cw138 commitb vss {wire_cap}
-Cw139 opl0 vss {wire_cap}
-Cw140 opl1 vss {wire_cap}
-Cw141 opl2 vss {wire_cap}
-Cw142 oph0 vss {wire_cap}
-Cw143 oph1 vss {wire_cap}
-Cw144 oph2 vss {wire_cap}
-Cw145 oplb0 vss {wire_cap}
-Cw146 oplb1 vss {wire_cap}
-Cw147 oplb2 vss {wire_cap}
-Cw148 ophb0 vss {wire_cap}
-Cw149 ophb1 vss {wire_cap}
-Cw150 ophb2 vss {wire_cap}
+Cw139 rwb0 vss {wire_cap}
+Cw140 rwb1 vss {wire_cap}
+Cw141 rwb2 vss {wire_cap}
+Cw142 qwb0 vss {wire_cap}
+Cw143 qwb1 vss {wire_cap}
+Cw144 qwb2 vss {wire_cap}
+Cw145 hwb0 vss {wire_cap}
+Cw146 hwb1 vss {wire_cap}
+Cw147 hwb2 vss {wire_cap}
+Cw148 hwb3 vss {wire_cap}
+Cw149 hwb4 vss {wire_cap}
+Cw150 hwb5 vss {wire_cap}
 Cw151 s0 vss {wire_cap}
 Cw152 s2 vss {wire_cap}
 Cw153 hi0 vss {wire_cap}
@@ -919,4 +935,16 @@ Cw174 ibq vss {wire_cap}
 Cw175 ibqb vss {wire_cap}
 Cw176 ls vss {wire_cap}
 Cw177 clk vss {wire_cap}
+Cw178 hs0 vss {wire_cap}
+Cw179 hs1 vss {wire_cap}
+Cw180 hs2 vss {wire_cap}
+Cw181 hh0 vss {wire_cap}
+Cw182 hh1 vss {wire_cap}
+Cw183 hh2 vss {wire_cap}
+Cw184 scb0 vss {wire_cap}
+Cw185 scb1 vss {wire_cap}
+Cw186 scb2 vss {wire_cap}
+Cw187 scq0 vss {wire_cap}
+Cw188 scq1 vss {wire_cap}
+Cw189 scq2 vss {wire_cap}
 .ends fa
