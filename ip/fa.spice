@@ -424,10 +424,13 @@ Cw7 g vss {wire_cap}
 .ends fa_phase_gate
 
 * merge load and toggle clock driver
+* Only the rising clock times an edge, so the driver's pull-up is wider than its pull-down.
 .subckt fa_merge vdd vss merge k
 Nload merge vss vdd vdd pmos_lvt l=60n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ weak load at 3x length, which draws current only while a pulse passes
-Xdrive1 vdd vss merge k fa_inv1
-Xdrive2 vdd vss merge k fa_inv1
+Np_drive1 k merge vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}   $ 2 fins for the 48-fin clock load
+Nn_drive1 k merge vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np_drive2 k merge vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn_drive2 k merge vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 .ends fa_merge
 
 * TSPC flop whose output is the complement of d at the rising edge of ck
@@ -437,18 +440,19 @@ Np2 x ck a vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej
 Nn1 x d vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Np3 y ck vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
-* clock to output in 1-fin units, so their offsets average
-* A rising output passes y first and a falling one does not. Four units pull y down and eight
-* pull the output up against two stacks down, so both outputs switch within 1 to 2 ps of each
-* other at tt and ss. The rising output sets every other output edge.
-Nn2a y x b1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn3a b1 ck vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn2b y x b2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn3b b2 ck vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn2c y x b3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn3c b3 ck vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn2d y x b4 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn3d b4 ck vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+* clock to output in parallel units, so their offsets average
+* A rising output passes y first and times the adder's falling edge, and a falling output times
+* its rising edge. y and the four stack nodes below it each carry a wire load, so the units that
+* pull y down are 4 fins wide and the two stacks that pull the output down 2 fins. With 1-fin
+* units the rising output slowed by 1.9 ps more than the falling one from 0.15 to 0.30 fF of wire.
+Nn2a y x b1 vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}   $ 4 fins for y and its four loaded stack nodes
+Nn3a b1 ck vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nn2b y x b2 vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nn3b b2 ck vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nn2c y x b3 vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nn3c b3 ck vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nn2d y x b4 vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
+Nn3d b4 ck vss vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Np4a q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Np4b q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Np4c q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -457,10 +461,10 @@ Np4e q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pd
 Np4f q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Np4g q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Np4h q y vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn4a q ck c1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn5a c1 y vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn4b q ck c2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Nn5b c2 y vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn4a q ck c1 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}   $ 2 fins, which sets the rising output's delay against the falling one's
+Nn5a c1 y vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn4b q ck c2 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn5b c2 y vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 Cw1 a vss {wire_cap}
 Cw2 x vss {wire_cap}
@@ -483,14 +487,16 @@ Cw t vss {wire_cap}
 * output XOR unit, a NAND of two NANDs, so each output edge passes one NMOS stack and one PMOS
 .subckt fa_xor_unit vdd vss a ab b bb y
 * first level, a and bb, on top of the output stack
-Np1a m1 a vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Np1b m1 bb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+* A falling B input raises m through one PMOS and charges the stack node below it as well, which
+* made the falling output the load-sensitive one, so the pull-ups are 6 fins.
+Np1a m1 a vdd vdd pmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}   $ as wide as B's, so every XOR input has the same load
+Np1b m1 bb vdd vdd pmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}   $ B's input, which raises m1 and s1 together
 Nn1a m1 a s1 vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)}   $ A's input on top, where it switches the rising output
 Nn1b s1 bb vss vss nmos_lvt l=20n nfin=5 asej={aj(5)} adej={aj(5)} psej={pj(5)} pdej={pj(5)}
 
 * first level, ab and b, below in the output stack
-Np2a m2 ab vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Np2b m2 b vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Np2a m2 ab vdd vdd pmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
+Np2b m2 b vdd vdd pmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}   $ B's input, which raises m2 and s2 together
 Nn2a m2 ab s2 vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}   $ one fin more than the upper half, whose output device turns off first
 Nn2b s2 b vss vss nmos_lvt l=20n nfin=6 asej={aj(6)} adej={aj(6)} psej={pj(6)} pdej={pj(6)}
 
@@ -544,14 +550,27 @@ Xtq vdd vss dq k zq fa_toggle
 Xtv vdd vss dv k zqb fa_toggle
 Nqr zq rst vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ reset holds while the clock is low
 Nvr zqb rstn vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
-Xiq1 vdd vss zq iqb fa_inv1
-Xiq2 vdd vss zq iqb fa_inv1
-Xiq3 vdd vss zq iqb fa_inv1
-Xiq4 vdd vss zq iqb fa_inv1
-Xiv1 vdd vss zqb iq fa_inv1
-Xiv2 vdd vss zqb iq fa_inv1
-Xiv3 vdd vss zqb iq fa_inv1
-Xiv4 vdd vss zqb iq fa_inv1
+
+* XOR drivers, in units
+* Path A's rising driver output and path B's falling one time the output edges. The pull-ups are
+* 2 fins, which moves the rising output 4.5 ps earlier at tt with little change in its wire-load
+* sensitivity, and centres the duty.
+Np_iq1 iqb zq vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn_iq1 iqb zq vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np_iq2 iqb zq vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn_iq2 iqb zq vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np_iq3 iqb zq vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn_iq3 iqb zq vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np_iq4 iqb zq vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn_iq4 iqb zq vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np_iv1 iq zqb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn_iv1 iq zqb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np_iv2 iq zqb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn_iv2 iq zqb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np_iv3 iq zqb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn_iv3 iq zqb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np_iv4 iq zqb vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn_iv4 iq zqb vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
 Cw1 pre0 vss {wire_cap}
 Cw2 pre1 vss {wire_cap}

@@ -62,7 +62,7 @@ Each path selects a phase with eight enable latches, one for each phase. The lat
 
 Path B's toggles run free: the toggle cleared in reset takes its own complement, and the toggle set in reset takes the complement of the first through its XOR driver, so a pair left unequal is made complementary at the next B edge. Path A's toggles take the complement of path B's state at each A edge, which starts the high pulse. B fires at least FREQ/2 steps before the next A edge, so A always samples a state that has been still for at least eight steps, and nothing samples A, which at H = 1 is still switching at the B edge. A lost or extra edge on either path is therefore gone after the next A edge. Toggle outputs and XOR inputs that feed fewer toggle inputs carry a dummy gate load, so every one of them sees the same load.
 
-A TSPC output rises through two stages after its clock and falls through one. Each path's pair has one of each at every edge, and which one sets the output edge alternates, so the toggles are sized for equal delays (four units pull the middle node down, eight pull the output up against two stacks down). The output XOR is a NAND of two NANDs, so every output edge passes one NMOS stack and one PMOS. The half of the XOR that switches at a given edge alternates too, and an edge through the bottom device of the output stack also moves the stack's middle node, so the second unit takes its inputs complemented, which puts the other half on top.
+A TSPC output rises through two stages after its clock and falls through one. Each path's pair has one of each at every edge, and which toggle sets the output edge alternates. A falling toggle output always times a rising output edge and a rising one a falling edge, so the toggles are sized for equal delays and for delays that grow alike with the wire load. The rising output discharges y and the four stack nodes below it, which carry a wire load each, so those units are 4 fins wide, and two stacks of 2 fins pull the output down. For the same reason the XOR's first-level PMOS are 6 fins, because a falling output raises a middle node and the stack node below it (note on duty against wire load). The output XOR is a NAND of two NANDs, so every output edge passes one NMOS stack and one PMOS. The half of the XOR that switches at a given edge alternates too, and an edge through the bottom device of the output stack also moves the stack's middle node, so the second unit takes its inputs complemented, which puts the other half on top.
 
 The devices that time an output edge (the gate and pull-down of each phase, the merge driver, the toggles' clock-to-output stages, the XOR drivers, the XOR and every buffer stage) are drawn as parallel units or parallel cells. The mismatch draw gives each unit its own offset, as a layout of unit devices would, and their delays average.
 
@@ -148,6 +148,10 @@ The switching bench in the same check gave cycles = 3 (the late load, every othe
 ### With the kicked start and the schedule for the output's lag
 
 The duty bench now starts every run with the supply up and the ring kicked, and the switching bench places each load after the output rise of the previous load's last held period, by the output's lag measured in its own first run (3.4 steps at tt, 4.6 at ss and 2.7 at ff). Both benches give a figure at every corner. `signoff sim signoff/peafly.toml duty` gave 1.21 % at tt and 1.53 % at ss (Dmode 0 even, mean +0.59 %, sigma 0.31 %), with 8 samples each. At ss every long high time is still 0.2 to 0.6 % long, from the output XOR, whose falling output is 9 ps slower than its rising one there (note on long high times at ss). `signoff sim signoff/peafly.toml switching` gave 3 cycles and no runt at tt and ff, where the late load takes 3 cycles as the cycle model predicts. At ss it gave cycles = 99 and 2 runts. The late load there gives a low pulse of 0.91 steps, a period of 32 steps and its ack one VCO cycle late, the FREQ 16 to 17 and Dmode 7 loads take 3 cycles, and path A fires a 4.1-step pulse inside the first reset of the run, which the FREQ 64 to 16 window reaches only at ss (notes on the late load and on the schedule at ss). The cause of the late load's failure at ss has not been traced.
+
+### With the toggles and XOR sized for wire load
+
+The toggles' y pull-down, the XOR's first-level PMOS and the drivers of the toggle clock and the XOR were widened so that both output edges slow alike with wire load (note on duty against wire load). From 0.15 to 0.30 fF the falling output's delay less the rising one's now grows by 0.6 ps at tt against 2.9 ps before, on one draw. `signoff sim signoff/peafly.toml duty --corner tt --at wire_cap=0.3e-15` gave 1.18 % (Dmode 6 odd, mean +0.05 %, sigma 0.38 %) against 1.80 % before, with every mean between −0.16 % and +0.11 %. The bench has not been run on these sizes at tt with 0.15 fF, at ss or at ff, and single draws at 0.15 fF put the means near −0.25 % at ff and Dmode 7 near −0.5 % at ss, which would leave ff close to the limit and miss it at ss.
 
 ## Known limits
 
