@@ -65,6 +65,21 @@ Cw2 m2 vss {wire_cap}
 Cw3 m3 vss {wire_cap}
 .ends fa_nor4
 
+* count-zero NOR4 of the phase 0 to 3 enables, with the last input to fall next to the output
+.subckt fa_nor4_enable vdd vss a b c d y
+Npa m1 a vdd vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}   $ 3 fins, so the enable reaches ph0 in time at ss with doubled wire loads
+Npb m2 b m1 vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Npc m3 c m2 vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Npd y d m3 vdd pmos_lvt l=20n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}
+Nna y a vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}   $ 2 fins, so the enable also falls in time for the ph0 that must not pass
+Nnb y b vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnc y c vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nnd y d vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Cw1 m1 vss {wire_cap}
+Cw2 m2 vss {wire_cap}
+Cw3 m3 vss {wire_cap}
+.ends fa_nor4_enable
+
 .subckt fa_nand3 vdd vss a b c y
 Npa y a vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Npb y b vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -370,7 +385,9 @@ Xe0 vdd vss s1 s0 pre0 fa_nor2
 Xe1 vdd vss s1 sb0 pre1 fa_nor2
 Xe2 vdd vss sb1 s0 pre2 fa_nor2
 Xe3 vdd vss sb1 sb0 pre3 fa_nor2
-Xlow vdd vss c0 c1 c2 s2 u0 fa_nor4
+* Count bit 0 is the last input to fall as a count reaches phase 0, so it drives the PMOS
+* next to the output, under a stack that is already charged.
+Xlow vdd vss s2 c2 c1 c0 u0 fa_nor4_enable
 Xhigh vdd vss c0 c1 c2 sb2 u1 fa_nor4
 .ends fa_phase_decode
 
@@ -663,8 +680,10 @@ Xcb2 vdd vss cbn2 ck3 ck7 cbs2 cbb2 cb2 rst fa_state_bit_set
 * count decrements and count A zero
 Xdowna vdd vss ca0 ca1 ca2 cab0 cab1 cab2 deca1 deca2 n01a o01a fa_count_down
 Xdownb vdd vss cb0 cb1 cb2 cbb0 cbb1 cbb2 decb1 decb2 n01b o01b fa_count_down
-Xzero vdd vss o01a ca2 za fa_nor2
-Xzerob vdd vss za zab fa_inv1
+* Decode count A zero from the complements in one NAND3. Through the decrement's NOR2 it
+* came so late at ss with doubled wire loads that the commit flop missed its edge.
+Xzero vdd vss cab2 cab1 cab0 zab fa_nand3
+Xzerob vdd vss zab za fa_inv1
 
 * commit, registered from the next count A, because a decode of the count flops came too late at ss
 Xcanb vdd vss can0 canb0 fa_inv1
