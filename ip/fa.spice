@@ -171,6 +171,26 @@ Cw5 e vss {wire_cap}
 Cw6 f vss {wire_cap}
 .ends fa_flop_set
 
+* C2MOS flop set while rst is high, with a 2-fin slave for a heavy output
+.subckt fa_flop_set_drive vdd vss d ck ckb s rst
+Np0 c rst vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Np1 a d c vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Np2 m ck a vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn2 m ckb b vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn1 b d vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Nn0 b rst vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
+Np3 e m vdd vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}   $ 2 fins, so commit reaches the write decision well before ck7 at ss
+Np4 s ckb e vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn4 s ck f vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Nn3 f m vss vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
+Cw1 a vss {wire_cap}
+Cw2 m vss {wire_cap}
+Cw3 b vss {wire_cap}
+Cw4 c vss {wire_cap}
+Cw5 e vss {wire_cap}
+Cw6 f vss {wire_cap}
+.ends fa_flop_set_drive
+
 * static master-slave flop for asynchronous inputs
 .subckt fa_sync_flop vdd vss d ck ckb q
 * master, open while ck is low
@@ -688,7 +708,7 @@ Xzerob vdd vss zab za fa_inv1
 * commit, registered from the next count A, because a decode of the count flops came too late at ss
 Xcanb vdd vss can0 canb0 fa_inv1
 Xcommitnext vdd vss canb0 can1 can2 cmd fa_nor3
-Xcommitflop vdd vss cmd ck3 ck7 crs rst fa_flop_set
+Xcommitflop vdd vss cmd ck3 ck7 crs rst fa_flop_set_drive
 Xcommitb vdd vss crs commitb fa_inv3
 Xcommit vdd vss commitb commit fa_inv4   $ selects 12 pass-gate muxes and feeds the write decision
 
