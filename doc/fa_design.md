@@ -2,7 +2,7 @@
 
 The adder turns the VCO's eight phases into the output clock. One phase step is Δ = T_VCO/8 (31.25 ps at 4 GHz). The output period is FREQ·Δ and the high time is H·Δ with H = ⌊FREQ/2⌋ − Dmode, the duty table of the reference paper (Huang and Gui, "A 250MHz-to-4GHz Δ-Σ Fractional-N Frequency Synthesizer with Adjustable Duty Cycle", ISCAS 2010, Table I and equations 3 and 4). Path A times every rising output edge and path B every falling one. Each path has a pair of toggles on its own clock, and the XOR of the two paths is `clk`, so a high pulse of one phase step comes out whole even though the two paths fire 31 ps apart.
 
-`ip/fa.spice` is written by hand as a top subcircuit `fa` and the small sub-circuits below it. The output buffer `ip/outbuf.spice` is a separate cell. Flattened, they hold 2097 and 48 transistors.
+`ip/fa.spice` is written by hand as a top subcircuit `fa` and the small sub-circuits below it. The output buffer `ip/outbuf.spice` is a separate cell. Flattened, they hold 2099 and 48 transistors.
 
 ## Ports
 
@@ -26,8 +26,10 @@ The adder turns the VCO's eight phases into the output clock. One phase step is 
 | Sub-circuit | Use |
 |---|---|
 | fa_inv1 … fa_inv6, fa_nor2, fa_nor3, fa_nor4, fa_nand3 | static gates, named by their fins |
+| fa_nor4_enable | the wider count-zero NOR4 of the phase 0 to 3 enables |
 | fa_mux1, fa_mux2, fa_xor | pass-gate muxes and XOR |
 | fa_flop, fa_flop_clear, fa_flop_set | C2MOS flops of the controller, plain, cleared or set in reset |
+| fa_flop_set_drive | the set flop with a 2-fin slave, for commit |
 | fa_sync_flop | static master-slave flop with regenerating latches, for rstb, load and the write decision |
 | fa_state_bit, fa_state_bit_clear, fa_state_bit_set | a controller flop with its complement and a buffered copy |
 | fa_word_latch_clear, fa_word_latch_set | word latch with keeper and reset value |
@@ -58,7 +60,7 @@ A controller advances once a VCO cycle on ck3, the buffered rising edge of ph3. 
 
 When count A is 0, a shared 3-bit adder moves select A by FREQ mod 8 and reloads count A with FREQ/8 − 1 plus the carry. In the cycle before, when count A is 1 (the commit cycle), the same adder gives select A + H, and at the ck3 edge that ends the cycle B is loaded from it. This edge is the commit. B is therefore always one high time behind the A edge that follows, and the two paths cannot drift apart.
 
-Each path selects a phase with eight enable latches, one for each phase. The latch for phase k is open while ph k is low, and a NOR of the latch and the inverted phase passes ph k in the enabled cycle only, so the selected pulse has no glitch. At ss the count-zero enable arrives only just before ph0 rises, so a small NMOS from the latch node to ground, gated by the NOR's output, completes the capture once the gate starts to pass its phase. Without it the latch could close half discharged and the edge came up to 0.75 steps late. The eight pulses pull down one merge node, whose weak PMOS load and driver make the toggle clock, so every phase passes the same devices in the same place. The enables of ph4 to ph7 pass a latch that holds while ph3 is high, because those phases rise while the decode is still settling. Because every phase has its own enable latch, the select of a path can jump by any number of phases from one period to the next.
+Each path selects a phase with eight enable latches, one for each phase. The latch for phase k is open while ph k is low, and a NOR of the latch and the inverted phase passes ph k in the enabled cycle only, so the selected pulse has no glitch. The enable of phases 0 to 3 comes from a NOR4 with 3-fin PMOS and 2-fin NMOS, and count bit 0, the last input to fall as a count reaches zero, drives the PMOS next to its output under a stack that is already charged. At ss the count-zero enable still arrives only 60 to 70 ps before ph0 rises, so a small NMOS from the latch node to ground, gated by the NOR's output, completes the capture once the gate starts to pass its phase. Without it the latch could close half discharged and the edge came up to 0.75 steps late. The eight pulses pull down one merge node, whose weak PMOS load and driver make the toggle clock, so every phase passes the same devices in the same place. The enables of ph4 to ph7 pass a latch that holds while ph3 is high, because those phases rise while the decode is still settling. Because every phase has its own enable latch, the select of a path can jump by any number of phases from one period to the next.
 
 Path B's toggles run free: the toggle cleared in reset takes its own complement, and the toggle set in reset takes the complement of the first through its XOR driver, so a pair left unequal is made complementary at the next B edge. Path A's toggles take the complement of path B's state at each A edge, which starts the high pulse. B fires at least FREQ/2 steps before the next A edge, so A always samples a state that has been still for at least eight steps, and nothing samples A, which at H = 1 is still switching at the B edge. A lost or extra edge on either path is therefore gone after the next A edge. Toggle outputs and XOR inputs that feed fewer toggle inputs carry a dummy gate load, so every one of them sees the same load.
 
