@@ -56,7 +56,7 @@ The enable now rises 47 to 56 ps after ck3 at 0.30 fF, against 89 ps before.
 ## Runs
 
 - `signoff sim signoff/peafly.toml duty --corner ss --at wire_cap=0.15e-15` with the fix gave 1.59 % (Dmode 1 odd: mean +0.53 %, sigma 0.36 %) with 8 samples, every ack 3.1 to 3.3 steps after its ph7 edge, 1286 CPU-s. The means of Dmode 0 to 6 are +0.47 to +0.59 % and those of Dmode 7 +0.22 and +0.23 %, against 1.53 % and means of −0.03 to +0.59 % on commit b44a126. Path A's ph0 edge is no longer late at ss, so every long high time now carries the output XOR's offset, as the reordered NOR4 did before (note on long high times at ss). The draws differ from those of commit b44a126, because the NAND3 adds two transistors.
-- The same bench at ss with 0.30 fF was stopped twice after its first draw, first with the first two changes and then with all three. In the first run's first draw no load was written, which a probe traced to the late write decision, and the second showed the fault below.
+- The same bench at ss with 0.30 fF was stopped twice after its first draw, first with the first two changes and then with all three. In the first run's first draw no load was written, which a probe traced to the late write decision, and the second showed the fault below. A third run with all three changes went through all eight draws and failed on the first load (`period 24.17 and high 8.30 steps at 2.967e-09 s, expected 16 and 8`). The output ran in every draw, and two periods of about 24 steps followed the first load in seeds 1, 2, 3, 4 and 7, where seeds 5, 6 and 8 kept 16-step periods throughout.
 - The duty bench was not run at tt or ff with the fix, and the switching bench was not run.
 
 ## Open at ss with 0.30 fF
