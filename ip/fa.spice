@@ -744,16 +744,14 @@ Xstep vdd vss sa0 sa1 sa2 sab0 sab1 sab2 rw0 rw1 rw2 rwb0 rwb1 rwb2 qw0 qw1 qw2 
 + s0 s1 s2 hi0 hi1 hi2 fa_adder
 
 * copy of select A for path B's adders
-* At a write it charges path B's next select through three pass gates in the commit cycle,
-* so it is drawn at 2 fins.
 * The step adder keeps the flops' own copy to itself. With all three adders on that copy, it
 * rose 5.6 steps after ck3 at ss, and select B missed the commit edge that follows an A edge.
-Xscb0 vdd vss sas0 scb0 fa_inv2
-Xscb1 vdd vss sas1 scb1 fa_inv2
-Xscb2 vdd vss sas2 scb2 fa_inv2
-Xscq0 vdd vss scb0 scq0 fa_inv2
-Xscq1 vdd vss scb1 scq1 fa_inv2
-Xscq2 vdd vss scb2 scq2 fa_inv2
+Xscb0 vdd vss sas0 scb0 fa_inv1
+Xscb1 vdd vss sas1 scb1 fa_inv1
+Xscb2 vdd vss sas2 scb2 fa_inv1
+Xscq0 vdd vss scb0 scq0 fa_inv1
+Xscq1 vdd vss scb1 scq1 fa_inv1
+Xscq2 vdd vss scb2 scq2 fa_inv1
 
 * commit adder of path B, select A + high from the word latches
 Xhwb0 vdd vss hw0 hwb0 fa_inv1
@@ -778,20 +776,18 @@ Xna1 vdd vss za zab hi1 deca1 can1 fa_mux1
 Xna2 vdd vss za zab hi2 deca2 can2 fa_mux1
 
 * next state of path B, loaded from A at each commit
-* The commit muxes are 2-fin, because at ss a written select reached the flops only
-* half-way by the commit edge through 1-fin ones.
 Xbs0 vdd vss wen wenb ps0 hs0 bs0 fa_mux1
 Xbs1 vdd vss wen wenb ps1 hs1 bs1 fa_mux1
 Xbs2 vdd vss wen wenb ps2 hs2 bs2 fa_mux1
 Xbh0 vdd vss wen wenb phi0 hh0 bh0 fa_mux1
 Xbh1 vdd vss wen wenb phi1 hh1 bh1 fa_mux1
 Xbh2 vdd vss wen wenb phi2 hh2 bh2 fa_mux1
-Xmb0 vdd vss commit commitb bs0 sb0 sbn0 fa_mux2
-Xmb1 vdd vss commit commitb bs1 sb1 sbn1 fa_mux2
-Xmb2 vdd vss commit commitb bs2 sb2 sbn2 fa_mux2
-Xnb0 vdd vss commit commitb bh0 cbb0 cbn0 fa_mux2
-Xnb1 vdd vss commit commitb bh1 decb1 cbn1 fa_mux2
-Xnb2 vdd vss commit commitb bh2 decb2 cbn2 fa_mux2
+Xmb0 vdd vss commit commitb bs0 sb0 sbn0 fa_mux1
+Xmb1 vdd vss commit commitb bs1 sb1 sbn1 fa_mux1
+Xmb2 vdd vss commit commitb bs2 sb2 sbn2 fa_mux1
+Xnb0 vdd vss commit commitb bh0 cbb0 cbn0 fa_mux1
+Xnb1 vdd vss commit commitb bh1 decb1 cbn1 fa_mux1
+Xnb2 vdd vss commit commitb bh2 decb2 cbn2 fa_mux1
 
 * paths; B toggles on its own state, and A takes the complement of B's state at each A edge
 * B fires at least eight steps before the next A edge, so A samples a still state, and a lost
