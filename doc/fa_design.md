@@ -2,7 +2,7 @@
 
 The adder turns the VCO's eight phases into the output clock. One phase step is Δ = T_VCO/8 (31.25 ps at 4 GHz). The output period is FREQ·Δ and the high time is H·Δ with H = ⌊FREQ/2⌋ − Dmode, the duty table of the reference paper (Huang and Gui, "A 250MHz-to-4GHz Δ-Σ Fractional-N Frequency Synthesizer with Adjustable Duty Cycle", ISCAS 2010, Table I and equations 3 and 4). Path A times every rising output edge and path B every falling one. Each path has a pair of toggles on its own clock, and the XOR of the two paths is `clk`, so a high pulse of one phase step comes out whole even though the two paths fire 31 ps apart.
 
-`ip/fa.spice` is written by hand as a top subcircuit `fa` and the small sub-circuits below it. The output buffer `ip/outbuf.spice` is a separate cell. Flattened, they hold 2099 and 48 transistors.
+`ip/fa.spice` is written by hand as a top subcircuit `fa` and the small sub-circuits below it. The output buffer `ip/outbuf.spice` is a separate cell. Flattened, they hold 2165 and 48 transistors.
 
 ## Ports
 
@@ -58,7 +58,7 @@ A controller advances once a VCO cycle on ck3, the buffered rising edge of ph3. 
 | load sample, write, ack | 1 + 1 + 1 | load synchroniser, write decision and its answer |
 | reset | 2 | two-flop synchroniser of rstb |
 
-When count A is 0, a shared 3-bit adder moves select A by FREQ mod 8 and reloads count A with FREQ/8 − 1 plus the carry. In the cycle before, when count A is 1 (the commit cycle), the same adder gives select A + H, and at the ck3 edge that ends the cycle B is loaded from it. This edge is the commit. B is therefore always one high time behind the A edge that follows, and the two paths cannot drift apart.
+When count A is 0, path A's step adder moves select A by FREQ mod 8 and reloads count A with FREQ/8 − 1 plus the carry. It reads the word latches with no operand select, so its sum settles in the cycles before the A edge and the next count waits only for the count-zero flag. In the cycle before, when count A is 1 (the commit cycle), path B's commit adder gives select A + H from the latched high time, and at the ck3 edge that ends the cycle B is loaded from it. This edge is the commit. B is therefore always one high time behind the A edge that follows, and the two paths cannot drift apart. The commit adder and the pin adder (see below) read a copy of select A two inverters from its flops, so the step adder has the flops' own copy to itself. With one adder shared between the step and the commit, its operands switched only after `commit` fell, and at ss a carry from select 7 + FREQ mod 8 into FREQ/8 − 1 reached count A 5 ps before its edge and was lost (note on the late load at ss).
 
 Each path selects a phase with eight enable latches, one for each phase. The latch for phase k is open while ph k is low, and a NOR of the latch and the inverted phase passes ph k in the enabled cycle only, so the selected pulse has no glitch. The enable of phases 0 to 3 comes from a NOR4 with 3-fin PMOS and 2-fin NMOS, and count bit 0, the last input to fall as a count reaches zero, drives the PMOS next to its output under a stack that is already charged. At ss the count-zero enable still arrives only 60 to 70 ps before ph0 rises, so a small NMOS from the latch node to ground, gated by the NOR's output, completes the capture once the gate starts to pass its phase. Without it the latch could close half discharged and the edge came up to 0.75 steps late. The eight pulses pull down one merge node, whose weak PMOS load and driver make the toggle clock, so every phase passes the same devices in the same place. The enables of ph4 to ph7 pass a latch that holds while ph3 is high, because those phases rise while the decode is still settling. Because every phase has its own enable latch, the select of a path can jump by any number of phases from one period to the next.
 
@@ -72,7 +72,7 @@ The devices that time an output edge (the gate and pull-down of each phase, the 
 
 You change f and d, toggle `load` at least 0.1 ns later, and keep the words until `ack` follows. The load is sampled on ck3 by a static flop with regenerating latches. Half a VCO cycle later, on ck7, a second such flop registers the write decision, which is the load sample differing from ack, inside a commit cycle and out of reset. The decision therefore has half a cycle to resolve, and it never changes while commit does.
 
-While the decision is high the word latches are open, from the middle of the commit cycle to the middle of the next. Path B at the commit edge takes select A + H from a second adder fed straight from the pins, which settles long before that edge, so the decision only has to pass one mux. At ss the loaded value still reaches count B only about 55 ps before the commit edge, and the set flop charges its master through three PMOS in series, so that stack has 2 fins. Path A takes the new FREQ at its next edge from the latched words. The period that starts at that A edge uses the new FREQ and H, and the running period finishes with the old ones, so the output never shows a pulse narrower than the narrower of the old and new table's pulses. `ack` toggles on ck7 at the end of the write, about 2.5 steps after ph7 at tt.
+While the decision is high the word latches are open, from the middle of the commit cycle to the middle of the next. Path B at the commit edge takes select A + H from the pin adder, fed straight from the pins, which settles long before that edge, so the decision only has to pass one mux before the commit mux. At ss the loaded value still reaches count B only about 55 ps before the commit edge, and the set flop charges its master through three PMOS in series, so that stack has 2 fins. Path A takes the new FREQ at its next edge from the latched words. The period that starts at that A edge uses the new FREQ and H, and the running period finishes with the old ones, so the output never shows a pulse narrower than the narrower of the old and new table's pulses. `ack` toggles on ck7 at the end of the write, about 2.5 steps after ph7 at tt.
 
 A load sampled at the ck3 edge that starts a commit cycle reaches the period that starts one commit later. At FREQ 16 to 21, when A sits on a late phase, a load that arrives in the last few steps before an output rising edge misses that commit and takes 3 output cycles. The output rises about 2 to 3 steps after the selected phase, and for that delay the cycle model gives the window below (steps before the output rise, for the phase A sits on). At the phase A takes from reset (phase 0) there is no window, and above FREQ 21 there is none at any phase.
 
