@@ -10,7 +10,7 @@ The path is the one that limits count B at ss (note on count B at ss): the loade
 
 ## Attempt
 
-The commit muxes into path B's next state were drawn at 2 fins and the copy of select A that feeds the commit and pin adders at 2 fins (commit 04f55ba). In the same probe of the bench's seed 1 on that commit, every written bit crossed half the supply 46 to 50 ps before the commit edge, and no bit stood near mid-rail at the edge. The bench still stopped at ss with 0.15 fF, on seed 1 after the load of Dmode 3 (a high time of 7.06 steps, 5 expected). There select B went from 6 to 5 and bit 1 fell only 50 ps before the edge, so the flop kept it and path B fired on phase 7. At ss with 0.30 fF the first load still gives a period of 24 steps.
+The commit muxes into path B's next state were drawn at 2 fins and the copy of select A that feeds the commit and pin adders at 2 fins (commit 04f55ba). In the same probe of the bench's seed 1 on that commit, every written bit crossed half the supply 46 to 50 ps before the commit edge, and no bit stood near mid-rail at the edge. The bench still stopped at ss with 0.15 fF, on seed 1 after the load of Dmode 3 (a high time of 7.06 steps, 5 expected). There select B went from 6 to 5 and bit 1 fell only 50 ps before the edge, so the flop kept it and path B fired on phase 7. At ss with 0.30 fF the first load still gives a period of 24 steps. The switching bench at ss with 0.15 fF on the same commit lost the FREQ 16 to 64 load (cycles = 99, the cycle model gives 2), which the merged adder had passed, so the change was reverted and the shipped adder keeps 1-fin commit muxes.
 
 The fix needs more time between `wen` and the commit edge than the half cycle from ck7, for example a write decision registered earlier in the commit cycle, or a flop for path B's state whose master resolves in well under 50 ps at ss. Neither was built.
 
@@ -18,4 +18,5 @@ The fix needs more time between `wen` and the commit edge than the half cycle fr
 
 - `signoff sim signoff/peafly.toml duty --corner ss` (0.15 fF) on commit c177a74: stopped on seed 2 (Dmode 5 load); on commit 04f55ba: stopped on seed 1 (Dmode 3 load). Both from `make margins`.
 - The same at `--at wire_cap=0.3e-15` on both commits: stopped at the first load, a period of 23.9 steps with a high time of 8.0.
+- `signoff sim signoff/peafly.toml switching --corner ss` on commit 04f55ba: cycles = 99 at the FREQ 16 to 64 load, runts 0; on commit 800948d (the merged adder): cycles = 3 as the cycle model gives, runts 0. Both from `make margins`.
 - Probes: the bench's seed 2 deck of c177a74 to 7.9 ns and its seed 1 deck of 04f55ba to 5.9 ns, at ss with 0.15 fF, with 55 of the adder's nodes saved.
