@@ -287,8 +287,9 @@ def markdown(runs, rows, summary):
                 lines.append(f"| {name} | {bench} | {corner} | {LOAD_NAMES[load]} | {run['commit']} | "
                              f"{source(bench)} | {result} | {run['cpu_s'] / 60:.1f} |")
     lines += ["", "Each run is `signoff sim signoff/peafly.toml BENCH --corner CORNER --at wire_cap=LOAD "
-              "--out build/margins/RUN`, one at a time with one ngspice run at once. The CPU time is that of "
-              "the command and every process it waited for.", ""]
+              "--out build/margins/RUN`. `make margins` runs as many at once as `make test` runs benches, each "
+              "with its two ngspice runs, so ngspice never has more runs than cores. The CPU time is that of the "
+              "command and every process it waited for.", ""]
     return "\n".join(lines)
 
 

@@ -144,18 +144,29 @@ The spread of the duty error comes from mismatch. At tt the means lie within +0.
 
 ### At doubled wire loads
 
-The specification's sensitivity report doubles every local net's wire load to 0.30 fF. The first run of `make margins` (`doc/margins.md`) was made on commit 67e6fcd, before the VCO was drawn as unit devices, before the adder's present datapath and before the divider was mended, and it has not been made again. The single runs of 21 December 2026 below were made on the present blocks with `signoff sim ... --at wire_cap=0.3e-15`. These figures are from the schematic with doubled wire loads, except the model rows.
+The specification's sensitivity report doubles every local net's wire load to 0.30 fF. `make margins` runs every circuit bench and the model bench at tt, ss and ff at 0.15 and 0.30 fF, and `doc/margins.md` gives every figure at both loads with its margin and its run (`doc/plots/margins.png`). The runs of 21 December 2026 were made on the circuits of this release. The figures below are at 0.30 fF, from the schematic with doubled wire loads except the model rows.
 
-| Figure | Limit | tt | ss | ff | Source | Run |
-|---|---|---|---|---|---|---|
-| Divider count errors | 0 | 0 | 0 | 0 | schematic at 0.30 fF | div bench on the mended divider |
-| Divider restart, worst first-edge offset (ps), against Δ = 31.3 ps | | 23.3 | −15.0 | 26.3 | schematic at 0.30 fF | div bench on the mended divider |
-| Locked reference cycles | at least 10 | 16 | not run | not run | schematic at 0.30 fF | loop bench, sign judged against the transistor run's pre-step mean |
-| Least overlap of adjacent bands (%) | at least 10 | | | 19.2 | schematic at 0.30 fF | vco bench |
-| Loop bandwidth (MHz) | 7 to 13 | 9.34 to 10.62 | 9.24 to 10.38 | 9.54 to 10.24 | model from blocks at 0.30 fF | model bench, ss on the present blocks, tt and ff from the first margins run |
-| Phase margin (°) | at least 55 | 61.8 | 60.5 | 60.2 | model from blocks at 0.30 fF | as above |
-| Jitter (ps rms) | at most 5 at ss | | 2.48 | | model, an estimate | model bench on the present blocks |
-| Supply power (mW) | at most 12 | 1.13 | | | schematic at 0.30 fF | first margins run |
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lowest and highest VCO frequency (GHz) | at most 2, at least 4 | 1.599, 6.04 | 1.310, 4.36 | 1.861, 8.05 | schematic at 0.30 fF |
+| Least overlap of adjacent bands (%) | at least 10 | 39.2 | 46.0 | 19.2 | schematic at 0.30 fF |
+| Divider count errors | 0 | 0 | 0 | 0 | schematic at 0.30 fF |
+| Pump mismatch (%) | at most 5 | 0.54 | 2.80 | 0.70 | schematic at 0.30 fF |
+| Locked reference cycles | at least 10 | 16 | 17 | 24 | schematic at 0.30 fF |
+| Model agreement (%) | at most 20 | 11.0 | 11.7 | 13.6 | schematic and model at 0.30 fF |
+| Reference spur (dBc) | at most −35 | −63.0 | −61.2 | −70.3 | schematic at 0.30 fF |
+| Loop bandwidth (MHz) | 7 to 13 | 9.19 to 10.48 | 9.24 to 10.38 | 9.54 to 10.28 | model from blocks at 0.30 fF |
+| Phase margin (°) | at least 55 | 61.9 | 60.5 | 60.2 | model from blocks at 0.30 fF |
+| Jitter (ps rms) | at most 5 at ss | 1.51 | 2.33 | 1.21 | model, an estimate |
+| Relock (ns) | at most 200 | 72 | 72 | 64 | model |
+| Duty error (%) | at most 1.5 | 1.03 | the bench stops at the first load | 0.96 | schematic at 0.30 fF |
+| Output cycles to a new word | at most 2 | 3 | four loads fail | 3 | schematic at 0.30 fF |
+| Runt pulses | 0 | 0 | up to 3 a failed load | 0 | schematic at 0.30 fF |
+| Supply power (mW) | at most 12 | 1.16 | 0.871 | 2.10 | schematic at 0.30 fF |
+| PFD reset pulse (ps), design window 30 to 60 | | 48.6 to 49.8 | 66.3 to 68.2 | 36.8 to 37.4 | schematic at 0.30 fF |
+| Guard time (ps), design target at most 250 | | 190 | 264 | 134 | schematic at 0.30 fF |
+
+The adder's write path at ss and the PFD's reset and guard at ss are the figures that doubled wire loads break. At ss the value written at a load reaches path B's flops too late, and the PFD's reset pulse and guard pass their design targets, while every loop row that depends on them still holds (`doc/margins.md`, Sensitivity).
 
 ## Plots
 
@@ -177,4 +188,4 @@ Every item below is open in `signoff/pending`, which the CI run prints.
 - The adder's registered write decision, its datapath that heals through path A, and its output XOR differ from the reviewed architecture and have not had an independent review.
 - Kvco near 4 GHz is 2.5 to 3.1 GHz/V over the corners, above the 2.5 GHz/V that the architecture plans, and the ring runs at 0.80 vdd at vset.
 - The CI run takes well over its planned 200 CPU-minutes, the flow and its fault alone about 120.
-- The margins at doubled wire loads (`doc/margins.md`) come from a first run on an earlier commit and have not been made again on the present circuits.
+- At ss with doubled wire loads the adder writes a wrong value at every load, and the PFD's reset pulse (68 ps) and guard (264 ps) pass their design targets of 60 and 250 ps (`doc/margins.md`).

@@ -155,12 +155,15 @@ The duty bench now starts every run with the supply up and the ring kicked, and 
 
 The toggles' y pull-down, the XOR's first-level PMOS and the drivers of the toggle clock and the XOR were widened so that both output edges slow alike with wire load (note on duty against wire load). From 0.15 to 0.30 fF the falling output's delay less the rising one's now grows by 0.6 ps at tt against 2.9 ps before, on one draw. `signoff sim signoff/peafly.toml duty --corner tt --at wire_cap=0.3e-15` gave 1.18 % (Dmode 6 odd, mean +0.05 %, sigma 0.38 %) against 1.80 % before, with every mean between −0.16 % and +0.11 %. The bench has not been run on these sizes at tt with 0.15 fF, at ss or at ff, and single draws at 0.15 fF put the means near −0.25 % at ff and Dmode 7 near −0.5 % at ss, which would leave ff close to the limit and miss it at ss.
 
+### With the step adder, the mended enable and commit, and the sized output
+
+Path A's step adder of its own, the count-zero enable and commit flop that meet their edges at ss with doubled wire loads, and the sized toggles and XOR were merged into one adder. `make margins` on it (runs duty, switching and power at tt, ss and ff, 0.15 and 0.30 fF) gave duty_error 0.77 % at tt and 1.30 % at ff with 0.15 fF, and 1.03 and 0.96 % with 0.30 fF. At ss the duty bench stops on seed 2 with 0.15 fF, where a written select reaches path B's flops too late, and at the first load of every draw with 0.30 fF (note on the written select at ss). The switching bench gives 3 cycles and no runt at tt, ss and ff with 0.15 fF, each load as the cycle model gives, and the same at tt and ff with 0.30 fF. The output rises 4.2 steps after its A edge at ss, against 4.6 before.
+
 ## Known limits
 
-- The duty row is met at tt (1.21 %) and missed at ss (1.53 %), where the long high times come out 0.2 to 0.6 % long on average and no size of the XOR that was tried centred them without moving ff or the one-step pulse past the limit (notes on the duty offset and on long high times at ss).
+- The duty row is met at tt and ff and unmeasured at ss, where one draw of the duty bench loses a written select at a load (note on the written select at ss). At ss with 0.30 fF every load writes a wrong value.
 - At ss the first period after a release still comes out 0.35 % long on average over the mismatch draws, so the duty bench leaves it out (note on the first period at ss).
-- At ss the late load gives a runt, a wrong period and a late ack, so switch_cycles is 99 and runt_pulses 2 there, one of them the pulse cut short at reset entry (notes on the late load and on the pulse at reset).
 - A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17, and the note on the write slot that follows path A for the controller that was tried).
-- The duty bench takes 31 to 33 CPU-minutes a corner against 15, and the switching bench 12 to 19 against 6 (notes on the benches' CPU time and on the switching bench's cost).
+- The duty bench takes 20 to 34 CPU-minutes a corner against 15, and the switching bench 8 to 12 against 6 (notes on the benches' CPU time and on the switching bench's cost).
 - The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run with the hand-written adder.
-- The pulse-selecting mux, the registered write decision, path A taking the complement of path B's state and the NAND-NAND output XOR differ from the reviewed plan and have not had an independent review.
+- The pulse-selecting mux, the registered write decision, the step, commit and pin adders, path A taking the complement of path B's state and the NAND-NAND output XOR differ from the reviewed plan and have not had an independent review.

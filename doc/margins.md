@@ -6,71 +6,73 @@ Every local net of the IP carries an estimated wire load of `wire_cap`, 0.15 fF 
 
 ## Sensitivity
 
-The divider and the PFD are the blocks most sensitive to wire load, because their gates have one or two fins and their internal nodes carry only a few femtofarads, so a further 0.15 fF on each is a large share of every node. At 0.30 fF the divider miscounts at the highest VCO frequency of every corner, so the divider_count row fails at tt, ss and ff, and at ss one restart also lands outside its phase step. The PFD's reset pulse at ss grows past the 60 ps ceiling of its window and its guard past 250 ps. The longer reset also raises the static phase offset that the model finds, from 3.8 to 5.7 ps at tt. The ring and the pump hardly move. The ring's nodes carry the band capacitors and wide devices, so its highest frequency falls by only 0.3 %, and the pump's mismatch is set by its replica, not by edge timing. At the loop level the bandwidth and phase margin move by about 2 % at tt and ff, the relock changes by 8 ns or less and the jitter rises by about 4 %, all inside their rows. At ss the model bench stopped in its jitter estimate and printed no figures, but its log shows that the band search then picks band 15 instead of band 14 at N = 15, where the pump table's code gives 12.56 MHz and 57.1°, close to the 13 MHz and 55° rows. The power rises by 2 to 4 %. The loop bench at tt gives no lock at 0.30 fF, so lock_typical and lock fail there, but only through its sign check on an overshoot edge that lands at 5.5 ps instead of 4.5 ps, while the agreement and spur move little (doc/notes/loop-wire-load-sign.md).
+The adder's write path and the PFD are the parts most sensitive to wire load. Their gates have one or two fins, so a further 0.15 fF on each node is a large share of it, and both sit on timing paths with little slack at ss. At ss with 0.30 fF every load of the duty and switching benches writes a wrong value into path B, so the first load of each duty draw gives a period of 24 steps and the switching bench fails four of its eight loads. The written select reaches path B's flops only about 50 ps before the commit edge at ss with 0.15 fF, and later with 0.30 fF. At ss with 0.15 fF the same path already loses a written bit on one draw of the duty bench, so duty_error is unmeasured at ss at both loads (note on the written select at ss). The PFD's reset pulse at ss grows from 59 to 68 ps, past the 60 ps of its design window, and its guard from 220 to 264 ps, past 250 ps. The rows that depend on them (relock, bandwidth, phase margin and lock) still hold at ss with 0.30 fF.
 
-Two runs failed in their benches rather than in the design: the vco bench's preset deck at ff and the model bench's PFD noise deck at ss (doc/notes/vco-preset-timestep.md and doc/notes/model-pfd-noise-start.md). The VCO's range and overlap at ff and the jitter at ss are therefore unmeasured at 0.30 fF. The loop bench was run at tt only, for lack of time. The duty and switching benches were not run on the present circuits, because the adder and the VCO's drawing are still being changed, and every margin here is a first pass that must be run again on the final circuits. The runs were made on commit 67e6fcd76379, before the redrawn VCO, the changed adder and the regenerated pump table that followed it.
+The output's duty moves little at tt and ff, because the toggles and the output XOR are sized so that both output edges slow alike with wire load (note on duty against wire load). duty_error goes from 0.77 to 1.03 % at tt and from 1.30 to 0.96 % at ff, where the adder before that sizing went from 1.21 to 1.80 % at tt. The late-load window takes 3 cycles at tt and ff at both loads, as the adder's cycle model gives, and no load gives a runt there. The divider counts right at every corner at both loads, and its restart stays within a phase step (worst −15.0 ps at ss against Δ = 31.3 ps). The ring and the pump hardly move. The ring's nodes carry the band capacitors and wide devices, so its highest frequency falls by 0.3 to 0.4 %, and the pump's mismatch is set by its replica, not by edge timing. At the loop level the least bandwidth falls by 2 to 3 % (to 9.19, 9.24 and 9.54 MHz), the phase margin moves by 0.2° or less, the relock by 8 ns or less and the jitter at ss rises from 2.27 to 2.33 ps. The loop bench locks at every corner, with 16, 17 and 24 locked edges at 0.30 fF against 18, 22 and 24 at 0.15 fF. The power rises by 2 to 4 % (1.13 to 1.16 mW at tt).
+
+The vco, div, cp and loop runs were made on commit b44a126 and the duty, switching, model and power runs on commits 800948d and 3495674. The three commits hold the same VCO, divider, pump, filter, bias and PFD, and the last two the same adder, so every run is on the circuits that the CI check runs. The vco, div, cp and loop benches do not simulate the adder.
 
 ## Rows of the specification
 
 | Row | Corner | 0.15 fF | Margin | 0.30 fF | Margin | Move | Runs |
 |---|---|---|---|---|---|---|---|
-| range_low (GHz), ≤ 2 | tt | 1.603 | 0.3971 | 1.601 | 0.3991 | -0.00199 | vco.tt.w015, vco.tt.w030 |
-| range_low (GHz), ≤ 2 | ss | 1.316 | 0.6844 | 1.314 | 0.6862 | -0.00181 | vco.ss.w015, vco.ss.w030 |
-| range_low (GHz), ≤ 2 | ff | 1.86 | 0.1399 | failed (exit 1) | failed (exit 1) | none | vco.ff.w015, vco.ff.w030 |
-| range_high (GHz), ≥ 4 | tt | 6.049 | 2.049 | 6.031 | 2.031 | -0.01776 | vco.tt.w015, vco.tt.w030 |
-| range_high (GHz), ≥ 4 | ss | 4.394 | 0.3938 | 4.379 | 0.3791 | -0.01478 | vco.ss.w015, vco.ss.w030 |
-| range_high (GHz), ≥ 4 | ff | 7.999 | 3.999 | failed (exit 1) | failed (exit 1) | none | vco.ff.w015, vco.ff.w030 |
-| band_overlap (%), ≥ 10 | tt | 38.26 | 28.26 | 38.5 | 28.5 | +0.2313 | vco.tt.w015, vco.tt.w030 |
-| band_overlap (%), ≥ 10 | ss | 44.85 | 34.85 | 45.02 | 35.02 | +0.1647 | vco.ss.w015, vco.ss.w030 |
-| band_overlap (%), ≥ 10 | ff | 17.54 | 7.537 | failed (exit 1) | failed (exit 1) | none | vco.ff.w015, vco.ff.w030 |
-| divider_count, ≤ 0 | tt | 0 | 0 | 3 | -3 (missed) | +3 | div.tt.w015, div.tt.w030 |
-| divider_count, ≤ 0 | ss | 0 | 0 | 4 | -4 (missed) | +4 | div.ss.w015, div.ss.w030 |
-| divider_count, ≤ 0 | ff | 0 | 0 | 1 | -1 (missed) | +1 | div.ff.w015, div.ff.w030 |
-| lock_typical, ≥ 10 | tt | 18 | 8 | 0 | -10 (missed) | -18 | loop.tt.w015, loop.tt.w030 |
-| lock_typical, ≥ 10 | ss | not run | no limit at ss | not run | no limit at ss | none | loop.ss.w015, loop.ss.w030 |
-| lock_typical, ≥ 10 | ff | not run | no limit at ff | not run | no limit at ff | none | loop.ff.w015, loop.ff.w030 |
-| lock, ≥ 10 | tt | 18 | 8 | 0 | -10 (missed) | -18 | loop.tt.w015, loop.tt.w030 |
-| lock, ≥ 10 | ss | not run | not run | not run | not run | none | loop.ss.w015, loop.ss.w030 |
-| lock, ≥ 10 | ff | not run | not run | not run | not run | none | loop.ff.w015, loop.ff.w030 |
-| model_agreement (%), ≤ 20 | tt | 11.58 | 8.423 | 9.693 | 10.31 | -1.883 | loop.tt.w015, loop.tt.w030 |
-| model_agreement (%), ≤ 20 | ss | not run | not run | not run | not run | none | loop.ss.w015, loop.ss.w030 |
-| model_agreement (%), ≤ 20 | ff | not run | not run | not run | not run | none | loop.ff.w015, loop.ff.w030 |
-| reference_spur (dBc), ≤ -35 | tt | -65.87 | 30.87 | -63.64 | 28.64 | +2.226 | loop.tt.w015, loop.tt.w030 |
-| reference_spur (dBc), ≤ -35 | ss | not run | not run | not run | not run | none | loop.ss.w015, loop.ss.w030 |
-| reference_spur (dBc), ≤ -35 | ff | not run | not run | not run | not run | none | loop.ff.w015, loop.ff.w030 |
-| bandwidth_low (MHz), ≥ 7 | tt | 9.524 | 2.524 | 9.342 | 2.342 | -0.1816 | model.tt.w015, model.tt.w030 |
-| bandwidth_low (MHz), ≥ 7 | ss | 9.618 | 2.618 | failed (exit 1) | failed (exit 1) | none | model.ss.w015, model.ss.w030 |
-| bandwidth_low (MHz), ≥ 7 | ff | 9.785 | 2.785 | 9.542 | 2.542 | -0.243 | model.ff.w015, model.ff.w030 |
-| bandwidth_high (MHz), ≤ 13 | tt | 10.4 | 2.601 | 10.62 | 2.381 | +0.2193 | model.tt.w015, model.tt.w030 |
-| bandwidth_high (MHz), ≤ 13 | ss | 10.2 | 2.797 | failed (exit 1) | failed (exit 1) | none | model.ss.w015, model.ss.w030 |
-| bandwidth_high (MHz), ≤ 13 | ff | 10.29 | 2.709 | 10.24 | 2.762 | -0.0535 | model.ff.w015, model.ff.w030 |
-| phase_margin (deg), ≥ 55 | tt | 61.94 | 6.944 | 61.77 | 6.769 | -0.1759 | model.tt.w015, model.tt.w030 |
-| phase_margin (deg), ≥ 55 | ss | 60.72 | 5.722 | failed (exit 1) | failed (exit 1) | none | model.ss.w015, model.ss.w030 |
-| phase_margin (deg), ≥ 55 | ff | 60.3 | 5.3 | 60.24 | 5.245 | -0.0554 | model.ff.w015, model.ff.w030 |
-| jitter (ps), ≤ 5 | tt | 1.44 | no limit at tt | 1.505 | no limit at tt | +0.06554 | model.tt.w015, model.tt.w030 |
-| jitter (ps), ≤ 5 | ss | 2.333 | 2.667 | failed (exit 1) | failed (exit 1) | none | model.ss.w015, model.ss.w030 |
-| jitter (ps), ≤ 5 | ff | 1.151 | no limit at ff | 1.202 | no limit at ff | +0.05115 | model.ff.w015, model.ff.w030 |
+| range_low (GHz), ≤ 2 | tt | 1.601 | 0.3994 | 1.599 | 0.401 | -0.00166 | vco.tt.w015, vco.tt.w030 |
+| range_low (GHz), ≤ 2 | ss | 1.312 | 0.6882 | 1.31 | 0.6901 | -0.0019 | vco.ss.w015, vco.ss.w030 |
+| range_low (GHz), ≤ 2 | ff | 1.862 | 0.1378 | 1.861 | 0.1392 | -0.00138 | vco.ff.w015, vco.ff.w030 |
+| range_high (GHz), ≥ 4 | tt | 6.057 | 2.057 | 6.039 | 2.039 | -0.01789 | vco.tt.w015, vco.tt.w030 |
+| range_high (GHz), ≥ 4 | ss | 4.376 | 0.3762 | 4.362 | 0.3615 | -0.01462 | vco.ss.w015, vco.ss.w030 |
+| range_high (GHz), ≥ 4 | ff | 8.066 | 4.066 | 8.045 | 4.045 | -0.02054 | vco.ff.w015, vco.ff.w030 |
+| band_overlap (%), ≥ 10 | tt | 39.01 | 29.01 | 39.19 | 29.19 | +0.1732 | vco.tt.w015, vco.tt.w030 |
+| band_overlap (%), ≥ 10 | ss | 45.86 | 35.86 | 46.01 | 36.01 | +0.1467 | vco.ss.w015, vco.ss.w030 |
+| band_overlap (%), ≥ 10 | ff | 18.89 | 8.89 | 19.19 | 9.189 | +0.2986 | vco.ff.w015, vco.ff.w030 |
+| divider_count, ≤ 0 | tt | 0 | 0 | 0 | 0 | +0 | div.tt.w015, div.tt.w030 |
+| divider_count, ≤ 0 | ss | 0 | 0 | 0 | 0 | +0 | div.ss.w015, div.ss.w030 |
+| divider_count, ≤ 0 | ff | 0 | 0 | 0 | 0 | +0 | div.ff.w015, div.ff.w030 |
+| lock_typical, ≥ 10 | tt | 18 | 8 | 16 | 6 | -2 | loop.tt.w015, loop.tt.w030 |
+| lock_typical, ≥ 10 | ss | 22 | no limit at ss | 17 | no limit at ss | -5 | loop.ss.w015, loop.ss.w030 |
+| lock_typical, ≥ 10 | ff | 24 | no limit at ff | 24 | no limit at ff | +0 | loop.ff.w015, loop.ff.w030 |
+| lock, ≥ 10 | tt | 18 | 8 | 16 | 6 | -2 | loop.tt.w015, loop.tt.w030 |
+| lock, ≥ 10 | ss | 22 | 12 | 17 | 7 | -5 | loop.ss.w015, loop.ss.w030 |
+| lock, ≥ 10 | ff | 24 | 14 | 24 | 14 | +0 | loop.ff.w015, loop.ff.w030 |
+| model_agreement (%), ≤ 20 | tt | 10.77 | 9.225 | 11 | 8.998 | +0.2275 | loop.tt.w015, loop.tt.w030 |
+| model_agreement (%), ≤ 20 | ss | 13.48 | 6.521 | 11.74 | 8.261 | -1.741 | loop.ss.w015, loop.ss.w030 |
+| model_agreement (%), ≤ 20 | ff | 14.25 | 5.749 | 13.58 | 6.423 | -0.674 | loop.ff.w015, loop.ff.w030 |
+| reference_spur (dBc), ≤ -35 | tt | -67.35 | 32.35 | -63.04 | 28.04 | +4.308 | loop.tt.w015, loop.tt.w030 |
+| reference_spur (dBc), ≤ -35 | ss | -63.14 | 28.14 | -61.2 | 26.2 | +1.944 | loop.ss.w015, loop.ss.w030 |
+| reference_spur (dBc), ≤ -35 | ff | -67.69 | 32.69 | -70.29 | 35.29 | -2.608 | loop.ff.w015, loop.ff.w030 |
+| bandwidth_low (MHz), ≥ 7 | tt | 9.514 | 2.514 | 9.188 | 2.188 | -0.3265 | model.tt.w015, model.tt.w030 |
+| bandwidth_low (MHz), ≥ 7 | ss | 9.457 | 2.457 | 9.242 | 2.242 | -0.215 | model.ss.w015, model.ss.w030 |
+| bandwidth_low (MHz), ≥ 7 | ff | 9.707 | 2.707 | 9.544 | 2.544 | -0.1631 | model.ff.w015, model.ff.w030 |
+| bandwidth_high (MHz), ≤ 13 | tt | 10.36 | 2.645 | 10.48 | 2.524 | +0.1211 | model.tt.w015, model.tt.w030 |
+| bandwidth_high (MHz), ≤ 13 | ss | 10.5 | 2.503 | 10.38 | 2.617 | -0.1137 | model.ss.w015, model.ss.w030 |
+| bandwidth_high (MHz), ≤ 13 | ff | 10.39 | 2.611 | 10.28 | 2.721 | -0.1096 | model.ff.w015, model.ff.w030 |
+| phase_margin (deg), ≥ 55 | tt | 61.98 | 6.979 | 61.88 | 6.884 | -0.0951 | model.tt.w015, model.tt.w030 |
+| phase_margin (deg), ≥ 55 | ss | 60.3 | 5.297 | 60.46 | 5.463 | +0.1656 | model.ss.w015, model.ss.w030 |
+| phase_margin (deg), ≥ 55 | ff | 60.28 | 5.284 | 60.25 | 5.245 | -0.0389 | model.ff.w015, model.ff.w030 |
+| jitter (ps), ≤ 5 | tt | 1.443 | no limit at tt | 1.514 | no limit at tt | +0.07056 | model.tt.w015, model.tt.w030 |
+| jitter (ps), ≤ 5 | ss | 2.268 | 2.732 | 2.334 | 2.666 | +0.06613 | model.ss.w015, model.ss.w030 |
+| jitter (ps), ≤ 5 | ff | 1.19 | no limit at ff | 1.212 | no limit at ff | +0.02213 | model.ff.w015, model.ff.w030 |
 | relock (ns), ≤ 200 | tt | 64 | 136 | 72 | 128 | +8 | model.tt.w015, model.tt.w030 |
-| relock (ns), ≤ 200 | ss | 68 | 132 | failed (exit 1) | failed (exit 1) | none | model.ss.w015, model.ss.w030 |
+| relock (ns), ≤ 200 | ss | 64 | 136 | 72 | 128 | +8 | model.ss.w015, model.ss.w030 |
 | relock (ns), ≤ 200 | ff | 68 | 132 | 64 | 136 | -4 | model.ff.w015, model.ff.w030 |
 | codes_held, ≥ 1 | tt | 1 | 0 | 1 | 0 | +0 | model.tt.w015, model.tt.w030 |
-| codes_held, ≥ 1 | ss | 1 | 0 | failed (exit 1) | failed (exit 1) | none | model.ss.w015, model.ss.w030 |
+| codes_held, ≥ 1 | ss | 1 | 0 | 1 | 0 | +0 | model.ss.w015, model.ss.w030 |
 | codes_held, ≥ 1 | ff | 1 | 0 | 1 | 0 | +0 | model.ff.w015, model.ff.w030 |
-| duty_error (%), ≤ 1.5 | tt | not run | not run | not run | not run | none | duty.tt.w015, duty.tt.w030 |
-| duty_error (%), ≤ 1.5 | ss | not run | not run | not run | not run | none | duty.ss.w015, duty.ss.w030 |
-| duty_error (%), ≤ 1.5 | ff | not run | not run | not run | not run | none | duty.ff.w015, duty.ff.w030 |
-| duty_samples, ≥ 8 | tt | not run | not run | not run | not run | none | duty.tt.w015, duty.tt.w030 |
-| duty_samples, ≥ 8 | ss | not run | not run | not run | not run | none | duty.ss.w015, duty.ss.w030 |
-| duty_samples, ≥ 8 | ff | not run | not run | not run | not run | none | duty.ff.w015, duty.ff.w030 |
-| switch_cycles, ≤ 2 | tt | not run | not run | not run | not run | none | switching.tt.w015, switching.tt.w030 |
-| switch_cycles, ≤ 2 | ss | not run | not run | not run | not run | none | switching.ss.w015, switching.ss.w030 |
-| switch_cycles, ≤ 2 | ff | not run | not run | not run | not run | none | switching.ff.w015, switching.ff.w030 |
-| runt_pulses, ≤ 0 | tt | not run | not run | not run | not run | none | switching.tt.w015, switching.tt.w030 |
-| runt_pulses, ≤ 0 | ss | not run | not run | not run | not run | none | switching.ss.w015, switching.ss.w030 |
-| runt_pulses, ≤ 0 | ff | not run | not run | not run | not run | none | switching.ff.w015, switching.ff.w030 |
-| power (mW), ≤ 12 | tt | 1.093 | 10.91 | 1.133 | 10.87 | +0.03978 | power.tt.w015, power.tt.w030 |
-| power (mW), ≤ 12 | ss | 0.8019 | no limit at ss | 0.8358 | no limit at ss | +0.0339 | power.ss.w015, power.ss.w030 |
-| power (mW), ≤ 12 | ff | 2.045 | no limit at ff | 2.089 | no limit at ff | +0.04343 | power.ff.w015, power.ff.w030 |
+| duty_error (%), ≤ 1.5 | tt | 0.7729 | 0.7271 | 1.033 | 0.4675 | +0.2596 | duty.tt.w015, duty.tt.w030 |
+| duty_error (%), ≤ 1.5 | ss | failed (exit 1) | failed (exit 1) | failed (exit 1) | failed (exit 1) | none | duty.ss.w015, duty.ss.w030 |
+| duty_error (%), ≤ 1.5 | ff | 1.298 | 0.2021 | 0.9567 | 0.5433 | -0.3412 | duty.ff.w015, duty.ff.w030 |
+| duty_samples, ≥ 8 | tt | 8 | 0 | 8 | 0 | +0 | duty.tt.w015, duty.tt.w030 |
+| duty_samples, ≥ 8 | ss | failed (exit 1) | failed (exit 1) | failed (exit 1) | failed (exit 1) | none | duty.ss.w015, duty.ss.w030 |
+| duty_samples, ≥ 8 | ff | 8 | 0 | 8 | 0 | +0 | duty.ff.w015, duty.ff.w030 |
+| switch_cycles, ≤ 2 | tt | 3 | -1 (missed) | 3 | -1 (missed) | +0 | switching.tt.w015, switching.tt.w030 |
+| switch_cycles, ≤ 2 | ss | 3 | -1 (missed) | failed (exit 1) | failed (exit 1) | none | switching.ss.w015, switching.ss.w030 |
+| switch_cycles, ≤ 2 | ff | 3 | -1 (missed) | 3 | -1 (missed) | +0 | switching.ff.w015, switching.ff.w030 |
+| runt_pulses, ≤ 0 | tt | 0 | 0 | 0 | 0 | +0 | switching.tt.w015, switching.tt.w030 |
+| runt_pulses, ≤ 0 | ss | 0 | 0 | failed (exit 1) | failed (exit 1) | none | switching.ss.w015, switching.ss.w030 |
+| runt_pulses, ≤ 0 | ff | 0 | 0 | 0 | 0 | +0 | switching.ff.w015, switching.ff.w030 |
+| power (mW), ≤ 12 | tt | 1.126 | 10.87 | 1.161 | 10.84 | +0.03522 | power.tt.w015, power.tt.w030 |
+| power (mW), ≤ 12 | ss | 0.8375 | no limit at ss | 0.871 | no limit at ss | +0.03355 | power.ss.w015, power.ss.w030 |
+| power (mW), ≤ 12 | ff | 2.062 | no limit at ff | 2.098 | no limit at ff | +0.03571 | power.ff.w015, power.ff.w030 |
 | pump_mismatch (%), ≤ 5 | tt | 0.5335 | 4.466 | 0.5356 | 4.464 | +0.002062 | cp.tt.w015, cp.tt.w030 |
 | pump_mismatch (%), ≤ 5 | ss | 2.791 | 2.209 | 2.795 | 2.205 | +0.00365 | cp.ss.w015, cp.ss.w030 |
 | pump_mismatch (%), ≤ 5 | ff | 0.7014 | 4.299 | 0.7005 | 4.3 | -0.000878 | cp.ff.w015, cp.ff.w030 |
@@ -92,51 +94,51 @@ These figures carry no row of the specification. A limit given here is the desig
 | Guard time (ps), ≤ 250 | tt | 158.2 | 91.84 | 189.5 | 60.46 | +31.38 | cp.tt.w015, cp.tt.w030 |
 | Guard time (ps), ≤ 250 | ss | 220 | 29.96 | 264.1 | -14.06 (missed) | +44.02 | cp.ss.w015, cp.ss.w030 |
 | Guard time (ps), ≤ 250 | ff | 111.8 | 138.2 | 133.9 | 116.1 | +22.09 | cp.ff.w015, cp.ff.w030 |
-| Divider restart, worst first-edge offset (ps), \|x\| ≤ delta_ps | tt | 19.97 | 11.29 | 16.1 | 15.16 | -3.87 | div.tt.w015, div.tt.w030 |
-| Divider restart, worst first-edge offset (ps), \|x\| ≤ delta_ps | ss | -12.47 | 18.77 | -31.56 | -0.32 (missed) | -19.09 | div.ss.w015, div.ss.w030 |
-| Divider restart, worst first-edge offset (ps), \|x\| ≤ delta_ps | ff | 22.67 | 8.59 | 17.01 | 14.25 | -5.66 | div.ff.w015, div.ff.w030 |
-| Band overlap, least of the pairs carrying 2 to 4 GHz (%) | tt | 38.26 | no limit | 38.5 | no limit | +0.2313 | vco.tt.w015, vco.tt.w030 |
-| Band overlap, least of the pairs carrying 2 to 4 GHz (%) | ss | 44.85 | no limit | 45.02 | no limit | +0.1647 | vco.ss.w015, vco.ss.w030 |
-| Band overlap, least of the pairs carrying 2 to 4 GHz (%) | ff | 24.38 | no limit | failed (exit 1) | no limit | none | vco.ff.w015, vco.ff.w030 |
-| Kvco of the band that gives 4 GHz (GHz/V), ≤ 2.5 | tt | 2.479 | 0.02112 | 2.433 | 0.06698 | -0.04586 | vco.tt.w015, vco.tt.w030 |
-| Kvco of the band that gives 4 GHz (GHz/V), ≤ 2.5 | ss | 3.122 | -0.6217 (missed) | 3.092 | -0.592 (missed) | -0.0297 | vco.ss.w015, vco.ss.w030 |
-| Kvco of the band that gives 4 GHz (GHz/V), ≤ 2.5 | ff | 2.719 | -0.2186 (missed) | failed (exit 1) | failed (exit 1) | none | vco.ff.w015, vco.ff.w030 |
-| VCO power at 4 GHz (mW) | tt | 1.088 | no limit | 1.097 | no limit | +0.00868 | vco.tt.w015, vco.tt.w030 |
-| VCO power at 4 GHz (mW) | ss | 0.5969 | no limit | 0.6051 | no limit | +0.008126 | vco.ss.w015, vco.ss.w030 |
-| VCO power at 4 GHz (mW) | ff | 1.782 | no limit | failed (exit 1) | no limit | none | vco.ff.w015, vco.ff.w030 |
+| Divider restart, worst first-edge offset (ps), \|x\| ≤ delta_ps | tt | 19.97 | 11.29 | 23.25 | 8.01 | +3.28 | div.tt.w015, div.tt.w030 |
+| Divider restart, worst first-edge offset (ps), \|x\| ≤ delta_ps | ss | 19.94 | 11.32 | -15.04 | 16.2 | -34.98 | div.ss.w015, div.ss.w030 |
+| Divider restart, worst first-edge offset (ps), \|x\| ≤ delta_ps | ff | 22.67 | 8.59 | 26.26 | 5 | +3.59 | div.ff.w015, div.ff.w030 |
+| Band overlap, least of the pairs carrying 2 to 4 GHz (%) | tt | 39.01 | no limit | 39.19 | no limit | +0.1732 | vco.tt.w015, vco.tt.w030 |
+| Band overlap, least of the pairs carrying 2 to 4 GHz (%) | ss | 45.86 | no limit | 46.01 | no limit | +0.1467 | vco.ss.w015, vco.ss.w030 |
+| Band overlap, least of the pairs carrying 2 to 4 GHz (%) | ff | 24.93 | no limit | 25.2 | no limit | +0.2705 | vco.ff.w015, vco.ff.w030 |
+| Kvco of the band that gives 4 GHz (GHz/V), ≤ 2.5 | tt | 2.551 | -0.05115 (missed) | 2.469 | 0.03148 | -0.08263 | vco.tt.w015, vco.tt.w030 |
+| Kvco of the band that gives 4 GHz (GHz/V), ≤ 2.5 | ss | 3.118 | -0.6183 (missed) | 3.081 | -0.5806 (missed) | -0.03763 | vco.ss.w015, vco.ss.w030 |
+| Kvco of the band that gives 4 GHz (GHz/V), ≤ 2.5 | ff | 2.827 | -0.3273 (missed) | 2.803 | -0.3028 (missed) | -0.02444 | vco.ff.w015, vco.ff.w030 |
+| VCO power at 4 GHz (mW) | tt | 1.106 | no limit | 1.116 | no limit | +0.00954 | vco.tt.w015, vco.tt.w030 |
+| VCO power at 4 GHz (mW) | ss | 0.624 | no limit | 0.6318 | no limit | +0.007856 | vco.ss.w015, vco.ss.w030 |
+| VCO power at 4 GHz (mW) | ff | 1.79 | no limit | 1.802 | no limit | +0.01189 | vco.ff.w015, vco.ff.w030 |
 | Settling run, locked edges (cycles) | tt | 18 | no limit | 16 | no limit | -2 | loop.tt.w015, loop.tt.w030 |
-| Settling run, locked edges (cycles) | ss | not run | no limit | not run | no limit | none | loop.ss.w015, loop.ss.w030 |
-| Settling run, locked edges (cycles) | ff | not run | no limit | not run | no limit | none | loop.ff.w015, loop.ff.w030 |
+| Settling run, locked edges (cycles) | ss | 22 | no limit | 17 | no limit | -5 | loop.ss.w015, loop.ss.w030 |
+| Settling run, locked edges (cycles) | ff | 24 | no limit | 24 | no limit | +0 | loop.ff.w015, loop.ff.w030 |
 | Transistor run, locked edges (cycles) | tt | 5 | no limit | 5 | no limit | +0 | loop.tt.w015, loop.tt.w030 |
-| Transistor run, locked edges (cycles) | ss | not run | no limit | not run | no limit | none | loop.ss.w015, loop.ss.w030 |
-| Transistor run, locked edges (cycles) | ff | not run | no limit | not run | no limit | none | loop.ff.w015, loop.ff.w030 |
+| Transistor run, locked edges (cycles) | ss | 4 | no limit | 4 | no limit | +0 | loop.ss.w015, loop.ss.w030 |
+| Transistor run, locked edges (cycles) | ff | 5 | no limit | 5 | no limit | +0 | loop.ff.w015, loop.ff.w030 |
 | Static phase offset (ps) | tt | 3.752 | no limit | 5.702 | no limit | +1.95 | model.tt.w015, model.tt.w030 |
-| Static phase offset (ps) | ss | 4.175 | no limit | failed (exit 1) | no limit | none | model.ss.w015, model.ss.w030 |
+| Static phase offset (ps) | ss | 4.175 | no limit | 6.629 | no limit | +2.454 | model.ss.w015, model.ss.w030 |
 | Static phase offset (ps) | ff | 2.525 | no limit | 3.661 | no limit | +1.136 | model.ff.w015, model.ff.w030 |
-| Jitter from the VCO (ps) | tt | 0.6403 | no limit | 0.6515 | no limit | +0.01125 | model.tt.w015, model.tt.w030 |
-| Jitter from the VCO (ps) | ss | 1.079 | no limit | failed (exit 1) | no limit | none | model.ss.w015, model.ss.w030 |
-| Jitter from the VCO (ps) | ff | 0.4807 | no limit | 0.5038 | no limit | +0.02311 | model.ff.w015, model.ff.w030 |
-| Jitter from the pump (ps) | tt | 0.5356 | no limit | 0.5714 | no limit | +0.03572 | model.tt.w015, model.tt.w030 |
-| Jitter from the pump (ps) | ss | 0.6231 | no limit | failed (exit 1) | no limit | none | model.ss.w015, model.ss.w030 |
-| Jitter from the pump (ps) | ff | 0.4679 | no limit | 0.5002 | no limit | +0.03234 | model.ff.w015, model.ff.w030 |
-| Jitter from the PFD (ps) | tt | 0.4123 | no limit | 0.4512 | no limit | +0.03883 | model.tt.w015, model.tt.w030 |
-| Jitter from the PFD (ps) | ss | 0.5759 | no limit | failed (exit 1) | no limit | none | model.ss.w015, model.ss.w030 |
-| Jitter from the PFD (ps) | ff | 0.3519 | no limit | 0.3801 | no limit | +0.02816 | model.ff.w015, model.ff.w030 |
-| Jitter from the divider (ps) | tt | 0.8445 | no limit | 0.9071 | no limit | +0.0626 | model.tt.w015, model.tt.w030 |
-| Jitter from the divider (ps) | ss | 1.451 | no limit | failed (exit 1) | no limit | none | model.ss.w015, model.ss.w030 |
-| Jitter from the divider (ps) | ff | 0.518 | no limit | 0.5606 | no limit | +0.04261 | model.ff.w015, model.ff.w030 |
-| Jitter from R1 (ps) | tt | 0.6785 | no limit | 0.6743 | no limit | -0.004246 | model.tt.w015, model.tt.w030 |
-| Jitter from R1 (ps) | ss | 1.121 | no limit | failed (exit 1) | no limit | none | model.ss.w015, model.ss.w030 |
-| Jitter from R1 (ps) | ff | 0.6762 | no limit | 0.6759 | no limit | -0.000377 | model.ff.w015, model.ff.w030 |
-| Jitter from the adder (ps) | tt | 0.1172 | no limit | 0.1253 | no limit | +0.00807 | model.tt.w015, model.tt.w030 |
-| Jitter from the adder (ps) | ss | 0.4243 | no limit | failed (exit 1) | no limit | none | model.ss.w015, model.ss.w030 |
-| Jitter from the adder (ps) | ff | 0.08284 | no limit | 0.08573 | no limit | +0.002884 | model.ff.w015, model.ff.w030 |
-| Duty error mean, worst magnitude (%) | tt | not run | no limit | not run | no limit | none | duty.tt.w015, duty.tt.w030 |
-| Duty error mean, worst magnitude (%) | ss | not run | no limit | not run | no limit | none | duty.ss.w015, duty.ss.w030 |
-| Duty error mean, worst magnitude (%) | ff | not run | no limit | not run | no limit | none | duty.ff.w015, duty.ff.w030 |
-| Duty error sigma, worst (%) | tt | not run | no limit | not run | no limit | none | duty.tt.w015, duty.tt.w030 |
-| Duty error sigma, worst (%) | ss | not run | no limit | not run | no limit | none | duty.ss.w015, duty.ss.w030 |
-| Duty error sigma, worst (%) | ff | not run | no limit | not run | no limit | none | duty.ff.w015, duty.ff.w030 |
+| Jitter from the VCO (ps) | tt | 0.6719 | no limit | 0.6968 | no limit | +0.02495 | model.tt.w015, model.tt.w030 |
+| Jitter from the VCO (ps) | ss | 1.039 | no limit | 1.062 | no limit | +0.02281 | model.ss.w015, model.ss.w030 |
+| Jitter from the VCO (ps) | ff | 0.5591 | no limit | 0.5049 | no limit | -0.05424 | model.ff.w015, model.ff.w030 |
+| Jitter from the pump (ps) | tt | 0.5283 | no limit | 0.5644 | no limit | +0.03611 | model.tt.w015, model.tt.w030 |
+| Jitter from the pump (ps) | ss | 0.619 | no limit | 0.6689 | no limit | +0.0499 | model.ss.w015, model.ss.w030 |
+| Jitter from the pump (ps) | ff | 0.4711 | no limit | 0.5057 | no limit | +0.03462 | model.ff.w015, model.ff.w030 |
+| Jitter from the PFD (ps) | tt | 0.3981 | no limit | 0.4362 | no limit | +0.03813 | model.tt.w015, model.tt.w030 |
+| Jitter from the PFD (ps) | ss | 0.5721 | no limit | 0.6318 | no limit | +0.05968 | model.ss.w015, model.ss.w030 |
+| Jitter from the PFD (ps) | ff | 0.3535 | no limit | 0.3836 | no limit | +0.03015 | model.ff.w015, model.ff.w030 |
+| Jitter from the divider (ps) | tt | 0.8167 | no limit | 0.8799 | no limit | +0.06316 | model.tt.w015, model.tt.w030 |
+| Jitter from the divider (ps) | ss | 1.445 | no limit | 1.489 | no limit | +0.04386 | model.ss.w015, model.ss.w030 |
+| Jitter from the divider (ps) | ff | 0.5212 | no limit | 0.5666 | no limit | +0.04546 | model.ff.w015, model.ff.w030 |
+| Jitter from R1 (ps) | tt | 0.71 | no limit | 0.7069 | no limit | -0.003134 | model.tt.w015, model.tt.w030 |
+| Jitter from R1 (ps) | ss | 1.111 | no limit | 1.105 | no limit | -0.00606 | model.ss.w015, model.ss.w030 |
+| Jitter from R1 (ps) | ff | 0.6809 | no limit | 0.6847 | no limit | +0.003817 | model.ff.w015, model.ff.w030 |
+| Jitter from the adder (ps) | tt | 0.07138 | no limit | 0.07733 | no limit | +0.005952 | model.tt.w015, model.tt.w030 |
+| Jitter from the adder (ps) | ss | 0.1199 | no limit | 0.1409 | no limit | +0.021 | model.ss.w015, model.ss.w030 |
+| Jitter from the adder (ps) | ff | 0.04832 | no limit | 0.05059 | no limit | +0.002275 | model.ff.w015, model.ff.w030 |
+| Duty error mean, worst magnitude (%) | tt | -0.1785 | no limit | -0.1363 | no limit | +0.04225 | duty.tt.w015, duty.tt.w030 |
+| Duty error mean, worst magnitude (%) | ss | failed (exit 1) | no limit | failed (exit 1) | no limit | none | duty.ss.w015, duty.ss.w030 |
+| Duty error mean, worst magnitude (%) | ff | -0.3145 | no limit | -0.1968 | no limit | +0.1177 | duty.ff.w015, duty.ff.w030 |
+| Duty error sigma, worst (%) | tt | 0.2405 | no limit | 0.2994 | no limit | +0.0589 | duty.tt.w015, duty.tt.w030 |
+| Duty error sigma, worst (%) | ss | failed (exit 1) | no limit | failed (exit 1) | no limit | none | duty.ss.w015, duty.ss.w030 |
+| Duty error sigma, worst (%) | ff | 0.422 | no limit | 0.2681 | no limit | -0.154 | duty.ff.w015, duty.ff.w030 |
 
 Design targets:
 
@@ -150,53 +152,53 @@ Design targets:
 
 | Run | Bench | Corner | Load | Commit | Source | Result | CPU (min) |
 |---|---|---|---|---|---|---|---|
-| cp.tt.w015 | cp | tt | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 0.6 |
-| cp.tt.w030 | cp | tt | 0.30 fF | 67e6fcd76379 | schematic | exit 0 | 0.6 |
-| cp.ss.w015 | cp | ss | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 0.6 |
-| cp.ss.w030 | cp | ss | 0.30 fF | 67e6fcd76379 | schematic | exit 0 | 0.7 |
-| cp.ff.w015 | cp | ff | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 0.5 |
-| cp.ff.w030 | cp | ff | 0.30 fF | 67e6fcd76379 | schematic | exit 0 | 0.6 |
-| div.tt.w015 | div | tt | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 2.1 |
-| div.tt.w030 | div | tt | 0.30 fF | 67e6fcd76379 | schematic | exit 1, missed divider_count | 1.7 |
-| div.ss.w015 | div | ss | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 2.5 |
-| div.ss.w030 | div | ss | 0.30 fF | 67e6fcd76379 | schematic | exit 1, missed divider_count | 2.3 |
-| div.ff.w015 | div | ff | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 3.6 |
-| div.ff.w030 | div | ff | 0.30 fF | 67e6fcd76379 | schematic | exit 1, missed divider_count | 2.6 |
-| vco.tt.w015 | vco | tt | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 3.8 |
-| vco.tt.w030 | vco | tt | 0.30 fF | 67e6fcd76379 | schematic | exit 0 | 3.7 |
-| vco.ss.w015 | vco | ss | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 3.4 |
-| vco.ss.w030 | vco | ss | 0.30 fF | 67e6fcd76379 | schematic | exit 0 | 3.5 |
-| vco.ff.w015 | vco | ff | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 3.4 |
-| vco.ff.w030 | vco | ff | 0.30 fF | 67e6fcd76379 | schematic | failed (exit 1): preset: ngspice exited with 1 | 0.1 |
-| power.tt.w015 | power | tt | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 3.8 |
-| power.tt.w030 | power | tt | 0.30 fF | 67e6fcd76379 | schematic | exit 0 | 3.4 |
-| power.ss.w015 | power | ss | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 2.9 |
-| power.ss.w030 | power | ss | 0.30 fF | 67e6fcd76379 | schematic | exit 0 | 3.4 |
-| power.ff.w015 | power | ff | 0.15 fF | 67e6fcd76379 | schematic | exit 0 | 3.3 |
-| power.ff.w030 | power | ff | 0.30 fF | 67e6fcd76379 | schematic | exit 0 | 4.2 |
-| model.tt.w015 | model | tt | 0.15 fF | 67e6fcd76379 | model, from blocks simulated in its own run | exit 0 | 6.9 |
-| model.tt.w030 | model | tt | 0.30 fF | 67e6fcd76379 | model, from blocks simulated in its own run | exit 0 | 5.8 |
-| model.ss.w015 | model | ss | 0.15 fF | 67e6fcd76379 | model, from blocks simulated in its own run | exit 0 | 6.1 |
-| model.ss.w030 | model | ss | 0.30 fF | 67e6fcd76379 | model, from blocks simulated in its own run | failed (exit 1): PFD dn: 0 rising and 1 falling edges | 5.4 |
-| model.ff.w015 | model | ff | 0.15 fF | 67e6fcd76379 | model, from blocks simulated in its own run | exit 0 | 7.8 |
-| model.ff.w030 | model | ff | 0.30 fF | 67e6fcd76379 | model, from blocks simulated in its own run | exit 0 | 7.4 |
-| loop.tt.w015 | loop | tt | 0.15 fF | 5b5de1de19da | schematic | exit 0 | 19.5 |
-| loop.tt.w030 | loop | tt | 0.30 fF | 5b5de1de19da | schematic | exit 1, missed lock_typical, lock | 16.8 |
-| loop.ss.w015 | loop | ss | 0.15 fF | none | schematic | not run | none |
-| loop.ss.w030 | loop | ss | 0.30 fF | none | schematic | not run | none |
-| loop.ff.w015 | loop | ff | 0.15 fF | none | schematic | not run | none |
-| loop.ff.w030 | loop | ff | 0.30 fF | none | schematic | not run | none |
-| duty.tt.w015 | duty | tt | 0.15 fF | none | schematic | not run | none |
-| duty.tt.w030 | duty | tt | 0.30 fF | none | schematic | not run | none |
-| duty.ss.w015 | duty | ss | 0.15 fF | none | schematic | not run | none |
-| duty.ss.w030 | duty | ss | 0.30 fF | none | schematic | not run | none |
-| duty.ff.w015 | duty | ff | 0.15 fF | none | schematic | not run | none |
-| duty.ff.w030 | duty | ff | 0.30 fF | none | schematic | not run | none |
-| switching.tt.w015 | switching | tt | 0.15 fF | none | schematic | not run | none |
-| switching.tt.w030 | switching | tt | 0.30 fF | none | schematic | not run | none |
-| switching.ss.w015 | switching | ss | 0.15 fF | none | schematic | not run | none |
-| switching.ss.w030 | switching | ss | 0.30 fF | none | schematic | not run | none |
-| switching.ff.w015 | switching | ff | 0.15 fF | none | schematic | not run | none |
-| switching.ff.w030 | switching | ff | 0.30 fF | none | schematic | not run | none |
+| cp.tt.w015 | cp | tt | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 0.6 |
+| cp.tt.w030 | cp | tt | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 0.5 |
+| cp.ss.w015 | cp | ss | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 0.6 |
+| cp.ss.w030 | cp | ss | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 0.5 |
+| cp.ff.w015 | cp | ff | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 0.6 |
+| cp.ff.w030 | cp | ff | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 0.5 |
+| div.tt.w015 | div | tt | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 2.1 |
+| div.tt.w030 | div | tt | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 2.2 |
+| div.ss.w015 | div | ss | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 2.1 |
+| div.ss.w030 | div | ss | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 1.4 |
+| div.ff.w015 | div | ff | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 1.8 |
+| div.ff.w030 | div | ff | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 2.2 |
+| vco.tt.w015 | vco | tt | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 5.7 |
+| vco.tt.w030 | vco | tt | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 6.1 |
+| vco.ss.w015 | vco | ss | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 5.9 |
+| vco.ss.w030 | vco | ss | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 5.2 |
+| vco.ff.w015 | vco | ff | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 7.0 |
+| vco.ff.w030 | vco | ff | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 6.1 |
+| power.tt.w015 | power | tt | 0.15 fF | 3495674c5f27 | schematic | exit 0 | 3.3 |
+| power.tt.w030 | power | tt | 0.30 fF | 3495674c5f27 | schematic | exit 0 | 2.8 |
+| power.ss.w015 | power | ss | 0.15 fF | 3495674c5f27 | schematic | exit 0 | 2.6 |
+| power.ss.w030 | power | ss | 0.30 fF | 3495674c5f27 | schematic | exit 0 | 3.1 |
+| power.ff.w015 | power | ff | 0.15 fF | 3495674c5f27 | schematic | exit 0 | 3.0 |
+| power.ff.w030 | power | ff | 0.30 fF | 3495674c5f27 | schematic | exit 0 | 2.8 |
+| model.tt.w015 | model | tt | 0.15 fF | 3495674c5f27 | model, from blocks simulated in its own run | exit 0 | 6.7 |
+| model.tt.w030 | model | tt | 0.30 fF | 3495674c5f27 | model, from blocks simulated in its own run | exit 0 | 6.5 |
+| model.ss.w015 | model | ss | 0.15 fF | 3495674c5f27 | model, from blocks simulated in its own run | exit 0 | 6.5 |
+| model.ss.w030 | model | ss | 0.30 fF | 3495674c5f27 | model, from blocks simulated in its own run | exit 0 | 6.4 |
+| model.ff.w015 | model | ff | 0.15 fF | 3495674c5f27 | model, from blocks simulated in its own run | exit 0 | 7.4 |
+| model.ff.w030 | model | ff | 0.30 fF | 3495674c5f27 | model, from blocks simulated in its own run | exit 0 | 7.3 |
+| loop.tt.w015 | loop | tt | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 14.6 |
+| loop.tt.w030 | loop | tt | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 14.5 |
+| loop.ss.w015 | loop | ss | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 15.5 |
+| loop.ss.w030 | loop | ss | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 15.2 |
+| loop.ff.w015 | loop | ff | 0.15 fF | b44a126d7aaf | schematic | exit 0 | 14.5 |
+| loop.ff.w030 | loop | ff | 0.30 fF | b44a126d7aaf | schematic | exit 0 | 14.2 |
+| duty.tt.w015 | duty | tt | 0.15 fF | 800948d4f700 | schematic | exit 0 | 24.3 |
+| duty.tt.w030 | duty | tt | 0.30 fF | 800948d4f700 | schematic | exit 0 | 22.8 |
+| duty.ss.w015 | duty | ss | 0.15 fF | 800948d4f700 | schematic | failed (exit 1): period 16.02 and high 6.98 steps at 7.483e-09 s, expected 16 and 3 (Dmode 5) | 21.9 |
+| duty.ss.w030 | duty | ss | 0.30 fF | 800948d4f700 | schematic | failed (exit 1): period 23.94 and high 8.04 steps at 2.956e-09 s, expected 16 and 8 (Dmode 0) | 20.5 |
+| duty.ff.w015 | duty | ff | 0.15 fF | 3495674c5f27 | schematic | exit 0 | 33.6 |
+| duty.ff.w030 | duty | ff | 0.30 fF | 800948d4f700 | schematic | exit 0 | 25.3 |
+| switching.tt.w015 | switching | tt | 0.15 fF | 800948d4f700 | schematic | exit 1, missed switch_cycles | 9.3 |
+| switching.tt.w030 | switching | tt | 0.30 fF | 800948d4f700 | schematic | exit 1, missed switch_cycles | 8.8 |
+| switching.ss.w015 | switching | ss | 0.15 fF | 800948d4f700 | schematic | exit 1, missed switch_cycles | 8.7 |
+| switching.ss.w030 | switching | ss | 0.30 fF | 800948d4f700 | schematic | failed (exit 1): 2 periods after the load, need 3 | 8.3 |
+| switching.ff.w015 | switching | ff | 0.15 fF | 3495674c5f27 | schematic | exit 1, missed switch_cycles | 12.0 |
+| switching.ff.w030 | switching | ff | 0.30 fF | 3495674c5f27 | schematic | exit 1, missed switch_cycles | 8.6 |
 
-Each run is `signoff sim signoff/peafly.toml BENCH --corner CORNER --at wire_cap=LOAD --out build/margins/RUN`, one at a time with one ngspice run at once. The CPU time is that of the command and every process it waited for.
+Each run is `signoff sim signoff/peafly.toml BENCH --corner CORNER --at wire_cap=LOAD --out build/margins/RUN`. `make margins` runs as many at once as `make test` runs benches, each with its two ngspice runs, so ngspice never has more runs than cores. The CPU time is that of the command and every process it waited for.
