@@ -14,7 +14,7 @@ Every analog block is a hand-written transistor netlist on the kit's low-thresho
 
 ## Results
 
-Every figure below was made by the CI check of 21 December 2026 (`.ci/run` on a clean clone of commit 107a9ee, `signoff run` at tt, ss and ff), except where a row names another run. Circuit figures come from the schematic, with junction capacitance on every device and wire loads of 0.15 fF on every local net. "tt, ss, ff" give the value at each corner. A row marked open is listed in `signoff/pending` with its reason. The IP's datasheet, `doc/datasheet.md`, gives its ports, registers, start-up sequence, operating conditions and known limits.
+Every figure below was made by the CI check of 21 December 2026 (`.ci/run` on a clean clone of commit 8841bce, `signoff run` at tt, ss and ff), except where a row names another run. Circuit figures come from the schematic, with junction capacitance on every device and wire loads of 0.15 fF on every local net. "tt, ss, ff" give the value at each corner. A row marked open is listed in `signoff/pending` with its reason. The IP's datasheet, `doc/datasheet.md`, gives its ports, registers, start-up sequence, operating conditions and known limits.
 
 | Row | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|
@@ -33,11 +33,11 @@ Every figure below was made by the CI check of 21 December 2026 (`.ci/run` on a 
 | jitter (ps) | ≤ 5 at ss | 1.44 | 2.27 | 1.19 | met | model bench: an estimate from simulated sensitivities and device noise (model) |
 | relock (ns) | ≤ 200 | 64 | 64 | 68 | met | model bench, event-driven model |
 | codes_held | 1 | 1 | 1 | 1 | met | model bench, event-driven model |
-| duty_error (%) | ≤ 1.5 | 1.21 | 1.53 | 1.24 | open at ss | duty bench, transistors, 8 mismatch draws |
-| duty_samples | ≥ 8 | 8 | 8 | 8 | met | duty bench |
-| switch_cycles | ≤ 2 | 3 | 99 | 3 | open | switching bench, transistors (99 marks a failed load) |
-| runt_pulses | 0 | 0 | 2 | 0 | open at ss | switching bench, transistors |
-| power (mW) | ≤ 12 | 1.12 | |  | met | power bench, whole IP on transistors, phase-locked at 4 GHz VCO and 2 GHz output |
+| duty_error (%) | ≤ 1.5 | 0.77 | unmeasured | 1.30 | open at ss | duty bench, transistors, 8 mismatch draws (at ss one draw loses a written select at a load) |
+| duty_samples | ≥ 8 | 8 | unmeasured | 8 | open at ss | duty bench |
+| switch_cycles | ≤ 2 | 3 | 3 | 3 | open | switching bench, transistors (the late-load window, as the adder's cycle model gives) |
+| runt_pulses | 0 | 0 | 0 | 0 | met | switching bench, transistors |
+| power (mW) | ≤ 12 | 1.13 | |  | met | power bench, whole IP on transistors, phase-locked at 4 GHz VCO and 2 GHz output |
 | logic_failures | 0 | 0 | |  | met | logic bench, RTL in Icarus around the event-driven model |
 | logic_cases | ≥ 6 | 14 | |  | met | logic bench |
 | reset_unknowns | 0 | 0 | |  | met | reset test in Icarus |
@@ -60,9 +60,9 @@ Further figures for design use, from the same run unless named:
 | Guard time (ps) | 158 | 220 | 112 | cp bench |
 | Divide ratio, band and pump code of the loop bench | N = 12, band 9, code 10 | N = 16, band 15, code 7 | N = 8, band 1, code 17 | loop bench |
 | Worst-case bandwidth: N, band, code | N = 14, band 11, code 9 | N = 15, band 15, code 7 | N = 11, band 6, code 9 | model bench |
-| Jitter by source: VCO, pump, PFD, divider, R1, adder (ps) | 0.67, 0.53, 0.40, 0.82, 0.71, 0.08 | 1.04, 0.62, 0.57, 1.45, 1.11, 0.15 | 0.56, 0.47, 0.35, 0.52, 0.68, 0.06 | model bench, estimate |
+| Jitter by source: VCO, pump, PFD, divider, R1, adder (ps) | 0.67, 0.53, 0.40, 0.82, 0.71, 0.07 | 1.04, 0.62, 0.57, 1.45, 1.11, 0.12 | 0.56, 0.47, 0.35, 0.52, 0.68, 0.05 | model bench, estimate |
 | Time-domain jitter of the event-driven loop with the same noise, against the integrated figure (ps) | 1.29 against 1.25 | 2.05 against 1.97 | 0.97 against 0.97 | model bench, estimate |
-| VCO phases alone under mismatch, 3σ (% of the output period) | 0.49 | 0.49 | 0.53 | duty bench |
+| VCO phases alone under mismatch, 3σ (% of the output period) | 0.49 | not printed, the bench stops | 0.52 | duty bench |
 | Power bench: divided edge against the reference (ps) | −7.5 | | | power bench |
 
 The jitter figure assumes a clean reference with a flat phase noise floor of −150 dBc/Hz at 250 MHz, which is not simulated (`doc/noise.md`). The phase noise by source at ss is plotted in `doc/plots/phase_noise_ss.png`.
@@ -71,7 +71,7 @@ The loop bench runs N = 12 at tt, 16 at ss and 8 at ff, in two runs. The settlin
 
 The model bench measures the blocks at the corner (every band at vset and the control window's ends of the bands that the search picks, pump currents, the PFD's charge against phase error, the divider's delay and the filter), then gives the bandwidth and phase margin at every N from 8 to 16 with the band that the controller's search picks and the code of the committed pump table, the relock after a 1 µs loss of reference with the controller's guard, hold and restart timed as the RTL does them, and the jitter estimate (`doc/model.md`, `doc/noise.md`). The crossings of the specification's ranges are recorded in `doc/crossings.md`, made before the VCO was drawn as unit devices: the VCO, divider and pump at ss and −40 °C and at ff, 125 °C and 0.665 V, and the pump and model with R and C at 0.8 at ss and 1.2 at ff, all met. The adder's crossings have not been run.
 
-The VCO's stage, latch and phase-buffer devices are drawn as parallel units, each with its own threshold offset, so the VCO's phases alone take about 0.5 % of the output period under mismatch. The adder's datapath heals through path A, which takes the complement of path B's state at each A edge (`doc/fa_design.md`). The duty row is met at tt and missed at ss by a systematic offset, where the long high times come out 0.2 to 0.6 % long because the output XOR falls about 9 ps slower than it rises there (`doc/notes/fa-duty-ss-offset.md`). A load that arrives in the late-load window at FREQ 16 to 21 takes 3 cycles at tt and ff (`doc/notes/fa-late-load-window.md`). The switching bench now places each load after the output's measured lag, so it gives figures at ss too, and there the late load fails: a low pulse of 0.91 steps, a period of 32 steps and an ack one VCO cycle late, so the bench counts the load as failed (99) and two runts. The cause has not been traced.
+The VCO's stage, latch and phase-buffer devices are drawn as parallel units, each with its own threshold offset, so the VCO's phases alone take about 0.5 % of the output period under mismatch. The adder's datapath heals through path A, which takes the complement of path B's state at each A edge, and path A steps from an adder of its own, so a carry through the whole sum no longer misses count A's edge at ss (`doc/fa_design.md`). Its toggles and output XOR are sized so that both output edges slow alike with wire load, which brings the duty error to 0.77 % at tt and 1.30 % at ff. At ss one of the duty bench's eight mismatch draws loses a bit of the select written at a load, because the written value reaches path B's flops only about 50 ps before the commit edge, so the duty row is unmeasured there (`doc/notes/fa-write-path-ss.md`). A load that arrives in the late-load window at FREQ 16 to 21 takes 3 cycles at every corner, as the adder's cycle model gives, and no load gives a runt (`doc/notes/fa-late-load-window.md`).
 
 The controller goes through the stock OpenROAD flow on asap7 (`make flow`, `doc/flow.md`), which routes it with no violation and positive slack at the slow and fast Liberty corners with a 5 % derate. The pump table now has one read port and loads its reset values synchronously, so the routed controller has 7244 cells in 911 µm². The flow took 50.2 CPU-minutes and 13.9 minutes of wall time on every core in the CI check, most of it in the detailed router. The layout fault fb_period_ns (the fb period written in ns in the ps SDC) is a fault of CI.
 
@@ -79,7 +79,7 @@ The doubled wire loads of the specification's sensitivity report are the target 
 
 The whole transistor loop at tt, from preset to lock, is the make target `lock-full`, outside CI. Its run of 21 December 2026 on the blocks of that day, before the divider was mended for doubled wire loads (`doc/lock_full.md`), locked with 21 edges inside ±20 ps at the end of 287 ns and took 78 CPU-minutes.
 
-The CI check (`.ci/run` on a clean clone of commit 107a9ee with an empty HOME, on 8 cores with nothing else running) ended in SIGNOFF OPEN (exit 0) after 85 minutes of wall time. Its spec check took 61 minutes and its faults 24. Every failed row was an open one: duty_error at ss, switch_cycles at every corner and runt_pulses at ss. All four faults were caught: div_ratio_tap (divider_count 4 at every corner), lock_target_32n (logic_failures 11), pump_leg_size (bw_min_mhz 5.58, 5.02 and 5.87 at tt, ss and ff against 7) and fb_period_ns (slack_slow_setup −0.334 ns). The benches took 369 CPU-minutes before the faults (vco 28.5, div 9.6, cp 1.9, loop 62.7, model 34.2, duty 123.7, switching 45.7, power 5.8, logic 6.3 and flow 50.2), which is more than the plan's 200 CPU-minutes for the whole of CI (`signoff/pending`, ci-cpu-budget). signoff starts the flow bench after every other bench, so it runs on every core, and the model bench runs its block simulations on two workers, which brought the check from over two hours to about 85 minutes.
+The CI check (`.ci/run` on a clean clone of commit 8841bce with an empty HOME, on 8 cores with nothing else running) ended in SIGNOFF OPEN (exit 0) after 50 minutes of wall time. Its spec check took 36 minutes and its faults 13.5. Every failed row was an open one: duty_error and duty_samples at ss, where the duty bench stopped on the draw that loses a written select, and switch_cycles at every corner. All four faults were caught: div_ratio_tap (divider_count 4 at every corner), lock_target_32n (logic_failures 11), pump_leg_size (bw_min_mhz 5.02 to 5.87 against 7) and fb_period_ns (slack_slow_setup −0.334 ns). The benches took 201 CPU-minutes before the faults (vco 11.4, div 3.9, cp 1.3, loop 33.9, model 18.5, duty 60.4 at tt and ff, switching 32.4, power 4.1, logic 3.4 and flow 32.0), and the whole check 285 CPU-minutes with its faults and unit tests, which is more than the plan's 200 CPU-minutes for the whole of CI (`signoff/pending`, ci-cpu-budget). signoff starts the flow bench after every other bench, so it runs on every core, and the model bench runs its block simulations on two workers.
 
 ## Setting up and running
 

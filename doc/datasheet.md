@@ -113,7 +113,7 @@ The figures below are given at three corners of the kit's models: tt (0.70 V, 25
 
 ## Performance
 
-Unless a row names another run, every figure below comes from the CI check of 21 December 2026 (`signoff run` on commit 107a9ee). "Schematic" means the hand-written transistor netlists with junction capacitance and 0.15 fF of wire load on every local net. The rows follow the specification's binding rows and the rows of the locked limits.
+Unless a row names another run, every figure below comes from the CI check of 21 December 2026 (`signoff run` on commit 8841bce). "Schematic" means the hand-written transistor netlists with junction capacitance and 0.15 fF of wire load on every local net. The rows follow the specification's binding rows and the rows of the locked limits.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
@@ -130,17 +130,17 @@ Unless a row names another run, every figure below comes from the CI check of 21
 | Jitter, 10 kHz to 100 MHz at 2 GHz output (ps rms) | at most 5 at ss | 1.44 | 2.27 | 1.19 | model, an estimate from simulated sensitivities and device noise | model bench |
 | Relock after a 1 µs reference loss (ns) | at most 200 | 64 | 64 | 68 | model | model bench |
 | Band and pump codes held through the loss | held | held | held | held | model | model bench |
-| Duty error, worst \|mean\| + 3σ over 8 draws (% of the period) | at most 1.5 | 1.21 | 1.53 | 1.24 | schematic | duty bench |
-| Cycles to reach a new FREQ or Dmode | at most 2 | 3 | failed load (99) | 3 | schematic | switching bench |
-| Runt pulses in a change | 0 | 0 | 2 | 0 | schematic | switching bench |
-| Supply power at 4 GHz VCO and 2 GHz output, phase-locked (mW) | at most 12 | 1.12 | | | schematic | power bench |
+| Duty error, worst \|mean\| + 3σ over 8 draws (% of the period) | at most 1.5 | 0.77 | unmeasured, one draw loses a written select | 1.30 | schematic | duty bench |
+| Cycles to reach a new FREQ or Dmode | at most 2 | 3 | 3 | 3 | schematic | switching bench |
+| Runt pulses in a change | 0 | 0 | 0 | 0 | schematic | switching bench |
+| Supply power at 4 GHz VCO and 2 GHz output, phase-locked (mW) | at most 12 | 1.13 | | | schematic | power bench |
 | Controller bench failures, cases | 0, at least 6 | 0, 14 | | | RTL in Icarus around the model | logic bench |
 | Unknown outputs in the reset test | 0 | 0 | | | RTL in Icarus | logic bench |
 | Setup and hold slack, slow Liberty corner (ns) | at least 0 | 0.470 and 0.063 | | | routed controller, 5 % derate | flow bench |
 | Setup and hold slack, fast Liberty corner (ns) | at least 0 | 0.814 and 0.017 | | | routed controller, 5 % derate | flow bench |
 | Routing violations | 0 | 0 | | | routed controller | flow bench |
 
-The spread of the duty error comes from mismatch. At tt the means lie within +0.07 and +0.23 % of the period, and at ss the long high times come out 0.2 to 0.6 % long, which sets the figure there (`doc/plots/duty_error.png`).
+The spread of the duty error comes from mismatch. At tt and ff the means of every Dmode lie between −0.32 and +0.08 % of the period (`doc/plots/duty_error.png`, where ss is drawn as failed).
 
 ### At doubled wire loads
 
@@ -183,9 +183,9 @@ The adder's write path at ss and the PFD's reset and guard at ss are the figures
 
 Every item below is open in `signoff/pending`, which the CI run prints.
 
-- Duty error. The row is met at tt (1.21 %) and ff (1.24 %) and missed at ss (1.53 % against 1.5 %), where the long high times come out 0.2 to 0.6 % long on average because the output XOR falls slower than it rises (`doc/fa_design.md`). The VCO's phases alone take about 0.5 % of the period under mismatch.
-- Switching. A FREQ or Dmode load that arrives in the last few phase steps before an output rise at FREQ 16 to 21, with path A on a late phase, takes 3 output cycles instead of 2, because the adder's commit sits at a fixed VCO phase. Every other arrival takes at most 2 at tt and ff. At ss that late load gives a short low pulse, a wrong period and a late ack, and the FREQ 16 to 17 and Dmode 7 loads take 3 cycles.
-- The adder's registered write decision, its datapath that heals through path A, and its output XOR differ from the reviewed architecture and have not had an independent review.
+- Duty error. The row is met at tt (0.77 %) and ff (1.30 %). At ss one of the duty bench's eight mismatch draws loses a bit of the select written at a load, because the written value reaches path B's flops only about 50 ps before the commit edge, so the output runs one period at the wrong duty and the row is unmeasured there (`doc/notes/fa-write-path-ss.md`). The VCO's phases alone take about 0.5 % of the period under mismatch.
+- Switching. A FREQ or Dmode load that arrives in the last few phase steps before an output rise at FREQ 16 to 21, with path A on a late phase, takes 3 output cycles instead of 2, because the adder's commit sits at a fixed VCO phase. Every other arrival takes at most 2, and no load gives a runt, at tt, ss and ff.
+- The adder's registered write decision, its step, commit and pin adders, its datapath that heals through path A, and its output XOR differ from the reviewed architecture and have not had an independent review.
 - Kvco near 4 GHz is 2.5 to 3.1 GHz/V over the corners, above the 2.5 GHz/V that the architecture plans, and the ring runs at 0.80 vdd at vset.
-- The CI run takes well over its planned 200 CPU-minutes, the flow and its fault alone about 120.
+- The CI run takes 285 CPU-minutes against its planned 200, the flow and its fault alone about 64.
 - At ss with doubled wire loads the adder writes a wrong value at every load, and the PFD's reset pulse (68 ps) and guard (264 ps) pass their design targets of 60 and 250 ps (`doc/margins.md`).

@@ -104,7 +104,7 @@ These figures come from `signoff sim signoff/peafly.toml flow --corner tt` with 
 | CPU time | 57.8 CPU-minutes (3467 s) |
 | Wall time | 33.3 minutes (1997 s) on two threads, with the machine's other cores busy |
 
-The CI check of 21 December 2026 (commit 107a9ee) ran the flow bench on eight threads, as `make test` sets it, and gave the same five figures, 7244 cells and 911 µm², in 50.2 CPU-minutes and 13.9 minutes of wall time. A bench run on eight threads beside other runs gave the same figures as well.
+The CI check of 21 December 2026 (commit 8841bce) ran the flow bench on eight threads, as `make test` sets it, and gave the same five figures, 7244 cells and 911 µm², in 32.0 CPU-minutes and 8.5 minutes of wall time. A bench run on eight threads beside other runs gave the same figures as well.
 
 | Step | CPU (s) | Wall (s) |
 |---|---|---|

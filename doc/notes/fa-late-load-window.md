@@ -18,6 +18,6 @@ Two ways to shrink the window were weighed and not built. Sampling load on ck7 a
 
 Once the switching bench placed its loads for the output's lag at ss (note on the bench's stop at ss), the late load ran there for the first time on this datapath, and it does not come out as the cycle model gives. The load arrived 12.0 steps after an output rise and 5.0 before the next, as at tt (13.0 and 4.0). The output then gave periods of 17 and 17 steps, a period of 8.95 steps made of the 8-step high time and a low pulse of 0.91 step, a period of 32 steps with a high time of 24, and from then on 16 steps with a high time of 8. Path A therefore fired about 8 steps early, and path B missed the edge that should have ended the next high pulse. The load's ack came 8.15 steps after the ph7 edge the model gives, one VCO cycle late, so the write was taken a cycle after the model's commit or was split across two. The low pulse is a runt, and the FREQ 16 clock holds only from the fifth period after the load.
 
-The cause has not been traced. It fits the timing that the earlier sections describe, where at ss the write and the shared adder need most of a cycle before the commit edge, but no probe of the adder's internal nodes was run. The fix belongs in the adder's write path, together with the window itself.
+A later trace found the cause in path A's next count, which missed its ck3 edge after a carry through the whole shared adder, so the ack came one VCO cycle early, not late (note on the late load at ss). It fits the timing that the earlier sections describe, where at ss the write and the shared adder need most of a cycle before the commit edge, but no probe of the adder's internal nodes was run. The fix belongs in the adder's write path, together with the window itself.
 
 Run: `signoff sim signoff/peafly.toml switching --corner ss`, run freq30.
