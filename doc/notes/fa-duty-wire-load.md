@@ -82,3 +82,7 @@ The other corners were checked only on single draws. The full duty decks of seed
 | ss, seed 2 | +0.41 | −0.09 | −0.28 to +0.27 |
 
 On those draws the change moves every high time down by 0.14 to 0.33 % at ff and by 0.48 and 0.50 % at ss with 0.15 fF, and Dmode 7 at ss by 0.44 and 0.40 %. Applied to the bench means of commit b44a126 (−0.02 to +0.15 % at ff, −0.05 to +0.59 % at ss), that puts the ff means near −0.25 % and the ss means of Dmode 0 to 6 between −0.3 % and +0.1 %. Dmode 7 at ss would come near −0.5 %, which with its sigma of 0.43 % would miss the row, and with the ff sigmas of up to 0.41 % the ff row would sit close to 1.5 %. These are estimates from one or two draws, whose Dmodes scatter by about 0.2 %. The duty bench has not been run at ss, ff or at tt with 0.15 fF on these sizes.
+
+## On the merged adder
+
+These sizes were merged with path A's step adder and the mended enable and commit (notes on the late load at ss and on the stall at ss), which add devices, so the draws moved. `make margins` on that adder gave duty_error 0.77 % at tt and 1.30 % at ff with 0.15 fF, and 1.03 and 0.96 % with 0.30 fF, with every mean at tt and ff between −0.32 and +0.08 % at 0.15 fF, and the power bench 1.13 mW at tt (1.12 mW before). At ss the duty bench stops at both loads on a written select that misses path B's flops (note on the written select at ss), so the ss means were not measured.

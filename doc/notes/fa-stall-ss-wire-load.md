@@ -64,3 +64,7 @@ The enable now rises 47 to 56 ps after ck3 at 0.30 fF, against 89 ps before.
 The output no longer stops, and every load is written, but the first load of seed 1 gives a wrong period. The write enable rises 75 ps before the commit edge, and count B and select B still take path A's old sum at that edge (count B 1 and select B 0, where Dmode 1 needs 0 and 7). Count B bit 0 rose 65 ps after ck3, so path B's phase 0 enable fell only 28 ps before ph0 and path B passed ph0 in a cycle where it must not fire. The loaded value reaches count B through the write enable and two muxes, and at 0.15 fF it already arrives only about 55 ps before the commit edge (note on count B at ss). The duty bench at ss with 0.30 fF therefore still fails.
 
 In the cycle after a phase 0 edge, the enable latch is back above half supply only 2.6 to 13.8 ps before ph0 at 0.30 fF, and the gate reaches 0.19 V, so that margin is thin. The enable falls 62 to 69 ps after ck3 there, because count bit 0 rises through the flop's 1-fin slave in about 35 ps.
+
+## On the merged adder
+
+The fix was merged with path A's step adder and the sized toggles and XOR. `make margins` on that adder gave the duty bench at tt and ff and the switching bench at tt, ss and ff at both loads without a stall. At ss the duty bench still stops at both loads, on the written select (note on the written select at ss).
