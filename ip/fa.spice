@@ -99,13 +99,6 @@ Nnb y selb zero vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)}
 Npb y sel zero vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 .ends fa_mux1
 
-.subckt fa_mux2 vdd vss sel selb one zero y
-Nna y sel one vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Npa y selb one vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Nnb y selb zero vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-Npb y sel zero vdd pmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
-.ends fa_mux2
-
 * pass-gate XOR, y = a xor sel from a and its complement
 .subckt fa_xor vdd vss a ab sel selb y
 Nna y sel ab vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}

@@ -27,7 +27,7 @@ The adder turns the VCO's eight phases into the output clock. One phase step is 
 |---|---|
 | fa_inv1 … fa_inv6, fa_nor2, fa_nor3, fa_nor4, fa_nand3 | static gates, named by their fins |
 | fa_nor4_enable | the wider count-zero NOR4 of the phase 0 to 3 enables |
-| fa_mux1, fa_mux2, fa_xor | pass-gate muxes and XOR |
+| fa_mux1, fa_xor | pass-gate mux and XOR |
 | fa_flop, fa_flop_clear, fa_flop_set | C2MOS flops of the controller, plain, cleared or set in reset |
 | fa_flop_set_drive | the set flop with a 2-fin slave, for commit |
 | fa_sync_flop | static master-slave flop with regenerating latches, for rstb, load and the write decision |
