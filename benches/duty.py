@@ -14,9 +14,9 @@ VCO_HZ = 4.0e9
 FREQ = 16
 SEEDS = range(1, 9)
 
-# Every run starts with the supply up and the ring kicked, so the VCO runs at its settled
-# period from its second cycle. rstb is held low for three VCO cycles, the least reset the
-# adder takes.
+# Every run starts with the supply up, the ring kicked and the adder in reset, so the VCO
+# runs at its settled period from its second cycle. No pulse is in flight at the start, so
+# rstb is held low for only three VCO cycles, enough for the adder to clear its counter.
 RELEASE = 0.8e-9
 
 # rstb is released this many phase steps after a rising edge of ph3, at or after RELEASE.
@@ -38,26 +38,62 @@ SEARCH_HOLD = 0.9e-9
 EDGE = 15e-12
 SOURCE_OHMS = 200
 LOAD_FARADS = 20e-15
-WORD_LEAD = 0.1e-9
+
+# the adder's words contract: f and d settle this long before load toggles
+WORD_LEAD = 0.5e-9
+
+# At FREQ 16 the contract's lead after an ack leaves no room for two periods of a Dmode, so
+# the sweep changes its words 0.1 ns before each load. AFTER_RISE sets how long they then
+# settle before the commit that takes them.
+SWEEP_WORD_LEAD = 0.1e-9
 
 # The transient takes the largest step it is allowed between edges, so the step sets the
 # CPU time almost in proportion.
 MAX_STEP = 5e-12
 
-# Loads go 53 phase steps after the release and then every two output periods. At FREQ 16
-# a load is taken at the ph3 edge that starts a commit cycle, and from 51 to 55 steps every
-# release phase gives each Dmode exactly two periods, after the first period of Dmode 0,
+# The first load goes 10.25 steps after the first output rise and the others every two
+# output periods. From 10.125 to 12 steps every release phase on the sweep's grid of 1/8
+# step gives each Dmode exactly two periods, the first period after the release included,
 # with the words held until the ack, so no phase run is needed.
-FIRST_LOAD_STEPS = 53
-
-# Leave out the first period after the release. At ss its high time came out 0.35 % of the
-# period longer than the next period's on average over the draws.
-SKIP_PERIODS = 1
+#
+# The words should settle 9 steps before the commit that takes them, but with the commit 8
+# steps ahead of path A no placement keeps that at ss for every release phase. The earliest
+# load leaves the most time, and 10.25 steps is the earliest whose ack margin also holds
+# between the grid's phases (10.125 leaves 2.93 steps for a release just after ph3). At ss
+# the words then settle at least 8.35 steps ahead, and less than 9 only for a release less
+# than 0.65 step before a ph3 edge or on it. At tt they settle at least 9.55 steps ahead and
+# at ff 10.25.
+AFTER_RISE = 10.25
 HOLD_STEPS = 2 * FREQ
-
-# the output rises about 3 phase steps after its A edge at tt and more than 5 at ss
-OUTPUT_LAG = (-1.0, 8.0)
 CYCLES_PER_DMODE = 2
+
+# the output's nominal lag behind its A edge in steps, which places the loads
+NOMINAL_LAGS = {"tt": 3.4, "ss": 4.6, "ff": 2.7}
+
+# each period's output rise must lie this many steps from its A edge
+OUTPUT_LAG = (-1.0, 8.0)
+
+# Initial conditions of the adder decks, as fractions of vdd for consistent and corrupted
+# path toggles (path A's pair equal and path B inverted). The adder resets every other node
+# while rstb is low, but reset leaves the path toggles alone.
+ADDER_START = {
+    "xfa.rs1": (0, 0), "xfa.rs2": (0, 0),
+    "xfa.tcq": (0, 0), "xfa.tbq": (0, 0), "xfa.tag": (0, 0),
+    "xfa.xtc.m": (0, 0), "xfa.xtb.m": (0, 0), "xfa.xta.m": (0, 0),
+    "xfa.xtc.mb": (1, 1), "xfa.xtb.mb": (1, 1), "xfa.xta.mb": (1, 1),
+    "xfa.xtc.s": (1, 1), "xfa.xtb.s": (1, 1), "xfa.xta.s": (1, 1),
+    "load": (0, 0), "xfa.sq": (0, 0), "xfa.ackq": (0, 0),
+    "xfa.zaq": (0, 0), "xfa.zaqb": (1, 0), "xfa.zbq": (0, 1), "xfa.zbqb": (1, 0),
+
+    # Set the XOR drivers to the complements of their toggles. From 0 V the keepers pulled the
+    # toggles over before the drivers had settled, and the output started high.
+    "xfa.iaqb": (1, 1), "xfa.iaq": (0, 1), "xfa.ibqb": (1, 0), "xfa.ibq": (0, 1),
+
+    # Precharge the toggles' clock-low nodes. From 0 V they pulled both outputs of a pair high
+    # at the start, which reset no longer clears.
+    "xfa.xpatha.xtq.y": (1, 1), "xfa.xpatha.xtv.y": (1, 1),
+    "xfa.xpathb.xtq.y": (1, 1), "xfa.xpathb.xtv.y": (1, 1),
+}
 
 
 
@@ -73,20 +109,20 @@ def word_levels(value, bits, vdd):
     return [vdd * ((value >> bit) & 1) for bit in range(bits)]
 
 
-def reset_points(vdd, releases, low_time, start_high=False):
-    """rstb low from the start (or high, with start_high), released at each time, and pulled
-    low low_time before every release after the first (or before every release)."""
-    points = [(0.0, vdd if start_high else 0.0)]
-    for index, release in enumerate(releases):
-        if index or start_high:
-            points += [(release - low_time, vdd), (release - low_time + EDGE, 0.0)]
-        points += [(release, 0.0), (release + EDGE, vdd)]
+def reset_points(vdd, releases, falls=()):
+    """rstb low from the start, high from each release and low again from each fall."""
+    edges = sorted([(t, 0.0, vdd) for t in releases] + [(t, vdd, 0.0) for t in falls])
+    points = [(0.0, 0.0)]
+    for time, before, after in edges:
+        if points[-1][1] != before:
+            raise fa_measure.MeasureError(f"rstb changes twice the same way at {time:.4g} s")
+        points += [(time, before), (time + EDGE, after)]
     return points
 
 
-def stimulus(vdd, releases, loads, start=(FREQ, 0), low_time=0.75e-9, start_high=False):
+def stimulus(vdd, releases, loads, start=(FREQ, 0), falls=(), lead=WORD_LEAD):
     """Sources for rstb, load and the words. loads holds (time, freq, dmode); each toggles
-    load at its time, with the words changed WORD_LEAD before."""
+    load at its time, with the words changed lead before."""
     freq_points = [[(0.0, v)] for v in word_levels(start[0], 7, vdd)]
     dmode_points = [[(0.0, v)] for v in word_levels(start[1], 3, vdd)]
     load_points = [(0.0, 0.0)]
@@ -95,15 +131,15 @@ def stimulus(vdd, releases, loads, start=(FREQ, 0), low_time=0.75e-9, start_high
     for time, freq, dmode in loads:
         fa_measure.check_words(freq, dmode)
         for points, old, new in zip(freq_points, word_levels(words[0], 7, vdd), word_levels(freq, 7, vdd)):
-            points += [(time - WORD_LEAD, old), (time - WORD_LEAD + EDGE, new)]
+            points += [(time - lead, old), (time - lead + EDGE, new)]
         for points, old, new in zip(dmode_points, word_levels(words[1], 3, vdd), word_levels(dmode, 3, vdd)):
-            points += [(time - WORD_LEAD, old), (time - WORD_LEAD + EDGE, new)]
+            points += [(time - lead, old), (time - lead + EDGE, new)]
         load_points += [(time, level), (time + EDGE, vdd - level)]
         level = vdd - level
         words = (freq, dmode)
 
     lines = ["* reset, load and words through the register block's drive"]
-    lines.append(f"Vrst rstb_source 0 {pwl(reset_points(vdd, releases, low_time, start_high))}")
+    lines.append(f"Vrst rstb_source 0 {pwl(reset_points(vdd, releases, falls))}")
     lines.append(f"Rrst rstb_source rstb {SOURCE_OHMS}")
     lines.append(f"Vload load_source 0 {pwl(load_points)}")
     lines.append(f"Rload load_source load {SOURCE_OHMS}")
@@ -116,15 +152,11 @@ def stimulus(vdd, releases, loads, start=(FREQ, 0), low_time=0.75e-9, start_high
     return lines
 
 
-def supply_lines(cfg, band, vctrl, initial=None):
-    """Supply, control voltage and band code, with the supply ramped or, given initial
-    conditions, up from the start."""
+def supply_lines(cfg, band, vctrl, initial):
+    """Supply up from the start, state from initial conditions, control voltage and band code."""
     vdd = cfg["vdd"]
-    if initial:
-        lines = ["* supply up from the start, state from initial conditions", f"Vdd vdd 0 {vdd}"]
-        lines += [f".ic v({node})={value:.6g}" for node, value in initial.items()]
-    else:
-        lines = ["* supply ramp, no initial conditions", f"Vdd vdd 0 pwl(0 0 100p {vdd})"]
+    lines = ["* supply up from the start, state from initial conditions", f"Vdd vdd 0 {vdd}"]
+    lines += [f".ic v({node})={value:.6g}" for node, value in initial.items()]
     lines += [
         "",
         "* control voltage through the pump's output resistance, band code from logic",
@@ -137,12 +169,13 @@ def supply_lines(cfg, band, vctrl, initial=None):
     return lines
 
 
-def transient_lines(stop, max_step, probes, initial, output="waves.txt"):
+def transient_lines(stop, max_step, probes, output="waves.txt"):
     """Save only the probes, which the bench reads: storing every node of the adder cost
-    about 8 % of the run's CPU time."""
+    about 8 % of the run's CPU time. The operating point is skipped, because with the ring
+    held it has no solution."""
     return [
         ".save " + " ".join(probes),
-        f".tran 1p {stop:.6g} 0 {max_step:.3g}" + (" uic" if initial else ""),
+        f".tran 1p {stop:.6g} 0 {max_step:.3g} uic",
         ".control",
         "set wr_singlescale",
         "run",
@@ -152,17 +185,13 @@ def transient_lines(stop, max_step, probes, initial, output="waves.txt"):
     ]
 
 
-def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start=(FREQ, 0),
-              max_step=MAX_STEP, initial=None, start_high=None):
-    """VCO, adder and output buffer from a supply ramp; the VCO is set by band and vctrl.
+def deck_body(cfg, band, vctrl, releases, loads, stop, initial, probes=("v(out)",), start=(FREQ, 0),
+              max_step=MAX_STEP, falls=(), lead=WORD_LEAD):
+    """VCO, adder and output buffer with the supply up, the VCO set by band and vctrl.
 
-    With initial, a map of node to voltage, the supply is up from the start, those nodes
-    start from their .ic values and every other node from 0 V, and rstb starts high unless
-    start_high is False. The operating point is skipped, because with the ring held it has
-    no solution.
+    initial maps nodes to their .ic voltages, and every other node starts from 0 V. rstb
+    starts low, goes high at each release and low at each fall.
     """
-    if start_high is None:
-        start_high = bool(initial)
     vdd = cfg["vdd"]
     phases = " ".join(f"ph{k}" for k in range(8))
     dividers = " ".join(f"dv{k}" for k in range(8))
@@ -170,7 +199,7 @@ def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start
     lines += [
         "",
         f"Xvco vdd 0 vctrl b0 b1 b2 b3 {phases} {dividers} vco",
-        f"Xfa vdd 0 rstb {phases} f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 load ack clk fa",
+        f"Xfa vdd 0 rstb {phases} f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 load ack clk out fa",
         "Xout vdd 0 clk out outbuf",
         "",
         "* the divider's inputs, the clock tree root and the register block's ack input",
@@ -189,9 +218,9 @@ def deck_body(cfg, band, vctrl, releases, loads, stop, probes=("v(out)",), start
         "Cwai ack_in 0 {wire_cap}",
         "Cwclk clk 0 {wire_cap}",
         "",
-        *stimulus(vdd, releases, loads, start, start_high=start_high),
+        *stimulus(vdd, releases, loads, start, falls, lead),
         "",
-        *transient_lines(stop, max_step, probes, initial),
+        *transient_lines(stop, max_step, probes),
     ]
     return "\n".join(lines)
 
@@ -200,6 +229,13 @@ def kick(vdd):
     """Initial conditions that start the ring at its running swing: one stage low and the
     stage opposite it high. Every other node starts at 0 V."""
     return {"xvco.ring0": 0.0, "xvco.ring4": vdd}
+
+
+def start_state(cfg, corrupt):
+    """Initial conditions of an adder deck: the ring kicked and the adder in reset with its
+    path toggles consistent or corrupted."""
+    vdd = cfg["vdd"]
+    return {**kick(vdd), **{node: vdd * levels[bool(corrupt)] for node, levels in ADDER_START.items()}}
 
 
 def vco_body(cfg, bands, vctrls, spans, stop, max_step=MAX_STEP):
@@ -227,7 +263,7 @@ def vco_body(cfg, bands, vctrls, spans, stop, max_step=MAX_STEP):
         "* a 2-fin inverter on every output, as the adder's phase inputs and the divider",
         *vco_char.load_lines("vdd"),
         "",
-        *transient_lines(stop, max_step, [f"v(ph{k})" for k in range(8)], initial, "phases.txt"),
+        *transient_lines(stop, max_step, [f"v(ph{k})" for k in range(8)], "phases.txt"),
     ]
     return "\n".join(lines)
 
@@ -265,15 +301,23 @@ def find_vctrl(cfg, folder, tolerance=2e-3, tries=4):
         point=lambda band, vctrl, where: vco_alone(cfg, band, vctrl, where)[0])
 
 
-def dmode_schedule(step, release=RELEASE):
-    """Load times of Dmode 1 to 7 at FREQ 16 and the stop time, for a phase step in seconds."""
-    lead = WORD_LEAD * fa_measure.PHASES * VCO_HZ
-    offsets, latest = fa_measure.dmode_sweep(FIRST_LOAD_STEPS, HOLD_STEPS, FREQ, CYCLES_PER_DMODE, lead,
-                                             skip=SKIP_PERIODS)
+def nominal_lag(cfg):
+    """The output's nominal lag behind its A edge at the run's corner, in steps."""
+    if cfg["name"] not in NOMINAL_LAGS:
+        raise fa_measure.MeasureError(f"no nominal output lag for corner {cfg['name']}")
+    return NOMINAL_LAGS[cfg["name"]]
+
+
+def dmode_schedule(step, release, lag):
+    """Load times of Dmode 1 to 7 at FREQ 16 and the stop time, for a phase step in seconds
+    and the output's lag in steps."""
+    lead = SWEEP_WORD_LEAD * fa_measure.PHASES * VCO_HZ
+    offsets, latest = fa_measure.dmode_sweep(lag, lead, AFTER_RISE, RELEASE_PHASE, HOLD_STEPS, FREQ,
+                                             CYCLES_PER_DMODE)
     loads = [(release + o * step, FREQ, d + 1) for d, o in enumerate(offsets)]
 
-    # the output rises three to four steps after its A edge, and a ph0 edge must follow it
-    return loads, release + (latest + 8) * step
+    # the last period's output rise and a ph0 edge after it must lie inside the run
+    return loads, release + (latest + fa_measure.PHASES) * step
 
 
 def release_time(ph3, step):
@@ -298,16 +342,18 @@ def capture_edge(time, sync, ph3, release, step, level):
     return float(edges[-1])
 
 
-def expected_periods(grid, loads, release_s):
-    """The model's A edges, the Dmode of each period and the ack times, in seconds on the
-    measured phase grid of the run."""
+def expected_periods(grid, loads, release_s, lag):
+    """The model's A edges, the Dmode of each period and the A edges whose output rises
+    carry an ack, in seconds on the measured phase grid of the run."""
     release = grid.steps(release_s)
     steps = [(grid.steps(t), f, d) for t, f, d in loads]
-    a, b, acks = fa_measure.simulate(int(steps[-1][0] // fa_measure.PHASES) + 12, loads=steps, release=release)
+    a, b, _, acks = fa_measure.simulate(int(steps[-1][0] // fa_measure.PHASES) + 12, loads=steps,
+                                        release=release, lag=lag)
     last = grid.steps(grid.edges[-1])
     a = a[a <= last]
     dmodes = [FREQ // 2 - int(b[b > t][0] - t) for t in a[:-1]]
-    return grid.times(a), dmodes, grid.times(np.array([x for x in acks if x < last], dtype=float))
+    acked = np.array([x - lag for x in acks if x < last], dtype=float)
+    return grid.times(a), dmodes, grid.times(acked)
 
 
 def run_draw(cfg, band, vctrl, seed):
@@ -323,15 +369,16 @@ def run_draw(cfg, band, vctrl, seed):
     draw = dict(cfg, netlist=netlist)
 
     # Time the loads from this draw's own VCO. Mismatch moves it by up to 3 % at the
-    # nominal control voltage, which over the sweep is more than the 2-step margin.
+    # nominal control voltage, which over the sweep is more than a load's margin to its rise.
     vco_hz, ph3 = vco_alone(draw, band, vctrl, folder / "vco")
     step = 1 / (fa_measure.PHASES * vco_hz)
     release = release_time(ph3, step)
-    loads, stop = dmode_schedule(step, release)
+    lag = nominal_lag(cfg)
+    loads, stop = dmode_schedule(step, release, lag)
     title = f"Adder duty at FREQ {FREQ}, Dmode 0 to 7, {name}"
     probes = ["v(out)", "v(ack)", "v(xfa.rs1)"] + [f"v(ph{k})" for k in range(fa_measure.PHASES)]
-    body = deck_body(cfg, band, vctrl, [release], loads, stop, probes=probes, initial=kick(cfg["vdd"]),
-                     start_high=False)
+    body = deck_body(cfg, band, vctrl, [release], loads, stop, start_state(cfg, corrupt=False), probes=probes,
+                     lead=SWEEP_WORD_LEAD)
     where = spice.run(name, title, body, draw, stop_time=stop)
     names = ["out", "ack", "rs1"] + [f"ph{k}" for k in range(fa_measure.PHASES)]
     wave = spice.read_wrdata(Path(where) / "waves.txt", names)
@@ -349,20 +396,20 @@ def run_draw(cfg, band, vctrl, seed):
         spice.progress(f"{name}: release taken at the ph3 edge {(taken - release) / grid.step:+.1f} steps "
                        "from it, one cycle off the plan")
 
-    # every period after the release against the model's Dmode for it
-    edges, dmodes, acks = expected_periods(grid, loads, taken - grid.step / 2)
+    # every period after the release against the model's Dmode for it, the first one included
+    edges, dmodes, acked = expected_periods(grid, loads, taken - grid.step / 2, lag)
     rises = crossings(time, wave["out"], level, "rise")
     falls = crossings(time, wave["out"], level, "fall")
-    errors = fa_measure.duty_by_period(rises, falls, edges, dmodes, FREQ, grid.step, lag=OUTPUT_LAG,
-                                       skip=SKIP_PERIODS)
+    errors = fa_measure.duty_by_period(rises, falls, edges, dmodes, FREQ, grid.step, lag=OUTPUT_LAG)
     spice.progress(f"{name}: VCO {vco_hz / 1e9:.4f} GHz alone, {1e-9 / (fa_measure.PHASES * grid.step):.4f} GHz "
                    "in the run, " + " ".join(
         f"{d}:{100 * e[0]:+.3f}/{100 * e[1]:+.3f}%" for d, e in sorted(errors.items())))
 
-    # one ack toggle per load at its edge, and none from the release
+    # one ack toggle per load at the output rise of its first new period, and none from the release
     toggles = np.sort(np.concatenate([crossings(time, wave["ack"], level, edge) for edge in ("rise", "fall")]))
-    delay = fa_measure.check_acks(toggles[toggles > release], acks, grid.step)
-    spice.progress(f"{name}: {len(acks)} acks, each {delay:.2f} steps after its ph7 edge")
+    expected = fa_measure.rises_after(rises, acked, grid.step, OUTPUT_LAG)
+    delay = fa_measure.check_acks(toggles[toggles > release], expected, grid.step)
+    spice.progress(f"{name}: {len(expected)} acks, each {delay:.2f} steps after its output rise")
 
     spacing = fa_measure.phase_spacing(phases, release, stop) / (FREQ * grid.step)
     return errors, spacing

@@ -8,94 +8,97 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from duty import VCO_HZ, WORD_LEAD, deck_body
+from duty import OUTPUT_LAG, VCO_HZ, WORD_LEAD, deck_body, start_state
 from peafly import fa_measure, spice, vco_char
 from peafly.measure import crossings, pulses
 
 NEVER = 99
 PHASE_SETTLE = 0.5e-9
 HOLD = 2
-
-# a load may reach the synchroniser up to this many steps after the model's time
-LATE_STEPS = 1.5
-
-# the output rises 2.7 steps after its A edge at ff and 4.6 at ss
-OUTPUT_LAG = 8
-
-# A next load must come after the output rise that starts the last period the previous
-# load must hold, or that load's check loses a period. The rise's lag is measured in the
-# heal run and this margin covers its spread over the eight phases.
-LAG_MARGIN = 0.5
-
-# The runs start with the supply up and their state set by initial conditions. The 3 ps
-# step that once collapsed on vctrl at ff did so after a supply ramp.
 MAX_STEP = 5e-12
 
-# (FREQ, Dmode, phase steps after the A edge on which load arrives, and optionally the
-# phase that A edge must sit on); each run's loads start from rstb at FREQ 16, Dmode 0.
-# The loads are split so that the two runs take about equal time. Each load's case is set
-# by the words before it, its offset and the phase of its A edge, which the unit tests pin.
+# path A's phase at the sampling edge of the FREQ 16 and 17 cases
+WORST_PHASE = 7
+
+# the least margin the bench can place a load at, before or after its sampling edge
+EDGE_MARGIN = 0.5
+
+# A load is placed against the modelled output rise, but the output's lag differs a little
+# between the phases of A, so the real rise may come up to this many steps earlier. Each
+# schedule also holds for a load that lands this much later against the rise.
+LATE_STEPS = 1.0
+
+# Loads that only walk path A go this far before their sampling rise, so a late rise cannot
+# move them to the next, and the other cases go mid-period.
+CLEAR = EDGE_MARGIN + LATE_STEPS
+MID = 8
+
+# the spread of the measured lag over the last healed periods, which all start on ph0
+LAG_MARGIN = 0.5
+
+# The runs start from initial conditions with the supply up and the adder in reset. Each
+# load run is released this many steps after its first ph0 edge, 4 steps after a ph3 edge.
+START = 7
+
+# The to17 run holds FREQ 16 to 17 on both sides of the sampling edge with path A on
+# WORST_PHASE, Dmode 0 to 7 and 7 to 0, and the reset with load toggled. The to16 run holds
+# FREQ 17 to 16 on both sides of the sampling edge, FREQ 16 to 30 and 30 to 16 in
+# successive periods, and FREQ 16 to 64 and 64 to 16 with one period of 64 held. Each ends
+# with rstb pulled low and the pulse check.
+#
+# Each plan holds (FREQ, Dmode, steps from the modelled output rise of an A edge, and the
+# phase that A edge must sit on or None). A load goes at the first such rise that leaves the
+# previous load's check its held periods and the words contract its ack, lead and margin.
+# Offset ASAP places a load as early after the previous ack as the words contract allows.
+# The FREQ 21 and 22 loads walk path A onto WORST_PHASE: a load taken on phase p starts
+# the new words on phase p + FREQ of the old words, and FREQ 17 then moves A one phase a
+# period. The FREQ 16 load after FREQ 30 comes in the period after the 16 to 30 ack, the
+# two loads in successive periods. The runs take about equal time, the to17 run with the
+# last reset's release.
+ASAP = None
 LOAD_RUNS = {
-    "freq30": [(30, 0, 13), (16, 0, 10, 4), (17, 0, 4), (16, 0, -0.5, 6)],
-    "freq64": [(64, 0, 1), (16, 0, 4), (16, 7, 4), (16, 0, 7)],
+    "to17": [
+        (21, 0, -CLEAR, None), (16, 0, -CLEAR, (WORST_PHASE - 21) % 8),
+        (17, 0, -EDGE_MARGIN, WORST_PHASE),
+        (22, 0, -CLEAR, None), (16, 0, -CLEAR, (WORST_PHASE - 22) % 8),
+        (16, 7, -MID, None), (16, 0, -MID, None),
+        (17, 0, EDGE_MARGIN, WORST_PHASE),
+    ],
+    "to16": [
+        (30, 0, -MID, None), (16, 0, ASAP, None),
+        (17, 0, -CLEAR, None), (16, 0, EDGE_MARGIN, WORST_PHASE),
+        (22, 0, -CLEAR, None), (17, 0, -CLEAR, (WORST_PHASE - 22 - 2 * 17) % 8),
+        (16, 0, -EDGE_MARGIN, WORST_PHASE),
+        (64, 0, -MID, None), (16, 0, -MID, None),
+    ],
 }
 
-# VCO cycle and phase step of each run's first release, 4 or 2 steps after a rising edge of ph3
-STARTS = {"freq30": (1, 7), "freq64": (1, 5)}
+# The heal run starts in reset from corrupted toggles. Its ph0 edges give the load runs
+# their clock, and its healed periods the output's lag. It ends after five output rises,
+# which show two wrong periods and the two right ones after them.
+HEAL_RELEASE = 0.5e-9
+HEAL_END = HEAL_RELEASE + (2 * fa_measure.PHASES + fa_measure.FIRST_TARGET + 4 * 16 + 8) / (8 * VCO_HZ)
 
-# The heal run starts from corrupted toggles with rstb high. Its ph0 edges also give the
-# load runs their clock, and its healed periods the output's lag.
-HEAL_END = 2.6e-9
+# rstb is pulled low after every run's loads, half a VCO cycle before the ck3 edge that
+# opens the window of a commit, so the reset arrives while that commit's pulse is owed
+FALL_LEAD = 4
 
-# release at the end of each run, in phase steps after a rising edge of ph3, with load
-# toggled high and other words put on the pins while rstb is low
-RELEASES = {"freq30": [0], "freq64": [6]}
-RESET_WORDS = {"freq30": (30, 2), "freq64": (41, 5)}
-RESET_LOW = 0.75e-9
-
-# a release's check ends this many steps after the third output rise the model gives it
+# Each reset holds rstb low long enough for the pulse in flight to complete. In the to17
+# run load toggles with other words in the middle of it, and rstb is released 4 steps after
+# a ph3 edge, after which the check ends RESET_TAIL steps after the third output rise.
+RESET_LOW = 2.0e-9
+RESET_WORDS = (41, 5)
+RESET_PHASE = 4
 RESET_TAIL = 1
 
 
-def start_state(cfg, corrupt):
-    """Initial conditions: the VCO ring kicked, the adder in its reset state at FREQ 16,
-    Dmode 0 with load and ack low, and the toggles consistent or corrupted (path A's pair
-    equal and path B inverted)."""
-    vdd = cfg["vdd"]
-    state = {"xvco.ring0": 0.0, "xvco.ring4": vdd, "xfa.rs1": vdd, "xfa.rs2": vdd,
-             "xfa.ls": 0.0, "xfa.aks": 0.0, "xfa.wrq": 0.0, "xfa.crs": vdd}
-    for bit in range(3):
-        state[f"xfa.sas{bit}"] = 0.0
-        state[f"xfa.sbs{bit}"] = 0.0
-        state[f"xfa.cbs{bit}"] = vdd
-        state[f"xfa.cas{bit}"] = vdd if bit == 0 else 0.0
-
-    # word latches hold the complement of their bit: r = 0, q - 1 = 1, high = 8
-    latches = [f"r{b}" for b in range(3)] + [f"q{b}" for b in range(3)] + [f"h{b}" for b in range(6)]
-    for latch in latches:
-        state[f"xfa.x{latch}.w"] = 0.0 if latch in ("q0", "h3") else vdd
-    if corrupt:
-        state.update({"xfa.zaq": 0.0, "xfa.zaqb": 0.0, "xfa.zbq": vdd, "xfa.zbqb": 0.0})
-    else:
-        state.update({"xfa.zaq": 0.0, "xfa.zaqb": vdd, "xfa.zbq": 0.0, "xfa.zbqb": vdd})
-    return state
-
-
-def saved(body, probes):
-    """The deck with only the probed vectors stored. Storing every node's vector took about a
-    fifth of the CPU time of a run, and the edges come out the same to the picosecond."""
-    if body.count("\n.control\n") != 1:
-        raise spice.SimulationError("the deck has no single .control block to put .save before")
-    return body.replace("\n.control\n", f"\n.save {' '.join(probes)}\n.control\n")
-
-
 def heal_run(cfg, band, vctrl):
-    """The settled rising edges of ph0 and the output's edges, from corrupted toggles with rstb high."""
+    """The settled rising edges of ph0 and the output's edges, from corrupted toggles in reset."""
     probes = ("v(ph0)", "v(out)")
-    body = saved(deck_body(cfg, band, vctrl, [], [], HEAL_END, probes=probes, max_step=MAX_STEP,
-                           initial=start_state(cfg, True)), probes)
-    where = spice.run("heal", "Adder from corrupted toggles, and the VCO phase of the load runs' start", body,
-                      cfg, stop_time=HEAL_END)
+    body = deck_body(cfg, band, vctrl, [HEAL_RELEASE], [], HEAL_END, start_state(cfg, corrupt=True),
+                     probes=probes, max_step=MAX_STEP)
+    where = spice.run("heal", "Adder released from corrupted toggles, and the VCO phase of the load runs' start",
+                      body, cfg, stop_time=HEAL_END)
     wave = spice.read_wrdata(Path(where) / "waves.txt", ["ph0", "out"])
     level = cfg["vdd"] / 2
     edges = crossings(wave["time"], wave["ph0"], level, "rise")
@@ -108,7 +111,7 @@ def heal_run(cfg, band, vctrl):
 
 
 def output_lag(ph0_edges, rises, step, count=3):
-    """Largest lag in phase steps of the last count output rises behind the ph0 edge before
+    """Median lag in phase steps of the last count output rises behind the ph0 edge before
     each, which is path A's edge once the output holds FREQ 16, Dmode 0."""
     ph0_edges = np.asarray(ph0_edges, dtype=float)
     rises = np.asarray(rises, dtype=float)
@@ -125,7 +128,7 @@ def output_lag(ph0_edges, rises, step, count=3):
     if max(lags) - min(lags) > LAG_MARGIN:
         raise fa_measure.MeasureError("output rises " + ", ".join(f"{x:.2f}" for x in lags)
                                       + " steps after ph0, not one phase")
-    return float(max(lags))
+    return float(np.median(lags))
 
 
 class Clock:
@@ -145,33 +148,50 @@ def hold_periods(freq):
     return 1 if freq > 32 else HOLD
 
 
-def ready_edge(loads, release):
-    """A edge from which the next load may be placed: the start of the last period of the
-    newest load's words that must hold, for an arrival on time or LATE_STEPS late."""
-    freq = loads[-1][1]
-    return max(fa_measure.model_settle(loads, release, hold_periods(freq), late)[1] - freq
-               for late in (0, LATE_STEPS))
+def model_span(loads, release):
+    """VCO cycles of the model that cover loads and their checks."""
+    last = max([release] + [t for t, _, _ in loads])
+    return int(last - release) // fa_measure.PHASES + 8 * (HOLD + 6)
 
 
-def schedule(plan, start, lag):
-    """Load times in phase steps, each a set number of steps after a modelled A edge. The
-    next load arrives in the last period that must hold, which the check still covers, and
-    after that period's output rise, lag steps behind its A edge."""
-    release = fa_measure.PHASES * start[0] + start[1]
-    lead = WORD_LEAD * fa_measure.PHASES * VCO_HZ
+def ready_rise(loads, release, lag):
+    """Output rise after which the next load may arrive, and the latest ack of the newest
+    load. The next load's arrival period and the one after it, which it cannot change, must
+    close the newest load's held periods, for an arrival on time or LATE_STEPS late."""
+    hold = hold_periods(loads[-1][1])
+    ready, acked = -np.inf, -np.inf
+    *earlier, (arrival, freq, dmode) = loads
+    for late in (0, LATE_STEPS):
+        moved = [*earlier, (arrival + late, freq, dmode)]
+        closing = fa_measure.model_settle(moved, release, hold, lag=lag)[1]
+        a, _, _, acks = fa_measure.simulate(model_span(moved, release), loads=moved, release=release, lag=lag)
+        ready = max(ready, a[a < closing][-2] + lag)
+        acked = max(acked, acks[-1])
+    return ready, acked
+
+
+def schedule(plan, release, lag, lead):
+    """Load times in phase steps, each placed against a modelled output rise, lag steps
+    behind its A edge, with the words lead steps ahead of the load. Returns the loads and
+    the model's A edges and acks."""
     loads = []
-    a, _, acks = fa_measure.simulate(800, release=release)
-    ready = a[0]
-    for freq, dmode, offset, *phase in plan:
-        # the words of this load must not change before the last load is acked
-        edges = a[(a >= ready) & (a + offset >= ready + lag)]
-        if phase:
-            edges = edges[edges % fa_measure.PHASES == phase[0]]
-        acked = acks[-1] + fa_measure.ACK_MARGIN + lead - offset if loads else -np.inf
-        loads.append((edges[edges >= acked][0] + offset, freq, dmode))
-        a, _, acks = fa_measure.simulate(800, loads=loads, release=release)
-        ready = ready_edge(loads, release)
-    return release, loads, a, acks
+    a, _, _, acks = fa_measure.simulate(model_span(loads, release), release=release, lag=lag)
+    ready, acked = a[0] + lag, -np.inf
+    for freq, dmode, offset, phase in plan:
+        earliest = acked + fa_measure.ACK_MARGIN + lead
+        if offset is ASAP:
+            time = max(ready + EDGE_MARGIN, earliest)
+        else:
+            edges = a[(a + lag + offset > ready) & (a + lag + offset >= earliest)]
+            if phase is not None:
+                edges = edges[edges % fa_measure.PHASES == phase]
+            if edges.size == 0:
+                raise fa_measure.MeasureError(f"no A edge for the load of FREQ {freq}, Dmode {dmode}")
+            time = float(edges[0] + lag + offset)
+        loads.append((time, freq, dmode))
+        a, _, _, acks = fa_measure.simulate(model_span(loads, release), loads=loads, release=release, lag=lag)
+        ready, acked = ready_rise(loads, release, lag)
+    return loads, a, acks
 
 
 def check_loads(clock, rises, falls, loads, start_words, predicted):
@@ -182,12 +202,12 @@ def check_loads(clock, rises, falls, loads, start_words, predicted):
     for index, (arrival, freq, dmode) in enumerate(loads):
         load_time = clock.time(arrival)
 
-        # end with the period in which the next load arrives, the last that it cannot change
+        # end with the period after the one in which the next load arrives, the last it cannot change
         end = rises[-1] + step
         if index + 1 < len(loads):
-            closing = rises[rises > clock.time(loads[index + 1][0])]
-            if closing.size:
-                end = closing[0] + step / 2
+            following = rises[rises >= clock.time(loads[index + 1][0])]
+            if following.size > 1:
+                end = following[1] + step / 2
         inside = rises[rises <= end]
         last = rises[rises <= load_time]
         if last.size == 0:
@@ -203,7 +223,7 @@ def check_loads(clock, rises, falls, loads, start_words, predicted):
                 raise
             cycles = NEVER
         begin = last[-1] - words[0] * step
-        widths = [w for w in pulses(rises, falls) if begin <= w[0] < end]
+        widths = [w for w in pulses(rises, falls) if begin <= w[0] and w[0] + w[1] <= end]
         limit = fa_measure.runt_limit(words, (freq, dmode), step)
         short = fa_measure.runt_count(widths, limit, step / 2)
         spice.progress(f"FREQ {words[0]} Dmode {words[1]} to FREQ {freq} Dmode {dmode}: load "
@@ -215,26 +235,65 @@ def check_loads(clock, rises, falls, loads, start_words, predicted):
     return worst, runts
 
 
+def fall_step(c_edges, after):
+    """Step at which rstb falls, after after: FALL_LEAD steps before the ck3 edge that opens
+    the window of a commit."""
+    windows = fa_measure.PHASES * (np.sort(c_edges) // fa_measure.PHASES - 1) + fa_measure.EDGE_PHASE
+    later = windows[windows - FALL_LEAD > after]
+    if later.size == 0:
+        raise fa_measure.MeasureError(f"no commit after step {after}")
+    return float(later[0] - FALL_LEAD)
+
+
+def owed_edges(loads, release, fall, lag):
+    """Least and most output edges that the model gives after rstb falls: the rest of the
+    running clock until the reset arrives, and the pulse of the last commit. An edge within
+    LATE_STEPS of the fall may land on either side of it."""
+    a, b, _, _ = fa_measure.simulate(model_span(loads, release) + 16, loads=loads, release=release, lag=lag,
+                                     fall=fall)
+    edges = np.concatenate([a, b]) + lag
+    return int(np.count_nonzero(edges > fall + LATE_STEPS)), int(np.count_nonzero(edges > fall - LATE_STEPS))
+
+
+def check_fall(rises, falls, fall, until, words, owed, step):
+    """Whether the output gives the owed edges (least, most) after rstb falls, every pulse
+    that ends after the fall is whole against the words' table, and the output then rests
+    low until until."""
+    high = fa_measure.high_steps(*words) * step
+    low = words[0] * step - high
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    begin = fall - 2 * words[0] * step
+    rises = rises[(rises > begin) & (rises <= until)]
+    falls = falls[(falls > begin) & (falls <= until)]
+    try:
+        widths = [w for w in pulses(rises, falls) if w[0] + w[1] > fall]
+    except fa_measure.MeasureError as error:
+        spice.progress(f"rstb falls: {error}")
+        return False
+    whole = all(abs(width - (high if level else low)) <= step / 2 for _, width, level in widths)
+    resting = falls.size > 0 and (rises.size == 0 or falls[-1] > rises[-1])
+    edges = int(np.count_nonzero(rises > fall) + np.count_nonzero(falls > fall))
+    spice.progress(f"rstb falls: {edges} output edges after it (model {owed[0]} to {owed[1]}), "
+                   f"{'every pulse whole' if whole else 'a cut pulse'}, "
+                   f"{'then the output rests low' if resting else 'no rest'}")
+    return whole and resting and owed[0] <= edges <= owed[1]
+
+
 def check_end(release, lag):
     """Step at which the check of a release ends: the model's third A edge after it, and the
     output's lag and RESET_TAIL on top."""
-    a, _, _ = fa_measure.simulate(8, release=release)
+    a, _, _, _ = fa_measure.simulate(8, release=release, lag=lag)
     if a.size < 3:
         raise fa_measure.MeasureError(f"the model gives {a.size} A edges after the release at step {release}")
     return float(a[2] + lag + RESET_TAIL)
 
 
-def release_steps(after, offsets, step, lag):
-    """rstb releases at each offset after a ph3 edge, each with rstb low from no earlier than
-    after or the end of the previous check, and the step at which each check ends."""
-    low = RESET_LOW / step
-    windows = []
-    for offset in offsets:
-        cycle = int(np.ceil((after + low - fa_measure.EDGE_PHASE - offset) / fa_measure.PHASES))
-        release = fa_measure.PHASES * cycle + fa_measure.EDGE_PHASE + offset
-        after = check_end(release, lag)
-        windows.append((release, after))
-    return windows
+def reset_release(fall, step):
+    """Release RESET_LOW after fall, RESET_PHASE steps after a ph3 edge, in phase steps."""
+    earliest = fall + RESET_LOW / step
+    cycle = int(np.ceil((earliest - fa_measure.EDGE_PHASE - RESET_PHASE) / fa_measure.PHASES))
+    return float(fa_measure.PHASES * cycle + fa_measure.EDGE_PHASE + RESET_PHASE)
 
 
 def clock_at_16(rises, falls, begin, end, step):
@@ -248,31 +307,26 @@ def clock_at_16(rises, falls, begin, end, step):
                 and np.all(np.abs(np.array(highs) - 8 * step) < step / 4))
 
 
-def check_releases(wave, rises, falls, windows, offsets, step, level):
-    """Releases after which no clock at FREQ 16, Dmode 0 follows before the check ends, or
-    after which ack moves or differs from load; windows holds (release, end) times."""
-    failures = 0
-    toggles = np.sort(np.concatenate([crossings(wave["time"], wave["ack"], level, e) for e in ("rise", "fall")]))
-    for offset, (release, stop) in zip(offsets, windows):
-        ok = clock_at_16(rises, falls, release, stop, step)
-
-        # ack may still follow load until the synchronised reset ends, two ph3 edges on
-        free = release + (2 * fa_measure.PHASES + 1) * step
-        moved = int(np.count_nonzero((toggles > free) & (toggles < stop)))
-        end = np.searchsorted(wave["time"], stop) - 1
-        equal = (wave["ack"][end] > level) == (wave["load"][end] > level)
-        spice.progress(f"rstb released {offset} steps after ph3 with load high and other words: "
-                       f"{'clock at FREQ 16, Dmode 0' if ok else 'no correct clock'}, "
-                       f"{moved} ack toggles once out of reset, ack {'equal to' if equal else 'unlike'} load")
-        failures += 0 if ok and moved == 0 and equal else 1
-    return failures
+def check_release(wave, rises, falls, release, free, stop, step, level):
+    """Whether the release gives FREQ 16, Dmode 0 before stop, with ack still from free on
+    and equal to load at stop."""
+    ok = clock_at_16(rises, falls, release, stop, step)
+    toggles = np.concatenate([crossings(wave["time"], wave["ack"], level, e) for e in ("rise", "fall")])
+    moved = int(np.count_nonzero((toggles > free) & (toggles < stop)))
+    end = np.searchsorted(wave["time"], stop) - 1
+    equal = (wave["ack"][end] > level) == (wave["load"][end] > level)
+    spice.progress(f"rstb released with load toggled and FREQ {RESET_WORDS[0]}, Dmode {RESET_WORDS[1]} on the "
+                   f"pins: {'clock at FREQ 16, Dmode 0' if ok else 'no correct clock'}, {moved} ack toggles "
+                   f"once out of reset, ack {'equal to' if equal else 'unlike'} load")
+    return ok and moved == 0 and equal
 
 
-def heal_periods(rises, falls, end, step):
-    """Wrong periods from the first output rise until the output holds FREQ 16, Dmode 0 to end."""
-    # Four rises show one wrong period and the two good ones after it. A start that needs
+def heal_periods(rises, falls, end, step, begin=0.0):
+    """Wrong periods from the first output rise after begin until the output holds FREQ 16,
+    Dmode 0 to end."""
+    # Five rises show two wrong periods and the two good ones after them. A start that needs
     # more wrong periods shows fewer good ones at the end and counts as never healed.
-    edges = rises[rises < end]
+    edges = rises[(rises > begin) & (rises < end)]
     if edges.size < 4:
         raise fa_measure.MeasureError(f"{edges.size} output rises before {end:.4g} s from the corrupted start")
     good = []
@@ -286,75 +340,72 @@ def heal_periods(rises, falls, end, step):
     return bad[-1] + 1 if bad else 0
 
 
-def output_delay(clock, rises, edges):
-    """Median lag in phase steps of the output rises behind the model's A edges."""
-    if edges.size == 0:
-        raise fa_measure.MeasureError("no A edge of the model before the first load")
-    lags = []
-    for edge in clock.time(edges):
-        following = rises[rises >= edge - clock.step]
-        if following.size == 0 or following[0] - edge > OUTPUT_LAG * clock.step:
-            raise fa_measure.MeasureError(f"no output rise within {OUTPUT_LAG} steps of the A edge at {edge:.4g} s")
-        lags.append((following[0] - edge) / clock.step)
-    return float(np.median(lags))
+def plan_run(name, lag, step):
+    """Steps of a load run: the loads, the model's acks, the fall of rstb, the release after
+    it (or None) and the end of the run."""
+    lead = WORD_LEAD / step
+    loads, _, acks = schedule(LOAD_RUNS[name], START, lag, lead)
+
+    # pull rstb low once the last load's held periods have closed, even for a late arrival
+    hold = hold_periods(loads[-1][1])
+    closing = max(fa_measure.model_settle(loads, START, hold, late, lag=lag)[1] for late in (0, LATE_STEPS))
+    _, _, commits, _ = fa_measure.simulate(model_span(loads, START) + 16, loads=loads, release=START, lag=lag)
+    fall = fall_step(commits, closing + lag)
+    if name != "to17":
+        return loads, acks, fall, None, fall + RESET_LOW / step
+    release = reset_release(fall, step)
+    return loads, acks, fall, release, check_end(release, lag)
 
 
 def load_run(cfg, band, vctrl, clock, lag, name):
-    """From initial conditions: rstb low and released at FREQ 16, Dmode 0, the loads, and a
-    last release with load high and other words. lag is the output's lag behind its A edge
-    with the margin, in phase steps."""
-    release, loads, a, acks = schedule(LOAD_RUNS[name], STARTS[name], lag)
-
-    # pull rstb low once the last load's words have held, even for a late arrival
-    hold = hold_periods(loads[-1][1])
-    settled = max(fa_measure.model_settle(loads, release, hold, late)[1] for late in (0, LATE_STEPS)) + lag + 1
-    offsets = RELEASES[name]
-    windows = release_steps(settled, offsets, clock.step, lag)
-    releases = [float(clock.time(r)) for r, _ in windows]
-    ends = [float(clock.time(e)) for _, e in windows]
-    stop = ends[-1]
+    """From initial conditions: rstb released at FREQ 16, Dmode 0, the loads, and rstb pulled
+    low; in the to17 run also a release with load toggled and other words on the pins. lag is
+    the output's lag behind its A edge, in phase steps."""
+    loads, acks, fall, release, stop = plan_run(name, lag, clock.step)
     load_times = [(float(clock.time(t)), f, d) for t, f, d in loads]
+    releases = [float(clock.time(START))]
+    if release is not None:
+        releases.append(float(clock.time(release)))
+        load_times.append((float(clock.time((fall + release) / 2)), *RESET_WORDS))
+    fall_time, stop_time = float(clock.time(fall)), float(clock.time(stop))
 
-    # load goes high with other words in the middle of the last reset
-    reset_load = (releases[0] - RESET_LOW / 2, *RESET_WORDS[name])
-    first = float(clock.time(release))
     probes = ("v(out)", "v(ack)", "v(load)")
-    body = saved(deck_body(cfg, band, vctrl, [first, *releases], [*load_times, reset_load], stop,
-                           probes=probes, max_step=MAX_STEP, initial=start_state(cfg, corrupt=False)), probes)
-    where = spice.run(name, f"Adder loads of FREQ and Dmode and rstb releases, run {name}", body,
-                      cfg, stop_time=stop)
+    body = deck_body(cfg, band, vctrl, releases, load_times, stop_time, start_state(cfg, corrupt=False),
+                     probes=probes, max_step=MAX_STEP, falls=[fall_time])
+    where = spice.run(name, f"Adder loads of FREQ and Dmode and an rstb reset, run {name}", body,
+                      cfg, stop_time=stop_time)
     wave = spice.read_wrdata(Path(where) / "waves.txt", ["out", "ack", "load"])
     level = cfg["vdd"] / 2
     rises = crossings(wave["time"], wave["out"], level, "rise")
     falls = crossings(wave["time"], wave["out"], level, "fall")
-    before = releases[0] - RESET_LOW
-
-    # count the model's cycles from output rises, which lag the A edges by the measured delay
-    delay = output_delay(clock, rises, a[a < loads[0][0]])
-    spice.progress(f"run {name}: output rises {delay:.2f} steps after the A edges of the model")
-    if delay > lag:
-        raise fa_measure.MeasureError(f"run {name}: the output lags {delay:.2f} steps, but its loads were "
-                                      f"placed for {lag:.2f}")
-    predicted = [fa_measure.model_settle(loads[:index + 1], release, hold_periods(freq), delay=delay)[0]
+    first = releases[0]
+    running = (rises > first) & (rises < fall_time)
+    predicted = [fa_measure.model_settle(loads[:index + 1], START, hold_periods(freq), lag=lag)[0]
                  for index, (_, freq, _) in enumerate(loads)]
-    kept = (rises > first) & (rises < before)
-    worst, runts = check_loads(clock, rises[kept], falls[(falls > first) & (falls < before)], loads, (16, 0),
-                               predicted)
+    worst, runts = check_loads(clock, rises[running], falls[(falls > first) & (falls < fall_time)], loads,
+                               fa_measure.RESET_WORDS, predicted)
 
-    # one ack toggle per load at its ph7 edge, and none from the release
+    # one ack toggle per load at the output rise of its first new period
     toggles = np.sort(np.concatenate([crossings(wave["time"], wave["ack"], level, e) for e in ("rise", "fall")]))
-    toggles = toggles[(toggles > first) & (toggles < before)]
+    toggles = toggles[(toggles > first) & (toggles < fall_time)]
     # A wrong ack is the circuit's failure, not the bench's, so it is counted and the run's
     # cycles and runts are still given.
     try:
-        ack_delay = fa_measure.check_acks(toggles, clock.time(np.array(acks, dtype=float)), clock.step)
-        spice.progress(f"run {name}: {len(acks)} acks, each {ack_delay:.2f} steps after its ph7 edge")
+        expected = fa_measure.rises_after(rises, clock.time(np.array(acks) - lag), clock.step, OUTPUT_LAG)
+        delay = fa_measure.check_acks(toggles, expected, clock.step)
+        spice.progress(f"run {name}: {len(acks)} acks, each {delay:.2f} steps after its output rise")
         ack_failures = 0
     except fa_measure.MeasureError as error:
         spice.progress(f"run {name}: acks fail: {error}")
         ack_failures = 1
 
-    failures = check_releases(wave, rises, falls, list(zip(releases, ends)), offsets, clock.step, level)
+    # every pulse after the fall of rstb whole, then the output low until the release or the end
+    rest = releases[-1] if release is not None else stop_time
+    owed = owed_edges(loads, START, fall, lag)
+    failures = 0 if check_fall(rises, falls, fall_time, rest, loads[-1][1:], owed, clock.step) else 1
+    if release is not None:
+        free = float(clock.time(fa_measure.release_edge(release) + fa_measure.ACK_WINDOW[1]))
+        failures += 0 if check_release(wave, rises, falls, releases[-1], free, stop_time, clock.step, level) else 1
     return worst, runts, failures, ack_failures
 
 
@@ -366,16 +417,14 @@ def main():
     clock = Clock(ph0)
     spice.progress(f"band {band}, vctrl {vctrl:.4f} V, VCO period {clock.period * 1e12:.2f} ps")
 
-    # toggles from a corrupted state must heal within two periods
-    wrong = heal_periods(rises, falls, HEAL_END, clock.step)
+    # toggles left corrupted through reset must heal within two periods of the release
+    wrong = heal_periods(rises, falls, HEAL_END, clock.step, begin=HEAL_RELEASE)
     spice.progress(f"corrupted toggles: {wrong} wrong periods before FREQ 16, Dmode 0 holds")
     lag = output_lag(ph0, rises, clock.step)
-    spice.progress(f"output rises {lag:.2f} steps after ph0 once healed, loads placed for "
-                   f"{lag + LAG_MARGIN:.2f}")
+    spice.progress(f"output rises {lag:.2f} steps after ph0 once healed, loads placed for it")
 
     # the two load runs side by side
-    runs = spice.parallel([lambda n=n: load_run(cfg, band, vctrl, clock, lag + LAG_MARGIN, n) for n in LOAD_RUNS],
-                          limit=2)
+    runs = spice.parallel([lambda n=n: load_run(cfg, band, vctrl, clock, lag, n) for n in LOAD_RUNS], limit=2)
     failures = sum(run[2] for run in runs)
     ack_failures = sum(run[3] for run in runs)
     worst = max(max(run[0] for run in runs), wrong if wrong > HOLD else 0)

@@ -3,9 +3,11 @@ Design review
 
 The plan of peafly was reviewed before design work by reviewers who had no part in it and saw only the specification and the plan. They worked concrete cases through it by hand and reported the faults they could show. The plan was then fixed. A second reading of the fixed plan found six more cases (R1 to R6). No circuit was simulated in either review. The first loop that landed was then read as a design review, netlists, benches, figures and waveforms, and that review found B1 to B11.
 
+The release candidate was read in the same way, and that review found C1 to C17. A second reading of that review worked the fix first proposed for C1 through once more at ss and found D1 to D5. Only the adder's rows of these two readings (C1 to C5 and D1 to D5) are entered here. C6 to C17 belong to other parts of the design (the loop model, the analog blocks and their benches, and the controller) and are not yet entered.
+
 The table gives each failing case, its severity, the fix, and the test or run that covers it now. Where the part is not built yet, the entry says so and names its line in ``signoff/pending``.
 
-Severity *serious* means that, as first written, the plan fails a binding row or CI.
+Severity *serious* means that, as first written, the plan fails a binding row or CI. For the C and D rows it means that the release candidate, or the fix first proposed for C1, fails a binding row, hides a failure from a bench or breaks a rule of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +158,58 @@ Severity *serious* means that, as first written, the plan fails a binding row or
      - serious
      - ``make test`` runs ``signoff run -j`` with half the cores and two ngspice runs a bench, so ngspice runs never outnumber the cores. Each bench's CPU budget is kept by count.
      - CI prints every bench's CPU and wall time at each corner (``scripts/cpu_table.py``), and the README records both for the last run.
+   * - C1
+     - The commit sat on ck3 at a fixed VCO phase, so a load had to be sampled 13 + s steps before the A edge it fed (s = A's phase). Counted from the output period in which it arrives, a load just before an output rise waited a period more. At FREQ 16 that window was s + L − 3 steps wide at every phase of A, L being the output's lag behind A, which made it 1.2 to 8.6 steps at ss, and at ss there were windows up to FREQ 24.
+     - serious
+     - The sample and the commit follow path A. The sampler takes load at every rising edge of ``out``, and a commit path C fires one VCO cycle (8 steps) before A's target. At the commit the decision picks between banks made for the running and the pin words, for B's target and C's next target, and A's target is registered at A's own edge from the bank that the same pending load picks.
+     - The switching bench, whose loads are placed against the modelled output rise and include FREQ 16 to 17 and 17 to 16 with A on phase 7, half a step before and after the rise. The cycle model's unit test ``test_every_arrival_takes_at_most_two_cycles`` in ``tests/test_fa_measure.py`` sweeps the arrival over a whole output period in quarter steps at FREQ 16 to 24 and 64, every phase of A and lags of 2.7 to 5.4 steps, and gives at most 2 cycles over 51712 arrivals.
+   * - C2
+     - The switching bench timed each load from an A edge, so where it landed against the counting edge moved with the corner's lag (the Dmode 0 to 7 load landed 0.6 step after the rise at tt and 0.2 before it at ss). FREQ 16 with A on phase 7, the widest window, was never run.
+     - serious
+     - Every load is placed against the output rise that the cycle model gives with the lag measured in the bench's own first run, and each schedule also holds for a load that lands one step late. The cycle model sweeps the arrival over a whole output period.
+     - The switching bench, which prints the cycles it measured next to the model's for every load, with FREQ 16 to 17 at A on phase 7 on both sides of the rise. The cycle model's sweep in ``tests/test_fa_measure.py``.
+   * - C3
+     - rstb falling cleared the toggles and reloaded the counts at once, so the pulse in flight was cut (4.1 steps against 8 at ss), a runt on the cores' clock tree, and the switching bench dropped those edges.
+     - serious
+     - While the synchronised reset is high the commit path is blocked, and paths A and B fire only the edges they owe from the last commit, so the pulse in flight ends whole and the clock rests low. Only then are the cycle counter and the targets reset. The toggles are not cleared, and keepers hold them through a long reset. rstb must stay low for at least 8 VCO cycles for the reset to take the targets.
+     - The switching bench ends each load run with rstb pulled low while a commit's pulse is owed, and requires the owed edges, every pulse whole and the output resting low (``rstb_failures``). The cycle model's unit test ``test_reset_entry_completes_the_committed_pulse_and_stops``.
+   * - C4
+     - The load synchroniser's second stage got well under half a VCO cycle to resolve (about 40 ps at ss with 0.30 fF), and no regeneration time constant or MTBF was stated. A metastable decision half-drives the write enable.
+     - serious
+     - A regenerative sampler (``fa_sampler``, an 8-fin master pair with the clock devices of its feedback at the rails) on the rising edge of ``out``, with its clock held high until the next commit, so it resolves from the output rise to the commit. Its τ at ss with 0.30 fF is 3.56 ps, above the 2.5 ps planned, and the MTBF there is about 6500 years at 10^4 loads a second (schematic, sampler bench with ``--at wire_cap=0.3e-15``, note "Load sampler regeneration time constant").
+     - The sampler bench (``tau_ps``, ``window_fs``, ``mtbf_years``) at every corner, and the figure in the datasheet.
+   * - C5
+     - The duty bench skipped the first period after each release of rstb, which at ss on an earlier datapath measured +0.93 % mean and 2.17 % with its sigma. The cores get that period after every reset, and ``signoff/pending`` did not list it.
+     - serious
+     - The duty bench counts every period after the release, the first included, as a sample of its own against the cycle model's Dmode, so that period enters ``error_pct``.
+     - The duty bench at every corner.
+   * - D1
+     - Path A still stepped its select and count on ck3 of its own VCO cycle, so with A on phase 7 the new FREQ had 2 steps to pass the word latches and the step adder. FREQ 16 to 17 fired A 8 steps early with a 1-step runt.
+     - serious
+     - Path A has no count and no cycle match. Its next target is made for the running and the pin FREQ by adders of their own and registered at A's own edge, picked by the pending load, and each commit arms A to fire on the next rise of its target phase.
+     - The switching bench's FREQ 16 to 17 and 17 to 16 loads with A on phase 7. The cycle model's unit test ``test_freq_17_on_phase_7_takes_two_cycles_on_both_sides_of_the_rise``.
+   * - D2
+     - B's count ran on ck3, and with A on phases 6 and 7 the first ck3 after the commit came 1 to 2 steps later. A count flop at ss with 0.30 fF takes 65 ps, so B kept its old count or fired a cycle off (a high time of 8 for 1, or a runt).
+     - serious
+     - B's target is absolute (VCO cycle and phase), latched at the commit from two banks and compared in static gates with a free-running cycle counter on ck3. Phases 4 to 7 take held enables and phase 0 a held match of the counter's next value. At a high time of one step B's match is forced while B owes an edge.
+     - The switching bench's Dmode 0 to 7 and 7 to 0 loads and its FREQ 17 loads with A walking through the phases, and the duty bench's Dmode 7 periods at every corner.
+   * - D3
+     - A sampler on the adder's ``clk``, as first proposed, would sample four buffer stages before the ``out`` rise that the bench counts, so a load 0.1 step after the sample would lie in the earlier period and take 3 cycles.
+     - serious
+     - The sampler is clocked from ``out``, the output buffer's output, which the adder takes as an input.
+     - The switching bench's loads half a step before and after the modelled ``out`` rise. The cycle model's unit test ``test_a_load_is_sampled_at_the_output_rise``.
+   * - D4
+     - Select A already held the next edge's phase at every sampling instant, so a phase decoded from it was off by FREQ mod 8. At FREQ 17 with A moving from phase 7 to 0, one period was sampled twice and the next never.
+     - serious
+     - No phase is decoded from A's select. The sampler runs on the output's own rising edge, and the commit fires from a target of its own, made at the previous commit from the A edge that it precedes.
+     - The switching bench's FREQ 17 loads, where A moves one phase a period and passes from phase 7 to 0. The cycle model's sweep at every phase of A.
+   * - D5
+     - Both proposed sample clocks stop with path A in reset, so a load toggled while rstb is low would leave sample and ack apart at the release, and the adder would write the pin words and toggle ack.
+     - serious
+     - In reset the sampler is clocked by ck3 and ack is loaded from the sample, so ack follows load one ck3 edge behind and a release never writes.
+     - The switching bench's release of rstb after load toggled with FREQ 41, Dmode 5 on the pins, which must give FREQ 16, Dmode 0 with ack equal to load and still. The cycle model's unit tests ``test_reset_leaves_ack_equal_to_load`` and ``test_ack_follows_load_in_reset_after_a_fall``.
    * - A1
      - The plan's path mux moves its select by at most two phases while the old and new phases are at the same level. The built adder instead gates each phase through its own enable latch and merges the eight gated phases on one node with a weak PMOS load, so a path fires on one edge of the selected phase in the enabled VCO cycle.
      - change
      - The change removes the select-move timing of the plan. Its own timing windows are given in the adder's design notes.
-     - The review of the built loop and adder read the pulse-selecting adder as built and found B6 to B10, whose fixes are above. The hand-written adder keeps pulse gating, and the architecture now describes it. The duty and switching benches run it at every corner.
+     - The review of the built loop and adder read the pulse-selecting adder as built and found B6 to B10, and the review of the release candidate found C1 to C5 and D1 to D5, whose fixes are above. The hand-written adder keeps pulse gating, and the architecture now describes it. The adder with its new write path differs from the plan of the review in the points that the adder's design document (Flying adder, How it works) lists: three paths, the commit a VCO cycle before A, path A armed by the commit, path B forced at a one-step high time, and the sampler's clock stretched to the commit. These points have had no independent review. The duty and switching benches run the adder at every corner in the CI check.

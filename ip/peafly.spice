@@ -8,7 +8,7 @@ Xcp vdd vss up upb dn dnb pump_en icp0 icp1 icp2 icp3 icp4 preset vbn vbp vctrl 
 Xlpf vctrl vss lpf
 Xvco vdd vss vctrl b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dv0 dv1 dv2 dv3 dv4 dv5 dv6 dv7 vco
 Xdiv vdd vss dv0 dv1 dv2 dv3 dv4 dv5 dv6 dv7 n0 n1 n2 n3 n4 restart ref fb ctlclk div
-Xfa vdd vss rstb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 load ack clk fa
+Xfa vdd vss rstb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 load ack clk clk_out fa
 Xout vdd vss clk clk_out outbuf
 
 * wire loads

@@ -1,6 +1,7 @@
 # Flying adder cycle model and measures
 
-from dataclasses import dataclass, field
+import bisect
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -8,13 +9,23 @@ from peafly.measure import MeasureError
 
 PHASES = 8
 EDGE_PHASE = 3
-SYNC_PHASE = 3
 FREQ_RANGE = (16, 64)
 DMODE_RANGE = (0, 7)
+RESET_WORDS = (16, 0)
 
-# steps from an ack in the model to the word change that may follow it; the ack and the
-# closing of the word latches come about two steps after the ph3 edge in the circuit
+# path C commits this many steps before path A's target
+COMMIT_LEAD = 8
+
+# path A's reset target, in steps after the start of the VCO cycle whose ck3 edge ends the reset
+FIRST_TARGET = 32
+
+# Steps from an ack in the model to the word change that may follow it. The ack pin and the
+# closing of the word latches follow the output rise by the sampler's and the ack driver's delay.
 ACK_MARGIN = 3
+
+# Steps from the output rise to the ack toggle that answers it: the sampler's and the ack
+# driver's delay, within half a VCO cycle.
+ACK_WINDOW = (0.0, 4.0)
 
 
 def high_steps(freq, dmode):
@@ -32,143 +43,126 @@ def check_words(freq, dmode):
         raise MeasureError(f"Dmode {dmode} has no entry at FREQ {freq}")
 
 
-@dataclass
+@dataclass(frozen=True)
 class Words:
-    """Latched words in the form the controller uses."""
-    r: int
-    q_minus_one: int
+    """Words in the form the adder adds them to its targets: the period and the high time in steps."""
+    freq: int
     high: int
 
     @classmethod
     def of(cls, freq, dmode):
-        high = high_steps(freq, dmode)
-        return cls(freq % PHASES, (freq // PHASES - 1) % PHASES, high)
+        return cls(int(freq), high_steps(freq, dmode))
 
 
-@dataclass
-class Controller:
-    """Adder controller advanced once a VCO cycle, on the rising edge of ph3.
-
-    State s_c is held from 8c - 5 to 8c + 3 (in phase steps) and sets the enables of
-    cycle c, which runs from 8c to 8c + 8. Path A fires in cycle c when count_a is 0,
-    at phase select_a; path B when count_b is 0, at phase select_b. The load
-    synchroniser (sync) samples on ph3; the write decision (write) and ack change on
-    ph7, half a cycle later.
-    """
-    select_a: int = 0
-    count_a: int = 1
-    select_b: int = 0
-    count_b: int = 7
-    words: Words = field(default_factory=lambda: Words.of(16, 0))
-    sync: int = 0
-    write: int = 0
-    ack: int = 0
-
-    def fires(self):
-        a = self.select_a if self.count_a == 0 else None
-        b = self.select_b if self.count_b == 0 else None
-        return a, b
-
-    def step(self, load, words_in):
-        """Advance one ph3 edge and the ph7 edge after it; load is the level sampled at
-        the ph3 edge and words_in the input words."""
-        commit = self.count_a == 1
-
-        # a write decided at the previous ph7 edge spans this commit edge
-        words = words_in if self.write and commit else self.words
-        nxt = Controller(words=words, sync=load, ack=self.ack, write=self.write)
-
-        # path A
-        if self.count_a == 0:
-            total = self.select_a + self.words.r
-            nxt.select_a = total % PHASES
-            nxt.count_a = (self.words.q_minus_one + total // PHASES) % PHASES
-        else:
-            nxt.select_a = self.select_a
-            nxt.count_a = self.count_a - 1
-
-        # path B, loaded from A at the commit
-        if commit:
-            total = self.select_a + words.high
-            nxt.select_b = total % PHASES
-            nxt.count_b = (total // PHASES) % PHASES
-        else:
-            nxt.select_b = self.select_b
-            nxt.count_b = (self.count_b - 1) % PHASES
-
-        # ph7 edge: ack ends the write, and the next decision is taken in a commit cycle
-        nxt.ack = self.ack ^ self.write
-        nxt.write = int(nxt.count_a == 1 and (nxt.sync ^ self.ack) == 1)
-        return nxt
+def release_edge(time):
+    """The ck3 edge at which a change of rstb at time reaches the synchronised reset: the
+    first at or after time + 8, two synchroniser flops on."""
+    return PHASES * int(np.ceil((time + PHASES - EDGE_PHASE) / PHASES)) + EDGE_PHASE
 
 
-def simulate(cycles, loads=(), release=0, freq=16, dmode=0, sync_phase=SYNC_PHASE):
-    """Edge times of paths A and B in phase steps.
+def simulate(cycles, loads=(), release=0, freq=16, dmode=0, *, lag, fall=None):
+    """Edges of paths A, B and C and the ack toggles, in phase steps.
 
-    Reset holds the controller until the first ph3 edge at or after release + 8 (two
-    synchroniser flops), and in reset the synchroniser and ack follow the load input.
-    The load input is sampled on ph3 and acted on at the next commit whose cycle
-    starts after the sample. loads is a list of (time, freq, dmode): at each time the
-    load input toggles and the input words change to the new ones. Edges at phase
-    steps before the first cycle are not produced. Returns (a_edges, b_edges, acks)
-    where acks lists the steps at which ack toggled.
+    rstb is released at release and, given fall, pulled low again at fall. loads is a list
+    of (time, freq, dmode): at each time load toggles and the pins take the new words; freq
+    and dmode are the pins before the first. The output rises lag steps after each A edge,
+    and the sampler takes load at each output rise, so a load is seen by the first rise at
+    or after it. In reset the sampler runs on ck3 and ack follows it one edge behind. Edges
+    are given up to cycles VCO cycles after the one that ends the reset. Returns
+    (a_edges, b_edges, c_edges, acks), where acks lists the steps at which ack toggled.
     """
     check_words(freq, dmode)
     for _, f, d in loads:
         check_words(f, d)
+    if not 0 < lag < FREQ_RANGE[0] - COMMIT_LEAD:
+        raise MeasureError(f"output lag {lag} steps, the sample must fall between an A edge and the next commit")
     loads = sorted(loads)
-    first = int(np.ceil((release - EDGE_PHASE) / PHASES)) + 2
-    words_in = Words.of(freq, dmode)
+    times = [t for t, _, _ in loads]
+    words = [Words.of(freq, dmode)] + [Words.of(f, d) for _, f, d in loads]
 
-    # in reset ack follows the synchroniser one edge behind, and the first write decision
-    # comes at the ph7 edge before the first free ph3 edge
-    ack = sum(1 for t, _, _ in loads if t < PHASES * (first - 2) + sync_phase) % 2
-    level = 0
-    pending = list(loads)
-    while pending and pending[0][0] < PHASES * (first - 1) + sync_phase:
-        _, f, d = pending.pop(0)
-        level ^= 1
-        words_in = Words.of(f, d)
-    state = Controller(words=Words.of(16, 0), sync=level, ack=ack, write=level ^ ack)
-    a_edges, b_edges, acks = [], [], []
-    for c in range(first, first + cycles):
-        # state s_c is valid now; record its fires
-        a, b = state.fires()
-        if a is not None:
-            a_edges.append(PHASES * c + a)
-        if b is not None:
-            b_edges.append(PHASES * c + b)
+    def level(time):
+        return bisect.bisect_right(times, time) % 2
 
-        # sample load on its own phase, then step at the edge 8c + 3
-        edge = PHASES * c + EDGE_PHASE
-        while pending and pending[0][0] < PHASES * c + sync_phase:
-            _, f, d = pending.pop(0)
-            level ^= 1
-            words_in = Words.of(f, d)
-        before = state.ack
-        state = state.step(level, words_in)
-        if state.ack != before:
-            acks.append(edge + PHASES // 2)
-    return np.array(a_edges), np.array(b_edges), acks
+    def pins(time):
+        return words[bisect.bisect_right(times, time)]
+
+    start = release_edge(release)
+    end = start - EDGE_PHASE + PHASES * (cycles + 1)
+    stop = np.inf
+    if fall is not None:
+        if fall <= release:
+            raise MeasureError(f"rstb falls at step {fall}, not after its release at {release}")
+        stop = release_edge(fall)
+
+    # the last two ck3 samples in reset
+    sample, ack = level(start), level(start - PHASES)
+    running = Words.of(*RESET_WORDS)
+    target = start - EDGE_PHASE + FIRST_TARGET
+    a_edges, b_edges, c_edges, acks = [], [], [], []
+    edge = stop + PHASES
+
+    def reset_samples(until):
+        # once in reset, the sampler runs on ck3 again and ack follows it one edge behind
+        nonlocal edge, sample, ack
+        while edge < until:
+            if ack != sample:
+                acks.append(edge)
+            ack, sample = sample, level(edge)
+            edge += PHASES
+
+    while target < end:
+        # commit, unless rst was high at the ck3 edge that opens its window
+        commit = target - COMMIT_LEAD
+        if PHASES * (commit // PHASES - 1) + EDGE_PHASE >= stop:
+            break
+        reset_samples(commit)
+        write = sample ^ ack
+        chosen = pins(commit) if write else running
+        step = (pins(target) if write else running).freq
+        c_edges.append(commit)
+        a_edges.append(target)
+        b_edges.append(target + chosen.high)
+
+        # sample at the output rise; ack answers a write, and the word latches close with it or with rst
+        rise = target + lag
+        if rise <= stop:
+            ack ^= write
+            sample = level(rise)
+            if write:
+                acks.append(rise)
+                if sample == ack:
+                    running = pins(rise)
+        elif write:
+            running = pins(stop)
+        target += step
+    reset_samples(end)
+
+    b_edges = np.array(b_edges)
+    return np.array(a_edges), b_edges[b_edges < end], np.array(c_edges), acks
 
 
-def dmode_sweep(first_load, hold, freq=16, cycles=2, lead=8, resolution=0.125, skip=0):
+def dmode_sweep(lag, lead, after_rise, release_phase, hold=32, freq=16, cycles=2, resolution=0.125):
     """Load offsets in phase steps after the rstb release for Dmode 1 to 7 in turn, and the
     latest end of the sweep, the A edge that closes the last Dmode's periods.
 
-    Dmode 0 runs from reset, and its first skip periods are not counted. Every release
-    phase against ph3 is tried, and each must give every Dmode exactly cycles periods, and must ack every load at least ACK_MARGIN steps
-    before the words of the next change (lead steps ahead of its load), or the sweep fails.
+    The first load comes after_rise steps after the first output rise of a release
+    release_phase steps after ph3, and each later one hold steps after it. Every release
+    phase against ph3 is then tried with the same offsets, and each must give Dmode 0 (from
+    the release, its first period counted) and every later Dmode exactly cycles periods,
+    and must ack every load at least ACK_MARGIN steps before the words of the next change
+    (lead steps ahead of its load), or the sweep fails.
     """
-    offsets = [first_load + (dmode - 1) * hold for dmode in range(1, 8)]
+    release = PHASES * 10 + EDGE_PHASE + release_phase
+    first = release_edge(release) - EDGE_PHASE + FIRST_TARGET + lag - release
+    offsets = [first + after_rise + (dmode - 1) * hold for dmode in range(1, 8)]
     latest = None
     for phase in np.arange(0, PHASES, resolution):
         release = PHASES * 10 + EDGE_PHASE + phase
         loads = [(release + o, freq, dmode + 1) for dmode, o in enumerate(offsets)]
-        a, b, acks = simulate(int(offsets[-1] + 4 * hold) // PHASES + 20, loads=loads, release=release)
-        highs = [b[b > t][0] - t for t in a[:-1]]
-        order = [freq // 2 - h for h in highs]
-        counts = [order[skip:].count(d) for d in range(8)]
+        span = int(offsets[-1] + 4 * hold) // PHASES + 20
+        a, b, _, acks = simulate(span, loads=loads, release=release, lag=lag)
+        order = [freq // 2 - (b[b > t][0] - t) for t in a[:-1]]
+        counts = [order.count(d) for d in range(8)]
         if any(c != cycles for c in counts[:7]) or counts[7] < cycles or order[0] != 0:
             raise MeasureError(f"release phase {phase}: periods per Dmode {counts}")
         if ack_margin(loads, acks, lead) < ACK_MARGIN:
@@ -286,20 +280,23 @@ def settle_count(rises, load_time, new_period, tolerance, hold=3, falls=None, ne
     return 0 if bad.size == 0 else int(bad[-1]) + 1
 
 
-def model_settle(loads, release=0, hold=2, late=0.0, delay=0.0, cycles=800):
-    """Cycles the model takes to settle after the last of loads, and the A edge that closes
-    its hold periods. late moves that load's arrival by a number of phase steps, and delay
-    is the output's lag behind the A edge, so cycles are counted from output rises."""
+def model_settle(loads, release=0, hold=2, late=0.0, *, lag, cycles=None):
+    """Cycles the model takes to settle after the last of loads, counted from output rises
+    lag steps after the A edges, and the A edge that closes its hold periods. late moves
+    that load's arrival by a number of phase steps."""
     if not loads:
         raise MeasureError("no load to settle")
     *earlier, (arrival, freq, dmode) = loads
     arrival += late
-    a, b, _ = simulate(cycles, loads=[*earlier, (arrival, freq, dmode)], release=release)
-    before = a[a <= arrival - delay]
+    if cycles is None:
+        cycles = int(max(arrival - release, 0)) // PHASES + PHASES * (hold + 6)
+    a, b, _, _ = simulate(cycles, loads=[*earlier, (arrival, freq, dmode)], release=release, lag=lag)
+    before = a[a + lag <= arrival]
     if before.size == 0:
-        raise MeasureError(f"no A edge before the load at step {arrival}")
+        raise MeasureError(f"no output rise before the load at step {arrival}")
     after = a[a >= before[-1]]
-    count = settle_count(after, arrival - delay, freq, 0.01, hold=hold, falls=b, new_high=high_steps(freq, dmode))
+    count = settle_count(after + lag, arrival, freq, 0.01, hold=hold, falls=b + lag,
+                         new_high=high_steps(freq, dmode))
     return count, int(after[count + hold])
 
 
@@ -377,12 +374,24 @@ def duty_by_period(rises, falls, a_edges, dmodes, freq, step, lag=(-1.0, 5.0), s
     return {d: (errors[0], errors[1]) for d, errors in found.items()}
 
 
-def check_acks(toggles, expected, step):
-    """Delay in steps of every ack toggle behind its expected ph7 edge.
+def rises_after(rises, a_edges, step, window):
+    """The one output rise within window (steps from, steps to) of each A edge, in seconds."""
+    rises = np.asarray(rises, dtype=float)
+    found = []
+    for edge in np.asarray(a_edges, dtype=float):
+        inside = rises[(rises >= edge + window[0] * step) & (rises < edge + window[1] * step)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} output rises near the A edge at {edge:.4g} s")
+        found.append(inside[0])
+    return np.array(found)
 
-    There must be exactly one toggle for each expected edge. Their median delay must lie
-    between 0 and 4 steps (half a VCO cycle), and each toggle within one step of it, or
-    the check fails.
+
+def check_acks(toggles, expected, step, window=ACK_WINDOW):
+    """Delay in steps of every ack toggle behind its expected output rise.
+
+    There must be exactly one toggle for each expected rise. Their median delay must lie
+    within window (steps after the rise), and each toggle within one step of it, or the
+    check fails.
     """
     toggles = np.sort(np.asarray(toggles, dtype=float))
     expected = np.sort(np.asarray(expected, dtype=float))
@@ -392,11 +401,11 @@ def check_acks(toggles, expected, step):
         raise MeasureError(f"{toggles.size} ack toggles for {expected.size} loads")
     delays = (toggles - expected) / step
     median = float(np.median(delays))
-    if not 0 < median < PHASES / 2:
-        raise MeasureError(f"ack comes {median:.2f} steps after its edge, not within half a cycle")
+    if not window[0] < median < window[1]:
+        raise MeasureError(f"ack comes {median:.2f} steps after its output rise, outside {window[0]} to {window[1]}")
     worst = np.abs(delays - median).max()
     if worst > 1:
-        raise MeasureError(f"an ack is {worst:.2f} steps off its edge")
+        raise MeasureError(f"an ack is {worst:.2f} steps off its rise")
     return median
 
 

@@ -822,7 +822,7 @@ def run_adder(cfg, netlist, freq, folder):
     vdd = cfg["vdd"]
     phases = [f"ph{k}" for k in range(8)]
     fa_conn = ["vdd", "0", "rstb", *phases, *[f"f{k}" for k in range(7)],
-               *[f"d{k}" for k in range(3)], "load", "ack", "clk"]
+               *[f"d{k}" for k in range(3)], "load", "ack", "clk", "out"]
     buf_conn = ["vdd", "0", "clk", "out"]
     fa_block, fa_bench = probe_list(netlist, "fa", "xfa", fa_conn)
     buf_block, buf_bench = probe_list(netlist, "outbuf", "xout", buf_conn)

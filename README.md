@@ -33,11 +33,11 @@ Every figure below was made by the CI check of 21 December 2026 (`.ci/run` on a 
 | jitter (ps) | ≤ 5 at ss | 1.44 | 2.27 | 1.19 | met | model bench: an estimate from simulated sensitivities and device noise (model) |
 | relock (ns) | ≤ 200 | 64 | 64 | 68 | met | model bench, event-driven model |
 | codes_held | 1 | 1 | 1 | 1 | met | model bench, event-driven model |
-| duty_error (%) | ≤ 1.5 | 0.77 | unmeasured | 1.30 | open at ss | duty bench, transistors, 8 mismatch draws (at ss one draw loses a written select at a load) |
-| duty_samples | ≥ 8 | 8 | unmeasured | 8 | open at ss | duty bench |
-| switch_cycles | ≤ 2 | 3 | 3 | 3 | open | switching bench, transistors (the late-load window, as the adder's cycle model gives) |
-| runt_pulses | 0 | 0 | 0 | 0 | met | switching bench, transistors |
-| power (mW) | ≤ 12 | 1.13 | |  | met | power bench, whole IP on transistors, phase-locked at 4 GHz VCO and 2 GHz output |
+| duty_error (%) | ≤ 1.5 | 0.77 | unmeasured | 1.30 | open at ss | duty bench, transistors, 8 mismatch draws, on the adder's previous write path (at ss one draw lost a written select at a load) |
+| duty_samples | ≥ 8 | 8 | unmeasured | 8 | open at ss | duty bench, on the adder's previous write path |
+| switch_cycles | ≤ 2 | 3 | 3 | 3 | open | switching bench, transistors, on the adder's previous write path |
+| runt_pulses | 0 | 0 | 0 | 0 | met | switching bench, transistors, on the adder's previous write path |
+| power (mW) | ≤ 12 | 1.13 | |  | met | power bench, whole IP on transistors, phase-locked at 4 GHz VCO and 2 GHz output, with the adder on its previous write path |
 | logic_failures | 0 | 0 | |  | met | logic bench, RTL in Icarus around the event-driven model |
 | logic_cases | ≥ 6 | 14 | |  | met | logic bench |
 | reset_unknowns | 0 | 0 | |  | met | reset test in Icarus |
@@ -60,9 +60,9 @@ Further figures for design use, from the same run unless named:
 | Guard time (ps) | 158 | 220 | 112 | cp bench |
 | Divide ratio, band and pump code of the loop bench | N = 12, band 9, code 10 | N = 16, band 15, code 7 | N = 8, band 1, code 17 | loop bench |
 | Worst-case bandwidth: N, band, code | N = 14, band 11, code 9 | N = 15, band 15, code 7 | N = 11, band 6, code 9 | model bench |
-| Jitter by source: VCO, pump, PFD, divider, R1, adder (ps) | 0.67, 0.53, 0.40, 0.82, 0.71, 0.07 | 1.04, 0.62, 0.57, 1.45, 1.11, 0.12 | 0.56, 0.47, 0.35, 0.52, 0.68, 0.05 | model bench, estimate |
+| Jitter by source: VCO, pump, PFD, divider, R1, adder (ps) | 0.67, 0.53, 0.40, 0.82, 0.71, 0.07 | 1.04, 0.62, 0.57, 1.45, 1.11, 0.12 | 0.56, 0.47, 0.35, 0.52, 0.68, 0.05 | model bench, estimate, the adder's term on its previous write path |
 | Time-domain jitter of the event-driven loop with the same noise, against the integrated figure (ps) | 1.29 against 1.25 | 2.05 against 1.97 | 0.97 against 0.97 | model bench, estimate |
-| VCO phases alone under mismatch, 3σ (% of the output period) | 0.49 | not printed, the bench stops | 0.52 | duty bench |
+| VCO phases alone under mismatch, 3σ (% of the output period) | 0.49 | not printed, the bench stopped | 0.52 | duty bench, on the adder's previous write path |
 | Power bench: divided edge against the reference (ps) | −7.5 | | | power bench |
 
 The jitter figure assumes a clean reference with a flat phase noise floor of −150 dBc/Hz at 250 MHz, which is not simulated (`doc/noise.md`). The phase noise by source at ss is plotted in `doc/plots/phase_noise_ss.png`.
@@ -71,15 +71,15 @@ The loop bench runs N = 12 at tt, 16 at ss and 8 at ff, in two runs. The settlin
 
 The model bench measures the blocks at the corner (every band at vset and the control window's ends of the bands that the search picks, pump currents, the PFD's charge against phase error, the divider's delay and the filter), then gives the bandwidth and phase margin at every N from 8 to 16 with the band that the controller's search picks and the code of the committed pump table, the relock after a 1 µs loss of reference with the controller's guard, hold and restart timed as the RTL does them, and the jitter estimate (`doc/model.md`, `doc/noise.md`). The crossings of the specification's ranges are recorded in `doc/crossings.md`, made before the VCO was drawn as unit devices: the VCO, divider and pump at ss and −40 °C and at ff, 125 °C and 0.665 V, and the pump and model with R and C at 0.8 at ss and 1.2 at ff, all met. The adder's crossings have not been run.
 
-The VCO's stage, latch and phase-buffer devices are drawn as parallel units, each with its own threshold offset, so the VCO's phases alone take about 0.5 % of the output period under mismatch. The adder's datapath heals through path A, which takes the complement of path B's state at each A edge, and path A steps from an adder of its own, so a carry through the whole sum no longer misses count A's edge at ss (`doc/fa_design.md`). Its toggles and output XOR are sized so that both output edges slow alike with wire load, which brings the duty error to 0.77 % at tt and 1.30 % at ff. At ss one of the duty bench's eight mismatch draws loses a bit of the select written at a load, because the written value reaches path B's flops only about 50 ps before the commit edge, so the duty row is unmeasured there (`doc/notes/fa-write-path-ss.md`). A load that arrives in the late-load window at FREQ 16 to 21 takes 3 cycles at every corner, as the adder's cycle model gives, and no load gives a runt (`doc/notes/fa-late-load-window.md`).
+The VCO's stage, latch and phase-buffer devices are drawn as parallel units, each with its own threshold offset, so the VCO's phases alone take about 0.5 % of the output period under mismatch. The adder's write path has been redesigned since that check (the adder's design document, Flying adder). A third path, the commit path, fires one VCO cycle before each edge of path A, which times the rising output edge, and registers the next edges as absolute targets against a free-running VCO cycle counter, for the running and for the pin words, so the write decision only picks a bank. The load sampler, a regenerative flop, is clocked by the rising edge of the buffered output. In the adder's cycle model every load then reaches the new period within two output cycles, counted from the output period in which it arrives. Its regeneration time constant at ss with 0.30 fF is 3.56 ps, above the 2.5 ps that the architecture plans, and the MTBF there is about 6500 years at 10^4 loads a second (schematic, sampler bench, note "Load sampler regeneration time constant"). The words on f and d must be stable from 0.5 ns before the load toggle until ack follows, and rstb must stay low for at least 8 VCO cycles (2 ns at 4 GHz) for the adder's reset to take its targets. When rstb falls the pulse in flight ends whole and the clock rests low. The duty, switching and runt figures above were made on the previous write path, and the present one has not yet been run in those benches. The toggles and output XOR are sized so that both output edges slow alike with wire load, which on the previous write path brought the duty error to 0.77 % at tt and 1.30 % at ff.
 
 The controller goes through the stock OpenROAD flow on asap7 (`make flow`, `doc/flow.md`), which routes it with no violation and positive slack at the slow and fast Liberty corners with a 5 % derate. The pump table now has one read port and loads its reset values synchronously, so the routed controller has 7244 cells in 911 µm². The flow took 50.2 CPU-minutes and 13.9 minutes of wall time on every core in the CI check, most of it in the detailed router. The layout fault fb_period_ns (the fb period written in ns in the ps SDC) is a fault of CI.
 
-The doubled wire loads of the specification's sensitivity report are the target `make margins` (`doc/margins.md`, `doc/plots/margins.png`), which was run on the circuits of this release on 21 December 2026. At 0.30 fF every row holds at tt and ff, and every loop and model row holds at ss. At ss the adder writes a wrong value at every load, so the duty and switching benches fail there, and the PFD's reset pulse and guard pass their design targets (`signoff/pending`, wire2-duty_error and wire2-pfd-timing).
+The doubled wire loads of the specification's sensitivity report are the target `make margins` (`doc/margins.md`, `doc/plots/margins.png`), which was run on the circuits of this release on 21 December 2026. At 0.30 fF every row holds at tt and ff, and every loop and model row holds at ss. At ss the adder's previous write path wrote a wrong value at every load, so the duty and switching benches failed there, and the PFD's reset pulse and guard pass their design targets (`signoff/pending`, wire2-duty_error and wire2-pfd-timing).
 
 The whole transistor loop at tt, from preset to lock, is the make target `lock-full`, outside CI. Its run of 21 December 2026 on the blocks of that day, before the divider was mended for doubled wire loads (`doc/lock_full.md`), locked with 21 edges inside ±20 ps at the end of 287 ns and took 78 CPU-minutes.
 
-The CI check (`.ci/run` on a clean clone of commit 8841bce with an empty HOME, on 8 cores with nothing else running) ended in SIGNOFF OPEN (exit 0) after 50 minutes of wall time. Its spec check took 36 minutes and its faults 13.5. Every failed row was an open one: duty_error and duty_samples at ss, where the duty bench stopped on the draw that loses a written select, and switch_cycles at every corner. All four faults were caught: div_ratio_tap (divider_count 4 at every corner), lock_target_32n (logic_failures 11), pump_leg_size (bw_min_mhz 5.02 to 5.87 against 7) and fb_period_ns (slack_slow_setup −0.334 ns). The benches took 201 CPU-minutes before the faults (vco 11.4, div 3.9, cp 1.3, loop 33.9, model 18.5, duty 60.4 at tt and ff, switching 32.4, power 4.1, logic 3.4 and flow 32.0), and the whole check 285 CPU-minutes with its faults and unit tests, which is more than the plan's 200 CPU-minutes for the whole of CI (`signoff/pending`, ci-cpu-budget). signoff starts the flow bench after every other bench, so it runs on every core, and the model bench runs its block simulations on two workers.
+The CI check (`.ci/run` on a clean clone of commit 8841bce with an empty HOME, on 8 cores with nothing else running) ended in SIGNOFF OPEN (exit 0) after 50 minutes of wall time. Its spec check took 36 minutes and its faults 13.5. Every failed row was an open one: duty_error and duty_samples at ss, where the duty bench stopped on the draw that lost a written select on the adder's previous write path, and switch_cycles at every corner. All four faults were caught: div_ratio_tap (divider_count 4 at every corner), lock_target_32n (logic_failures 11), pump_leg_size (bw_min_mhz 5.02 to 5.87 against 7) and fb_period_ns (slack_slow_setup −0.334 ns). The benches took 201 CPU-minutes before the faults (vco 11.4, div 3.9, cp 1.3, loop 33.9, model 18.5, duty 60.4 at tt and ff, switching 32.4, power 4.1, logic 3.4 and flow 32.0), and the whole check 285 CPU-minutes with its faults and unit tests, which is more than the plan's 200 CPU-minutes for the whole of CI (`signoff/pending`, ci-cpu-budget). signoff starts the flow bench after every other bench, so it runs on every core, and the model bench runs its block simulations on two workers.
 
 ## Setting up and running
 
@@ -106,7 +106,7 @@ Each block is one subcircuit in `ip/`, with its ports in the order below. `ip/pe
 | vco | vdd vss vctrl b0..b3 ph0..ph7 dv0..dv7 | Eight-phase ring on a fixed path and a PMOS header on vctrl, with 16 capacitor bands (super-binary weights and a fixed capacitor) |
 | div | vdd vss dv0..dv7 n0..n4 restart ref fb ctlclk | TSPC counter for N = 8 to 16 with phase-aligned restart, and ÷32 for ctlclk |
 | pfd | vdd vss ref fb guard up upb dn dnb | Tri-state NAND PFD with reset delay and a guard that ends a lone pulse |
-| fa | vdd vss rstb ph0..ph7 f0..f6 d0..d2 load ack clk | Two-path flying adder, hand-written as small sub-circuits (see `doc/fa_design.md`) |
+| fa | vdd vss rstb ph0..ph7 f0..f6 d0..d2 load ack clk out | Two-path flying adder with a commit path, hand-written as small sub-circuits (the adder's design document, Flying adder). The input out is the output buffer's output, which clocks the load sampler |
 | outbuf | vdd vss in out | Four inverter stages of parallel units into the 20 fF root of a clock tree |
 
 The controller `peafly_ctrl` is SystemVerilog in `rtl/`, one module a file, with the APB register block and the pump table. `doc/controller.md` gives its ports, registers, states and clock crossings. Its pump table's reset values (`rtl/pump_table.svh`) are generated by `scripts/pump_table.py` from the model at tt, ss and ff.
@@ -115,4 +115,4 @@ The benches are Python scripts in `benches/` that `signoff` runs as command benc
 
 ## Design notes
 
-`doc/design_review.rst` holds the reviews of the plan and of the first loop that landed, and what covers each finding. `doc/crossings.md` records each block's shortest bench at the crossings of the specification's ranges. `doc/notes/` keeps a short note for each design failure met on the way, with its cause and fix.
+`doc/design_review.rst` holds the reviews of the plan and of the first loop that landed, the adder's findings from the review of the release candidate, and what covers each finding. `doc/crossings.md` records each block's shortest bench at the crossings of the specification's ranges. `doc/notes/` keeps a short note for each design failure met on the way, with its cause and fix.

@@ -22,7 +22,7 @@ The analog macro is hand-written transistor netlists on the kit's low-threshold 
 | Loop filter | `lpf` | 17.5 kΩ and 5 pF in series, 0.17 pF across |
 | Oscillator | `vco` | Four-stage pseudo-differential ring with cross-coupled latches, tuned by a PMOS header on vctrl beside a fixed path, with 16 bands of switched MOS capacitors |
 | Divider | `div` | TSPC counter for N = 8 to 16 with a phase-aligned restart, and a divide by 32 for ctlclk |
-| Flying adder | `fa` | Two paths of pulse-gated phase selection, a controller clocked once a VCO cycle, and an output XOR |
+| Flying adder | `fa` | Three paths of pulse-gated phase selection (the rising edge, the falling edge and the commit) on absolute targets against a VCO cycle counter, a load sampler on the output clock, and an output XOR |
 | Output buffer | `outbuf` | Four inverter stages into the 20 fF root of a clock tree |
 | Controller | `peafly_ctrl` | Start-up sequencer, band search, lock and loss-of-lock detection, reference monitor, APB registers with the pump table |
 
@@ -51,6 +51,7 @@ The SoC sees the supply, the reference, the output clock, the APB bus and one re
 | fb, ctlclk | div | controller | Divided feedback and the VCO divided by 32 |
 | freq[6:0], dmode[2:0], load, rstb | controller | fa | Adder words, their load toggle and the adder reset |
 | ack | fa | controller | Follows load once the adder has taken the words |
+| clk_out | outbuf | fa (input `out`) | The buffered output clock, which clocks the adder's load sampler |
 
 ## Registers
 
@@ -91,9 +92,22 @@ A window off by 3 counts or more in lock is a loss of lock, which holds the adde
 
 ## Changing frequency and duty
 
-You write FA with the new FREQ and Dmode. The register block toggles load, and pready stays low until the adder's ack follows, so the write completes once the adder has taken the words. The period that starts at the adder's next commit uses the new words, and the running period ends with the old ones, so no pulse is narrower than the narrower of the two table entries. A change of N is not glitch-free: the controller searches the band again and holds the adder in reset, so clk_out stops until the loop is locked at the new ratio.
+You write FA with the new FREQ and Dmode. The register block puts the words on the adder's f and d inputs and toggles load, and pready stays low until the adder's ack follows, so the write completes once the adder has taken the words. The adder requires f and d to be stable from 0.5 ns before the load toggle until ack follows.
 
-While the adder is in reset a FA write completes at once, and after every adder reset the register block issues its words again.
+The adder samples load at every rising edge of clk_out. Counted from the output period in which the load arrives, every load reaches the new period within two output cycles. The adder commits a sampled load one VCO cycle before its next rising output edge, and the period that starts at that edge uses the new words while the running period ends with the old ones, so no pulse is narrower than the narrower of the two table entries. ack toggles just after the rising edge of clk_out that starts the first new period.
+
+The load sampler is a regenerative flop, which has from the output's rising edge to the adder's next commit to resolve. Its regeneration time constant τ and the MTBF that it gives with a 2 GHz output clock, 10^4 loads a second and four phase steps (125 ps) of resolution time are given below. They come from the schematic, in runs of the sampler bench (`signoff sim signoff/peafly.toml sampler` at each corner, with `--at wire_cap=0.3e-15` for 0.30 fF) recorded in the note "Load sampler regeneration time constant".
+
+| Corner | Wire load | τ (ps) | MTBF (years) |
+|---|---|---|---|
+| tt | 0.15 fF | 2.29 | 3.0e12 |
+| ss | 0.15 fF | 3.33 | 1.4e5 |
+| ss | 0.30 fF | 3.56 | 6.5e3 |
+| ff | 0.15 fF | 1.60 | 3.4e22 |
+
+A change of N is not glitch-free: the controller searches the band again and holds the adder in reset, so clk_out stops until the loop is locked at the new ratio. When the adder's reset (rstb) goes low, the pulse in flight ends whole and clk_out then rests low. The adder needs rstb low for at least 8 VCO cycles (2 ns at 4 GHz) to take its reset state, and the controller holds it low until the loop is locked again.
+
+While the adder is in reset a FA write completes at once, and after every adder reset the register block issues its words again. The adder leaves reset at FREQ 16, Dmode 0 with ack equal to load, whatever the words on its pins.
 
 ## Operating conditions
 
@@ -113,7 +127,7 @@ The figures below are given at three corners of the kit's models: tt (0.70 V, 25
 
 ## Performance
 
-Unless a row names another run, every figure below comes from the CI check of 21 December 2026 (`signoff run` on commit 8841bce). "Schematic" means the hand-written transistor netlists with junction capacitance and 0.15 fF of wire load on every local net. The rows follow the specification's binding rows and the rows of the locked limits.
+Unless a row names another run, every figure below comes from the CI check of 21 December 2026 (`signoff run` on commit 8841bce). That check ran the adder on its previous write path, so the adder's rows give that write path's figures until the next CI check runs the present one. "Schematic" means the hand-written transistor netlists with junction capacitance and 0.15 fF of wire load on every local net. The rows follow the specification's binding rows and the rows of the locked limits.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
@@ -130,21 +144,21 @@ Unless a row names another run, every figure below comes from the CI check of 21
 | Jitter, 10 kHz to 100 MHz at 2 GHz output (ps rms) | at most 5 at ss | 1.44 | 2.27 | 1.19 | model, an estimate from simulated sensitivities and device noise | model bench |
 | Relock after a 1 µs reference loss (ns) | at most 200 | 64 | 64 | 68 | model | model bench |
 | Band and pump codes held through the loss | held | held | held | held | model | model bench |
-| Duty error, worst \|mean\| + 3σ over 8 draws (% of the period) | at most 1.5 | 0.77 | unmeasured, one draw loses a written select | 1.30 | schematic | duty bench |
-| Cycles to reach a new FREQ or Dmode | at most 2 | 3 | 3 | 3 | schematic | switching bench |
-| Runt pulses in a change | 0 | 0 | 0 | 0 | schematic | switching bench |
-| Supply power at 4 GHz VCO and 2 GHz output, phase-locked (mW) | at most 12 | 1.13 | | | schematic | power bench |
+| Duty error, worst \|mean\| + 3σ over 8 draws (% of the period) | at most 1.5 | 0.77 | unmeasured, one draw lost a written select | 1.30 | schematic | duty bench, previous write path |
+| Cycles to reach a new FREQ or Dmode | at most 2 | 3 | 3 | 3 | schematic | switching bench, previous write path |
+| Runt pulses in a change | 0 | 0 | 0 | 0 | schematic | switching bench, previous write path |
+| Supply power at 4 GHz VCO and 2 GHz output, phase-locked (mW) | at most 12 | 1.13 | | | schematic | power bench, adder on its previous write path |
 | Controller bench failures, cases | 0, at least 6 | 0, 14 | | | RTL in Icarus around the model | logic bench |
 | Unknown outputs in the reset test | 0 | 0 | | | RTL in Icarus | logic bench |
 | Setup and hold slack, slow Liberty corner (ns) | at least 0 | 0.470 and 0.063 | | | routed controller, 5 % derate | flow bench |
 | Setup and hold slack, fast Liberty corner (ns) | at least 0 | 0.814 and 0.017 | | | routed controller, 5 % derate | flow bench |
 | Routing violations | 0 | 0 | | | routed controller | flow bench |
 
-The spread of the duty error comes from mismatch. At tt and ff the means of every Dmode lie between −0.32 and +0.08 % of the period (`doc/plots/duty_error.png`, where ss is drawn as failed).
+On the previous write path the spread of the duty error came from mismatch, and at tt and ff the means of every Dmode lay between −0.32 and +0.08 % of the period (`doc/plots/duty_error.png`, where ss is drawn as failed).
 
 ### At doubled wire loads
 
-The specification's sensitivity report doubles every local net's wire load to 0.30 fF. `make margins` runs every circuit bench and the model bench at tt, ss and ff at 0.15 and 0.30 fF, and `doc/margins.md` gives every figure at both loads with its margin and its run (`doc/plots/margins.png`). The runs of 21 December 2026 were made on the circuits of this release. The figures below are at 0.30 fF, from the schematic with doubled wire loads except the model rows.
+The specification's sensitivity report doubles every local net's wire load to 0.30 fF. `make margins` runs every circuit bench and the model bench at tt, ss and ff at 0.15 and 0.30 fF, and `doc/margins.md` gives every figure at both loads with its margin and its run (`doc/plots/margins.png`). The runs of 21 December 2026 were made on the circuits of this release, with the adder on its previous write path. The figures below are at 0.30 fF, from the schematic with doubled wire loads except the model rows.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -159,14 +173,14 @@ The specification's sensitivity report doubles every local net's wire load to 0.
 | Phase margin (°) | at least 55 | 61.9 | 60.5 | 60.2 | model from blocks at 0.30 fF |
 | Jitter (ps rms) | at most 5 at ss | 1.51 | 2.33 | 1.21 | model, an estimate |
 | Relock (ns) | at most 200 | 72 | 72 | 64 | model |
-| Duty error (%) | at most 1.5 | 1.03 | the bench stops at the first load | 0.96 | schematic at 0.30 fF |
-| Output cycles to a new word | at most 2 | 3 | four loads fail | 3 | schematic at 0.30 fF |
-| Runt pulses | 0 | 0 | up to 3 a failed load | 0 | schematic at 0.30 fF |
+| Duty error (%) | at most 1.5 | 1.03 | the bench stopped at the first load | 0.96 | schematic at 0.30 fF, previous write path |
+| Output cycles to a new word | at most 2 | 3 | four loads failed | 3 | schematic at 0.30 fF, previous write path |
+| Runt pulses | 0 | 0 | up to 3 a failed load | 0 | schematic at 0.30 fF, previous write path |
 | Supply power (mW) | at most 12 | 1.16 | 0.871 | 2.10 | schematic at 0.30 fF |
 | PFD reset pulse (ps), design window 30 to 60 | | 48.6 to 49.8 | 66.3 to 68.2 | 36.8 to 37.4 | schematic at 0.30 fF |
 | Guard time (ps), design target at most 250 | | 190 | 264 | 134 | schematic at 0.30 fF |
 
-The adder's write path at ss and the PFD's reset and guard at ss are the figures that doubled wire loads break. At ss the value written at a load reaches path B's flops too late, and the PFD's reset pulse and guard pass their design targets, while every loop row that depends on them still holds (`doc/margins.md`, Sensitivity).
+The adder's previous write path at ss and the PFD's reset and guard at ss are the figures that doubled wire loads broke. At ss the value written at a load reached path B's flops too late on that write path, and the PFD's reset pulse and guard pass their design targets, while every loop row that depends on them still holds (`doc/margins.md`, Sensitivity).
 
 ## Plots
 
@@ -181,11 +195,12 @@ The adder's write path at ss and the PFD's reset and guard at ss are the figures
 
 ## Known limits
 
-Every item below is open in `signoff/pending`, which the CI run prints.
+Every item below except the load sampler's time constant and the words contract is open in `signoff/pending`, which the CI run prints.
 
-- Duty error. The row is met at tt (0.77 %) and ff (1.30 %). At ss one of the duty bench's eight mismatch draws loses a bit of the select written at a load, because the written value reaches path B's flops only about 50 ps before the commit edge, so the output runs one period at the wrong duty and the row is unmeasured there (`doc/notes/fa-write-path-ss.md`). The VCO's phases alone take about 0.5 % of the period under mismatch.
-- Switching. A FREQ or Dmode load that arrives in the last few phase steps before an output rise at FREQ 16 to 21, with path A on a late phase, takes 3 output cycles instead of 2, because the adder's commit sits at a fixed VCO phase. Every other arrival takes at most 2, and no load gives a runt, at tt, ss and ff.
-- The adder's registered write decision, its step, commit and pin adders, its datapath that heals through path A, and its output XOR differ from the reviewed architecture and have not had an independent review.
+- Duty error and switching. The duty, cycle and runt rows above come from the adder's previous write path, on which the duty row was unmeasured at ss and the cycles row was missed at every corner. The present write path reaches every load's new period within two output cycles in the adder's cycle model, and it has not yet been run in the duty and switching benches. The VCO's phases alone take about 0.5 % of the period under mismatch.
+- The load sampler's τ at ss with 0.30 fF is 3.56 ps, above the 2.5 ps that the architecture plans, although the MTBF there is still about 6500 years (table above).
+- The adder's new write path differs from the reviewed architecture in five points (three paths, the commit a VCO cycle before the rising edge, the rising-edge path armed by the commit, the falling-edge path forced at a one-step high time, and the sampler's clock stretched to the commit), and these points have had no independent review.
+- The register block changes the words and toggles load on the same pclk edge, so it does not keep the adder's words contract of 0.5 ns.
 - Kvco near 4 GHz is 2.5 to 3.1 GHz/V over the corners, above the 2.5 GHz/V that the architecture plans, and the ring runs at 0.80 vdd at vset.
 - The CI run takes 285 CPU-minutes against its planned 200, the flow and its fault alone about 64.
-- At ss with doubled wire loads the adder writes a wrong value at every load, and the PFD's reset pulse (68 ps) and guard (264 ps) pass their design targets of 60 and 250 ps (`doc/margins.md`).
+- At ss with doubled wire loads the adder's previous write path wrote a wrong value at every load, and the PFD's reset pulse (68 ps) and guard (264 ps) pass their design targets of 60 and 250 ps (`doc/margins.md`).

@@ -1,21 +1,22 @@
 # Flying adder
 
-The adder turns the VCO's eight phases into the output clock. One phase step is Δ = T_VCO/8 (31.25 ps at 4 GHz). The output period is FREQ·Δ and the high time is H·Δ with H = ⌊FREQ/2⌋ − Dmode, the duty table of the reference paper (Huang and Gui, "A 250MHz-to-4GHz Δ-Σ Fractional-N Frequency Synthesizer with Adjustable Duty Cycle", ISCAS 2010, Table I and equations 3 and 4). Path A times every rising output edge and path B every falling one. Each path has a pair of toggles on its own clock, and the XOR of the two paths is `clk`, so a high pulse of one phase step comes out whole even though the two paths fire 31 ps apart.
+The adder turns the VCO's eight phases into the output clock. One phase step is Δ = T_VCO/8 (31.25 ps at 4 GHz). The output period is FREQ·Δ and the high time is H·Δ with H = ⌊FREQ/2⌋ − Dmode, the duty table of the reference paper (Huang and Gui, "A 250MHz-to-4GHz Δ-Σ Fractional-N Frequency Synthesizer with Adjustable Duty Cycle", ISCAS 2010, Table I and equations 3 and 4). Path A times every rising output edge and path B every falling one. Each of these paths has a pair of toggles on its own clock, and the XOR of the two pairs is `clk`, so a high pulse of one phase step comes out whole even though the two paths fire 31 ps apart. A third path, the commit path C, has no toggles. It fires one VCO cycle before each A edge and registers everything that the next period needs.
 
-`ip/fa.spice` is written by hand as a top subcircuit `fa` and the small sub-circuits below it. The output buffer `ip/outbuf.spice` is a separate cell. Flattened, they hold 2165 and 48 transistors.
+`ip/fa.spice` is written by hand as a top subcircuit `fa` and the small sub-circuits below it. The output buffer `ip/outbuf.spice` is a separate cell, and its output `out` comes back into the adder to clock the load sampler.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 0.7 V nominal |
-| rstb | in | Low clears both paths and loads FREQ = 16, Dmode = 0. Asynchronous, synchronised inside the adder, and must stay low for at least three VCO cycles |
+| rstb | in | Low stops the clock after the pulse in flight and loads FREQ = 16, Dmode = 0 (see Reset). Asynchronous, synchronised inside the adder |
 | ph0 … ph7 | in | VCO phases, ph k rising k·Δ after ph0. Each drives one inverter of 2 fins, the same load as the loop's adder stand-in |
 | f0 … f6 | in | FREQ, 16 to 64 |
 | d0 … d2 | in | Dmode, 0 to 7 |
 | load | in | A toggle requests the words on f and d |
 | ack | out | Follows load once the words are taken |
 | clk | out | Adder output, to the output buffer |
+| out | in | The output buffer's output, which clocks the load sampler |
 
 | Cell | Ports | Function |
 |---|---|---|
@@ -25,145 +26,175 @@ The adder turns the VCO's eight phases into the output clock. One phase step is 
 
 | Sub-circuit | Use |
 |---|---|
-| fa_inv1 … fa_inv6, fa_nor2, fa_nor3, fa_nor4, fa_nand3 | static gates, named by their fins |
-| fa_nor4_enable | the wider count-zero NOR4 of the phase 0 to 3 enables |
-| fa_mux1, fa_xor | pass-gate mux and XOR |
-| fa_flop, fa_flop_clear, fa_flop_set | C2MOS flops of the controller, plain, cleared or set in reset |
-| fa_flop_set_drive | the set flop with a 2-fin slave, for commit |
-| fa_sync_flop | static master-slave flop with regenerating latches, for rstb, load and the write decision |
-| fa_state_bit, fa_state_bit_clear, fa_state_bit_set | a controller flop with its complement and a buffered copy |
-| fa_word_latch_clear, fa_word_latch_set | word latch with keeper and reset value |
-| fa_phase_input, fa_clock_driver | phase inputs and the ck3 and ck7 drivers |
-| fa_count_word, fa_high_time | q − 1 and the high time from the pins |
-| fa_adder | select + low word in three bits and high word + carry |
-| fa_count_down | count decrement |
-| fa_phase_decode, fa_hold_latch | phase enables of a path and the hold of those for ph4 to ph7 |
-| fa_phase_gate, fa_merge | enable latch and gate of one phase onto the merge node, and the node's load and driver |
+| fa_inv1, fa_inv2, fa_inv3, fa_inv4, fa_inv6 | inverters, named by their fins |
+| fa_nor2, fa_nor3, fa_nand2, fa_nand3 | static gates |
+| fa_aoi22 | AOI22, also wired as an XOR or XNOR of two signals and their complements (count increment, cycle match, pending load, owed-edge flags, ack toggle, sampler clock select) |
+| fa_aoi21 | AOI21, the latch that stretches the sampler's clock to the commit |
+| fa_mux1 | pass-gate mux, for the bank selects and the reset selects |
+| fa_xor | pass-gate XOR, in the high-time subtractor |
+| fa_flop | C2MOS flop, the cycle counter |
+| fa_latch | static latch with a regenerating pair, for C's and B's targets, the one-step flag and the halves of the static flops |
+| fa_sync_flop | static master-slave flop, for the reset synchroniser, ack, the commit toggle and the owed-edge flops of A and B |
+| fa_sampler | regenerative master-slave flop, the load sampler |
+| fa_clear_flop, fa_set_flop | static flops held at 0 or 1 in reset, for the write decision, the armed flag and A's target |
+| fa_word_latch_clear, fa_word_latch_set | running word latch with keeper and reset value |
+| fa_phase_input | phase input, the same load on every phase |
+| fa_clock_driver | ck3 and ck7 drivers |
+| fa_high_time | H = ⌊FREQ/2⌋ − Dmode from the pins, complemented |
+| fa_add6 | six-bit target adder, A's target plus FREQ or H |
+| fa_minus8 | cycle bits of a commit target, one VCO cycle before A's next target |
+| fa_select | the eight phase enables of a path from its target phase, with block inputs |
+| fa_match_static | cycle match of the count against a target in AOI22 gates, a NAND3 and a NAND2 that forces it |
+| fa_gates | the eight phase gates of path B or C, the hold latches of phases 4 to 7 and of phase 0's match, and the merge |
+| fa_gates_direct | the eight phase gates of path A, enabled by its owed-edge flag, and the merge |
+| fa_hold_latch | enable hold latch, open while ck3 is low |
+| fa_phase_gate | enable latch and gate of one phase onto the merge node |
+| fa_merge | merge node load and toggle clock driver |
 | fa_toggle, fa_toggle_load | TSPC toggle with balanced rising and falling outputs, and a gate load equal to its input |
-| fa_path | one path from its enables to the XOR drivers |
+| fa_keeper | keeper of a toggle output, 60 nm devices |
+| fa_path | the toggles of path A or B with their keepers, XOR drivers and a tap of the clock |
 | fa_xor_unit, fa_output_xor | output XOR as a NAND of two NANDs, in two units with their halves swapped |
+| fa | the adder |
 
 ## How it works
 
 Edge times are counted in phase steps, t = 8c + s for VCO cycle c and phase s. Path A fires at t_A, then at t_A + FREQ, and path B fires at t_A + H. Since FREQ is at least 16, A fires at most once every two VCO cycles, and since H < FREQ, B always fires before the next A.
 
-A controller advances once a VCO cycle on ck3, the buffered rising edge of ph3. Its state sets the enables of the next cycle.
+### Paths and targets
 
-| Register | Bits | Meaning |
-|---|---|---|
-| select A, count A | 3 + 3 | A fires at phase select A in the cycle where count A is 0 |
-| select B, count B | 3 + 3 | B fires at phase select B in the cycle where count B is 0 |
-| words | 3 + 3 + 6 | FREQ mod 8, FREQ/8 − 1 and H, in static latches |
-| commit | 1 | count A is 1, registered from the next count |
-| load sample, write, ack | 1 + 1 + 1 | load synchroniser, write decision and its answer |
-| reset | 2 | two-flop synchroniser of rstb |
+The three paths share the eight buffered phases. Each path has eight phase gates, one for each phase, onto a merge node of its own. Path A's merge drives the toggles that time the rising output edge (`zaq`, `zaqb`), and path B's the toggles of the falling edge (`zbq`, `zbqb`). Path C's merge driver output `kcm` and the two 6-fin inverters after it (`kcb`, `kc`) clock the commit.
 
-When count A is 0, path A's step adder moves select A by FREQ mod 8 and reloads count A with FREQ/8 − 1 plus the carry. It reads the word latches with no operand select, so its sum settles in the cycles before the A edge and the next count waits only for the count-zero flag. In the cycle before, when count A is 1 (the commit cycle), path B's commit adder gives select A + H from the latched high time, and at the ck3 edge that ends the cycle B is loaded from it. This edge is the commit. B is therefore always one high time behind the A edge that follows, and the two paths cannot drift apart. The commit adder and the pin adder (see below) read a copy of select A two inverters from its flops, so the step adder has the flops' own copy to itself. With one adder shared between the step and the commit, its operands switched only after `commit` fell, and at ss a carry from select 7 + FREQ mod 8 into FREQ/8 − 1 reached count A 5 ps before its edge and was lost (note on the late load at ss).
+Every target is absolute, a 6-bit value 8c + s in which c is the VCO cycle modulo 8 and s the phase. A free-running 3-bit cycle counter on ck3, the buffered rising edge of ph3, gives the cycle. Paths B and C fire when the counter equals the cycle of their target, at the phase of their target. Path A has no cycle match. Each commit arms it, and it fires on the next rise of its target phase, which comes one VCO cycle after the commit.
 
-Each path selects a phase with eight enable latches, one for each phase. The latch for phase k is open while ph k is low, and a NOR of the latch and the inverted phase passes ph k in the enabled cycle only, so the selected pulse has no glitch. The enable of phases 0 to 3 comes from a NOR4 with 3-fin PMOS and 2-fin NMOS, and count bit 0, the last input to fall as a count reaches zero, drives the PMOS next to its output under a stack that is already charged. At ss the count-zero enable still arrives only 60 to 70 ps before ph0 rises, so a small NMOS from the latch node to ground, gated by the NOR's output, completes the capture once the gate starts to pass its phase. Without it the latch could close half discharged and the edge came up to 0.75 steps late. The eight pulses pull down one merge node, whose weak PMOS load and driver make the toggle clock, so every phase passes the same devices in the same place. The enables of ph4 to ph7 pass a latch that holds while ph3 is high, because those phases rise while the decode is still settling. Because every phase has its own enable latch, the select of a path can jump by any number of phases from one period to the next.
+| Register | Bits | Clock | Contents |
+|---|---|---|---|
+| cycle counter | 3 | ck3 | VCO cycle modulo 8, in both polarities from flops of their own |
+| A's target TA | 6 | A's own edge (`ka`) | A's next edge, TA + FREQ from the pins or from the running words |
+| B's target | 6 | commit (`kcm`) | TA + H from the pins or from the running words |
+| one | 1 | commit (`kcm`) | the chosen high time is one step |
+| C's target | 6 | commit (`kc`) | the next commit, A's next target less 8 |
+| commit toggle `tcq` | 1 | commit (`kc`) | flips at every commit |
+| `tag`, `tbq` | 1 + 1 | A's and B's own edges | take `tcq`, so `goa` = `tcq` xor `tag` and `gob` = `tcq` xor `tbq` flag an owed edge |
+| armed | 1 | commit (`kc`) | B may fire, cleared in reset |
+| running words | 6 + 6 | write enable `wen` | FREQ mod 64 and H, in static latches |
+| load sample `sq`, ack `ackq` | 1 + 1 | sampler clock `sclk` | load sampler and its answer |
+| decision `dq` | 1 | commit (`kc`) | the commit writes |
+| reset `rs1`, `rs2` | 2 | ck3 | two-flop synchroniser of rstb |
 
-Path B's toggles run free: the toggle cleared in reset takes its own complement, and the toggle set in reset takes the complement of the first through its XOR driver, so a pair left unequal is made complementary at the next B edge. Path A's toggles take the complement of path B's state at each A edge, which starts the high pulse. B fires at least FREQ/2 steps before the next A edge, so A always samples a state that has been still for at least eight steps, and nothing samples A, which at H = 1 is still switching at the B edge. A lost or extra edge on either path is therefore gone after the next A edge. Toggle outputs and XOR inputs that feed fewer toggle inputs carry a dummy gate load, so every one of them sees the same load.
+### Commit
 
-A TSPC output rises through two stages after its clock and falls through one. Each path's pair has one of each at every edge, and which toggle sets the output edge alternates. A falling toggle output always times a rising output edge and a rising one a falling edge, so the toggles are sized for equal delays and for delays that grow alike with the wire load. The rising output discharges y and the four stack nodes below it, which carry a wire load each, so those units are 4 fins wide, and two stacks of 2 fins pull the output down. For the same reason the XOR's first-level PMOS are 6 fins, because a falling output raises a middle node and the stack node below it (note on duty against wire load). The output XOR is a NAND of two NANDs, so every output edge passes one NMOS stack and one PMOS. The half of the XOR that switches at a given edge alternates too, and an edge through the bottom device of the output stack also moves the stack's middle node, so the second unit takes its inputs complemented, which puts the other half on top.
+Path C fires 8 steps, one VCO cycle, before A's target. Its own target is A's next target with the cycle less one (`fa_minus8`). At the commit:
 
-The devices that time an output edge (the gate and pull-down of each phase, the merge driver, the toggles' clock-to-output stages, the XOR drivers, the XOR and every buffer stage) are drawn as parallel units or parallel cells. The mismatch draw gives each unit its own offset, as a layout of unit devices would, and their delays average.
+- the decision flop takes the pending load, `pend` = `sq` xor `ackq`
+- B's target latches take TA + H from the pin words or from the running words, picked by `pend`
+- C's target latches take TA + FREQ − 8 from the pin words or from the running words, picked by `pend`
+- the commit toggle flips, so A and B each owe one edge
+
+Four six-bit adders (`fa_add6`) make TA + FREQ and TA + H for the running and the pin words, and two `fa_minus8` make the commit targets from them. The decision therefore only picks a bank, through one pass-gate mux in front of each latch. A's target (six static flops with a reset value) is registered at A's own edge from TA + FREQ of the pin or the running words, picked by `pend`, which cannot change between the commit and that edge because the sampler only moves at an output rise. No adder, count flop or word latch lies between the decision and an edge.
+
+Path A's gates are enabled by `goa` alone (`fa_gates_direct`), so A fires on the first rise of its phase after the commit has armed it, 8 steps after the commit, and `tag` then takes the commit toggle's value. Arming A at the commit replaces the registered cycle match that path A once had, because that flop could take a passing target value at the ck3 edge and fire A spuriously (note "Registered cycle match and a passing target"). B's target latches open on `kcm`, one stage ahead of `kc`, because at H = 1 at ss the new target must reach the enable of a held phase within four steps of the commit (note "Path B misses a held phase at H = 1"). At every B edge `tbq` takes the commit toggle's value instead of toggling, so every B edge clears B's flag whatever came before (note "Path B's owed-edge flag out of step").
+
+### Counter and matches
+
+Each count bit comes from its own C2MOS flop and is buffered by a 3-fin inverter before it drives the three matches and the increment, because one flop's clocked output stage driving them all rose too slowly at ss (note "Count bits slow under their load at ss"). The match is made in static gates (`fa_match_static`), an AOI22 for each bit followed by a NAND3 and a NAND2. With pass-gate XORs the floating count nodes shared their charge with the match nodes, and the match through a NOR3 reached phase 0 too late at ss with 0.30 fF (notes "Charge sharing in path B's cycle match" and "Path B misses phase 0 at ss with doubled wire loads").
+
+Phases 1 to 3 take the live match of the count. Phases 4 to 7 rise while a new count is still settling, so their enables and their match pass hold latches (`fa_hold_latch`) that close on ck3. Phase 0 rises only 3.2 steps after ck3 at ss with 0.30 fF, which is less than a match of the new count takes. Its match is therefore made from the counter's next value in the cycle before and held in the same way. Path C's enables are held off while `kc` is high (`runc` = NOR(rst, kc)), because its target changes then and a passing value could match the count at a phase that rises.
+
+At a high time of one step, B's match is forced while B owes an edge (`forcen` = NAND(`gob`, `one`), with `one` latched together with B's target), because B's latched target reaches a phase-0 match too late at ss. B then fires on the first rise of its phase after it owes, one VCO cycle after the commit. That phase first rises one step after the commit, before B owes, so the forced match cannot fire B early.
+
+The notes on these failures describe an intermediate design in which the commit came 7 steps before A and B's match was never forced. The design as built commits 8 steps ahead and forces B's match at a high time of one step.
+
+### Phase gates
+
+Each phase gate has an enable latch that is open while its phase is low, and a NOR of the latch and the inverted phase passes the phase in the enabled cycle only, so the selected pulse has no glitch. The enables come from `fa_select`, eight NOR3 gates on the target phase, with block inputs for phases 0 to 3, 4 and 5, and 6 and 7. A small NMOS from the latch node to ground, gated by the gate's output, completes the capture once the gate starts to pass its phase. Without it a late enable could leave the latch half discharged at ss and the edge up to 0.75 steps late. The eight pulses pull down one merge node, whose weak PMOS load and driver make the toggle clock, so every phase passes the same devices in the same place. Because every phase has its own enable latch, a path's target can jump by any number of phases from one period to the next.
+
+### Toggles and output
+
+Path B's toggles run free. One takes its own complement, and the other takes the complement of the first through its XOR driver, so a pair left unequal is made complementary at the next B edge. Path A's toggles take the complement of path B's state at each A edge, which starts the high pulse. B fires at least FREQ/2 steps before the next A edge, so A always samples a state that has been still for at least eight steps, and nothing samples A, which at H = 1 is still switching at the B edge. A lost or extra edge on either path is therefore gone after the next A edge. Toggle outputs and XOR inputs that feed fewer toggle inputs carry a dummy gate load, so every one of them sees the same load.
+
+A TSPC output rises through two stages after its clock and falls through one. Each path's pair has one of each at every edge, and which toggle sets the output edge alternates. A falling toggle output always times a rising output edge and a rising one a falling edge, so the toggles are sized for equal delays and for delays that grow alike with the wire load. The rising output discharges y and the four stack nodes below it, which carry a wire load each, so those units are 4 fins wide, and two stacks of 2 fins pull the output down. For the same reason the XOR's first-level PMOS are 6 fins, because a falling output raises a middle node and the stack node below it (note "Duty against wire load"). The output XOR is a NAND of two NANDs, so every output edge passes one NMOS stack and one PMOS. The half of the XOR that switches at a given edge alternates too, and an edge through the bottom device of the output stack also moves the stack's middle node, so the second unit takes its inputs complemented, which puts the other half on top.
+
+The devices that time an output edge (the phase inputs, the gate and pull-down of each phase, the merge driver, the toggles' clock-to-output stages, the XOR drivers, the XOR and every buffer stage) are drawn as parallel units or parallel cells. The mismatch draw gives each unit its own offset, as a layout of unit devices would, and their delays average.
+
+### Differences from the reviewed plan
+
+The adder differs from the plan that was reviewed in five points: it has three paths, its commit comes one VCO cycle before A, path A is armed by the commit instead of matching a cycle, path B's match is forced at a high time of one step, and the sampler's clock is stretched from the output rise to the commit. These points have had no independent review.
 
 ## Loading new words
 
-You change f and d, toggle `load` at least 0.1 ns later, and keep the words until `ack` follows. The load is sampled on ck3 by a static flop with regenerating latches. Half a VCO cycle later, on ck7, a second such flop registers the write decision, which is the load sample differing from ack, inside a commit cycle and out of reset. The decision therefore has half a cycle to resolve, and it never changes while commit does.
+You put the new words on f and d, toggle `load` at least 0.5 ns later, and hold the words until `ack` follows. This is the adder's words contract.
 
-While the decision is high the word latches are open, from the middle of the commit cycle to the middle of the next. Path B at the commit edge takes select A + H from the pin adder, fed straight from the pins, which settles long before that edge, so the decision only has to pass one mux before the commit mux. At ss the loaded value still reaches count B only about 55 ps before the commit edge, and the set flop charges its master through three PMOS in series, so that stack has 2 fins. Path A takes the new FREQ at its next edge from the latched words. The period that starts at that A edge uses the new FREQ and H, and the running period finishes with the old ones, so the output never shows a pulse narrower than the narrower of the old and new table's pulses. `ack` toggles on ck7 at the end of the write, about 2.5 steps after ph7 at tt.
+The load sampler (`fa_sampler`) is a regenerative master-slave flop with an 8-fin master pair and the clock devices of its feedback at the rails. Its clock `sclk` rises with `out`, the edge that the cores see, and an AOI21 latch holds it high until the next commit (`kcb`). Every output period is therefore sampled exactly once, the sample follows path A at every FREQ and phase, and the sampler has from the output rise to the commit to resolve. In reset one AOI22 switches `sclk` to ck3.
 
-A load sampled at the ck3 edge that starts a commit cycle reaches the period that starts one commit later. At FREQ 16 to 21, when A sits on a late phase, a load that arrives in the last few steps before an output rising edge misses that commit and takes 3 output cycles. The output rises about 2 to 3 steps after the selected phase, and for that delay the cycle model gives the window below (steps before the output rise, for the phase A sits on). At the phase A takes from reset (phase 0) there is no window, and above FREQ 21 there is none at any phase.
+At the next commit the decision flop takes `pend`, and the targets take the pin banks. The running words are open from a writing commit until ack toggles (`wen` = `dq` and `pend` and not rst), so they hold the new words from the A edge that starts the new period. The ack flop (`fa_sync_flop` on `sclk`) toggles at the output rise after a writing commit (`ackq` takes `ackq` xor `dq`), which is the rise that starts the first period with the new words. The period that starts at that A edge uses the new FREQ and H and the running period ends with the old ones, so the output never shows a pulse narrower than the narrower of the old and new table's pulses.
 
-| FREQ before the load | Widest window | Phase of A |
-|---|---|---|
-| 16 | 5.75 steps | 7 |
-| 17 | 4.75 steps | 6 |
-| 18 | 3.75 steps | 5 |
-| 19, 20 | 2.75 and 1.75 steps | 4, 3 |
-| 21 | 0.75 steps | 2 |
+Counted from the output period in which it arrives, every load reaches the new period within two output cycles. A load is taken at the first output rise at or after it, and the commit that follows comes 8 steps before the next A edge, which is still after that rise while the output lags its A edge by less than FREQ − 8 steps. A load that arrives on a rise itself is sampled by it and takes one cycle.
 
 ## Reset
 
-rstb passes two static flops on ck3. While the synchronised reset is high, every controller flop loads its reset value at each edge (select A = 0, count A = 1, commit = 1, count B = 7), the word latches are forced to FREQ = 16, Dmode = 0, and the toggles are held at 0 and 1. The load synchroniser keeps sampling load, and ack is loaded from it on every ck7 edge, so the adder leaves reset with ack equal to load and no write pending, whatever the words on the pins. The register block must issue its words again after a reset. The first edge after the release is a commit, so B is loaded from A before either fires.
+rstb passes two `fa_sync_flop` stages on ck3. While the synchronised reset is high, path C is blocked, and paths A and B fire only the edges they owe from the last commit (`goa`, `gob`). The pulse in flight therefore ends whole and the clock rests low. Once both have fired (`idle` = rst and not `goa` and not `gob`), the counter is held at 0 and A's and C's targets take their reset values (A at cycle 3, phase 0, and C at cycle 2, phase 0). The running words are forced to FREQ = 16, Dmode = 0 for as long as rst is high.
+
+In reset the sampler runs on ck3 and the ack flop takes the sample instead of toggling, so ack follows load one ck3 edge behind and a release never writes, whatever the words on the pins. The register block must issue its words again after a reset.
+
+rstb must stay low for at least 8 VCO cycles (2 ns at 4 GHz) for the reset to take the targets. A shorter reset still ends the pulse in flight whole, but the release then does not come at the cycle model's fixed time.
+
+After the release the first commit comes 24 steps and the first A edge 32 steps after the start of the VCO cycle whose ck3 edge ends the reset. The targets leave the counter two cycles before the first commit, because at ss with doubled wire loads the count released with the reset reached the commit's match only at the following ck3 edge (note "First commit lost at ss with doubled wire loads"). Path B is held off after a release until the first commit sets `armed`, because its stale target would match the restarted counter (note "Stale path B target after a release").
+
+The toggles are not cleared by reset, because clearing them cut the last pulse short (note "Short pulse as rstb goes low"). Keepers (`fa_keeper`) hold them through a long reset, when their clocks stop low, and A taking the complement of B's state at each A edge heals any pair state at the first edges. A deck must start with the toggles' `y` nodes precharged (note "Toggle state at the start of a deck").
 
 ## Cycle model
 
-`peafly/fa_measure.py` holds a cycle model of the controller (`simulate`) that gives the A and B edge times in phase steps for a reset release and a list of loads, and the ack times. The benches use it to place each load and to predict every period and every ack. The same module holds the measures the benches use.
+`peafly/fa_measure.py` holds an event-driven cycle model of the adder (`simulate`) on the targets of A, B and C. It samples load at each output rise, A + lag, with the corner's lag as a parameter, and gives the A, B and C edges in phase steps and the ack toggles for a reset release, a list of loads and an optional fall of rstb. The model refuses a lag that does not put the sample between an A edge and the next commit (0 to 8 steps). The benches use it to place each load and to predict every period and every ack.
 
-## Simulation
+Its unit test `test_every_arrival_takes_at_most_two_cycles` sweeps the arrival of a load over a whole output period in quarter steps, with A on every phase, at lags of 2.7, 3.4, 4.6 and 5.4 steps. The loads go from FREQ 16 to 24 and 64 to FREQ 16, Dmode 7, from FREQ 16 to each of them, and from Dmode 7 to 0 at FREQ 16. Every load reaches its new period within two output cycles with no runt and is acked at the rise that starts that period. The test gives a worst case of 2 cycles over its 51712 arrivals, from the cycle model.
 
-The duty bench runs the VCO, the adder and the output buffer at 4 GHz. Each run starts with the supply up and the ring kicked (one ring node at 0 V, the opposite one at vdd, every other node at 0 V), so the ring runs at its settled period from its second cycle. rstb is held low from the start and released 4 phase steps after the first rising edge of ph3 that puts the release at or after 0.8 ns, which gives the adder at least three VCO cycles of reset. The ph3 edge is taken from the draw's own 1 ns run of the VCO alone from the same kick, whose edges fall within a fraction of a picosecond of the full run's. A release just after ph3 can be sampled one VCO cycle earlier than the cycle model assumes (at ss, 0.6 steps after ph3), so the bench also reads the reset synchroniser's first flop in the run and aligns the cycle model to the ph3 edge that took the release. Dmode 0 runs from reset, and Dmode 1 to 7 are loaded in turn at FREQ = 16, the first 53 phase steps after the release and then every 32 steps. The first period after the release is not a sample, because at ss its high time comes out about 0.35 % of the period longer than the next period's. The cycle model shows that loads from 51 to 55 steps after the release give each Dmode exactly two further output periods at every release phase, with every load acked at least 3 steps before the next words change. Each of seeds 1 to 8 sets a threshold offset of σ = 10 mV on every device of the flattened netlist, the VCO's included. The control voltage for 4 GHz is found once for nominal devices in kicked runs of the VCO alone. Each draw's own run of the VCO alone at that voltage gives its frequency, from which its loads are timed, and both runs store only the nodes the bench reads.
+## Testbenches
 
-In each run the bench takes the ph0 edges as the grid of the cycle model, and the model then names the Dmode of every period and the time of every ack. Every period is a sample of its own: its duty error is its high time over its length against the table. The two periods of a Dmode start on an even and an odd A edge after the release and pass different toggle edges, so they are kept apart. For each Dmode and parity the mean and the sample sigma are taken over the eight draws, and `error_pct` is the largest |mean| + 3σ, in percent of the period. The run fails if a period does not match the model's Dmode within 0.45 of a step, if ack does not toggle exactly once for each load within one step of the same delay after the model's ph7 edge (and between 0 and 4 steps after it), or if it toggles after the release. The bench also prints `vco_phase_3sigma_pct`, the largest 3σ over the draws of the error of any phase's rising edge against its place in the cycle, measured in the same runs, in percent of the output period.
+Both benches run the VCO, the adder and the output buffer at 4 GHz with a maximum time step of 5 ps. Every run starts with the supply up, the ring kicked (one ring node at 0 V and the opposite one at vdd) and the adder in reset from initial conditions, with the toggles' `y` nodes precharged. Neither bench has yet been run on this write path.
 
-The switching bench runs the same cells with nominal devices. Each run starts with the supply up and the state set by initial conditions, with the VCO ring kicked, which skips the operating point that a held ring does not have. In the dmode run the toggles start corrupted (path A's pair equal and path B inverted) with rstb high, and the output must hold FREQ 16, Dmode 0 after at most two wrong periods. Then rstb is pulled low for 0.75 ns and released, the loads below follow, and at the end rstb is pulled low again, load is toggled high and other words are put on the pins while it is low, and the release must give a clock at FREQ 16, Dmode 0 within 2 ns, with ack equal to load and not toggling. The four releases lie 4, 2, 0 and 6 steps after a rising edge of ph3. The origin run, the same start without loads, gives the VCO's phase and period, from which each load lands a set number of phase steps after an A edge of the cycle model. For every load the bench prints the cycles it measured next to the cycles the model gives, and it fails if ack does not toggle once for each load at its predicted edge.
+### Duty bench
 
-| Load | Steps after the A edge | Run |
-|---|---|---|
-| Dmode 0 to 7 at FREQ 16 | 4 | dmode |
-| Dmode 7 to 0 | 7 | dmode |
-| FREQ 16 to 30 | 13 | dmode |
-| FREQ 30 to 16, A on phase 4 | 10 | dmode |
-| FREQ 16 to 17 | 4 | dmode |
-| FREQ 17 to 16, A on phase 6 | −0.5 | dmode |
-| FREQ 16 to 64 | 1 | freq64 |
-| FREQ 64 to 16 | 4 | freq64 |
+rstb is held low from the start and released 4 steps after the first rising edge of ph3 that puts the release at or after 0.8 ns. No pulse is in flight at the start, so three VCO cycles of reset are enough to clear the counter. The ph3 edge is taken from the draw's own 1 ns run of the VCO alone from the same kick, which also gives the frequency from which its loads are timed. The bench reads the reset synchroniser's first flop and aligns the cycle model to the ph3 edge that took the release. The control voltage for 4 GHz is found once for nominal devices in kicked runs of the VCO alone.
 
-Both benches use a maximum time step of 5 ps. The transient takes the largest step it is allowed, and on the first 3 ns of a duty draw 5 ps took 645 time points and 57 s against 1041 points and 67 s at 3 ps, while the high times of the output moved by at most 0.3 ps.
+Dmode 0 runs from reset, and Dmode 1 to 7 are loaded in turn at FREQ = 16, the first 10.25 steps after the first output rise and then every 32 steps. The bench places them with fixed lags of 3.4, 4.6 and 2.7 steps at tt, ss and ff. Before the run, the cycle model checks every release phase on a grid of 1/8 step and requires each Dmode to get exactly two periods, the first period after the release included, and every load to be acked at least 3 steps before the next words change. At FREQ 16 the 0.5 ns that the words contract asks before a load leaves no room for two periods of a Dmode after an ack, so the bench changes the words only 0.1 ns before each load. In the cycle model the words then settle at least 8.35 steps before the commit that takes them at ss, 9.55 at tt and 10.25 at ff.
 
-## Results
+Each of seeds 1 to 8 sets a threshold offset of σ = 10 mV on every device of the flattened netlist, the VCO's included, and the bench runs two draws at once. The ph0 edges of each run are the grid of the cycle model, which names the Dmode of every period and the time of every ack. Every period after the release, the first included, is a sample of its own, whose duty error is its high time over its length against the table. The even and odd periods after the release are kept apart, because they pass different toggle edges. For each Dmode and parity the mean and the sample sigma are taken over the eight draws, and `error_pct` is the largest |mean| + 3σ, in percent of the period. The run fails if an output rise does not lie −1 to 8 steps after its A edge, if a period or high time is more than 0.45 step off the model's, or if ack does not toggle exactly once for each load, with a median delay of 0 to 4 steps after the output rise of its first new period and every toggle within one step of that median. The bench also prints each Dmode's mean and sigma and `vco_phase_3sigma_pct`, the largest 3σ over the draws of the error of any phase's rising edge against its place in the cycle, in percent of the output period.
 
-Every figure below is from the schematic (transistors, pre-layout), from `signoff sim signoff/peafly.toml duty` and `switching` at one corner at a time with `PEAFLY_JOBS=2`, on the datapath described above and the redesigned VCO. CPU is the bench's own `cpu_s` on this machine, shared with other runs.
+### Switching bench
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| duty error_pct, largest \|mean\| + 3σ over Dmode and parity | 1.5 % | 1.56 % (Dmode 7, odd) | 2.04 % (Dmode 7, odd) | 1.30 % (Dmode 4, even) |
-| duty samples | 8 | 8 | 8 | 8 |
-| vco_phase_3sigma_pct | | 1.15 % | 1.04 % | 1.00 % |
-| CPU, duty bench | 900 s | 1772 s | 1672 s | 2781 s |
+The switching bench uses nominal devices. Its heal run starts in reset with the toggles corrupted (path A's pair equal and path B's inverted) and releases rstb at 0.5 ns. The output must hold FREQ 16, Dmode 0 after at most two wrong periods. The same run gives the ph0 edges that clock the load runs, and the output's lag, the median of its last three rises behind ph0, which must agree within 0.5 step.
 
-Duty error at tt by Dmode, mean and sigma over the eight draws, in % of the period, for the even and odd period after each load:
+Two load runs then go side by side, each released 4 steps after a ph3 edge. Each load is placed against the output rise that the cycle model gives with the measured lag, at the first such rise that leaves the previous load its held periods (two of the new FREQ, one above FREQ 32) and keeps the words contract, with the words changed 0.5 ns before the load and at least 3 steps after the previous ack. A real rise can come up to a step before the modelled one, so each schedule also holds for a load that lands one step later. The phase of A is that of the A edge whose rise places the load.
 
-| Dmode | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| mean, even | +0.14 | −0.03 | +0.02 | +0.02 | +0.24 | +0.12 | +0.04 | +0.01 |
-| sigma, even | 0.24 | 0.11 | 0.30 | 0.34 | 0.26 | 0.28 | 0.33 | 0.39 |
-| mean, odd | +0.11 | −0.01 | −0.05 | +0.07 | +0.29 | +0.17 | +0.10 | +0.09 |
-| sigma, odd | 0.20 | 0.18 | 0.30 | 0.34 | 0.27 | 0.22 | 0.36 | 0.49 |
+| Run | Load | Against the modelled output rise | Phase of A |
+|---|---|---|---|
+| to17 | FREQ 16 to 21 | 1.5 steps before | any |
+| to17 | FREQ 21 to 16 | 1.5 steps before | 2, which starts FREQ 16 on phase 7 |
+| to17 | FREQ 16 to 17 | 0.5 step before | 7 |
+| to17 | FREQ 17 to 22 | 1.5 steps before | any |
+| to17 | FREQ 22 to 16 | 1.5 steps before | 1, which starts FREQ 16 on phase 7 |
+| to17 | Dmode 0 to 7 at FREQ 16 | 8 steps before | any |
+| to17 | Dmode 7 to 0 | 8 steps before | any |
+| to17 | FREQ 16 to 17 | 0.5 step after | 7 |
+| to16 | FREQ 16 to 30 | 8 steps before | any |
+| to16 | FREQ 30 to 16 | as early after the previous ack as the words contract allows | any |
+| to16 | FREQ 16 to 17 | 1.5 steps before | any |
+| to16 | FREQ 17 to 16 | 0.5 step after | 7 |
+| to16 | FREQ 16 to 22 | 1.5 steps before | any |
+| to16 | FREQ 22 to 17 | 1.5 steps before | 7 |
+| to16 | FREQ 17 to 16 | 0.5 step before | 7 |
+| to16 | FREQ 16 to 64 | 8 steps before | any |
+| to16 | FREQ 64 to 16 | 8 steps before | any |
 
-The means are within −0.05 and +0.29 % at tt, and every Dmode and parity but Dmode 7 odd comes to 1.17 % or less. The one-step pulse of Dmode 7 is narrow against the edges of the XOR and the buffer, so its width follows the two paths' skew with some gain, and the VCO's phases alone take 1.15 %. In every draw ack toggled once for each load, 2.4 steps after its ph7 edge at tt and 1.7 at ff.
+For every load the bench prints the cycles it measured next to the cycles the model gives and counts runts, pulses shorter by more than half a step than the narrower of the old and new table's pulses. Ack must toggle once for each load at its predicted output rise.
 
-At ff the means lie within −0.16 and +0.14 % and the sigmas within 0.13 and 0.39 %, and the worst is Dmode 4 even (mean +0.14 %, sigma 0.39 %).
+Each load run ends with rstb pulled low 4 steps before the ck3 edge that opens the window of a commit, so the reset arrives while that commit's pulse is owed. The output must then give the edges that the model owes, every pulse must be whole against the words' table, and the output must rest low. In the to17 run rstb stays low for 2 ns, load toggles in the middle of it with FREQ 41, Dmode 5 on the pins, and rstb is released 4 steps after a ph3 edge. By the third output rise the clock must be at FREQ 16, Dmode 0, with ack equal to load and not toggling. The bench prints `cycles` (99 if a reset or ack check fails), `runts`, `rstb_failures` and `ack_failures`.
 
-At ss the bench gave 2.04 % (Dmode 7 odd, mean −0.23 %, sigma 0.60 %), with the means from −0.35 to +0.52 %. An earlier ss run made with the first period after the release counted gave 2.17 % in 1455 CPU-s, set by that period (Dmode 0 even, mean +0.93 % and sigma 0.41 % against +0.58 % and 0.37 % for the next period), so the bench leaves it out again. The acks came 3.2 to 3.5 steps after their ph7 edges at ss.
+### Sampler bench
 
-The switching bench was run at ss on this datapath. It stopped at its check of the corrupted start, which needs five output rises before 2.6 ns, because the toggles healed at once and gave four, all of them right. The bench's own measures applied to the waves of that run, with the check allowed four rises, gave no wrong period after the corrupted start, 3 cycles (model 3) and no runt for Dmode 0 to 7 at FREQ 16, 2 cycles (model 2) for Dmode 7 to 0 and for FREQ 16 to 30, and then stopped at FREQ 30 to 16 with A on phase 4, with two periods before the next load against the three that the check needs. In the freq64 run FREQ 16 to 64 took 2 cycles (model 2) with no runt, FREQ 64 to 16 2 cycles with one runt, which is the pulse cut short as rstb went low (note on the pulse at reset), and the end release gave FREQ 16, Dmode 0 with ack equal to load. The run took 554 CPU-s of user time (a failed bench prints no `cpu_s`). The switching bench was not run at tt and ff on this datapath.
-
-### With the VCO drawn as unit devices
-
-The CI check of 21 December 2026 (commit d5249d4) ran both benches on this datapath with the VCO's stage, latch and phase-buffer devices drawn as units. The duty bench gave 1.15 % at tt (worst entry Dmode 6 odd, mean +0.17 %, sigma 0.33 %) with the VCO's phases alone at 0.50 %, and at ss and ff it did not finish. At ss it stopped on a draw whose release its cycle model placed one cycle late (note on the release phase), and at ff it passed its 30-minute limit of wall time on a loaded machine. After the bench was changed to read the synchroniser, `signoff sim signoff/peafly.toml duty --corner ss` on commit 5424cce gave 1.59 % (Dmode 0 odd, mean +0.60 %, sigma 0.33 %) with 8 samples and the VCO's phases alone at 0.48 %, in 2075 CPU-s, and at ff 1.31 % (Dmode 6 even, mean +0.12 %, sigma 0.40 %) with 8 samples and the VCO's phases alone at 0.54 %, in 2626 CPU-s. Every Dmode at ss is 0.2 to 0.6 % long on average except Dmode 7, so the offset of the long high times at ss sets the row there.
-
-The switching bench in the same check gave cycles = 3 (the late load, every other load as the model gives), runts = 0 and rstb_failures = 0 at tt (937 CPU-s) and at ff (1294 CPU-s), with the corrupted start healed at once. At ss it stopped at the FREQ 30 to 16 load, which leaves two periods before the next load where the check needs three, because the output lags its A edge by more at ss than the schedule allows for.
-
-### With the kicked start and the schedule for the output's lag
-
-The duty bench now starts every run with the supply up and the ring kicked, and the switching bench places each load after the output rise of the previous load's last held period, by the output's lag measured in its own first run (3.4 steps at tt, 4.6 at ss and 2.7 at ff). Both benches give a figure at every corner. `signoff sim signoff/peafly.toml duty` gave 1.21 % at tt and 1.53 % at ss (Dmode 0 even, mean +0.59 %, sigma 0.31 %), with 8 samples each. At ss every long high time is still 0.2 to 0.6 % long, from the output XOR, whose falling output is 9 ps slower than its rising one there (note on long high times at ss). `signoff sim signoff/peafly.toml switching` gave 3 cycles and no runt at tt and ff, where the late load takes 3 cycles as the cycle model predicts. At ss it gave cycles = 99 and 2 runts. The late load there gives a low pulse of 0.91 steps, a period of 32 steps and its ack one VCO cycle late, the FREQ 16 to 17 and Dmode 7 loads take 3 cycles, and path A fires a 4.1-step pulse inside the first reset of the run, which the FREQ 64 to 16 window reaches only at ss (notes on the late load and on the schedule at ss). The cause of the late load's failure at ss has not been traced.
-
-### With the toggles and XOR sized for wire load
-
-The toggles' y pull-down, the XOR's first-level PMOS and the drivers of the toggle clock and the XOR were widened so that both output edges slow alike with wire load (note on duty against wire load). From 0.15 to 0.30 fF the falling output's delay less the rising one's now grows by 0.6 ps at tt against 2.9 ps before, on one draw. `signoff sim signoff/peafly.toml duty --corner tt --at wire_cap=0.3e-15` gave 1.18 % (Dmode 6 odd, mean +0.05 %, sigma 0.38 %) against 1.80 % before, with every mean between −0.16 % and +0.11 %. The bench has not been run on these sizes at tt with 0.15 fF, at ss or at ff, and single draws at 0.15 fF put the means near −0.25 % at ff and Dmode 7 near −0.5 % at ss, which would leave ff close to the limit and miss it at ss.
-
-### With the step adder, the mended enable and commit, and the sized output
-
-Path A's step adder of its own, the count-zero enable and commit flop that meet their edges at ss with doubled wire loads, and the sized toggles and XOR were merged into one adder. `make margins` on it (runs duty, switching and power at tt, ss and ff, 0.15 and 0.30 fF) gave duty_error 0.77 % at tt and 1.30 % at ff with 0.15 fF, and 1.03 and 0.96 % with 0.30 fF. At ss the duty bench stops on seed 2 with 0.15 fF, where a written select reaches path B's flops too late, and at the first load of every draw with 0.30 fF (note on the written select at ss). The switching bench gives 3 cycles and no runt at tt, ss and ff with 0.15 fF, each load as the cycle model gives, and the same at tt and ff with 0.30 fF. The output rises 4.2 steps after its A edge at ss, against 4.6 before.
+The sampler bench runs `fa_sampler` alone from the sign-off netlist, moves the data edge against the clock edge to find the metastable offset, and fits the regeneration time constant to the resolution times of offsets from 1e-15 to 1e-18 s. It prints `tau_ps`, `window_fs` and `mtbf_years` (note "Load sampler regeneration time constant").
 
 ## Known limits
 
-- The duty row is met at tt and ff and unmeasured at ss, where one draw of the duty bench loses a written select at a load (note on the written select at ss). At ss with 0.30 fF every load writes a wrong value.
-- At ss the first period after a release still comes out 0.35 % long on average over the mismatch draws, so the duty bench leaves it out (note on the first period at ss).
-- A load in the late-load window at FREQ 16 to 21 takes 3 output cycles, so switch_cycles is missed at every corner (note on the late load at FREQ 17, and the note on the write slot that follows path A for the controller that was tried).
-- The duty bench takes 20 to 34 CPU-minutes a corner against 15, and the switching bench 8 to 12 against 6 (notes on the benches' CPU time and on the switching bench's cost).
-- The crossings (ss at −40 °C, ff at 125 °C and 0.665 V) were not run with the hand-written adder.
-- The pulse-selecting mux, the registered write decision, the step, commit and pin adders, path A taking the complement of path B's state and the NAND-NAND output XOR differ from the reviewed plan and have not had an independent review.
+- The sampler's regeneration time constant at ss with 0.30 fF is 3.56 ps, above the 2.5 ps that the architecture named for a ten-year MTBF. The MTBF there is about 6500 years at 10^4 loads a second, for the four steps of resolution time that the note "Load sampler regeneration time constant" takes at FREQ 16. Both figures come from the schematic, in that note's run of the sampler bench (`signoff sim signoff/peafly.toml sampler --corner ss --at wire_cap=0.3e-15`).
+- The results of the duty and switching benches at each corner go in the datasheet, from the CI check.
