@@ -89,6 +89,15 @@ ADDER_START = {
     # toggles over before the drivers had settled, and the output started high.
     "xfa.iaqb": (1, 1), "xfa.iaq": (0, 1), "xfa.ibqb": (1, 0), "xfa.ibq": (0, 1),
 
+    # Start the merge nodes high and the toggle clocks low. From 0 V a merge node made its
+    # clock high at the start, which clocked both pairs of toggles at once.
+    "xfa.xgatesa.merge": (1, 1), "xfa.xgatesb.merge": (1, 1), "xfa.xgatesc.merge": (1, 1),
+    "xfa.kam": (0, 0), "xfa.kbm": (0, 0), "xfa.kcm": (0, 0),
+
+    # Close every phase gate. A gate latch left at 0 V reads as enabled, and the phases that
+    # start high then fired all three paths at once.
+    **{f"xfa.xgates{path}.xgate{phase}.l": (1, 1) for path in "abc" for phase in range(8)},
+
     # Precharge the toggles' clock-low nodes. From 0 V they pulled both outputs of a pair high
     # at the start, which reset no longer clears.
     "xfa.xpatha.xtq.y": (1, 1), "xfa.xpatha.xtv.y": (1, 1),

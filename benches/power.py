@@ -23,13 +23,13 @@ MAX_STEP = 5e-12
 
 # Average over one reference period that holds the first compared edge, so whole cycles of
 # the ring, the divider, the adder and the reference. ctlclk (VCO / 32) passes one edge in
-# every such window. The window ends 2.0 ns after the compared edge, which takes in the
-# reset pulse and the pump's answer to it, and so starts at 2.5 ns, once the adder gives
-# whole output periods: its first edge comes about 1.5 ns after rstb rises, two synchroniser
-# cycles and a VCO cycle of commit later, and from no initial state the output can start
-# high, so that edge may show no rise.
+# every such window. The window ends 2.4 ns after the compared edge, which takes in the
+# reset pulse and the pump's answer to it, and so starts at 2.9 ns, once the adder gives
+# whole output periods. Its first edge comes about 1.5 ns after rstb rises, two synchroniser
+# cycles and a VCO cycle of commit later, but from no initial state the output starts high,
+# so its first rise came at 2.64 ns at tt.
 WINDOW = T_REF
-AFTER_EDGE = 2.0e-9
+AFTER_EDGE = 2.4e-9
 
 # The pump comes on 0.4 ns after the first reference edge, once the guard has ended that
 # edge's lone UP pulse, as the controller enables it after a restart.
