@@ -71,7 +71,7 @@ The loop bench runs N = 12 at tt, 16 at ss and 8 at ff, in two runs. The settlin
 
 The model bench measures the blocks at the corner (every band at vset and the control window's ends of the bands that the search picks, pump currents, the PFD's charge against phase error, the divider's delay and the filter), then gives the bandwidth and phase margin at every N from 8 to 16 with the band that the controller's search picks and the code of the committed pump table, the relock after a 1 µs loss of reference with the controller's guard, hold and restart timed as the RTL does them, and the jitter estimate (`doc/model.md`, `doc/noise.md`). The crossings of the specification's ranges are recorded in `doc/crossings.md`, made before the VCO was drawn as unit devices: the VCO, divider and pump at ss and −40 °C and at ff, 125 °C and 0.665 V, and the pump and model with R and C at 0.8 at ss and 1.2 at ff, all met. The adder's crossings have not been run.
 
-The VCO's stage, latch and phase-buffer devices are drawn as parallel units, each with its own threshold offset, so the VCO's phases alone take about 0.5 % of the output period under mismatch. The adder's write path has been redesigned since that check (the adder's design document, Flying adder). A third path, the commit path, fires one VCO cycle before each edge of path A, which times the rising output edge, and registers the next edges as absolute targets against a free-running VCO cycle counter, for the running and for the pin words, so the write decision only picks a bank. The load sampler, a regenerative flop, is clocked by the rising edge of the buffered output. In the adder's cycle model every load then reaches the new period within two output cycles, counted from the output period in which it arrives. Its regeneration time constant at ss with 0.30 fF is 3.56 ps, above the 2.5 ps that the architecture plans, and the MTBF there is about 6500 years at 10^4 loads a second (schematic, sampler bench, note "Load sampler regeneration time constant"). The words on f and d must be stable from 0.5 ns before the load toggle until ack follows, and rstb must stay low for at least 8 VCO cycles (2 ns at 4 GHz) for the adder's reset to take its targets. When rstb falls the pulse in flight ends whole and the clock rests low. The duty, switching and runt figures above were made on the previous write path, and the present one has not yet been run in those benches. The toggles and output XOR are sized so that both output edges slow alike with wire load, which on the previous write path brought the duty error to 0.77 % at tt and 1.30 % at ff.
+The VCO's stage, latch and phase-buffer devices are drawn as parallel units, each with its own threshold offset, so the VCO's phases alone take about 0.5 % of the output period under mismatch. The adder's write path has been redesigned since that check (the adder's design document, Flying adder). A third path, the commit path, fires one VCO cycle before each edge of path A, which times the rising output edge, and registers the next edges as absolute targets against a free-running VCO cycle counter, for the running and for the pin words, so the write decision only picks a bank. The load sampler, a regenerative flop, is clocked by the rising edge of the buffered output. In the adder's cycle model every load then reaches the new period within two output cycles, counted from the output period in which it arrives. Its regeneration time constant at ss with 0.30 fF is 3.56 ps, above the 2.5 ps that the architecture plans, and the MTBF there is about 6500 years at 10^4 loads a second for a resolution time of 125 ps (schematic, sampler bench, note "Load sampler regeneration time constant"); the bench now gives it at the 106 ps that the adder leaves at ss. The words on f and d must be stable from 0.5 ns before the load toggle until ack follows, and rstb must stay low for at least 8 VCO cycles (2 ns at 4 GHz) for the adder's reset to take its targets. When rstb falls the pulse in flight ends whole and the clock rests low. The duty, switching and runt figures above were made on the previous write path. On the present one the switching bench's run with FREQ 16 and 17 on both sides of the sampling edge, Dmode 0 to 7 and back and the reset with load toggled gave every load in 2 cycles at tt and ss, while its other run and the duty bench fail from a start state that leaves the reset synchroniser's internal nodes unset (note on the duty bench start state); both rows are open. The toggles and output XOR are sized so that both output edges slow alike with wire load, which on the previous write path brought the duty error to 0.77 % at tt and 1.30 % at ff.
 
 The controller goes through the stock OpenROAD flow on asap7 (`make flow`, `doc/flow.md`), which routes it with no violation and positive slack at the slow and fast Liberty corners with a 5 % derate. The pump table now has one read port and loads its reset values synchronously, so the routed controller has 7244 cells in 911 µm². The flow took 50.2 CPU-minutes and 13.9 minutes of wall time on every core in the CI check, most of it in the detailed router. The layout fault fb_period_ns (the fb period written in ns in the ps SDC) is a fault of CI.
 

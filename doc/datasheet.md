@@ -197,7 +197,7 @@ The adder's previous write path at ss and the PFD's reset and guard at ss are th
 
 Every item below except the load sampler's time constant and the words contract is open in `signoff/pending`, which the CI run prints.
 
-- Duty error and switching. The duty, cycle and runt rows above come from the adder's previous write path, on which the duty row was unmeasured at ss and the cycles row was missed at every corner. The present write path reaches every load's new period within two output cycles in the adder's cycle model, and it has not yet been run in the duty and switching benches. The VCO's phases alone take about 0.5 % of the period under mismatch.
+- Duty error and switching. The duty, cycle and runt rows above come from the adder's previous write path, on which the duty row was unmeasured at ss and the cycles row was missed at every corner. The present write path reaches every load's new period within two output cycles in the adder's cycle model. In the switching bench on this release (`signoff sim signoff/peafly.toml switching` at tt and ss, schematic), every load of the run that holds FREQ 16 and 17 on both sides of the sampling edge with path A on phase 7, Dmode 0 to 7 and back and the reset with load toggled took 2 cycles as the model gives, and every pulse was whole at each fall of rstb. In the other run the first two loads after its release did not hold their period (2 runts at tt), and the duty bench stops on its first draw at every corner, both from a start state that leaves the reset synchroniser's internal nodes unset (note on the duty bench start state). The VCO's phases alone take about 0.5 % of the period under mismatch.
 - The load sampler's τ at ss with 0.30 fF is 3.56 ps, above the 2.5 ps that the architecture plans, although the MTBF there is still about 6500 years (table above).
 - The adder's new write path differs from the reviewed architecture in five points (three paths, the commit a VCO cycle before the rising edge, the rising-edge path armed by the commit, the falling-edge path forced at a one-step high time, and the sampler's clock stretched to the commit), and these points have had no independent review.
 - The register block changes the words and toggles load on the same pclk edge, so it does not keep the adder's words contract of 0.5 ns.
