@@ -17,11 +17,19 @@ GROUPS = [[8, 11, 14], [9, 12, 15], [10, 13, 16]]
 PERIODS = 1
 STEPS_PER_CYCLE = 30
 
-# Restart case at the top of the locked range, where delta is smallest
-RESTART_GHZ = 4.0
-RESTART_RATIO = 8
-RESTART_OFFSETS = [(j / 4 + (2 * j + 1) / 64) for j in range(4)]
-RESTART_PERIODS = 0
+# Restarts at the lock point of every ratio, from a 250 MHz reference with a 50 % duty
+REF_PERIOD = 4e-9
+LOCK_RESTARTS = 4
+RESTART_AFTER_EDGE = 0.17e-9
+FIRST_HOLD = 0.6e-9
+LOCK_GAP = 1.0e-9
+# Steps of 10 to 17 ps stalled runs at 2 to 2.75 GHz on the squaring inverters, and an 8 ps
+# step still stalled now and then at ff, so a stalled run is repeated at 5 ps.
+LOCK_STEPS = (8e-12, 5e-12)
+
+# Guard time of the PFD at each corner, and the margin the first fb edge must keep inside it
+GUARD = {"tt": 155e-12, "ss": 216e-12, "ff": 110e-12}
+GUARD_MARGIN = 40e-12
 
 EDGE = 12e-12
 SOURCE_OHMS = 200
@@ -115,10 +123,58 @@ def schedule(releases, period, vdd, periods):
     return ref, restart, ratio_bits, plan, stop
 
 
+def lock_schedule(ratio, vdd):
+    """Restarts at the lock point of one ratio, each on a 250 MHz reference.
+
+    Restart is taken in on a hold edge and falls either just after it or at the next falling
+    edge, so the reference is low for half a period before the release edge. The compared edge
+    follows one reference period later. The gap from there to the next hold edge is the only
+    part that is not 250 MHz, and its length moves the next release to its own place in the
+    VCO cycle.
+    """
+    period = REF_PERIOD / ratio
+    ref = Levels(0.0)
+    restart = Levels(vdd)
+    ratio_bits = [Levels(vdd * b) for b in bits(ratio)]
+    plan = []
+    earliest = FIRST_HOLD
+    for index in range(LOCK_RESTARTS):
+        # release a fraction of a phase step after a phase, a different phase for each ratio
+        step_fraction = (2 * index + 1) / 8
+        offset = ((2 * index + ratio) % 8 + step_fraction) / 8
+        cycles = np.ceil((earliest + REF_PERIOD) / period - offset)
+        release = (cycles + offset) * period
+        hold = release - REF_PERIOD
+        compare = release + REF_PERIOD
+        style = "rise" if index % 2 == 0 else "fall"
+
+        # hold edge, restart released, release edge and compared edge
+        ref.set(hold, vdd)
+        ref.set(hold + REF_PERIOD / 2, 0.0)
+        restart.set(hold + (RESTART_AFTER_EDGE if style == "rise" else REF_PERIOD / 2), 0.0)
+        ref.set(release, vdd)
+        ref.set(release + REF_PERIOD / 2, 0.0)
+        ref.set(compare, vdd)
+
+        # restart again, taken in on the next hold edge
+        restart.set(compare + 0.1e-9, vdd)
+        ref.set(compare + LOCK_GAP / 2, 0.0)
+        earliest = compare + LOCK_GAP
+        plan.append({"ratio": ratio, "release": release, "compare": compare, "style": style,
+                     "fraction": step_fraction})
+    stop = np.ceil(earliest / 0.1e-9 + 1) * 0.1e-9
+    return ref, restart, ratio_bits, plan, stop
+
+
 def deck(cfg, freq, releases, periods, step):
     vdd = cfg["vdd"]
     period = 1 / freq
     ref, restart, ratio_bits, plan, stop = schedule(releases, period, vdd, periods)
+    return deck_text(cfg, freq, ref, restart, ratio_bits, stop, step), plan, stop
+
+
+def deck_text(cfg, freq, ref, restart, ratio_bits, stop, step):
+    vdd = cfg["vdd"]
     lines = [
         ".option method=trap",
         "",
@@ -172,7 +228,7 @@ def deck(cfg, freq, releases, periods, step):
         "wrdata waves.txt " + " ".join(PROBES),
         ".endc",
     ]
-    return "\n".join(lines), plan, stop
+    return "\n".join(lines)
 
 
 def simulate(cfg, name, freq, releases, periods, step):
@@ -182,98 +238,163 @@ def simulate(cfg, name, freq, releases, periods, step):
     return spice.read_wrdata(Path(folder) / "waves.txt", SIGNALS), plan
 
 
-def judge(wave, plan, vdd, name, periods, restart):
-    """Count errors, the ctlclk ratio and, for a restart run, the restart errors of one run."""
+def simulate_lock(cfg, ratio):
+    freq = ratio / REF_PERIOD
+    ref, restart, ratio_bits, plan, stop = lock_schedule(ratio, cfg["vdd"])
+    name = f"lock_{ratio}"
+    progress(f"{name}: {len(plan)} restarts at {freq / 1e9:.3f} GHz, {stop * 1e9:.1f} ns")
+
+    # A run that stalls is run again once at a finer step; any other failure stops the bench.
+    for step in LOCK_STEPS:
+        body = deck_text(cfg, freq, ref, restart, ratio_bits, stop, step)
+        try:
+            folder = spice.run(name, f"Divider restarts at N = {ratio}", body, cfg, stop_time=stop)
+            break
+        except spice.SimulationError:
+            log = (Path(cfg["dir"]) / name / "ngspice.log").read_text(errors="replace")
+            if "timestep too small" not in log.lower() or step == LOCK_STEPS[-1]:
+                raise
+            progress(f"{name}: stalled at a {step * 1e12:.0f} ps step, run again at a finer one")
+    return spice.read_wrdata(Path(folder) / "waves.txt", SIGNALS), plan
+
+
+def judge(wave, plan, vdd, name, periods):
+    """Count errors and the ctlclk ratio of one run."""
     time = wave["time"]
     level = vdd / 2
-    phases = [crossings(time, wave[f"dv{k}"], level, "rise") for k in range(8)]
-    settled = phases[0][phases[0] > 1e-9]
-    period = float(np.mean(np.diff(settled)))
+    phases = crossings(time, wave["dv0"], level, "rise")
+    period = float(np.mean(np.diff(phases[phases > 1e-9])))
     fb = crossings(time, wave["fb"], level, "rise")
-    ref = crossings(time, wave["ref"], level, "rise")
     results = []
     for item in plan:
         ratio, release = item["ratio"], item["release"]
-        reference = ratio * period
-        edges = div_measure.window(fb, release + reference / 2, item["end"])
-        if restart:
-            errors = div_measure.first_edge_errors(edges)
-        else:
-            errors = div_measure.count_errors(edges, period, ratio, periods)
-        result = {"ratio": ratio, "errors": errors, "restart": None}
-        if errors == 0 and restart:
-            index = np.searchsorted(time, edges[-1])
-            samples = [wave[f"s{k}"][index] for k in range(4)]
-            phase = div_measure.selected_phase(samples, vdd)
-            delay = div_measure.fixed_delay(edges[-1], phases[phase], period)
-            ref_next = div_measure.window(ref, release + reference / 2, item["end"])[0]
-            error = div_measure.restart_error(edges[0], ref_next, delay)
-            start = div_measure.window(ref, release - period / 2, release + period / 2)[0]
-            lead = phases[phase][phases[phase] > start - period / 2][0] - start
-            if abs(error) > period / 8:
-                result["errors"] += 1
-            result.update(restart=error, delay=delay, phase=phase, lead=lead)
-            progress(f"{name}: N = {ratio} counts right, phase {phase} is {lead * 1e12:.1f} ps "
-                     f"after ref, fixed delay {delay * 1e12:.1f} ps, "
-                     f"restart error {error * 1e12:.1f} ps")
-        elif errors == 0:
+        edges = div_measure.window(fb, release + ratio * period / 2, item["end"])
+        errors = div_measure.count_errors(edges, period, ratio, periods)
+        if errors == 0:
             progress(f"{name}: N = {ratio} counts right")
         else:
             progress(f"{name}: N = {ratio} has {errors} wrong or missing periods "
                      f"({edges.size} fb edges)")
-        results.append(result)
-    if restart:
-        return results, period, None
+        results.append({"ratio": ratio, "errors": errors})
     ctl = crossings(time, wave["ctlclk"], level, "rise")
     ctl_ratio = div_measure.ratio_of_periods(ctl[ctl > 1e-9], period)
     progress(f"{name}: VCO period {period * 1e12:.2f} ps, ctlclk every {ctl_ratio:.3f} periods")
-    return results, period, ctl_ratio
+    return results, ctl_ratio
 
 
-def count_releases(group):
-    """Each ratio released at its own place in the VCO cycle."""
-    return [(ratio, (ratio - 8) / len(RATIOS) + 0.02) for ratio in group]
+def one_edge(edges, nominal, span):
+    found = div_measure.window(edges, nominal - span, nominal + span)
+    if found.size != 1:
+        raise MeasureError(f"{found.size} reference edges near {nominal * 1e9:.3f} ns, expected 1")
+    return float(found[0])
+
+
+def judge_lock(wave, plan, vdd, limit):
+    """First period after each restart at the lock point, from the release edge."""
+    time = wave["time"]
+    level = vdd / 2
+    ratio = plan[0]["ratio"]
+    name = f"lock_{ratio}"
+    phases = [crossings(time, wave[f"dv{k}"], level, "rise") for k in range(8)]
+    period = float(np.mean(np.diff(phases[0][phases[0] > 1e-9])))
+    if abs(period * ratio - REF_PERIOD) > 1e-3 * REF_PERIOD:
+        raise MeasureError(f"{name}: VCO period {period * 1e12:.2f} ps is not the lock point")
+    fb = crossings(time, wave["fb"], level, "rise")
+    ref = crossings(time, wave["ref"], level, "rise")
+    results = []
+    for item in plan:
+        release = one_edge(ref, item["release"], REF_PERIOD / 4)
+        compare = one_edge(ref, item["compare"], REF_PERIOD / 4)
+        found = div_measure.first_period(div_measure.window(fb, release, compare + LOCK_GAP),
+                                         release, compare, period)
+        miss = div_measure.restart_miss(found, ratio, limit)
+        result = {"ratio": ratio, "errors": miss, "edge": None, "delay": None, "restart": None}
+        where = f"{name}, restart {item['style']}, {item['fraction']:.3f} step"
+        if found is None:
+            progress(f"{where}: no fb edge after the release")
+            results.append(result)
+            continue
+        edge, cycles = found
+        result.update(edge=edge, cycles=cycles)
+        text = f"{where}: first fb edge {edge * 1e12:+.1f} ps, first period {cycles:.2f} cycles"
+        if round(cycles) == ratio:
+            # the clocking phase and fixed delay of a restart that counted right
+            first = compare + edge
+            index = np.searchsorted(time, first)
+            samples = [wave[f"s{k}"][index] for k in range(4)]
+            phase = div_measure.selected_phase(samples, vdd)
+            delay = div_measure.fixed_delay(first, phases[phase], period)
+            lead = release - (first - delay - ratio * period)
+            result.update(delay=delay, restart=div_measure.restart_error(first, compare, delay))
+            text += (f", phase {phase} rose {lead * 1e12:.1f} ps before ref, "
+                     f"fixed delay {delay * 1e12:.1f} ps")
+        progress(text + (" (miss)" if miss else ""))
+        results.append(result)
+    return results, period
 
 
 def main():
     cfg = spice.corner()
+    if cfg["name"] not in GUARD:
+        raise MeasureError(f"no guard time for corner {cfg['name']}")
+    limit = GUARD[cfg["name"]] - GUARD_MARGIN
     freq = vco_frequency(cfg)
     # A coarser step than a thirtieth of the period stalls the fast corner's run.
     step = 1 / freq / STEPS_PER_CYCLE
     jobs = [lambda g=g: simulate(cfg, "ratios_" + "_".join(map(str, g)), freq,
                                  count_releases(g), PERIODS, step) for g in GROUPS]
-    restart_releases = [(RESTART_RATIO, offset) for offset in RESTART_OFFSETS]
-    jobs.append(lambda: simulate(cfg, "restart", RESTART_GHZ * 1e9, restart_releases,
-                                 RESTART_PERIODS, 1 / (RESTART_GHZ * 1e9) / STEPS_PER_CYCLE))
+    jobs += [lambda n=n: simulate_lock(cfg, n) for n in reversed(RATIOS)]
     runs = spice.parallel(jobs)
 
     # count at the highest VCO frequency
     results, ctl_ratios = [], []
-    for group, (wave, plan) in zip(GROUPS, runs[:-1]):
+    for group, (wave, plan) in zip(GROUPS, runs[:len(GROUPS)]):
         name = "ratios_" + "_".join(map(str, group))
-        found, period, ctl_ratio = judge(wave, plan, cfg["vdd"], name, PERIODS, False)
+        found, ctl_ratio = judge(wave, plan, cfg["vdd"], name, PERIODS)
         results += found
         ctl_ratios.append(ctl_ratio)
     if sorted(r["ratio"] for r in results) != RATIOS:
         raise MeasureError("not every ratio was run")
 
-    # restart at the top of the locked range
-    wave, plan = runs[-1]
-    restarts, period, _ = judge(wave, plan, cfg["vdd"], "restart", RESTART_PERIODS, True)
-    errors = [r["restart"] for r in restarts if r["restart"] is not None]
-    if not errors:
-        raise MeasureError("no restart gave a single first fb edge")
+    # first period after a restart at the lock point of every ratio
+    restarts, steps = [], {}
+    for wave, plan in runs[len(GROUPS):]:
+        found, period = judge_lock(wave, plan, cfg["vdd"], limit)
+        restarts += found
+        steps[plan[0]["ratio"]] = period / 8
+    if sorted(set(r["ratio"] for r in restarts)) != RATIOS:
+        raise MeasureError("not every ratio was restarted")
+    edges = [r["edge"] for r in restarts if r["edge"] is not None]
+    cycles = [r["cycles"] for r in restarts if r["edge"] is not None]
+    delays = [r["delay"] for r in restarts if r["delay"] is not None]
+    top = [r["restart"] for r in restarts if r["ratio"] == max(RATIOS) and r["restart"] is not None]
+    if not edges:
+        raise MeasureError("no restart gave an fb edge")
 
-    # A restart whose first fb edge misses the next reference edge by more than delta counts too.
+    # A restart counts as a divider error when its first fb edge leaves the guard window or
+    # its first period does not round to N.
     figure("count_errors", sum(r["errors"] for r in results + restarts), "{:d}")
     figure("restart_errors", sum(r["errors"] for r in restarts), "{:d}")
-    figure("restart_worst_ps", div_measure.worst(errors) * 1e12, "{:.2f}")
-    figure("restart_spread_ps", div_measure.spread(errors) * 1e12, "{:.2f}")
-    figure("delta_ps", period / 8 * 1e12, "{:.2f}")
+    figure("restart_first_edge_min_ps", min(edges) * 1e12, "{:.2f}")
+    figure("restart_first_edge_max_ps", max(edges) * 1e12, "{:.2f}")
+    figure("restart_first_edge_limit_ps", limit * 1e12, "{:.2f}")
+    figure("restart_first_period_min_cycles", min(cycles), "{:.3f}")
+    figure("restart_first_period_max_cycles", max(cycles), "{:.3f}")
+    if len(top) >= 2:
+        figure("restart_worst_ps", div_measure.worst(top) * 1e12, "{:.2f}")
+        figure("restart_spread_ps", div_measure.spread(top) * 1e12, "{:.2f}")
+    figure("delta_ps", steps[max(RATIOS)] * 1e12, "{:.2f}")
     figure("ctlclk_ratio", div_measure.worst(np.array(ctl_ratios) - 32) + 32, "{:.4f}")
-    figure("fixed_delay_ps", np.mean([r["delay"] for r in restarts if r["restart"] is not None]) * 1e12,
-           "{:.2f}")
+    if delays:
+        figure("fixed_delay_ps", np.mean(delays) * 1e12, "{:.2f}")
+        figure("fixed_delay_min_ps", min(delays) * 1e12, "{:.2f}")
+        figure("fixed_delay_max_ps", max(delays) * 1e12, "{:.2f}")
     figure("vco_max_ghz", freq / 1e9, "{:.4f}")
+
+
+def count_releases(group):
+    """Each ratio released at its own place in the VCO cycle."""
+    return [(ratio, (ratio - 8) / len(RATIOS) + 0.02) for ratio in group]
 
 
 if __name__ == "__main__":

@@ -45,11 +45,39 @@ def first_edge_errors(fb_edges):
     return abs(fb_edges.size - 1)
 
 
-# Selected phase for each pattern of the sampled phases (s0, s1, s2, s3); the pattern is
-# a thermometer code, and the phase that rises next is the first one still low.
+def first_period(fb_edges, release, compare, vco_period):
+    """First fb edge after a release edge, as its offset from the compared reference edge and
+    the time from the release edge in VCO periods; None when no fb edge follows the release."""
+    fb_edges = _edges(fb_edges)
+    if not np.all(np.isfinite([release, compare, vco_period])):
+        raise MeasureError("release, compared edge or VCO period is not finite")
+    if compare <= release or vco_period <= 0:
+        raise MeasureError("compared edge must follow the release edge, VCO period must be positive")
+    after = fb_edges[fb_edges > release]
+    if after.size == 0:
+        return None
+    return float(after[0] - compare), float((after[0] - release) / vco_period)
+
+
+def restart_miss(found, ratio, limit):
+    """1 when the first period after a restart misses, else 0: no fb edge, an fb edge farther
+    than limit from its reference edge, or a first period that does not round to ratio."""
+    if ratio < 1 or not limit > 0:
+        raise MeasureError("ratio and limit must be positive")
+    if found is None:
+        return 1
+    edge, cycles = found
+    if not np.all(np.isfinite([edge, cycles])):
+        raise MeasureError("first period holds NaN")
+    return int(abs(edge) > limit or round(cycles) != ratio)
+
+
+# Selected phase for each pattern of the sampled phases (s0, s1, s2, s3). The pattern is a
+# thermometer code, and the divider clocks on the phase just before the first one still low,
+# which is the last phase to rise before the sampling instant.
 PHASE_OF_PATTERN = {
-    (0, 0, 0, 0): 0, (1, 0, 0, 0): 1, (1, 1, 0, 0): 2, (1, 1, 1, 0): 3,
-    (1, 1, 1, 1): 4, (0, 1, 1, 1): 5, (0, 0, 1, 1): 6, (0, 0, 0, 1): 7,
+    (0, 0, 0, 0): 7, (1, 0, 0, 0): 0, (1, 1, 0, 0): 1, (1, 1, 1, 0): 2,
+    (1, 1, 1, 1): 3, (0, 1, 1, 1): 4, (0, 0, 1, 1): 5, (0, 0, 0, 1): 6,
 }
 
 

@@ -65,14 +65,15 @@ def test_window_keeps_edges_inside():
         d.window(edges, 3.0, 3.0)
 
 
-def test_selected_phase_follows_the_thermometer():
+def test_selected_phase_is_the_last_to_rise():
+    print("dv0 to dv3 sampled, the clocking phase is the one before the first low phase")
     vdd = 0.7
-    assert d.selected_phase([0, 0, 0, 0], vdd) == 0
-    assert d.selected_phase([vdd, 0, 0, 0], vdd) == 1
-    assert d.selected_phase([vdd, vdd, vdd, 0], vdd) == 3
-    assert d.selected_phase([vdd] * 4, vdd) == 4
-    assert d.selected_phase([0, vdd, vdd, vdd], vdd) == 5
-    assert d.selected_phase([0, 0, 0, vdd], vdd) == 7
+    assert d.selected_phase([0, 0, 0, 0], vdd) == 7
+    assert d.selected_phase([vdd, 0, 0, 0], vdd) == 0
+    assert d.selected_phase([vdd, vdd, vdd, 0], vdd) == 2
+    assert d.selected_phase([vdd] * 4, vdd) == 3
+    assert d.selected_phase([0, vdd, vdd, vdd], vdd) == 4
+    assert d.selected_phase([0, 0, 0, vdd], vdd) == 6
 
 
 def test_selected_phase_rejects_bubbles_and_mid_levels():
@@ -129,3 +130,55 @@ def test_first_edge_errors_counts_missing_and_extra_edges():
     assert d.first_edge_errors([2.1e-9, 2.3e-9, 2.5e-9]) == 2
     with pytest.raises(MeasureError):
         d.first_edge_errors([2.3e-9, 2.1e-9])
+
+
+def test_first_period_from_the_release_edge():
+    print("first fb edge 20 ps after the compared edge, N = 12")
+    release, compare = 10e-9, 10e-9 + 12 * T
+    edges = [release - 3 * T, compare + 20e-12, compare + 20e-12 + 12 * T]
+    edge, cycles = d.first_period(edges, release, compare, T)
+    assert edge == pytest.approx(20e-12)
+    assert cycles == pytest.approx(12 + 20e-12 / T)
+
+
+def test_first_period_sign_and_cycle_short():
+    print("an fb edge one VCO period early reads as a negative offset and N - 1 cycles")
+    release, compare = 10e-9, 10e-9 + 16 * T
+    edge, cycles = d.first_period([compare - T + 5e-12], release, compare, T)
+    assert edge == pytest.approx(-T + 5e-12)
+    assert round(cycles) == 15
+
+
+def test_first_period_without_an_fb_edge():
+    assert d.first_period([], 10e-9, 12e-9, T) is None
+    assert d.first_period([9e-9], 10e-9, 12e-9, T) is None
+
+
+def test_first_period_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        d.first_period([11e-9], 12e-9, 10e-9, T)
+    with pytest.raises(MeasureError):
+        d.first_period([11e-9], 10e-9, np.nan, T)
+    with pytest.raises(MeasureError):
+        d.first_period([11e-9, 10.5e-9], 10e-9, 12e-9, T)
+    with pytest.raises(MeasureError):
+        d.first_period([11e-9], 10e-9, 12e-9, 0)
+
+
+def test_restart_miss_window_and_count():
+    print("misses outside 70 ps, at a wrong cycle count and without an fb edge")
+    limit = 70e-12
+    assert d.restart_miss((40e-12, 8.2), 8, limit) == 0
+    assert d.restart_miss((-60e-12, 7.9), 8, limit) == 0
+    assert d.restart_miss((80e-12, 8.3), 8, limit) == 1
+    assert d.restart_miss((-80e-12, 7.8), 8, limit) == 1
+    assert d.restart_miss((10e-12, 7.4), 8, limit) == 1
+    assert d.restart_miss((10e-12, 16.0), 8, limit) == 1
+    assert d.restart_miss(None, 8, limit) == 1
+
+
+def test_restart_miss_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        d.restart_miss((np.nan, 8.0), 8, 70e-12)
+    with pytest.raises(MeasureError):
+        d.restart_miss((10e-12, 8.0), 8, 0)
