@@ -22,6 +22,7 @@ CASES = [
     "band_choice_upper", "band_choice_lower",
     "calibration_fail", "slipping_loop",
     "ratio_change", "ref_loss_locked", "ref_loss_search",
+    "ref_loss_returns_ss_n8", "ref_loss_returns_ff_n8", "ref_loss_returns_ff_n8_reversed",
     "reset_after_load", "register_errors",
 ]
 

@@ -624,7 +624,7 @@ def start_probes(cfg, band, n, code, vfind, kvco, rest, max_step):
     vstart = lock_start(vfind, first, target, kvco)
     kick = first["kick"]
 
-    # The divider starts on the first phase to rise after the start edge, so its first
+    # The divider starts on the last phase to rise at or before the start edge, so its first
     # edge jumps by an eighth of a ring period where that choice changes with the start
     # voltage. A probe from the start voltage itself gives the edge exactly, because the
     # transistor run is the same deck up to its first compared edge.

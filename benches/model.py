@@ -133,6 +133,28 @@ def measure_plant(cfg, codes_for, pool, every_band=False):
     }
 
 
+def relock_figures(plant, rows):
+    """Relock at every N with the band the search picks, the leakage flowing either way and
+    every return phase, with one progress line a N."""
+    results = []
+    for row in rows:
+        cases = [case for sign in (-1, 1)
+                 for case in analysis.relocks(plant, row["band"], row["n"], row["code"],
+                                              sign * plant.leakage,
+                                              analysis.return_offsets(row["n"]))]
+        summary = analysis.worst_relock(cases)
+        worst = summary["worst"]
+        time = f"{worst.relock * 1e9:.1f} ns" if np.isfinite(worst.relock) else "never"
+        progress(f"relock N {row['n']}: worst {time} at offset {worst.offset * 1e12:.1f} ps, "
+                 f"leakage {worst.leakage * 1e9:+.3f} nA ({worst.status}), "
+                 f"{summary['missed']} of {len(cases)} missed, "
+                 f"pump off {summary['pump_off'] * 1e9:.2f} ns, hold {summary['hold'] * 1e9:.1f} ns, "
+                 f"first error {summary['first_error_min'] * 1e12:.1f} to "
+                 f"{summary['first_error_max'] * 1e12:.1f} ps")
+        results.extend(cases)
+    return analysis.worst_relock(results)
+
+
 def print_case(prefix, row):
     figure(f"{prefix}_n", row["n"], "{:d}")
     figure(f"{prefix}_band", row["band"], "{:d}")
@@ -193,16 +215,8 @@ def figures(cfg, pool, table, codes_for, plant_only):
     high = max(rows, key=lambda r: r["bw"])
     worst_pm = min(rows, key=lambda r: r["pm"])
 
-    # relock at every N, with the leakage either way
-    results = []
-    for row in rows:
-        for sign in (-1, 1):
-            result = analysis.relock(plant, row["band"], row["n"], row["code"], sign * plant.leakage)
-            progress(f"relock N {row['n']}, leakage {sign * plant.leakage * 1e9:+.3f} nA: "
-                     f"{result.relock * 1e9:.1f} ns, hold after {result.hold_entered * 1e9:.1f} ns, "
-                     f"first errors {np.round(result.errors[7:11] * 1e12, 1).tolist()} ps")
-            results.append(result)
-    slowest = max(results, key=lambda r: r.relock)
+    # relock at every N, both leakage signs and every return phase
+    relocks = relock_figures(plant, rows)
 
     # jitter at the 2 GHz output, an estimate from simulated sensitivities and device noise
     jitter = jitter.result()
@@ -210,14 +224,22 @@ def figures(cfg, pool, table, codes_for, plant_only):
     figure("bw_min_mhz", low["bw"] / 1e6)
     figure("bw_max_mhz", high["bw"] / 1e6)
     figure("pm_min_deg", worst_pm["pm"])
-    figure("relock_ns", slowest.relock * 1e9 if np.isfinite(slowest.relock) else 1e4)
-    figure("codes_held", int(all(r.codes_held for r in results)), "{:d}")
+    figure("relock_ns", relocks["relock"] * 1e9 if np.isfinite(relocks["relock"]) else 1e4)
+    figure("codes_held", int(relocks["codes_held"]), "{:d}")
     for name, value in jitter.items():
         figure(name, value)
     print_case("bwmin", low)
     print_case("bwmax", high)
     print_case("pmmin", worst_pm)
+    slowest = relocks["worst"]
     figure("relock_worst_n", slowest.n, "{:d}")
+    figure("relock_worst_offset_ps", slowest.offset * 1e12)
+    figure("relock_worst_leakage_na", slowest.leakage * 1e9)
+    figure("relock_missed", relocks["missed"], "{:d}")
+    figure("pump_off_ns", relocks["pump_off"] * 1e9)
+    figure("hold_ns", relocks["hold"] * 1e9)
+    figure("first_error_min_ps", relocks["first_error_min"] * 1e12)
+    figure("first_error_max_ps", relocks["first_error_max"] * 1e12)
     figure("r_kohm", plant.r / 1e3)
     figure("c1_pf", plant.c1 * 1e12)
     figure("c2_pf", plant.c2 * 1e12)

@@ -137,8 +137,8 @@ def main():
     progress(f"pump at rest: vbn {rest['vbn']:.4f} V, vbp {rest['vbp']:.4f} V")
 
     # Find where the first divided edge lands on the loop alone. The restart starts the count
-    # on the first phase after the reference edge, so that edge comes late by the divider's
-    # own delay and part of a phase step, which the loop would take nine reference cycles
+    # on the last phase at or before the reference edge, so that edge is off by the divider's
+    # own delay less part of a phase step, which the loop would take several reference cycles
     # to remove.
     probe_refs = FIRST_REF + T_REF * np.arange(2)
     probe_stop = probe_refs[1] + PROBE_AFTER

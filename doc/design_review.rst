@@ -3,7 +3,7 @@ Design review
 
 The plan of peafly was reviewed before design work by reviewers who had no part in it and saw only the specification and the plan. They worked concrete cases through it by hand and reported the faults they could show. The plan was then fixed. A second reading of the fixed plan found six more cases (R1 to R6). No circuit was simulated in either review. The first loop that landed was then read as a design review, netlists, benches, figures and waveforms, and that review found B1 to B11.
 
-The release candidate was read in the same way, and that review found C1 to C17. A second reading of that review worked the fix first proposed for C1 through once more at ss and found D1 to D5. Only the adder's rows of these two readings (C1 to C5 and D1 to D5) are entered here. C6 to C17 belong to other parts of the design (the loop model, the analog blocks and their benches, and the controller) and are not yet entered.
+The release candidate was read in the same way, and that review found C1 to C17. A second reading of that review worked the fix first proposed for C1 through once more at ss and found D1 to D5. Only the adder's rows of these two readings (C1 to C5 and D1 to D5) and C6 are entered here. C7 to C17 belong to other parts of the design (the loop model, the analog blocks and their benches, and the controller) and are not yet entered. E rows are faults found later in runs of the released design.
 
 The table gives each failing case, its severity, the fix, and the test or run that covers it now. Where the part is not built yet, the entry says so and names its line in ``signoff/pending``.
 
@@ -41,8 +41,8 @@ Severity *serious* means that, as first written, the plan fails a binding row or
    * - DR5
      - Relock took 204 to 348 ns, from half a reference period of DN before the hold, a restart error of up to one VCO period and the slow pole of the filter zero.
      - serious
-     - The PFD's guard stops the pump 250 ps after a lone UP or DN edge, the divider restarts on the first phase after the reference edge (within Δ), and good edges are counted in the ref domain.
-     - The model bench's relock row at every corner and every N, with the guard, hold and restart of the controller, and the leakage either way. The div bench counts a restart that misses Δ as a divider error. Logic bench case ``ref_loss_locked``.
+     - The PFD's guard stops the pump 250 ps after a lone UP or DN edge, the divider restarts within Δ of the reference edge (C6), and good edges are counted in the ref domain.
+     - The model bench's relock row at every corner and every N over 16 return phases, with the guard, hold and restart of the controller, and the leakage either way. The div bench counts a restart whose first fb edge lies more than the guard time less 40 ps from its reference edge as a divider error. Logic bench cases ``ref_loss_locked`` and ``ref_loss_returns``.
    * - DR6
      - At ss with N = 16, band 15 locks near vctrl = 0.2 V where a plain dump-node pump gives DN −18 % and UP +8 %, so the static offset exceeds the lock window.
      - serious
@@ -183,6 +183,11 @@ Severity *serious* means that, as first written, the plan fails a binding row or
      - serious
      - The duty bench counts every period after the release, the first included, as a sample of its own against the cycle model's Dmode, so that period enters ``error_pct``.
      - The duty bench at every corner.
+   * - C6
+     - A restart's first fb edge landed one divider delay plus up to Δ late, past the guard at ff, N = 8, or a VCO cycle early.
+     - serious
+     - The count starts on the last phase at or before the edge, and go stays low in restart.
+     - The div bench's first period at every N.
    * - D1
      - Path A still stepped its select and count on ck3 of its own VCO cycle, so with A on phase 7 the new FREQ had 2 steps to pass the word latches and the step adder. FREQ 16 to 17 fired A 8 steps early with a 1-step runt.
      - serious
@@ -208,6 +213,11 @@ Severity *serious* means that, as first written, the plan fails a binding row or
      - serious
      - In reset the sampler is clocked by ck3 and ack is loaded from the sample, so ack follows load one ck3 edge behind and a release never writes.
      - The switching bench's release of rstb after load toggled with FREQ 41, Dmode 5 on the pins, which must give FREQ 16, Dmode 0 with ack equal to load and still. The cycle model's unit tests ``test_reset_leaves_ack_equal_to_load`` and ``test_ack_follows_load_in_reset_after_a_fall``.
+   * - E1
+     - HOLD stopped the pump 14 reference periods after a missing edge, so relock at ss and ff, N = 8, reached 2 µs.
+     - serious
+     - The monitor stops the pump in the fb domain two fb edges after.
+     - Logic bench ``ref_loss_returns`` cases, model relock over return phases.
    * - A1
      - The plan's path mux moves its select by at most two phases while the old and new phases are at the same level. The built adder instead gates each phase through its own enable latch and merges the eight gated phases on one node with a weak PMOS load, so a path fires on one edge of the selected phase in the enabled VCO cycle.
      - change

@@ -47,8 +47,8 @@ set_output_delay -clock ctlclk -min 0 $control_outputs
 set_output_delay -clock ref -max [expr {0.25 * $ref_period}] [get_ports restart]
 set_output_delay -clock ref -min 0 [get_ports restart]
 
-# pump_en is the OR of a ctlclk register and a falling-edge ref register into the pump's level-sensitive
-# enable, so it is bounded from either register rather than timed against one clock.
+# pump_en combines a ctlclk register, the monitor's fb register and a falling-edge ref register into
+# the pump's level-sensitive enable, so it is bounded from each register rather than timed against one clock.
 set_max_delay 1000 -ignore_clock_latency -to [get_ports pump_en]
 
 # Asynchronous reset: assertion is asynchronous in every reset synchroniser, and release is retimed
@@ -79,7 +79,7 @@ synchroniser fb ctlclk $ctl_period {missing_sync.meta*}
 synchroniser ctlclk ref $ref_period {reference.hold_sync.meta* reference.armed_sync.meta* reference.request_sync.meta*}
 
 # ref into fb, and the monitor's enable from ctlclk onto its reset synchroniser
-synchroniser ref fb $fb_period {monitor.toggle_sync.meta*}
+synchroniser ref fb $fb_period {monitor.toggle_meta*}
 synchroniser ctlclk fb $fb_period {monitor.run_sync.*}
 
 # ctlclk into pclk: the adder reset, the STATUS and look-up toggles, and the returns of the CTRL and answer toggles

@@ -233,6 +233,23 @@ DIVIDER_GHZ = 4.0
 DIVIDER_RATIO = 8
 DIVIDER_OFFSETS = (0.3, 0.8)
 DIVIDER_PERIODS = 2
+# The restarted divider stalls ngspice now and then at ff with a step of a thirtieth of the
+# period, so a stalled run is repeated once at the divider bench's finer step.
+DIVIDER_STEPS = (1 / (DIVIDER_GHZ * 1e9) / div_bench.STEPS_PER_CYCLE, div_bench.LOCK_STEPS[-1])
+
+
+def divider_run(cfg, freq, releases):
+    """Waves and plan of the restart run, run again at the finer step if it stalls."""
+    for step in DIVIDER_STEPS:
+        try:
+            return div_bench.simulate(cfg, "divider", freq, releases, DIVIDER_PERIODS, step)
+        except spice.SimulationError:
+            log = Path(cfg["dir"]) / "divider" / "ngspice.log"
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if "timestep too small" not in text.lower() or step == DIVIDER_STEPS[-1]:
+                raise
+            spice.progress(f"divider: stalled at a {step * 1e12:.1f} ps step, "
+                           f"run again at {DIVIDER_STEPS[-1] * 1e12:.1f} ps")
 
 
 def divider(cfg):
@@ -242,8 +259,7 @@ def divider(cfg):
     vdd = cfg["vdd"]
     freq = DIVIDER_GHZ * 1e9
     releases = [(DIVIDER_RATIO, offset) for offset in DIVIDER_OFFSETS]
-    wave, plan = div_bench.simulate(cfg, "divider", freq, releases, DIVIDER_PERIODS,
-                                    1 / freq / div_bench.STEPS_PER_CYCLE)
+    wave, plan = divider_run(cfg, freq, releases)
 
     # count check, delay and restart error of each release, high time of each whole fb pulse
     t = wave["time"]

@@ -313,8 +313,9 @@ class EventLoop:
 
     def _reference(self):
         if self.divider == "armed":
-            # Start on the first of the eight phases to rise after the edge.
-            self._start_count(math.floor(8 * self.phase + 1e-9) / 8 + 0.125)
+            # Count from the last of the eight phases to rise at or before the edge, which takes
+            # the divider's own delay off the first fb edge.
+            self._start_count(math.floor(8 * self.phase + 1e-9) / 8)
         if not self.up:
             self.up = True
             self.ref_time = self.time

@@ -148,8 +148,9 @@ module peafly_ctrl #(
     .lock, .cal_fail, .ref_lost
   );
 
-  // The resume path turns the pump on from the reference domain, and only in a hold from LOCKED.
-  assign pump_en = pump_allowed || (pump_resume && guard);
+  // The monitor stops the pump in the fb domain, long before HOLD reaches the pins through
+  // ctlclk. The resume path turns it on from the reference domain, only in a hold from LOCKED.
+  assign pump_en = (pump_allowed && !missing_fb) || (pump_resume && guard);
 
   // CTRL to ctlclk
   word_sync #(.WIDTH(6), .RESET_WORD(6'b0_10000), .MIRROR(1'b1)) cfg_sync (

@@ -11,26 +11,28 @@ module ref_monitor (
 );
 
   logic       run_n;
-  logic       sample;
-  logic       previous;
+  logic       toggle_meta;
+  logic       toggle_seen;
   logic [1:0] warmup;
 
   // run only while enabled, cleared at once when not
   reset_sync #(.FALLING(1'b1)) run_sync (.clk(fb), .arst_n(rst_n & enable), .rst_n(run_n));
 
   // Sample the toggle on the falling fb edge, half a reference period from the locked edges.
-  bit_sync #(.FALLING(1'b1)) toggle_sync (.clk(fb), .rst_n(run_n), .d(ref_toggle), .q(sample));
+  always_ff @(negedge fb or negedge run_n)
+    if (!run_n) {toggle_seen, toggle_meta} <= 2'b00;
+    else        {toggle_seen, toggle_meta} <= {toggle_meta, ref_toggle};
 
-  // flag an unchanged sample
+  // Flag two equal samples at the next fall, so the pump stops after two lone fb edges. The
+  // first flop gets a whole fb period to settle before the compare takes it.
   always_ff @(negedge fb or negedge run_n)
     if (!run_n) begin
-      previous <= 1'b0;
-      warmup   <= '0;
-      missing  <= 1'b0;
-    end else begin
-      previous <= sample;
-      if (warmup != 2'd3)                   warmup  <= warmup + 1'b1;
-      else if (sample == previous)          missing <= 1'b1;
+      warmup  <= '0;
+      missing <= 1'b0;
+    end else if (warmup != 2'd3) begin
+      warmup  <= warmup + 1'b1;
+    end else if (toggle_meta == toggle_seen) begin
+      missing <= 1'b1;
     end
 
 endmodule

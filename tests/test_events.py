@@ -110,7 +110,7 @@ def test_guard_stops_a_lone_up_pulse():
     assert 0 < moved < 1.3 * cuts * 20e-6 * p.guard / (C1 + C2)
 
 
-def test_hold_keeps_vctrl_and_restart_lands_within_a_phase():
+def test_hold_keeps_vctrl_and_restart_lands_within_a_phase_before():
     print("pump off and divider held, then restart on a reference edge")
     p = plant(leakage=-2e-9)
     loop = EventLoop.in_lock(p, 5, 12, 8, first_ref=4e-9)
@@ -125,8 +125,9 @@ def test_hold_keeps_vctrl_and_restart_lands_within_a_phase():
     fb = [t for t, name, level in edges if name == "fb" and level]
     late = fb[0] - (first + T_REF) - p.divider_delay
     period = 1 / loop.frequency
-    # vctrl drifted by 0.4 mV, so the edge may also slide by 1 ps
-    assert -1e-12 < late <= period / 8 + 1e-12
+    # the count starts on the last phase at or before the edge; vctrl drifted by 0.4 mV, so
+    # the edge may also slide by 1 ps
+    assert -period / 8 - 1e-12 < late <= 1e-12
 
 
 def test_noise_hooks_move_edges_the_right_way():

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import analysis, blocks, loop as linear, table as pump_table
-from model.plant import F_REF, Plant
+from model.plant import F_REF, T_REF, Plant, PlantError
 from peafly.measure import MeasureError
 from plant_case import band_at_vset, plant_dict
 
@@ -56,28 +56,149 @@ def test_next_band_up_is_kept_when_nearer_in_either_order():
     assert analysis.search_band(at_vset, 12) == 9
 
 
+def relock_case(relock, pump_off=6e-9, hold=40e-9, first_error=60e-12, n=12, offset=0.0):
+    return analysis.Relock(n, 8, 8, 2e-9, offset, relock, math.isfinite(relock), pump_off, hold,
+                           60e-9, first_error, math.nan, np.zeros(8))
+
+
+def test_monitor_flags_the_second_fall_after_the_first_missing_edge():
+    print("reference every 4 ns up to 40 ns, fb falling 2 ns after each edge")
+    refs = [4e-9 * k for k in range(1, 11)]
+    falls = [4e-9 * k + 2e-9 for k in range(1, 20)]
+    assert analysis.first_missing(falls, refs) == pytest.approx(50e-9)
+    # a slipped fb that falls twice between two edges
+    slipped = [6e-9, 10e-9, 13e-9, 14e-9, 18e-9]
+    assert analysis.first_missing(slipped, refs) == pytest.approx(18e-9)
+    assert analysis.first_missing(falls[:9], refs) is None
+    assert analysis.first_missing(slipped, refs, first_check=5) is None
+    with pytest.raises(ValueError):
+        analysis.first_missing(falls, refs, first_check=1)
+
+
+def test_monitor_checks_from_the_sixth_fall_after_its_enable():
+    print("enable at 1 ns, an unchanged pair of samples at falls 3 and 4, then at falls 4 and 5")
+    refs = [4e-9 * k for k in range(1, 11)]
+    early = [6e-9, 10e-9, 14e-9, 15e-9, 18e-9, 22e-9, 26e-9, 30e-9]
+    late = [6e-9, 10e-9, 14e-9, 18e-9, 19e-9, 22e-9, 26e-9, 30e-9]
+    assert analysis.monitor_flag(early, refs, enabled=1e-9) is None
+    assert analysis.monitor_flag(late, refs, enabled=1e-9) == pytest.approx(22e-9)
+    # the same falls with the monitor already running
+    assert analysis.monitor_flag(early, refs) == pytest.approx(18e-9)
+    # falls before the enable do not count
+    assert analysis.monitor_flag(late, refs, enabled=7e-9) is None
+
+
+def test_pump_off_hold_and_return_land_on_the_expected_edges():
+    print("pump code 0 on the made-up plant, so the oscillator runs at exactly N x 250 MHz")
+    plant = Plant.from_dict(plant_dict())
+    delay, ctl_delay = plant.divider_delay, plant.ctlclk_delay
+    for n in (8, 12, 16):
+        band = analysis.chosen_bands(plant)[n]
+        period = 1 / (n * F_REF)
+        # the return phases, and returns spread over the reference period to move ctlclk
+        offsets = analysis.return_offsets(n) + [k * T_REF / 8 for k in range(1, 8)]
+        results = analysis.relocks(plant, band, n, 0, offsets=offsets, after=40)
+        assert [r.offset for r in results] == offsets
+
+        # fb rises on each of the 60 edges and falls four cycles later; the 61st is missing
+        lost = 61 * T_REF
+        second_fall = lost + T_REF + 4 * period
+
+        # ctlclk rises where the phase passes a multiple of 32, the first fb edge at phase N
+        ctl = np.array([T_REF - delay + (32 * m - n) * period + ctl_delay for m in range(1, 3000)])
+        hold = ctl[ctl > second_fall][2]
+        for result in results:
+            assert result.pump_off == pytest.approx(second_fall - lost, abs=1e-12)
+            assert result.hold == pytest.approx(hold - lost, abs=1e-12)
+
+            # restart holds fb low from edge 3, so no fb edge comes near edges 4 to 7
+            assert np.all(np.abs(result.errors[3:7]) > T_REF / 2)
+
+            # LOCKED on the third ctlclk rise after edge 8 of the return
+            back = 60 * T_REF + 1e-6 + result.offset
+            locked = ctl[ctl > back + 7 * T_REF][2]
+            assert result.locked == pytest.approx(locked - back, abs=1e-12)
+
+            # edge 7 starts the count on the last eighth of a cycle at or before it, so the
+            # first fb edge lands one divider delay less that lead after edge 8
+            phase = n + (back + 6 * T_REF - (T_REF - delay)) / period
+            lead = phase - math.floor(8 * phase + 1e-6) / 8
+            assert result.first_error == pytest.approx(delay - lead * period, abs=1e-12)
+            assert delay - period / 8 < result.first_error <= delay + 1e-12
+
+
 def test_relock_known_case():
-    print("1 us without reference at N = 8, 12, 16 on the made-up plant")
+    print("1 us without reference at N = 8, 12, 16 on the made-up plant, 16 return phases")
     plant = Plant.from_dict(plant_dict(leakage=2e-9))
     for n in (8, 12, 16):
         band = analysis.chosen_bands(plant)[n]
-        result = analysis.relock(plant, band, n, 8)
-        assert result.codes_held
-        # seven reference edges of the return pass before the divider's first edge
-        assert 7 * 4e-9 <= result.relock < 80e-9
-        # the first compared edge, the eighth, lands after its reference by the divider delay
-        # and up to an eighth of a VCO period
-        first = result.errors[7]
-        period = 1 / (n * F_REF)
-        assert 30e-12 - 2e-12 < first < 30e-12 + period / 8 + 2e-12
+        results = analysis.relocks(plant, band, n, 8, offsets=analysis.return_offsets(n))
+        summary = analysis.worst_relock(results)
+        print(f"N {n}: worst {summary['relock'] * 1e9:.0f} ns, first error "
+              f"{summary['first_error_min'] * 1e12:.1f} to {summary['first_error_max'] * 1e12:.1f} ps")
+        assert summary["codes_held"] and summary["missed"] == 0
+        # eight edges of the return pass before the first comparison can land in 20 ps
+        assert 8 * T_REF <= summary["relock"] < 80e-9
+        # One divider delay less up to a phase step, and under 10 ps from the oscillator's
+        # drift in the hold, which the lone DN pulses and the leakage cause.
+        step = 1 / (8 * n * F_REF)
+        assert 30e-12 - step - 10e-12 < summary["first_error_min"] < 30e-12 - 0.75 * step + 10e-12
+        assert summary["first_error_max"] < 30e-12 + 10e-12
+        assert summary["first_error_max"] - summary["first_error_min"] > 0.8 * step
 
 
 def test_relock_misses_with_heavy_leakage():
-    print("leakage of 2 uA drains C1 by 0.39 V in the hold")
+    print("leakage of 0.2 uA drains the filter by 39 mV in the hold")
     plant = Plant.from_dict(plant_dict())
-    result = analysis.relock(plant, 8, 12, 8, leakage=-2e-6, after=60)
-    assert result.relock > 200e-9
+    result = analysis.relock(plant, 8, 12, 8, leakage=-0.2e-6, after=60)
+    assert math.isinf(result.relock)
     assert not result.codes_held
+    # the restarted fb slips and the re-enabled monitor would take the controller back to HOLD
+    assert 0 < result.missing_again < 240e-9
+    assert "monitor" in result.status
+
+
+def test_worst_relock_is_the_longest_in_either_order():
+    print("two cases with unequal figures, in both orders")
+    short = relock_case(48e-9, pump_off=5e-9, hold=30e-9, first_error=40e-12, n=9)
+    long = relock_case(60e-9, pump_off=6e-9, hold=44e-9, first_error=110e-12, n=8, offset=27e-12)
+    never = relock_case(math.inf, n=10)
+    for cases in ([short, long], [long, short]):
+        summary = analysis.worst_relock(cases)
+        assert summary["worst"] is long and summary["relock"] == 60e-9
+        assert summary["pump_off"] == 6e-9 and summary["hold"] == 44e-9
+        assert summary["first_error_min"] == 40e-12 and summary["first_error_max"] == 110e-12
+        assert summary["codes_held"] and summary["missed"] == 0
+    for cases in ([long, never], [never, long]):
+        summary = analysis.worst_relock(cases)
+        assert summary["worst"] is never and not summary["codes_held"]
+        assert summary["missed"] == 1
+    # the first of equal cases
+    twin = relock_case(60e-9, n=16)
+    assert analysis.worst_relock([long, twin])["worst"] is long
+    assert analysis.worst_relock([twin, long])["worst"] is twin
+
+
+def test_garbled_relock_inputs_fail():
+    plant = Plant.from_dict(plant_dict())
+    with pytest.raises(ValueError):
+        analysis.worst_relock([])
+    with pytest.raises(ValueError):
+        analysis.worst_relock([relock_case(50e-9), relock_case(50e-9, first_error=math.nan)])
+    with pytest.raises(ValueError):
+        analysis.worst_relock([relock_case(math.nan)])
+    for offset in (-1e-12, T_REF, math.nan):
+        with pytest.raises(ValueError):
+            analysis.relock(plant, 8, 12, 8, offset=offset)
+    with pytest.raises(ValueError):
+        analysis.relock(plant, 8, 12, 8, leakage=math.nan)
+    with pytest.raises(ValueError):
+        analysis.relock(plant, 8, 12, 8, after=10)
+    with pytest.raises(PlantError):
+        analysis.relock(plant_dict(), 8, 12, 8)
+    # a gap too short for HOLD to be reached before the reference returns
+    with pytest.raises(RuntimeError):
+        analysis.relock(plant, 8, 12, 8, gap=20e-9)
 
 
 def made_up_plants():

@@ -212,6 +212,72 @@ async def ref_loss_locked(dut):
     bench.finish()
 
 
+# reference losses with the reference returning at every phase of a VCO phase step
+
+RETURNS = 16
+RETURN_SPACING_US = 2.6
+
+
+async def ref_loss_returns(dut, name, corner, n, leakage_sign=1):
+    bench = Bench(dut, name, corner=corner, leakage_sign=leakage_sign)
+    await bench.start()
+    await lock_at(bench, n)
+    held = {k: bench.controls[k] for k in ("band", "icp", "n")}
+    step = 1 / (8 * n * F_REF)
+    bench.log.info(f"{corner}, N = {n}, leakage {bench.plant.leakage * 1e9:+.3f} nA:"
+                   f" {RETURNS} losses, returns spread over {step * 1e12:.1f} ps")
+    start = bench.now() + 0.1e-6
+    relocks = []
+    for k in range(RETURNS):
+        shift = k * step / RETURNS
+        end = start + REF_GAP_US * 1e-6
+        bench.stop_reference(start, REF_GAP_US * 1e-6, shift)
+        before = len(bench.states)
+
+        # watch the hold
+        pump_during = []
+        while bench.now() < end:
+            await bench.run_for(0.05)
+            if start + 0.2e-6 < bench.now() < end:
+                pump_during.append(bench.controls["pump_en"])
+        bench.check(pump_during and not any(pump_during), f"pump off during loss {k}")
+
+        # the return, up to the next loss
+        following = end + RETURN_SPACING_US * 1e-6
+        await bench.run_for((following - bench.now()) * 1e6)
+        path = [state for _, state, _ in bench.states[before:]]
+        bench.check(path == ["HOLD", "LOCKED"], f"loss {k}: hold, then straight back to LOCKED: {path}")
+        for key, value in held.items():
+            bench.check(bench.controls[key] == value, f"loss {k}: {key} held")
+        first = min(t for t in bench.ref_edges if t >= end)
+        late = [ref for ref, fb in bench.loop.comparisons
+                if first <= ref < following and abs(fb - ref) > LOCK_WINDOW]
+        relock = (max(late) - first + T_REF) if late else 0.0
+        relocks.append(relock)
+        bench.log.info(f"loss {k}, reference {shift * 1e12:.1f} ps late: relock {relock * 1e9:.1f} ns")
+        bench.check(relock <= RELOCK_LIMIT, f"loss {k}: relock in {relock * 1e9:.1f} ns, within 200 ns")
+        start = following
+
+    bench.log.info(f"relock {min(relocks) * 1e9:.1f} to {max(relocks) * 1e9:.1f} ns over {RETURNS} returns")
+    await bench.check_locked(n)
+    bench.finish()
+
+
+@cocotb.test()
+async def ref_loss_returns_ss_n8(dut):
+    await ref_loss_returns(dut, "ref_loss_returns_ss_n8", "ss", 8)
+
+
+@cocotb.test()
+async def ref_loss_returns_ff_n8(dut):
+    await ref_loss_returns(dut, "ref_loss_returns_ff_n8", "ff", 8)
+
+
+@cocotb.test()
+async def ref_loss_returns_ff_n8_reversed(dut):
+    await ref_loss_returns(dut, "ref_loss_returns_ff_n8_reversed", "ff", 8, leakage_sign=-1)
+
+
 # reference loss during the search
 
 @cocotb.test()

@@ -1,5 +1,6 @@
 # Logic bench harness
 
+import dataclasses
 import json
 import os
 import sys
@@ -44,13 +45,17 @@ def plant_path(corner):
 class Bench:
     """One case: the controller, the loop around it, the adder's handshake and the checks."""
 
-    def __init__(self, dut, name, corner="tt", case=None):
+    def __init__(self, dut, name, corner="tt", case=None, leakage_sign=1):
         self.dut = dut
         self.name = name
         self.case = json.loads((CASES / case).read_text()) if case else {}
         self.corner = self.case.get("corner", corner)
         data = json.loads(plant_path(self.corner).read_text())
         self.plant = case_plant(data, self.case)
+        if leakage_sign not in (1, -1):
+            raise ValueError(f"leakage sign {leakage_sign}, expected 1 or -1")
+        if leakage_sign < 0:
+            self.plant = dataclasses.replace(self.plant, leakage=-self.plant.leakage, _curves={})
         self.loop = EventLoop(self.plant, band=0, n=16, icp_code=0, preset=True, pump_en=False,
                               guard=False, restart=True)
         self.gaps = []
@@ -154,12 +159,20 @@ class Bench:
 
     # loop
 
-    def stop_reference(self, start, length):
-        """Leave out every reference edge in [start, start + length)."""
-        self.gaps.append((start, start + length))
+    def stop_reference(self, start, length, shift=0.0):
+        """Leave out every reference edge in [start, start + length), and move every later edge
+        by shift, so the reference can return at any phase against the held oscillator."""
+        if not 0 <= shift < T_REF / 2:
+            raise ValueError(f"reference shift {shift:.3g} s outside 0 to half a period")
+        self.gaps.append((start, start + length, shift))
 
     def _present(self, t):
-        return not any(a <= t < b for a, b in self.gaps)
+        return not any(a <= t < b for a, b, _ in self.gaps)
+
+    def _rise(self, period):
+        """The reference's rising edge of a period, moved by the shifts of the gaps before it."""
+        nominal = period * T_REF
+        return nominal + sum(shift for _, end, shift in self.gaps if end <= nominal)
 
     async def _drive(self):
         """Run the loop one reference period at a time, and play its edges into the controller.
@@ -168,7 +181,7 @@ class Bench:
         period = 0
         while True:
             period += 1
-            rise = period * T_REF
+            rise = self._rise(period)
             fall = rise - T_REF / 2
             present = self._present(rise)
             edges = self.loop.advance(rise, [rise] if present else [])

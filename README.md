@@ -24,27 +24,27 @@ Every figure below was made by the CI check of 21 December 2026 (`.ci/run` on a 
 | divider_count | 0 | 0 | 0 | 0 | met | div bench, transistors |
 | pump_mismatch (%) | ≤ 5 | 0.53 | 2.79 | 0.70 | met | cp bench, transistors |
 | lock_typical (cycles) | ≥ 10 | 18 | |  | met | loop bench: settling run with behavioural VCO and divider, gated by the transistor run |
-| lock (cycles) | ≥ 10 | 18 | 22 | 24 | met | loop bench, as above |
-| model_agreement (%) | ≤ 20 | 10.8 | 13.5 | 14.3 | met | loop bench: transistor run against the linear model with parameters from the same bench run |
-| reference_spur (dBc) | ≤ −35 | −67.4 | −63.1 | −67.7 | met | loop bench, transistor run |
+| lock (cycles) | ≥ 10 | 18 | 22 | 24 | met | loop bench, as above, the same in the runs of 22 December 2026 |
+| model_agreement (%) | ≤ 20 | 10.9 | 13.7 | 14.5 | met | loop bench runs of 22 December 2026: transistor run against the linear model with parameters from the same bench run |
+| reference_spur (dBc) | ≤ −35 | −65.7 | −61.9 | −68.6 | met | loop bench runs of 22 December 2026, transistor run |
 | bandwidth_low (MHz) | ≥ 7 | 9.51 | 9.46 | 9.71 | met | model bench, model |
 | bandwidth_high (MHz) | ≤ 13 | 10.36 | 10.50 | 10.39 | met | model bench, model |
 | phase_margin (°) | ≥ 55 | 62.0 | 60.3 | 60.3 | met | model bench, model |
 | jitter (ps) | ≤ 5 at ss | 1.44 | 2.27 | 1.19 | met | model bench: an estimate from simulated sensitivities and device noise (model) |
-| relock (ns) | ≤ 200 | 64 | 64 | 68 | met | model bench, event-driven model |
+| relock (ns) | ≤ 200 | 56 | 60 | 52 | met | model bench runs of 22 December 2026, event-driven model, worst over every N, both leakage signs and 16 return phases |
 | codes_held | 1 | 1 | 1 | 1 | met | model bench, event-driven model |
 | duty_error (%) | ≤ 1.5 | 0.77 | unmeasured | 1.30 | open at ss | duty bench, transistors, 8 mismatch draws, on the adder's previous write path (at ss one draw lost a written select at a load) |
 | duty_samples | ≥ 8 | 8 | unmeasured | 8 | open at ss | duty bench, on the adder's previous write path |
 | switch_cycles | ≤ 2 | 3 | 3 | 3 | open | switching bench, transistors, on the adder's previous write path |
 | runt_pulses | 0 | 0 | 0 | 0 | met | switching bench, transistors, on the adder's previous write path |
-| power (mW) | ≤ 12 | 1.13 | |  | met | power bench, whole IP on transistors, phase-locked at 4 GHz VCO and 2 GHz output, with the adder on its previous write path |
+| power (mW) | ≤ 12 | 1.22 | |  | met | power bench run of 22 December 2026, whole IP on transistors, phase-locked at 4 GHz VCO and 2 GHz output |
 | logic_failures | 0 | 0 | |  | met | logic bench, RTL in Icarus around the event-driven model |
-| logic_cases | ≥ 6 | 14 | |  | met | logic bench |
+| logic_cases | ≥ 6 | 17 | |  | met | logic bench |
 | reset_unknowns | 0 | 0 | |  | met | reset test in Icarus |
-| slack_slow_setup (ns) | ≥ 0 | 0.470 | |  | met | flow bench, routed controller at the WC Liberty corner with 5 % derate |
-| slack_slow_hold (ns) | ≥ 0 | 0.063 | |  | met | flow bench, as above |
-| slack_fast_setup (ns) | ≥ 0 | 0.814 | |  | met | flow bench, at the BC Liberty corner |
-| slack_fast_hold (ns) | ≥ 0 | 0.017 | |  | met | flow bench, as above |
+| slack_slow_setup (ns) | ≥ 0 | 0.413 | |  | met | flow bench, routed controller at the WC Liberty corner with 5 % derate |
+| slack_slow_hold (ns) | ≥ 0 | 0.064 | |  | met | flow bench, as above |
+| slack_fast_setup (ns) | ≥ 0 | 0.813 | |  | met | flow bench, at the BC Liberty corner |
+| slack_fast_hold (ns) | ≥ 0 | 0.019 | |  | met | flow bench, as above |
 | route_violations | 0 | 0 | |  | met | flow bench, after detailed routing |
 
 Further figures for design use, from the same run unless named:
@@ -55,7 +55,7 @@ Further figures for design use, from the same run unless named:
 | Overlap of the band pairs that carry 2 to 4 GHz (%) | 39.0 to 70.2 | 45.9 to 67.7 | 24.9 to 69.1 | vco bench |
 | f(vset) position in every band's span (%) | 43.7 to 46.9 | 47.5 to 48.3 | 39.7 to 46.8 | vco bench, vset from the pump's own preset |
 | VCO power at 4 GHz (mW) | 1.11 | 0.62 | 1.79 | vco bench |
-| Divider restart, worst first-edge offset (ps), against Δ = 31.3 ps | 20.0 | 19.9 | 22.7 | div bench at 4 GHz |
+| Divider restart, first fb edge against its reference edge at N = 8 to 16 (ps), against the guard time less 40 ps | +0.1 to +55.6 (115) | +18.6 to +78.4 (176) | −15.8 to +42.2 (70) | div bench, four restarts a ratio at its lock point from a 250 MHz reference, 22 December 2026 |
 | PFD reset pulse (ps) | 42.3 to 43.4 | 57.3 to 59.0 | 32.3 to 33.0 | cp bench |
 | Guard time (ps) | 158 | 220 | 112 | cp bench |
 | Divide ratio, band and pump code of the loop bench | N = 12, band 9, code 10 | N = 16, band 15, code 7 | N = 8, band 1, code 17 | loop bench |
@@ -69,11 +69,11 @@ The jitter figure assumes a clean reference with a flat phase noise floor of −
 
 The loop bench runs N = 12 at tt, 16 at ss and 8 at ff, in two runs. The settling run uses the transistor PFD, pump, filter and bias with a behavioural oscillator and divider fitted to transistor runs of the VCO at the same corner. It starts from preset on vset with the divided edge 100 ps late and lasts the linear loop's settling time, with the pump's narrow-pulse gain measured in the same bench run, plus 40 ns. The pump code comes from the corner's R and C, measured by an AC run of the filter, and the unit current measured in the run. The transistor run holds ten reference cycles on the whole transistor loop, started at the settling run's offset, and steps the reference 55 ps later after three cycles. It must count right in every divider period, correct with the right sign, and end with its last three edges inside ±20 ps, or locked_cycles is 0. The spur is read from the transistor run, and agreement_pct compares its response to the step with the linear model's, each as the deviation from its own pre-step mean. The plot `doc/plots/lock_transient_tt.png` shows the tt run with the model beside it.
 
-The model bench measures the blocks at the corner (every band at vset and the control window's ends of the bands that the search picks, pump currents, the PFD's charge against phase error, the divider's delay and the filter), then gives the bandwidth and phase margin at every N from 8 to 16 with the band that the controller's search picks and the code of the committed pump table, the relock after a 1 µs loss of reference with the controller's guard, hold and restart timed as the RTL does them, and the jitter estimate (`doc/model.md`, `doc/noise.md`). The crossings of the specification's ranges are recorded in `doc/crossings.md`, made before the VCO was drawn as unit devices: the VCO, divider and pump at ss and −40 °C and at ff, 125 °C and 0.665 V, and the pump and model with R and C at 0.8 at ss and 1.2 at ff, all met. The adder's crossings have not been run.
+The model bench measures the blocks at the corner (every band at vset and the control window's ends of the bands that the search picks, pump currents, the PFD's charge against phase error, the divider's delay and the filter), then gives the bandwidth and phase margin at every N from 8 to 16 with the band that the controller's search picks and the code of the committed pump table, the relock after a 1 µs loss of reference with the controller's guard, hold and restart timed as the RTL does them, worst over every N, both signs of the leakage and 16 return phases of the reference, and the jitter estimate (`doc/model.md`, `doc/noise.md`). The crossings of the specification's ranges are recorded in `doc/crossings.md`, made before the VCO was drawn as unit devices: the VCO, divider and pump at ss and −40 °C and at ff, 125 °C and 0.665 V, and the pump and model with R and C at 0.8 at ss and 1.2 at ff, all met. The adder's crossings have not been run.
 
 The VCO's stage, latch and phase-buffer devices are drawn as parallel units, each with its own threshold offset, so the VCO's phases alone take about 0.5 % of the output period under mismatch. The adder's write path has been redesigned since that check (the adder's design document, Flying adder). A third path, the commit path, fires one VCO cycle before each edge of path A, which times the rising output edge, and registers the next edges as absolute targets against a free-running VCO cycle counter, for the running and for the pin words, so the write decision only picks a bank. The load sampler, a regenerative flop, is clocked by the rising edge of the buffered output. In the adder's cycle model every load then reaches the new period within two output cycles, counted from the output period in which it arrives. Its regeneration time constant at ss with 0.30 fF is 3.56 ps, above the 2.5 ps that the architecture plans, and the MTBF there is about 6500 years at 10^4 loads a second for a resolution time of 125 ps (schematic, sampler bench, note "Load sampler regeneration time constant"); the bench now gives it at the 106 ps that the adder leaves at ss. The words on f and d must be stable from 0.5 ns before the load toggle until ack follows, and rstb must stay low for at least 8 VCO cycles (2 ns at 4 GHz) for the adder's reset to take its targets. When rstb falls the pulse in flight ends whole and the clock rests low. The duty, switching and runt figures above were made on the previous write path. On the present one the switching bench's run with FREQ 16 and 17 on both sides of the sampling edge, Dmode 0 to 7 and back and the reset with load toggled gave every load in 2 cycles at tt and ss, while its other run and the duty bench fail from a start state that leaves the reset synchroniser's internal nodes unset (note on the duty bench start state); both rows are open. The toggles and output XOR are sized so that both output edges slow alike with wire load, which on the previous write path brought the duty error to 0.77 % at tt and 1.30 % at ff.
 
-The controller goes through the stock OpenROAD flow on asap7 (`make flow`, `doc/flow.md`), which routes it with no violation and positive slack at the slow and fast Liberty corners with a 5 % derate. The pump table now has one read port and loads its reset values synchronously, so the routed controller has 7244 cells in 911 µm². The flow took 50.2 CPU-minutes and 13.9 minutes of wall time on every core in the CI check, most of it in the detailed router. The layout fault fb_period_ns (the fb period written in ns in the ps SDC) is a fault of CI.
+The controller goes through the stock OpenROAD flow on asap7 (`make flow`, `doc/flow.md`), which routes it with no violation and positive slack at the slow and fast Liberty corners with a 5 % derate. The pump table now has one read port and loads its reset values synchronously, so the routed controller has 7284 cells in 910 µm². The flow took 50.2 CPU-minutes and 13.9 minutes of wall time on every core in the CI check, most of it in the detailed router. The layout fault fb_period_ns (the fb period written in ns in the ps SDC) is a fault of CI.
 
 The doubled wire loads of the specification's sensitivity report are the target `make margins` (`doc/margins.md`, `doc/plots/margins.png`), which was run on the circuits of this release on 21 December 2026. At 0.30 fF every row holds at tt and ff, and every loop and model row holds at ss. At ss the adder's previous write path wrote a wrong value at every load, so the duty and switching benches failed there, and the PFD's reset pulse and guard pass their design targets (`signoff/pending`, wire2-duty_error and wire2-pfd-timing).
 

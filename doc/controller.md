@@ -19,7 +19,7 @@ At reset the controller holds preset high, so the VCO runs at vset and ctlclk ex
 | n[4:0] | out | ctlclk | Divide ratio, 8 to 16, changed only while restart is high |
 | icp[4:0] | out | ctlclk | Pump code, from the table entry of (band, N) |
 | preset | out | ctlclk | Ties vctrl to vset |
-| pump_en | out | ctlclk, ref (falling edge) | Pump enable, the OR of the sequencer's enable and the resume enable of the reference domain |
+| pump_en | out | ctlclk, fb (falling edge), ref (falling edge) | Pump enable: the sequencer's enable while the reference monitor sees no missing edge, or the resume enable of the reference domain |
 | guard | out | ctlclk | PFD guard, armed in LOCKED and in a hold entered from LOCKED |
 | restart | out | ref | Holds the divider, released on a reference edge |
 | rstb | out | ctlclk | Adder reset, low active |
@@ -46,7 +46,7 @@ The parameter WINDOW_BITS (default 8) sets the short window to 2^WINDOW_BITS ref
 | missing_sync | bit_sync | fb | ctlclk | Missing reference edge |
 | reference.hold_sync, armed_sync, request_sync | bit_sync | ctlclk | ref | Hold, resume allowed, restart request |
 | monitor.run_sync | reset_sync | ctlclk | fb | Monitor enable, cleared at once |
-| monitor.toggle_sync | bit_sync | ref | fb | Reference toggle, sampled on the falling fb edge |
+| monitor.toggle_meta, toggle_seen | two flops in ref_monitor | ref | fb | Reference toggle, sampled on the falling fb edge |
 | cfg_sync | word_sync | pclk | ctlclk | CTRL.enable and CTRL.N |
 | status_sync | word_sync | ctlclk | pclk | STATUS |
 | icp_index_sync, icp_word_sync | word_sync | ctlclk, pclk | pclk, ctlclk | Pump table look-up and its answer |
@@ -80,7 +80,7 @@ In LOCKED the adder is released, the guard is armed and the reference monitor ru
 
 ## Reference loss and hold
 
-In LOCKED the reference monitor toggles a flop on every reference edge and samples it through two flops on every falling fb edge, half a reference period from the locked edges. An unchanged sample is a missing edge. The monitor's enable is cleared at once when LOCKED is left, and it ignores its first three samples after it starts. The PFD's guard has stopped the pump by then.
+In LOCKED the reference monitor toggles a flop on every reference edge and shifts it into two flops on every falling fb edge, half a reference period from the locked edges. Two equal samples mean a missing edge, so the monitor flags it on the second falling fb edge after the first missing reference edge. The flag turns the pump off at once in the fb domain, after the PFD's guard has ended the lone DN pulses of the two fb edges in between, and HOLD follows on the third ctlclk edge after the flag. The monitor's enable is cleared at once when LOCKED is left, and it ignores its first three samples after it starts.
 
 Outside LOCKED, a watchdog on ctlclk declares the reference lost when no window edge arrives within twice the last window's count. A gap shorter than a window only stretches that window, so the watchdog also watches bit 4 of the reference counter, which changes every 64 ns, and declares the reference lost after 32 ctlclk cycles without a change. That is 125 to 830 ns at vset over the bands and corners.
 
@@ -89,7 +89,7 @@ HOLD freezes band, icp and n and turns the pump off. While the reference is pres
 - From LOCKED, the codes are resumed. The reference domain raises restart as soon as it sees the hold, releases it on the fourth good edge, and turns the pump on at the falling edge after the next one, which starts the divider. The guard has ended that edge's lone UP pulse by then, and the first restarted fb edge is compared half a period later. The sequencer's own pump enable follows a few ctlclk cycles later and takes over. rstb stays high throughout, and the long windows restart from the next window edge.
 - From any other state, the controller returns to PRESET and searches again.
 
-If you model the relock, count the reference edges of the return from 1. Edges 1 and 2 synchronise the hold, restart falls on edge 6, edge 7 starts the divider, the pump comes on at the falling edge after edge 7, and edge 8 meets the first restarted fb edge.
+If you model the relock, count the reference edges of the return from 1. The divider runs on through the gap with the pump off. Edges 1 and 2 synchronise the hold, restart rises on edge 3 and falls on edge 6, edge 7 starts the divider, the pump comes on at the falling edge after edge 7, and edge 8 meets the first restarted fb edge.
 
 ## Change of N
 
@@ -147,22 +147,24 @@ Every case uses the real window of 256 reference cycles. The checks that apply t
 | ratio_change | tt | N from 12 to 9 in LOCKED: PRESET, a new search and lock at N = 9 |
 | ref_loss_locked | tt | 1 µs without reference in LOCKED: HOLD, pump off, ref_lost, codes and rstb held, back to LOCKED without a search, relock within 200 ns |
 | ref_loss_search | tt | 1 µs without reference in SEARCH: HOLD, then PRESET and a new search from band 8 |
+| ref_loss_returns_ss_n8, ref_loss_returns_ff_n8 | ss, ff | Sixteen losses of 1 µs in LOCKED at N = 8, 2.6 µs apart, the reference returning each time one sixteenth of a VCO phase step later: pump off, codes held, HOLD and straight back to LOCKED, relock within 200 ns every time |
+| ref_loss_returns_ff_n8_reversed | ff, leakage reversed | The same with the filter's leakage flowing the other way |
 | reset_after_load | tt | A FA load stalls the bus until ack; after the adder's reset by a change of N the words are re-issued once |
 | register_errors | tt, disabled | Out-of-range and misplaced writes get PSLVERR and change nothing; legal writes read back |
 
 ## Results
 
-These figures come from `signoff sim signoff/peafly.toml logic --corner tt` on the measured plants of the model (`model/plant_tt.json`, `plant_ss.json`, `plant_ff.json`) and the generated pump table. The bench took 6.0 CPU-minutes, 358 s of it in the simulations.
+These figures come from the logic bench's script (`python3 benches/logic.py`, the command that `signoff sim signoff/peafly.toml logic --corner tt` runs) on 22 December 2026, on the measured plants of the model (`model/plant_tt.json`, `plant_ss.json`, `plant_ff.json`) and the generated pump table. Its simulations took 192 CPU-seconds.
 
 | Row | Limit | Value | Run |
 |---|---|---|---|
 | logic_failures | 0 | 0 | logic bench, RTL in Icarus around the model |
-| logic_cases | at least 6 | 14 | logic bench |
+| logic_cases | at least 6 | 17 | logic bench |
 | reset_unknowns | 0 | 0 | reset test in Icarus |
 
-A lock case declared LOCKED about 56 µs after reset: 1.5 µs in PRESET, 4.1 µs of search, 16.4 µs of band choice and 33.8 µs in SETTLE. A search that ends on band 15 skips the second window of the band choice and locked at 48 µs. The largest phase error over the last 64 comparisons at lock was 2.15 ps (band 15 at N = 16 on the scaled ss plant). Both failing cases raised cal_fail after 8.12 long windows in SETTLE. After the 1 µs loss in LOCKED the loop was back within 20 ps 136 ns after the first reference edge of the return. That figure includes the bench's delay of up to one reference period from an output to the loop, and the specification's relock row is judged by the model bench instead.
+A lock case declared LOCKED about 56 µs after reset: 1.5 µs in PRESET, 4.1 µs of search, 16.4 µs of band choice and 33.8 µs in SETTLE. A search that ends on band 15 skips the second window of the band choice and locked at 48 µs. The largest phase error over the last 64 comparisons at lock was 2.15 ps (band 15 at N = 16 on the scaled ss plant). Both failing cases raised cal_fail after 8.12 long windows in SETTLE. After the 1 µs loss in LOCKED the loop was back within 20 ps 52 ns after the first reference edge of the return at tt, N = 12. Over the sixteen returns of each N = 8 case it was 52 to 56 ns at ss and at most 52 ns at ff with either sign of the leakage. These figures include the bench's delay of up to one reference period from an output to the loop, and the specification's relock row is judged by the model bench instead.
 
-The fault `tests/faults/lock_target_32n.patch` compares the long windows with 32·N. A patched copy run by hand gave failures = 11 with cases = 14: only calibration_fail, slipping_loop and register_errors still passed.
+The fault `tests/faults/lock_target_32n.patch` compares the long windows with 32·N. A patched copy run by hand, before the three ref_loss_returns cases were added, gave failures = 11 with cases = 14: only calibration_fail, slipping_loop and register_errors still passed.
 
 The RTL passes Verilator's lint with every warning on except unused signals, and Yosys synthesises it with no latch into 1027 flops, 720 of them in the pump table. It goes through the stock OpenROAD flow on asap7 (`make flow`, `doc/flow.md`). It has not been through a gate-level simulation or a formal check of its crossings here.
 

@@ -88,7 +88,7 @@ The sequencer presets the loop, searches the band by successive approximation ov
 
 If no band reaches the target, the sequencer sets cal_fail after eight windows of 2048 cycles in settling, turns the pump off and ties vctrl to vset. A new CTRL.N, or enable cleared and set again, starts over.
 
-A window off by 3 counts or more in lock is a loss of lock, which holds the adder in reset and starts the search again. A missing reference edge in lock freezes the band and pump code and turns the pump off (STATUS.ref_lost). When the reference returns, the divider restarts on its sixth good edge and the loop resumes without a search. The model gives a relock within 64 to 68 ns after a 1 µs loss, against 200 ns.
+A window off by 3 counts or more in lock is a loss of lock, which holds the adder in reset and starts the search again. A missing reference edge in lock freezes the band and pump code and turns the pump off (STATUS.ref_lost). The reference monitor turns the pump off two fb edges after the first missing reference edge. When the reference returns, the divider restarts on its seventh edge, on the last VCO phase at or before it, and the loop resumes without a search. Over every N, both signs of the filter's leakage and 16 return phases of the reference, the model gives a relock within 52 to 60 ns after a 1 µs loss, against 200 ns (model bench, 22 December 2026).
 
 ## Changing frequency and duty
 
@@ -136,22 +136,22 @@ Unless a row names another run, every figure below comes from the CI check of 21
 | Least overlap of adjacent bands (%) | at least 10 | 39.0 | 45.9 | 18.9 | schematic | vco bench |
 | Divider count errors | 0 | 0 | 0 | 0 | schematic | div bench |
 | Pump up and down mismatch (%) | at most 5 | 0.53 | 2.79 | 0.70 | schematic | cp bench |
-| Locked reference cycles | at least 10 | 18 | 22 | 24 | behavioural settling run (transistor pump, PFD, filter and bias), gated by ten cycles on transistors | loop bench |
-| Model against transistors on a 55 ps reference step (%) | at most 20 | 10.8 | 13.5 | 14.3 | schematic and model | loop bench |
-| Reference spur at the VCO (dBc) | at most −35 | −67.4 | −63.1 | −67.7 | schematic | loop bench, transistor run |
+| Locked reference cycles | at least 10 | 18 | 22 | 24 | behavioural settling run (transistor pump, PFD, filter and bias), gated by ten cycles on transistors | loop bench, 22 December 2026 |
+| Model against transistors on a 55 ps reference step (%) | at most 20 | 10.9 | 13.7 | 14.5 | schematic and model | loop bench, 22 December 2026 |
+| Reference spur at the VCO (dBc) | at most −35 | −65.7 | −61.9 | −68.6 | schematic | loop bench, transistor run, 22 December 2026 |
 | Loop bandwidth over N = 8 to 16 (MHz) | 7 to 13 | 9.51 to 10.36 | 9.46 to 10.50 | 9.71 to 10.39 | model | model bench |
 | Phase margin, least over N (°) | at least 55 | 62.0 | 60.3 | 60.3 | model | model bench |
 | Jitter, 10 kHz to 100 MHz at 2 GHz output (ps rms) | at most 5 at ss | 1.44 | 2.27 | 1.19 | model, an estimate from simulated sensitivities and device noise | model bench |
-| Relock after a 1 µs reference loss (ns) | at most 200 | 64 | 64 | 68 | model | model bench |
+| Relock after a 1 µs reference loss, worst of 288 cases (ns) | at most 200 | 56 | 60 | 52 | model | model bench, 22 December 2026 |
 | Band and pump codes held through the loss | held | held | held | held | model | model bench |
 | Duty error, worst \|mean\| + 3σ over 8 draws (% of the period) | at most 1.5 | 0.77 | unmeasured, one draw lost a written select | 1.30 | schematic | duty bench, previous write path |
 | Cycles to reach a new FREQ or Dmode | at most 2 | 3 | 3 | 3 | schematic | switching bench, previous write path |
 | Runt pulses in a change | 0 | 0 | 0 | 0 | schematic | switching bench, previous write path |
-| Supply power at 4 GHz VCO and 2 GHz output, phase-locked (mW) | at most 12 | 1.13 | | | schematic | power bench, adder on its previous write path |
+| Supply power at 4 GHz VCO and 2 GHz output, phase-locked (mW) | at most 12 | 1.22 | | | schematic | power bench, 22 December 2026 |
 | Controller bench failures, cases | 0, at least 6 | 0, 14 | | | RTL in Icarus around the model | logic bench |
 | Unknown outputs in the reset test | 0 | 0 | | | RTL in Icarus | logic bench |
-| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 0.470 and 0.063 | | | routed controller, 5 % derate | flow bench |
-| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 0.814 and 0.017 | | | routed controller, 5 % derate | flow bench |
+| Setup and hold slack, slow Liberty corner (ns) | at least 0 | 0.413 and 0.064 | | | routed controller, 5 % derate | flow bench |
+| Setup and hold slack, fast Liberty corner (ns) | at least 0 | 0.813 and 0.019 | | | routed controller, 5 % derate | flow bench |
 | Routing violations | 0 | 0 | | | routed controller | flow bench |
 
 On the previous write path the spread of the duty error came from mismatch, and at tt and ff the means of every Dmode lay between −0.32 and +0.08 % of the period (`doc/plots/duty_error.png`, where ss is drawn as failed).

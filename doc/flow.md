@@ -61,7 +61,7 @@ Every signal that crosses between clocks passes a synchroniser in the RTL (see t
 | windows.msb_sync, windows.beat_sync, good_sync, restart_sync | ref | ctlclk | 4000 |
 | missing_sync | fb | ctlclk | 4000 |
 | reference.hold_sync, reference.armed_sync, reference.request_sync | ctlclk | ref | 4000 |
-| monitor.toggle_sync | ref | fb | 1000 |
+| monitor.toggle_meta | ref | fb | 1000 |
 | monitor.run_sync (its reset, from the monitor's enable) | ctlclk | fb | 1000 |
 | rstb_sync, status_sync.request_sync, icp_index_sync.request_sync, cfg_sync.acknowledge_sync, icp_word_sync.acknowledge_sync | ctlclk | pclk | 5000 |
 | cfg_sync.request_sync, icp_word_sync.request_sync, status_sync.acknowledge_sync, icp_index_sync.acknowledge_sync | pclk | ctlclk | 4000 |
@@ -78,31 +78,31 @@ Two inputs are asynchronous and are cut only onto their synchronisers. rst_n ass
 | prdata, pready, pslverr, freq, dmode, load | pclk | 1500 (30 %), 0 |
 | enable, band, n, icp, preset, guard, rstb | ctlclk | 1000 (25 %), 0 |
 | restart | ref | 1000 (25 %), 0, against the edge on which the divider samples it |
-| pump_en | ctlclk and falling ref | at most 1000 from either register, with the clock latency left out |
+| pump_en | ctlclk, falling fb and falling ref | at most 1000 from each register, with the clock latency left out |
 | rst_n, ack | none | asynchronous, see above |
 
 Every input is driven by a BUFx4 and every output carries 2 fF. The minimum input delay of 0 makes the flow add hold buffers on the APB inputs, because the capture registers see the clock tree's latency and the bus is taken to launch at the clock port.
 
 ## Results
 
-These figures come from `signoff sim signoff/peafly.toml flow --corner tt` with `PEAFLY_JOBS=2` on 21 December 2026, on the files of commit fa3dff8. signoff judged all five rows met.
+These figures come from `signoff sim signoff/peafly.toml flow --corner tt` with `PEAFLY_FLOW_THREADS=2` on 22 December 2026, on the present RTL, whose reference monitor stops the pump from the fb domain. signoff judged all five rows met. The cells after synthesis, the cells the flow added and the routed wire come from an earlier run on the files of commit fa3dff8 and were not read again.
 
 | Row | Limit | Value | Worst path |
 |---|---|---|---|
-| slack_slow_setup | at least 0 ns | 0.470 ns | paddr to pready, the APB's combinational ready (pclk group) |
-| slack_slow_hold | at least 0 ns | 0.063 ns | missing_sync's first flop onto its second (ctlclk group) |
-| slack_fast_setup | at least 0 ns | 0.814 ns | the monitor's warm-up counter (fb group) |
-| slack_fast_hold | at least 0 ns | 0.017 ns | windows.limit[9] onto itself (ctlclk group) |
+| slack_slow_setup | at least 0 ns | 0.413 ns | paddr to pready, the APB's combinational ready (pclk group) |
+| slack_slow_hold | at least 0 ns | 0.064 ns | windows.beat_sync's first flop onto its second (ctlclk group) |
+| slack_fast_setup | at least 0 ns | 0.813 ns | the monitor's warm-up counter (fb group) |
+| slack_fast_hold | at least 0 ns | 0.019 ns | cfg_sync.acknowledge_sync's first flop onto its second (pclk group) |
 | route_violations | 0 | 0 | |
 
 | Figure | Value |
 |---|---|
 | Cells after synthesis | 5710, 1027 of them flops (720 in the pump table), 801 µm² |
-| Standard cells in the routed design | 7244, 911 µm², 34 % of a 2646 µm² core (die 55.7 µm square) |
+| Standard cells in the routed design | 7284, 910 µm² |
 | Cells the flow added | 328 tie cells, 572 endcaps and taps, 410 hold buffers, 69 port buffers |
 | Routed wire and vias | 35.4 mm, 63750 vias, 0 violations after four iterations |
-| CPU time | 57.8 CPU-minutes (3467 s) |
-| Wall time | 33.3 minutes (1997 s) on two threads, with the machine's other cores busy |
+| CPU time | 20.5 CPU-minutes (1231 s) |
+| Wall time | 11.5 minutes (692 s) on two threads, with other benches running |
 
 The CI check of 21 December 2026 (commit 8841bce) ran the flow bench on eight threads, as `make test` sets it, and gave the same five figures, 7244 cells and 911 µm², in 32.0 CPU-minutes and 8.5 minutes of wall time. A bench run on eight threads beside other runs gave the same figures as well.
 

@@ -17,7 +17,7 @@ The bench measures only what the model uses. Every figure comes from a run made 
 | net charge against fb − ref (seven errors from −60 to +60 ps), reset pulse, guard time | the PFD driving the pump into the filter, at the middle code of those in use | pulse gain, static offset |
 | fixed delay from the clocking phase to fb, fb high time, dv0 to ctlclk | two restarts of the divider at 4 GHz and N = 8, each counting two more periods | divider |
 
-The bench runs these on `PEAFLY_JOBS` workers, one ngspice run a worker, and starts each run as soon as the runs it needs have ended, so the divider, pump and charge runs go beside the VCO runs. Each VCO transient stays whole, because a point's frequency depends on the point before it. The noise runs of the jitter estimate go the same way, beside the relock.
+The bench runs these on `PEAFLY_JOBS` workers, one ngspice run a worker, and starts each run as soon as the runs it needs have ended, so the divider, pump and charge runs go beside the VCO runs. Each VCO transient stays whole, because a point's frequency depends on the point before it. The divider run takes a step of a thirtieth of the 4 GHz period (8.3 ps), and a run that stalls in ngspice with a time step too small is run once more at 5 ps. The noise runs of the jitter estimate go the same way, beside the relock.
 
 Each curve is interpolated monotonically between its points and continued in a straight line beyond them, and it is held at the supply rails. The pump's currents fall in a straight line to zero at the rail they drive towards, beyond the measured levels. The plant file format is `peafly-plant-1`, and `model.plant.Plant.load` rejects a file with a missing band, a curve that does not fall with vctrl, a non-finite number or a missing section.
 
@@ -41,7 +41,7 @@ The search is modelled as the controller runs it: successive approximation from 
 | Pump | measured UP and DN currents at the present vctrl and code while the pulses are high, plus the measured charge that level pulses miss (edge charge and static offset), added at the end of each comparison. Off when pump_en is low or preset is high. The leakage flows at all times |
 | Filter | R, C1 and C2 as measured. Preset holds both capacitors at vset |
 | VCO | phase in cycles of ph0, integrated on the measured curve of the present band |
-| Divider | fb rises every N cycles and falls after the measured high time, ctlclk toggles every 16 cycles, each after its measured delay. restart holds fb low, and N is taken only while held. After restart falls, the next reference edge starts the count on the first of the eight phases to rise after it |
+| Divider | fb rises every N cycles and falls after the measured high time, ctlclk toggles every 16 cycles, each after its measured delay. restart holds fb low, and N is taken only while held. After restart falls, the next reference edge starts the count on the last of the eight phases to rise at or before it |
 
 ### Using it from a testbench
 
@@ -73,9 +73,34 @@ The noise hooks are optional. `phase_noise(t0, t1)` returns the excess VCO phase
 
 ## Relock
 
-The relock run starts in lock, with the controller in LOCKED and the guard asserted, and removes 249 reference edges (1 µs). The model's controller acts as the architecture describes: the reference monitor samples a reference toggle on each falling fb edge and, on an unchanged sample, HOLD is taken at the next ctlclk edge (pump off, divider held, band and code frozen). When the reference returns, the model follows the controller's reference domain (the controller guide, Reference loss and hold). Counting the edges of the return from 1, edges 1 and 2 synchronise the hold, restart falls on edge 6, edge 7 starts the divider, and the pump is enabled at the falling reference edge after edge 7, when the guard has already ended the lone UP pulse of that edge.
+The relock run starts in lock with the band that the search picks and the table's code, the controller in LOCKED and the guard asserted, and then removes the reference for 1 µs (249 edges). The model's controller is timed as the RTL times it, with the reference edges of the return counted from 1:
 
-relock_ns runs from the first reference edge after the gap to the first edge after which every edge stays within 20 ps to the end of the run (150 reference cycles). codes_held is 1 when the band and pump code are unchanged at the end, the loop has relocked and vctrl is inside the control window. The bench runs every N from 8 to 16, with the measured leakage flowing each way, and reports the worst.
+| Event | When it happens in the model |
+|---|---|
+| Pump off | the falling fb edge at which the reference monitor finds its two previous samples of the reference toggle equal, which in lock is the second falling fb edge after the first missing reference edge |
+| HOLD | the third rising ctlclk edge after the pump goes off |
+| restart high | edge 3 |
+| restart low | edge 6 |
+| Divider start | edge 7, on the last of the eight phases to rise at or before it |
+| Pump on | the falling reference edge after edge 7 |
+| LOCKED | the third rising ctlclk edge after edge 8 |
+| Monitor's first check | the sixth falling fb edge after LOCKED |
+
+The monitor's samples are taken from the fb falls and reference edges of the run itself, so a slipped fb edge is caught as the RTL would catch it. The fb edges on the first two missing reference edges give lone DN pulses that reach the filter before the guard ends them. HOLD freezes the band and pump code and keeps the guard asserted, and changes nothing else that the loop sees. The divider keeps running through the gap, because its restart comes from the reference domain, and its fb edges give lone DN pulses that the guard ends with the pump off.
+
+The reference comes back at an offset from its old grid. The bench runs 16 offsets spread evenly over one VCO phase step (k/16 × 1/(8·N·250 MHz), k = 0 to 15), the measured leakage flowing each way and every N from 8 to 16, which is 288 cases a corner. The run up to the return is shared by the 16 offsets. From Python you can run the cases with `model.analysis.relocks(plant, band, n, code, leakage, offsets)`, and `model.analysis.worst_relock(results)` gives the bench's figures over a list of them.
+
+relock_ns runs from the first reference edge after the gap to the first edge after which every edge stays within 20 ps to the end of the run (150 reference cycles), and it is the worst over the 288 cases. A case never relocks when an edge in the last 10 is outside 20 ps, or when the monitor flags a missing edge after LOCKED, which in the RTL would start a second HOLD. The second HOLD is not modelled. A case that never relocks is printed as 10 000 ns. codes_held is 1 when, in every case, the band and pump code are unchanged at the end, the loop has relocked and vctrl is inside the control window.
+
+The bench prints one progress line a N, with the worst of its 32 cases, and these figures besides relock_ns and codes_held:
+
+| Figure | Meaning |
+|---|---|
+| relock_worst_n, relock_worst_offset_ps, relock_worst_leakage_na | the case with the worst relock, the first found on a tie |
+| relock_missed | cases that never relock |
+| pump_off_ns | worst time from the first missing reference edge to pump off |
+| hold_ns | worst time from the first missing reference edge to HOLD |
+| first_error_min_ps, first_error_max_ps | range of the first restarted fb edge against edge 8, fb late positive |
 
 ## Pump code table
 
@@ -83,28 +108,33 @@ relock_ns runs from the first reference edge after the gap to the first edge aft
 
 ## Results
 
-The figures below come from the model bench on the schematic, one corner a run (`PEAFLY_JOBS=1 signoff sim signoff/peafly.toml model --corner C`), with the pump table and plants of the present blocks. Every figure is from the model, with its parameters measured on transistors in the same run.
+The figures below come from the model bench on the schematic, 22 December 2026, one corner a run with two workers (`PEAFLY_JOBS=2 signoff sim signoff/peafly.toml model --corner C`), with the committed pump table. Every figure is from the model, with its parameters measured on transistors in the same run.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least bandwidth (MHz) | ≥ 7 | 9.52 (N 14) | 9.58 (N 10) | 9.77 (N 16) |
-| Greatest bandwidth (MHz) | ≤ 13 | 10.39 (N 10) | 10.17 (N 15) | 10.28 (N 14) |
-| Least phase margin (°) | ≥ 55 | 62.0 | 60.8 | 60.3 |
-| Relock after 1 µs without reference (ns) | ≤ 200 | 56 | 56 | 60 |
+| Least bandwidth (MHz) | ≥ 7 | 9.51 (N 14) | 9.46 (N 15) | 9.71 (N 11) |
+| Greatest bandwidth (MHz) | ≤ 13 | 10.36 (N 12) | 10.50 (N 8) | 10.39 (N 12) |
+| Least phase margin (°) | ≥ 55 | 62.0 (N 12) | 60.3 (N 8) | 60.3 (N 11) |
+| Relock after 1 µs without reference, worst of 288 cases (ns) | ≤ 200 | 56 (N 8) | 60 (N 13) | 52 (N 8) |
+| Worst relock case, return offset (ps) and leakage (nA) | | 46.9, −0.021 | 0.0, −0.012 | 50.8, +0.135 |
+| Cases that never relock | | 0 | 0 | 0 |
 | Codes held | 1 | 1 | 1 | 1 |
-| Kvco at lock, least to greatest (GHz/V) | | 1.30 to 2.94 | 1.22 to 3.15 | 1.31 to 2.96 |
-| Pump codes in use | | 9 to 12 | 7 to 10 | 9 to 17 |
-| Narrow-pulse gain | | 0.929 | 0.927 | 0.944 |
-| Static offset, fb late (ps) | | 2.2 | 2.3 | 1.5 |
-| PFD reset pulse (ps) | | 54.4 | 74.4 | 41.1 |
-| Guard time (ps) | | 173 | 241 | 122 |
-| Divider delay, phase to fb (ps) | | 64.8 | 90.6 | 49.4 |
-| First compared edge after a restart, fb late (ps) | | 69 to 114 | 93 to 150 | 52 to 116 |
-| CPU time of the block runs and the model (s) | 360 | 262 | 227 | 276 |
-| CPU time of the whole bench, with the jitter estimate (s) | | 379 | 318 | 414 |
+| Pump off after the first missing reference edge, worst (ns) | | 6.54 | 6.55 | 6.53 |
+| HOLD after the first missing reference edge, worst (ns) | | 44.1 | 44.1 | 44.3 |
+| First compared edge after a restart, fb late (ps) | | 8.7 to 69.4 | 32.5 to 94.6 | −10.9 to 51.3 |
+| Kvco at lock, least to greatest (GHz/V) | | 1.30 to 2.99 | 1.20 to 3.11 | 1.27 to 2.99 |
+| Pump codes in use | | 9 to 11 | 7 to 10 | 9 to 16 |
+| Narrow-pulse gain | | 0.929 | 0.931 | 0.945 |
+| Static offset, fb late (ps) | | 3.8 | 4.2 | 2.5 |
+| PFD reset pulse (ps) | | 43.1 | 58.5 | 32.6 |
+| Guard time (ps) | | 155 | 216 | 110 |
+| Divider delay, phase to fb (ps) | | 65.8 | 90.9 | 47.6 |
+| CPU time of the whole bench, with the jitter estimate (s) | | 365 | 353 | 390 |
 
-The committed plants were measured before the divider's restart flop was resized, so their divider delay differs from the present one by under 2 ps. The pump table does not depend on the divider.
+The divider run stalled at its 8.3 ps step at ff and was run again at 5 ps. At tt and ss it ran at 8.3 ps. Because the jitter estimate runs beside the block runs and the relock, these runs do not give the CPU time of the block runs and the model alone, so the budget of 360 CPU-s for that part was not checked.
 
-The first compared edge after a restart lands late by the divider's own delay from phase to fb plus up to an eighth of a VCO period, because the restart starts the count on the first phase after the reference edge and does not take that delay off. The guard time stays above it at every corner, so the first comparison is never cut, but only by 6 ps at ff (116 ps against 122 ps). The loop removes the error within about nine reference cycles.
+The first compared edge after a restart lands late by the divider delay less up to one phase step (an eighth of a VCO period), because the restart starts the count on the last phase to rise at or before the reference edge. In these runs the greatest first error lies 3.7 to 3.8 ps beyond the divider delay at each corner. The guard time stays above the first error by at least 58 ps (at ff), so no first comparison is cut, and every one of the 288 cases a corner relocks.
 
-With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, the bench gives a least bandwidth of 5.57 MHz at tt (N 14, code 9) and 5.98 MHz at ff, so bandwidth_low fails as it must. The fault was not run at ss.
+The committed plants were measured on the divider before its restart change and are not regenerated, because the pump table does not depend on the divider. Their divider delay (64.8, 90.6 and 49.4 ps at tt, ss and ff) differs from these runs by under 2 ps. Run from Python on the same day over the same 288 cases a corner, they give the same relock_ns, no case that fails to relock, codes held at every corner, and first compared edges within 3 ps of the table.
+
+With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, earlier runs of the bench on the previous divider gave a least bandwidth of 5.57 MHz at tt (N 14, code 9) and 5.98 MHz at ff, so bandwidth_low fails as it must. The fault was not run at ss, and it was not run on the present divider.
