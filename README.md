@@ -75,7 +75,7 @@ The VCO's stage, latch and phase-buffer devices are drawn as parallel units, eac
 
 The controller goes through the stock OpenROAD flow on asap7 (`make flow`, `doc/flow.md`), which routes it with no violation and positive slack at the slow and fast Liberty corners with a 5 % derate. The pump table now has one read port and loads its reset values synchronously, so the routed controller has 7284 cells in 910 µm². The flow took 50.2 CPU-minutes and 13.9 minutes of wall time on every core in the CI check, most of it in the detailed router. The layout fault fb_period_ns (the fb period written in ns in the ps SDC) is a fault of CI.
 
-The doubled wire loads of the specification's sensitivity report are the target `make margins` (`doc/margins.md`, `doc/plots/margins.png`), which was run on the circuits of this release on 21 December 2026. At 0.30 fF every row holds at tt and ff, and every loop and model row holds at ss. At ss the adder's previous write path wrote a wrong value at every load, so the duty and switching benches failed there, and the PFD's reset pulse and guard pass their design targets (`signoff/pending`, wire2-duty_error and wire2-pfd-timing).
+The doubled wire loads of the specification's sensitivity report are the target `make margins` (`doc/margins.md`, `doc/plots/margins.png`), which was run on 21 December 2026, before the divider's restart and the controller's reference monitor were changed, and of those two changes only the div bench has been run again at 0.30 fF (at ss, with no count error). At 0.30 fF every row holds at tt and ff, and every loop and model row holds at ss. At ss the adder's previous write path wrote a wrong value at every load, so the duty and switching benches failed there, and the PFD's reset pulse and guard pass their design targets (`signoff/pending`, wire2-duty_error and wire2-pfd-timing).
 
 The whole transistor loop at tt, from preset to lock, is the make target `lock-full`, outside CI. Its run of 21 December 2026 on the blocks of that day, before the divider was mended for doubled wire loads (`doc/lock_full.md`), locked with 21 edges inside ±20 ps at the end of 287 ns and took 78 CPU-minutes.
 

@@ -158,7 +158,7 @@ On the previous write path the spread of the duty error came from mismatch, and 
 
 ### At doubled wire loads
 
-The specification's sensitivity report doubles every local net's wire load to 0.30 fF. `make margins` runs every circuit bench and the model bench at tt, ss and ff at 0.15 and 0.30 fF, and `doc/margins.md` gives every figure at both loads with its margin and its run (`doc/plots/margins.png`). The runs of 21 December 2026 were made on the circuits of this release, with the adder on its previous write path. The figures below are at 0.30 fF, from the schematic with doubled wire loads except the model rows.
+The specification's sensitivity report doubles every local net's wire load to 0.30 fF. `make margins` runs every circuit bench and the model bench at tt, ss and ff at 0.15 and 0.30 fF, and `doc/margins.md` gives every figure at both loads with its margin and its run (`doc/plots/margins.png`). The runs of 21 December 2026 were made with the adder on its previous write path, and before the divider's restart and the controller's reference monitor were changed. Of these two changes only the div bench has been run again at 0.30 fF (at ss, with no count error). The figures below are at 0.30 fF, from the schematic with doubled wire loads except the model rows.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
