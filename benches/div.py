@@ -238,23 +238,28 @@ def simulate(cfg, name, freq, releases, periods, step):
     return spice.read_wrdata(Path(folder) / "waves.txt", SIGNALS), plan
 
 
+def rerun_on_stall(cfg, name, steps, attempt):
+    """attempt(step) at the first step, and again at each finer one while ngspice stalls with
+    a time step too small. Any other failure, or a stall at the last step, stops the bench."""
+    for step in steps:
+        try:
+            return attempt(step)
+        except spice.SimulationError:
+            log = Path(cfg["dir"]) / name / "ngspice.log"
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if "timestep too small" not in text.lower() or step == steps[-1]:
+                raise
+            progress(f"{name}: stalled at a {step * 1e12:.1f} ps step, run again at a finer one")
+
+
 def simulate_lock(cfg, ratio):
     freq = ratio / REF_PERIOD
     ref, restart, ratio_bits, plan, stop = lock_schedule(ratio, cfg["vdd"])
     name = f"lock_{ratio}"
     progress(f"{name}: {len(plan)} restarts at {freq / 1e9:.3f} GHz, {stop * 1e9:.1f} ns")
-
-    # A run that stalls is run again once at a finer step; any other failure stops the bench.
-    for step in LOCK_STEPS:
-        body = deck_text(cfg, freq, ref, restart, ratio_bits, stop, step)
-        try:
-            folder = spice.run(name, f"Divider restarts at N = {ratio}", body, cfg, stop_time=stop)
-            break
-        except spice.SimulationError:
-            log = (Path(cfg["dir"]) / name / "ngspice.log").read_text(errors="replace")
-            if "timestep too small" not in log.lower() or step == LOCK_STEPS[-1]:
-                raise
-            progress(f"{name}: stalled at a {step * 1e12:.0f} ps step, run again at a finer one")
+    folder = rerun_on_stall(cfg, name, LOCK_STEPS, lambda step: spice.run(
+        name, f"Divider restarts at N = {ratio}",
+        deck_text(cfg, freq, ref, restart, ratio_bits, stop, step), cfg, stop_time=stop))
     return spice.read_wrdata(Path(folder) / "waves.txt", SIGNALS), plan
 
 

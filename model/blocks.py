@@ -240,16 +240,8 @@ DIVIDER_STEPS = (1 / (DIVIDER_GHZ * 1e9) / div_bench.STEPS_PER_CYCLE, div_bench.
 
 def divider_run(cfg, freq, releases):
     """Waves and plan of the restart run, run again at the finer step if it stalls."""
-    for step in DIVIDER_STEPS:
-        try:
-            return div_bench.simulate(cfg, "divider", freq, releases, DIVIDER_PERIODS, step)
-        except spice.SimulationError:
-            log = Path(cfg["dir"]) / "divider" / "ngspice.log"
-            text = log.read_text(errors="replace") if log.exists() else ""
-            if "timestep too small" not in text.lower() or step == DIVIDER_STEPS[-1]:
-                raise
-            spice.progress(f"divider: stalled at a {step * 1e12:.1f} ps step, "
-                           f"run again at {DIVIDER_STEPS[-1] * 1e12:.1f} ps")
+    return div_bench.rerun_on_stall(cfg, "divider", DIVIDER_STEPS, lambda step: div_bench.simulate(
+        cfg, "divider", freq, releases, DIVIDER_PERIODS, step))
 
 
 def divider(cfg):
