@@ -104,18 +104,20 @@ These figures come from `signoff sim signoff/peafly.toml flow --corner tt` with 
 | CPU time | 20.5 CPU-minutes (1231 s) |
 | Wall time | 11.5 minutes (692 s) on two threads, with other benches running |
 
-The CI check of 21 December 2026 (commit 8841bce) ran the flow bench on eight threads, as `make test` sets it, and gave the same five figures, 7244 cells and 911 µm², in 32.0 CPU-minutes and 8.5 minutes of wall time. A bench run on eight threads beside other runs gave the same figures as well.
+The CI check of 21 December 2026 (commit 8841bce), before the reference monitor changed, ran the flow bench on eight threads, as `make test` sets it, and gave slacks of 0.470, 0.063, 0.814 and 0.017 ns with no violation, 7244 cells and 911 µm², in 32.0 CPU-minutes and 8.5 minutes of wall time.
+
+The steps of the run of 22 December 2026 took these times.
 
 | Step | CPU (s) | Wall (s) |
 |---|---|---|
-| synth | 33 | 34 |
-| floorplan | 62 | 65 |
-| place | 131 | 117 |
-| cts | 178 | 121 |
-| route | 2991 | 1596 |
-| finish | 72 | 63 |
+| synth | 14 | 14 |
+| floorplan | 24 | 23 |
+| place | 57 | 46 |
+| cts | 62 | 34 |
+| route | 1035 | 541 |
+| finish | 38 | 34 |
 
-The detailed router took 2847 of the route step's 2991 CPU-seconds, in four iterations of 17.2, 20.0, 7.7 and 1.7 CPU-minutes that left 1391, 152, 63 and 0 violations, most of the first ones end-of-line keep-out on M2. The global routing step, its pin access included, took the other 129 s. The flow therefore still costs far more than the 10 CPU-minutes planned for it (see the note on the flow's run time), and the bench's time limit is 75 minutes of wall time.
+In the earlier run on commit fa3dff8, whose route step took 2991 CPU-seconds, the detailed router took 2847 of them, in four iterations of 17.2, 20.0, 7.7 and 1.7 CPU-minutes that left 1391, 152, 63 and 0 violations, most of the first ones end-of-line keep-out on M2. The global routing step, its pin access included, took the other 129 s. The flow therefore still costs more than the 10 CPU-minutes planned for it (see the note on the flow's run time), and the bench keeps signoff's default time limit.
 
 A separate OpenSTA session on an earlier routed database, with the SDC as committed and the clocks propagated, found timed paths between two different clocks only in the group of the synchronisers' maximum delays, for every ordered pair of the four clocks. That session used no parasitics and is not part of the bench, and it was not repeated on this run.
 
