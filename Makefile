@@ -56,17 +56,19 @@ plot-duty:
 	$(PYTHON) scripts/plot_duty.py build/signoff/peafly/spec doc/plots/duty_error.png
 
 # each block's shortest bench once at the crossings, outside CI; doc/crossings.md is written from them
-CROSSINGS          ?= vco div cp switching
-CROSSINGS_PASSIVES ?= cp
+CROSSINGS          ?= vco div cp switching model
+CROSSINGS_PASSIVES ?= cp model
 COLD     := --corner ss --at temp=-40
 HOT_LOW  := --corner ff --at temp=125 --at vdd=0.665
 PASS_LOW := --corner ss --at res_scale=0.8 --at cap_scale=0.8
 PASS_HI  := --corner ff --at res_scale=1.2 --at cap_scale=1.2
+# The rows of the configuration at settings of their own are left out, so each run is one crossing.
 crossings:
 	@mkdir -p build/crossings
+	$(PYTHON) scripts/plain_config.py build/crossings/plain.toml
 	@set -u; run() { \
 	    echo "== $$1 at $$2"; \
-	    signoff sim $(CONFIG) $$1 $$3 --out build/crossings/$$1.$$2 > build/crossings/$$1.$$2.txt 2>&1; \
+	    signoff sim build/crossings/plain.toml $$1 $$3 --out build/crossings/$$1.$$2 > build/crossings/$$1.$$2.txt 2>&1; \
 	    echo "exit $$?" >> build/crossings/$$1.$$2.txt; tail -n 4 build/crossings/$$1.$$2.txt; }; \
 	for bench in $(CROSSINGS); do \
 	  run $$bench ss_cold "$(COLD)"; run $$bench ff_hot_low "$(HOT_LOW)"; \

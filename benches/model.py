@@ -19,8 +19,17 @@ from peafly.measure import MeasureError                # noqa: E402
 from peafly.spice import figure, progress              # noqa: E402
 
 LEGS = (1, 2, 4, 8, 16)
-LOCK_PAIR = 0.012       # V either side of the estimated lock voltage, for Kvco
+LOCK_PAIR = 0.012       # V either side of the first lock estimate, at the short hold
 CLOSE = 0.004           # V, a point this near one already measured is skipped
+LOCK_STEP = 0.012       # V between the three points of the lock run about each estimate
+CHECK_STEP = 0.006      # V either side of each final lock voltage in the check run
+# After a step the frequency settles in about a nanosecond: at ff, 1 % off 0.15 ns after a
+# band change, 0.03 % after 0.9 ns and within 0.01 % after 1.15 ns; 0.2 % off after a 12 mV
+# step and under 0.01 % after 0.7 ns, the same at each step of a sweep. A point of the lock
+# and check runs is counted over COUNT_TIME, a cycle or more, after its settling time.
+SETTLE_BAND = 1.2e-9    # after the start, a band change or a step of more than 1.5 LOCK_STEP
+SETTLE_STEP = 0.7e-9    # after a shorter step
+COUNT_TIME = 0.6e-9
 
 
 def estimate_lock(vctrls, freqs, target):
@@ -52,6 +61,53 @@ def collect(jobs, curves):
             curves.setdefault(b, {})[v] = f
 
 
+def settle_times(points):
+    """Settling time of each (band, vctrl) point of a settled run."""
+    times = []
+    for k, (b, v) in enumerate(points):
+        far = k == 0 or b != points[k - 1][0] or abs(v - points[k - 1][1]) > 1.5 * LOCK_STEP
+        times.append(SETTLE_BAND if far else SETTLE_STEP)
+    return times
+
+
+def settled_run(pool, cfg, points, name):
+    """Submit points as one VCO run in which each point is held until it has settled, then
+    counted over COUNT_TIME, in the form of oscillator_runs."""
+    if not points:
+        return []
+    settles = settle_times(points)
+    holds = [t + COUNT_TIME for t in settles]
+    return [(points, pool.submit(blocks.oscillator, cfg, *zip(*points), name, holds, settles))]
+
+
+def lock_sweep(chosen, centres, low, high):
+    """Points of a lock run: three LOCK_STEP apart about the centre of each N given, each
+    band's points together and rising, a point within CLOSE of one kept left out."""
+    per_band = {}
+    for n, b in chosen.items():
+        if n not in centres:
+            continue
+        kept = per_band.setdefault(b, [])
+        for k in (-1, 0, 1):
+            v = round(float(np.clip(centres[n] + k * LOCK_STEP, low, high)), 5)
+            if all(abs(v - x) > CLOSE for x in kept):
+                kept.append(v)
+    return [(b, v) for b in sorted(per_band) for v in sorted(per_band[b])]
+
+
+def outside_lock_run(plant, chosen):
+    """The N whose lock voltage on the plant lies outside its band's lock-run points."""
+    out = []
+    for n, b in chosen.items():
+        if b not in plant.band_lock:
+            out.append(n)
+            continue
+        v = plant.band_lock[b][0]
+        if not v[0] <= plant.lock_voltage(b, n) <= v[-1]:
+            out.append(n)
+    return out
+
+
 def measure_plant(cfg, codes_for, pool, every_band=False):
     """Every block figure that the model uses, at this corner. codes_for gives the pump codes
     to measure, and the code for the charge run, from the bands that the search picks. Only
@@ -81,7 +137,7 @@ def measure_plant(cfg, codes_for, pool, every_band=False):
     charge = pool.submit(blocks.pump_charge, cfg, charge_code, c1, c2)
     collect(ends, curves)
 
-    # measure a pair around each lock point for the slope there
+    # a pair about each first estimate of the lock voltage, at the short hold
     pairs = []
     for n, b in chosen.items():
         target = n * F_REF
@@ -97,9 +153,17 @@ def measure_plant(cfg, codes_for, pool, every_band=False):
             if min(abs(v - x) for x in taken + list(curves[b])) > CLOSE:
                 pair.append((b, v))
         pairs.append(pair)
-    lock = oscillator_runs(pool, cfg, pairs, "vco_lock")
+    near = oscillator_runs(pool, cfg, pairs, "vco_near")
     statics = [pool.submit(blocks.pump_currents, cfg, code) for code in codes]
-    collect(lock, curves)
+    collect(near, curves)
+
+    # Three points about each estimate from the curve so far, in one run, each held until it
+    # has settled. The slope at lock comes from them alone, because points of runs with other
+    # histories differ by up to 0.3 %, a large share of a 12 mV step.
+    centres = {n: estimate_lock(list(curves[b]), list(curves[b].values()), n * F_REF)
+               for n, b in chosen.items()}
+    lock = {}
+    collect(settled_run(pool, cfg, lock_sweep(chosen, centres, low, high), "vco_lock"), lock)
 
     pump = {}
     levels = None
@@ -113,6 +177,44 @@ def measure_plant(cfg, codes_for, pool, every_band=False):
     progress(f"pfd reset {reset * 1e12:.1f} ps, guard {guard * 1e12:.1f} ps")
     delay, ctl_delay, fb_high, _ = divider.result()
 
+    parts = {
+        "filter": {"r": r, "c1": c1, "c2": c2},
+        "vco": {"vset": vset, "window": [low, high]},
+        "pump": {"vctrl": levels, "codes": pump, "leakage": leak,
+                 "charge_error": np.asarray(errors).tolist(), "charge": np.asarray(charges).tolist(),
+                 "charge_code": charge_code, "charge_vctrl": charge_vctrl},
+        "pfd": {"reset": reset, "guard": guard},
+        "divider": {"delay": delay, "ctlclk_delay": ctl_delay, "fb_high": fb_high},
+    }
+    data = plant_data(cfg, parts, curves, lock)
+
+    # a lock voltage outside its band's lock points is measured once more about it
+    again = outside_lock_run(Plant.from_dict(data), chosen)
+    if again:
+        plant = Plant.from_dict(data)
+        bands = {chosen[n] for n in again}
+        progress("lock voltage outside the lock run at " + ", ".join(f"N {n}" for n in again)
+                 + "; bands " + ", ".join(str(b) for b in sorted(bands)) + " again")
+        centres = {n: plant.lock_voltage(b, n) for n, b in chosen.items() if b in bands}
+        redo = {}
+        collect(settled_run(pool, cfg, lock_sweep(chosen, centres, low, high), "vco_lock_again"), redo)
+        lock.update(redo)
+        data = plant_data(cfg, parts, curves, lock)
+        still = outside_lock_run(Plant.from_dict(data), chosen)
+        if still:
+            progress("lock voltage still outside the lock run at " + ", ".join(f"N {n}" for n in still))
+    return data
+
+
+def plant_data(cfg, parts, curves, lock):
+    """The plant file's contents: the block figures in parts, the oscillator's points in
+    curves and those of its lock run in lock, each {band: {vctrl: frequency}}."""
+    bands = {}
+    for b in range(BANDS):
+        bands[str(b)] = {"vctrl": sorted(curves[b]), "freq": [curves[b][v] for v in sorted(curves[b])]}
+        if b in lock:
+            bands[str(b)]["lock"] = {"vctrl": sorted(lock[b]),
+                                     "freq": [lock[b][v] for v in sorted(lock[b])]}
     return {
         "format": FORMAT,
         "notes": {"about": f"measured plant of peafly at corner {cfg['name']}, written by "
@@ -120,17 +222,40 @@ def measure_plant(cfg, codes_for, pool, every_band=False):
                   "leakage": "magnitude at mid-window with the pump off; the model runs both signs"},
         "corner": {k: cfg[k] for k in ("name", "process", "vdd", "temp", "res_scale",
                                        "cap_scale", "wire_cap")},
-        "filter": {"r": r, "c1": c1, "c2": c2},
-        "vco": {"vset": vset, "window": [low, high],
-                "bands": {str(b): {"vctrl": sorted(curves[b]),
-                                   "freq": [curves[b][v] for v in sorted(curves[b])]}
-                          for b in range(BANDS)}},
-        "pump": {"vctrl": levels, "codes": pump, "leakage": leak,
-                 "charge_error": errors.tolist(), "charge": charges.tolist(),
-                 "charge_code": charge_code, "charge_vctrl": charge_vctrl},
-        "pfd": {"reset": reset, "guard": guard},
-        "divider": {"delay": delay, "ctlclk_delay": ctl_delay, "fb_high": fb_high},
+        **parts,
+        "vco": dict(parts["vco"], bands=bands),
     }
+
+
+def check_pair(row, low, high):
+    """The two control voltages of a row's check, CHECK_STEP either side of its lock voltage
+    and inside the window low to high."""
+    return tuple(round(float(np.clip(row["vlock"] + k * CHECK_STEP, low, high)), 5) for k in (-1, 1))
+
+
+def check_sweep(rows, low, high):
+    """Points of the check run: each row's check pair, in N order."""
+    return [(row["band"], v) for row in rows for v in check_pair(row, low, high)]
+
+
+def kvco_checks(rows, measured, low, high):
+    """Kvco of each row against the slope between its two check points, measured as
+    {band: {vctrl: frequency}}. error is the model's Kvco over the measured one, less one, in %."""
+    out = []
+    for row in rows:
+        points = measured.get(row["band"], {})
+        a, b = check_pair(row, low, high)
+        if a not in points or b not in points or not b > a:
+            raise MeasureError(f"no check pair about {row['vlock']:.4f} V in band {row['band']} "
+                               f"at N {row['n']}")
+        run = (points[a] - points[b]) / (b - a)
+        if not run > 0:
+            raise MeasureError(f"frequency does not fall from {a:.4f} to {b:.4f} V at N {row['n']}")
+        out.append({"n": row["n"], "model": row["kvco"], "run": run, "low": a, "high": b,
+                    "error": 100 * (row["kvco"] / run - 1)})
+    if not out:
+        raise MeasureError("no lock points to check")
+    return out
 
 
 def relock_figures(plant, rows):
@@ -215,11 +340,23 @@ def figures(cfg, pool, table, codes_for, plant_only):
     high = max(rows, key=lambda r: r["bw"])
     worst_pm = min(rows, key=lambda r: r["pm"])
 
+    # Kvco measured CHECK_STEP either side of each final lock voltage, in one run
+    check_points = check_sweep(rows, *plant.window)
+    check = settled_run(pool, cfg, check_points, "vco_check")
+
     # relock at every N, both leakage signs and every return phase
     relocks = relock_figures(plant, rows)
 
     # jitter at the 2 GHz output, an estimate from simulated sensitivities and device noise
     jitter = jitter.result()
+
+    measured = {}
+    collect(check, measured)
+    checks = kvco_checks(rows, measured, *plant.window)
+    for c in checks:
+        progress(f"N {c['n']}: Kvco {c['model'] / 1e9:.3f} GHz/V in the model, {c['run'] / 1e9:.3f} GHz/V "
+                 f"from {c['low']:.4f} to {c['high']:.4f} V in one run ({c['error']:+.1f} %)")
+    worst_check = max(checks, key=lambda c: abs(c["error"]))
 
     figure("bw_min_mhz", low["bw"] / 1e6)
     figure("bw_max_mhz", high["bw"] / 1e6)
@@ -231,6 +368,10 @@ def figures(cfg, pool, table, codes_for, plant_only):
     print_case("bwmin", low)
     print_case("bwmax", high)
     print_case("pmmin", worst_pm)
+    figure("kvco_lock_error_pct", abs(worst_check["error"]))
+    figure("kvco_lock_error_n", worst_check["n"], "{:d}")
+    figure("kvco_lock_model_ghz_per_v", worst_check["model"] / 1e9)
+    figure("kvco_lock_run_ghz_per_v", worst_check["run"] / 1e9)
     slowest = relocks["worst"]
     figure("relock_worst_n", slowest.n, "{:d}")
     figure("relock_worst_offset_ps", slowest.offset * 1e12)

@@ -218,6 +218,11 @@ Severity *serious* means that, as first written, the plan fails a binding row or
      - serious
      - The monitor stops the pump in the fb domain two fb edges after.
      - Logic bench ``ref_loss_returns`` cases, model relock over return phases.
+   * - E2
+     - The model's Kvco at lock mixed two VCO runs, up to 55 % high, hiding 6.5 MHz at ff with R and C at 1.2.
+     - serious
+     - Kvco from one settled run; table sized over seven cases.
+     - Rows kvco_at_lock and the ff crossings' bandwidths.
    * - A1
      - The plan's path mux moves its select by at most two phases while the old and new phases are at the same level. The built adder instead gates each phase through its own enable latch and merges the eight gated phases on one node with a weak PMOS load, so a path fires on one edge of the selected phase in the enabled VCO cycle.
      - change

@@ -85,10 +85,12 @@ def corner_filter(cfg):
 
 # Oscillator
 
-def oscillator(cfg, bands, vctrls, name):
-    """Frequencies at (band, vctrl) pairs, in one transient from a supply ramp."""
+def oscillator(cfg, bands, vctrls, name, hold=vco_char.HOLD_TIME, settle=vco_char.SETTLE_TIME):
+    """Frequencies at (band, vctrl) pairs, in one transient from a supply ramp; hold and
+    settle are each one time or a list of one a point."""
     spice.progress(f"vco: {len(bands)} points in {name}")
-    return vco_char.run_steps(cfg, list(bands), [float(v) for v in vctrls], Path(cfg["dir"]) / name)
+    return vco_char.run_steps(cfg, list(bands), [float(v) for v in vctrls], Path(cfg["dir"]) / name,
+                              hold=hold, settle=settle)
 
 
 # Pump

@@ -5,13 +5,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import CubicHermiteSpline, PchipInterpolator
 
 F_REF = 250e6
 T_REF = 1 / F_REF
 BANDS = 16
 RATIOS = range(8, 17)
 FORMAT = "peafly-plant-1"
+# Points of other runs this near a band's lock points are left out of its curve, so that
+# the slope between lock points comes from the lock run alone.
+LOCK_CLEAR = 0.024
 
 
 class PlantError(ValueError):
@@ -44,6 +47,19 @@ def _number(data, key, where, low=None, high=None):
     if (low is not None and value < low) or (high is not None and value > high):
         raise PlantError(f"{where}: {key} = {value:.4g} outside {low} to {high}")
     return value
+
+
+def _falling(curve, where):
+    """Control voltages and frequencies of a table, sorted by voltage; the frequency must fall."""
+    v = _array(curve, "vctrl", where)
+    f = _array(curve, "freq", where, v.size)
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    if np.any(np.diff(v) <= 0) or np.any(f <= 0):
+        raise PlantError(f"{where}: repeated control voltage or frequency not positive")
+    if v.size > 1 and np.any(np.diff(f) >= 0):
+        raise PlantError(f"{where}: frequency does not fall with the control voltage")
+    return v, f
 
 
 def _section(data, key):
@@ -79,6 +95,7 @@ class Plant:
     ctlclk_delay: float             # dv0 to ctlclk, s
     fb_high: float                  # fb high time in VCO cycles
     notes: dict = field(default_factory=dict)
+    band_lock: dict = field(default_factory=dict)   # band -> (vctrl, freq) of the lock run
     _curves: dict = field(default_factory=dict, repr=False, compare=False)
 
     # Load and check
@@ -108,20 +125,19 @@ class Plant:
         bands = vco.get("bands")
         if not isinstance(bands, dict) or sorted(int(b) for b in bands) != list(range(BANDS)):
             raise PlantError("vco: bands must hold every band from 0 to 15")
-        band_vctrl, band_freq = {}, {}
+        band_vctrl, band_freq, band_lock = {}, {}, {}
         for key, curve in bands.items():
             where = f"vco band {key}"
             if not isinstance(curve, dict):
                 raise PlantError(f"{where} is not a table")
-            v = _array(curve, "vctrl", where)
-            f = _array(curve, "freq", where, v.size)
-            order = np.argsort(v)
-            v, f = v[order], f[order]
-            if np.any(np.diff(v) <= 0) or np.any(f <= 0):
-                raise PlantError(f"{where}: repeated control voltage or frequency not positive")
-            if v.size > 1 and np.any(np.diff(f) >= 0):
-                raise PlantError(f"{where}: frequency does not fall with the control voltage")
-            band_vctrl[int(key)], band_freq[int(key)] = v, f
+            band_vctrl[int(key)], band_freq[int(key)] = _falling(curve, where)
+            if "lock" in curve:
+                if not isinstance(curve["lock"], dict):
+                    raise PlantError(f"{where}: lock is not a table")
+                v, f = _falling(curve["lock"], f"{where} lock run")
+                if v.size < 2 or v[0] < low or v[-1] > high:
+                    raise PlantError(f"{where} lock run: fewer than two points or outside the window")
+                band_lock[int(key)] = (v, f)
         if not any(v.size >= 3 for v in band_vctrl.values()):
             raise PlantError("vco: no band has a curve of three points or more")
         for band in range(BANDS):
@@ -155,7 +171,8 @@ class Plant:
 
         return cls(
             corner=corner, r=r, c1=c1, c2=c2, vset=vset, window=(float(low), float(high)),
-            band_vctrl=band_vctrl, band_freq=band_freq, pump_vctrl=pv, pump_up=up, pump_dn=dn,
+            band_vctrl=band_vctrl, band_freq=band_freq, band_lock=band_lock, pump_vctrl=pv,
+            pump_up=up, pump_dn=dn,
             leakage=leakage, charge_error=error, charge=charge, charge_code=charge_code,
             charge_vctrl=_number(pump, "charge_vctrl", "pump", low - 0.2, high + 0.2),
             reset=_number(pfd, "reset", "pfd", 1e-12, 500e-12),
@@ -186,8 +203,7 @@ class Plant:
             "vco": {
                 "vset": self.vset,
                 "window": list(self.window),
-                "bands": {str(b): {"vctrl": self.band_vctrl[b].tolist(),
-                                   "freq": self.band_freq[b].tolist()} for b in range(BANDS)},
+                "bands": {str(b): self._band_dict(b) for b in range(BANDS)},
             },
             "pump": {
                 "vctrl": self.pump_vctrl.tolist(),
@@ -204,6 +220,13 @@ class Plant:
                         "fb_high": self.fb_high},
         }
 
+    def _band_dict(self, band):
+        out = {"vctrl": self.band_vctrl[band].tolist(), "freq": self.band_freq[band].tolist()}
+        if band in self.band_lock:
+            v, f = self.band_lock[band]
+            out["lock"] = {"vctrl": v.tolist(), "freq": f.tolist()}
+        return out
+
     def save(self, path):
         Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
 
@@ -213,8 +236,23 @@ class Plant:
         v, f = self.band_vctrl[band], self.band_freq[band]
         return float(f[np.argmin(np.abs(v - self.vset))])
 
+    def points(self, band):
+        """Points of a band's curve: those of its lock run, and those of the other runs that
+        lie more than LOCK_CLEAR from every lock point."""
+        v, f = self.band_vctrl[band], self.band_freq[band]
+        if band not in self.band_lock:
+            return v, f
+        lv, lf = self.band_lock[band]
+        far = np.array([np.min(np.abs(lv - x)) > LOCK_CLEAR for x in v], dtype=bool)
+        v, f = np.concatenate([v[far], lv]), np.concatenate([f[far], lf])
+        order = np.argsort(v)
+        v, f = v[order], f[order]
+        if np.any(np.diff(f) >= 0):
+            raise PlantError(f"vco band {band}: the lock run and the other runs do not fall together")
+        return v, f
+
     def measured_bands(self):
-        return [b for b in range(BANDS) if self.band_vctrl[b].size >= 3]
+        return [b for b in range(BANDS) if self.points(b)[0].size >= 3]
 
     @property
     def vdd(self):
@@ -228,16 +266,40 @@ class Plant:
             return self._curves[band]
         if not 0 <= band < BANDS:
             raise PlantError(f"band {band} outside 0 to 15")
-        v, f = self.band_vctrl[band], self.band_freq[band]
+        shape = band
+        v, f = self.points(band)
         if v.size < 3:
             shape = min(self.measured_bands(), key=lambda b: (abs(b - band), b))
-            v = self.band_vctrl[shape]
-            f = self.band_freq[shape] * self.at_vset(band) / self.at_vset(shape)
-        curve = PchipInterpolator(v, f, extrapolate=False)
+            v, f = self.points(shape)
+            f = f * self.at_vset(band) / self.at_vset(shape)
+        curve = CubicHermiteSpline(v, f, self._slopes(shape, v, f), extrapolate=False)
         ends = (v[0], v[-1], f[0], f[-1], float(curve(v[0], 1)), float(curve(v[-1], 1)))
         grid = np.linspace(0.0, self.vdd, int(round(self.vdd / 0.5e-3)) + 1)
         self._curves[band] = (curve, ends, grid, self._extended(curve, ends, grid))
         return self._curves[band]
+
+    def _slopes(self, band, v, f):
+        """Slope of the curve at each of its points: that of the monotone cubic (PCHIP), and
+        at a point of the lock run that of the parabola through it and its two nearest lock
+        points, from that run alone, so that the slope about lock takes no point of another
+        run. It is held within three times each neighbouring chord, where the curve still falls."""
+        slopes = PchipInterpolator(v, f).derivative()(v)
+        if band not in self.band_lock:
+            return slopes
+        lock = self.band_lock[band][0]
+        ours = np.array([np.min(np.abs(lock - x)) < 1e-9 for x in v], dtype=bool)
+        chords = np.diff(f) / np.diff(v)
+        for k in np.nonzero(ours)[0]:
+            near = [j for j in np.argsort(np.abs(v - v[k]))
+                    if ours[j] and abs(v[j] - v[k]) <= LOCK_CLEAR + 1e-9]
+            if len(near) < 3:
+                continue
+            near = sorted(near[:3])
+            slope = np.polyfit(v[near] - v[k], f[near], 2)[1]
+            bound = 3 * min(abs(c) for c in chords[max(k - 1, 0):k + 1])
+            if slope < 0:
+                slopes[k] = -min(-slope, bound)
+        return slopes
 
     @staticmethod
     def _extended(curve, ends, v):

@@ -24,7 +24,8 @@ def case_plant(data, case):
         scale = case["top_out"] * target / float(plant.frequency(15, 0.0))
     scaled = json.loads(json.dumps(data))
     for curve in scaled["vco"]["bands"].values():
-        curve["freq"] = [f * scale for f in curve["freq"]]
+        for points in [curve] + ([curve["lock"]] if "lock" in curve else []):
+            points["freq"] = [f * scale for f in points["freq"]]
     return Plant.from_dict(scaled)
 
 

@@ -142,8 +142,13 @@ def pwl(points):
 
 
 def step_schedule(count, start=START_TIME, hold=HOLD_TIME):
-    """Start and end of each held value; the first is applied from time zero, through start-up."""
-    return [(start + i * hold, start + (i + 1) * hold) for i in range(count)]
+    """Start and end of each held value; the first is applied from time zero, through start-up.
+    hold is one time for every value or a list of one a value."""
+    holds = [float(hold)] * count if np.ndim(hold) == 0 else [float(h) for h in hold]
+    if len(holds) != count or any(h <= 0 for h in holds):
+        raise ValueError(f"{count} values need {count} positive hold times")
+    ends = start + np.cumsum(holds)
+    return [(float(end - h), float(end)) for end, h in zip(ends, holds)]
 
 
 def staircase(values, spans):
@@ -213,14 +218,20 @@ def bench_body(cfg, bands, vctrls, spans, stop):
 
 
 def frequencies(time, phases, level, spans, settle=SETTLE_TIME):
-    """Frequency in each span from the last whole cycles of the eight phases after settling.
+    """Frequency in each span from the edges of the eight phases after settling.
 
     phases holds the eight waveforms in order ph0 to ph7. Rising edges of all eight are
-    merged, and the period is taken between edges of the same phase, so a span needs only
-    a little over one cycle. The merged edges must follow the phase order.
+    merged and must follow the phase order, and a span must hold a whole cycle. Each phase
+    with two edges or more in the span gives its period from its first to its last edge,
+    and the period is the mean of these, weighted by the cycles each spans, so that the
+    timing error of single edges averages over the phases. settle is one time for every
+    span or a list of one a span.
     """
     if len(phases) != 8:
         raise MeasureError(f"{len(phases)} phases, expected 8")
+    settles = [float(settle)] * len(spans) if np.ndim(settle) == 0 else [float(x) for x in settle]
+    if len(settles) != len(spans):
+        raise MeasureError(f"{len(settles)} settling times for {len(spans)} spans")
     marked = []
     for k, wave in enumerate(phases):
         marked += [(t, k) for t in crossings(time, wave, level, "rise")]
@@ -228,16 +239,18 @@ def frequencies(time, phases, level, spans, settle=SETTLE_TIME):
     edges = np.array([t for t, _ in marked])
     order = np.array([k for _, k in marked])
     out = []
-    for begin, end in spans:
+    for (begin, end), settle in zip(spans, settles):
         inside = (edges >= begin + settle) & (edges <= end)
         times, ks = edges[inside], order[inside]
         cycles = (times.size - 1) // 8
         if cycles < 1:
             raise MeasureError(f"less than a cycle between {begin + settle:.4g} s and {end:.4g} s")
-        times, ks = times[-(8 * cycles + 1):], ks[-(8 * cycles + 1):]
         if np.any(np.mod(np.diff(ks), 8) != 1):
             raise MeasureError(f"phases out of order between {begin:.4g} s and {end:.4g} s")
-        out.append(cycles / (times[-1] - times[0]))
+        spans_of = [times[ks == k] for k in range(8)]
+        counts = np.array([x.size - 1 for x in spans_of if x.size >= 2])
+        lengths = np.array([x[-1] - x[0] for x in spans_of if x.size >= 2])
+        out.append(float(counts.sum() / lengths.sum()))
     return out
 
 
@@ -263,20 +276,22 @@ def span_power(time, current, vdd, spans, settle=SETTLE_TIME):
     return out
 
 
-def run_steps(cfg, bands, vctrls, folder, power=False, start=START_TIME):
+def run_steps(cfg, bands, vctrls, folder, power=False, start=START_TIME, hold=HOLD_TIME,
+              settle=SETTLE_TIME):
     """One transient stepping band code and control voltage together; frequencies in Hz,
     and with power set, the VCO's own supply power in W in each step as well. start is the
-    time from the supply ramp to the first step's span."""
+    time from the supply ramp to the first step's span; hold and settle are each one time
+    or a list of one a step."""
     if len(bands) != len(vctrls) or not vctrls:
         raise ValueError("bands and control voltages must pair up")
-    spans = step_schedule(len(vctrls), start=start)
+    spans = step_schedule(len(vctrls), start=start, hold=hold)
     stop = spans[-1][1]
     body = bench_body(cfg, bands, vctrls, spans, stop)
     title = f"VCO at bands {bands[0]} to {bands[-1]}"
     where = spice.run(str(folder), title, body, cfg, stop_time=stop)
     names = [f"ph{k}" for k in range(8)] + ["ivdd"]
     wave = spice.read_wrdata(Path(where) / "phases.txt", names)
-    freqs = frequencies(wave["time"], [wave[n] for n in names[:8]], cfg["vdd"] / 2, spans)
+    freqs = frequencies(wave["time"], [wave[n] for n in names[:8]], cfg["vdd"] / 2, spans, settle)
     if not power:
         return freqs
     return freqs, span_power(wave["time"], wave["ivdd"], cfg["vdd"], spans)

@@ -10,8 +10,26 @@ CASES = {
     "ss_passives_low": "ss, R and C at 0.8",
     "ff_passives_high": "ff, R and C at 1.2",
 }
+# The settings of each crossing. A bench whose configuration has rows at other settings runs
+# those too, each in a folder of its own, and only the crossing's own run is read.
+SETTINGS = {
+    "ss_cold": {"temp": -40},
+    "ff_hot_low": {"temp": 125, "vdd": 0.665},
+    "ss_passives_low": {"res_scale": 0.8, "cap_scale": 0.8},
+    "ff_passives_high": {"res_scale": 1.2, "cap_scale": 1.2},
+}
+KEYS = ("temp", "vdd", "res_scale", "cap_scale", "wire_cap")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 ROW = re.compile(r"^row (\w+), (.*)$", re.M)
+FOLDER_SETTING = re.compile(r"(?:^|_)(" + "|".join(KEYS) + r")_(-?[0-9.]+(?:e-?[0-9]+)?)")
+ROW_SETTING = re.compile(r"\b(" + "|".join(KEYS) + r")=(-?[0-9.]+(?:e-?[0-9]+)?)")
+
+
+def same_settings(found, case):
+    """Whether the (name, value) pairs found are exactly the settings of the crossing case."""
+    want = SETTINGS[case]
+    got = {k: float(v) for k, v in found}
+    return set(got) == set(want) and all(abs(got[k] - want[k]) < 1e-9 for k in want)
 EXIT = re.compile(r"^exit (\d+)\s*$", re.M)
 
 
@@ -19,19 +37,24 @@ class CrossingError(ValueError):
     pass
 
 
-def read_run(path):
+def read_run(path, case):
     """Figures, row verdicts and exit code of one crossing run: the saved signoff sim output
     (path) and the bench's command log in the run folder beside it, whose figures signoff
-    shortens on its own output."""
+    shortens on its own output. Only the folder and the rows at the crossing's settings count."""
     path = Path(path)
     text = path.read_text(errors="replace")
     code = EXIT.findall(text)
     if not code:
         raise CrossingError(f"{path}: no exit line")
     figures = {}
-    for log in sorted(path.with_suffix("").glob("spec/*/*/command.log")):
+    logs = [log for log in sorted(path.with_suffix("").glob("spec/*/*/command.log"))
+            if same_settings(FOLDER_SETTING.findall(log.parent.name), case)]
+    if len(logs) > 1:
+        raise CrossingError(f"{path}: {len(logs)} runs at the settings of {case}")
+    for log in logs:
         figures.update(FIGURE.findall(log.read_text(errors="replace")))
-    rows = {name: verdict for name, verdict in ROW.findall(text)}
+    rows = {name: verdict for name, verdict in ROW.findall(text)
+            if same_settings(ROW_SETTING.findall(verdict.rpartition(" at ")[2]), case)}
     return {"figures": figures, "rows": rows, "exit": int(code[-1])}
 
 
@@ -41,7 +64,7 @@ def runs_in(folder):
         bench, _, case = path.stem.partition(".")
         if case not in CASES:
             raise CrossingError(f"{path}: unknown crossing {case!r}")
-        runs.setdefault(bench, {})[case] = read_run(path)
+        runs.setdefault(bench, {})[case] = read_run(path, case)
     if not runs:
         raise CrossingError(f"no crossing runs in {folder}")
     return runs

@@ -20,6 +20,17 @@ def test_case_plant_places_the_target():
     assert case_plant(data, {}).at_vset(5) == pytest.approx(band_at_vset(5))
 
 
+def test_case_plant_scales_the_lock_run_with_the_curve():
+    print("a lock run on band 6, scaled by 1.2 with the rest of the curve")
+    data = plant_dict()
+    curve = data["vco"]["bands"]["6"]
+    lock = [0.338, 0.35, 0.362]
+    curve["lock"] = {"vctrl": lock, "freq": [band_at_vset(6) - 2.5e9 * (v - 0.35) for v in lock]}
+    plant = case_plant(data, dict(n=12, band=6, at_vset=1.2))
+    assert plant.kvco(6, 0.35) == pytest.approx(-2.5e9 * plant.at_vset(6) / band_at_vset(6), rel=1e-3)
+    assert plant.frequency(6, 0.35) == pytest.approx(plant.at_vset(6), rel=1e-6)
+
+
 def test_case_plant_refuses_garbled_cases():
     with pytest.raises(KeyError):
         case_plant(plant_dict(), dict(band=4, at_vset=1.02))

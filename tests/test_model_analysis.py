@@ -300,3 +300,11 @@ def test_lock_estimate_on_a_falling_curve():
     f = [3.375e9, 3.25e9, 2.925e9, 2.375e9]
     assert estimate_lock(v, f, 3.0e9) == pytest.approx(0.3, abs=1e-3)
     assert estimate_lock(v[::-1], f[::-1], 3.0e9) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_case_of_a_plant_from_its_corner_fields():
+    print("the seven cases of the table by their corner fields; another corner is none")
+    for case, fields in script.CASES.items():
+        assert script.case_of(dict(fields, name="x")) == case
+    assert script.case_of({"process": "ff", "temp": 25, "vdd": 0.7, "res_scale": 1, "cap_scale": 1}) is None
+    assert script.case_of({"process": "tt", "temp": 25}) is None

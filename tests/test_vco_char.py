@@ -328,3 +328,20 @@ def test_preset_ramp_has_a_corner_every_picosecond():
     assert np.allclose(np.diff(times), 1e-12)
     assert levels[0] == 0 and levels[-1] == pytest.approx(0.735)
     assert np.allclose(np.diff(levels), 0.735 / (times.size - 1))
+
+
+def test_frequency_averages_the_phases_and_ignores_their_spacing():
+    print("2.5 GHz with phase k late by k*3 ps, over 1.3 cycles; one phase 0.4 ps off in its last edge")
+    period, step = 400e-12, 0.1e-12
+    t = np.arange(0, 2e-9, step)
+    waves = []
+    for k in range(8):
+        phase = np.mod(t - k * period / 8 - 3e-12 * k, period)
+        waves.append(0.7 * (np.clip(phase / 10e-12, 0, 1) - np.clip((phase - period / 2) / 10e-12, 0, 1)))
+    span = [(0.6e-9, 1.12e-9)]
+    assert vc.frequencies(t, waves, 0.35, span, 0.0)[0] == pytest.approx(2.5e9, rel=1e-4)
+    late = t >= 1.0e-9
+    waves[5] = np.where(late, np.interp(t - 0.4e-12, t, waves[5]), waves[5])
+    shifted = vc.frequencies(t, waves, 0.35, span, 0.0)[0]
+    # phase 5 alone would read 0.1 % low; the mean over phases 4 and 5, the two with two edges, half that
+    assert 1 - shifted / 2.5e9 == pytest.approx(0.4e-12 / 800e-12, rel=0.05)

@@ -18,21 +18,24 @@ Every figure below was made by the CI check of 21 December 2026 (`.ci/run` on a 
 
 | Row | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | ≤ 2.0 | 1.601 | 1.312 | 1.862 | met | vco bench, transistors |
-| range_high (GHz) | ≥ 4.0 | 6.06 | 4.38 | 8.07 | met | vco bench, transistors |
-| band_overlap (%) | ≥ 10 | 39.0 | 45.9 | 18.9 | met | vco bench, transistors |
+| range_low (GHz) | ≤ 2.0 | 1.598 | 1.311 | 1.856 | met | vco bench runs of 23 December 2026, transistors |
+| range_high (GHz) | ≥ 4.0 | 6.06 | 4.38 | 8.07 | met | vco bench runs of 23 December 2026, transistors |
+| band_overlap (%) | ≥ 10 | 39.4 | 45.5 | 18.9 | met | vco bench runs of 23 December 2026, transistors |
 | divider_count | 0 | 0 | 0 | 0 | met | div bench, transistors |
 | pump_mismatch (%) | ≤ 5 | 0.53 | 2.79 | 0.70 | met | cp bench, transistors |
 | lock_typical (cycles) | ≥ 10 | 18 | |  | met | loop bench: settling run with behavioural VCO and divider, gated by the transistor run |
 | lock (cycles) | ≥ 10 | 18 | 22 | 24 | met | loop bench, as above, the same in the runs of 22 December 2026 |
 | model_agreement (%) | ≤ 20 | 10.9 | 13.7 | 14.5 | met | loop bench runs of 22 December 2026: transistor run against the linear model with parameters from the same bench run |
 | reference_spur (dBc) | ≤ −35 | −65.7 | −61.9 | −68.6 | met | loop bench runs of 22 December 2026, transistor run |
-| bandwidth_low (MHz) | ≥ 7 | 9.51 | 9.46 | 9.71 | met | model bench, model |
-| bandwidth_high (MHz) | ≤ 13 | 10.36 | 10.50 | 10.39 | met | model bench, model |
-| phase_margin (°) | ≥ 55 | 62.0 | 60.3 | 60.3 | met | model bench, model |
-| jitter (ps) | ≤ 5 at ss | 1.44 | 2.27 | 1.19 | met | model bench: an estimate from simulated sensitivities and device noise (model) |
-| relock (ns) | ≤ 200 | 56 | 60 | 52 | met | model bench runs of 22 December 2026, event-driven model, worst over every N, both leakage signs and 16 return phases |
-| codes_held | 1 | 1 | 1 | 1 | met | model bench, event-driven model |
+| bandwidth_low (MHz) | ≥ 7 | 9.58 | 9.19 | 9.76 | met | model bench runs of 23 December 2026, model |
+| bandwidth_high (MHz) | ≤ 13 | 10.83 | 9.79 | 10.83 | met | model bench runs of 23 December 2026, model |
+| phase_margin (°) | ≥ 55 | 61.6 | 61.3 | 60.3 | met | model bench runs of 23 December 2026, model |
+| jitter (ps) | ≤ 5 at ss | 1.45 | 2.28 | 1.12 | met | model bench runs of 23 December 2026: an estimate from simulated sensitivities and device noise (model) |
+| relock (ns) | ≤ 200 | 56 | 60 | 52 | met | model bench runs of 23 December 2026, event-driven model, worst over every N, both leakage signs and 16 return phases |
+| codes_held | 1 | 1 | 1 | 1 | met | model bench runs of 23 December 2026, event-driven model |
+| kvco_at_lock (%) | ≤ 5 | 1.87 | 1.45 | 2.17 | met | model bench runs of 23 December 2026: the model's Kvco at each lock voltage against one oscillator run 6 mV either side (schematic) |
+| bandwidth and phase margin at ff with R and C at 1.2 (MHz, °) | 7 to 13, ≥ 55 | | | 9.04 to 10.21, 60.7 | met | model bench run of 23 December 2026 at ff, model |
+| bandwidth and phase margin at ff, 125 °C, 0.665 V (MHz, °) | 7 to 13, ≥ 55 | | | 9.54 to 10.61, 60.2 | met | model bench run of 23 December 2026 at ff, model |
 | duty_error (%) | ≤ 1.5 | 0.77 | unmeasured | 1.30 | open at ss | duty bench, transistors, 8 mismatch draws, on the adder's previous write path (at ss one draw lost a written select at a load) |
 | duty_samples | ≥ 8 | 8 | unmeasured | 8 | open at ss | duty bench, on the adder's previous write path |
 | switch_cycles | ≤ 2 | 3 | 3 | 3 | open | switching bench, transistors, on the adder's previous write path |
@@ -51,17 +54,17 @@ Further figures for design use, from the same run unless named:
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Kvco of the band that gives 4 GHz (GHz/V) | 2.55 (band 12) | 3.12 (band 15) | 2.83 (band 10) | vco bench |
-| Overlap of the band pairs that carry 2 to 4 GHz (%) | 39.0 to 70.2 | 45.9 to 67.7 | 24.9 to 69.1 | vco bench |
-| f(vset) position in every band's span (%) | 43.7 to 46.9 | 47.5 to 48.3 | 39.7 to 46.8 | vco bench, vset from the pump's own preset |
-| VCO power at 4 GHz (mW) | 1.11 | 0.62 | 1.79 | vco bench |
+| Kvco of the band that gives 4 GHz (GHz/V) | 2.53 (band 12) | 3.12 (band 15) | 2.83 (band 10) | vco bench runs of 23 December 2026 |
+| Overlap of the band pairs that carry 2 to 4 GHz (%) | 39.4 to 71.1 | 45.5 to 68.1 | 25.1 to 69.3 | vco bench runs of 23 December 2026 |
+| f(vset) position in every band's span (%) | 45.0 to 46.8 | 47.2 to 48.3 | 42.4 to 46.8 | vco bench runs of 23 December 2026, vset from the pump's own preset |
+| VCO power at 4 GHz (mW) | 1.11 | 0.62 | 1.79 | vco bench runs of 23 December 2026 |
 | Divider restart, first fb edge against its reference edge at N = 8 to 16 (ps), against the guard time less 40 ps | +0.1 to +55.6 (115) | +18.6 to +78.4 (176) | −15.8 to +42.2 (70) | div bench, four restarts a ratio at its lock point from a 250 MHz reference, 22 December 2026 |
 | PFD reset pulse (ps) | 42.3 to 43.4 | 57.3 to 59.0 | 32.3 to 33.0 | cp bench |
 | Guard time (ps) | 158 | 220 | 112 | cp bench |
 | Divide ratio, band and pump code of the loop bench | N = 12, band 9, code 10 | N = 16, band 15, code 7 | N = 8, band 1, code 17 | loop bench |
-| Worst-case bandwidth: N, band, code | N = 14, band 11, code 9 | N = 15, band 15, code 7 | N = 11, band 6, code 9 | model bench |
-| Jitter by source: VCO, pump, PFD, divider, R1, adder (ps) | 0.67, 0.53, 0.40, 0.82, 0.71, 0.07 | 1.04, 0.62, 0.57, 1.45, 1.11, 0.12 | 0.56, 0.47, 0.35, 0.52, 0.68, 0.05 | model bench, estimate, the adder's term on its previous write path |
-| Time-domain jitter of the event-driven loop with the same noise, against the integrated figure (ps) | 1.29 against 1.25 | 2.05 against 1.97 | 0.97 against 0.97 | model bench, estimate |
+| Worst-case bandwidth: N, band, code | N = 8, band 3, code 11 | N = 10, band 10, code 8 | N = 10, band 4, code 14 | model bench runs of 23 December 2026 |
+| Jitter by source: VCO, pump, PFD, divider, R1, adder (ps) | 0.68, 0.53, 0.41, 0.84, 0.67, 0.08 | 1.05, 0.61, 0.57, 1.47, 1.10, 0.13 | 0.48, 0.45, 0.37, 0.54, 0.60, 0.05 | model bench runs of 23 December 2026, estimate |
+| Time-domain jitter of the event-driven loop with the same noise, against the integrated figure (ps) | 1.31 against 1.28 | 2.07 against 1.99 | 0.95 against 0.94 | model bench runs of 23 December 2026, estimate |
 | VCO phases alone under mismatch, 3σ (% of the output period) | 0.49 | not printed, the bench stopped | 0.52 | duty bench, on the adder's previous write path |
 | Power bench: divided edge against the reference (ps) | −7.5 | | | power bench |
 
@@ -69,7 +72,7 @@ The jitter figure assumes a clean reference with a flat phase noise floor of −
 
 The loop bench runs N = 12 at tt, 16 at ss and 8 at ff, in two runs. The settling run uses the transistor PFD, pump, filter and bias with a behavioural oscillator and divider fitted to transistor runs of the VCO at the same corner. It starts from preset on vset with the divided edge 100 ps late and lasts the linear loop's settling time, with the pump's narrow-pulse gain measured in the same bench run, plus 40 ns. The pump code comes from the corner's R and C, measured by an AC run of the filter, and the unit current measured in the run. The transistor run holds ten reference cycles on the whole transistor loop, started at the settling run's offset, and steps the reference 55 ps later after three cycles. It must count right in every divider period, correct with the right sign, and end with its last three edges inside ±20 ps, or locked_cycles is 0. The spur is read from the transistor run, and agreement_pct compares its response to the step with the linear model's, each as the deviation from its own pre-step mean. The plot `doc/plots/lock_transient_tt.png` shows the tt run with the model beside it.
 
-The model bench measures the blocks at the corner (every band at vset and the control window's ends of the bands that the search picks, pump currents, the PFD's charge against phase error, the divider's delay and the filter), then gives the bandwidth and phase margin at every N from 8 to 16 with the band that the controller's search picks and the code of the committed pump table, the relock after a 1 µs loss of reference with the controller's guard, hold and restart timed as the RTL does them, worst over every N, both signs of the leakage and 16 return phases of the reference, and the jitter estimate (`doc/model.md`, `doc/noise.md`). The crossings of the specification's ranges are recorded in `doc/crossings.md`, made before the VCO was drawn as unit devices: the VCO, divider and pump at ss and −40 °C and at ff, 125 °C and 0.665 V, and the pump and model with R and C at 0.8 at ss and 1.2 at ff, all met. The adder's crossings have not been run.
+The model bench measures the blocks at the corner (every band at vset, the control window's ends of the bands that the search picks and three settled points of one run about each lock voltage, pump currents, the PFD's charge against phase error, the divider's delay and the filter), then gives the bandwidth and phase margin at every N from 8 to 16 with the band that the controller's search picks and the code of the committed pump table, the relock after a 1 µs loss of reference with the controller's guard, hold and restart timed as the RTL does them, worst over every N, both signs of the leakage and 16 return phases of the reference, and the jitter estimate (`doc/model.md`, `doc/noise.md`). It checks its Kvco at each lock voltage against the slope measured 6 mV either side in one further run (row kvco_at_lock), and it runs twice more at ff for the bandwidth and phase margin rows at R and C 20 % high and at 125 °C and 0.665 V. The pump table is sized over the plants of tt, ss and ff and of the four crossings of the specification's ranges. The crossings are recorded in `doc/crossings.md`: the vco, div, cp and model benches, run on 23 December 2026, all met. The adder's crossings have not been run.
 
 The VCO's stage, latch and phase-buffer devices are drawn as parallel units, each with its own threshold offset, so the VCO's phases alone take about 0.5 % of the output period under mismatch. The adder's write path has been redesigned since that check (the adder's design document, Flying adder). A third path, the commit path, fires one VCO cycle before each edge of path A, which times the rising output edge, and registers the next edges as absolute targets against a free-running VCO cycle counter, for the running and for the pin words, so the write decision only picks a bank. The load sampler, a regenerative flop, is clocked by the rising edge of the buffered output. In the adder's cycle model every load then reaches the new period within two output cycles, counted from the output period in which it arrives. Its regeneration time constant at ss with 0.30 fF is 3.56 ps, above the 2.5 ps that the architecture plans, and the MTBF there is about 6500 years at 10^4 loads a second for a resolution time of 125 ps (schematic, sampler bench, note "Load sampler regeneration time constant"); the bench now gives it at the 106 ps that the adder leaves at ss. The words on f and d must be stable from 0.5 ns before the load toggle until ack follows, and rstb must stay low for at least 8 VCO cycles (2 ns at 4 GHz) for the adder's reset to take its targets. When rstb falls the pulse in flight ends whole and the clock rests low. The duty, switching and runt figures above were made on the previous write path. On the present one the switching bench's run with FREQ 16 and 17 on both sides of the sampling edge, Dmode 0 to 7 and back and the reset with load toggled gave every load in 2 cycles at tt and ss, while its other run and the duty bench fail from a start state that leaves the reset synchroniser's internal nodes unset (note on the duty bench start state); both rows are open. The toggles and output XOR are sized so that both output edges slow alike with wire load, which on the previous write path brought the duty error to 0.77 % at tt and 1.30 % at ff.
 

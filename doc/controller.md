@@ -120,7 +120,7 @@ The following accesses complete with PSLVERR and change nothing:
 - a write to STATUS;
 - any access to an unused address, including ICP addresses with N − 8 above 8.
 
-The ICP reset values come from `rtl/pump_table.svh`, which `scripts/pump_table.py` generates from the model at all three corners. The table's flops have no reset pins. They load these values on every pclk edge while the bus reset is held, and the reset synchroniser holds that reset for two pclk edges after rst_n rises, so the table is loaded even when pclk is stopped during reset. The table has one read port. An APB read of an ICP word takes it in the read's setup cycle, and a look-up of the sequencer that meets such a read waits one pclk cycle. A new entry is used at the next SETTLE.
+The ICP reset values come from `rtl/pump_table.svh`, which `scripts/pump_table.py` generates from the model at the three corners and the four crossings of the specification's ranges. The table's flops have no reset pins. They load these values on every pclk edge while the bus reset is held, and the reset synchroniser holds that reset for two pclk edges after rst_n rises, so the table is loaded even when pclk is stopped during reset. The table has one read port. An APB read of an ICP word takes it in the read's setup cycle, and a look-up of the sequencer that meets such a read waits one pclk cycle. A new entry is used at the next SETTLE.
 
 ## Adder handshake
 
@@ -154,7 +154,7 @@ Every case uses the real window of 256 reference cycles. The checks that apply t
 
 ## Results
 
-These figures come from the logic bench's script (`python3 benches/logic.py`, the command that `signoff sim signoff/peafly.toml logic --corner tt` runs) on 22 December 2026, on the measured plants of the model (`model/plant_tt.json`, `plant_ss.json`, `plant_ff.json`) and the generated pump table. Its simulations took 192 CPU-seconds.
+These figures come from the logic bench's script (`python3 benches/logic.py`, the command that `signoff sim signoff/peafly.toml logic --corner tt` runs) on 23 December 2026, on the measured plants of the model (`model/plant_tt.json`, `plant_ss.json`, `plant_ff.json`) and the generated pump table. Its simulations took 207 CPU-seconds.
 
 | Row | Limit | Value | Run |
 |---|---|---|---|
@@ -162,7 +162,7 @@ These figures come from the logic bench's script (`python3 benches/logic.py`, th
 | logic_cases | at least 6 | 17 | logic bench |
 | reset_unknowns | 0 | 0 | reset test in Icarus |
 
-A lock case declared LOCKED about 56 µs after reset: 1.5 µs in PRESET, 4.1 µs of search, 16.4 µs of band choice and 33.8 µs in SETTLE. A search that ends on band 15 skips the second window of the band choice and locked at 48 µs. The largest phase error over the last 64 comparisons at lock was 2.15 ps (band 15 at N = 16 on the scaled ss plant). Both failing cases raised cal_fail after 8.12 long windows in SETTLE. After the 1 µs loss in LOCKED the loop was back within 20 ps 52 ns after the first reference edge of the return at tt, N = 12. Over the sixteen returns of each N = 8 case it was 52 to 56 ns at ss and at most 52 ns at ff with either sign of the leakage. These figures include the bench's delay of up to one reference period from an output to the loop, and the specification's relock row is judged by the model bench instead.
+A lock case declared LOCKED about 56 µs after reset: 1.5 µs in PRESET, 4.1 µs of search, 16.4 µs of band choice and 33.8 µs in SETTLE. A search that ends on band 15 skips the second window of the band choice and locked at 48 µs. The largest phase error over the last 64 comparisons at lock was 3.76 ps (N = 8 at tt, band 3). Both failing cases raised cal_fail after 8.12 long windows in SETTLE. After the 1 µs loss in LOCKED the loop was back within 20 ps 48 ns after the first reference edge of the return at tt, N = 12. Over the sixteen returns of each N = 8 case it was 52 to 60 ns at ss and at most 52 ns at ff with either sign of the leakage. These figures include the bench's delay of up to one reference period from an output to the loop, and the specification's relock row is judged by the model bench instead.
 
 The fault `tests/faults/lock_target_32n.patch` compares the long windows with 32·N. A patched copy run by hand, before the three ref_loss_returns cases were added, gave failures = 11 with cases = 14: only calibration_fail, slipping_loop and register_errors still passed.
 

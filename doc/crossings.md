@@ -9,7 +9,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | Figure | ff, 125 °C, 0.665 V | ff, R and C at 1.2 | ss, -40 °C | ss, R and C at 0.8 |
 |---|---|---|---|---|
 | bias_ua | 17.6374 | 6.67142 | 7.43924 | 19.4625 |
-| cpu_s | 47.2978 | 47.628 | 53.615 | 45.9082 |
+| cpu_s | 17.9723 | 20.2517 | 19.701 | 17.9523 |
 | guard_ps | 130.256 | 157.017 | 208.378 | 173.646 |
 | icp_ua_code1 | 3.73777 | 1.37767 | 1.42781 | 3.90847 |
 | icp_ua_code31 | 112.691 | 42.6088 | 44.1924 | 119.233 |
@@ -18,7 +18,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | pfd_reset_min_ps | 41.076 | 32.2984 | 50.1435 | 57.4901 |
 | pfd_reset_ps | 42.2339 | 32.8486 | 51.8589 | 59.5506 |
 | vset_v | 0.343671 | 0.352679 | 0.277502 | 0.314136 |
-| wall_s | 38.7706 | 39.0899 | 44.6598 | 37.9534 |
+| wall_s | 17.3544 | 19.5946 | 18.9635 | 17.1955 |
 | exit code | 0 | 0 | 0 | 0 |
 
 - ff, 125 °C, 0.665 V: row pump_mismatch, met on the schematic: 2.30345 % (at most 5) at ff temp=125.0 vdd=0.665
@@ -31,15 +31,22 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | Figure | ff, 125 °C, 0.665 V | ss, -40 °C |
 |---|---|---|
 | count_errors | 0 | 0 |
-| cpu_s | 190.386 | 183.485 |
-| ctlclk_ratio | 32.0104 | 31.9945 |
-| delta_ps | 31.26 | 31.26 |
-| fixed_delay_ps | 61.89 | 81.21 |
+| cpu_s | 366.384 | 367.167 |
+| ctlclk_ratio | 31.9823 | 31.9792 |
+| delta_ps | 31.25 | 31.25 |
+| fixed_delay_max_ps | 62.79 | 82.18 |
+| fixed_delay_min_ps | 61.26 | 80.72 |
+| fixed_delay_ps | 61.96 | 81.41 |
 | restart_errors | 0 | 0 |
-| restart_spread_ps | 23.78 | 24.17 |
-| restart_worst_ps | 18.60 | 17.22 |
-| vco_max_ghz | 5.9004 | 5.7803 |
-| wall_s | 106.512 | 104.232 |
+| restart_first_edge_limit_ps | 70.00 | 176.00 |
+| restart_first_edge_max_ps | 50.29 | 73.36 |
+| restart_first_edge_min_ps | -5.19 | 6.53 |
+| restart_first_period_max_cycles | 16.199 | 16.267 |
+| restart_first_period_min_cycles | 7.990 | 8.013 |
+| restart_spread_ps | 22.43 | 23.56 |
+| restart_worst_ps | -34.64 | -38.43 |
+| vco_max_ghz | 5.9347 | 5.7638 |
+| wall_s | 366.238 | 366.972 |
 | exit code | 0 | 0 |
 
 - ff, 125 °C, 0.665 V: row divider_count, met on the schematic: 0 (at most 0) at ff temp=125.0 vdd=0.665
@@ -47,112 +54,139 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 ## model
 
-| Figure | ff, R and C at 1.2 | ss, R and C at 0.8 |
-|---|---|---|
-| bw_max_mhz | 9.92018 | 11.6959 |
-| bw_min_mhz | 8.08312 | 10.4513 |
-| bwmax_band | 3 | 12 |
-| bwmax_code | 14 | 9 |
-| bwmax_icp_ua | 17.9129 | 32.8903 |
-| bwmax_kvco_ghz_per_v | 1.5798 | 1.94179 |
-| bwmax_n | 9 | 12 |
-| bwmin_band | 10 | 10 |
-| bwmin_code | 11 | 8 |
-| bwmin_icp_ua | 14.2952 | 28.7932 |
-| bwmin_kvco_ghz_per_v | 2.82592 | 1.63725 |
-| bwmin_n | 16 | 10 |
-| c1_pf | 6.00015 | 4.00015 |
-| c2_pf | 0.204 | 0.136 |
-| codes_held | 1 | 1 |
-| cpu_s | 373.783 | 379.176 |
-| divider_delay_ps | 49.401 | 90.6394 |
-| guard_ps | 154.954 | 169.455 |
-| jitter_adder_ps | 0.0694949 | 0.455975 |
-| jitter_div_ps | 0.449336 | 1.62717 |
-| jitter_loop_sources_ps | 0.932267 | 2.07424 |
-| jitter_pfd_ps | 0.305574 | 0.645935 |
-| jitter_ps | 1.25573 | 2.3077 |
-| jitter_pump_ps | 0.519931 | 0.502417 |
-| jitter_r1_ps | 0.838394 | 0.902807 |
-| jitter_ref_ps | 0.11669 | 0.14487 |
-| jitter_time_domain_ps | 0.909363 | 2.18848 |
-| jitter_vco_ps | 0.538423 | 0.981909 |
-| noise_bandwidth_mhz | 8.08312 | 11.319 |
-| noise_icp_ua | 14.2952 | 25.4353 |
-| noise_kvco_ghz_per_v | 2.82592 | 3.23206 |
-| pfd_reset_ps | 32.6911 | 58.5945 |
-| pm_min_deg | 61.1214 | 60.2151 |
-| pmmin_band | 3 | 12 |
-| pmmin_code | 14 | 9 |
-| pmmin_icp_ua | 17.9129 | 32.8903 |
-| pmmin_kvco_ghz_per_v | 1.5798 | 1.94179 |
-| pmmin_n | 9 | 12 |
-| pulse_gain | 0.932371 | 0.939781 |
-| pump_on_ps | 33.9591 | 61.2768 |
-| r_kohm | 21 | 14 |
-| ref_noise_assumed_dbc_hz | -150 | -150 |
-| relock_ns | 60 | 68 |
-| relock_worst_n | 8 | 8 |
-| static_offset_ps | -3.79346 | 6.2916 |
-| time_domain_agreement_pct | -2.45682 | 5.50736 |
-| vco_free_running_dbc_hz_1mhz | -93.3901 | -87.2865 |
-| vset_v | 0.352679 | 0.314136 |
-| wall_s | 371.541 | 378.078 |
-| exit code | 0 | 0 |
+| Figure | ff, 125 °C, 0.665 V | ff, R and C at 1.2 | ss, -40 °C | ss, R and C at 0.8 |
+|---|---|---|---|---|
+| bw_max_mhz | 10.6141 | 10.2122 | 10.2588 | 11.1369 |
+| bw_min_mhz | 9.53855 | 9.03738 | 8.78162 | 10.1274 |
+| bwmax_band | 13 | 5 | 5 | 12 |
+| bwmax_code | 9 | 18 | 12 | 9 |
+| bwmax_icp_ua | 31.1374 | 22.8763 | 16.1774 | 32.9523 |
+| bwmax_kvco_ghz_per_v | 2.46325 | 1.41823 | 1.81386 | 1.83868 |
+| bwmax_n | 16 | 10 | 9 | 12 |
+| bwmin_band | 12 | 0 | 11 | 14 |
+| bwmin_code | 8 | 14 | 10 | 9 |
+| bwmin_icp_ua | 27.3694 | 18.0887 | 13.4916 | 33.4607 |
+| bwmin_kvco_ghz_per_v | 2.18312 | 1.25806 | 2.86244 | 2.04233 |
+| bwmin_n | 14 | 8 | 14 | 15 |
+| c1_pf | 4.00015 | 6.00015 | 6.00015 | 4.00015 |
+| c2_pf | 0.136 | 0.204 | 0.204 | 0.136 |
+| codes_held | 1 | 1 | 1 | 1 |
+| cpu_s | 528.181 | 601.292 | 563.159 | 544.84 |
+| divider_delay_ps | 61.3975 | 47.5863 | 81.013 | 90.883 |
+| first_error_max_ps | 66.1209 | 50.0374 | 84.2445 | 97.5517 |
+| first_error_min_ps | 5.37804 | -9.87756 | 23.4763 | 37.9319 |
+| guard_ps | 128.17 | 154.972 | 204.195 | 169.455 |
+| hold_ns | 44.0671 | 44.2777 | 44.1074 | 44.1328 |
+| jitter_adder_ps | 0.0911189 | 0.0541734 | 0.0855861 | 0.126359 |
+| jitter_div_ps | 1.04325 | 0.48498 | 0.85113 | 1.62862 |
+| jitter_loop_sources_ps | 1.49341 | 0.969456 | 1.50357 | 2.06495 |
+| jitter_pfd_ps | 0.549366 | 0.326924 | 0.391373 | 0.629512 |
+| jitter_ps | 1.65554 | 1.23884 | 1.88752 | 2.2451 |
+| jitter_pump_ps | 0.515347 | 0.511752 | 0.87412 | 0.489512 |
+| jitter_r1_ps | 0.708673 | 0.769383 | 1.13784 | 0.872072 |
+| jitter_ref_ps | 0.14028 | 0.124925 | 0.132063 | 0.141121 |
+| jitter_time_domain_ps | 1.54969 | 0.952685 | 1.50889 | 2.17926 |
+| jitter_vco_ps | 0.744881 | 0.565919 | 0.775638 | 0.977634 |
+| kvco_lock_error_n | 10 | 10 | 11 | 10 |
+| kvco_lock_error_pct | 2.14811 | 1.49956 | 1.50575 | 1.13692 |
+| kvco_lock_model_ghz_per_v | 1.35673 | 1.41823 | 2.45106 | 1.63948 |
+| kvco_lock_run_ghz_per_v | 1.3282 | 1.39728 | 2.48853 | 1.65833 |
+| noise_bandwidth_mhz | 10.6141 | 9.20009 | 10.1858 | 10.7425 |
+| noise_icp_ua | 31.1374 | 16.8408 | 12.1154 | 25.4918 |
+| noise_kvco_ghz_per_v | 2.46325 | 2.75478 | 4.27267 | 3.04816 |
+| pfd_reset_ps | 41.7467 | 32.6917 | 51.254 | 58.5945 |
+| pm_min_deg | 60.2435 | 60.7089 | 60.6421 | 60.3238 |
+| pmmin_band | 12 | 5 | 5 | 12 |
+| pmmin_code | 8 | 18 | 12 | 9 |
+| pmmin_icp_ua | 27.3694 | 22.8763 | 16.1774 | 32.9523 |
+| pmmin_kvco_ghz_per_v | 2.18312 | 1.41823 | 1.81386 | 1.83868 |
+| pmmin_n | 14 | 10 | 9 | 12 |
+| pulse_gain | 0.944409 | 0.930733 | 0.936894 | 0.939781 |
+| pump_off_ns | 6.54949 | 6.53422 | 6.55175 | 6.55943 |
+| pump_on_ps | 43.9558 | 34.0577 | 53.3257 | 61.4548 |
+| r_kohm | 14 | 21 | 21 | 14 |
+| ref_noise_assumed_dbc_hz | -150 | -150 | -150 | -150 |
+| relock_missed | 0 | 0 | 0 | 0 |
+| relock_ns | 56 | 48 | 60 | 72 |
+| relock_worst_leakage_na | -0.0174837 | -0.0230861 | -0.00262177 | 0.0744001 |
+| relock_worst_n | 8 | 8 | 11 | 8 |
+| relock_worst_offset_ps | 0 | 19.5312 | 0 | 11.7188 |
+| static_offset_ps | 3.5295 | -2.01717 | 4.62617 | 6.2916 |
+| time_domain_agreement_pct | 3.76877 | -1.73002 | 0.353324 | 5.53589 |
+| vco_free_running_dbc_hz_1mhz | -90.0863 | -92.6589 | -89.5858 | -87.5276 |
+| vset_v | 0.343671 | 0.352679 | 0.277502 | 0.314136 |
+| wall_s | 510.245 | 584.547 | 546.027 | 527.348 |
+| exit code | 0 | 0 | 0 | 0 |
 
-- ff, R and C at 1.2: row bandwidth_low, met on the schematic: 8.08312 MHz (at least 7) at ff cap_scale=1.2 res_scale=1.2
-- ff, R and C at 1.2: row bandwidth_high, met on the schematic: 9.92018 MHz (at most 13) at ff cap_scale=1.2 res_scale=1.2
-- ff, R and C at 1.2: row phase_margin, met on the schematic: 61.1214 deg (at least 55) at ff cap_scale=1.2 res_scale=1.2
-- ff, R and C at 1.2: row jitter, met on the schematic: 1.25573 ps (at most 5) at ff cap_scale=1.2 res_scale=1.2
-- ff, R and C at 1.2: row relock, met on the schematic: 60 ns (at most 200) at ff cap_scale=1.2 res_scale=1.2
+- ff, 125 °C, 0.665 V: row bandwidth_low, met on the schematic: 9.53855 MHz (at least 7) at ff temp=125.0 vdd=0.665
+- ff, 125 °C, 0.665 V: row bandwidth_high, met on the schematic: 10.6141 MHz (at most 13) at ff temp=125.0 vdd=0.665
+- ff, 125 °C, 0.665 V: row phase_margin, met on the schematic: 60.2435 deg (at least 55) at ff temp=125.0 vdd=0.665
+- ff, 125 °C, 0.665 V: row jitter, met on the schematic: 1.65554 ps (at most 5) at ff temp=125.0 vdd=0.665
+- ff, 125 °C, 0.665 V: row relock, met on the schematic: 56 ns (at most 200) at ff temp=125.0 vdd=0.665
+- ff, 125 °C, 0.665 V: row codes_held, met on the schematic: 1 (at least 1) at ff temp=125.0 vdd=0.665
+- ff, 125 °C, 0.665 V: row kvco_at_lock, met on the schematic: 2.14811 % (at most 5) at ff temp=125.0 vdd=0.665
+- ff, R and C at 1.2: row bandwidth_low, met on the schematic: 9.03738 MHz (at least 7) at ff cap_scale=1.2 res_scale=1.2
+- ff, R and C at 1.2: row bandwidth_high, met on the schematic: 10.2122 MHz (at most 13) at ff cap_scale=1.2 res_scale=1.2
+- ff, R and C at 1.2: row phase_margin, met on the schematic: 60.7089 deg (at least 55) at ff cap_scale=1.2 res_scale=1.2
+- ff, R and C at 1.2: row jitter, met on the schematic: 1.23884 ps (at most 5) at ff cap_scale=1.2 res_scale=1.2
+- ff, R and C at 1.2: row relock, met on the schematic: 48 ns (at most 200) at ff cap_scale=1.2 res_scale=1.2
 - ff, R and C at 1.2: row codes_held, met on the schematic: 1 (at least 1) at ff cap_scale=1.2 res_scale=1.2
-- ss, R and C at 0.8: row bandwidth_low, met on the schematic: 10.4513 MHz (at least 7) at ss cap_scale=0.8 res_scale=0.8
-- ss, R and C at 0.8: row bandwidth_high, met on the schematic: 11.6959 MHz (at most 13) at ss cap_scale=0.8 res_scale=0.8
-- ss, R and C at 0.8: row phase_margin, met on the schematic: 60.2151 deg (at least 55) at ss cap_scale=0.8 res_scale=0.8
-- ss, R and C at 0.8: row jitter, met on the schematic: 2.3077 ps (at most 5) at ss cap_scale=0.8 res_scale=0.8
-- ss, R and C at 0.8: row relock, met on the schematic: 68 ns (at most 200) at ss cap_scale=0.8 res_scale=0.8
+- ff, R and C at 1.2: row kvco_at_lock, met on the schematic: 1.49956 % (at most 5) at ff cap_scale=1.2 res_scale=1.2
+- ss, -40 °C: row bandwidth_low, met on the schematic: 8.78162 MHz (at least 7) at ss temp=-40.0
+- ss, -40 °C: row bandwidth_high, met on the schematic: 10.2588 MHz (at most 13) at ss temp=-40.0
+- ss, -40 °C: row phase_margin, met on the schematic: 60.6421 deg (at least 55) at ss temp=-40.0
+- ss, -40 °C: row jitter, met on the schematic: 1.88752 ps (at most 5) at ss temp=-40.0
+- ss, -40 °C: row relock, met on the schematic: 60 ns (at most 200) at ss temp=-40.0
+- ss, -40 °C: row codes_held, met on the schematic: 1 (at least 1) at ss temp=-40.0
+- ss, -40 °C: row kvco_at_lock, met on the schematic: 1.50575 % (at most 5) at ss temp=-40.0
+- ss, R and C at 0.8: row bandwidth_low, met on the schematic: 10.1274 MHz (at least 7) at ss cap_scale=0.8 res_scale=0.8
+- ss, R and C at 0.8: row bandwidth_high, met on the schematic: 11.1369 MHz (at most 13) at ss cap_scale=0.8 res_scale=0.8
+- ss, R and C at 0.8: row phase_margin, met on the schematic: 60.3238 deg (at least 55) at ss cap_scale=0.8 res_scale=0.8
+- ss, R and C at 0.8: row jitter, met on the schematic: 2.2451 ps (at most 5) at ss cap_scale=0.8 res_scale=0.8
+- ss, R and C at 0.8: row relock, met on the schematic: 72 ns (at most 200) at ss cap_scale=0.8 res_scale=0.8
 - ss, R and C at 0.8: row codes_held, met on the schematic: 1 (at least 1) at ss cap_scale=0.8 res_scale=0.8
+- ss, R and C at 0.8: row kvco_at_lock, met on the schematic: 1.13692 % (at most 5) at ss cap_scale=0.8 res_scale=0.8
 
 ## vco
 
 | Figure | ff, 125 °C, 0.665 V | ss, -40 °C |
 |---|---|---|
-| band0_vset_pos_pct | 41.3408 | 52.6393 |
-| band10_vset_pos_pct | 43.913 | 52.8676 |
-| band11_vset_pos_pct | 43.9744 | 52.7834 |
-| band12_vset_pos_pct | 43.9461 | 52.8226 |
-| band13_vset_pos_pct | 43.9572 | 52.7595 |
-| band14_vset_pos_pct | 43.8936 | 52.6254 |
-| band15_vset_pos_pct | 43.7919 | 52.4765 |
-| band1_vset_pos_pct | 41.2174 | 52.6603 |
-| band2_vset_pos_pct | 42.1578 | 52.7011 |
-| band3_vset_pos_pct | 42.2665 | 52.8139 |
-| band4_vset_pos_pct | 42.8428 | 52.8225 |
-| band5_vset_pos_pct | 42.5964 | 51.4044 |
-| band6_vset_pos_pct | 42.9882 | 51.793 |
-| band7_vset_pos_pct | 38.8824 | 52.5406 |
-| band8_vset_pos_pct | 43.8114 | 52.8892 |
-| band9_vset_pos_pct | 43.8676 | 52.9008 |
-| cpu_s | 215.683 | 229.412 |
-| fmax_ghz | 5.70129 | 5.52191 |
-| fmin_ghz | 1.43502 | 1.61201 |
+| band0_vset_pos_pct | 40.4727 | 51.9833 |
+| band10_vset_pos_pct | 43.6468 | 52.8415 |
+| band11_vset_pos_pct | 43.734 | 52.8163 |
+| band12_vset_pos_pct | 43.9168 | 52.7795 |
+| band13_vset_pos_pct | 43.9088 | 52.7116 |
+| band14_vset_pos_pct | 43.8448 | 52.57 |
+| band15_vset_pos_pct | 43.7077 | 52.4026 |
+| band1_vset_pos_pct | 40.1017 | 52.1274 |
+| band2_vset_pos_pct | 41.317 | 52.2222 |
+| band3_vset_pos_pct | 40.5452 | 52.1285 |
+| band4_vset_pos_pct | 40.2041 | 52.1199 |
+| band5_vset_pos_pct | 40.9583 | 52.4562 |
+| band6_vset_pos_pct | 41.4584 | 52.456 |
+| band7_vset_pos_pct | 40.6618 | 52.3297 |
+| band8_vset_pos_pct | 43.7196 | 52.854 |
+| band9_vset_pos_pct | 43.5703 | 52.837 |
+| cpu_s | 214.428 | 221.456 |
+| fmax_ghz | 5.72976 | 5.50158 |
+| fmin_ghz | 1.43293 | 1.6064 |
 | kvco_4g_band | 13 | 13 |
-| kvco_4g_ghz_per_v | 2.44715 | 4.28731 |
-| kvco_4g_vctrl_v | 0.309126 | 0.283558 |
-| overlap_2to4_max_pct | 59.8213 | 74.1576 |
-| overlap_2to4_min_pct | 23.5612 | 48.4623 |
+| kvco_4g_ghz_per_v | 2.51318 | 4.122 |
+| kvco_4g_vctrl_v | 0.312787 | 0.279435 |
+| overlap_2to4_max_pct | 61.3876 | 74.551 |
+| overlap_2to4_min_pct | 25.0988 | 49.5604 |
 | overlap_band | 13 | 7 |
-| overlap_pct | 23.5612 | 48.4623 |
-| power_4g_mw | 1.03153 | 0.703471 |
-| vset_pos_max_pct | 43.9744 | 52.9008 |
-| vset_pos_min_pct | 38.8824 | 51.4044 |
-| vset_v | 0.343665 | 0.276134 |
-| wall_s | 131.613 | 138.228 |
+| overlap_pct | 25.0988 | 49.5604 |
+| power_4g_mw | 1.05935 | 0.718737 |
+| vset_pos_max_pct | 43.9168 | 52.854 |
+| vset_pos_min_pct | 40.1017 | 51.9833 |
+| vset_v | 0.343665 | 0.276133 |
+| wall_s | 215.346 | 222.695 |
 | exit code | 0 | 0 |
 
-- ff, 125 °C, 0.665 V: row range_low, met on the schematic: 1.43502 GHz (at most 2) at ff temp=125.0 vdd=0.665
-- ff, 125 °C, 0.665 V: row range_high, met on the schematic: 5.70129 GHz (at least 4) at ff temp=125.0 vdd=0.665
-- ff, 125 °C, 0.665 V: row band_overlap, met on the schematic: 23.5612 % (at least 10) at ff temp=125.0 vdd=0.665
-- ss, -40 °C: row range_low, met on the schematic: 1.61201 GHz (at most 2) at ss temp=-40.0
-- ss, -40 °C: row range_high, met on the schematic: 5.52191 GHz (at least 4) at ss temp=-40.0
-- ss, -40 °C: row band_overlap, met on the schematic: 48.4623 % (at least 10) at ss temp=-40.0
+- ff, 125 °C, 0.665 V: row range_low, met on the schematic: 1.43293 GHz (at most 2) at ff temp=125.0 vdd=0.665
+- ff, 125 °C, 0.665 V: row range_high, met on the schematic: 5.72976 GHz (at least 4) at ff temp=125.0 vdd=0.665
+- ff, 125 °C, 0.665 V: row band_overlap, met on the schematic: 25.0988 % (at least 10) at ff temp=125.0 vdd=0.665
+- ss, -40 °C: row range_low, met on the schematic: 1.6064 GHz (at most 2) at ss temp=-40.0
+- ss, -40 °C: row range_high, met on the schematic: 5.50158 GHz (at least 4) at ss temp=-40.0
+- ss, -40 °C: row band_overlap, met on the schematic: 49.5604 % (at least 10) at ss temp=-40.0

@@ -12,14 +12,16 @@ The bench measures only what the model uses. Every figure comes from a run made 
 | vset, pump leakage | the pump's preset from a supply ramp (the cp bench's idle run) | search and hold |
 | f(band, vset), all 16 bands | one VCO transient stepping the band code | band search |
 | f at both window ends (0.15 V and vdd − 0.15 V) | one VCO transient over the bands that the search picks, or all 16 for the pump table | tuning curves |
-| f at the lock estimate ± 12 mV | one VCO transient over the bands that the search picks | Kvco at lock |
+| f at a first lock estimate ± 12 mV | one VCO transient over the bands that the search picks | a better lock estimate |
+| f at three points 12 mV apart about each better estimate, each held until it has settled | one VCO transient over the bands that the search picks, and once more for a band whose lock voltage falls outside its points | f and Kvco about lock |
+| f 6 mV either side of each final lock voltage, each held until it has settled | one VCO transient after the loop figures | the check of Kvco at lock (kvco_lock_error_pct) |
 | UP and DN currents at seven vctrl levels | the pump codes of the table at the picked entries | Icp |
 | net charge against fb − ref (seven errors from −60 to +60 ps), reset pulse, guard time | the PFD driving the pump into the filter, at the middle code of those in use | pulse gain, static offset |
 | fixed delay from the clocking phase to fb, fb high time, dv0 to ctlclk | two restarts of the divider at 4 GHz and N = 8, each counting two more periods | divider |
 
 The bench runs these on `PEAFLY_JOBS` workers, one ngspice run a worker, and starts each run as soon as the runs it needs have ended, so the divider, pump and charge runs go beside the VCO runs. Each VCO transient stays whole, because a point's frequency depends on the point before it. The divider run takes a step of a thirtieth of the 4 GHz period (8.3 ps), and a run that stalls in ngspice with a time step too small is run once more at 5 ps. The noise runs of the jitter estimate go the same way, beside the relock.
 
-Each curve is interpolated monotonically between its points and continued in a straight line beyond them, and it is held at the supply rails. The pump's currents fall in a straight line to zero at the rail they drive towards, beyond the measured levels. The plant file format is `peafly-plant-1`, and `model.plant.Plant.load` rejects a file with a missing band, a curve that does not fall with vctrl, a non-finite number or a missing section.
+A point of the first three VCO transients is counted from 0.15 to 1.1 ns after its step. The frequency is then still settling: at ff it is 1 % off 0.15 ns after a band change and 0.2 % off after a 12 mV step, so points of transients with other histories differ by up to 0.3 %. The points about lock are therefore held until they have settled (1.2 ns after a band change, 0.7 ns after a 12 mV step) and counted over the next 0.6 ns, and the points of other transients within 24 mV of them are left out of the curve. Each curve is a cubic through its points with the slopes of the monotone interpolant, except at the points about lock, where it takes the slope of the parabola through each point and its two nearest neighbours of the same transient, so that Kvco at lock comes from one transient alone. It is continued in a straight line beyond the points, and it is held at the supply rails. The pump's currents fall in a straight line to zero at the rail they drive towards, beyond the measured levels. The plant file format is `peafly-plant-1`, and `model.plant.Plant.load` rejects a file with a missing band, a curve that does not fall with vctrl, a non-finite number or a missing section.
 
 ## Linear loop
 
@@ -28,6 +30,8 @@ The open loop is
     L(s) = Icp/(2π) · Z(s) · Kvco/(s·N) · e^(−s·Tref/2)
 
 with Z(s) the filter's impedance. For each N from 8 to 16 the model takes the band that the controller's search picks at this corner, the pump code of the committed table at that (band, N), the lock voltage where the measured curve crosses N × 250 MHz, Kvco as the curve's slope there, and Icp as the mean of the measured UP and DN currents at that voltage times the pump's narrow-pulse gain. The narrow-pulse gain is the slope of the measured net charge against phase error within ±20 ps, over the static current at the same code. The bandwidth is the unity-gain frequency of L, and the phase margin is read there.
+
+After the loop figures the bench measures the oscillator 6 mV either side of each N's final lock voltage, in one transient with each point held until it has settled, and compares the slope between the two points with the model's Kvco there. kvco_lock_error_pct is the largest difference over the nine ratios, as a share of the measured slope (row kvco_at_lock, at most 5 %), and kvco_lock_error_n, kvco_lock_model_ghz_per_v and kvco_lock_run_ghz_per_v give that ratio and both slopes.
 
 The search is modelled as the controller runs it: successive approximation from the MSB, keeping each bit while the count of ctlclk cycles over 256 reference cycles at vset is below 8·N, then the chosen band and the next one up are counted over 2048 cycles and the nearer to 64·N is kept.
 
@@ -104,37 +108,57 @@ The bench prints one progress line a N, with the worst of its 32 cases, and thes
 
 ## Pump code table
 
-`scripts/pump_table.py` runs the model bench's block measurements at tt, ss and ff (`signoff sim signoff/peafly.toml model --corner C` with `PEAFLY_MODEL_PLANT_ONLY=1`, which measures the five pump legs and stops after saving the plant) and picks each (band, N) code so that the bandwidth is centred in 7 to 13 MHz over the corners whose search picks that band at N. The code with the largest worst-case distance to either limit is kept. An entry that no corner picks gets the code for the corner whose pick at that N is the nearest band. The script writes `model/pump_table.csv`, `rtl/pump_table.svh` (`PUMP_TABLE_RESET[band][n − 8]`) and the three plants as `model/plant_tt.json`, `model/plant_ss.json` and `model/plant_ff.json`. To rebuild the table from plants you already have, run `python3 scripts/pump_table.py --plants DIR`.
+`scripts/pump_table.py` runs the model bench's block measurements at tt, ss and ff and at the four crossings of the specification's ranges (ss at −40 °C; ff at 125 °C and 0.665 V; ss with R and C at 0.8; ff with R and C at 1.2), seven runs side by side with one ngspice run each (`signoff sim CONFIG model --corner C [--at ...]` with `PEAFLY_MODEL_PLANT_ONLY=1`, which measures the five pump legs and stops after saving the plant). CONFIG is the configuration less its rows at settings of their own (`scripts/plain_config.py`), so that each run is one case. The script picks each (band, N) code so that the bandwidth is centred in 7 to 13 MHz over the cases whose search picks that band at N. The beta multiplier's current, and with it the pump's, moves with temperature and R (the crossings record gives 1.38 to 3.91 µA a code step), and the band that the search picks moves with the oscillator's speed, so an entry is sized over the cases that share it. The code with the largest worst-case distance to either limit is kept. An entry that no case picks gets the code for the case whose pick at that N is the nearest band. The script writes `model/pump_table.csv`, `rtl/pump_table.svh` (`PUMP_TABLE_RESET[band][n − 8]`) and the seven plants as `model/plant_CASE.json` (tt, ss, ff, ss_cold, ff_hot_low, ss_passives_low, ff_passives_high). To rebuild the table from plants you already have, run `python3 scripts/pump_table.py --plants DIR`.
+
+On the plants of 23 December 2026 the table gives, in the model, these bandwidths and phase margins:
+
+| Case | Bandwidth over N = 8 to 16 (MHz) | Least phase margin (°) |
+|---|---|---|
+| tt | 9.57 to 10.86 | 61.6 |
+| ss | 9.16 to 9.80 | 61.3 |
+| ff | 9.75 to 10.82 | 60.3 |
+| ss at −40 °C | 8.78 to 10.27 | 60.6 |
+| ff at 125 °C and 0.665 V | 9.52 to 10.61 | 60.2 |
+| ss with R and C at 0.8 | 10.12 to 11.19 | 60.3 |
+| ff with R and C at 1.2 | 9.04 to 10.21 | 60.7 |
+
+These come from the script's own lines, on the plants alone. The model bench's own figures below are from its own block runs, which differ from the plants' by the run-to-run spread of the measurement.
 
 ## Results
 
-The figures below come from the model bench on the schematic, 22 December 2026, one corner a run with two workers (`PEAFLY_JOBS=2 signoff sim signoff/peafly.toml model --corner C`), with the committed pump table. Every figure is from the model, with its parameters measured on transistors in the same run.
+The figures below come from the model bench on the schematic, 23 December 2026, one ngspice run a bench (`PEAFLY_JOBS=1`), with the committed pump table: `signoff sim signoff/peafly.toml model --corner ff`, which also runs the two rows at the ff crossings, and the same at tt and ss on the configuration less those rows (`scripts/plain_config.py`). Every figure is from the model, with its parameters measured on transistors in the same run.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least bandwidth (MHz) | ≥ 7 | 9.51 (N 14) | 9.46 (N 15) | 9.71 (N 11) |
-| Greatest bandwidth (MHz) | ≤ 13 | 10.36 (N 12) | 10.50 (N 8) | 10.39 (N 12) |
-| Least phase margin (°) | ≥ 55 | 62.0 (N 12) | 60.3 (N 8) | 60.3 (N 11) |
-| Relock after 1 µs without reference, worst of 288 cases (ns) | ≤ 200 | 56 (N 8) | 60 (N 13) | 52 (N 8) |
-| Worst relock case, return offset (ps) and leakage (nA) | | 46.9, −0.021 | 0.0, −0.012 | 50.8, +0.135 |
+| Least bandwidth (MHz) | ≥ 7 | 9.58 (N 8) | 9.19 (N 10) | 9.76 (N 10) |
+| Greatest bandwidth (MHz) | ≤ 13 | 10.83 (N 13) | 9.79 (N 9) | 10.83 (N 12) |
+| Least phase margin (°) | ≥ 55 | 61.6 (N 13) | 61.3 (N 9) | 60.3 (N 10) |
+| Kvco at lock against one run 6 mV either side, largest difference (%) | ≤ 5 | 1.87 (N 8) | 1.45 (N 8) | 2.17 (N 8) |
+| Relock after 1 µs without reference, worst of 288 cases (ns) | ≤ 200 | 56 (N 8) | 60 (N 8) | 52 (N 8) |
+| Worst relock case, return offset (ps) and leakage (nA) | | 15.6, −0.021 | 39.1, −0.012 | 23.4, −0.135 |
 | Cases that never relock | | 0 | 0 | 0 |
 | Codes held | 1 | 1 | 1 | 1 |
-| Pump off after the first missing reference edge, worst (ns) | | 6.54 | 6.55 | 6.53 |
+| Pump off after the first missing reference edge, worst (ns) | | 6.54 | 6.54 | 6.54 |
 | HOLD after the first missing reference edge, worst (ns) | | 44.1 | 44.1 | 44.3 |
-| First compared edge after a restart, fb late (ps) | | 8.7 to 69.4 | 32.5 to 94.6 | −10.9 to 51.3 |
-| Kvco at lock, least to greatest (GHz/V) | | 1.30 to 2.99 | 1.20 to 3.11 | 1.27 to 2.99 |
-| Pump codes in use | | 9 to 11 | 7 to 10 | 9 to 16 |
-| Narrow-pulse gain | | 0.929 | 0.931 | 0.945 |
-| Static offset, fb late (ps) | | 3.8 | 4.2 | 2.5 |
+| First compared edge after a restart, fb late (ps) | | 7.6 to 69.5 | 33.3 to 94.5 | −10.6 to 51.6 |
+| Kvco at lock, least to greatest (GHz/V) | | 1.25 to 2.94 | 1.16 to 3.05 | 1.25 to 2.75 |
+| Pump codes in use | | 10 to 12 | 7 to 9 | 13 to 18 |
+| Narrow-pulse gain | | 0.929 | 0.930 | 0.944 |
+| Static offset, fb late (ps) | | 3.8 | 3.1 | 3.6 |
 | PFD reset pulse (ps) | | 43.1 | 58.5 | 32.6 |
 | Guard time (ps) | | 155 | 216 | 110 |
 | Divider delay, phase to fb (ps) | | 65.8 | 90.9 | 47.6 |
-| CPU time of the whole bench, with the jitter estimate (s) | | 365 | 353 | 390 |
+| CPU time of the whole bench, with the jitter estimate (s) | | 526 | 537 | 571 |
 
-The divider run stalled at its 8.3 ps step at ff and was run again at 5 ps. At tt and ss it ran at 8.3 ps. Because the jitter estimate runs beside the block runs and the relock, these runs do not give the CPU time of the block runs and the model alone, so the budget of 360 CPU-s for that part was not checked.
+At ff the same run gives the rows at the two ff crossings:
 
-The first compared edge after a restart lands late by the divider delay less up to one phase step (an eighth of a VCO period), because the restart starts the count on the last phase to rise at or before the reference edge. In these runs the greatest first error lies 3.7 to 3.8 ps beyond the divider delay at each corner. The guard time stays above the first error by at least 58 ps (at ff), so no first comparison is cut, and every one of the 288 cases a corner relocks.
+| Figure | Limit | ff, R and C at 1.2 | ff, 125 °C, 0.665 V |
+|---|---|---|---|
+| Bandwidth over N = 8 to 16 (MHz) | 7 to 13 | 9.04 to 10.21 | 9.54 to 10.61 |
+| Least phase margin (°) | ≥ 55 | 60.7 | 60.2 |
 
-The committed plants were measured on the divider before its restart change and are not regenerated, because the pump table does not depend on the divider. Their divider delay (64.8, 90.6 and 49.4 ps at tt, ss and ff) differs from these runs by under 2 ps. Run from Python on the same day over the same 288 cases a corner, they give the same relock_ns, no case that fails to relock, codes held at every corner, and first compared edges within 3 ps of the table.
+The five runs went side by side with three vco bench runs, eight ngspice runs on eight cores, so their CPU times are higher than on an idle machine. The divider run stalled at its 8.3 ps step in two of the three ff runs and was run again at 5 ps. The model's Kvco at lock and the slope of the check run agreed within 2.2 % at every N in all five runs.
+
+The first compared edge after a restart lands late by the divider delay less up to one phase step (an eighth of a VCO period), because the restart starts the count on the last phase to rise at or before the reference edge. The guard time stays above the first error by at least 58 ps (at ff), so no first comparison is cut, and every one of the 288 cases a corner relocks.
 
 With the deliberate leg-size fault of `tests/faults/pump_leg_size.patch` applied to a copy, earlier runs of the bench on the previous divider gave a least bandwidth of 5.57 MHz at tt (N 14, code 9) and 5.98 MHz at ff, so bandwidth_low fails as it must. The fault was not run at ss, and it was not run on the present divider.
