@@ -13,7 +13,7 @@ Nenn enb en vss vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)}
 * beta multiplier
 Nm1 vbn vbn vss vss nmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Nm2 vbp vbn src vss nmos_lvt l=40n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}   $ K = 4
-Rs src vss {6.3k*res_scale}  $ about 10 uA at tt, 11.5 uA at ss
+Rs src vss {6.3k*res_scale}  $ about 10.6 uA at tt, 11.5 uA at ss; 6.7 to 19.5 uA over the crossings
 Nm3 vbp vbp vdd vdd pmos_lvt l=40n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
 Nm4 vbn vbp vdd vdd pmos_lvt l=40n nfin=12 asej={aj(12)} adej={aj(12)} psej={pj(12)} pdej={pj(12)}
 

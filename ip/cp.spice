@@ -20,10 +20,10 @@ Cvbp vbp vdd {1p*cap_scale}  $ keeps leg drain swings off the DN gates and the r
 Cvbn vbn vss {0.2p*cap_scale}
 
 * replica amplifier input pairs
-Natn asn vbn vss vss nmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ 2.5 uA tail
+Natn asn vbn vss vss nmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ a quarter of the bias current
 Nan1 ad1 rx asn vss nmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Nan2 ad2 vctrl asn vss nmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Natp asp vbp vdd vdd pmos_lvt l=40n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}   $ 2.5 uA tail
+Natp asp vbp vdd vdd pmos_lvt l=40n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}   $ a quarter of the bias current
 Nap1 ae1 rx asp vdd pmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Nap2 ae2 vctrl asp vdd pmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 
@@ -42,10 +42,10 @@ Nao3 vbnup ae1 vss vss nmos_lvt l=40n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(
 Nao4 vbnup ag2 vdd vdd pmos_lvt l=40n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 
 * dump buffer input pairs
-Nbtn bsn vbn vss vss nmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ 2.5 uA tail
+Nbtn bsn vbn vss vss nmos_lvt l=40n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}   $ a quarter of the bias current
 Nbn1 bd1 vctrl bsn vss nmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Nbn2 bd2 dump bsn vss nmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
-Nbtp bsp vbp vdd vdd pmos_lvt l=40n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}   $ 2.5 uA tail
+Nbtp bsp vbp vdd vdd pmos_lvt l=40n nfin=3 asej={aj(3)} adej={aj(3)} psej={pj(3)} pdej={pj(3)}   $ a quarter of the bias current
 Nbp1 be1 vctrl bsp vdd pmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Nbp2 be2 dump bsp vdd pmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 
@@ -80,7 +80,7 @@ Ng0d vbp on0 gp0 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)
 Ng0e vbp onb0 gp0 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Ng0f gp0 on0 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
-* leg 0 sources and steering, 1 x 2.5 uA
+* leg 0 sources and steering, 1 x about 2.2 uA at tt
 Nu0f fn0 on0 vss vss nmos_lvt l=40n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}   $ foot, stacks with the source to cut leakage of an off leg
 Nu0 un0 gn0 fn0 vss nmos_lvt l=40n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
 Nu0v vctrl up un0 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
@@ -104,7 +104,7 @@ Ng1d vbp on1 gp1 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)
 Ng1e vbp onb1 gp1 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Ng1f gp1 on1 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
-* leg 1 sources and steering, 2 x 2.5 uA
+* leg 1 sources and steering, 2 x about 2.2 uA at tt
 Nu1f fn1 on1 vss vss nmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}   $ foot, stacks with the source to cut leakage of an off leg
 Nu1 un1 gn1 fn1 vss nmos_lvt l=40n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
 Nu1v vctrl up un1 vss nmos_lvt l=20n nfin=2 asej={aj(2)} adej={aj(2)} psej={pj(2)} pdej={pj(2)}
@@ -128,7 +128,7 @@ Ng2d vbp on2 gp2 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)
 Ng2e vbp onb2 gp2 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Ng2f gp2 on2 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
-* leg 2 sources and steering, 4 x 2.5 uA
+* leg 2 sources and steering, 4 x about 2.2 uA at tt
 Nu2f fn2 on2 vss vss nmos_lvt l=40n nfin=8 asej={aj(8)} adej={aj(8)} psej={pj(8)} pdej={pj(8)}   $ foot, stacks with the source to cut leakage of an off leg
 Nu2 un2 gn2 fn2 vss nmos_lvt l=40n nfin=8 asej={aj(8)} adej={aj(8)} psej={pj(8)} pdej={pj(8)}
 Nu2v vctrl up un2 vss nmos_lvt l=20n nfin=4 asej={aj(4)} adej={aj(4)} psej={pj(4)} pdej={pj(4)}
@@ -152,7 +152,7 @@ Ng3d vbp on3 gp3 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)
 Ng3e vbp onb3 gp3 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Ng3f gp3 on3 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
-* leg 3 sources and steering, 8 x 2.5 uA
+* leg 3 sources and steering, 8 x about 2.2 uA at tt
 Nu3f fn3 on3 vss vss nmos_lvt l=40n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}   $ foot, stacks with the source to cut leakage of an off leg
 Nu3 un3 gn3 fn3 vss nmos_lvt l=40n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}
 Nu3v vctrl up un3 vss nmos_lvt l=20n nfin=8 asej={aj(8)} adej={aj(8)} psej={pj(8)} pdej={pj(8)}
@@ -176,7 +176,7 @@ Ng4d vbp on4 gp4 vss nmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)
 Ng4e vbp onb4 gp4 vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 Ng4f gp4 on4 vdd vdd pmos_lvt l=20n nfin=1 asej={aj(1)} adej={aj(1)} psej={pj(1)} pdej={pj(1)}
 
-* leg 4 sources and steering, 16 x 2.5 uA
+* leg 4 sources and steering, 16 x about 2.2 uA at tt
 Nu4f fn4 on4 vss vss nmos_lvt l=40n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)}   $ foot, stacks with the source to cut leakage of an off leg
 Nu4 un4 gn4 fn4 vss nmos_lvt l=40n nfin=32 asej={aj(32)} adej={aj(32)} psej={pj(32)} pdej={pj(32)}
 Nu4v vctrl up un4 vss nmos_lvt l=20n nfin=16 asej={aj(16)} adej={aj(16)} psej={pj(16)} pdej={pj(16)}

@@ -103,8 +103,8 @@ Each block is one subcircuit in `ip/`, with its ports in the order below. `ip/pe
 
 | Block | Ports | Function |
 |---|---|---|
-| bias | vdd vss en vbn vbp | Beta multiplier with start-up, 10 µA |
-| cp | vdd vss up upb dn dnb en icp0..icp4 preset vbn vbp vctrl | Current-steering pump, 2.5 µA a code step, replica-matched, with preset to vset |
+| bias | vdd vss en vbn vbp | Beta multiplier with start-up, about 10 µA, moving with temperature and R (6.7 to 19.5 µA over the crossings) |
+| cp | vdd vss up upb dn dnb en icp0..icp4 preset vbn vbp vctrl | Current-steering pump, about 2.2 µA a code step at tt, 1.4 to 3.9 µA over the crossings of the specification's ranges, replica-matched, with preset to vset |
 | lpf | vctrl vss | 17.5 kΩ and 5 pF in series, 0.17 pF across |
 | vco | vdd vss vctrl b0..b3 ph0..ph7 dv0..dv7 | Eight-phase ring on a fixed path and a PMOS header on vctrl, with 16 capacitor bands (super-binary weights and a fixed capacitor) |
 | div | vdd vss dv0..dv7 n0..n4 restart ref fb ctlclk | TSPC counter for N = 8 to 16 with phase-aligned restart, and ÷32 for ctlclk |

@@ -16,9 +16,9 @@ The analog macro is hand-written transistor netlists on the kit's low-threshold 
 
 | Block | Cell | Function |
 |---|---|---|
-| Bias | `bias` | Beta multiplier with start-up, 10 µA |
+| Bias | `bias` | Beta multiplier with start-up, about 10 µA, moving with temperature and R (6.7 to 19.5 µA over the crossings) |
 | Phase detector | `pfd` | Tri-state NAND PFD with a reset delay, and a guard that ends a lone pulse after a reference loss |
-| Charge pump | `cp` | Current-steering pump with a replica buffer, 2.5 µA a code step (codes 1 to 31), with a preset that ties vctrl to vset |
+| Charge pump | `cp` | Current-steering pump with a replica buffer, about 2.2 µA a code step at tt, 1.4 to 3.9 µA over the crossings of the specification's ranges (codes 1 to 31), with a preset that ties vctrl to vset |
 | Loop filter | `lpf` | 17.5 kΩ and 5 pF in series, 0.17 pF across |
 | Oscillator | `vco` | Four-stage pseudo-differential ring with cross-coupled latches, tuned by a PMOS header on vctrl beside a fixed path, with 16 bands of switched MOS capacitors |
 | Divider | `div` | TSPC counter for N = 8 to 16 with a phase-aligned restart, and a divide by 32 for ctlclk |

@@ -48,7 +48,7 @@ where h is dφ/dq at each bias point, S_w the white current density there (the m
 
 The edge noise of a logic path is found net by net. Starting at the output edge, the chain of nets that switched last before each other is traced through the block's device connections back to the input. At each net's mid-supply crossing every net of the block is held at its transient value, and .noise gives the current noise S_i into that net while .op gives its charging current I. Noise integrates on the net from the start of its swing until the crossing, a window t_w = (vdd/2)/slope, so the white part gives a delay variance S_w t_w / (2 I²) and the flicker part a timing density S_fl (t_w / I)². The variances add along the chain. This follows the view of inverter delay noise in Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators".
 
-The pump runs on for the PFD's reset pulse of each reference cycle, read from the UP and DN widths of the PFD transient. The linear loop is `Loop` of `model/loop.py` with the pump current measured in the pump run, the measured Kvco and the corner's R and C. The pump code is the one that gives 10 MHz at the nominal 2.5 µA a step, or, with a plant, the code whose bandwidth lies nearest 10 MHz.
+The pump runs on for the PFD's reset pulse of each reference cycle, read from the UP and DN widths of the PFD transient. The linear loop is `Loop` of `model/loop.py` with the pump current measured in the pump run, the measured Kvco and the corner's R and C. The pump code is the one that gives 10 MHz at 2.5 µA a step, the design value that this code assumes (the cp bench measures about 2.2 µA a step at tt), or, with a plant, the code whose bandwidth lies nearest 10 MHz.
 
 ## Time-domain check
 
