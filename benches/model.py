@@ -189,9 +189,9 @@ def measure_plant(cfg, codes_for, pool, every_band=False):
     data = plant_data(cfg, parts, curves, lock)
 
     # a lock voltage outside its band's lock points is measured once more about it
-    again = outside_lock_run(Plant.from_dict(data), chosen)
+    plant = Plant.from_dict(data)
+    again = outside_lock_run(plant, chosen)
     if again:
-        plant = Plant.from_dict(data)
         bands = {chosen[n] for n in again}
         progress("lock voltage outside the lock run at " + ", ".join(f"N {n}" for n in again)
                  + "; bands " + ", ".join(str(b) for b in sorted(bands)) + " again")

@@ -217,6 +217,14 @@ def bench_body(cfg, bands, vctrls, spans, stop):
     return "\n".join(lines)
 
 
+def settle_times(settle, spans):
+    """One settling time a span, from one time for every span or a list of one a span."""
+    settles = [float(settle)] * len(spans) if np.ndim(settle) == 0 else [float(x) for x in settle]
+    if len(settles) != len(spans):
+        raise MeasureError(f"{len(settles)} settling times for {len(spans)} spans")
+    return settles
+
+
 def frequencies(time, phases, level, spans, settle=SETTLE_TIME):
     """Frequency in each span from the edges of the eight phases after settling.
 
@@ -229,9 +237,7 @@ def frequencies(time, phases, level, spans, settle=SETTLE_TIME):
     """
     if len(phases) != 8:
         raise MeasureError(f"{len(phases)} phases, expected 8")
-    settles = [float(settle)] * len(spans) if np.ndim(settle) == 0 else [float(x) for x in settle]
-    if len(settles) != len(spans):
-        raise MeasureError(f"{len(settles)} settling times for {len(spans)} spans")
+    settles = settle_times(settle, spans)
     marked = []
     for k, wave in enumerate(phases):
         marked += [(t, k) for t in crossings(time, wave, level, "rise")]
@@ -258,7 +264,7 @@ def span_power(time, current, vdd, spans, settle=SETTLE_TIME):
     """Mean power in W drawn from a supply of vdd volts in each span after settling.
 
     current is the current of the supply source as ngspice gives it, negative while
-    the source delivers power.
+    the source delivers power. settle is one time for every span or a list of one a span.
     """
     t = np.asarray(time, dtype=float)
     i = np.asarray(current, dtype=float)
@@ -267,7 +273,7 @@ def span_power(time, current, vdd, spans, settle=SETTLE_TIME):
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(i))):
         raise MeasureError("current holds NaN or infinity")
     out = []
-    for begin, end in spans:
+    for (begin, end), settle in zip(spans, settle_times(settle, spans)):
         inside = (t >= begin + settle) & (t <= end)
         if np.count_nonzero(inside) < 2:
             raise MeasureError(f"fewer than two samples between {begin + settle:.4g} s and {end:.4g} s")
@@ -294,7 +300,7 @@ def run_steps(cfg, bands, vctrls, folder, power=False, start=START_TIME, hold=HO
     freqs = frequencies(wave["time"], [wave[n] for n in names[:8]], cfg["vdd"] / 2, spans, settle)
     if not power:
         return freqs
-    return freqs, span_power(wave["time"], wave["ivdd"], cfg["vdd"], spans)
+    return freqs, span_power(wave["time"], wave["ivdd"], cfg["vdd"], spans, settle)
 
 
 def measure(cfg, band, vctrls, folder, start=START_TIME):

@@ -47,10 +47,12 @@ def read_run(path, case):
     if not code:
         raise CrossingError(f"{path}: no exit line")
     figures = {}
-    logs = [log for log in sorted(path.with_suffix("").glob("spec/*/*/command.log"))
-            if same_settings(FOLDER_SETTING.findall(log.parent.name), case)]
+    every = sorted(path.with_suffix("").glob("spec/*/*/command.log"))
+    logs = [log for log in every if same_settings(FOLDER_SETTING.findall(log.parent.name), case)]
     if len(logs) > 1:
         raise CrossingError(f"{path}: {len(logs)} runs at the settings of {case}")
+    if every and not logs:
+        raise CrossingError(f"{path}: no run folder at the settings of {case}")
     for log in logs:
         figures.update(FIGURE.findall(log.read_text(errors="replace")))
     rows = {name: verdict for name, verdict in ROW.findall(text)

@@ -74,3 +74,12 @@ def test_only_the_crossings_own_run_and_rows_count(tmp_path):
     assert not crossings_table.same_settings([("temp", "125"), ("vdd", "0.665"), ("res_scale", "1.2"),
                                               ("cap_scale", "1.2")], "ff_hot_low")
     assert not crossings_table.same_settings([("temp", "125")], "ff_hot_low")
+
+
+def test_runs_none_of_them_at_the_crossing_fail(tmp_path):
+    print("a run whose only folder is at other settings than its crossing")
+    path = tmp_path / "cp.ss_cold.txt"
+    path.write_text(RUN)
+    write_log(tmp_path / "cp.ss_cold", LOG)
+    with pytest.raises(crossings_table.CrossingError):
+        crossings_table.read_run(path, "ss_cold")

@@ -345,3 +345,13 @@ def test_frequency_averages_the_phases_and_ignores_their_spacing():
     shifted = vc.frequencies(t, waves, 0.35, span, 0.0)[0]
     # phase 5 alone would read 0.1 % low; the mean over phases 4 and 5, the two with two edges, half that
     assert 1 - shifted / 2.5e9 == pytest.approx(0.4e-12 / 800e-12, rel=0.05)
+
+
+def test_power_takes_a_settling_time_a_span():
+    print("10 uA for 1 ns, then 20 uA: a settling time of 0.2 ns and then 1.2 ns a span")
+    t = np.linspace(0, 3e-9, 3001)
+    i = np.where(t < 1e-9, -10e-6, -20e-6)
+    spans = [(0.0, 1e-9), (0.0, 3e-9)]
+    assert vc.span_power(t, i, 0.7, spans, [0.2e-9, 1.2e-9]) == pytest.approx([7e-6, 14e-6], rel=1e-3)
+    with pytest.raises(MeasureError):
+        vc.span_power(t, i, 0.7, spans, [0.2e-9])
